@@ -1,0 +1,280 @@
+# hawkcmp layout library: common procs for the per-cell Magic scripts.
+# Device sizes are read from netlist/lvs/hawkcmp_comparator.spice (never hard-coded).
+# Units: microns everywhere; geometry of each generated device is parsed from its .mag.
+units microns
+snap internal
+set ::HK_ROOT [file normalize [file join [file dirname [info script]] ..]]
+set ::HK_MAG  [file join $::HK_ROOT mag]
+cd $::HK_MAG
+addpath $::HK_MAG
+
+proc hk_g {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+
+# ---- netlist -------------------------------------------------------------
+proc hk_read_netlist {} {
+    set f [open [file join $::HK_ROOT netlist lvs hawkcmp_comparator.spice]]
+    set txt [read $f]; close $f
+    set cur ""
+    foreach line [split $txt \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} {
+            set cur [lindex $w 1]; set ::HK_PORTS($cur) [lrange $w 2 end]
+            set ::HK_DEVS($cur) {}
+        } elseif {[string tolower [lindex $w 0]] eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string toupper [string index $line 0]] eq "X"} {
+            set nets {}; set params {}; set model ""
+            foreach t [lrange $w 1 end] {
+                if {[string first = $t] > 0} {
+                    lassign [split $t =] k v
+                    dict set params [string tolower $k] $v
+                } else { lappend nets $t }
+            }
+            set model [lindex $nets end]; set nets [lrange $nets 0 end-1]
+            lappend ::HK_DEVS($cur) [list [lindex $w 0] $model $nets $params]
+        }
+    }
+}
+# device record: {name model nets params}
+proc hk_dev {cell name} {
+    foreach d $::HK_DEVS($cell) {
+        if {[string equal -nocase [lindex $d 0] $name]} { return $d }
+    }
+    error "device $name not in $cell"
+}
+
+# ---- painting --------------------------------------------------------------
+proc hk_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [hk_g $x1]um [hk_g $y1]um [hk_g $x2]um [hk_g $y2]um
+    paint $layer
+}
+# via1 at (x,y) with m1 and m2 pads
+proc hk_via1 {x y} {
+    hk_rect m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    hk_rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    hk_rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc hk_via2 {x y} {
+    hk_rect m2 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    hk_rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    hk_rect via2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# horizontal substrate/well tap strip (type p or n) with li, mcon, m1
+proc hk_tap_h {type x1 x2 yc} {
+    if {$type eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+    hk_rect $d $x1 [expr {$yc-0.3}] $x2 [expr {$yc+0.3}]
+    hk_rect $c [expr {$x1+0.2}] [expr {$yc-0.085}] [expr {$x2-0.2}] [expr {$yc+0.085}]
+    hk_rect li [expr {$x1+0.1}] [expr {$yc-0.17}] [expr {$x2-0.1}] [expr {$yc+0.17}]
+    hk_rect mcon [expr {$x1+0.2}] [expr {$yc-0.085}] [expr {$x2-0.2}] [expr {$yc+0.085}]
+    hk_rect m1 [expr {$x1+0.1}] [expr {$yc-0.2}] [expr {$x2-0.1}] [expr {$yc+0.2}]
+}
+proc hk_tap_v {type xc y1 y2} {
+    if {$type eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+    hk_rect $d [expr {$xc-0.3}] $y1 [expr {$xc+0.3}] $y2
+    hk_rect $c [expr {$xc-0.085}] [expr {$y1+0.2}] [expr {$xc+0.085}] [expr {$y2-0.2}]
+    hk_rect li [expr {$xc-0.17}] [expr {$y1+0.1}] [expr {$xc+0.17}] [expr {$y2-0.1}]
+    hk_rect mcon [expr {$xc-0.085}] [expr {$y1+0.2}] [expr {$xc+0.085}] [expr {$y2-0.2}]
+    hk_rect m1 [expr {$xc-0.2}] [expr {$y1+0.1}] [expr {$xc+0.2}] [expr {$y2-0.1}]
+}
+# substrate-tie guard ring (p-tap in psub): centre-line rectangle x1 y1 x2 y2
+proc hk_ring {x1 y1 x2 y2} {
+    hk_tap_h p [expr {$x1-0.3}] [expr {$x2+0.3}] $y1
+    hk_tap_h p [expr {$x1-0.3}] [expr {$x2+0.3}] $y2
+    hk_tap_v p $x1 [expr {$y1-0.3}] [expr {$y2+0.3}]
+    hk_tap_v p $x2 [expr {$y1-0.3}] [expr {$y2+0.3}]
+}
+
+# ---- device generation ------------------------------------------------------
+proc hk_parse_mag {fname} {
+    set f [open $fname]; set txt [read $f]; close $f
+    set sc 0.01
+    if {[regexp {magscale 1 2} $txt]} {set sc 0.005}
+    set layer ""; set r [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend r $layer [list [expr {$a*$sc}] [expr {$b*$sc}] [expr {$c*$sc}] [expr {$d*$sc}]]
+        }
+    }
+    return $r
+}
+proc hk_bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach q $rects {
+        lassign $q a b c d
+        if {$a<$x1} {set x1 $a}; if {$b<$y1} {set y1 $b}
+        if {$c>$x2} {set x2 $c}; if {$d>$y2} {set y2 $d}
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+# returns dict: cell, diff {bbox}, S {bbox}, D {bbox}, G {bbox} (mos) in device coords
+proc hk_mosgen {model w l} {
+    set key "$model/$w/$l"
+    if {[info exists ::HK_GEN($key)]} {return $::HK_GEN($key)}
+    set here [cellname list self]
+    load hk_scratch_gen
+    box 0um 0um 0um 0um
+    set iname g[array size ::HK_GEN]
+    magic::gencell sky130::$model $iname w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100
+    set c [instance list celldef $iname]
+    load $c; save $c; load $here
+    set r [hk_parse_mag $c.mag]
+    if {[string match *pfet* $model]} {set dl pdiff; set gl pmos} else {set dl ndiff; set gl nmos}
+    set gate [hk_bbox [dict get $r $gl]]
+    set gx1 [lindex $gate 0]; set gx2 [lindex $gate 2]
+    set S {}; set D {}; set G {}
+    foreach q [dict get $r metal1] {
+        set xc [expr {([lindex $q 0]+[lindex $q 2])/2.0}]
+        if {$xc < $gx1} {lappend S $q} elseif {$xc > $gx2} {lappend D $q} else {lappend G $q}
+    }
+    set alld [dict get $r $dl]; lappend alld $gate
+    set d [dict create cell $c gate $gate diff [hk_bbox $alld] S [hk_bbox $S] D [hk_bbox $D] G [hk_bbox $G]]
+    if {[dict exists $r nwell]} {dict set d nwell [hk_bbox [dict get $r nwell]]}
+    set ::HK_GEN($key) $d
+    return $d
+}
+proc hk_place {cell iname x y} {
+    box 0um 0um 0um 0um
+    getcell $cell child 0 0 parent [hk_g $x]um [hk_g $y]um
+    identify $iname
+}
+
+# ---- row builder -----------------------------------------------------------
+# fingers: list of {model w l S G D iname tag}; diff bottoms aligned at y0, start x0.
+# bot: nets of bottom tracks (nearest first), top: nets of gate tracks (nearest first)
+# tap: {} or {p vss} / {n vdd}: tap strip placed as farthest bottom track.
+# returns dict with tracks (list of {net y}), x1 x2 (finger span), ylo yhi, fingers
+set ::HK_PITCH 0.9
+set ::HK_GAP 0.7
+# dummies: 'poly' = dummy gate stripes (not devices, nothing to reconcile in LVS);
+# 'device' = tied-off transistors (need matching dummies in the schematic for LVS)
+if {![info exists ::HK_DUMMY]} {set ::HK_DUMMY poly}
+proc hk_row {x0 y0 fingers bot top {tap {}}} {
+    set x $x0; set fl {}; set ymaxg -1e9
+    set ytop_dev -1e9
+    foreach f $fingers {
+        lassign $f model w l S G D iname tag
+        set g [hk_mosgen $model $w $l]
+        lassign [dict get $g diff] dx1 dy1 dx2 dy2
+        set ox [expr {$x - $dx1}]; set oy [expr {$y0 - $dy1}]
+        set x [expr {$x + ($dx2-$dx1) + $::HK_GAP}]
+        if {$tag eq "D" && $::HK_DUMMY eq "poly"} {
+            # dummy gate: poly stripe of the same L at the finger pitch, no diffusion
+            lassign [dict get $g gate] a b c d
+            hk_rect poly [expr {$a+$ox}] [expr {$b+$oy-0.13}] [expr {$c+$ox}] [expr {$d+$oy+0.13}]
+            lappend fl [list $f $g $ox $oy]
+            continue
+        }
+        hk_place [dict get $g cell] $iname $ox $oy
+        lappend fl [list $f $g $ox $oy]
+        set gy2 [expr {$oy + [lindex [dict get $g G] 3]}]
+        if {$gy2 > $ymaxg} {set ymaxg $gy2}
+    }
+    set x1 $x0; set x2 [expr {$x - $::HK_GAP}]
+    set tracks {}
+    # bottom tracks
+    set i 0; set ybot {}
+    foreach n $bot {
+        incr i
+        set yt [expr {$y0 - 0.6 - $::HK_PITCH*($i-1) - 0.2}]
+        dict set ybot $n $yt
+        lappend tracks [list $n $yt]
+    }
+    set ylo [expr {$y0 - 0.6 - $::HK_PITCH*([llength $bot]-1) - 0.2}]
+    if {[llength $tap]} {
+        lassign $tap ttype tnet
+        set yt [expr {$ylo - $::HK_PITCH - 0.2}]
+        dict set ybot $tnet $yt
+        hk_tap_h $ttype [expr {$x1-0.3}] [expr {$x2+0.3}] $yt
+        lappend tracks [list $tnet $yt tap]
+        set ylo $yt
+    }
+    set i 0; set ytopd {}
+    foreach n $top {
+        incr i
+        set yt [expr {$ymaxg + 0.6 + $::HK_PITCH*($i-1) + 0.2}]
+        dict set ytopd $n $yt
+        lappend tracks [list $n $yt]
+    }
+    set yhi [expr {$ymaxg + 0.6 + $::HK_PITCH*([llength $top]-1) + 0.2}]
+    # stubs
+    foreach e $fl {
+        lassign $e f g ox oy
+        lassign $f model w l S G D iname tag
+        if {$tag eq "D" && $::HK_DUMMY eq "poly"} continue
+        foreach term {S D} net [list $S $D] {
+            lassign [dict get $g $term] a b c d
+            set a [expr {$a+$ox}]; set c [expr {$c+$ox}]; set b [expr {$b+$oy}]
+            if {![dict exists $ybot $net]} {error "net $net has no bottom track"}
+            set yt [dict get $ybot $net]
+            hk_rect m1 $a $b $c [expr {$yt}]
+            if {$term eq "S"} {set vx [expr {$c-0.2}]} else {set vx [expr {$a+0.2}]}
+            if {[llength $tap] && $net eq [lindex $tap 1] && $yt == $ylo} {
+                hk_rect m1 $a $yt $c $b
+            } else { hk_via1 $vx $yt }
+        }
+        lassign [dict get $g G] a b c d
+        set a [expr {$a+$ox}]; set c [expr {$c+$ox}]; set d [expr {$d+$oy}]
+        if {![dict exists $ytopd $G]} {error "net $G has no gate track"}
+        set yt [dict get $ytopd $G]
+        set xm [expr {($a+$c)/2.0}]
+        set hw [expr {max(($c-$a)/2.0, 0.15)}]
+        hk_rect m1 [expr {$xm-$hw}] [expr {$d-0.05}] [expr {$xm+$hw}] $yt
+        hk_via1 $xm $yt
+    }
+    return [dict create tracks $tracks x1 $x1 x2 $x2 ylo [expr {$ylo-0.3}] yhi [expr {$yhi+0.3}] fingers $fl]
+}
+# draw m2 tracks from xa to xb, and m1 joiners for nets with several tracks at xj...
+# tracks: list of {net y ?tap?}. Returns dict net -> list of y.
+proc hk_tracks {tracks xa xb xj} {
+    set bynet [dict create]
+    foreach t $tracks {
+        lassign $t n y
+        hk_rect m2 $xa [expr {$y-0.2}] $xb [expr {$y+0.2}]
+        if {[lindex $t 2] eq "tap"} {
+            # via1 row between tap m1 and its m2 track
+            hk_rect via1 [expr {$xa+0.5}] [expr {$y-0.13}] [expr {$xa+1.5}] [expr {$y+0.13}]
+        }
+        dict lappend bynet $n $y
+    }
+    set x $xj
+    dict for {n ys} $bynet {
+        if {[llength $ys] < 2} continue
+        set ys [lsort -real $ys]
+        hk_rect m1 [expr {$x-0.2}] [lindex $ys 0] [expr {$x+0.2}] [lindex $ys end]
+        foreach y $ys { hk_via1 $x $y }
+        set x [expr {$x + 1.0}]
+    }
+    return [list $bynet $x]
+}
+# record ports: net -> {y xa xb} as a property string; label + port on m2 track
+proc hk_ports {cell ports bynet xa xb} {
+    set p {}
+    set i 0
+    foreach n $ports {
+        incr i
+        set y [lindex [dict get $bynet $n] 0]
+        box [hk_g [expr {$xb-0.4}]]um [hk_g [expr {$y-0.2}]]um [hk_g $xb]um [hk_g [expr {$y+0.2}]]um
+        label $n FreeSans 0.2 0 0 0 c metal2
+        port make $i
+        lappend p $n $y
+    }
+    property hk_ports $p
+    property hk_xb $xb
+}
+# checker tags: list of fingers tags in x order, stored as a property
+proc hk_tagprop {key row} {
+    set s ""
+    foreach e [dict get $row fingers] { append s [lindex [lindex $e 0] 7] }
+    property $key $s
+}
+proc hk_finish {cell} {
+    select top cell
+    save $cell
+    cellname delete hk_scratch_gen
+}
