@@ -115,7 +115,7 @@ proc hk_bbox {rects} {
 proc hk_mosgen {model w l} {
     set key "$model/$w/$l"
     if {[info exists ::HK_GEN($key)]} {return $::HK_GEN($key)}
-    set here [cellname list self]
+    set here $::HK_CUR
     load hk_scratch_gen
     box 0um 0um 0um 0um
     set iname g[array size ::HK_GEN]
@@ -143,6 +143,8 @@ proc hk_place {cell iname x y} {
     getcell $cell child 0 0 parent [hk_g $x]um [hk_g $y]um
     identify $iname
 }
+
+proc hk_load {cell} { set ::HK_CUR $cell; file delete -force $cell.mag; load $cell }
 
 # ---- row builder -----------------------------------------------------------
 # fingers: list of {model w l S G D iname tag}; diff bottoms aligned at y0, start x0.
@@ -274,7 +276,58 @@ proc hk_tagprop {key row} {
     property $key $s
 }
 proc hk_finish {cell} {
+    load $cell
     select top cell
     save $cell
     cellname delete hk_scratch_gen
+}
+
+# y0 for a row stacked above a row whose top edge is prev_yhi
+proc hk_next_y0 {prev_yhi nbot {tap 0} {extra 0}} {
+    set y [expr {$prev_yhi + 0.4 + 0.3 + 0.6 + 0.9*($nbot-1) + 0.2 + $extra}]
+    if {$tap} {set y [expr {$y + 1.1}]}
+    return $y
+}
+# fingers for one device of cell: {S G D} from the netlist, nf fingers of W/nf
+proc hk_dev_fingers {cell dname tag} {
+    lassign [hk_dev $cell $dname] n model nets p
+    lassign $nets d g s b
+    set nf [dict get $p nf]; set W [dict get $p w]; set L [dict get $p l]
+    set w [expr {$W/double($nf)}]
+    set fl {}
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend fl [list $model $w $L $s $g $d ${dname}_$i $tag]
+    }
+    return $fl
+}
+# nwell over a pmos row (including its n-tap strip)
+proc hk_nwell_row {row} {
+    set ymax -1e9
+    foreach e [dict get $row fingers] {
+        lassign $e f g ox oy
+        if {[dict exists $g nwell]} {
+            set t [expr {$oy + [lindex [dict get $g nwell] 3]}]
+            if {$t > $ymax} {set ymax $t}
+        }
+    }
+    hk_rect nwell [expr {[dict get $row x1]-1.0}] [expr {[dict get $row ylo]-0.3}] \
+        [expr {[dict get $row x2]+1.0}] $ymax
+}
+# bbox of a cell in microns
+proc hk_cellbbox {} { select top cell; return [box values] }
+# generic cell finish: tracks, joiners, ports
+proc hk_wire_cell {cell rows ports {xa -0.5}} {
+    set xr -1e9; set tracks {}
+    foreach r $rows {
+        if {[dict get $r x2] > $xr} {set xr [dict get $r x2]}
+        set tracks [concat $tracks [dict get $r tracks]]
+    }
+    set xj [expr {$xr + 1.2}]
+    set cnt [dict create]; set nj 0
+    foreach t $tracks { dict incr cnt [lindex $t 0] }
+    dict for {n c} $cnt { if {$c > 1} {incr nj} }
+    set xb [expr {$xj + $nj*1.0 + 0.5}]
+    lassign [hk_tracks $tracks $xa $xb $xj] bynet _
+    hk_ports $cell $ports $bynet $xa $xb
+    return [list $bynet $xb]
 }

@@ -31,8 +31,7 @@ proc wilson_order {na nb} {
     set h [expr {$na/2}]
     return "D[string repeat A $h][string repeat B $nb][string repeat A [expr {$na-$h}]]D"
 }
-load $CELL
-select top cell; delete
+hk_load $CELL
 set nM1 [lindex [fingers_of $CELL XM1] 3]; set nM2 [lindex [fingers_of $CELL XM2] 3]
 set nM4 [lindex [fingers_of $CELL XM4] 3]; set nM3 [lindex [fingers_of $CELL XM3] 3]
 set o1 [wilson_order $nM1 $nM2]

@@ -1,0 +1,354 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797389170
+<< checkpaint >>
+rect -1360 4078 3814 4805
+rect -1460 18 3814 4078
+rect -1360 -2220 3814 18
+rect -1320 -2240 2534 -2220
+<< nwell >>
+rect -200 1278 1614 2818
+<< psubdiff >>
+rect -60 -903 1274 -860
+rect -60 -937 -20 -903
+rect 1234 -937 1274 -903
+rect -60 -980 1274 -937
+<< nsubdiff >>
+rect -60 1415 1474 1458
+rect -60 1381 -20 1415
+rect 1434 1381 1474 1415
+rect -60 1338 1474 1381
+<< psubdiffcont >>
+rect -20 -937 1234 -903
+<< nsubdiffcont >>
+rect -20 1381 1434 1415
+<< locali >>
+rect -40 1415 1454 1432
+rect -40 1381 -20 1415
+rect 1434 1381 1454 1415
+rect -40 1364 1454 1381
+rect -40 -903 1254 -886
+rect -40 -937 -20 -903
+rect 1234 -937 1254 -903
+rect -40 -954 1254 -937
+<< viali >>
+rect -20 1381 1434 1415
+rect -20 -937 1234 -903
+<< metal1 >>
+rect 1301 3531 1381 3545
+rect 1301 3479 1315 3531
+rect 1367 3479 1381 3531
+rect 1301 3465 1381 3479
+rect 2014 3531 2094 3545
+rect 2014 3479 2028 3531
+rect 2080 3479 2094 3531
+rect 980 3351 1060 3365
+rect 980 3325 994 3351
+rect 974 3299 994 3325
+rect 1046 3325 1060 3351
+rect 1046 3299 1066 3325
+rect 574 3171 654 3185
+rect 574 3145 588 3171
+rect 518 3119 588 3145
+rect 640 3145 654 3171
+rect 640 3119 710 3145
+rect 118 2991 198 3005
+rect 118 2965 132 2991
+rect 62 2939 132 2965
+rect 184 2965 198 2991
+rect 184 2939 254 2965
+rect 62 2795 254 2939
+rect 518 2795 710 3119
+rect 974 2795 1066 3299
+rect 1311 2795 1371 3465
+rect 6 1438 52 2318
+rect 264 2198 310 2318
+rect 264 2184 344 2198
+rect 264 2132 278 2184
+rect 330 2132 344 2184
+rect 264 2118 344 2132
+rect 462 1438 508 2318
+rect 720 2018 766 2318
+rect 720 2004 800 2018
+rect 720 1952 734 2004
+rect 786 1952 800 2004
+rect 720 1938 800 1952
+rect 918 1438 964 2318
+rect 1076 1838 1122 2318
+rect 1076 1824 1156 1838
+rect 1076 1772 1090 1824
+rect 1142 1772 1156 1824
+rect 1076 1758 1156 1772
+rect 1274 1438 1324 2318
+rect 1358 1658 1408 2318
+rect 1614 2184 1694 2198
+rect 1614 2132 1628 2184
+rect 1680 2132 1694 2184
+rect 1358 1644 1438 1658
+rect 1358 1592 1372 1644
+rect 1424 1592 1438 1644
+rect 1358 1578 1438 1592
+rect -40 1424 1454 1438
+rect -40 1415 0 1424
+rect 200 1415 1454 1424
+rect -40 1381 -20 1415
+rect 1434 1381 1454 1415
+rect -40 1372 0 1381
+rect 200 1372 1454 1381
+rect -40 1358 1454 1372
+rect 1101 1024 1181 1038
+rect 1101 972 1115 1024
+rect 1167 972 1181 1024
+rect 1101 958 1181 972
+rect 780 844 860 858
+rect 780 818 794 844
+rect 774 792 794 818
+rect 846 818 860 844
+rect 846 792 866 818
+rect 68 664 148 678
+rect 68 638 82 664
+rect 62 612 82 638
+rect 134 638 148 664
+rect 424 664 504 678
+rect 424 638 438 664
+rect 134 612 154 638
+rect 62 468 154 612
+rect 418 612 438 638
+rect 490 638 504 664
+rect 490 612 510 638
+rect 418 468 510 612
+rect 774 268 866 792
+rect 1111 268 1171 958
+rect 1614 844 1694 2132
+rect 1614 792 1628 844
+rect 1680 792 1694 844
+rect 6 -880 52 0
+rect 164 -120 210 0
+rect 164 -134 244 -120
+rect 164 -186 178 -134
+rect 230 -186 244 -134
+rect 164 -200 244 -186
+rect 362 -880 408 0
+rect 520 -300 566 0
+rect 520 -314 600 -300
+rect 520 -366 534 -314
+rect 586 -366 600 -314
+rect 520 -380 600 -366
+rect 718 -880 764 0
+rect 876 -480 922 0
+rect 876 -494 956 -480
+rect 876 -546 890 -494
+rect 942 -546 956 -494
+rect 876 -560 956 -546
+rect 1074 -880 1124 0
+rect 1158 -660 1208 0
+rect 1614 -134 1694 792
+rect 1614 -186 1628 -134
+rect 1680 -186 1694 -134
+rect 1614 -200 1694 -186
+rect 1814 2004 1894 2018
+rect 1814 1952 1828 2004
+rect 1880 1952 1894 2004
+rect 1814 664 1894 1952
+rect 1814 612 1828 664
+rect 1880 612 1894 664
+rect 1814 -314 1894 612
+rect 1814 -366 1828 -314
+rect 1880 -366 1894 -314
+rect 1814 -380 1894 -366
+rect 2014 1824 2094 3479
+rect 2014 1772 2028 1824
+rect 2080 1772 2094 1824
+rect 2014 1024 2094 1772
+rect 2014 972 2028 1024
+rect 2080 972 2094 1024
+rect 2014 -494 2094 972
+rect 2014 -546 2028 -494
+rect 2080 -546 2094 -494
+rect 2014 -560 2094 -546
+rect 2214 1644 2294 1658
+rect 2214 1592 2228 1644
+rect 2280 1592 2294 1644
+rect 1158 -674 1238 -660
+rect 1158 -726 1172 -674
+rect 1224 -726 1238 -674
+rect 1158 -740 1238 -726
+rect 2214 -674 2294 1592
+rect 2214 -726 2228 -674
+rect 2280 -726 2294 -674
+rect 2214 -740 2294 -726
+rect -40 -894 1254 -880
+rect -40 -903 0 -894
+rect 200 -903 1254 -894
+rect -40 -937 -20 -903
+rect 1234 -937 1254 -903
+rect -40 -946 0 -937
+rect 200 -946 1254 -937
+rect -40 -960 1254 -946
+<< via1 >>
+rect 1315 3479 1367 3531
+rect 2028 3479 2080 3531
+rect 994 3299 1046 3351
+rect 588 3119 640 3171
+rect 132 2939 184 2991
+rect 278 2132 330 2184
+rect 734 1952 786 2004
+rect 1090 1772 1142 1824
+rect 1628 2132 1680 2184
+rect 1372 1592 1424 1644
+rect 0 1415 200 1424
+rect 0 1381 200 1415
+rect 0 1372 200 1381
+rect 1115 972 1167 1024
+rect 794 792 846 844
+rect 82 612 134 664
+rect 438 612 490 664
+rect 1628 792 1680 844
+rect 178 -186 230 -134
+rect 534 -366 586 -314
+rect 890 -546 942 -494
+rect 1628 -186 1680 -134
+rect 1828 1952 1880 2004
+rect 1828 612 1880 664
+rect 1828 -366 1880 -314
+rect 2028 1772 2080 1824
+rect 2028 972 2080 1024
+rect 2028 -546 2080 -494
+rect 2228 1592 2280 1644
+rect 1172 -726 1224 -674
+rect 2228 -726 2280 -674
+rect 0 -903 200 -894
+rect 0 -937 200 -903
+rect 0 -946 200 -937
+<< metal2 >>
+rect -100 3531 2554 3545
+rect -100 3479 1315 3531
+rect 1367 3479 2028 3531
+rect 2080 3479 2554 3531
+rect -100 3465 2554 3479
+rect -100 3351 2554 3365
+rect -100 3299 994 3351
+rect 1046 3299 2554 3351
+rect -100 3285 2554 3299
+rect -100 3171 2554 3185
+rect -100 3119 588 3171
+rect 640 3119 2554 3171
+rect -100 3105 2554 3119
+rect -100 2991 2554 3005
+rect -100 2939 132 2991
+rect 184 2939 2554 2991
+rect -100 2925 2554 2939
+rect -100 2184 2554 2198
+rect -100 2132 278 2184
+rect 330 2132 1628 2184
+rect 1680 2132 2554 2184
+rect -100 2118 2554 2132
+rect -100 2004 2554 2018
+rect -100 1952 734 2004
+rect 786 1952 1828 2004
+rect 1880 1952 2554 2004
+rect -100 1938 2554 1952
+rect -100 1824 2554 1838
+rect -100 1772 1090 1824
+rect 1142 1772 2028 1824
+rect 2080 1772 2554 1824
+rect -100 1758 2554 1772
+rect -100 1644 2554 1658
+rect -100 1592 1372 1644
+rect 1424 1592 2228 1644
+rect 2280 1592 2554 1644
+rect -100 1578 2554 1592
+rect -100 1424 2554 1438
+rect -100 1372 0 1424
+rect 200 1372 2554 1424
+rect -100 1358 2554 1372
+rect -100 1024 2554 1038
+rect -100 972 1115 1024
+rect 1167 972 2028 1024
+rect 2080 972 2554 1024
+rect -100 958 2554 972
+rect -100 844 2554 858
+rect -100 792 794 844
+rect 846 792 1628 844
+rect 1680 792 2554 844
+rect -100 778 2554 792
+rect -100 664 2554 678
+rect -100 612 82 664
+rect 134 612 438 664
+rect 490 612 1828 664
+rect 1880 612 2554 664
+rect -100 598 2554 612
+rect -100 -134 2554 -120
+rect -100 -186 178 -134
+rect 230 -186 1628 -134
+rect 1680 -186 2554 -134
+rect -100 -200 2554 -186
+rect -100 -314 2554 -300
+rect -100 -366 534 -314
+rect 586 -366 1828 -314
+rect 1880 -366 2554 -314
+rect -100 -380 2554 -366
+rect -100 -494 2554 -480
+rect -100 -546 890 -494
+rect 942 -546 2028 -494
+rect 2080 -546 2554 -494
+rect -100 -560 2554 -546
+rect -100 -674 2554 -660
+rect -100 -726 1172 -674
+rect 1224 -726 2228 -674
+rect 2280 -726 2554 -674
+rect -100 -740 2554 -726
+rect -100 -894 2554 -880
+rect -100 -946 0 -894
+rect 200 -946 2554 -894
+rect -100 -960 2554 -946
+use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19_1
+timestamp 1797389170
+transform 1 0 108 0 1 231
+box -108 -257 108 257
+use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19R_1
+timestamp 1797389170
+transform 1 0 464 0 1 231
+box -108 -257 108 257
+use sky130_fd_pr__nfet_01v8_68AS9P  XMN20_1
+timestamp 1797389170
+transform 1 0 820 0 1 131
+box -108 -157 108 157
+use sky130_fd_pr__nfet_01v8_9CZFHV  XMN23_1
+timestamp 1797389170
+transform 1 0 1141 0 1 131
+box -73 -157 73 157
+use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18_1
+timestamp 1797389170
+transform 1 0 158 0 1 2554
+box -194 -298 194 264
+use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18R_1
+timestamp 1797389170
+transform 1 0 614 0 1 2554
+box -194 -298 194 264
+use sky130_fd_pr__pfet_01v8_JFL8K5  XMP21_1
+timestamp 1797389170
+transform 1 0 1020 0 1 2554
+box -144 -298 144 264
+use sky130_fd_pr__pfet_01v8_KCE4QQ  XMP22_1
+timestamp 1797389170
+transform 1 0 1341 0 1 2554
+box -109 -298 109 264
+<< labels >>
+flabel metal2 2474 1358 2554 1438 0 FreeSans 320 0 0 0 vdd
+port 1 nsew
+flabel metal2 2474 -960 2554 -880 0 FreeSans 320 0 0 0 vss
+port 2 nsew
+flabel metal2 2474 2925 2554 3005 0 FreeSans 320 0 0 0 in
+port 3 nsew
+flabel metal2 2474 3105 2554 3185 0 FreeSans 320 0 0 0 ref
+port 4 nsew
+flabel metal2 2474 3285 2554 3365 0 FreeSans 320 0 0 0 pb
+port 5 nsew
+flabel metal2 2474 -740 2554 -660 0 FreeSans 320 0 0 0 out
+port 6 nsew
+<< properties >>
+string hk_ports vdd 6.989999999999999 vss -4.6000000000000005 in 14.824999999999998 ref 15.724999999999998 pb 16.624999999999996 out -3.5000000000000004
+string hk_xb 12.77
+<< end >>
