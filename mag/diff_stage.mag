@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389169
+timestamp 1797389193
 << checkpaint >>
 rect -1360 5916 7508 6103
 rect -1460 2416 7508 5916
@@ -80,12 +80,12 @@ rect 720 3990 734 4042
 rect 786 3990 800 4042
 rect 720 3976 800 3990
 rect -40 3822 812 3836
-rect -40 3813 0 3822
-rect 200 3813 812 3822
+rect -40 3813 20 3822
+rect 260 3813 812 3822
 rect -40 3779 -20 3813
 rect 792 3779 812 3813
-rect -40 3770 0 3779
-rect 200 3770 812 3779
+rect -40 3770 20 3779
+rect 260 3770 812 3779
 rect -40 3756 812 3770
 rect 1030 3422 1110 3436
 rect 1030 3396 1044 3422
@@ -230,12 +230,12 @@ rect 5308 1484 5388 1498
 rect 5308 1432 5322 1484
 rect 5374 1432 5388 1484
 rect -40 1264 4460 1278
-rect -40 1255 0 1264
-rect 200 1255 4460 1264
+rect -40 1255 20 1264
+rect 260 1255 4460 1264
 rect -40 1221 -20 1255
 rect 4440 1221 4460 1255
-rect -40 1212 0 1221
-rect 200 1212 4460 1221
+rect -40 1212 20 1221
+rect 260 1212 4460 1221
 rect -40 1198 4460 1212
 rect 218 1064 298 1078
 rect 218 1038 232 1064
@@ -341,12 +341,12 @@ rect 5508 1264 5588 1278
 rect 5508 1212 5522 1264
 rect 5574 1212 5588 1264
 rect -40 -354 5148 -340
-rect -40 -363 0 -354
-rect 200 -363 5148 -354
+rect -40 -363 20 -354
+rect 260 -363 5148 -354
 rect -40 -397 -20 -363
 rect 5128 -397 5148 -363
-rect -40 -406 0 -397
-rect 200 -406 5148 -397
+rect -40 -406 20 -397
+rect 260 -406 5148 -397
 rect -40 -420 5148 -406
 rect 5508 -354 5588 1212
 rect 5508 -406 5522 -354
@@ -359,9 +359,9 @@ rect 5922 4777 5974 4829
 rect 278 4170 330 4222
 rect 5722 4170 5774 4222
 rect 734 3990 786 4042
-rect 0 3813 200 3822
-rect 0 3779 200 3813
-rect 0 3770 200 3779
+rect 20 3813 260 3822
+rect 20 3779 260 3813
+rect 20 3770 260 3779
 rect 1044 3370 1096 3422
 rect 588 3190 640 3242
 rect 1500 3370 1552 3422
@@ -390,9 +390,9 @@ rect 2722 1432 2774 1484
 rect 3178 1432 3230 1484
 rect 3634 1432 3686 1484
 rect 5322 1432 5374 1484
-rect 0 1255 200 1264
-rect 0 1221 200 1255
-rect 0 1212 200 1221
+rect 20 1255 260 1264
+rect 20 1221 260 1255
+rect 20 1212 260 1221
 rect 232 1012 284 1064
 rect 888 1012 940 1064
 rect 1544 1012 1596 1064
@@ -411,9 +411,9 @@ rect 4414 -186 4466 -134
 rect 5070 -186 5122 -134
 rect 5322 -186 5374 -134
 rect 5522 1212 5574 1264
-rect 0 -363 200 -354
-rect 0 -397 200 -363
-rect 0 -406 200 -397
+rect 20 -363 260 -354
+rect 20 -397 260 -363
+rect 20 -406 260 -397
 rect 5522 -406 5574 -354
 << metal2 >>
 rect -100 4829 6248 4843
@@ -433,8 +433,8 @@ rect 786 3990 5922 4042
 rect 5974 3990 6248 4042
 rect -100 3976 6248 3990
 rect -100 3822 6248 3836
-rect -100 3770 0 3822
-rect 200 3770 6248 3822
+rect -100 3770 20 3822
+rect 260 3770 6248 3822
 rect -100 3756 6248 3770
 rect -100 3422 6248 3436
 rect -100 3370 1044 3422
@@ -479,8 +479,8 @@ rect 3686 1432 5322 1484
 rect 5374 1432 6248 1484
 rect -100 1418 6248 1432
 rect -100 1264 6248 1278
-rect -100 1212 0 1264
-rect 200 1212 5522 1264
+rect -100 1212 20 1264
+rect 260 1212 5522 1264
 rect 5574 1212 6248 1264
 rect -100 1198 6248 1212
 rect -100 1064 6248 1078
@@ -507,80 +507,80 @@ rect 5122 -186 5322 -134
 rect 5374 -186 6248 -134
 rect -100 -200 6248 -186
 rect -100 -354 6248 -340
-rect -100 -406 0 -354
-rect 200 -406 5522 -354
+rect -100 -406 20 -354
+rect 260 -406 5522 -354
 rect 5574 -406 6248 -354
 rect -100 -420 6248 -406
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_1
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 614 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_2
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 1982 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_3
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 2894 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_4
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 3350 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_1
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 1070 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_2
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 1526 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_3
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 2438 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_4
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 3806 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__pfet_01v8_NC7TQM  XMP1_1
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 158 0 1 4492
 box -194 -198 194 164
 use sky130_fd_pr__pfet_01v8_NC7TQM  XMP2_1
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 614 0 1 4492
 box -194 -198 194 164
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_1
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 258 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_2
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 914 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_3
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 1570 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_4
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 2226 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_5
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 2882 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_6
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 3538 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_7
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 4194 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_8
-timestamp 1797389169
+timestamp 1797389193
 transform 1 0 4850 0 1 431
 box -258 -457 258 457
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389170
+timestamp 1797389194
 << checkpaint >>
 rect -1360 4078 3814 4805
 rect -1460 18 3814 4078
@@ -90,12 +90,12 @@ rect 1358 1592 1372 1644
 rect 1424 1592 1438 1644
 rect 1358 1578 1438 1592
 rect -40 1424 1454 1438
-rect -40 1415 0 1424
-rect 200 1415 1454 1424
+rect -40 1415 20 1424
+rect 260 1415 1454 1424
 rect -40 1381 -20 1415
 rect 1434 1381 1454 1415
-rect -40 1372 0 1381
-rect 200 1372 1454 1381
+rect -40 1372 20 1381
+rect 260 1372 1454 1381
 rect -40 1358 1454 1372
 rect 1101 1024 1181 1038
 rect 1101 972 1115 1024
@@ -179,12 +179,12 @@ rect 2214 -726 2228 -674
 rect 2280 -726 2294 -674
 rect 2214 -740 2294 -726
 rect -40 -894 1254 -880
-rect -40 -903 0 -894
-rect 200 -903 1254 -894
+rect -40 -903 20 -894
+rect 260 -903 1254 -894
 rect -40 -937 -20 -903
 rect 1234 -937 1254 -903
-rect -40 -946 0 -937
-rect 200 -946 1254 -937
+rect -40 -946 20 -937
+rect 260 -946 1254 -937
 rect -40 -960 1254 -946
 << via1 >>
 rect 1315 3479 1367 3531
@@ -197,9 +197,9 @@ rect 734 1952 786 2004
 rect 1090 1772 1142 1824
 rect 1628 2132 1680 2184
 rect 1372 1592 1424 1644
-rect 0 1415 200 1424
-rect 0 1381 200 1415
-rect 0 1372 200 1381
+rect 20 1415 260 1424
+rect 20 1381 260 1415
+rect 20 1372 260 1381
 rect 1115 972 1167 1024
 rect 794 792 846 844
 rect 82 612 134 664
@@ -218,9 +218,9 @@ rect 2028 -546 2080 -494
 rect 2228 1592 2280 1644
 rect 1172 -726 1224 -674
 rect 2228 -726 2280 -674
-rect 0 -903 200 -894
-rect 0 -937 200 -903
-rect 0 -946 200 -937
+rect 20 -903 260 -894
+rect 20 -937 260 -903
+rect 20 -946 260 -937
 << metal2 >>
 rect -100 3531 2554 3545
 rect -100 3479 1315 3531
@@ -260,8 +260,8 @@ rect 1424 1592 2228 1644
 rect 2280 1592 2554 1644
 rect -100 1578 2554 1592
 rect -100 1424 2554 1438
-rect -100 1372 0 1424
-rect 200 1372 2554 1424
+rect -100 1372 20 1424
+rect 260 1372 2554 1424
 rect -100 1358 2554 1372
 rect -100 1024 2554 1038
 rect -100 972 1115 1024
@@ -300,39 +300,39 @@ rect 1224 -726 2228 -674
 rect 2280 -726 2554 -674
 rect -100 -740 2554 -726
 rect -100 -894 2554 -880
-rect -100 -946 0 -894
-rect 200 -946 2554 -894
+rect -100 -946 20 -894
+rect 260 -946 2554 -894
 rect -100 -960 2554 -946
 use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 108 0 1 231
 box -108 -257 108 257
 use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19R_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 464 0 1 231
 box -108 -257 108 257
 use sky130_fd_pr__nfet_01v8_68AS9P  XMN20_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 820 0 1 131
 box -108 -157 108 157
 use sky130_fd_pr__nfet_01v8_9CZFHV  XMN23_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 1141 0 1 131
 box -73 -157 73 157
 use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 158 0 1 2554
 box -194 -298 194 264
 use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18R_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 614 0 1 2554
 box -194 -298 194 264
 use sky130_fd_pr__pfet_01v8_JFL8K5  XMP21_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 1020 0 1 2554
 box -144 -298 144 264
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XMP22_1
-timestamp 1797389170
+timestamp 1797389194
 transform 1 0 1341 0 1 2554
 box -109 -298 109 264
 << labels >>

@@ -193,7 +193,7 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
         set yt [expr {$ylo - $::HK_PITCH - 0.2}]
         dict set ybot $tnet $yt
         hk_tap_h $ttype [expr {$x1-0.3}] [expr {$x2+0.3}] $yt
-        lappend tracks [list $tnet $yt tap]
+        lappend tracks [list $tnet $yt tap $x1 $x2]
         set ylo $yt
     }
     set i 0; set ytopd {}
@@ -240,7 +240,8 @@ proc hk_tracks {tracks xa xb xj} {
         hk_rect m2 $xa [expr {$y-0.2}] $xb [expr {$y+0.2}]
         if {[lindex $t 2] eq "tap"} {
             # via1 row between tap m1 and its m2 track
-            hk_rect via1 [expr {$xa+0.5}] [expr {$y-0.13}] [expr {$xa+1.5}] [expr {$y+0.13}]
+            set tx [lindex $t 3]; set tx2 [expr {min([lindex $t 4], $tx+1.3)}]
+            hk_rect via1 [expr {$tx+0.1}] [expr {$y-0.13}] $tx2 [expr {$y+0.13}]
         }
         dict lappend bynet $n $y
     }
