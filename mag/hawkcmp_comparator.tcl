@@ -1,0 +1,104 @@
+# hawkcmp_comparator top: subcells in two columns facing a central metal3 routing
+# channel (right column mirrored), port tracks extended in metal2, via2 to metal3.
+source [file join [file dirname [info script]] hk_lib.tcl]
+hk_read_netlist
+set CELL hawkcmp_comparator
+# instances from the netlist: name cell {connections}
+set insts {}
+foreach line [split [exec cat [file join $::HK_ROOT netlist lvs hawkcmp_comparator.spice]] \n] {}
+set f [open [file join $::HK_ROOT netlist lvs hawkcmp_comparator.spice]]
+set cur ""
+while {[gets $f line] >= 0} {
+    set w [regexp -all -inline {\S+} $line]
+    if {[string tolower [lindex $w 0]] eq ".subckt"} {set cur [lindex $w 1]}
+    if {$cur eq $CELL && [string tolower [string index $line 0]] eq "x"} {
+        lappend insts [list [lindex $w 0] [lindex $w end] [lrange $w 1 end-1]]
+    }
+}
+close $f
+# per-cell bbox and port property
+foreach c {wilson_in diff_stage gain_stage bias} {
+    load $c
+    select top cell
+    set BB($c) [box values]
+    set PP($c) [property hk_ports]
+    set XB($c) [property hk_xb]
+}
+hk_load $CELL
+# left column: wilson instances and bias; right column (mirrored): the rest
+set left {}; set right {}
+foreach i $insts {
+    lassign $i n c conns
+    if {$c eq "wilson_in" || $c eq "bias"} {lappend left $i} else {lappend right $i}
+}
+set nets {}
+foreach i $insts { foreach n [lindex $i 2] { if {[lsearch $nets $n] < 0} {lappend nets $n} } }
+set XL 0.0
+set colx [dict create]
+set k 0
+foreach n $nets { dict set colx $n [expr {$XL + 1.2 + $k*1.5}]; incr k }
+set XR [expr {$XL + 1.2 + ($k-1)*1.5 + 1.2}]
+set vias {}
+proc place_col {lst side} {
+    global BB PP XB XL XR colx vias
+    set cury 0.0
+    foreach i $lst {
+        lassign $i n c conns
+        lassign $BB($c) bx1 by1 bx2 by2
+        set Y [expr {$cury - $by1}]
+        if {$side eq "L"} {
+            set X [expr {$XL - $XB($c)}]
+            box 0um 0um 0um 0um
+            getcell $c child 0 0 parent [hk_g $X]um [hk_g $Y]um
+        } else {
+            set X [expr {$XR + $XB($c)}]
+            box 0um 0um 0um 0um
+            getcell $c h child 0 0 parent [hk_g $X]um [hk_g $Y]um
+        }
+        identify $n
+        # connect ports: formal order from the subckt ports
+        foreach formal $::HK_PORTS($c) actual $conns {
+            set y [expr {$Y + [dict get $PP($c) $formal]}]
+            set cx [dict get $colx $actual]
+            if {$side eq "L"} {
+                hk_rect m2 [expr {$XL - 0.3}] [expr {$y-0.2}] [expr {$cx+0.3}] [expr {$y+0.2}]
+            } else {
+                hk_rect m2 [expr {$cx-0.3}] [expr {$y-0.2}] [expr {$XR + 0.3}] [expr {$y+0.2}]
+            }
+            hk_via2 $cx $y
+            lappend vias [list $actual $y]
+        }
+        set cury [expr {$cury + ($by2-$by1) + 2.0}]
+    }
+}
+place_col $left L
+place_col $right R
+# metal3 columns
+set span [dict create]
+foreach v $vias {
+    lassign $v n y
+    if {![dict exists $span $n]} {dict set span $n [list $y $y]}
+    lassign [dict get $span $n] a b
+    dict set span $n [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+}
+dict for {n ab} $span {
+    lassign $ab a b
+    if {$b - $a < 2.0} {set b [expr {$a + 2.0}]}
+    set cx [dict get $colx $n]
+    hk_rect m3 [expr {$cx-0.3}] [expr {$a-0.3}] [expr {$cx+0.3}] [expr {$b+0.3}]
+    dict set span $n [list $a $b]
+}
+# top-level pins on metal3 (top-cell geometry)
+set i 0
+foreach p $::HK_PORTS($CELL) {
+    incr i
+    lassign [dict get $span $p] a b
+    set cx [dict get $colx $p]
+    box [hk_g [expr {$cx-0.3}]]um [hk_g [expr {$b-0.3}]]um [hk_g [expr {$cx+0.3}]]um [hk_g [expr {$b+0.3}]]um
+    label $p FreeSans 0.3 0 0 0 c metal3
+    port make $i
+}
+hk_finish $CELL
+set bb [hk_cellbbox]
+puts "hawkcmp_comparator: bbox $bb size [format %.2f [expr {[lindex $bb 2]-[lindex $bb 0]}]] x [format %.2f [expr {[lindex $bb 3]-[lindex $bb 1]}]]"
+quit -noprompt
