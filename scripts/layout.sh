@@ -1,0 +1,14 @@
+#!/bin/bash
+# make layout: run mag/<cell>.tcl for every cell (subcells first); fail on any Tcl error.
+set -euo pipefail
+. "$(dirname "$0")/layout_common.sh"
+[ -s "$ROOT/netlist/lvs/$TOP.spice" ] || { echo "ERROR: run make netlist-lvs first" >&2; exit 1; }
+for c in $CELLS; do
+  log="$REP/layout_$c.log"
+  HKS="$ROOT/mag/$c.tcl" magic_b "$ROOT/scripts/layout_run.tcl" >"$log" 2>&1 || true
+  if grep -q "HK_ERROR\|Cell not saved\|Can't rename" "$log" || ! grep -q "^$c:" "$log"; then
+    cat "$log" >&2; echo "ERROR: layout of $c failed" >&2; exit 1; fi
+  grep "^$c:" "$log"
+done
+grep "^$TOP:" "$REP/layout_$TOP.log" > "$REP/area.txt"
+"$ROOT/scripts/layout_summary.sh"
