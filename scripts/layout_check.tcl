@@ -1,0 +1,112 @@
+# layout-check: reads mag/*.mag (or the directory in argv) and checks the matching structures:
+#  - diff pair MN1/MN2 common-centroid with dummy gates at both ends (diff_stage)
+#  - Wilson M1/M2 and M4/M3 interdigitated (B fingers inside A fingers, same centroid), dummies at ends
+#  - p-tap guard ring (psubdiff) closed around each input mirror (wilson_in), top uses 2 of them
+# Prints the order strings and ring bbox; exits 1 on any failure.
+set dir [lindex $argv 0]
+set fails 0
+proc fail {m} { global fails; incr fails; puts "FAIL: $m" }
+proc readmag {f} {
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set sc 0.01; if {[regexp {magscale 1 2} $txt]} {set sc 0.005}
+    set layer ""; set uses {}; set rects [dict create]; set cur ""
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell inst]} {set cur [list $cell $inst]; set layer ""; continue}
+        if {$cur ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f]} {
+            lappend uses [list {*}$cur [expr {$c*$sc}] [expr {$f*$sc}]]; set cur ""; continue
+        }
+        if {$layer ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1*$sc}] [expr {$y1*$sc}] [expr {$x2*$sc}] [expr {$y2*$sc}]]
+        }
+    }
+    return [list $uses $rects]
+}
+# fingers: list of {tag x y}; returns order string with D for dummy poly stripes at the ends
+proc order_of {fingers rects} {
+    set fingers [lsort -real -index 1 $fingers]
+    set xs [lmap f $fingers {lindex $f 1}]; set ys [lmap f $fingers {lindex $f 2}]
+    set xmin [tcl::mathfunc::min {*}$xs]; set xmax [tcl::mathfunc::max {*}$xs]
+    set y [lindex $ys 0]
+    set dl 0; set dr 0
+    if {[dict exists $rects poly]} {
+        foreach r [dict get $rects poly] {
+            lassign $r x1 y1 x2 y2
+            if {$y1 > $y || $y2 < $y} continue
+            set xc [expr {($x1+$x2)/2.0}]
+            if {$xc < $xmin && $xmin - $xc < 5.0} {incr dl}
+            if {$xc > $xmax && $xc - $xmax < 5.0} {incr dr}
+        }
+    }
+    set s [string repeat D $dl]
+    foreach f $fingers { append s [lindex $f 0] }
+    append s [string repeat D $dr]
+    return $s
+}
+proc centroid {fingers tag} {
+    set s 0; set n 0
+    foreach f $fingers { if {[lindex $f 0] eq $tag} { set s [expr {$s+[lindex $f 1]}]; incr n } }
+    return [expr {$n ? $s/$n : 1e9}]
+}
+proc check_row {name fingers rects mode} {
+    set o [order_of $fingers $rects]
+    puts "$name order: $o"
+    if {![regexp {^D+[AB]+D+$} $o]} { fail "$name: no dummies at both ends" }
+    set core [string map {D ""} $o]
+    set ca [centroid $fingers A]; set cb [centroid $fingers B]
+    if {abs($ca-$cb) > 0.02} { fail "$name: centroids differ (A [format %.3f $ca], B [format %.3f $cb])" }
+    if {$mode eq "cc"} {
+        if {[string length [string map {B ""} $core]] != [string length [string map {A ""} $core]]} { fail "$name: unequal finger counts" }
+        set rv [string reverse $core]
+        if {$rv ne $core && $rv ne [string map {A B B A} $core]} { fail "$name: order not (anti)symmetric" }
+    } else {
+        if {![regexp {^A+(B+A+)+$} $core]} { fail "$name: B fingers not interdigitated inside A fingers" }
+    }
+}
+# ---- diff pair
+lassign [readmag [file join $dir diff_stage.mag]] uses rects
+set F {}
+foreach u $uses {
+    lassign $u c i x y
+    if {[string match XMN1_* $i]} {lappend F [list A $x $y]}
+    if {[string match XMN2_* $i]} {lappend F [list B $x $y]}
+}
+if {[llength $F] < 2} { fail "diff pair fingers not found" } else { check_row "diff pair MN1(A)/MN2(B)" $F $rects cc }
+# ---- wilson
+lassign [readmag [file join $dir wilson_in.mag]] uses rects
+foreach {row label} {r1 "wilson M1(A)/M2(B)" r2 "wilson M4(A)/M3(B)"} {
+    set F {}
+    foreach u $uses {
+        lassign $u c i x y
+        if {[regexp "^${row}(\[AB\])\\d+$" $i -> t]} {lappend F [list $t $x $y]}
+    }
+    if {[llength $F] < 2} { fail "$label fingers not found" } else { check_row $label $F $rects id }
+}
+# ---- guard ring: psubdiff sides enclosing all device instances of wilson_in
+set xs {}; set ys {}
+foreach u $uses { lappend xs [lindex $u 2]; lappend ys [lindex $u 3] }
+set dx1 [expr {[tcl::mathfunc::min {*}$xs]-0.5}]; set dx2 [expr {[tcl::mathfunc::max {*}$xs]+0.5}]
+set dy1 [expr {[tcl::mathfunc::min {*}$ys]-0.5}]; set dy2 [expr {[tcl::mathfunc::max {*}$ys]+0.5}]
+set sides {L 0 R 0 B 0 T 0}
+set rb {1e9 1e9 -1e9 -1e9}
+if {[dict exists $rects psubdiff]} {
+    foreach r [dict get $rects psubdiff] {
+        lassign $r x1 y1 x2 y2
+        if {$x2 < $dx1 && $y1 <= $dy1 && $y2 >= $dy2} {dict set sides L 1}
+        if {$x1 > $dx2 && $y1 <= $dy1 && $y2 >= $dy2} {dict set sides R 1}
+        if {$y2 < $dy1 && $x1 <= $dx1 && $x2 >= $dx2} {dict set sides B 1}
+        if {$y1 > $dy2 && $x1 <= $dx1 && $x2 >= $dx2} {dict set sides T 1}
+        set rb [list [expr {min([lindex $rb 0],$x1)}] [expr {min([lindex $rb 1],$y1)}] [expr {max([lindex $rb 2],$x2)}] [expr {max([lindex $rb 3],$y2)}]]
+    }
+}
+set ok [expr {[dict get $sides L] && [dict get $sides R] && [dict get $sides B] && [dict get $sides T]}]
+if {![dict exists $rects psubdiffcont]} {set ok 0}
+if {$ok} {
+    puts "wilson_in guard ring (p-tap) bbox: [lmap v $rb {format %.3f $v}] um, encloses devices [format {%.2f %.2f %.2f %.2f} $dx1 $dy1 $dx2 $dy2]"
+} else { fail "wilson_in: p-tap guard ring missing or open (sides $sides)" }
+lassign [readmag [file join $dir hawkcmp_comparator.mag]] uses rects
+set nw 0; foreach u $uses { if {[lindex $u 0] eq "wilson_in"} {incr nw} }
+puts "top: $nw wilson_in instances (each with its own ring)"
+if {$nw != 2} { fail "top does not place 2 wilson_in" }
+if {$fails} { puts "layout-check: FAIL ($fails)"; exit 1 }
+puts "layout-check: PASS"
