@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389228
+timestamp 1797389277
 << checkpaint >>
 rect -1360 5916 7508 6103
 rect -1460 2416 7508 5916
@@ -512,75 +512,75 @@ rect 260 -406 5522 -354
 rect 5574 -406 6248 -354
 rect -100 -420 6248 -406
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 614 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1982 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_3
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2894 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_4
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 3350 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1070 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1526 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_3
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2438 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_4
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 3806 0 1 2509
 box -158 -557 158 557
 use sky130_fd_pr__pfet_01v8_NC7TQM  XMP1_1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 158 0 1 4492
 box -194 -198 194 164
 use sky130_fd_pr__pfet_01v8_NC7TQM  XMP2_1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 614 0 1 4492
 box -194 -198 194 164
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 258 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 914 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_3
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1570 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_4
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2226 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_5
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2882 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_6
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 3538 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_7
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 4194 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_8
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 4850 0 1 431
 box -258 -457 258 457
 << labels >>

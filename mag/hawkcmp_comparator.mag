@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389229
+timestamp 1797389278
 << checkpaint >>
 rect -5372 13690 1260 15508
 rect -5372 12092 1560 13690
@@ -277,23 +277,23 @@ rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
 use bias  xb
-timestamp 1797389229
+timestamp 1797389278
 transform 1 0 -2112 0 1 10332
 box -2000 -380 2112 3916
 use diff_stage  xd
-timestamp 1797389228
+timestamp 1797389277
 transform -1 0 9728 0 1 440
 box -200 -440 6248 4843
 use gain_stage  xg
-timestamp 1797389228
+timestamp 1797389278
 transform -1 0 6034 0 1 6663
 box -200 -980 2554 3545
 use wilson_in  xw1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 -5732 0 1 800
 box -360 -800 5732 3776
 use wilson_in  xw2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 -5732 0 1 5776
 box -360 -800 5732 3776
 << labels >>

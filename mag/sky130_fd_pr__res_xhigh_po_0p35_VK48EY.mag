@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389229
+timestamp 1797389278
 << checkpaint >>
 rect -1295 -3176 1295 3176
 << xpolycontact >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389228
+timestamp 1797389277
 << checkpaint >>
 rect -1620 4796 6812 5036
 rect -1620 -1820 6992 4796
@@ -444,43 +444,43 @@ rect 3318 -546 5026 -494
 rect 5078 -546 5732 -494
 rect -340 -560 5732 -546
 use sky130_fd_pr__nfet_01v8_AUYX3U  r1A1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 914 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  r1A2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1570 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  r1A3
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2882 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  r1A4
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 3538 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  r1B1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2226 0 1 431
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_6LVX34  r2A1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 614 0 1 2709
 box -158 -457 158 457
 use sky130_fd_pr__nfet_01v8_6LVX34  r2A2
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1070 0 1 2709
 box -158 -457 158 457
 use sky130_fd_pr__nfet_01v8_6LVX34  r2A3
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1982 0 1 2709
 box -158 -457 158 457
 use sky130_fd_pr__nfet_01v8_6LVX34  r2A4
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 2438 0 1 2709
 box -158 -457 158 457
 use sky130_fd_pr__nfet_01v8_6LVX34  r2B1
-timestamp 1797389228
+timestamp 1797389277
 transform 1 0 1526 0 1 2709
 box -158 -457 158 457
 << labels >>
