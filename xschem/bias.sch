@@ -11,7 +11,7 @@ C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=nb}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=pb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -100 0 0 {name=R1
-L=60
+L=80
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

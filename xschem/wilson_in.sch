@@ -48,8 +48,8 @@ C {lab_pin.sym} 280 100 0 1 {name=p_M2_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 320 130 0 0 {name=p_M2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=p_M2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M4
-L=1
-W=16
+L=0.5
+W=32
 nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -66,8 +66,8 @@ C {lab_pin.sym} -20 -100 0 1 {name=p_M4_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=p_M4_S sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -100 0 0 {name=p_M4_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M3
-L=1
-W=4
+L=0.5
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Mismatch offset: one Monte Carlo draw per iteration, fixed seed, trip - I2} -300 -500 0 0 0.4 0.4 {}
+C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
+C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=i1}
+C {lab_pin.sym} -80 20 0 1 {name=l3 sig_type=std_logic lab=i2}
+C {lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=out}
+C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
+.include CACE\{DUT_path\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.option TEMP=CACE\{temperature\}
+* input currents come from their own supply so that i(Vvdd) is the block's current only
+Vsrc vsrc 0 2.5
+Vvss vss 0 0
+Vvdd vdd 0 CACE\{Vvdd\}
+I1 vsrc i1 0
+I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
+.control
+setseed CACE[CACE\{seed\}+CACE\{iterations\}]
+mc_source
+dc I1 CACE[(CACE\{i2\}-3)*1e-6] CACE[(CACE\{i2\}+3)*1e-6] 5n
+meas dc trip when v(out)=CACE[CACE\{Vvdd\}/2] cross=1
+let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
+echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

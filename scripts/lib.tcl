@@ -1,0 +1,58 @@
+# Shared helpers for the flow scripts: datasheet reading, PVT sets, results files.
+proc die {msg {code 2}} { puts stderr "ERROR: $msg"; exit $code }
+
+proc read_datasheet {path} {
+    if {![file exists $path]} { die "datasheet $path not found" }
+    if {[catch {exec python3 [file join [file dirname [info script]] ds2tcl.py] $path} txt]} { die $txt }
+    set ds [lindex $txt 0]
+    dict for {name p} [dict get $ds parameters] {
+        if {![dict exists $p spec]} { die "datasheet row '$name' has no spec (no limit)" }
+        set spec [dict get $p spec]
+        set haslim 0
+        foreach k {minimum maximum} {
+            if {[dict exists $spec $k value]} {
+                set v [dict get $spec $k value]
+                if {$v ne "any" && ![string is double -strict $v]} { die "datasheet row '$name': $k limit '$v' is not a number" }
+                set haslim 1
+            }
+        }
+        if {!$haslim} { die "datasheet row '$name' has no minimum or maximum limit" }
+    }
+    return $ds
+}
+
+# PVT points as {corner vdd temp}. short = what CI runs; full = sign-off.
+proc pvt_set {which} {
+    switch -- $which {
+        short { return {{tt 1.8 27} {ss 1.62 125} {ff 1.98 -40}} }
+        full {
+            set l {}
+            foreach c {tt ss ff sf fs} { foreach v {1.62 1.8 1.98} { foreach t {-40 27 125} { lappend l [list $c $v $t] } } }
+            return $l
+        }
+        default { die "unknown run set '$which' (use short or full)" }
+    }
+}
+proc check_corner {c} {
+    if {$c ni {tt ss ff sf fs}} { die "unknown corner '$c' (valid: tt ss ff sf fs)" }
+}
+# Monte Carlo corners: tt plus the two extremes
+proc mc_set {which} { return {{tt 1.8 27} {ss 1.62 125} {ff 1.98 -40}} }
+proc mc_runs {which} { return [expr {$which eq "full" ? 40 : 10}] }
+
+# results file: one line per simulation: param <TAB> key=val ... <TAB> values
+proc read_results {path} {
+    if {![file exists $path]} { die "results file $path not found" }
+    set f [open $path]; set rows {}
+    while {[gets $f line] >= 0} {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set parts [split $line \t]
+        if {[llength $parts] != 3} { die "malformed results line in $path: $line" }
+        lassign $parts p conds vals
+        set cd {}
+        foreach kv $conds { lassign [split $kv =] k v; dict set cd $k $v }
+        lappend rows [list $p $cd $vals]
+    }
+    close $f
+    return $rows
+}
