@@ -4,7 +4,7 @@
 # Writes build/results/<source>_<set>.txt (one line per simulation) for datasheet.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-set short -source schematic -params {} -jobs 0 -datasheet cace/hawkcmp_comparator.yaml}
+array set opt {-set short -source schematic -params {} -jobs 0 -corners {} -datasheet cace/hawkcmp_comparator.yaml}
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {![info exists env(PDK_ROOT)] || ![file exists $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice]} {
     die "PDK_ROOT unset or without sky130A (set PDK_ROOT=/opt/pdk)" }
@@ -13,6 +13,11 @@ set ds [read_datasheet [file join $root $opt(-datasheet)]]
 set dut [file join $root netlist $opt(-source) hawkcmp_comparator.spice]
 if {![file exists $dut]} { die "DUT netlist $dut missing (run make netlist / make pex first)" }
 set pvts [pvt_set $opt(-set)]
+# -corners restricts the run to some process corners (e.g. "tt ss")
+if {$opt(-corners) ne {}} {
+    foreach c $opt(-corners) { check_corner $c }
+    set pvts [lmap pt $pvts {expr {[lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
+}
 if {$opt(-jobs) == 0} { set opt(-jobs) [exec nproc] }
 set simroot [file join $root build sim $opt(-source)_$opt(-set)]
 file delete -force $simroot; file mkdir $simroot
@@ -86,7 +91,7 @@ dict for {name p} [dict get $ds parameters] {
     }
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {
-        set points [mc_set $opt(-set)]
+        set points [lmap pt [mc_set $opt(-set)] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
         dict set extra iterations [cond_values [dict create minimum 1 maximum [mc_runs $opt(-set)] stepsize 1]]
     } else { set points $pvts }
     foreach pt $points {

@@ -23,7 +23,7 @@ I1 vsrc i1 PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 Cload out vss 20f
 .control
-tran 0.02n 180n
+tran 0.05n 180n
 * input edge midpoints: 20.1 ns (rising) and 100.3 ns (falling)
 meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=20n
 meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=100.2n

@@ -24,7 +24,7 @@ I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
 setseed CACE[CACE\{seed\}+CACE\{iterations\}]
 mc_source
-dc I1 CACE[(CACE\{i2\}-3)*1e-6] CACE[(CACE\{i2\}+3)*1e-6] 5n
+dc I1 CACE[(CACE\{i2\}-3)*1e-6] CACE[(CACE\{i2\}+3)*1e-6] 10n
 meas dc trip when v(out)=CACE[CACE\{Vvdd\}/2] cross=1
 let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
 echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
