@@ -142,7 +142,7 @@ parameters:
     only_corner: tt
     spec:
       maximum:
-        value: 35
+        value: 20
         fail: true
     tool:
       ngspice:
@@ -164,7 +164,7 @@ parameters:
     except_corner: tt
     spec:
       maximum:
-        value: 50
+        value: 25
         fail: true
     tool:
       ngspice:
@@ -201,7 +201,7 @@ parameters:
     brief: 10
     spec:
       maximum:
-        value: 20
+        value: 25
         fail: true
     tool:
       ngspice:
@@ -331,7 +331,7 @@ parameters:
     brief: 300
     spec:
       maximum:
-        value: 1500
+        value: 1000
         fail: true
         calculation: 3sigma
     monte_carlo: true
@@ -345,10 +345,8 @@ parameters:
       seed:
         enumerate: [12345]
       iterations:
-        minimum: 1
-        maximum: 40
-        step: linear
-        stepsize: 1
+        description: number of draws, looped inside one deck (40 at sign-off, 10 in CI)
+        enumerate: [40]
 
   area:
     description: Layout bounding box area

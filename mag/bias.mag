@@ -1,9 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389278
+timestamp 1797393128
 << checkpaint >>
-rect -3095 4365 695 5176
+rect -3095 4365 695 6176
 rect -3260 -1640 3372 4365
 << nwell >>
 rect -200 1918 416 2918
@@ -34,8 +34,8 @@ rect -40 6 1212 23
 rect -20 2021 236 2055
 rect -20 23 1192 57
 << metal1 >>
-rect -1825 3489 -1375 3569
-rect -1025 3489 -575 3569
+rect -1825 4489 -1375 4569
+rect -1025 4489 -575 4569
 rect 68 3091 148 3105
 rect 68 3065 82 3091
 rect 62 3039 82 3065
@@ -74,7 +74,7 @@ rect 718 1612 888 1638
 rect 940 1638 954 1664
 rect 1372 1664 1452 1678
 rect 940 1612 1110 1638
-rect 718 1068 1110 1612
+rect 718 1468 1110 1612
 rect 1372 1612 1386 1664
 rect 1438 1612 1452 1664
 rect -1840 -134 -1760 511
@@ -193,32 +193,32 @@ rect -2000 -366 -626 -314
 rect -574 -366 1786 -314
 rect 1838 -366 2112 -314
 rect -2000 -380 2112 -366
-use sky130_fd_pr__res_xhigh_po_0p35_VK48EY  R1_0
-timestamp 1797389278
-transform 1 0 -1800 0 1 2000
-box -35 -1916 35 1916
-use sky130_fd_pr__res_xhigh_po_0p35_VK48EY  R1_1
-timestamp 1797389278
-transform 1 0 -1400 0 1 2000
-box -35 -1916 35 1916
-use sky130_fd_pr__res_xhigh_po_0p35_VK48EY  R1_2
-timestamp 1797389278
-transform 1 0 -1000 0 1 2000
-box -35 -1916 35 1916
-use sky130_fd_pr__res_xhigh_po_0p35_VK48EY  R1_3
-timestamp 1797389278
-transform 1 0 -600 0 1 2000
-box -35 -1916 35 1916
+use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_0
+timestamp 1797393128
+transform 1 0 -1800 0 1 2500
+box -35 -2416 35 2416
+use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_1
+timestamp 1797393128
+transform 1 0 -1400 0 1 2500
+box -35 -2416 35 2416
+use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_2
+timestamp 1797393128
+transform 1 0 -1000 0 1 2500
+box -35 -2416 35 2416
+use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_3
+timestamp 1797393128
+transform 1 0 -600 0 1 2500
+box -35 -2416 35 2416
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMNB_1
-timestamp 1797389278
+timestamp 1797393128
 transform 1 0 258 0 1 1031
 box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_UNELRS  XMNPB_1
-timestamp 1797389278
-transform 1 0 914 0 1 831
-box -258 -257 258 257
+use sky130_fd_pr__nfet_01v8_AUYX3U  XMNPB_1
+timestamp 1797393128
+transform 1 0 914 0 1 1031
+box -258 -457 258 457
 use sky130_fd_pr__pfet_01v8_JFL8K5  XMPB_1
-timestamp 1797389278
+timestamp 1797393128
 transform 1 0 108 0 1 2654
 box -144 -298 144 264
 << labels >>
@@ -232,6 +232,6 @@ flabel metal2 2032 220 2112 300 0 FreeSans 320 0 0 0 pb
 port 4 nsew
 << properties >>
 string hk_ports vdd 10.190000000000001 vss 0.2 nb 2.1999999999999997 pb 1.3
-string hk_res 4 x 15.0
+string hk_res 4 x 20.0
 string hk_xb 10.56
 << end >>

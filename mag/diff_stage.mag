@@ -1,290 +1,290 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389277
+timestamp 1797393127
 << checkpaint >>
-rect -1360 5916 7508 6103
-rect -1460 2416 7508 5916
-rect -1360 -1680 7508 2416
+rect -1360 6816 7508 7003
+rect -1460 2316 7508 6816
+rect -1360 -1680 7508 2316
 rect -1320 -1700 6428 -1680
 << nwell >>
-rect -200 3676 972 4656
+rect -200 3576 972 5556
 << psubdiff >>
-rect -60 1255 4480 1298
-rect -60 1221 -20 1255
-rect 4440 1221 4480 1255
-rect -60 1178 4480 1221
+rect -60 1655 4480 1698
+rect -60 1621 -20 1655
+rect 4440 1621 4480 1655
+rect -60 1578 4480 1621
 rect -60 -363 5168 -320
 rect -60 -397 -20 -363
 rect 5128 -397 5168 -363
 rect -60 -440 5168 -397
 << nsubdiff >>
-rect -60 3813 832 3856
-rect -60 3779 -20 3813
-rect 792 3779 832 3813
-rect -60 3736 832 3779
+rect -60 3713 832 3756
+rect -60 3679 -20 3713
+rect 792 3679 832 3713
+rect -60 3636 832 3679
 << psubdiffcont >>
-rect -20 1221 4440 1255
+rect -20 1621 4440 1655
 rect -20 -397 5128 -363
 << nsubdiffcont >>
-rect -20 3779 792 3813
+rect -20 3679 792 3713
 << poly >>
-rect 58 1952 258 3004
-rect 4162 1952 4362 3004
+rect 58 2352 258 2904
+rect 4162 2352 4362 2904
 << locali >>
-rect -40 3813 812 3830
-rect -40 3779 -20 3813
-rect 792 3779 812 3813
-rect -40 3762 812 3779
-rect -40 1255 4460 1272
-rect -40 1221 -20 1255
-rect 4440 1221 4460 1255
-rect -40 1204 4460 1221
+rect -40 3713 812 3730
+rect -40 3679 -20 3713
+rect 792 3679 812 3713
+rect -40 3662 812 3679
+rect -40 1655 4460 1672
+rect -40 1621 -20 1655
+rect 4440 1621 4460 1655
+rect -40 1604 4460 1621
 rect -40 -363 5148 -346
 rect -40 -397 -20 -363
 rect 5128 -397 5148 -363
 rect -40 -414 5148 -397
 << viali >>
-rect -20 3779 792 3813
-rect -20 1221 4440 1255
+rect -20 3679 792 3713
+rect -20 1621 4440 1655
 rect -20 -397 5128 -363
 << metal1 >>
-rect 118 4829 198 4843
-rect 118 4803 132 4829
-rect 62 4777 132 4803
-rect 184 4803 198 4829
-rect 574 4829 654 4843
-rect 574 4803 588 4829
-rect 184 4777 254 4803
-rect 62 4633 254 4777
-rect 518 4777 588 4803
-rect 640 4803 654 4829
-rect 5908 4829 5988 4843
-rect 640 4777 710 4803
-rect 518 4633 710 4777
-rect 5908 4777 5922 4829
-rect 5974 4777 5988 4829
-rect 6 3836 52 4356
-rect 264 4236 310 4356
-rect 264 4222 344 4236
-rect 264 4170 278 4222
-rect 330 4170 344 4222
-rect 264 4156 344 4170
-rect 462 3836 508 4356
-rect 720 4056 766 4356
-rect 5708 4222 5788 4236
-rect 5708 4170 5722 4222
-rect 5774 4170 5788 4222
-rect 720 4042 800 4056
-rect 720 3990 734 4042
-rect 786 3990 800 4042
-rect 720 3976 800 3990
-rect -40 3822 812 3836
-rect -40 3813 20 3822
-rect 260 3813 812 3822
-rect -40 3779 -20 3813
-rect 792 3779 812 3813
-rect -40 3770 20 3779
-rect 260 3770 812 3779
-rect -40 3756 812 3770
-rect 1030 3422 1110 3436
-rect 1030 3396 1044 3422
-rect 974 3370 1044 3396
-rect 1096 3396 1110 3422
-rect 1486 3422 1566 3436
-rect 1486 3396 1500 3422
-rect 1096 3370 1166 3396
-rect 574 3242 654 3256
-rect 574 3216 588 3242
-rect 518 3190 588 3216
-rect 640 3216 654 3242
-rect 640 3190 710 3216
-rect 518 3046 710 3190
-rect 974 3046 1166 3370
-rect 1430 3370 1500 3396
-rect 1552 3396 1566 3422
-rect 2398 3422 2478 3436
-rect 2398 3396 2412 3422
-rect 1552 3370 1622 3396
-rect 1430 3046 1622 3370
-rect 2342 3370 2412 3396
-rect 2464 3396 2478 3422
-rect 3766 3422 3846 3436
-rect 3766 3396 3780 3422
-rect 2464 3370 2534 3396
-rect 1942 3242 2022 3256
-rect 1942 3216 1956 3242
-rect 1886 3190 1956 3216
-rect 2008 3216 2022 3242
-rect 2008 3190 2078 3216
-rect 1886 3046 2078 3190
-rect 2342 3046 2534 3370
-rect 3710 3370 3780 3396
-rect 3832 3396 3846 3422
-rect 3832 3370 3902 3396
-rect 2854 3242 2934 3256
-rect 2854 3216 2868 3242
-rect 2798 3190 2868 3216
-rect 2920 3216 2934 3242
-rect 3310 3242 3390 3256
-rect 3310 3216 3324 3242
-rect 2920 3190 2990 3216
-rect 2798 3046 2990 3190
-rect 3254 3190 3324 3216
-rect 3376 3216 3390 3242
-rect 3376 3190 3446 3216
-rect 3254 3046 3446 3190
-rect 3710 3046 3902 3370
-rect 462 1498 508 1978
-rect 720 1858 766 1978
-rect 720 1844 800 1858
-rect 720 1792 734 1844
-rect 786 1792 800 1844
-rect 720 1778 800 1792
-rect 918 1498 964 1978
-rect 1176 1678 1222 1978
-rect 1176 1664 1256 1678
-rect 1176 1612 1190 1664
-rect 1242 1612 1256 1664
-rect 1176 1598 1256 1612
-rect 1374 1498 1420 1978
-rect 1632 1678 1678 1978
-rect 1632 1664 1712 1678
-rect 1632 1612 1646 1664
-rect 1698 1612 1712 1664
-rect 1632 1598 1712 1612
-rect 1830 1498 1876 1978
-rect 2088 1858 2134 1978
-rect 2088 1844 2168 1858
-rect 2088 1792 2102 1844
-rect 2154 1792 2168 1844
-rect 2088 1778 2168 1792
-rect 2286 1498 2332 1978
-rect 2544 1678 2590 1978
-rect 2544 1664 2624 1678
-rect 2544 1612 2558 1664
-rect 2610 1612 2624 1664
-rect 2544 1598 2624 1612
-rect 2742 1498 2788 1978
-rect 3000 1858 3046 1978
-rect 3000 1844 3080 1858
-rect 3000 1792 3014 1844
-rect 3066 1792 3080 1844
-rect 3000 1778 3080 1792
-rect 3198 1498 3244 1978
-rect 3456 1858 3502 1978
-rect 3456 1844 3536 1858
-rect 3456 1792 3470 1844
-rect 3522 1792 3536 1844
-rect 3456 1778 3536 1792
-rect 3654 1498 3700 1978
-rect 3912 1678 3958 1978
-rect 5708 1844 5788 4170
-rect 5708 1792 5722 1844
-rect 5774 1792 5788 1844
-rect 5708 1778 5788 1792
-rect 5908 4042 5988 4777
-rect 5908 3990 5922 4042
-rect 5974 3990 5988 4042
-rect 3912 1664 3992 1678
-rect 3912 1612 3926 1664
-rect 3978 1612 3992 1664
-rect 3912 1598 3992 1612
-rect 5908 1664 5988 3990
-rect 5908 1612 5922 1664
-rect 5974 1612 5988 1664
-rect 5908 1598 5988 1612
-rect 428 1484 508 1498
-rect 428 1432 442 1484
-rect 494 1432 508 1484
-rect 428 1418 508 1432
-rect 884 1484 964 1498
-rect 884 1432 898 1484
-rect 950 1432 964 1484
-rect 884 1418 964 1432
-rect 1340 1484 1420 1498
-rect 1340 1432 1354 1484
-rect 1406 1432 1420 1484
-rect 1340 1418 1420 1432
-rect 1796 1484 1876 1498
-rect 1796 1432 1810 1484
-rect 1862 1432 1876 1484
-rect 1796 1418 1876 1432
-rect 2252 1484 2332 1498
-rect 2252 1432 2266 1484
-rect 2318 1432 2332 1484
-rect 2252 1418 2332 1432
-rect 2708 1484 2788 1498
-rect 2708 1432 2722 1484
-rect 2774 1432 2788 1484
-rect 2708 1418 2788 1432
-rect 3164 1484 3244 1498
-rect 3164 1432 3178 1484
-rect 3230 1432 3244 1484
-rect 3164 1418 3244 1432
-rect 3620 1484 3700 1498
-rect 3620 1432 3634 1484
-rect 3686 1432 3700 1484
-rect 3620 1418 3700 1432
-rect 5308 1484 5388 1498
-rect 5308 1432 5322 1484
-rect 5374 1432 5388 1484
-rect -40 1264 4460 1278
-rect -40 1255 20 1264
-rect 260 1255 4460 1264
-rect -40 1221 -20 1255
-rect 4440 1221 4460 1255
-rect -40 1212 20 1221
-rect 260 1212 4460 1221
-rect -40 1198 4460 1212
-rect 218 1064 298 1078
-rect 218 1038 232 1064
-rect 62 1012 232 1038
-rect 284 1038 298 1064
-rect 874 1064 954 1078
-rect 874 1038 888 1064
-rect 284 1012 454 1038
-rect 62 868 454 1012
-rect 718 1012 888 1038
-rect 940 1038 954 1064
-rect 1530 1064 1610 1078
-rect 1530 1038 1544 1064
-rect 940 1012 1110 1038
-rect 718 868 1110 1012
-rect 1374 1012 1544 1038
-rect 1596 1038 1610 1064
-rect 2186 1064 2266 1078
-rect 2186 1038 2200 1064
-rect 1596 1012 1766 1038
-rect 1374 868 1766 1012
-rect 2030 1012 2200 1038
-rect 2252 1038 2266 1064
-rect 2842 1064 2922 1078
-rect 2842 1038 2856 1064
-rect 2252 1012 2422 1038
-rect 2030 868 2422 1012
-rect 2686 1012 2856 1038
-rect 2908 1038 2922 1064
-rect 3498 1064 3578 1078
-rect 3498 1038 3512 1064
-rect 2908 1012 3078 1038
-rect 2686 868 3078 1012
-rect 3342 1012 3512 1038
-rect 3564 1038 3578 1064
-rect 4154 1064 4234 1078
-rect 4154 1038 4168 1064
-rect 3564 1012 3734 1038
-rect 3342 868 3734 1012
-rect 3998 1012 4168 1038
-rect 4220 1038 4234 1064
-rect 4810 1064 4890 1078
-rect 4810 1038 4824 1064
-rect 4220 1012 4390 1038
-rect 3998 868 4390 1012
-rect 4654 1012 4824 1038
-rect 4876 1038 4890 1064
-rect 4876 1012 5046 1038
-rect 4654 868 5046 1012
+rect 118 5729 198 5743
+rect 118 5703 132 5729
+rect 62 5677 132 5703
+rect 184 5703 198 5729
+rect 574 5729 654 5743
+rect 574 5703 588 5729
+rect 184 5677 254 5703
+rect 62 5533 254 5677
+rect 518 5677 588 5703
+rect 640 5703 654 5729
+rect 5908 5729 5988 5743
+rect 640 5677 710 5703
+rect 518 5533 710 5677
+rect 5908 5677 5922 5729
+rect 5974 5677 5988 5729
+rect 6 3736 52 4256
+rect 264 4136 310 4256
+rect 264 4122 344 4136
+rect 264 4070 278 4122
+rect 330 4070 344 4122
+rect 264 4056 344 4070
+rect 462 3736 508 4256
+rect 720 3956 766 4256
+rect 5708 4122 5788 4136
+rect 5708 4070 5722 4122
+rect 5774 4070 5788 4122
+rect 720 3942 800 3956
+rect 720 3890 734 3942
+rect 786 3890 800 3942
+rect 720 3876 800 3890
+rect -40 3722 812 3736
+rect -40 3713 20 3722
+rect 260 3713 812 3722
+rect -40 3679 -20 3713
+rect 792 3679 812 3713
+rect -40 3670 20 3679
+rect 260 3670 812 3679
+rect -40 3656 812 3670
+rect 1030 3322 1110 3336
+rect 1030 3296 1044 3322
+rect 974 3270 1044 3296
+rect 1096 3296 1110 3322
+rect 1486 3322 1566 3336
+rect 1486 3296 1500 3322
+rect 1096 3270 1166 3296
+rect 574 3142 654 3156
+rect 574 3116 588 3142
+rect 518 3090 588 3116
+rect 640 3116 654 3142
+rect 640 3090 710 3116
+rect 518 2946 710 3090
+rect 974 2946 1166 3270
+rect 1430 3270 1500 3296
+rect 1552 3296 1566 3322
+rect 2398 3322 2478 3336
+rect 2398 3296 2412 3322
+rect 1552 3270 1622 3296
+rect 1430 2946 1622 3270
+rect 2342 3270 2412 3296
+rect 2464 3296 2478 3322
+rect 3766 3322 3846 3336
+rect 3766 3296 3780 3322
+rect 2464 3270 2534 3296
+rect 1942 3142 2022 3156
+rect 1942 3116 1956 3142
+rect 1886 3090 1956 3116
+rect 2008 3116 2022 3142
+rect 2008 3090 2078 3116
+rect 1886 2946 2078 3090
+rect 2342 2946 2534 3270
+rect 3710 3270 3780 3296
+rect 3832 3296 3846 3322
+rect 3832 3270 3902 3296
+rect 2854 3142 2934 3156
+rect 2854 3116 2868 3142
+rect 2798 3090 2868 3116
+rect 2920 3116 2934 3142
+rect 3310 3142 3390 3156
+rect 3310 3116 3324 3142
+rect 2920 3090 2990 3116
+rect 2798 2946 2990 3090
+rect 3254 3090 3324 3116
+rect 3376 3116 3390 3142
+rect 3376 3090 3446 3116
+rect 3254 2946 3446 3090
+rect 3710 2946 3902 3270
+rect 462 1898 508 2378
+rect 720 2258 766 2378
+rect 720 2244 800 2258
+rect 720 2192 734 2244
+rect 786 2192 800 2244
+rect 720 2178 800 2192
+rect 918 1898 964 2378
+rect 1176 2078 1222 2378
+rect 1176 2064 1256 2078
+rect 1176 2012 1190 2064
+rect 1242 2012 1256 2064
+rect 1176 1998 1256 2012
+rect 1374 1898 1420 2378
+rect 1632 2078 1678 2378
+rect 1632 2064 1712 2078
+rect 1632 2012 1646 2064
+rect 1698 2012 1712 2064
+rect 1632 1998 1712 2012
+rect 1830 1898 1876 2378
+rect 2088 2258 2134 2378
+rect 2088 2244 2168 2258
+rect 2088 2192 2102 2244
+rect 2154 2192 2168 2244
+rect 2088 2178 2168 2192
+rect 2286 1898 2332 2378
+rect 2544 2078 2590 2378
+rect 2544 2064 2624 2078
+rect 2544 2012 2558 2064
+rect 2610 2012 2624 2064
+rect 2544 1998 2624 2012
+rect 2742 1898 2788 2378
+rect 3000 2258 3046 2378
+rect 3000 2244 3080 2258
+rect 3000 2192 3014 2244
+rect 3066 2192 3080 2244
+rect 3000 2178 3080 2192
+rect 3198 1898 3244 2378
+rect 3456 2258 3502 2378
+rect 3456 2244 3536 2258
+rect 3456 2192 3470 2244
+rect 3522 2192 3536 2244
+rect 3456 2178 3536 2192
+rect 3654 1898 3700 2378
+rect 3912 2078 3958 2378
+rect 5708 2244 5788 4070
+rect 5708 2192 5722 2244
+rect 5774 2192 5788 2244
+rect 5708 2178 5788 2192
+rect 5908 3942 5988 5677
+rect 5908 3890 5922 3942
+rect 5974 3890 5988 3942
+rect 3912 2064 3992 2078
+rect 3912 2012 3926 2064
+rect 3978 2012 3992 2064
+rect 3912 1998 3992 2012
+rect 5908 2064 5988 3890
+rect 5908 2012 5922 2064
+rect 5974 2012 5988 2064
+rect 5908 1998 5988 2012
+rect 428 1884 508 1898
+rect 428 1832 442 1884
+rect 494 1832 508 1884
+rect 428 1818 508 1832
+rect 884 1884 964 1898
+rect 884 1832 898 1884
+rect 950 1832 964 1884
+rect 884 1818 964 1832
+rect 1340 1884 1420 1898
+rect 1340 1832 1354 1884
+rect 1406 1832 1420 1884
+rect 1340 1818 1420 1832
+rect 1796 1884 1876 1898
+rect 1796 1832 1810 1884
+rect 1862 1832 1876 1884
+rect 1796 1818 1876 1832
+rect 2252 1884 2332 1898
+rect 2252 1832 2266 1884
+rect 2318 1832 2332 1884
+rect 2252 1818 2332 1832
+rect 2708 1884 2788 1898
+rect 2708 1832 2722 1884
+rect 2774 1832 2788 1884
+rect 2708 1818 2788 1832
+rect 3164 1884 3244 1898
+rect 3164 1832 3178 1884
+rect 3230 1832 3244 1884
+rect 3164 1818 3244 1832
+rect 3620 1884 3700 1898
+rect 3620 1832 3634 1884
+rect 3686 1832 3700 1884
+rect 3620 1818 3700 1832
+rect 5308 1884 5388 1898
+rect 5308 1832 5322 1884
+rect 5374 1832 5388 1884
+rect -40 1664 4460 1678
+rect -40 1655 20 1664
+rect 260 1655 4460 1664
+rect -40 1621 -20 1655
+rect 4440 1621 4460 1655
+rect -40 1612 20 1621
+rect 260 1612 4460 1621
+rect -40 1598 4460 1612
+rect 218 1464 298 1478
+rect 218 1438 232 1464
+rect 62 1412 232 1438
+rect 284 1438 298 1464
+rect 874 1464 954 1478
+rect 874 1438 888 1464
+rect 284 1412 454 1438
+rect 62 1268 454 1412
+rect 718 1412 888 1438
+rect 940 1438 954 1464
+rect 1530 1464 1610 1478
+rect 1530 1438 1544 1464
+rect 940 1412 1110 1438
+rect 718 1268 1110 1412
+rect 1374 1412 1544 1438
+rect 1596 1438 1610 1464
+rect 2186 1464 2266 1478
+rect 2186 1438 2200 1464
+rect 1596 1412 1766 1438
+rect 1374 1268 1766 1412
+rect 2030 1412 2200 1438
+rect 2252 1438 2266 1464
+rect 2842 1464 2922 1478
+rect 2842 1438 2856 1464
+rect 2252 1412 2422 1438
+rect 2030 1268 2422 1412
+rect 2686 1412 2856 1438
+rect 2908 1438 2922 1464
+rect 3498 1464 3578 1478
+rect 3498 1438 3512 1464
+rect 2908 1412 3078 1438
+rect 2686 1268 3078 1412
+rect 3342 1412 3512 1438
+rect 3564 1438 3578 1464
+rect 4154 1464 4234 1478
+rect 4154 1438 4168 1464
+rect 3564 1412 3734 1438
+rect 3342 1268 3734 1412
+rect 3998 1412 4168 1438
+rect 4220 1438 4234 1464
+rect 4810 1464 4890 1478
+rect 4810 1438 4824 1464
+rect 4220 1412 4390 1438
+rect 3998 1268 4390 1412
+rect 4654 1412 4824 1438
+rect 4876 1438 4890 1464
+rect 4876 1412 5046 1438
+rect 4654 1268 5046 1412
 rect 6 -340 52 0
 rect 464 -120 510 0
 rect 464 -134 544 -120
@@ -333,13 +333,13 @@ rect 5056 -134 5136 -120
 rect 5056 -186 5070 -134
 rect 5122 -186 5136 -134
 rect 5056 -200 5136 -186
-rect 5308 -134 5388 1432
+rect 5308 -134 5388 1832
 rect 5308 -186 5322 -134
 rect 5374 -186 5388 -134
 rect 5308 -200 5388 -186
-rect 5508 1264 5588 1278
-rect 5508 1212 5522 1264
-rect 5574 1212 5588 1264
+rect 5508 1664 5588 1678
+rect 5508 1612 5522 1664
+rect 5574 1612 5588 1664
 rect -40 -354 5148 -340
 rect -40 -363 20 -354
 rect 260 -363 5148 -354
@@ -348,59 +348,59 @@ rect 5128 -397 5148 -363
 rect -40 -406 20 -397
 rect 260 -406 5148 -397
 rect -40 -420 5148 -406
-rect 5508 -354 5588 1212
+rect 5508 -354 5588 1612
 rect 5508 -406 5522 -354
 rect 5574 -406 5588 -354
 rect 5508 -420 5588 -406
 << via1 >>
-rect 132 4777 184 4829
-rect 588 4777 640 4829
-rect 5922 4777 5974 4829
-rect 278 4170 330 4222
-rect 5722 4170 5774 4222
-rect 734 3990 786 4042
-rect 20 3813 260 3822
-rect 20 3779 260 3813
-rect 20 3770 260 3779
-rect 1044 3370 1096 3422
-rect 588 3190 640 3242
-rect 1500 3370 1552 3422
-rect 2412 3370 2464 3422
-rect 1956 3190 2008 3242
-rect 3780 3370 3832 3422
-rect 2868 3190 2920 3242
-rect 3324 3190 3376 3242
-rect 734 1792 786 1844
-rect 1190 1612 1242 1664
-rect 1646 1612 1698 1664
-rect 2102 1792 2154 1844
-rect 2558 1612 2610 1664
-rect 3014 1792 3066 1844
-rect 3470 1792 3522 1844
-rect 5722 1792 5774 1844
-rect 5922 3990 5974 4042
-rect 3926 1612 3978 1664
-rect 5922 1612 5974 1664
-rect 442 1432 494 1484
-rect 898 1432 950 1484
-rect 1354 1432 1406 1484
-rect 1810 1432 1862 1484
-rect 2266 1432 2318 1484
-rect 2722 1432 2774 1484
-rect 3178 1432 3230 1484
-rect 3634 1432 3686 1484
-rect 5322 1432 5374 1484
-rect 20 1255 260 1264
-rect 20 1221 260 1255
-rect 20 1212 260 1221
-rect 232 1012 284 1064
-rect 888 1012 940 1064
-rect 1544 1012 1596 1064
-rect 2200 1012 2252 1064
-rect 2856 1012 2908 1064
-rect 3512 1012 3564 1064
-rect 4168 1012 4220 1064
-rect 4824 1012 4876 1064
+rect 132 5677 184 5729
+rect 588 5677 640 5729
+rect 5922 5677 5974 5729
+rect 278 4070 330 4122
+rect 5722 4070 5774 4122
+rect 734 3890 786 3942
+rect 20 3713 260 3722
+rect 20 3679 260 3713
+rect 20 3670 260 3679
+rect 1044 3270 1096 3322
+rect 588 3090 640 3142
+rect 1500 3270 1552 3322
+rect 2412 3270 2464 3322
+rect 1956 3090 2008 3142
+rect 3780 3270 3832 3322
+rect 2868 3090 2920 3142
+rect 3324 3090 3376 3142
+rect 734 2192 786 2244
+rect 1190 2012 1242 2064
+rect 1646 2012 1698 2064
+rect 2102 2192 2154 2244
+rect 2558 2012 2610 2064
+rect 3014 2192 3066 2244
+rect 3470 2192 3522 2244
+rect 5722 2192 5774 2244
+rect 5922 3890 5974 3942
+rect 3926 2012 3978 2064
+rect 5922 2012 5974 2064
+rect 442 1832 494 1884
+rect 898 1832 950 1884
+rect 1354 1832 1406 1884
+rect 1810 1832 1862 1884
+rect 2266 1832 2318 1884
+rect 2722 1832 2774 1884
+rect 3178 1832 3230 1884
+rect 3634 1832 3686 1884
+rect 5322 1832 5374 1884
+rect 20 1655 260 1664
+rect 20 1621 260 1655
+rect 20 1612 260 1621
+rect 232 1412 284 1464
+rect 888 1412 940 1464
+rect 1544 1412 1596 1464
+rect 2200 1412 2252 1464
+rect 2856 1412 2908 1464
+rect 3512 1412 3564 1464
+rect 4168 1412 4220 1464
+rect 4824 1412 4876 1464
 rect 478 -186 530 -134
 rect 1134 -186 1186 -134
 rect 1790 -186 1842 -134
@@ -410,90 +410,90 @@ rect 3758 -186 3810 -134
 rect 4414 -186 4466 -134
 rect 5070 -186 5122 -134
 rect 5322 -186 5374 -134
-rect 5522 1212 5574 1264
+rect 5522 1612 5574 1664
 rect 20 -363 260 -354
 rect 20 -397 260 -363
 rect 20 -406 260 -397
 rect 5522 -406 5574 -354
 << metal2 >>
-rect -100 4829 6248 4843
-rect -100 4777 132 4829
-rect 184 4777 588 4829
-rect 640 4777 5922 4829
-rect 5974 4777 6248 4829
-rect -100 4763 6248 4777
-rect -100 4222 6248 4236
-rect -100 4170 278 4222
-rect 330 4170 5722 4222
-rect 5774 4170 6248 4222
-rect -100 4156 6248 4170
-rect -100 4042 6248 4056
-rect -100 3990 734 4042
-rect 786 3990 5922 4042
-rect 5974 3990 6248 4042
-rect -100 3976 6248 3990
-rect -100 3822 6248 3836
-rect -100 3770 20 3822
-rect 260 3770 6248 3822
-rect -100 3756 6248 3770
-rect -100 3422 6248 3436
-rect -100 3370 1044 3422
-rect 1096 3370 1500 3422
-rect 1552 3370 2412 3422
-rect 2464 3370 3780 3422
-rect 3832 3370 6248 3422
-rect -100 3356 6248 3370
-rect -100 3242 6248 3256
-rect -100 3190 588 3242
-rect 640 3190 1956 3242
-rect 2008 3190 2868 3242
-rect 2920 3190 3324 3242
-rect 3376 3190 6248 3242
-rect -100 3176 6248 3190
-rect -100 1844 6248 1858
-rect -100 1792 734 1844
-rect 786 1792 2102 1844
-rect 2154 1792 3014 1844
-rect 3066 1792 3470 1844
-rect 3522 1792 5722 1844
-rect 5774 1792 6248 1844
-rect -100 1778 6248 1792
+rect -100 5729 6248 5743
+rect -100 5677 132 5729
+rect 184 5677 588 5729
+rect 640 5677 5922 5729
+rect 5974 5677 6248 5729
+rect -100 5663 6248 5677
+rect -100 4122 6248 4136
+rect -100 4070 278 4122
+rect 330 4070 5722 4122
+rect 5774 4070 6248 4122
+rect -100 4056 6248 4070
+rect -100 3942 6248 3956
+rect -100 3890 734 3942
+rect 786 3890 5922 3942
+rect 5974 3890 6248 3942
+rect -100 3876 6248 3890
+rect -100 3722 6248 3736
+rect -100 3670 20 3722
+rect 260 3670 6248 3722
+rect -100 3656 6248 3670
+rect -100 3322 6248 3336
+rect -100 3270 1044 3322
+rect 1096 3270 1500 3322
+rect 1552 3270 2412 3322
+rect 2464 3270 3780 3322
+rect 3832 3270 6248 3322
+rect -100 3256 6248 3270
+rect -100 3142 6248 3156
+rect -100 3090 588 3142
+rect 640 3090 1956 3142
+rect 2008 3090 2868 3142
+rect 2920 3090 3324 3142
+rect 3376 3090 6248 3142
+rect -100 3076 6248 3090
+rect -100 2244 6248 2258
+rect -100 2192 734 2244
+rect 786 2192 2102 2244
+rect 2154 2192 3014 2244
+rect 3066 2192 3470 2244
+rect 3522 2192 5722 2244
+rect 5774 2192 6248 2244
+rect -100 2178 6248 2192
+rect -100 2064 6248 2078
+rect -100 2012 1190 2064
+rect 1242 2012 1646 2064
+rect 1698 2012 2558 2064
+rect 2610 2012 3926 2064
+rect 3978 2012 5922 2064
+rect 5974 2012 6248 2064
+rect -100 1998 6248 2012
+rect -100 1884 6248 1898
+rect -100 1832 442 1884
+rect 494 1832 898 1884
+rect 950 1832 1354 1884
+rect 1406 1832 1810 1884
+rect 1862 1832 2266 1884
+rect 2318 1832 2722 1884
+rect 2774 1832 3178 1884
+rect 3230 1832 3634 1884
+rect 3686 1832 5322 1884
+rect 5374 1832 6248 1884
+rect -100 1818 6248 1832
 rect -100 1664 6248 1678
-rect -100 1612 1190 1664
-rect 1242 1612 1646 1664
-rect 1698 1612 2558 1664
-rect 2610 1612 3926 1664
-rect 3978 1612 5922 1664
-rect 5974 1612 6248 1664
+rect -100 1612 20 1664
+rect 260 1612 5522 1664
+rect 5574 1612 6248 1664
 rect -100 1598 6248 1612
-rect -100 1484 6248 1498
-rect -100 1432 442 1484
-rect 494 1432 898 1484
-rect 950 1432 1354 1484
-rect 1406 1432 1810 1484
-rect 1862 1432 2266 1484
-rect 2318 1432 2722 1484
-rect 2774 1432 3178 1484
-rect 3230 1432 3634 1484
-rect 3686 1432 5322 1484
-rect 5374 1432 6248 1484
-rect -100 1418 6248 1432
-rect -100 1264 6248 1278
-rect -100 1212 20 1264
-rect 260 1212 5522 1264
-rect 5574 1212 6248 1264
-rect -100 1198 6248 1212
-rect -100 1064 6248 1078
-rect -100 1012 232 1064
-rect 284 1012 888 1064
-rect 940 1012 1544 1064
-rect 1596 1012 2200 1064
-rect 2252 1012 2856 1064
-rect 2908 1012 3512 1064
-rect 3564 1012 4168 1064
-rect 4220 1012 4824 1064
-rect 4876 1012 6248 1064
-rect -100 998 6248 1012
+rect -100 1464 6248 1478
+rect -100 1412 232 1464
+rect 284 1412 888 1464
+rect 940 1412 1544 1464
+rect 1596 1412 2200 1464
+rect 2252 1412 2856 1464
+rect 2908 1412 3512 1464
+rect 3564 1412 4168 1464
+rect 4220 1412 4824 1464
+rect 4876 1412 6248 1464
+rect -100 1398 6248 1412
 rect -100 -134 6248 -120
 rect -100 -186 478 -134
 rect 530 -186 1134 -134
@@ -511,95 +511,95 @@ rect -100 -406 20 -354
 rect 260 -406 5522 -354
 rect 5574 -406 6248 -354
 rect -100 -420 6248 -406
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_1
-timestamp 1797389277
-transform 1 0 614 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_2
-timestamp 1797389277
-transform 1 0 1982 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_3
-timestamp 1797389277
-transform 1 0 2894 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN1_4
-timestamp 1797389277
-transform 1 0 3350 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_1
-timestamp 1797389277
-transform 1 0 1070 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_2
-timestamp 1797389277
-transform 1 0 1526 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_3
-timestamp 1797389277
-transform 1 0 2438 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__nfet_01v8_6L6VY2  XMN2_4
-timestamp 1797389277
-transform 1 0 3806 0 1 2509
-box -158 -557 158 557
-use sky130_fd_pr__pfet_01v8_NC7TQM  XMP1_1
-timestamp 1797389277
-transform 1 0 158 0 1 4492
-box -194 -198 194 164
-use sky130_fd_pr__pfet_01v8_NC7TQM  XMP2_1
-timestamp 1797389277
-transform 1 0 614 0 1 4492
-box -194 -198 194 164
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_1
-timestamp 1797389277
-transform 1 0 258 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_2
-timestamp 1797389277
-transform 1 0 914 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_3
-timestamp 1797389277
-transform 1 0 1570 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_4
-timestamp 1797389277
-transform 1 0 2226 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_5
-timestamp 1797389277
-transform 1 0 2882 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_6
-timestamp 1797389277
-transform 1 0 3538 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_7
-timestamp 1797389277
-transform 1 0 4194 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  XMT_8
-timestamp 1797389277
-transform 1 0 4850 0 1 431
-box -258 -457 258 457
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_1
+timestamp 1797393127
+transform 1 0 614 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_2
+timestamp 1797393127
+transform 1 0 1982 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_3
+timestamp 1797393127
+transform 1 0 2894 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_4
+timestamp 1797393127
+transform 1 0 3350 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_1
+timestamp 1797393127
+transform 1 0 1070 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_2
+timestamp 1797393127
+transform 1 0 1526 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_3
+timestamp 1797393127
+transform 1 0 2438 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_4
+timestamp 1797393127
+transform 1 0 3806 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__pfet_01v8_CC7TQX  XMP1_1
+timestamp 1797393127
+transform 1 0 158 0 1 4892
+box -194 -698 194 664
+use sky130_fd_pr__pfet_01v8_CC7TQX  XMP2_1
+timestamp 1797393127
+transform 1 0 614 0 1 4892
+box -194 -698 194 664
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_1
+timestamp 1797393127
+transform 1 0 258 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_2
+timestamp 1797393127
+transform 1 0 914 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_3
+timestamp 1797393127
+transform 1 0 1570 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_4
+timestamp 1797393127
+transform 1 0 2226 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_5
+timestamp 1797393127
+transform 1 0 2882 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_6
+timestamp 1797393127
+transform 1 0 3538 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_7
+timestamp 1797393127
+transform 1 0 4194 0 1 631
+box -258 -657 258 657
+use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_8
+timestamp 1797393127
+transform 1 0 4850 0 1 631
+box -258 -657 258 657
 << labels >>
-flabel metal2 6168 3756 6248 3836 0 FreeSans 320 0 0 0 vdd
+flabel metal2 6168 3656 6248 3736 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 6168 -420 6248 -340 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6168 3176 6248 3256 0 FreeSans 320 0 0 0 inp
+flabel metal2 6168 3076 6248 3156 0 FreeSans 320 0 0 0 inp
 port 3 nsew
-flabel metal2 6168 3356 6248 3436 0 FreeSans 320 0 0 0 inn
+flabel metal2 6168 3256 6248 3336 0 FreeSans 320 0 0 0 inn
 port 4 nsew
-flabel metal2 6168 998 6248 1078 0 FreeSans 320 0 0 0 nb
+flabel metal2 6168 1398 6248 1478 0 FreeSans 320 0 0 0 nb
 port 5 nsew
-flabel metal2 6168 1778 6248 1858 0 FreeSans 320 0 0 0 out
+flabel metal2 6168 2178 6248 2258 0 FreeSans 320 0 0 0 out
 port 6 nsew
-flabel metal2 6168 1598 6248 1678 0 FreeSans 320 0 0 0 outd
+flabel metal2 6168 1998 6248 2078 0 FreeSans 320 0 0 0 outd
 port 7 nsew
 << properties >>
 string hk_order_pair DABBABAABD
-string hk_ports vdd 18.98 vss -1.9000000000000001 inp 16.08 inn 16.979999999999997 nb 5.19 out 9.09 outd 8.19
+string hk_ports vdd 18.48 vss -1.9000000000000001 inp 15.579999999999998 inn 16.479999999999997 nb 7.19 out 11.090000000000002 outd 10.190000000000001
 string hk_xb 31.24
 << end >>

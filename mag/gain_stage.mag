@@ -1,14 +1,14 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389278
+timestamp 1797393128
 << checkpaint >>
-rect -1360 4078 3814 4805
-rect -1460 18 3814 4078
+rect -1360 4478 3814 5205
+rect -1460 18 3814 4478
 rect -1360 -2220 3814 18
 rect -1320 -2240 2534 -2220
 << nwell >>
-rect -200 1278 1614 2818
+rect -200 1278 1614 3218
 << psubdiff >>
 rect -60 -903 1274 -860
 rect -60 -937 -20 -903
@@ -36,32 +36,32 @@ rect -40 -954 1254 -937
 rect -20 1381 1434 1415
 rect -20 -937 1234 -903
 << metal1 >>
-rect 1301 3531 1381 3545
-rect 1301 3479 1315 3531
-rect 1367 3479 1381 3531
-rect 1301 3465 1381 3479
-rect 2014 3531 2094 3545
-rect 2014 3479 2028 3531
-rect 2080 3479 2094 3531
-rect 980 3351 1060 3365
-rect 980 3325 994 3351
-rect 974 3299 994 3325
-rect 1046 3325 1060 3351
-rect 1046 3299 1066 3325
-rect 574 3171 654 3185
-rect 574 3145 588 3171
-rect 518 3119 588 3145
-rect 640 3145 654 3171
-rect 640 3119 710 3145
-rect 118 2991 198 3005
-rect 118 2965 132 2991
-rect 62 2939 132 2965
-rect 184 2965 198 2991
-rect 184 2939 254 2965
-rect 62 2795 254 2939
-rect 518 2795 710 3119
-rect 974 2795 1066 3299
-rect 1311 2795 1371 3465
+rect 1301 3931 1381 3945
+rect 1301 3879 1315 3931
+rect 1367 3879 1381 3931
+rect 1301 3865 1381 3879
+rect 2014 3931 2094 3945
+rect 2014 3879 2028 3931
+rect 2080 3879 2094 3931
+rect 980 3751 1060 3765
+rect 980 3725 994 3751
+rect 974 3699 994 3725
+rect 1046 3725 1060 3751
+rect 1046 3699 1066 3725
+rect 574 3571 654 3585
+rect 574 3545 588 3571
+rect 518 3519 588 3545
+rect 640 3545 654 3571
+rect 640 3519 710 3545
+rect 118 3391 198 3405
+rect 118 3365 132 3391
+rect 62 3339 132 3365
+rect 184 3365 198 3391
+rect 184 3339 254 3365
+rect 62 2695 254 3339
+rect 518 2695 710 3519
+rect 974 3195 1066 3699
+rect 1311 2795 1371 3865
 rect 6 1438 52 2318
 rect 264 2198 310 2318
 rect 264 2184 344 2198
@@ -113,12 +113,12 @@ rect 134 638 148 664
 rect 424 664 504 678
 rect 424 638 438 664
 rect 134 612 154 638
-rect 62 468 154 612
+rect 62 268 154 612
 rect 418 612 438 638
 rect 490 638 504 664
 rect 490 612 510 638
-rect 418 468 510 612
-rect 774 268 866 792
+rect 418 268 510 612
+rect 774 468 866 792
 rect 1111 268 1171 958
 rect 1614 844 1694 2132
 rect 1614 792 1628 844
@@ -157,7 +157,7 @@ rect 1814 -314 1894 612
 rect 1814 -366 1828 -314
 rect 1880 -366 1894 -314
 rect 1814 -380 1894 -366
-rect 2014 1824 2094 3479
+rect 2014 1824 2094 3879
 rect 2014 1772 2028 1824
 rect 2080 1772 2094 1824
 rect 2014 1024 2094 1772
@@ -187,11 +187,11 @@ rect -40 -946 20 -937
 rect 260 -946 1254 -937
 rect -40 -960 1254 -946
 << via1 >>
-rect 1315 3479 1367 3531
-rect 2028 3479 2080 3531
-rect 994 3299 1046 3351
-rect 588 3119 640 3171
-rect 132 2939 184 2991
+rect 1315 3879 1367 3931
+rect 2028 3879 2080 3931
+rect 994 3699 1046 3751
+rect 588 3519 640 3571
+rect 132 3339 184 3391
 rect 278 2132 330 2184
 rect 734 1952 786 2004
 rect 1090 1772 1142 1824
@@ -222,23 +222,23 @@ rect 20 -903 260 -894
 rect 20 -937 260 -903
 rect 20 -946 260 -937
 << metal2 >>
-rect -100 3531 2554 3545
-rect -100 3479 1315 3531
-rect 1367 3479 2028 3531
-rect 2080 3479 2554 3531
-rect -100 3465 2554 3479
-rect -100 3351 2554 3365
-rect -100 3299 994 3351
-rect 1046 3299 2554 3351
-rect -100 3285 2554 3299
-rect -100 3171 2554 3185
-rect -100 3119 588 3171
-rect 640 3119 2554 3171
-rect -100 3105 2554 3119
-rect -100 2991 2554 3005
-rect -100 2939 132 2991
-rect 184 2939 2554 2991
-rect -100 2925 2554 2939
+rect -100 3931 2554 3945
+rect -100 3879 1315 3931
+rect 1367 3879 2028 3931
+rect 2080 3879 2554 3931
+rect -100 3865 2554 3879
+rect -100 3751 2554 3765
+rect -100 3699 994 3751
+rect 1046 3699 2554 3751
+rect -100 3685 2554 3699
+rect -100 3571 2554 3585
+rect -100 3519 588 3571
+rect 640 3519 2554 3571
+rect -100 3505 2554 3519
+rect -100 3391 2554 3405
+rect -100 3339 132 3391
+rect 184 3339 2554 3391
+rect -100 3325 2554 3339
 rect -100 2184 2554 2198
 rect -100 2132 278 2184
 rect 330 2132 1628 2184
@@ -303,36 +303,36 @@ rect -100 -894 2554 -880
 rect -100 -946 20 -894
 rect 260 -946 2554 -894
 rect -100 -960 2554 -946
-use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19_1
-timestamp 1797389278
-transform 1 0 108 0 1 231
-box -108 -257 108 257
-use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN19R_1
-timestamp 1797389278
-transform 1 0 464 0 1 231
-box -108 -257 108 257
-use sky130_fd_pr__nfet_01v8_68AS9P  XMN20_1
-timestamp 1797389278
-transform 1 0 820 0 1 131
+use sky130_fd_pr__nfet_01v8_68AS9P  XMN19_1
+timestamp 1797393128
+transform 1 0 108 0 1 131
 box -108 -157 108 157
+use sky130_fd_pr__nfet_01v8_68AS9P  XMN19R_1
+timestamp 1797393128
+transform 1 0 464 0 1 131
+box -108 -157 108 157
+use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN20_1
+timestamp 1797393128
+transform 1 0 820 0 1 231
+box -108 -257 108 257
 use sky130_fd_pr__nfet_01v8_9CZFHV  XMN23_1
-timestamp 1797389278
+timestamp 1797393128
 transform 1 0 1141 0 1 131
 box -73 -157 73 157
-use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18_1
-timestamp 1797389278
-transform 1 0 158 0 1 2554
-box -194 -298 194 264
-use sky130_fd_pr__pfet_01v8_P4ZUQ7  XMP18R_1
-timestamp 1797389278
-transform 1 0 614 0 1 2554
-box -194 -298 194 264
-use sky130_fd_pr__pfet_01v8_JFL8K5  XMP21_1
-timestamp 1797389278
-transform 1 0 1020 0 1 2554
-box -144 -298 144 264
+use sky130_fd_pr__pfet_01v8_2Y6384  XMP18_1
+timestamp 1797393128
+transform 1 0 158 0 1 2504
+box -194 -248 194 214
+use sky130_fd_pr__pfet_01v8_2Y6384  XMP18R_1
+timestamp 1797393128
+transform 1 0 614 0 1 2504
+box -194 -248 194 214
+use sky130_fd_pr__pfet_01v8_JYHUW4  XMP21_1
+timestamp 1797393128
+transform 1 0 1020 0 1 2754
+box -144 -498 144 464
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XMP22_1
-timestamp 1797389278
+timestamp 1797393128
 transform 1 0 1341 0 1 2554
 box -109 -298 109 264
 << labels >>
@@ -340,15 +340,15 @@ flabel metal2 2474 1358 2554 1438 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 2474 -960 2554 -880 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 2474 2925 2554 3005 0 FreeSans 320 0 0 0 in
+flabel metal2 2474 3325 2554 3405 0 FreeSans 320 0 0 0 in
 port 3 nsew
-flabel metal2 2474 3105 2554 3185 0 FreeSans 320 0 0 0 ref
+flabel metal2 2474 3505 2554 3585 0 FreeSans 320 0 0 0 ref
 port 4 nsew
-flabel metal2 2474 3285 2554 3365 0 FreeSans 320 0 0 0 pb
+flabel metal2 2474 3685 2554 3765 0 FreeSans 320 0 0 0 pb
 port 5 nsew
 flabel metal2 2474 -740 2554 -660 0 FreeSans 320 0 0 0 out
 port 6 nsew
 << properties >>
-string hk_ports vdd 6.989999999999999 vss -4.6000000000000005 in 14.824999999999998 ref 15.724999999999998 pb 16.624999999999996 out -3.5000000000000004
+string hk_ports vdd 6.989999999999999 vss -4.6000000000000005 in 16.825 ref 17.724999999999998 pb 18.625 out -3.5000000000000004
 string hk_xb 12.77
 << end >>

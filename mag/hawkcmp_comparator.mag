@@ -1,66 +1,64 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389278
+timestamp 1797393128
 << checkpaint >>
-rect -5372 13690 1260 15508
-rect -5372 12092 1560 13690
-rect -5372 11912 3360 12092
-rect -5372 11468 3660 11912
-rect -5372 10812 7494 11468
-rect -7352 6543 7494 10812
-rect -7352 -1240 11188 6543
-rect -7352 -1260 1860 -1240
+rect -5372 14490 1260 17308
+rect -5372 13008 1560 14490
+rect -5372 12768 3660 13008
+rect -5372 11612 7494 12768
+rect -10152 7443 7494 11612
+rect -10152 -1240 11188 7443
+rect -10152 -1260 1860 -1240
 rect 2220 -1260 11188 -1240
 << metal2 >>
-rect 180 12410 300 12430
-rect -60 12402 300 12410
-rect -60 12338 208 12402
-rect 272 12338 300 12402
-rect -60 12330 300 12338
-rect 180 12310 300 12330
-rect 1980 10812 2100 10832
-rect -60 10804 2100 10812
-rect -60 10740 2008 10804
-rect 2072 10740 2100 10804
-rect -60 10732 2100 10740
-rect 1980 10712 2100 10732
-rect 2280 10632 2400 10652
-rect -60 10624 2400 10632
-rect -60 10560 2308 10624
-rect 2372 10560 2400 10624
-rect -60 10552 2400 10560
-rect 2280 10532 2400 10552
-rect 480 10412 600 10432
-rect -60 10404 600 10412
-rect -60 10340 508 10404
-rect 572 10340 600 10404
-rect -60 10332 600 10340
-rect 480 10312 600 10332
-rect 2280 10028 2400 10048
-rect 2280 10020 3540 10028
-rect 2280 9956 2308 10020
-rect 2372 9956 3540 10020
-rect 2280 9948 3540 9956
-rect 2280 9928 2400 9948
-rect 2880 9848 3000 9868
-rect 2880 9840 3540 9848
-rect 2880 9776 2908 9840
-rect 2972 9776 3540 9840
-rect 2880 9768 3540 9776
-rect 2880 9748 3000 9768
-rect 2580 9668 2700 9688
-rect 2580 9660 3540 9668
-rect 2580 9596 2608 9660
-rect 2672 9596 3540 9660
-rect 2580 9588 3540 9596
-rect 2580 9568 2700 9588
-rect 180 8101 300 8121
-rect 180 8093 3540 8101
-rect 180 8029 208 8093
-rect 272 8029 3540 8093
-rect 180 8021 3540 8029
-rect 180 8001 300 8021
+rect 180 13210 300 13230
+rect -60 13202 300 13210
+rect -60 13138 208 13202
+rect 272 13138 300 13202
+rect -60 13130 300 13138
+rect 180 13110 300 13130
+rect 1980 11612 2100 11632
+rect -60 11604 2100 11612
+rect -60 11540 2008 11604
+rect 2072 11540 2100 11604
+rect -60 11532 2100 11540
+rect 1980 11512 2100 11532
+rect 2280 11432 2400 11452
+rect -60 11424 2400 11432
+rect -60 11360 2308 11424
+rect 2372 11360 2400 11424
+rect -60 11352 2400 11360
+rect 2280 11328 2400 11352
+rect 2280 11320 3540 11328
+rect 2280 11256 2308 11320
+rect 2372 11256 3540 11320
+rect 2280 11248 3540 11256
+rect 480 11212 600 11232
+rect 2280 11228 2400 11248
+rect -60 11204 600 11212
+rect -60 11140 508 11204
+rect 572 11140 600 11204
+rect -60 11132 600 11140
+rect 480 11112 600 11132
+rect 2880 11148 3000 11168
+rect 2880 11140 3540 11148
+rect 2880 11076 2908 11140
+rect 2972 11076 3540 11140
+rect 2880 11068 3540 11076
+rect 2880 11048 3000 11068
+rect 2580 10968 2700 10988
+rect 2580 10960 3540 10968
+rect 2580 10896 2608 10960
+rect 2672 10896 3540 10960
+rect 2580 10888 3540 10896
+rect 2580 10868 2700 10888
+rect 180 9001 300 9021
+rect 180 8993 3540 9001
+rect 180 8929 208 8993
+rect 272 8929 3540 8993
+rect 180 8921 3540 8929
+rect 180 8901 300 8921
 rect 1380 7934 1500 7954
 rect -60 7926 1500 7934
 rect -60 7862 1408 7926
@@ -73,78 +71,78 @@ rect -60 7322 208 7386
 rect 272 7322 300 7386
 rect -60 7314 300 7322
 rect 180 7294 300 7314
-rect 3180 6003 3300 6023
-rect 3180 5995 3540 6003
-rect 3180 5931 3208 5995
-rect 3272 5931 3540 5995
-rect 3180 5923 3540 5931
-rect 3180 5903 3300 5923
-rect 480 5783 600 5803
-rect 480 5775 3540 5783
-rect 480 5711 508 5775
-rect 572 5711 3540 5775
-rect 480 5703 3540 5711
-rect 480 5683 600 5703
-rect 1680 5476 1800 5496
-rect -60 5468 1800 5476
-rect -60 5404 1708 5468
-rect 1772 5404 1800 5468
-rect -60 5396 1800 5404
-rect 1680 5376 1800 5396
-rect 480 5296 600 5316
-rect -60 5288 600 5296
-rect -60 5224 508 5288
-rect 572 5224 600 5288
-rect -60 5216 600 5224
-rect 480 5196 600 5216
-rect 180 4276 300 4296
-rect 180 4268 3540 4276
-rect 180 4204 208 4268
-rect 272 4204 3540 4268
-rect 180 4196 3540 4204
+rect 3180 6903 3300 6923
+rect 3180 6895 3540 6903
+rect 3180 6831 3208 6895
+rect 3272 6831 3540 6895
+rect 3180 6823 3540 6831
+rect 3180 6803 3300 6823
+rect 480 6683 600 6703
+rect 480 6675 3540 6683
+rect 480 6611 508 6675
+rect 572 6611 3540 6675
+rect 480 6603 3540 6611
+rect 480 6583 600 6603
+rect 1680 5876 1800 5896
+rect -60 5868 1800 5876
+rect -60 5804 1708 5868
+rect 1772 5804 1800 5868
+rect -60 5796 1800 5804
+rect 1680 5776 1800 5796
+rect 480 5696 600 5716
+rect -60 5688 600 5696
+rect -60 5624 508 5688
+rect 572 5624 600 5688
+rect -60 5616 600 5624
+rect 480 5596 600 5616
 rect 180 4176 300 4196
-rect 1680 3876 1800 3896
-rect 1680 3868 3540 3876
-rect 1680 3804 1708 3868
-rect 1772 3804 3540 3868
-rect 1680 3796 3540 3804
+rect 180 4168 3540 4176
+rect 180 4104 208 4168
+rect 272 4104 3540 4168
+rect 180 4096 3540 4104
+rect 180 4076 300 4096
 rect 1680 3776 1800 3796
-rect 1080 3696 1200 3716
-rect 1080 3688 3540 3696
-rect 1080 3624 1108 3688
-rect 1172 3624 3540 3688
-rect 1080 3616 3540 3624
+rect 1680 3768 3540 3776
+rect 1680 3704 1708 3768
+rect 1772 3704 3540 3768
+rect 1680 3696 3540 3704
+rect 1680 3676 1800 3696
 rect 1080 3596 1200 3616
-rect 780 2958 900 2978
-rect -60 2950 900 2958
-rect -60 2886 808 2950
-rect 872 2886 900 2950
-rect -60 2878 900 2886
-rect 780 2858 900 2878
-rect 180 2418 300 2438
-rect -60 2410 300 2418
-rect -60 2346 208 2410
-rect 272 2346 300 2410
-rect -60 2338 300 2346
-rect 180 2318 300 2338
-rect 2580 2298 2700 2318
-rect 2580 2290 3540 2298
-rect 2580 2226 2608 2290
-rect 2672 2226 3540 2290
-rect 2580 2218 3540 2226
-rect 2580 2198 2700 2218
-rect 2880 2118 3000 2138
-rect 2880 2110 3540 2118
-rect 2880 2046 2908 2110
-rect 2972 2046 3540 2110
-rect 2880 2038 3540 2046
-rect 2880 2018 3000 2038
-rect 1980 1518 2100 1538
-rect 1980 1510 3540 1518
-rect 1980 1446 2008 1510
-rect 2072 1446 3540 1510
-rect 1980 1438 3540 1446
-rect 1980 1418 2100 1438
+rect 1080 3588 3540 3596
+rect 1080 3524 1108 3588
+rect 1172 3524 3540 3588
+rect 1080 3516 3540 3524
+rect 1080 3496 1200 3516
+rect 2580 2698 2700 2718
+rect 2580 2690 3540 2698
+rect 2580 2626 2608 2690
+rect 2672 2626 3540 2690
+rect 2580 2618 3540 2626
+rect 2580 2598 2700 2618
+rect 780 2558 900 2578
+rect -60 2550 900 2558
+rect -60 2486 808 2550
+rect 872 2486 900 2550
+rect -60 2478 900 2486
+rect 780 2458 900 2478
+rect 2880 2518 3000 2538
+rect 2880 2510 3540 2518
+rect 2880 2446 2908 2510
+rect 2972 2446 3540 2510
+rect 2880 2438 3540 2446
+rect 2880 2418 3000 2438
+rect 180 2018 300 2038
+rect -60 2010 300 2018
+rect -60 1946 208 2010
+rect 272 1946 300 2010
+rect -60 1938 300 1946
+rect 180 1918 300 1938
+rect 1980 1918 2100 1938
+rect 1980 1910 3540 1918
+rect 1980 1846 2008 1910
+rect 2072 1846 3540 1910
+rect 1980 1838 3540 1846
+rect 1980 1818 2100 1838
 rect 1080 500 1200 520
 rect -60 492 1200 500
 rect -60 428 1108 492
@@ -164,109 +162,109 @@ rect 572 28 3540 92
 rect 480 20 3540 28
 rect 480 0 600 20
 << via2 >>
-rect 208 12338 272 12402
-rect 2008 10740 2072 10804
-rect 2308 10560 2372 10624
-rect 508 10340 572 10404
-rect 2308 9956 2372 10020
-rect 2908 9776 2972 9840
-rect 2608 9596 2672 9660
-rect 208 8029 272 8093
+rect 208 13138 272 13202
+rect 2008 11540 2072 11604
+rect 2308 11360 2372 11424
+rect 2308 11256 2372 11320
+rect 508 11140 572 11204
+rect 2908 11076 2972 11140
+rect 2608 10896 2672 10960
+rect 208 8929 272 8993
 rect 1408 7862 1472 7926
 rect 208 7322 272 7386
-rect 3208 5931 3272 5995
-rect 508 5711 572 5775
-rect 1708 5404 1772 5468
-rect 508 5224 572 5288
-rect 208 4204 272 4268
-rect 1708 3804 1772 3868
-rect 1108 3624 1172 3688
-rect 808 2886 872 2950
-rect 208 2346 272 2410
-rect 2608 2226 2672 2290
-rect 2908 2046 2972 2110
-rect 2008 1446 2072 1510
+rect 3208 6831 3272 6895
+rect 508 6611 572 6675
+rect 1708 5804 1772 5868
+rect 508 5624 572 5688
+rect 208 4104 272 4168
+rect 1708 3704 1772 3768
+rect 1108 3524 1172 3588
+rect 2608 2626 2672 2690
+rect 808 2486 872 2550
+rect 2908 2446 2972 2510
+rect 208 1946 272 2010
+rect 2008 1846 2072 1910
 rect 1108 428 1172 492
 rect 508 248 572 312
 rect 508 28 572 92
 << metal3 >>
-rect 180 12402 300 12430
-rect 180 12338 208 12402
-rect 272 12338 300 12402
-rect 180 8093 300 12338
-rect 1980 10804 2100 10832
-rect 1980 10740 2008 10804
-rect 2072 10740 2100 10804
-rect 180 8029 208 8093
-rect 272 8029 300 8093
-rect 180 7386 300 8029
+rect 180 13202 300 13230
+rect 180 13138 208 13202
+rect 272 13138 300 13202
+rect 180 8993 300 13138
+rect 1980 11604 2100 11632
+rect 1980 11540 2008 11604
+rect 2072 11540 2100 11604
+rect 180 8929 208 8993
+rect 272 8929 300 8993
+rect 180 7386 300 8929
 rect 180 7322 208 7386
 rect 272 7322 300 7386
-rect 180 4268 300 7322
-rect 180 4204 208 4268
-rect 272 4204 300 4268
-rect 180 2410 300 4204
-rect 180 2346 208 2410
-rect 272 2346 300 2410
-rect 180 2318 300 2346
-rect 480 10404 600 10432
-rect 480 10340 508 10404
-rect 572 10340 600 10404
-rect 480 5775 600 10340
+rect 180 4168 300 7322
+rect 180 4104 208 4168
+rect 272 4104 300 4168
+rect 180 2010 300 4104
+rect 180 1946 208 2010
+rect 272 1946 300 2010
+rect 180 1918 300 1946
+rect 480 11204 600 11232
+rect 480 11140 508 11204
+rect 572 11140 600 11204
+rect 480 6675 600 11140
 rect 1380 7926 1500 8354
 rect 1380 7862 1408 7926
 rect 1472 7862 1500 7926
 rect 1380 7834 1500 7862
-rect 480 5711 508 5775
-rect 572 5711 600 5775
-rect 480 5288 600 5711
-rect 480 5224 508 5288
-rect 572 5224 600 5288
-rect 480 312 600 5224
-rect 1680 5468 1800 5496
-rect 1680 5404 1708 5468
-rect 1772 5404 1800 5468
-rect 1680 3868 1800 5404
-rect 1680 3804 1708 3868
-rect 1772 3804 1800 3868
-rect 1680 3776 1800 3804
-rect 1080 3688 1200 3716
-rect 1080 3624 1108 3688
-rect 1172 3624 1200 3688
-rect 780 2950 900 3378
-rect 780 2886 808 2950
-rect 872 2886 900 2950
-rect 780 2858 900 2886
-rect 1080 492 1200 3624
-rect 1980 1510 2100 10740
-rect 2280 10624 2400 10652
-rect 2280 10560 2308 10624
-rect 2372 10560 2400 10624
-rect 2280 10020 2400 10560
-rect 2280 9956 2308 10020
-rect 2372 9956 2400 10020
-rect 2280 9928 2400 9956
-rect 2880 9840 3000 9868
-rect 2880 9776 2908 9840
-rect 2972 9776 3000 9840
-rect 2580 9660 2700 9688
-rect 2580 9596 2608 9660
-rect 2672 9596 2700 9660
-rect 2580 2290 2700 9596
-rect 2580 2226 2608 2290
-rect 2672 2226 2700 2290
-rect 2580 2198 2700 2226
-rect 2880 2110 3000 9776
-rect 3180 5995 3300 6423
-rect 3180 5931 3208 5995
-rect 3272 5931 3300 5995
-rect 3180 5903 3300 5931
-rect 2880 2046 2908 2110
-rect 2972 2046 3000 2110
-rect 2880 2018 3000 2046
-rect 1980 1446 2008 1510
-rect 2072 1446 2100 1510
-rect 1980 1418 2100 1446
+rect 480 6611 508 6675
+rect 572 6611 600 6675
+rect 480 5688 600 6611
+rect 480 5624 508 5688
+rect 572 5624 600 5688
+rect 480 312 600 5624
+rect 1680 5868 1800 5896
+rect 1680 5804 1708 5868
+rect 1772 5804 1800 5868
+rect 1680 3768 1800 5804
+rect 1680 3704 1708 3768
+rect 1772 3704 1800 3768
+rect 1680 3676 1800 3704
+rect 1080 3588 1200 3616
+rect 1080 3524 1108 3588
+rect 1172 3524 1200 3588
+rect 780 2550 900 2978
+rect 780 2486 808 2550
+rect 872 2486 900 2550
+rect 780 2458 900 2486
+rect 1080 492 1200 3524
+rect 1980 1910 2100 11540
+rect 2280 11424 2400 11748
+rect 2280 11360 2308 11424
+rect 2372 11360 2400 11424
+rect 2280 11320 2400 11360
+rect 2280 11256 2308 11320
+rect 2372 11256 2400 11320
+rect 2280 11228 2400 11256
+rect 2880 11140 3000 11168
+rect 2880 11076 2908 11140
+rect 2972 11076 3000 11140
+rect 2580 10960 2700 10988
+rect 2580 10896 2608 10960
+rect 2672 10896 2700 10960
+rect 2580 2690 2700 10896
+rect 2580 2626 2608 2690
+rect 2672 2626 2700 2690
+rect 2580 2598 2700 2626
+rect 2880 2510 3000 11076
+rect 3180 6895 3300 7323
+rect 3180 6831 3208 6895
+rect 3272 6831 3300 6895
+rect 3180 6803 3300 6831
+rect 2880 2446 2908 2510
+rect 2972 2446 3000 2510
+rect 2880 2418 3000 2446
+rect 1980 1846 2008 1910
+rect 2072 1846 2100 1910
+rect 1980 1818 2100 1846
 rect 1080 428 1108 492
 rect 1172 428 1200 492
 rect 1080 400 1200 428
@@ -277,34 +275,34 @@ rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
 use bias  xb
-timestamp 1797389278
-transform 1 0 -2112 0 1 10332
-box -2000 -380 2112 3916
+timestamp 1797393128
+transform 1 0 -2112 0 1 11132
+box -2000 -380 2112 4916
 use diff_stage  xd
-timestamp 1797389277
+timestamp 1797393127
 transform -1 0 9728 0 1 440
-box -200 -440 6248 4843
+box -200 -440 6248 5743
 use gain_stage  xg
-timestamp 1797389278
-transform -1 0 6034 0 1 6663
-box -200 -980 2554 3545
+timestamp 1797393128
+transform -1 0 6034 0 1 7563
+box -200 -980 2554 3945
 use wilson_in  xw1
-timestamp 1797389277
-transform 1 0 -5732 0 1 800
-box -360 -800 5732 3776
+timestamp 1797393127
+transform 1 0 -8532 0 1 800
+box -360 -800 8532 4176
 use wilson_in  xw2
-timestamp 1797389277
-transform 1 0 -5732 0 1 5776
-box -360 -800 5732 3776
+timestamp 1797393127
+transform 1 0 -8532 0 1 6176
+box -360 -800 8532 4176
 << labels >>
-flabel metal3 180 12310 300 12430 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 13110 300 13230 0 FreeSans 480 0 0 0 vdd
 port 1 nsew
-flabel metal3 480 10312 600 10432 0 FreeSans 480 0 0 0 vss
+flabel metal3 480 11112 600 11232 0 FreeSans 480 0 0 0 vss
 port 2 nsew
-flabel metal3 780 3258 900 3378 0 FreeSans 480 0 0 0 i1
+flabel metal3 780 2858 900 2978 0 FreeSans 480 0 0 0 i1
 port 3 nsew
 flabel metal3 1380 8234 1500 8354 0 FreeSans 480 0 0 0 i2
 port 4 nsew
-flabel metal3 3180 6303 3300 6423 0 FreeSans 480 0 0 0 out
+flabel metal3 3180 7203 3300 7323 0 FreeSans 480 0 0 0 out
 port 5 nsew
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389277
+timestamp 1797390063
 << checkpaint >>
 rect -1360 1764 1360 1848
 rect -1406 1760 1406 1764

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389278
+timestamp 1797390064
 << checkpaint >>
 rect -1460 1464 1460 1548
 rect -1506 1460 1506 1464

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389277
+timestamp 1797390063
 << checkpaint >>
 rect -1454 -1458 1454 1460
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389278
+timestamp 1797390064
 << checkpaint >>
 rect -1454 -1558 1454 1560
 << nwell >>

@@ -1,501 +1,501 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389277
+timestamp 1797393127
 << checkpaint >>
-rect -1620 4796 6812 5036
-rect -1620 -1820 6992 4796
-rect -1620 -2060 6812 -1820
+rect -1620 5196 9612 5436
+rect -1620 -1820 9792 5196
+rect -1620 -2060 9612 -1820
 << psubdiff >>
-rect -360 3736 5552 3776
-rect -360 3733 -317 3736
-rect -283 3733 5475 3736
-rect 5509 3733 5552 3736
-rect -360 3699 -320 3733
-rect 5512 3699 5552 3733
-rect -360 -723 -317 3699
-rect -283 3656 5475 3699
-rect -283 -680 -240 3656
-rect 5432 -680 5475 3656
-rect -283 -723 5475 -680
-rect 5509 -723 5552 3699
+rect -360 4136 8352 4176
+rect -360 4133 -317 4136
+rect -283 4133 8275 4136
+rect 8309 4133 8352 4136
+rect -360 4099 -320 4133
+rect 8312 4099 8352 4133
+rect -360 -723 -317 4099
+rect -283 4056 8275 4099
+rect -283 -680 -240 4056
+rect 8232 -680 8275 4056
+rect -283 -723 8275 -680
+rect 8309 -723 8352 4099
 rect -360 -757 -320 -723
-rect 5512 -757 5552 -723
+rect 8312 -757 8352 -723
 rect -360 -760 -317 -757
-rect -283 -760 5475 -757
-rect 5509 -760 5552 -757
-rect -360 -800 5552 -760
+rect -283 -760 8275 -757
+rect 8309 -760 8352 -757
+rect -360 -800 8352 -760
 << psubdiffcont >>
-rect -317 3733 -283 3736
-rect 5475 3733 5509 3736
-rect -320 3699 5512 3733
-rect -317 -723 -283 3699
-rect 5475 -723 5509 3699
-rect -320 -757 5512 -723
+rect -317 4133 -283 4136
+rect 8275 4133 8309 4136
+rect -320 4099 8312 4133
+rect -317 -723 -283 4099
+rect 8275 -723 8309 4099
+rect -320 -757 8312 -723
 rect -317 -760 -283 -757
-rect 5475 -760 5509 -757
+rect 8275 -760 8309 -757
 << poly >>
-rect 58 2252 258 3104
-rect 2794 2252 2994 3104
-rect 58 -26 458 826
-rect 3994 -26 4394 826
+rect 58 1852 158 3504
+rect 2194 1852 2294 3504
+rect 58 -26 858 426
+rect 6394 -26 7194 426
 << locali >>
-rect -334 3750 -266 3756
-rect 5458 3750 5526 3756
-rect -340 3736 5532 3750
-rect -340 3733 -317 3736
-rect -283 3733 5475 3736
-rect 5509 3733 5532 3736
-rect -340 3699 -320 3733
-rect 5512 3699 5532 3733
-rect -340 3682 -317 3699
-rect -334 -706 -317 3682
+rect -334 4150 -266 4156
+rect 8258 4150 8326 4156
+rect -340 4136 8332 4150
+rect -340 4133 -317 4136
+rect -283 4133 8275 4136
+rect 8309 4133 8332 4136
+rect -340 4099 -320 4133
+rect 8312 4099 8332 4133
+rect -340 4082 -317 4099
+rect -334 -706 -317 4082
 rect -340 -723 -317 -706
-rect -283 3682 5475 3699
-rect -283 -706 -266 3682
-rect 5458 -706 5475 3682
-rect -283 -723 5475 -706
-rect 5509 3682 5532 3699
-rect 5509 -706 5526 3682
-rect 5509 -723 5532 -706
+rect -283 4082 8275 4099
+rect -283 -706 -266 4082
+rect 8258 -706 8275 4082
+rect -283 -723 8275 -706
+rect 8309 4082 8332 4099
+rect 8309 -706 8326 4082
+rect 8309 -723 8332 -706
 rect -340 -757 -320 -723
-rect 5512 -757 5532 -723
+rect 8312 -757 8332 -723
 rect -340 -760 -317 -757
-rect -283 -760 5475 -757
-rect 5509 -760 5532 -757
-rect -340 -774 5532 -760
+rect -283 -760 8275 -757
+rect 8309 -760 8332 -757
+rect -340 -774 8332 -760
 rect -334 -780 -266 -774
-rect 5458 -780 5526 -774
+rect 8258 -780 8326 -774
 << viali >>
-rect -317 3733 -283 3736
-rect 5475 3733 5509 3736
-rect -320 3699 5512 3733
-rect -317 -723 -283 3699
-rect 5475 -723 5509 3699
-rect -320 -757 5512 -723
+rect -317 4133 -283 4136
+rect 8275 4133 8309 4136
+rect -320 4099 8312 4133
+rect -317 -723 -283 4099
+rect 8275 -723 8309 4099
+rect -320 -757 8312 -723
 rect -317 -760 -283 -757
-rect 5475 -760 5509 -757
+rect 8275 -760 8309 -757
 << metal1 >>
-rect -340 3736 5532 3756
-rect -340 3733 -317 3736
-rect -283 3733 5475 3736
-rect 5509 3733 5532 3736
-rect -340 3699 -320 3733
-rect 5512 3699 5532 3733
-rect -340 3522 -317 3699
-rect -283 3676 5475 3699
-rect -283 3522 -260 3676
-rect -340 3470 -326 3522
-rect -274 3470 -260 3522
-rect -340 1424 -317 3470
-rect -283 1424 -260 3470
-rect 5012 3522 5092 3536
-rect 5012 3470 5026 3522
-rect 5078 3470 5092 3522
-rect 574 3342 654 3356
-rect 574 3316 588 3342
-rect 518 3290 588 3316
-rect 640 3316 654 3342
-rect 1030 3342 1110 3356
-rect 1030 3316 1044 3342
-rect 640 3290 710 3316
-rect 518 3146 710 3290
-rect 974 3290 1044 3316
-rect 1096 3316 1110 3342
-rect 1486 3342 1566 3356
-rect 1486 3316 1500 3342
-rect 1096 3290 1166 3316
-rect 974 3146 1166 3290
-rect 1430 3290 1500 3316
-rect 1552 3316 1566 3342
-rect 1942 3342 2022 3356
-rect 1942 3316 1956 3342
-rect 1552 3290 1622 3316
-rect 1430 3146 1622 3290
-rect 1886 3290 1956 3316
-rect 2008 3316 2022 3342
-rect 2398 3342 2478 3356
-rect 2398 3316 2412 3342
-rect 2008 3290 2078 3316
-rect 1886 3146 2078 3290
-rect 2342 3290 2412 3316
-rect 2464 3316 2478 3342
-rect 2464 3290 2534 3316
-rect 2342 3146 2534 3290
-rect 462 1978 508 2278
-rect 720 2158 766 2278
-rect 720 2144 800 2158
-rect 720 2092 734 2144
-rect 786 2092 800 2144
-rect 720 2078 800 2092
-rect 918 1978 964 2278
-rect 1176 2158 1222 2278
-rect 1176 2144 1256 2158
-rect 1176 2092 1190 2144
-rect 1242 2092 1256 2144
-rect 1176 2078 1256 2092
-rect 428 1964 508 1978
-rect 428 1912 442 1964
-rect 494 1912 508 1964
-rect 428 1898 508 1912
-rect 884 1964 964 1978
-rect 884 1912 898 1964
-rect 950 1912 964 1964
-rect 884 1898 964 1912
-rect 1374 1798 1420 2278
-rect 1340 1784 1420 1798
-rect 1340 1732 1354 1784
-rect 1406 1732 1420 1784
-rect 1340 1718 1420 1732
-rect 1632 1618 1678 2278
-rect 1830 1978 1876 2278
-rect 2088 2158 2134 2278
-rect 2088 2144 2168 2158
-rect 2088 2092 2102 2144
-rect 2154 2092 2168 2144
-rect 2088 2078 2168 2092
-rect 2286 1978 2332 2278
-rect 2544 2158 2590 2278
-rect 2544 2144 2624 2158
-rect 2544 2092 2558 2144
-rect 2610 2092 2624 2144
-rect 2544 2078 2624 2092
-rect 1796 1964 1876 1978
-rect 1796 1912 1810 1964
-rect 1862 1912 1876 1964
-rect 1796 1898 1876 1912
-rect 2252 1964 2332 1978
-rect 2252 1912 2266 1964
-rect 2318 1912 2332 1964
-rect 2252 1898 2332 1912
-rect 4612 1964 4692 1978
-rect 4612 1912 4626 1964
-rect 4678 1912 4692 1964
-rect 1632 1604 1712 1618
-rect 1632 1552 1646 1604
-rect 1698 1552 1712 1604
-rect 1632 1538 1712 1552
-rect -340 1372 -326 1424
-rect -274 1372 -260 1424
-rect -340 1244 -317 1372
-rect -283 1244 -260 1372
-rect -340 1192 -326 1244
-rect -274 1192 -260 1244
-rect -340 -494 -317 1192
-rect -283 -494 -260 1192
-rect 874 1064 954 1078
-rect 874 1038 888 1064
-rect 718 1012 888 1038
-rect 940 1038 954 1064
-rect 1530 1064 1610 1078
-rect 1530 1038 1544 1064
-rect 940 1012 1110 1038
-rect 718 868 1110 1012
-rect 1374 1012 1544 1038
-rect 1596 1038 1610 1064
-rect 2186 1064 2266 1078
-rect 2186 1038 2200 1064
-rect 1596 1012 1766 1038
-rect 1374 868 1766 1012
-rect 2030 1012 2200 1038
-rect 2252 1038 2266 1064
-rect 2842 1064 2922 1078
-rect 2842 1038 2856 1064
-rect 2252 1012 2422 1038
-rect 2030 868 2422 1012
-rect 2686 1012 2856 1038
-rect 2908 1038 2922 1064
-rect 3498 1064 3578 1078
-rect 3498 1038 3512 1064
-rect 2908 1012 3078 1038
-rect 2686 868 3078 1012
-rect 3342 1012 3512 1038
-rect 3564 1038 3578 1064
-rect 3564 1012 3734 1038
-rect 3342 868 3734 1012
-rect 662 -480 708 0
-rect 1120 -120 1166 0
-rect 1120 -134 1200 -120
-rect 1120 -186 1134 -134
-rect 1186 -186 1200 -134
-rect 1120 -200 1200 -186
-rect 1318 -480 1364 0
-rect 1776 -120 1822 0
-rect 1776 -134 1856 -120
-rect 1776 -186 1790 -134
-rect 1842 -186 1856 -134
-rect 1776 -200 1856 -186
-rect 1974 -480 2020 0
-rect 2432 -300 2478 0
-rect 2432 -314 2512 -300
-rect 2432 -366 2446 -314
-rect 2498 -366 2512 -314
-rect 2432 -380 2512 -366
-rect 2630 -480 2676 0
-rect 3088 -120 3134 0
-rect 3088 -134 3168 -120
-rect 3088 -186 3102 -134
-rect 3154 -186 3168 -134
-rect 3088 -200 3168 -186
-rect 3286 -480 3332 0
-rect 3744 -120 3790 0
-rect 3744 -134 3824 -120
-rect 3744 -186 3758 -134
-rect 3810 -186 3824 -134
-rect 3744 -200 3824 -186
-rect 4612 -134 4692 1912
-rect 4612 -186 4626 -134
-rect 4678 -186 4692 -134
-rect 4612 -200 4692 -186
-rect 4812 1784 4892 1798
-rect 4812 1732 4826 1784
-rect 4878 1732 4892 1784
-rect 4812 1064 4892 1732
-rect 4812 1012 4826 1064
-rect 4878 1012 4892 1064
-rect 4812 -314 4892 1012
-rect 4812 -366 4826 -314
-rect 4878 -366 4892 -314
-rect 4812 -380 4892 -366
-rect 5012 1424 5092 3470
-rect 5212 3342 5292 3356
-rect 5212 3290 5226 3342
-rect 5278 3290 5292 3342
-rect 5212 2144 5292 3290
-rect 5212 2092 5226 2144
-rect 5278 2092 5292 2144
-rect 5212 2078 5292 2092
-rect 5012 1372 5026 1424
-rect 5078 1372 5092 1424
-rect 5012 1244 5092 1372
-rect 5012 1192 5026 1244
-rect 5078 1192 5092 1244
+rect -340 4136 8332 4156
+rect -340 4133 -317 4136
+rect -283 4133 8275 4136
+rect 8309 4133 8332 4136
+rect -340 4099 -320 4133
+rect 8312 4099 8332 4133
+rect -340 3922 -317 4099
+rect -283 4076 8275 4099
+rect -283 3922 -260 4076
+rect -340 3870 -326 3922
+rect -274 3870 -260 3922
+rect -340 1024 -317 3870
+rect -283 1024 -260 3870
+rect 7812 3922 7892 3936
+rect 7812 3870 7826 3922
+rect 7878 3870 7892 3922
+rect 424 3742 504 3756
+rect 424 3716 438 3742
+rect 418 3690 438 3716
+rect 490 3716 504 3742
+rect 780 3742 860 3756
+rect 780 3716 794 3742
+rect 490 3690 510 3716
+rect 418 3546 510 3690
+rect 774 3690 794 3716
+rect 846 3716 860 3742
+rect 1136 3742 1216 3756
+rect 1136 3716 1150 3742
+rect 846 3690 866 3716
+rect 774 3546 866 3690
+rect 1130 3690 1150 3716
+rect 1202 3716 1216 3742
+rect 1492 3742 1572 3756
+rect 1492 3716 1506 3742
+rect 1202 3690 1222 3716
+rect 1130 3546 1222 3690
+rect 1486 3690 1506 3716
+rect 1558 3716 1572 3742
+rect 1848 3742 1928 3756
+rect 1848 3716 1862 3742
+rect 1558 3690 1578 3716
+rect 1486 3546 1578 3690
+rect 1842 3690 1862 3716
+rect 1914 3716 1928 3742
+rect 1914 3690 1934 3716
+rect 1842 3546 1934 3690
+rect 362 1578 408 1878
+rect 520 1758 566 1878
+rect 520 1744 600 1758
+rect 520 1692 534 1744
+rect 586 1692 600 1744
+rect 520 1678 600 1692
+rect 718 1578 764 1878
+rect 876 1758 922 1878
+rect 876 1744 956 1758
+rect 876 1692 890 1744
+rect 942 1692 956 1744
+rect 876 1678 956 1692
+rect 328 1564 408 1578
+rect 328 1512 342 1564
+rect 394 1512 408 1564
+rect 328 1498 408 1512
+rect 684 1564 764 1578
+rect 684 1512 698 1564
+rect 750 1512 764 1564
+rect 684 1498 764 1512
+rect 1074 1398 1120 1878
+rect 1040 1384 1120 1398
+rect 1040 1332 1054 1384
+rect 1106 1332 1120 1384
+rect 1040 1318 1120 1332
+rect 1232 1218 1278 1878
+rect 1430 1578 1476 1878
+rect 1588 1758 1634 1878
+rect 1588 1744 1668 1758
+rect 1588 1692 1602 1744
+rect 1654 1692 1668 1744
+rect 1588 1678 1668 1692
+rect 1786 1578 1832 1878
+rect 1944 1758 1990 1878
+rect 1944 1744 2024 1758
+rect 1944 1692 1958 1744
+rect 2010 1692 2024 1744
+rect 1944 1678 2024 1692
+rect 1396 1564 1476 1578
+rect 1396 1512 1410 1564
+rect 1462 1512 1476 1564
+rect 1396 1498 1476 1512
+rect 1752 1564 1832 1578
+rect 1752 1512 1766 1564
+rect 1818 1512 1832 1564
+rect 1752 1498 1832 1512
+rect 7412 1564 7492 1578
+rect 7412 1512 7426 1564
+rect 7478 1512 7492 1564
+rect 1232 1204 1312 1218
+rect 1232 1152 1246 1204
+rect 1298 1152 1312 1204
+rect 1232 1138 1312 1152
+rect -340 972 -326 1024
+rect -274 972 -260 1024
+rect -340 844 -317 972
+rect -283 844 -260 972
+rect -340 792 -326 844
+rect -274 792 -260 844
+rect -340 -494 -317 792
+rect -283 -494 -260 792
+rect 1474 664 1554 678
+rect 1474 638 1488 664
+rect 1118 612 1488 638
+rect 1540 638 1554 664
+rect 2530 664 2610 678
+rect 2530 638 2544 664
+rect 1540 612 1910 638
+rect 1118 468 1910 612
+rect 2174 612 2544 638
+rect 2596 638 2610 664
+rect 3586 664 3666 678
+rect 3586 638 3600 664
+rect 2596 612 2966 638
+rect 2174 468 2966 612
+rect 3230 612 3600 638
+rect 3652 638 3666 664
+rect 4642 664 4722 678
+rect 4642 638 4656 664
+rect 3652 612 4022 638
+rect 3230 468 4022 612
+rect 4286 612 4656 638
+rect 4708 638 4722 664
+rect 5698 664 5778 678
+rect 5698 638 5712 664
+rect 4708 612 5078 638
+rect 4286 468 5078 612
+rect 5342 612 5712 638
+rect 5764 638 5778 664
+rect 5764 612 6134 638
+rect 5342 468 6134 612
+rect 1062 -480 1108 0
+rect 1920 -120 1966 0
+rect 1920 -134 2000 -120
+rect 1920 -186 1934 -134
+rect 1986 -186 2000 -134
+rect 1920 -200 2000 -186
+rect 2118 -480 2164 0
+rect 2976 -120 3022 0
+rect 2976 -134 3056 -120
+rect 2976 -186 2990 -134
+rect 3042 -186 3056 -134
+rect 2976 -200 3056 -186
+rect 3174 -480 3220 0
+rect 4032 -300 4078 0
+rect 4032 -314 4112 -300
+rect 4032 -366 4046 -314
+rect 4098 -366 4112 -314
+rect 4032 -380 4112 -366
+rect 4230 -480 4276 0
+rect 5088 -120 5134 0
+rect 5088 -134 5168 -120
+rect 5088 -186 5102 -134
+rect 5154 -186 5168 -134
+rect 5088 -200 5168 -186
+rect 5286 -480 5332 0
+rect 6144 -120 6190 0
+rect 6144 -134 6224 -120
+rect 6144 -186 6158 -134
+rect 6210 -186 6224 -134
+rect 6144 -200 6224 -186
+rect 7412 -134 7492 1512
+rect 7412 -186 7426 -134
+rect 7478 -186 7492 -134
+rect 7412 -200 7492 -186
+rect 7612 1384 7692 1398
+rect 7612 1332 7626 1384
+rect 7678 1332 7692 1384
+rect 7612 664 7692 1332
+rect 7612 612 7626 664
+rect 7678 612 7692 664
+rect 7612 -314 7692 612
+rect 7612 -366 7626 -314
+rect 7678 -366 7692 -314
+rect 7612 -380 7692 -366
+rect 7812 1024 7892 3870
+rect 8012 3742 8092 3756
+rect 8012 3690 8026 3742
+rect 8078 3690 8092 3742
+rect 8012 1744 8092 3690
+rect 8012 1692 8026 1744
+rect 8078 1692 8092 1744
+rect 8012 1678 8092 1692
+rect 7812 972 7826 1024
+rect 7878 972 7892 1024
+rect 7812 844 7892 972
+rect 7812 792 7826 844
+rect 7878 792 7892 844
 rect -340 -546 -326 -494
 rect -274 -546 -260 -494
 rect -340 -723 -317 -546
 rect -283 -700 -260 -546
-rect 628 -494 708 -480
-rect 628 -546 642 -494
-rect 694 -546 708 -494
-rect 628 -560 708 -546
-rect 1284 -494 1364 -480
-rect 1284 -546 1298 -494
-rect 1350 -546 1364 -494
-rect 1284 -560 1364 -546
-rect 1940 -494 2020 -480
-rect 1940 -546 1954 -494
-rect 2006 -546 2020 -494
-rect 1940 -560 2020 -546
-rect 2596 -494 2676 -480
-rect 2596 -546 2610 -494
-rect 2662 -546 2676 -494
-rect 2596 -560 2676 -546
-rect 3252 -494 3332 -480
-rect 3252 -546 3266 -494
-rect 3318 -546 3332 -494
-rect 3252 -560 3332 -546
-rect 5012 -494 5092 1192
-rect 5012 -546 5026 -494
-rect 5078 -546 5092 -494
-rect 5012 -560 5092 -546
-rect 5452 -700 5475 3676
-rect -283 -723 5475 -700
-rect 5509 -723 5532 3699
+rect 1028 -494 1108 -480
+rect 1028 -546 1042 -494
+rect 1094 -546 1108 -494
+rect 1028 -560 1108 -546
+rect 2084 -494 2164 -480
+rect 2084 -546 2098 -494
+rect 2150 -546 2164 -494
+rect 2084 -560 2164 -546
+rect 3140 -494 3220 -480
+rect 3140 -546 3154 -494
+rect 3206 -546 3220 -494
+rect 3140 -560 3220 -546
+rect 4196 -494 4276 -480
+rect 4196 -546 4210 -494
+rect 4262 -546 4276 -494
+rect 4196 -560 4276 -546
+rect 5252 -494 5332 -480
+rect 5252 -546 5266 -494
+rect 5318 -546 5332 -494
+rect 5252 -560 5332 -546
+rect 7812 -494 7892 792
+rect 7812 -546 7826 -494
+rect 7878 -546 7892 -494
+rect 7812 -560 7892 -546
+rect 8252 -700 8275 4076
+rect -283 -723 8275 -700
+rect 8309 -723 8332 4099
 rect -340 -757 -320 -723
-rect 5512 -757 5532 -723
+rect 8312 -757 8332 -723
 rect -340 -760 -317 -757
-rect -283 -760 5475 -757
-rect 5509 -760 5532 -757
-rect -340 -780 5532 -760
+rect -283 -760 8275 -757
+rect 8309 -760 8332 -757
+rect -340 -780 8332 -760
 << via1 >>
-rect -326 3470 -317 3522
-rect -317 3470 -283 3522
-rect -283 3470 -274 3522
-rect 5026 3470 5078 3522
-rect 588 3290 640 3342
-rect 1044 3290 1096 3342
-rect 1500 3290 1552 3342
-rect 1956 3290 2008 3342
-rect 2412 3290 2464 3342
-rect 734 2092 786 2144
-rect 1190 2092 1242 2144
-rect 442 1912 494 1964
-rect 898 1912 950 1964
-rect 1354 1732 1406 1784
-rect 2102 2092 2154 2144
-rect 2558 2092 2610 2144
-rect 1810 1912 1862 1964
-rect 2266 1912 2318 1964
-rect 4626 1912 4678 1964
-rect 1646 1552 1698 1604
-rect -326 1372 -317 1424
-rect -317 1372 -283 1424
-rect -283 1372 -274 1424
-rect -326 1192 -317 1244
-rect -317 1192 -283 1244
-rect -283 1192 -274 1244
-rect 888 1012 940 1064
-rect 1544 1012 1596 1064
-rect 2200 1012 2252 1064
-rect 2856 1012 2908 1064
-rect 3512 1012 3564 1064
-rect 1134 -186 1186 -134
-rect 1790 -186 1842 -134
-rect 2446 -366 2498 -314
-rect 3102 -186 3154 -134
-rect 3758 -186 3810 -134
-rect 4626 -186 4678 -134
-rect 4826 1732 4878 1784
-rect 4826 1012 4878 1064
-rect 4826 -366 4878 -314
-rect 5226 3290 5278 3342
-rect 5226 2092 5278 2144
-rect 5026 1372 5078 1424
-rect 5026 1192 5078 1244
+rect -326 3870 -317 3922
+rect -317 3870 -283 3922
+rect -283 3870 -274 3922
+rect 7826 3870 7878 3922
+rect 438 3690 490 3742
+rect 794 3690 846 3742
+rect 1150 3690 1202 3742
+rect 1506 3690 1558 3742
+rect 1862 3690 1914 3742
+rect 534 1692 586 1744
+rect 890 1692 942 1744
+rect 342 1512 394 1564
+rect 698 1512 750 1564
+rect 1054 1332 1106 1384
+rect 1602 1692 1654 1744
+rect 1958 1692 2010 1744
+rect 1410 1512 1462 1564
+rect 1766 1512 1818 1564
+rect 7426 1512 7478 1564
+rect 1246 1152 1298 1204
+rect -326 972 -317 1024
+rect -317 972 -283 1024
+rect -283 972 -274 1024
+rect -326 792 -317 844
+rect -317 792 -283 844
+rect -283 792 -274 844
+rect 1488 612 1540 664
+rect 2544 612 2596 664
+rect 3600 612 3652 664
+rect 4656 612 4708 664
+rect 5712 612 5764 664
+rect 1934 -186 1986 -134
+rect 2990 -186 3042 -134
+rect 4046 -366 4098 -314
+rect 5102 -186 5154 -134
+rect 6158 -186 6210 -134
+rect 7426 -186 7478 -134
+rect 7626 1332 7678 1384
+rect 7626 612 7678 664
+rect 7626 -366 7678 -314
+rect 8026 3690 8078 3742
+rect 8026 1692 8078 1744
+rect 7826 972 7878 1024
+rect 7826 792 7878 844
 rect -326 -546 -317 -494
 rect -317 -546 -283 -494
 rect -283 -546 -274 -494
-rect 642 -546 694 -494
-rect 1298 -546 1350 -494
-rect 1954 -546 2006 -494
-rect 2610 -546 2662 -494
-rect 3266 -546 3318 -494
-rect 5026 -546 5078 -494
+rect 1042 -546 1094 -494
+rect 2098 -546 2150 -494
+rect 3154 -546 3206 -494
+rect 4210 -546 4262 -494
+rect 5266 -546 5318 -494
+rect 7826 -546 7878 -494
 << metal2 >>
-rect -340 3522 5732 3536
-rect -340 3470 -326 3522
-rect -274 3470 5026 3522
-rect 5078 3470 5732 3522
-rect -340 3456 5732 3470
-rect -300 3342 5732 3356
-rect -300 3290 588 3342
-rect 640 3290 1044 3342
-rect 1096 3290 1500 3342
-rect 1552 3290 1956 3342
-rect 2008 3290 2412 3342
-rect 2464 3290 5226 3342
-rect 5278 3290 5732 3342
-rect -300 3276 5732 3290
-rect -300 2144 5732 2158
-rect -300 2092 734 2144
-rect 786 2092 1190 2144
-rect 1242 2092 2102 2144
-rect 2154 2092 2558 2144
-rect 2610 2092 5226 2144
-rect 5278 2092 5732 2144
-rect -300 2078 5732 2092
-rect -300 1964 5732 1978
-rect -300 1912 442 1964
-rect 494 1912 898 1964
-rect 950 1912 1810 1964
-rect 1862 1912 2266 1964
-rect 2318 1912 4626 1964
-rect 4678 1912 5732 1964
-rect -300 1898 5732 1912
-rect -300 1784 5732 1798
-rect -300 1732 1354 1784
-rect 1406 1732 4826 1784
-rect 4878 1732 5732 1784
-rect -300 1718 5732 1732
-rect -300 1604 5732 1618
-rect -300 1552 1646 1604
-rect 1698 1552 5732 1604
-rect -300 1538 5732 1552
-rect -340 1424 5732 1438
-rect -340 1372 -326 1424
-rect -274 1372 5026 1424
-rect 5078 1372 5732 1424
-rect -340 1358 5732 1372
-rect -340 1244 5732 1258
-rect -340 1192 -326 1244
-rect -274 1192 5026 1244
-rect 5078 1192 5732 1244
-rect -340 1178 5732 1192
-rect -300 1064 5732 1078
-rect -300 1012 888 1064
-rect 940 1012 1544 1064
-rect 1596 1012 2200 1064
-rect 2252 1012 2856 1064
-rect 2908 1012 3512 1064
-rect 3564 1012 4826 1064
-rect 4878 1012 5732 1064
-rect -300 998 5732 1012
-rect -300 -134 5732 -120
-rect -300 -186 1134 -134
-rect 1186 -186 1790 -134
-rect 1842 -186 3102 -134
-rect 3154 -186 3758 -134
-rect 3810 -186 4626 -134
-rect 4678 -186 5732 -134
-rect -300 -200 5732 -186
-rect -300 -314 5732 -300
-rect -300 -366 2446 -314
-rect 2498 -366 4826 -314
-rect 4878 -366 5732 -314
-rect -300 -380 5732 -366
-rect -340 -494 5732 -480
+rect -340 3922 8532 3936
+rect -340 3870 -326 3922
+rect -274 3870 7826 3922
+rect 7878 3870 8532 3922
+rect -340 3856 8532 3870
+rect -300 3742 8532 3756
+rect -300 3690 438 3742
+rect 490 3690 794 3742
+rect 846 3690 1150 3742
+rect 1202 3690 1506 3742
+rect 1558 3690 1862 3742
+rect 1914 3690 8026 3742
+rect 8078 3690 8532 3742
+rect -300 3676 8532 3690
+rect -300 1744 8532 1758
+rect -300 1692 534 1744
+rect 586 1692 890 1744
+rect 942 1692 1602 1744
+rect 1654 1692 1958 1744
+rect 2010 1692 8026 1744
+rect 8078 1692 8532 1744
+rect -300 1678 8532 1692
+rect -300 1564 8532 1578
+rect -300 1512 342 1564
+rect 394 1512 698 1564
+rect 750 1512 1410 1564
+rect 1462 1512 1766 1564
+rect 1818 1512 7426 1564
+rect 7478 1512 8532 1564
+rect -300 1498 8532 1512
+rect -300 1384 8532 1398
+rect -300 1332 1054 1384
+rect 1106 1332 7626 1384
+rect 7678 1332 8532 1384
+rect -300 1318 8532 1332
+rect -300 1204 8532 1218
+rect -300 1152 1246 1204
+rect 1298 1152 8532 1204
+rect -300 1138 8532 1152
+rect -340 1024 8532 1038
+rect -340 972 -326 1024
+rect -274 972 7826 1024
+rect 7878 972 8532 1024
+rect -340 958 8532 972
+rect -340 844 8532 858
+rect -340 792 -326 844
+rect -274 792 7826 844
+rect 7878 792 8532 844
+rect -340 778 8532 792
+rect -300 664 8532 678
+rect -300 612 1488 664
+rect 1540 612 2544 664
+rect 2596 612 3600 664
+rect 3652 612 4656 664
+rect 4708 612 5712 664
+rect 5764 612 7626 664
+rect 7678 612 8532 664
+rect -300 598 8532 612
+rect -300 -134 8532 -120
+rect -300 -186 1934 -134
+rect 1986 -186 2990 -134
+rect 3042 -186 5102 -134
+rect 5154 -186 6158 -134
+rect 6210 -186 7426 -134
+rect 7478 -186 8532 -134
+rect -300 -200 8532 -186
+rect -300 -314 8532 -300
+rect -300 -366 4046 -314
+rect 4098 -366 7626 -314
+rect 7678 -366 8532 -314
+rect -300 -380 8532 -366
+rect -340 -494 8532 -480
 rect -340 -546 -326 -494
-rect -274 -546 642 -494
-rect 694 -546 1298 -494
-rect 1350 -546 1954 -494
-rect 2006 -546 2610 -494
-rect 2662 -546 3266 -494
-rect 3318 -546 5026 -494
-rect 5078 -546 5732 -494
-rect -340 -560 5732 -546
-use sky130_fd_pr__nfet_01v8_AUYX3U  r1A1
-timestamp 1797389277
-transform 1 0 914 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  r1A2
-timestamp 1797389277
-transform 1 0 1570 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  r1A3
-timestamp 1797389277
-transform 1 0 2882 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  r1A4
-timestamp 1797389277
-transform 1 0 3538 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_AUYX3U  r1B1
-timestamp 1797389277
-transform 1 0 2226 0 1 431
-box -258 -457 258 457
-use sky130_fd_pr__nfet_01v8_6LVX34  r2A1
-timestamp 1797389277
-transform 1 0 614 0 1 2709
-box -158 -457 158 457
-use sky130_fd_pr__nfet_01v8_6LVX34  r2A2
-timestamp 1797389277
-transform 1 0 1070 0 1 2709
-box -158 -457 158 457
-use sky130_fd_pr__nfet_01v8_6LVX34  r2A3
-timestamp 1797389277
-transform 1 0 1982 0 1 2709
-box -158 -457 158 457
-use sky130_fd_pr__nfet_01v8_6LVX34  r2A4
-timestamp 1797389277
-transform 1 0 2438 0 1 2709
-box -158 -457 158 457
-use sky130_fd_pr__nfet_01v8_6LVX34  r2B1
-timestamp 1797389277
-transform 1 0 1526 0 1 2709
-box -158 -457 158 457
+rect -274 -546 1042 -494
+rect 1094 -546 2098 -494
+rect 2150 -546 3154 -494
+rect 3206 -546 4210 -494
+rect 4262 -546 5266 -494
+rect 5318 -546 7826 -494
+rect 7878 -546 8532 -494
+rect -340 -560 8532 -546
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1A1
+timestamp 1797393127
+transform 1 0 1514 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1A2
+timestamp 1797393127
+transform 1 0 2570 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1A3
+timestamp 1797393127
+transform 1 0 4682 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1A4
+timestamp 1797393127
+transform 1 0 5738 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1B1
+timestamp 1797393127
+transform 1 0 3626 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A1
+timestamp 1797393127
+transform 1 0 464 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A2
+timestamp 1797393127
+transform 1 0 820 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A3
+timestamp 1797393127
+transform 1 0 1532 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A4
+timestamp 1797393127
+transform 1 0 1888 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2B1
+timestamp 1797393127
+transform 1 0 1176 0 1 2709
+box -108 -857 108 857
 << labels >>
-flabel metal2 5652 1538 5732 1618 0 FreeSans 320 0 0 0 vdd
+flabel metal2 8452 1138 8532 1218 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 5652 -560 5732 -480 0 FreeSans 320 0 0 0 vss
+flabel metal2 8452 -560 8532 -480 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 5652 2078 5732 2158 0 FreeSans 320 0 0 0 in
+flabel metal2 8452 1678 8532 1758 0 FreeSans 320 0 0 0 in
 port 3 nsew
-flabel metal2 5652 -380 5732 -300 0 FreeSans 320 0 0 0 y
+flabel metal2 8452 -380 8532 -300 0 FreeSans 320 0 0 0 y
 port 4 nsew
 << properties >>
 string hk_order_m12 DAABAAD
 string hk_order_m43 DAABAAD
-string hk_ports vdd 7.89 vss -2.6 in 10.59 y -1.7
-string hk_ring -1.5 -3.7 27.459999999999997 18.58
-string hk_xb 28.659999999999997
+string hk_ports vdd 5.889999999999999 vss -2.6 in 8.59 y -1.7
+string hk_ring -1.5 -3.7 41.46 20.58
+string hk_xb 42.660000000000004
 << end >>

@@ -25,9 +25,14 @@ proc evaluate {name p rows} {
         lassign $r pn cd v
         if {$pn ne $name} continue
         if {$v eq "MISSING" || ![string is double -strict [lindex $v $col]]} { incr missing; continue }
+        set key [dict get $cd corner]
+        if {$calc eq "3sigma"} {
+            # a Monte Carlo line carries every draw of its corner
+            foreach x $v { lappend vals $x; dict lappend groups $key $x }
+            continue
+        }
         set x [lindex $v $col]
         lappend vals $x
-        set key "[dict get $cd corner]"
         dict lappend groups $key $x
         if {[dict get $cd corner] eq "tt" && [dict get $cd Vvdd] == 1.8 && [dict get $cd temperature] == 27} { lappend typ $x }
     }

@@ -92,7 +92,8 @@ dict for {name p} [dict get $ds parameters] {
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {
         set points [lmap pt [mc_set $opt(-set)] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
-        dict set extra iterations [cond_values [dict create minimum 1 maximum [mc_runs $opt(-set)] stepsize 1]]
+        # the bench loops over the draws itself; iterations is the number of draws
+        dict set extra iterations [mc_runs $opt(-set)]
     } else { set points $pvts }
     foreach pt $points {
         lassign $pt corner vdd temp
@@ -126,6 +127,8 @@ foreach j $jobs {
 set fh [open $simroot/jobs.txt w]; puts $fh [join $list \n]; close $fh
 puts "run_benches: [llength $list] simulations ($opt(-set) set, $opt(-source) netlist, $opt(-jobs) at a time)"
 set t0 [clock milliseconds]
+# one thread per ngspice: its OpenMP threads would oversubscribe the cores the jobs already share
+set env(OMP_NUM_THREADS) 1
 set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && timeout 600 ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
 set done 0
 while {[gets $pipe d] >= 0} {
@@ -146,7 +149,7 @@ foreach d $list {
     lassign $meta($d) name conds n
     set data [file join $d ${name}_$n.data]
     set vals {}
-    if {[file exists $data]} { set fh [open $data]; set vals [string trim [read $fh]]; close $fh }
+    if {[file exists $data]} { set fh [open $data]; set vals [join [string trim [read $fh]] { }]; close $fh }
     if {$vals eq "" || ![string is double -strict [lindex $vals 0]]} {
         incr missing; set vals MISSING
         puts "  no figure: $name [dict values $conds] (see $d/ngspice.log)"

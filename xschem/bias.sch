@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 130 0 0 {name=p_MNB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=p_MNB_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNPB
 L=2
-W=2
+W=4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -16,7 +16,7 @@ C {opin.sym} -400 -250 0 0 {name=p6 lab=out}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=outd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1
 L=1
-W=20
+W=10
 nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 130 0 0 {name=p_MN1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=p_MN1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN2
 L=1
-W=20
+W=10
 nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 130 0 0 {name=p_MN2_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 100 0 0 {name=p_MN2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1
 L=1
-W=1
+W=6
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=p_MP1_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 -100 0 0 {name=p_MP1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2
 L=1
-W=1
+W=6
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -88,7 +88,7 @@ C {lab_pin.sym} 320 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MT
 L=2
-W=32
+W=48
 nf=8
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -15,7 +15,7 @@ C {ipin.sym} -400 -280 0 0 {name=p5 lab=pb}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP18
 L=1
-W=2
+W=1.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=p_MP18_D sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=p_MP18_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN19
 L=0.5
-W=2
+W=1
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 130 0 0 {name=p_MN19_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=p_MN19_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MP18R
 L=1
-W=2
+W=1.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -69,7 +69,7 @@ C {lab_pin.sym} -280 -70 0 0 {name=p_MP18R_D sig_type=std_logic lab=r}
 C {lab_pin.sym} -280 -100 0 0 {name=p_MP18R_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MN19R
 L=0.5
-W=2
+W=1
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -87,7 +87,7 @@ C {lab_pin.sym} -280 130 0 0 {name=p_MN19R_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 100 0 0 {name=p_MN19R_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP21
 L=0.5
-W=2
+W=4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -105,7 +105,7 @@ C {lab_pin.sym} 320 -70 0 0 {name=p_MP21_D sig_type=std_logic lab=n2}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MP21_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN20
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -12,8 +12,8 @@ C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=y}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
-L=2
-W=16
+L=4
+W=8
 nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -30,8 +30,8 @@ C {lab_pin.sym} -20 100 0 1 {name=p_M1_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 130 0 0 {name=p_M1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=p_M1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2
-L=2
-W=4
+L=4
+W=2
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

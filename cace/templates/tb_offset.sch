@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Mismatch offset: one Monte Carlo draw per iteration, fixed seed, trip - I2} -300 -500 0 0 0.4 0.4 {}
+T {Mismatch offset: CACE{iterations} Monte Carlo draws, seeds seed+0..seed+N-1, trip - I2 each} -300 -500 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -22,11 +22,32 @@ Vvdd vdd 0 CACE\{Vvdd\}
 I1 vsrc i1 0
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
-setseed CACE[CACE\{seed\}+CACE\{iterations\}]
-mc_source
-dc I1 CACE[(CACE\{i2\}-3)*1e-6] CACE[(CACE\{i2\}+3)*1e-6] 10n
-meas dc trip when v(out)=CACE[CACE\{Vvdd\}/2] cross=1
-let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
-echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* one deck runs every draw: the model library loads once (seconds), each draw costs 18 .op
+set it = 0
+repeat CACE\{iterations\}
+  let sd = CACE\{seed\} + $it
+  set sdv = \"$&sd\"
+  setseed $sdv
+  mc_source
+  * bisection on I1 with .op (out is high when I1 > trip): exact static trip, no sweep grid
+  set lo = CACE[(CACE\{i2\}-4)*1e-6]
+  set hi = CACE[(CACE\{i2\}+4)*1e-6]
+  repeat 18
+    let mid = ($lo + $hi)/2
+    set midv = \"$&mid\"
+    alter I1 = $midv
+    op
+    if v(out) > CACE[CACE\{Vvdd\}/2]
+      set hi = $midv
+    else
+      set lo = $midv
+    end
+  end
+  let trip = ($lo + $hi)/2
+  let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
+  echo $&err >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  let it1 = $it + 1
+  set it = \"$&it1\"
+end
 .endc
 "}

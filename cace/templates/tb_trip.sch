@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {DC transfer: I2 held, I1 swept; trip = I1 where out crosses vdd/2} -300 -500 0 0 0.4 0.4 {}
+T {DC transfer: I2 held, trip = I1 where out crosses vdd/2} -300 -500 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -22,9 +22,21 @@ Vvdd vdd 0 CACE\{Vvdd\}
 I1 vsrc i1 0
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
-* sweep to twice I2 plus margin, 2000 points (10 nA steps at 10 uA)
-dc I1 0 CACE[2*CACE\{i2\}*1e-6+1e-6] CACE[(2*CACE\{i2\}*1e-6+1e-6)/2000]
-meas dc trip when v(out)=CACE[CACE\{Vvdd\}/2] cross=1
+* bisection on I1 with .op (out is high when I1 > trip): exact static trip, no sweep grid
+set lo = 0
+set hi = CACE[2*CACE\{i2\}*1e-6+1e-6]
+repeat 18
+  let mid = ($lo + $hi)/2
+  set midv = \"$&mid\"
+  alter I1 = $midv
+  op
+  if v(out) > CACE[CACE\{Vvdd\}/2]
+    set hi = $midv
+  else
+    set lo = $midv
+  end
+end
+let trip = ($lo + $hi)/2
 let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
 echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

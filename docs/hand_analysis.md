@@ -7,34 +7,34 @@ Hand values use the paper's equations with gm, gds, C from the simulator's opera
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 608 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 116.4 | 116.5 | 1.00 |
-| Output time constant | (4) | 9.05 ns (C = 8.4 fF) | - | - |
-| Input resistance, paper | (7) | 0.0838 kohm | 11.5 kohm | 0.00728 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 10.5 kohm | 11.5 kohm | 0.91 |
-| gm1/I1 | - | 16.6 /V | - | - |
+| Wilson output resistance | (1) | 1.39e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 101.9 | 102.0 | 1.00 |
+| Output time constant | (4) | 4.18 ns (C = 6.9 fF) | - | - |
+| Input resistance, paper | (7) | 0.0352 kohm | 16.8 kohm | 0.0021 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 15 kohm | 16.8 kohm | 0.89 |
+| gm1/I1 | - | 9.4 /V | - | - |
 
 ## ss (1.62 V, 125 C)
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 674 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 94.0 | 94.1 | 1.00 |
-| Output time constant | (4) | 10.2 ns (C = 8.8 fF) | - | - |
-| Input resistance, paper | (7) | 0.113 kohm | 14.4 kohm | 0.00785 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 13 kohm | 14.4 kohm | 0.91 |
-| gm1/I1 | - | 13.4 /V | - | - |
+| Wilson output resistance | (1) | 1.44e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 79.0 | 79.0 | 1.00 |
+| Output time constant | (4) | 4.22 ns (C = 7.1 fF) | - | - |
+| Input resistance, paper | (7) | 0.0495 kohm | 20.6 kohm | 0.0024 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 18.3 kohm | 20.6 kohm | 0.89 |
+| gm1/I1 | - | 7.8 /V | - | - |
 
 ## ff (1.98 V, -40 C)
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 506 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 125.0 | 125.1 | 1.00 |
-| Output time constant | (4) | 7.93 ns (C = 8.5 fF) | - | - |
-| Input resistance, paper | (7) | 0.0734 kohm | 9.82 kohm | 0.00748 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 8.96 kohm | 9.82 kohm | 0.91 |
-| gm1/I1 | - | 19.5 /V | - | - |
+| Wilson output resistance | (1) | 1.19e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 122.4 | 122.5 | 1.00 |
+| Output time constant | (4) | 4.11 ns (C = 6.9 fF) | - | - |
+| Input resistance, paper | (7) | 0.0303 kohm | 14.2 kohm | 0.00213 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 12.7 kohm | 14.2 kohm | 0.90 |
+| gm1/I1 | - | 11.2 /V | - | - |
 
 ## Ratio condition (2)
 
