@@ -13,6 +13,7 @@ Hand values use the paper's equations with gm, gds, C from the simulator's opera
 | Input resistance, paper | (7) | 0.0352 kohm | 16.8 kohm | 0.0021 |
 | Input resistance, (1+gm2/gm3)/gm1 | this wiring | 15 kohm | 16.8 kohm | 0.89 |
 | gm1/I1 | - | 9.4 /V | - | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 249 nA (0.85 + 1.52 + 1.99 mV) | Monte Carlo in the datasheet | - |
 
 ## ss (1.62 V, 125 C)
 
@@ -24,6 +25,7 @@ Hand values use the paper's equations with gm, gds, C from the simulator's opera
 | Input resistance, paper | (7) | 0.0495 kohm | 20.6 kohm | 0.0024 |
 | Input resistance, (1+gm2/gm3)/gm1 | this wiring | 18.3 kohm | 20.6 kohm | 0.89 |
 | gm1/I1 | - | 7.8 /V | - | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 208 nA (0.85 + 1.52 + 2.02 mV) | Monte Carlo in the datasheet | - |
 
 ## ff (1.98 V, -40 C)
 
@@ -35,9 +37,10 @@ Hand values use the paper's equations with gm, gds, C from the simulator's opera
 | Input resistance, paper | (7) | 0.0303 kohm | 14.2 kohm | 0.00213 |
 | Input resistance, (1+gm2/gm3)/gm1 | this wiring | 12.7 kohm | 14.2 kohm | 0.90 |
 | gm1/I1 | - | 11.2 /V | - | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 294 nA (0.85 + 1.52 + 1.96 mV) | Monte Carlo in the datasheet | - |
 
 ## Ratio condition (2)
 
-(W/L)3/(W/L)4 = 0.250, (W/L)2/(W/L)1 = 0.000: NOT met.
+(W/L)3/(W/L)4 = 0.250, (W/L)2/(W/L)1 = 0.250: met.
 
 Why eq. (7) misses: it is the paper's expression for its own wiring (input at the mirror's feedback node). Here the input enters the diode-connected M4, and the loop fixes M1's current, so the input must move y by dI/gm1 and x by (1 + gm2/gm3) times that: Rin = (1 + gm2/gm3)/gm1, which the simulator confirms.
