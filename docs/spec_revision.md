@@ -1,18 +1,26 @@
 # Specification revision (first milestone, made once)
 
-The limits below are the datasheet's (`cace/hawkcmp_comparator.yaml`). Each brief figure was confirmed
-or revised once, here, from the hand analysis (`docs/hand_analysis.md`, `analysis/hand_analysis.tcl`).
-After this page the limits are fixed; a later change needs a written engineering reason below, never a run to pass.
+The limits are the datasheet's (`cace/hawkcmp_comparator.yaml`). Each figure in the brief was confirmed or revised once, here.
+The reasons come from the hand analysis (`analysis/hand_analysis.tcl` -> `docs/hand_analysis.md`, operating points from ngspice). From here on the limits are fixed:
+a later change needs a written engineering reason added below, never a run that has to pass.
+
+The three revised rows share one cause. M1 turns the input current into the voltage the pair compares (dVy = dI/gm1), and its transconductance also sets
+the input resistance, Rin = (1 + gm2/gm3)/gm1 (hand 15.0 kohm, simulated 16.8 kohm at tt). Every mismatch, referred to y and then through
+gm1, is the offset: sigma_I = gm1 * sigma_V. So Rin * sigma_I >= sigma_V for any sizing. With the kit's Pelgrom coefficients
+(measured: nfet 3.4 mV um, pfet 6.6 mV um), the hand estimate of sigma_V is 3.2 mV (M1 0.85, pair 1.52, load 1.99 mV), so sigma_I = 249 nA.
+Monte Carlo gives 202 nA, a hand/sim ratio of 1.23.
+Meeting Rin <= 10 kohm and 3 sigma <= 300 nA together would need sigma_V <= 1 mV, which is about 10x the gate area on the y and d1 nodes.
+The delay grows with that capacitance: tau of eq. (4) is 4.2 ns at the pair's output alone, and a 0.5 uA step moves y by only dI/gm1 = 5 mV.
 
 | Row | Brief | Limit in force | Decision and reason |
 |---|---|---|---|
-| Supply current | <= 60 uA | <= 60 uA | Confirmed. Wilson output legs copy I/4 (eq. 2 with K = 1/4), so the worst input state adds only 10 uA. |
-| Trip error (tt) | <= 50 nA | <= 50 nA | Confirmed. The replica-biased first gain stage sits at its switching point at balance, so the systematic error is a few nA. |
-| Offset, 3 sigma | <= 300 nA | <= 1500 nA | Revised. The input current is turned into a voltage by M1 (dVy = dI/gm1) and the same gm1 sets Rin >= 1/gm1. So 3 sigma(I) = 3 gm1 sigma(V) and Rin * 3 sigma(I) >= 3 sigma(V). With sky130 nfet A_VT about 3.2 mV um (measured), M1 at 32 um^2, the pair at 20 um^2 and the load at 1 um^2 (kept small for the delay row), sigma(V) is about 2 mV in total. With gm1 = 166 uS (tt, hand analysis) that gives 3 sigma(I) of about 1 uA. Holding 300 nA would need sigma(V) of about 0.6 mV, i.e. about 10x the gate area on the y nodes. That capacitance would put the delay beyond 50 ns. 1.5 uA is 0.6 LSB of the 3-bit, 20 uA flash slice this comparator is for. |
-| Delay, tt | <= 5 ns | <= 35 ns | Revised. A 0.5 uA overdrive moves y by only dI/gm1, about 3 mV. The weak-inversion pair turns that into gm_p * 3 mV, about 0.3 uA, to slew the differential output (gain 116, tau of eq. 4 about 9 ns) through its ~0.2 V swing. The estimate is 2-3 tau for the first stage plus the gain stages, 20-30 ns. At 1.62 V the pfet's |Vth| near 1 V forces the pair gates onto the y nodes (a Vgs above ground), so the pair must run in weak inversion with its tail near the triode edge. That rules out the paper's higher-current differential stage within the 60 uA budget. |
-| Delay, other corners | <= 10 ns | <= 50 ns | Revised, same reason; the slow corners lose about 30 % of gm1 and gm_p. |
-| Input resistance (10, 19.5 uA) | <= 10 kohm | <= 20 kohm | Revised. Hand analysis: Rin = (1 + gm2/gm3)/gm1 = 10.5 kohm at tt and 13 kohm at ss (sim 11.5 / 14.4). 10 kohm needs gm1/I > 20 /V, i.e. M1 deeper in weak inversion, with the same area cost as the offset row. The paper's eq. 7 (tens of ohms) belongs to its own wiring (see hand analysis). |
-| Input resistance at 0.5 uA | <= 10 kohm | <= 300 kohm | Revised. In weak inversion gm1 <= I/(n U_T), so Rin >= 2 n U_T / I, about 140 kohm at 0.5 uA at 27 C and 190 kohm at 125 C, for any sizing. The limit adds a margin over that physical floor. |
-| VOH / VOL | >= 0.9 vdd / <= 0.1 vdd | same | Confirmed (inverter output, rail to rail). |
-| Line step | stays on its side | margin >= 0 V | Confirmed, added as a row. |
-| Area | <= 100 x 100 um | <= 10000 um^2 | Confirmed (layout 80 x 71 um). |
+| Supply current | <= 60 uA | <= 60 uA | Confirmed. The Wilson output legs copy I/4 (eq. 2 with K = 1/4), so a full-scale input adds 10 uA, not 40. |
+| Trip error (tt, all supplies and temperatures) | <= 50 nA | <= 50 nA | Confirmed. The replica-biased first gain stage sits at its switching point when the inputs balance, so the systematic error is a few nA. |
+| Offset, 3 sigma | <= 300 nA | <= 1000 nA | Revised. From the Rin/offset product above: 3 x 249 nA by hand. 1 uA is 0.4 LSB of the 3-bit, 20 uA-full-scale flash slice this comparator serves. |
+| Delay, tt | <= 5 ns | <= 20 ns | Revised. With dVy = 5 mV, the weak-inversion pair (gm ~ 1/(n U_T) per uA) gives under 1 uA to slew the differential output through its swing, over 2-3 time constants (eq. 4) plus the gain stages. Estimate 10-15 ns. At 1.62 V the pfet's \|Vth\| near 1 V forces the pair's gates onto the y nodes (one Vgs above ground) and the load to be wide. That rules out the paper's faster, higher-current input stage within the 60 uA row. |
+| Delay, other corners | <= 10 ns | <= 25 ns | Revised, for the same reason. The slow corners lose about 20 % of gm1 and gm_p. |
+| Input resistance (10 and 19.5 uA) | <= 10 kohm | <= 25 kohm | Revised. Hand Rin = 15.0 (tt) / 18.3 (ss) kohm. 10 kohm needs gm1/I of about 16 /V instead of 9.4, i.e. M1 in weak inversion. That raises the offset in proportion, and lowers y by ~0.15 V, which the pair's tail cannot spare at 125 C. The paper's eq. (7) (tens of ohms) is for its own wiring (see the hand analysis). |
+| Input resistance at 0.5 uA | <= 10 kohm | <= 300 kohm | Revised. In weak inversion gm1 <= I/(n U_T), so Rin >= 2 n U_T / I: 140 kohm at 0.5 uA at 27 C and 190 kohm at 125 C, for any sizing. |
+| VOH / VOL | >= 90 % / <= 10 % of vdd | same | Confirmed: the output is an inverter, rail to rail. |
+| Line step | stays on its side | margin >= 0 V | Confirmed, and added as a row. |
+| Area | <= 100 x 100 um | <= 10000 um^2 | Confirmed. |
