@@ -1,14 +1,14 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393127
+timestamp 1797393223
 << checkpaint >>
-rect -1360 6816 7508 7003
-rect -1460 2316 7508 6816
-rect -1360 -1680 7508 2316
+rect -1360 6996 7508 7183
+rect -1460 2496 7508 6996
+rect -1360 -1680 7508 2496
 rect -1320 -1700 6428 -1680
 << nwell >>
-rect -200 3576 972 5556
+rect -200 3756 972 5736
 << psubdiff >>
 rect -60 1655 4480 1698
 rect -60 1621 -20 1655
@@ -19,23 +19,20 @@ rect -60 -397 -20 -363
 rect 5128 -397 5168 -363
 rect -60 -440 5168 -397
 << nsubdiff >>
-rect -60 3713 832 3756
-rect -60 3679 -20 3713
-rect 792 3679 832 3713
-rect -60 3636 832 3679
+rect -60 3893 832 3936
+rect -60 3859 -20 3893
+rect 792 3859 832 3893
+rect -60 3816 832 3859
 << psubdiffcont >>
 rect -20 1621 4440 1655
 rect -20 -397 5128 -363
 << nsubdiffcont >>
-rect -20 3679 792 3713
-<< poly >>
-rect 58 2352 258 2904
-rect 4162 2352 4362 2904
+rect -20 3859 792 3893
 << locali >>
-rect -40 3713 812 3730
-rect -40 3679 -20 3713
-rect 792 3679 812 3713
-rect -40 3662 812 3679
+rect -40 3893 812 3910
+rect -40 3859 -20 3893
+rect 792 3859 812 3893
+rect -40 3842 812 3859
 rect -40 1655 4460 1672
 rect -40 1621 -20 1655
 rect 4440 1621 4460 1655
@@ -45,48 +42,60 @@ rect -40 -397 -20 -363
 rect 5128 -397 5148 -363
 rect -40 -414 5148 -397
 << viali >>
-rect -20 3679 792 3713
+rect -20 3859 792 3893
 rect -20 1621 4440 1655
 rect -20 -397 5128 -363
 << metal1 >>
-rect 118 5729 198 5743
-rect 118 5703 132 5729
-rect 62 5677 132 5703
-rect 184 5703 198 5729
-rect 574 5729 654 5743
-rect 574 5703 588 5729
-rect 184 5677 254 5703
-rect 62 5533 254 5677
-rect 518 5677 588 5703
-rect 640 5703 654 5729
-rect 5908 5729 5988 5743
-rect 640 5677 710 5703
-rect 518 5533 710 5677
-rect 5908 5677 5922 5729
-rect 5974 5677 5988 5729
-rect 6 3736 52 4256
-rect 264 4136 310 4256
-rect 264 4122 344 4136
-rect 264 4070 278 4122
-rect 330 4070 344 4122
-rect 264 4056 344 4070
-rect 462 3736 508 4256
-rect 720 3956 766 4256
-rect 5708 4122 5788 4136
-rect 5708 4070 5722 4122
-rect 5774 4070 5788 4122
-rect 720 3942 800 3956
-rect 720 3890 734 3942
-rect 786 3890 800 3942
-rect 720 3876 800 3890
-rect -40 3722 812 3736
-rect -40 3713 20 3722
-rect 260 3713 812 3722
-rect -40 3679 -20 3713
-rect 792 3679 812 3713
-rect -40 3670 20 3679
-rect 260 3670 812 3679
-rect -40 3656 812 3670
+rect 118 5909 198 5923
+rect 118 5883 132 5909
+rect 62 5857 132 5883
+rect 184 5883 198 5909
+rect 574 5909 654 5923
+rect 574 5883 588 5909
+rect 184 5857 254 5883
+rect 62 5713 254 5857
+rect 518 5857 588 5883
+rect 640 5883 654 5909
+rect 5908 5909 5988 5923
+rect 640 5857 710 5883
+rect 518 5713 710 5857
+rect 5908 5857 5922 5909
+rect 5974 5857 5988 5909
+rect 6 3916 52 4436
+rect 264 4316 310 4436
+rect 264 4302 344 4316
+rect 264 4250 278 4302
+rect 330 4250 344 4302
+rect 264 4236 344 4250
+rect 462 3916 508 4436
+rect 720 4136 766 4436
+rect 5708 4302 5788 4316
+rect 5708 4250 5722 4302
+rect 5774 4250 5788 4302
+rect 720 4122 800 4136
+rect 720 4070 734 4122
+rect 786 4070 800 4122
+rect 720 4056 800 4070
+rect -40 3902 812 3916
+rect -40 3893 20 3902
+rect 260 3893 812 3902
+rect -40 3859 -20 3893
+rect 792 3859 812 3893
+rect -40 3850 20 3859
+rect 260 3850 812 3859
+rect -40 3836 812 3850
+rect 118 3502 198 3516
+rect 118 3476 132 3502
+rect 62 3450 132 3476
+rect 184 3476 198 3502
+rect 4222 3502 4302 3516
+rect 4222 3476 4236 3502
+rect 184 3450 254 3476
+rect 62 2946 254 3450
+rect 4166 3450 4236 3476
+rect 4288 3476 4302 3502
+rect 5508 3502 5588 3516
+rect 4288 3450 4358 3476
 rect 1030 3322 1110 3336
 rect 1030 3296 1044 3322
 rect 974 3270 1044 3296
@@ -135,6 +144,11 @@ rect 3376 3116 3390 3142
 rect 3376 3090 3446 3116
 rect 3254 2946 3446 3090
 rect 3710 2946 3902 3270
+rect 4166 2946 4358 3450
+rect 5508 3450 5522 3502
+rect 5574 3450 5588 3502
+rect 6 1678 52 2378
+rect 264 1678 310 2378
 rect 462 1898 508 2378
 rect 720 2258 766 2378
 rect 720 2244 800 2258
@@ -179,21 +193,10 @@ rect 3522 2192 3536 2244
 rect 3456 2178 3536 2192
 rect 3654 1898 3700 2378
 rect 3912 2078 3958 2378
-rect 5708 2244 5788 4070
-rect 5708 2192 5722 2244
-rect 5774 2192 5788 2244
-rect 5708 2178 5788 2192
-rect 5908 3942 5988 5677
-rect 5908 3890 5922 3942
-rect 5974 3890 5988 3942
 rect 3912 2064 3992 2078
 rect 3912 2012 3926 2064
 rect 3978 2012 3992 2064
 rect 3912 1998 3992 2012
-rect 5908 2064 5988 3890
-rect 5908 2012 5922 2064
-rect 5974 2012 5988 2064
-rect 5908 1998 5988 2012
 rect 428 1884 508 1898
 rect 428 1832 442 1884
 rect 494 1832 508 1884
@@ -226,6 +229,8 @@ rect 3620 1884 3700 1898
 rect 3620 1832 3634 1884
 rect 3686 1832 3700 1884
 rect 3620 1818 3700 1832
+rect 4110 1678 4156 2378
+rect 4368 1678 4414 2378
 rect 5308 1884 5388 1898
 rect 5308 1832 5322 1884
 rect 5374 1832 5388 1884
@@ -337,7 +342,18 @@ rect 5308 -134 5388 1832
 rect 5308 -186 5322 -134
 rect 5374 -186 5388 -134
 rect 5308 -200 5388 -186
-rect 5508 1664 5588 1678
+rect 5508 1664 5588 3450
+rect 5708 2244 5788 4250
+rect 5708 2192 5722 2244
+rect 5774 2192 5788 2244
+rect 5708 2178 5788 2192
+rect 5908 4122 5988 5857
+rect 5908 4070 5922 4122
+rect 5974 4070 5988 4122
+rect 5908 2064 5988 4070
+rect 5908 2012 5922 2064
+rect 5974 2012 5988 2064
+rect 5908 1998 5988 2012
 rect 5508 1612 5522 1664
 rect 5574 1612 5588 1664
 rect -40 -354 5148 -340
@@ -353,15 +369,17 @@ rect 5508 -406 5522 -354
 rect 5574 -406 5588 -354
 rect 5508 -420 5588 -406
 << via1 >>
-rect 132 5677 184 5729
-rect 588 5677 640 5729
-rect 5922 5677 5974 5729
-rect 278 4070 330 4122
-rect 5722 4070 5774 4122
-rect 734 3890 786 3942
-rect 20 3713 260 3722
-rect 20 3679 260 3713
-rect 20 3670 260 3679
+rect 132 5857 184 5909
+rect 588 5857 640 5909
+rect 5922 5857 5974 5909
+rect 278 4250 330 4302
+rect 5722 4250 5774 4302
+rect 734 4070 786 4122
+rect 20 3893 260 3902
+rect 20 3859 260 3893
+rect 20 3850 260 3859
+rect 132 3450 184 3502
+rect 4236 3450 4288 3502
 rect 1044 3270 1096 3322
 rect 588 3090 640 3142
 rect 1500 3270 1552 3322
@@ -370,6 +388,7 @@ rect 1956 3090 2008 3142
 rect 3780 3270 3832 3322
 rect 2868 3090 2920 3142
 rect 3324 3090 3376 3142
+rect 5522 3450 5574 3502
 rect 734 2192 786 2244
 rect 1190 2012 1242 2064
 rect 1646 2012 1698 2064
@@ -377,10 +396,7 @@ rect 2102 2192 2154 2244
 rect 2558 2012 2610 2064
 rect 3014 2192 3066 2244
 rect 3470 2192 3522 2244
-rect 5722 2192 5774 2244
-rect 5922 3890 5974 3942
 rect 3926 2012 3978 2064
-rect 5922 2012 5974 2064
 rect 442 1832 494 1884
 rect 898 1832 950 1884
 rect 1354 1832 1406 1884
@@ -410,32 +426,41 @@ rect 3758 -186 3810 -134
 rect 4414 -186 4466 -134
 rect 5070 -186 5122 -134
 rect 5322 -186 5374 -134
+rect 5722 2192 5774 2244
+rect 5922 4070 5974 4122
+rect 5922 2012 5974 2064
 rect 5522 1612 5574 1664
 rect 20 -363 260 -354
 rect 20 -397 260 -363
 rect 20 -406 260 -397
 rect 5522 -406 5574 -354
 << metal2 >>
-rect -100 5729 6248 5743
-rect -100 5677 132 5729
-rect 184 5677 588 5729
-rect 640 5677 5922 5729
-rect 5974 5677 6248 5729
-rect -100 5663 6248 5677
+rect -100 5909 6248 5923
+rect -100 5857 132 5909
+rect 184 5857 588 5909
+rect 640 5857 5922 5909
+rect 5974 5857 6248 5909
+rect -100 5843 6248 5857
+rect -100 4302 6248 4316
+rect -100 4250 278 4302
+rect 330 4250 5722 4302
+rect 5774 4250 6248 4302
+rect -100 4236 6248 4250
 rect -100 4122 6248 4136
-rect -100 4070 278 4122
-rect 330 4070 5722 4122
-rect 5774 4070 6248 4122
+rect -100 4070 734 4122
+rect 786 4070 5922 4122
+rect 5974 4070 6248 4122
 rect -100 4056 6248 4070
-rect -100 3942 6248 3956
-rect -100 3890 734 3942
-rect 786 3890 5922 3942
-rect 5974 3890 6248 3942
-rect -100 3876 6248 3890
-rect -100 3722 6248 3736
-rect -100 3670 20 3722
-rect 260 3670 6248 3722
-rect -100 3656 6248 3670
+rect -100 3902 6248 3916
+rect -100 3850 20 3902
+rect 260 3850 6248 3902
+rect -100 3836 6248 3850
+rect -100 3502 6248 3516
+rect -100 3450 132 3502
+rect 184 3450 4236 3502
+rect 4288 3450 5522 3502
+rect 5574 3450 6248 3502
+rect -100 3436 6248 3450
 rect -100 3322 6248 3336
 rect -100 3270 1044 3322
 rect 1096 3270 1500 3322
@@ -511,80 +536,88 @@ rect -100 -406 20 -354
 rect 260 -406 5522 -354
 rect 5574 -406 6248 -354
 rect -100 -420 6248 -406
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_L
+timestamp 1797393223
+transform 1 0 158 0 1 2659
+box -158 -307 158 307
+use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_R
+timestamp 1797393223
+transform 1 0 4262 0 1 2659
+box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 614 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1982 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_3
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 2894 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_4
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 3350 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1070 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1526 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_3
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 2438 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_4
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 3806 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP1_1
-timestamp 1797393127
-transform 1 0 158 0 1 4892
+timestamp 1797393223
+transform 1 0 158 0 1 5072
 box -194 -698 194 664
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP2_1
-timestamp 1797393127
-transform 1 0 614 0 1 4892
+timestamp 1797393223
+transform 1 0 614 0 1 5072
 box -194 -698 194 664
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 258 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 914 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_3
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1570 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_4
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 2226 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_5
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 2882 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_6
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 3538 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_7
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 4194 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_8
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 4850 0 1 631
 box -258 -657 258 657
 << labels >>
-flabel metal2 6168 3656 6248 3736 0 FreeSans 320 0 0 0 vdd
+flabel metal2 6168 3836 6248 3916 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 6168 -420 6248 -340 0 FreeSans 320 0 0 0 vss
 port 2 nsew
@@ -600,6 +633,6 @@ flabel metal2 6168 1998 6248 2078 0 FreeSans 320 0 0 0 outd
 port 7 nsew
 << properties >>
 string hk_order_pair DABBABAABD
-string hk_ports vdd 18.48 vss -1.9000000000000001 inp 15.579999999999998 inn 16.479999999999997 nb 7.19 out 11.090000000000002 outd 10.190000000000001
+string hk_ports vdd 19.380000000000003 vss -1.9000000000000001 inp 15.579999999999998 inn 16.479999999999997 nb 7.19 out 11.090000000000002 outd 10.190000000000001
 string hk_xb 31.24
 << end >>

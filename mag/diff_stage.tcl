@@ -15,14 +15,15 @@ if {[llength $A] != [llength $B] || [llength $A] % 2} {error "MN1/MN2 need equal
 set ord [cc_order [llength $A]]
 set fl {}; set ia 0; set ib 0
 lassign [lindex $A 0] m w l
-lappend fl [list $m $w $l vss vss vss DL D]
+set DM [hk_dummy_fingers $CELL $w $l]
+lappend fl [concat [lindex $DM 0] XMD_L D]
 foreach c [split $ord ""] {
     if {$c eq "A"} {lappend fl [lindex $A $ia]; incr ia} else {lappend fl [lindex $B $ib]; incr ib}
 }
-lappend fl [list $m $w $l vss vss vss DR D]
+lappend fl [concat [lindex $DM 1] XMD_R D]
 set rT [hk_row 0 0 [hk_dev_fingers $CELL XMT T] {tail} {nb} {p vss}]
 set y1 [hk_next_y0 [dict get $rT yhi] 3 1]
-set rD [hk_row 0 $y1 $fl {out outd tail} {inp inn} {p vss}]
+set rD [hk_row 0 $y1 $fl {out outd tail} {inp inn vss} {p vss}]
 set y2 [hk_next_y0 [dict get $rD yhi] 2 1 1.0]
 set P [concat [hk_dev_fingers $CELL XMP1 P] [hk_dev_fingers $CELL XMP2 Q]]
 set rP [hk_row 0 $y2 $P {out outd} {outd} {n vdd}]

@@ -1,14 +1,14 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393128
+timestamp 1797393224
 << checkpaint >>
 rect -5372 14490 1260 17308
-rect -5372 13008 1560 14490
-rect -5372 12768 3660 13008
-rect -5372 11612 7494 12768
-rect -10152 7443 7494 11612
-rect -10152 -1240 11188 7443
+rect -5372 13112 1560 14490
+rect -5372 12948 3660 13112
+rect -5372 11612 7494 12948
+rect -10152 7623 7494 11612
+rect -10152 -1240 11188 7623
 rect -10152 -1260 1860 -1240
 rect 2220 -1260 11188 -1240
 << metal2 >>
@@ -24,41 +24,38 @@ rect -60 11540 2008 11604
 rect 2072 11540 2100 11604
 rect -60 11532 2100 11540
 rect 1980 11512 2100 11532
-rect 2280 11432 2400 11452
-rect -60 11424 2400 11432
+rect 2280 11508 2400 11528
+rect 2280 11432 3540 11508
+rect -60 11428 3540 11432
+rect -60 11424 2400 11428
 rect -60 11360 2308 11424
 rect 2372 11360 2400 11424
 rect -60 11352 2400 11360
-rect 2280 11328 2400 11352
-rect 2280 11320 3540 11328
-rect 2280 11256 2308 11320
-rect 2372 11256 3540 11320
-rect 2280 11248 3540 11256
+rect 2280 11332 2400 11352
+rect 2880 11328 3000 11348
+rect 2880 11320 3540 11328
+rect 2880 11256 2908 11320
+rect 2972 11256 3540 11320
+rect 2880 11248 3540 11256
 rect 480 11212 600 11232
-rect 2280 11228 2400 11248
+rect 2880 11228 3000 11248
 rect -60 11204 600 11212
 rect -60 11140 508 11204
 rect 572 11140 600 11204
 rect -60 11132 600 11140
 rect 480 11112 600 11132
-rect 2880 11148 3000 11168
-rect 2880 11140 3540 11148
-rect 2880 11076 2908 11140
-rect 2972 11076 3540 11140
-rect 2880 11068 3540 11076
-rect 2880 11048 3000 11068
-rect 2580 10968 2700 10988
-rect 2580 10960 3540 10968
-rect 2580 10896 2608 10960
-rect 2672 10896 3540 10960
-rect 2580 10888 3540 10896
-rect 2580 10868 2700 10888
-rect 180 9001 300 9021
-rect 180 8993 3540 9001
-rect 180 8929 208 8993
-rect 272 8929 3540 8993
-rect 180 8921 3540 8929
-rect 180 8901 300 8921
+rect 2580 11148 2700 11168
+rect 2580 11140 3540 11148
+rect 2580 11076 2608 11140
+rect 2672 11076 3540 11140
+rect 2580 11068 3540 11076
+rect 2580 11048 2700 11068
+rect 180 9181 300 9201
+rect 180 9173 3540 9181
+rect 180 9109 208 9173
+rect 272 9109 3540 9173
+rect 180 9101 3540 9109
+rect 180 9081 300 9101
 rect 1380 7934 1500 7954
 rect -60 7926 1500 7934
 rect -60 7862 1408 7926
@@ -71,18 +68,18 @@ rect -60 7322 208 7386
 rect 272 7322 300 7386
 rect -60 7314 300 7322
 rect 180 7294 300 7314
-rect 3180 6903 3300 6923
-rect 3180 6895 3540 6903
-rect 3180 6831 3208 6895
-rect 3272 6831 3540 6895
-rect 3180 6823 3540 6831
-rect 3180 6803 3300 6823
-rect 480 6683 600 6703
-rect 480 6675 3540 6683
-rect 480 6611 508 6675
-rect 572 6611 3540 6675
-rect 480 6603 3540 6611
-rect 480 6583 600 6603
+rect 3180 7083 3300 7103
+rect 3180 7075 3540 7083
+rect 3180 7011 3208 7075
+rect 3272 7011 3540 7075
+rect 3180 7003 3540 7011
+rect 3180 6983 3300 7003
+rect 480 6863 600 6883
+rect 480 6855 3540 6863
+rect 480 6791 508 6855
+rect 572 6791 3540 6855
+rect 480 6783 3540 6791
+rect 480 6763 600 6783
 rect 1680 5876 1800 5896
 rect -60 5868 1800 5876
 rect -60 5804 1708 5868
@@ -95,12 +92,12 @@ rect -60 5624 508 5688
 rect 572 5624 600 5688
 rect -60 5616 600 5624
 rect 480 5596 600 5616
-rect 180 4176 300 4196
-rect 180 4168 3540 4176
-rect 180 4104 208 4168
-rect 272 4104 3540 4168
-rect 180 4096 3540 4104
-rect 180 4076 300 4096
+rect 180 4356 300 4376
+rect 180 4348 3540 4356
+rect 180 4284 208 4348
+rect 272 4284 3540 4348
+rect 180 4276 3540 4284
+rect 180 4256 300 4276
 rect 1680 3776 1800 3796
 rect 1680 3768 3540 3776
 rect 1680 3704 1708 3768
@@ -165,18 +162,17 @@ rect 480 0 600 20
 rect 208 13138 272 13202
 rect 2008 11540 2072 11604
 rect 2308 11360 2372 11424
-rect 2308 11256 2372 11320
+rect 2908 11256 2972 11320
 rect 508 11140 572 11204
-rect 2908 11076 2972 11140
-rect 2608 10896 2672 10960
-rect 208 8929 272 8993
+rect 2608 11076 2672 11140
+rect 208 9109 272 9173
 rect 1408 7862 1472 7926
 rect 208 7322 272 7386
-rect 3208 6831 3272 6895
-rect 508 6611 572 6675
+rect 3208 7011 3272 7075
+rect 508 6791 572 6855
 rect 1708 5804 1772 5868
 rect 508 5624 572 5688
-rect 208 4104 272 4168
+rect 208 4284 272 4348
 rect 1708 3704 1772 3768
 rect 1108 3524 1172 3588
 rect 2608 2626 2672 2690
@@ -191,33 +187,33 @@ rect 508 28 572 92
 rect 180 13202 300 13230
 rect 180 13138 208 13202
 rect 272 13138 300 13202
-rect 180 8993 300 13138
+rect 180 9173 300 13138
 rect 1980 11604 2100 11632
 rect 1980 11540 2008 11604
 rect 2072 11540 2100 11604
-rect 180 8929 208 8993
-rect 272 8929 300 8993
-rect 180 7386 300 8929
+rect 180 9109 208 9173
+rect 272 9109 300 9173
+rect 180 7386 300 9109
 rect 180 7322 208 7386
 rect 272 7322 300 7386
-rect 180 4168 300 7322
-rect 180 4104 208 4168
-rect 272 4104 300 4168
-rect 180 2010 300 4104
+rect 180 4348 300 7322
+rect 180 4284 208 4348
+rect 272 4284 300 4348
+rect 180 2010 300 4284
 rect 180 1946 208 2010
 rect 272 1946 300 2010
 rect 180 1918 300 1946
 rect 480 11204 600 11232
 rect 480 11140 508 11204
 rect 572 11140 600 11204
-rect 480 6675 600 11140
+rect 480 6855 600 11140
 rect 1380 7926 1500 8354
 rect 1380 7862 1408 7926
 rect 1472 7862 1500 7926
 rect 1380 7834 1500 7862
-rect 480 6611 508 6675
-rect 572 6611 600 6675
-rect 480 5688 600 6611
+rect 480 6791 508 6855
+rect 572 6791 600 6855
+rect 480 5688 600 6791
 rect 480 5624 508 5688
 rect 572 5624 600 5688
 rect 480 312 600 5624
@@ -237,28 +233,25 @@ rect 872 2486 900 2550
 rect 780 2458 900 2486
 rect 1080 492 1200 3524
 rect 1980 1910 2100 11540
-rect 2280 11424 2400 11748
+rect 2280 11424 2400 11852
 rect 2280 11360 2308 11424
 rect 2372 11360 2400 11424
-rect 2280 11320 2400 11360
-rect 2280 11256 2308 11320
-rect 2372 11256 2400 11320
-rect 2280 11228 2400 11256
-rect 2880 11140 3000 11168
-rect 2880 11076 2908 11140
-rect 2972 11076 3000 11140
-rect 2580 10960 2700 10988
-rect 2580 10896 2608 10960
-rect 2672 10896 2700 10960
-rect 2580 2690 2700 10896
+rect 2280 11332 2400 11360
+rect 2880 11320 3000 11348
+rect 2880 11256 2908 11320
+rect 2972 11256 3000 11320
+rect 2580 11140 2700 11168
+rect 2580 11076 2608 11140
+rect 2672 11076 2700 11140
+rect 2580 2690 2700 11076
 rect 2580 2626 2608 2690
 rect 2672 2626 2700 2690
 rect 2580 2598 2700 2626
-rect 2880 2510 3000 11076
-rect 3180 6895 3300 7323
-rect 3180 6831 3208 6895
-rect 3272 6831 3300 6895
-rect 3180 6803 3300 6831
+rect 2880 2510 3000 11256
+rect 3180 7075 3300 7503
+rect 3180 7011 3208 7075
+rect 3272 7011 3300 7075
+rect 3180 6983 3300 7011
 rect 2880 2446 2908 2510
 rect 2972 2446 3000 2510
 rect 2880 2418 3000 2446
@@ -275,23 +268,23 @@ rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
 use bias  xb
-timestamp 1797393128
+timestamp 1797393224
 transform 1 0 -2112 0 1 11132
 box -2000 -380 2112 4916
 use diff_stage  xd
-timestamp 1797393127
+timestamp 1797393223
 transform -1 0 9728 0 1 440
-box -200 -440 6248 5743
+box -200 -440 6248 5923
 use gain_stage  xg
-timestamp 1797393128
-transform -1 0 6034 0 1 7563
+timestamp 1797393224
+transform -1 0 6034 0 1 7743
 box -200 -980 2554 3945
 use wilson_in  xw1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 -8532 0 1 800
 box -360 -800 8532 4176
 use wilson_in  xw2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 -8532 0 1 6176
 box -360 -800 8532 4176
 << labels >>
@@ -303,6 +296,6 @@ flabel metal3 780 2858 900 2978 0 FreeSans 480 0 0 0 i1
 port 3 nsew
 flabel metal3 1380 8234 1500 8354 0 FreeSans 480 0 0 0 i2
 port 4 nsew
-flabel metal3 3180 7203 3300 7323 0 FreeSans 480 0 0 0 out
+flabel metal3 3180 7383 3300 7503 0 FreeSans 480 0 0 0 out
 port 5 nsew
 << end >>

@@ -65,6 +65,15 @@ proc place_col {lst side} {
             } else {
                 hk_rect m2 [expr {$cx-0.3}] [expr {$y-0.2}] [expr {$XR + 0.3}] [expr {$y+0.2}]
             }
+            # a via2 of the same net already close by on this column: bridge in m2, no second via
+            set near ""
+            foreach v $vias {
+                if {[lindex $v 0] eq $actual && abs([lindex $v 1]-$y) < 0.9} {set near [lindex $v 1]}
+            }
+            if {$near ne ""} {
+                hk_rect m2 [expr {$cx-0.3}] [expr {min($y,$near)-0.3}] [expr {$cx+0.3}] [expr {max($y,$near)+0.3}]
+                continue
+            }
             hk_via2 $cx $y
             lappend vias [list $actual $y]
         }

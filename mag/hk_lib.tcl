@@ -155,7 +155,7 @@ set ::HK_PITCH 0.9
 set ::HK_GAP 0.7
 # dummies: 'poly' = dummy gate stripes (not devices, nothing to reconcile in LVS);
 # 'device' = tied-off transistors (need matching dummies in the schematic for LVS)
-if {![info exists ::HK_DUMMY]} {set ::HK_DUMMY poly}
+if {![info exists ::HK_DUMMY]} {set ::HK_DUMMY device}
 proc hk_row {x0 y0 fingers bot top {tap {}}} {
     set x $x0; set fl {}; set ymaxg -1e9
     set ytop_dev -1e9
@@ -299,6 +299,22 @@ proc hk_dev_fingers {cell dname tag} {
     for {set i 1} {$i <= $nf} {incr i} {
         lappend fl [list $model $w $L $s $g $d ${dname}_$i $tag]
     }
+    return $fl
+}
+# dummy fingers of a row: the schematic's XMD* devices (all terminals on one net) whose
+# finger W and L equal w/l; exactly n fingers are required (one per row end by default).
+proc hk_dummy_fingers {cell w l {n 2}} {
+    set fl {}
+    foreach d $::HK_DEVS($cell) {
+        lassign $d nm model nets p
+        if {![string match -nocase XMD* $nm]} continue
+        set nf [dict get $p nf]; set fw [expr {[dict get $p w]/double($nf)}]
+        if {abs($fw-$w) > 1e-6 || abs([dict get $p l]-$l) > 1e-6} continue
+        if {[llength [lsort -unique $nets]] != 1} {error "dummy $nm of $cell has terminals on several nets: $nets"}
+        set net [lindex $nets 0]
+        for {set i 1} {$i <= $nf} {incr i} { lappend fl [list $model $fw [dict get $p l] $net $net $net] }
+    }
+    if {[llength $fl] != $n} {error "$cell: need $n dummy fingers W=$w L=$l (XMD* in the schematic), found [llength $fl]"}
     return $fl
 }
 # nwell over a pmos row (including its n-tap strip)

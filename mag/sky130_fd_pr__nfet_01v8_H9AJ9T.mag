@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393128
+timestamp 1797393223
 << checkpaint >>
 rect -1310 1464 1310 1548
 rect -1356 1460 1356 1464

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393128
+timestamp 1797393223
 << checkpaint >>
 rect -1454 -1508 1454 1510
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393127
+timestamp 1797393223
 << checkpaint >>
 rect -1454 -1958 1454 1960
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393127
+timestamp 1797393223
 << checkpaint >>
 rect -1620 5196 9612 5436
 rect -1620 -1820 9792 5196
@@ -34,11 +34,6 @@ rect 8275 -723 8309 4099
 rect -320 -757 8312 -723
 rect -317 -760 -283 -757
 rect 8275 -760 8309 -757
-<< poly >>
-rect 58 1852 158 3504
-rect 2194 1852 2294 3504
-rect 58 -26 858 426
-rect 6394 -26 7194 426
 << locali >>
 rect -334 4150 -266 4156
 rect 8258 4150 8326 4156
@@ -87,11 +82,20 @@ rect -283 4076 8275 4099
 rect -283 3922 -260 4076
 rect -340 3870 -326 3922
 rect -274 3870 -260 3922
+rect 68 3922 148 3936
+rect 68 3896 82 3922
 rect -340 1024 -317 3870
 rect -283 1024 -260 3870
+rect 62 3870 82 3896
+rect 134 3896 148 3922
+rect 2204 3922 2284 3936
+rect 2204 3896 2218 3922
+rect 134 3870 154 3896
+rect 62 3546 154 3870
+rect 2198 3870 2218 3896
+rect 2270 3896 2284 3922
 rect 7812 3922 7892 3936
-rect 7812 3870 7826 3922
-rect 7878 3870 7892 3922
+rect 2270 3870 2290 3896
 rect 424 3742 504 3756
 rect 424 3716 438 3742
 rect 418 3690 438 3716
@@ -122,6 +126,19 @@ rect 1842 3690 1862 3716
 rect 1914 3716 1928 3742
 rect 1914 3690 1934 3716
 rect 1842 3546 1934 3690
+rect 2198 3546 2290 3870
+rect 7812 3870 7826 3922
+rect 7878 3870 7892 3922
+rect 6 1038 52 1878
+rect -340 972 -326 1024
+rect -274 972 -260 1024
+rect -340 844 -317 972
+rect -283 844 -260 972
+rect -28 1024 52 1038
+rect -28 972 -14 1024
+rect 38 972 52 1024
+rect -28 958 52 972
+rect 164 1038 210 1878
 rect 362 1578 408 1878
 rect 520 1758 566 1878
 rect 520 1744 600 1758
@@ -168,21 +185,42 @@ rect 1752 1564 1832 1578
 rect 1752 1512 1766 1564
 rect 1818 1512 1832 1564
 rect 1752 1498 1832 1512
-rect 7412 1564 7492 1578
-rect 7412 1512 7426 1564
-rect 7478 1512 7492 1564
 rect 1232 1204 1312 1218
 rect 1232 1152 1246 1204
 rect 1298 1152 1312 1204
 rect 1232 1138 1312 1152
-rect -340 972 -326 1024
-rect -274 972 -260 1024
-rect -340 844 -317 972
-rect -283 844 -260 972
+rect 2142 1038 2188 1878
+rect 164 1024 244 1038
+rect 164 972 178 1024
+rect 230 972 244 1024
+rect 164 958 244 972
+rect 2108 1024 2188 1038
+rect 2108 972 2122 1024
+rect 2174 972 2188 1024
+rect 2108 958 2188 972
+rect 2300 1038 2346 1878
+rect 7412 1564 7492 1578
+rect 7412 1512 7426 1564
+rect 7478 1512 7492 1564
+rect 2300 1024 2380 1038
+rect 2300 972 2314 1024
+rect 2366 972 2380 1024
+rect 2300 958 2380 972
 rect -340 792 -326 844
 rect -274 792 -260 844
+rect 418 844 498 858
+rect 418 818 432 844
 rect -340 -494 -317 792
 rect -283 -494 -260 792
+rect 62 792 432 818
+rect 484 818 498 844
+rect 6754 844 6834 858
+rect 6754 818 6768 844
+rect 484 792 854 818
+rect 62 468 854 792
+rect 6398 792 6768 818
+rect 6820 818 6834 844
+rect 6820 792 7190 818
 rect 1474 664 1554 678
 rect 1474 638 1488 664
 rect 1118 612 1488 638
@@ -213,6 +251,17 @@ rect 5342 612 5712 638
 rect 5764 638 5778 664
 rect 5764 612 6134 638
 rect 5342 468 6134 612
+rect 6398 468 7190 792
+rect 6 -480 52 0
+rect -340 -546 -326 -494
+rect -274 -546 -260 -494
+rect -340 -723 -317 -546
+rect -283 -700 -260 -546
+rect -28 -494 52 -480
+rect -28 -546 -14 -494
+rect 38 -546 52 -494
+rect -28 -560 52 -546
+rect 864 -480 910 0
 rect 1062 -480 1108 0
 rect 1920 -120 1966 0
 rect 1920 -134 2000 -120
@@ -243,6 +292,36 @@ rect 6144 -134 6224 -120
 rect 6144 -186 6158 -134
 rect 6210 -186 6224 -134
 rect 6144 -200 6224 -186
+rect 6342 -480 6388 0
+rect 864 -494 944 -480
+rect 864 -546 878 -494
+rect 930 -546 944 -494
+rect 864 -560 944 -546
+rect 1028 -494 1108 -480
+rect 1028 -546 1042 -494
+rect 1094 -546 1108 -494
+rect 1028 -560 1108 -546
+rect 2084 -494 2164 -480
+rect 2084 -546 2098 -494
+rect 2150 -546 2164 -494
+rect 2084 -560 2164 -546
+rect 3140 -494 3220 -480
+rect 3140 -546 3154 -494
+rect 3206 -546 3220 -494
+rect 3140 -560 3220 -546
+rect 4196 -494 4276 -480
+rect 4196 -546 4210 -494
+rect 4262 -546 4276 -494
+rect 4196 -560 4276 -546
+rect 5252 -494 5332 -480
+rect 5252 -546 5266 -494
+rect 5318 -546 5332 -494
+rect 5252 -560 5332 -546
+rect 6308 -494 6388 -480
+rect 6308 -546 6322 -494
+rect 6374 -546 6388 -494
+rect 6308 -560 6388 -546
+rect 7200 -480 7246 0
 rect 7412 -134 7492 1512
 rect 7412 -186 7426 -134
 rect 7478 -186 7492 -134
@@ -270,30 +349,10 @@ rect 7878 972 7892 1024
 rect 7812 844 7892 972
 rect 7812 792 7826 844
 rect 7878 792 7892 844
-rect -340 -546 -326 -494
-rect -274 -546 -260 -494
-rect -340 -723 -317 -546
-rect -283 -700 -260 -546
-rect 1028 -494 1108 -480
-rect 1028 -546 1042 -494
-rect 1094 -546 1108 -494
-rect 1028 -560 1108 -546
-rect 2084 -494 2164 -480
-rect 2084 -546 2098 -494
-rect 2150 -546 2164 -494
-rect 2084 -560 2164 -546
-rect 3140 -494 3220 -480
-rect 3140 -546 3154 -494
-rect 3206 -546 3220 -494
-rect 3140 -560 3220 -546
-rect 4196 -494 4276 -480
-rect 4196 -546 4210 -494
-rect 4262 -546 4276 -494
-rect 4196 -560 4276 -546
-rect 5252 -494 5332 -480
-rect 5252 -546 5266 -494
-rect 5318 -546 5332 -494
-rect 5252 -560 5332 -546
+rect 7200 -494 7280 -480
+rect 7200 -546 7214 -494
+rect 7266 -546 7280 -494
+rect 7200 -560 7280 -546
 rect 7812 -494 7892 792
 rect 7812 -546 7826 -494
 rect 7878 -546 7892 -494
@@ -311,12 +370,18 @@ rect -340 -780 8332 -760
 rect -326 3870 -317 3922
 rect -317 3870 -283 3922
 rect -283 3870 -274 3922
-rect 7826 3870 7878 3922
+rect 82 3870 134 3922
+rect 2218 3870 2270 3922
 rect 438 3690 490 3742
 rect 794 3690 846 3742
 rect 1150 3690 1202 3742
 rect 1506 3690 1558 3742
 rect 1862 3690 1914 3742
+rect 7826 3870 7878 3922
+rect -326 972 -317 1024
+rect -317 972 -283 1024
+rect -283 972 -274 1024
+rect -14 972 38 1024
 rect 534 1692 586 1744
 rect 890 1692 942 1744
 rect 342 1512 394 1564
@@ -326,24 +391,37 @@ rect 1602 1692 1654 1744
 rect 1958 1692 2010 1744
 rect 1410 1512 1462 1564
 rect 1766 1512 1818 1564
-rect 7426 1512 7478 1564
 rect 1246 1152 1298 1204
-rect -326 972 -317 1024
-rect -317 972 -283 1024
-rect -283 972 -274 1024
+rect 178 972 230 1024
+rect 2122 972 2174 1024
+rect 7426 1512 7478 1564
+rect 2314 972 2366 1024
 rect -326 792 -317 844
 rect -317 792 -283 844
 rect -283 792 -274 844
+rect 432 792 484 844
+rect 6768 792 6820 844
 rect 1488 612 1540 664
 rect 2544 612 2596 664
 rect 3600 612 3652 664
 rect 4656 612 4708 664
 rect 5712 612 5764 664
+rect -326 -546 -317 -494
+rect -317 -546 -283 -494
+rect -283 -546 -274 -494
+rect -14 -546 38 -494
 rect 1934 -186 1986 -134
 rect 2990 -186 3042 -134
 rect 4046 -366 4098 -314
 rect 5102 -186 5154 -134
 rect 6158 -186 6210 -134
+rect 878 -546 930 -494
+rect 1042 -546 1094 -494
+rect 2098 -546 2150 -494
+rect 3154 -546 3206 -494
+rect 4210 -546 4262 -494
+rect 5266 -546 5318 -494
+rect 6322 -546 6374 -494
 rect 7426 -186 7478 -134
 rect 7626 1332 7678 1384
 rect 7626 612 7678 664
@@ -352,19 +430,14 @@ rect 8026 3690 8078 3742
 rect 8026 1692 8078 1744
 rect 7826 972 7878 1024
 rect 7826 792 7878 844
-rect -326 -546 -317 -494
-rect -317 -546 -283 -494
-rect -283 -546 -274 -494
-rect 1042 -546 1094 -494
-rect 2098 -546 2150 -494
-rect 3154 -546 3206 -494
-rect 4210 -546 4262 -494
-rect 5266 -546 5318 -494
+rect 7214 -546 7266 -494
 rect 7826 -546 7878 -494
 << metal2 >>
 rect -340 3922 8532 3936
 rect -340 3870 -326 3922
-rect -274 3870 7826 3922
+rect -274 3870 82 3922
+rect 134 3870 2218 3922
+rect 2270 3870 7826 3922
 rect 7878 3870 8532 3922
 rect -340 3856 8532 3870
 rect -300 3742 8532 3756
@@ -403,12 +476,18 @@ rect 1298 1152 8532 1204
 rect -300 1138 8532 1152
 rect -340 1024 8532 1038
 rect -340 972 -326 1024
-rect -274 972 7826 1024
+rect -274 972 -14 1024
+rect 38 972 178 1024
+rect 230 972 2122 1024
+rect 2174 972 2314 1024
+rect 2366 972 7826 1024
 rect 7878 972 8532 1024
 rect -340 958 8532 972
 rect -340 844 8532 858
 rect -340 792 -326 844
-rect -274 792 7826 844
+rect -274 792 432 844
+rect 484 792 6768 844
+rect 6820 792 7826 844
 rect 7878 792 8532 844
 rect -340 778 8532 792
 rect -300 664 8532 678
@@ -435,53 +514,73 @@ rect 7678 -366 8532 -314
 rect -300 -380 8532 -366
 rect -340 -494 8532 -480
 rect -340 -546 -326 -494
-rect -274 -546 1042 -494
+rect -274 -546 -14 -494
+rect 38 -546 878 -494
+rect 930 -546 1042 -494
 rect 1094 -546 2098 -494
 rect 2150 -546 3154 -494
 rect 3206 -546 4210 -494
 rect 4262 -546 5266 -494
-rect 5318 -546 7826 -494
+rect 5318 -546 6322 -494
+rect 6374 -546 7214 -494
+rect 7266 -546 7826 -494
 rect 7878 -546 8532 -494
 rect -340 -560 8532 -546
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1514 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 2570 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A3
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 4682 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A4
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 5738 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1B1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 3626 0 1 231
 box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1D1
+timestamp 1797393223
+transform 1 0 458 0 1 231
+box -458 -257 458 257
+use sky130_fd_pr__nfet_01v8_QTFLRA  r1D2
+timestamp 1797393223
+transform 1 0 6794 0 1 231
+box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 464 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A2
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 820 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A3
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1532 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A4
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1888 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2B1
-timestamp 1797393127
+timestamp 1797393223
 transform 1 0 1176 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2D1
+timestamp 1797393223
+transform 1 0 108 0 1 2709
+box -108 -857 108 857
+use sky130_fd_pr__nfet_01v8_G8A2VJ  r2D2
+timestamp 1797393223
+transform 1 0 2244 0 1 2709
 box -108 -857 108 857
 << labels >>
 flabel metal2 8452 1138 8532 1218 0 FreeSans 320 0 0 0 vdd

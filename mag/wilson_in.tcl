@@ -15,12 +15,13 @@ proc fingers_of {cell dname} {
 proc build_order {cell order devA devB prefix} {
     lassign [fingers_of $cell $devA] mA wA lA nA sA gA dA
     lassign [fingers_of $cell $devB] mB wB lB nB sB gB dB
+    set DM [hk_dummy_fingers $cell $wA $lA [regexp -all D $order]]
     set fl {}; set ia 0; set ib 0; set id 0
     foreach c [split $order ""] {
         switch $c {
             A {lappend fl [list $mA $wA $lA $sA $gA $dA ${prefix}A[incr ia] A]}
             B {lappend fl [list $mB $wB $lB $sB $gB $dB ${prefix}B[incr ib] B]}
-            D {lappend fl [list $mA $wA $lA vss vss vss ${prefix}D[incr id] D]}
+            D {lappend fl [concat [lindex $DM $id] ${prefix}D[incr id] D]}
         }
     }
     if {$ia != $nA || $ib != $nB} {error "order $order does not match nf $nA/$nB"}

@@ -10,5 +10,10 @@ for c in $CELLS; do
     cat "$log" >&2; echo "ERROR: layout of $c failed" >&2; exit 1; fi
   grep "^$c:" "$log"
 done
+# drop generated device cells no cell uses any more (left over from earlier sizes)
+for f in "$ROOT"/mag/sky130_fd_pr__*.mag; do
+  c=$(basename "$f" .mag)
+  grep -q "^use $c " "$ROOT"/mag/{wilson_in,diff_stage,gain_stage,bias,$TOP}.mag || rm -f "$f"
+done
 grep "^$TOP:" "$REP/layout_$TOP.log" > "$REP/area.txt"
 "$ROOT/scripts/layout_summary.sh"

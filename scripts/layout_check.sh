@@ -1,6 +1,7 @@
 #!/bin/bash
 # make layout-check: run the structure check on mag/ (must pass) and on two deliberately
-# wrong variants written into build/ (pair AAAABBBB; guard ring removed) which must fail.
+# wrong variants written into build/ (pair AAAABBBB; guard ring removed; dummy transistors
+# removed) which must fail.
 set -uo pipefail
 . "$(dirname "$0")/layout_common.sh"
 CK="$ROOT/scripts/layout_check.tcl"
@@ -32,9 +33,20 @@ t=re.sub(r"<< psubdiff(cont)? >>\n(rect.*\n)*","",t)
 open(p,"w").write(t)
 PY
 o2=$(tclsh "$CK" "$d"); r2=$?
+# variant 3: real dummy transistors removed (as with the old poly-only dummy stripes)
+d=$(bad dummy)
+python3 - "$d/wilson_in.mag" "$d/diff_stage.mag" <<'PY'
+import sys,re
+for p in sys.argv[1:]:
+    t=open(p).read()
+    t=re.sub(r"use \S+\s+(r\dD\d+|XMD_\w+)\n(?:(?:timestamp|transform|box).*\n)*","",t)
+    open(p,"w").write(t)
+PY
+o3=$(tclsh "$CK" "$d"); r3=$?
 { echo; echo "wrong variant (pair AAAABBBB) -> rc $r1:"; echo "$o1" | grep -E "order|FAIL" | sed 's/^/  /'
-  echo "wrong variant (ring removed) -> rc $r2:"; echo "$o2" | grep -E "FAIL" | sed 's/^/  /'; } | tee -a "$REP/layout_check.txt"
+  echo "wrong variant (ring removed) -> rc $r2:"; echo "$o2" | grep -E "FAIL" | sed 's/^/  /'
+  echo "wrong variant (dummy transistors removed) -> rc $r3:"; echo "$o3" | grep -E "order|FAIL" | sed 's/^/  /'; } | tee -a "$REP/layout_check.txt"
 "$ROOT/scripts/layout_summary.sh"
 [ $rc = 0 ] || { echo "ERROR: layout-check failed on mag/" >&2; exit 1; }
-[ $r1 != 0 ] && [ $r2 != 0 ] || { echo "ERROR: a wrong variant passed the check" >&2; exit 1; }
-echo "layout-check: real layout PASS, both wrong variants FAIL as expected"
+[ $r1 != 0 ] && [ $r2 != 0 ] && [ $r3 != 0 ] || { echo "ERROR: a wrong variant passed the check" >&2; exit 1; }
+echo "layout-check: real layout PASS, all three wrong variants FAIL as expected"

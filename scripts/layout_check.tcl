@@ -1,6 +1,6 @@
 # layout-check: reads mag/*.mag (or the directory in argv) and checks the matching structures:
-#  - diff pair MN1/MN2 common-centroid with dummy gates at both ends (diff_stage)
-#  - Wilson M1/M2 and M4/M3 interdigitated (B fingers inside A fingers, same centroid), dummies at ends
+#  - diff pair MN1/MN2 common-centroid with real dummy transistors at both ends (diff_stage)
+#  - Wilson M1/M2 and M4/M3 interdigitated (B fingers inside A fingers, same centroid), dummy transistors at ends
 #  - p-tap guard ring (psubdiff) closed around each input mirror (wilson_in), top uses 2 of them
 # Prints the order strings and ring bbox; exits 1 on any failure.
 set dir [lindex $argv 0]
@@ -22,25 +22,24 @@ proc readmag {f} {
     }
     return [list $uses $rects]
 }
-# fingers: list of {tag x y}; returns order string with D for dummy poly stripes at the ends
-proc order_of {fingers rects} {
+# fingers: list of {tag x y cell}, tag A/B for device fingers, D for dummy instances.
+# Dummies must be real transistor instances (same device cell, i.e. same W/L, as the
+# neighbouring finger) in the same row; poly-only stripes are not counted.
+proc order_of {name fingers} {
     set fingers [lsort -real -index 1 $fingers]
-    set xs [lmap f $fingers {lindex $f 1}]; set ys [lmap f $fingers {lindex $f 2}]
-    set xmin [tcl::mathfunc::min {*}$xs]; set xmax [tcl::mathfunc::max {*}$xs]
-    set y [lindex $ys 0]
-    set dl 0; set dr 0
-    if {[dict exists $rects poly]} {
-        foreach r [dict get $rects poly] {
-            lassign $r x1 y1 x2 y2
-            if {$y1 > $y || $y2 < $y} continue
-            set xc [expr {($x1+$x2)/2.0}]
-            if {$xc < $xmin && $xmin - $xc < 5.0} {incr dl}
-            if {$xc > $xmax && $xc - $xmax < 5.0} {incr dr}
-        }
-    }
-    set s [string repeat D $dl]
+    set s ""
     foreach f $fingers { append s [lindex $f 0] }
-    append s [string repeat D $dr]
+    set n [llength $fingers]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $fingers $i] tag x y c
+        if {$tag ne "D"} continue
+        if {![regexp {^sky130_fd_pr__[np]fet_01v8} $c]} { fail "$name: dummy at x=$x is not a transistor ($c)" }
+        set j [expr {$i == 0 ? 1 : $i - 1}]
+        if {$i > 0 && $i < $n-1} continue
+        lassign [lindex $fingers $j] t2 x2 y2 c2
+        if {$c2 ne $c} { fail "$name: end dummy $c differs from its neighbour $c2 (W/L)" }
+        if {abs($y2-$y) > 0.01} { fail "$name: end dummy not in the row" }
+    }
     return $s
 }
 proc centroid {fingers tag} {
@@ -49,10 +48,11 @@ proc centroid {fingers tag} {
     return [expr {$n ? $s/$n : 1e9}]
 }
 proc check_row {name fingers rects mode} {
-    set o [order_of $fingers $rects]
+    set o [order_of $name $fingers]
     puts "$name order: $o"
     if {![regexp {^D+[AB]+D+$} $o]} { fail "$name: no dummies at both ends" }
     set core [string map {D ""} $o]
+    set fingers [lsearch -all -inline -not -index 0 $fingers D]
     set ca [centroid $fingers A]; set cb [centroid $fingers B]
     if {abs($ca-$cb) > 0.02} { fail "$name: centroids differ (A [format %.3f $ca], B [format %.3f $cb])" }
     if {$mode eq "cc"} {
@@ -68,8 +68,9 @@ lassign [readmag [file join $dir diff_stage.mag]] uses rects
 set F {}
 foreach u $uses {
     lassign $u c i x y
-    if {[string match XMN1_* $i]} {lappend F [list A $x $y]}
-    if {[string match XMN2_* $i]} {lappend F [list B $x $y]}
+    if {[string match XMN1_* $i]} {lappend F [list A $x $y $c]}
+    if {[string match XMN2_* $i]} {lappend F [list B $x $y $c]}
+    if {[string match XMD_* $i]} {lappend F [list D $x $y $c]}
 }
 if {[llength $F] < 2} { fail "diff pair fingers not found" } else { check_row "diff pair MN1(A)/MN2(B)" $F $rects cc }
 # ---- wilson
@@ -78,7 +79,7 @@ foreach {row label} {r1 "wilson M1(A)/M2(B)" r2 "wilson M4(A)/M3(B)"} {
     set F {}
     foreach u $uses {
         lassign $u c i x y
-        if {[regexp "^${row}(\[AB\])\\d+$" $i -> t]} {lappend F [list $t $x $y]}
+        if {[regexp "^${row}(\[ABD\])\\d+$" $i -> t]} {lappend F [list $t $x $y $c]}
     }
     if {[llength $F] < 2} { fail "$label fingers not found" } else { check_row $label $F $rects id }
 }

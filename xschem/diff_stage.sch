@@ -104,3 +104,41 @@ C {lab_pin.sym} 170 270 0 0 {name=p_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 300 0 1 {name=p_MT_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 170 330 0 0 {name=p_MT_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 300 0 0 {name=p_MT_B sig_type=std_logic lab=vss}
+T {Layout dummies (all terminals on vss, always off) at both ends of the
+MN1/MN2 common-centroid row: finger W and L of MN1/MN2.} 560 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD1
+L=1
+W=2.5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 270 0 0 {name=p_MD1_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 300 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 330 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 300 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MD2
+L=1
+W=2.5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 270 0 0 {name=p_MD2_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 300 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 330 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 300 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}

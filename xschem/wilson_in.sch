@@ -83,3 +83,78 @@ C {lab_pin.sym} 320 -130 0 0 {name=p_M3_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -100 0 1 {name=p_M3_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 320 -70 0 0 {name=p_M3_S sig_type=std_logic lab=y}
 C {lab_pin.sym} 320 -100 0 0 {name=p_M3_B sig_type=std_logic lab=vss}
+T {Layout dummies (all terminals on vss, always off): MD1/MD2 end the M1:M2 row
+(finger W and L of M1), MD3/MD4 end the M4:M3 row (finger W and L of M4).
+They make LVS compare the real dummy devices of the layout.} 560 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MD1
+L=4
+W=2
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 70 0 0 {name=p_MD1_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 100 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 130 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 100 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MD2
+L=4
+W=2
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 70 0 0 {name=p_MD2_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 100 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 130 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MD3
+L=0.5
+W=8
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -130 0 0 {name=p_MD3_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -100 0 1 {name=p_MD3_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -70 0 0 {name=p_MD3_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -100 0 0 {name=p_MD3_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MD4
+L=0.5
+W=8
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -130 0 0 {name=p_MD4_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -100 0 1 {name=p_MD4_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -70 0 0 {name=p_MD4_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -100 0 0 {name=p_MD4_B sig_type=std_logic lab=vss}

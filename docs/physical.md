@@ -46,22 +46,27 @@ netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 o
 
 ```
 diff pair MN1(A)/MN2(B) order: DABBABAABD
-wilson M1(A)/M2(B) order: AABAA
-FAIL: wilson M1(A)/M2(B): no dummies at both ends
+wilson M1(A)/M2(B) order: DAABAAD
 wilson M4(A)/M3(B) order: DAABAAD
-wilson_in guard ring (p-tap) bbox: -1.800 -4.000 41.760 20.880 um, encloses devices 1.82 0.66 29.19 14.04
+wilson_in guard ring (p-tap) bbox: -1.800 -4.000 41.760 20.880 um, encloses devices 0.04 0.66 34.47 14.04
 top: 2 wilson_in instances (each with its own ring)
-layout-check: FAIL (1)
+layout-check: PASS
 
 wrong variant (pair AAAABBBB) -> rc 1:
   diff pair MN1(A)/MN2(B) order: DAAAABBBBD
   FAIL: diff pair MN1(A)/MN2(B): centroids differ (A 6.490, B 15.610)
+  wilson M1(A)/M2(B) order: DAABAAD
+  wilson M4(A)/M3(B) order: DAABAAD
+  layout-check: FAIL (1)
+wrong variant (ring removed) -> rc 1:
+  FAIL: wilson_in: p-tap guard ring missing or open (sides L 0 R 0 B 0 T 0)
+  layout-check: FAIL (1)
+wrong variant (dummy transistors removed) -> rc 1:
+  diff pair MN1(A)/MN2(B) order: ABBABAAB
+  FAIL: diff pair MN1(A)/MN2(B): no dummies at both ends
   wilson M1(A)/M2(B) order: AABAA
   FAIL: wilson M1(A)/M2(B): no dummies at both ends
-  wilson M4(A)/M3(B) order: DAABAAD
-  layout-check: FAIL (2)
-wrong variant (ring removed) -> rc 1:
-  FAIL: wilson M1(A)/M2(B): no dummies at both ends
-  FAIL: wilson_in: p-tap guard ring missing or open (sides L 0 R 0 B 0 T 0)
-  layout-check: FAIL (2)
+  wilson M4(A)/M3(B) order: AABAA
+  FAIL: wilson M4(A)/M3(B): no dummies at both ends
+  layout-check: FAIL (3)
 ```
