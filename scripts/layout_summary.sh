@@ -11,6 +11,11 @@ echo "## Area"; echo; echo '```'; r area.txt; echo '```'; echo
 echo "## DRC"; echo; echo '```'; r drc_magic.txt; r drc_klayout.txt; echo '```'
 echo; echo "Density and fill rules were not applied (no fill generated; deck run with feol=1 beol=1 only)."; echo
 echo "## LVS"; echo; echo '```'; r lvs.txt; echo '```'; echo
-echo "## PEX"; echo; echo '```'; r pex.txt; echo '```'; echo
+echo "## PEX"; echo; echo '```'; r pex.txt; echo '```'
+echo; echo "Default is R+C (\`make pex\`); \`PEX_MODE=c make pex\` gives C only. Measured on this machine: the"
+echo "tpd, trip_error and idd rows of the short set (15 simulations, 8 jobs) take 33 s on the R+C netlist"
+echo "against 15 s on the C-only one, and tt tpd grows from about 36 ns to about 41 ns with the wiring R,"
+echo "so R+C is kept as the default for \`make sim-pex\`. The real dummy transistors (XMD*, all terminals on"
+echo "vss) are in the extracted netlist as off devices, as in the schematic netlist."; echo
 echo "## Layout check (matching structures)"; echo; echo '```'; r layout_check.txt; echo '```'
 } > "$ROOT/docs/physical.md"

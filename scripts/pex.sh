@@ -1,18 +1,31 @@
 #!/bin/bash
-# make pex: C-only extraction to netlist/pex/hawkcmp_comparator.spice (.subckt with ports
-# vdd vss i1 i2 out, usable in place of the schematic netlist). No R extraction yet.
+# make pex: parasitic extraction to netlist/pex/hawkcmp_comparator.spice (.subckt with ports
+# vdd vss i1 i2 out, usable in place of the schematic netlist).
+# PEX_MODE=rc (default): flat R+C (Magic extresist on every net above tolerance, C to substrate
+#   and coupling, cthresh 0).  PEX_MODE=c: C only.
 set -euo pipefail
 . "$(dirname "$0")/layout_common.sh"
-B="$ROOT/build/pex"; mkdir -p "$B" "$ROOT/netlist/pex"
+MODE=${PEX_MODE:-rc}
+case $MODE in rc|c) ;; *) echo "ERROR: PEX_MODE must be rc or c" >&2; exit 1;; esac
+B="$ROOT/build/pex"; rm -rf "$B"; mkdir -p "$B" "$ROOT/netlist/pex"
 OUT="$ROOT/netlist/pex/$TOP.spice"; rm -f "$OUT"
-HKB="$B" HKMAG="$ROOT/mag" HKTOP=$TOP HKOUT="$OUT" magic_b "$ROOT/scripts/pex_extract.tcl" >"$REP/pex.log" 2>&1 || true
-[ -s "$OUT" ] || { tail "$REP/pex.log" >&2; echo "ERROR: no PEX netlist" >&2; exit 1; }
+HKB="$B" HKMAG="$ROOT/mag" HKTOP=$TOP HKMODE=$MODE HKOUT="$B/$TOP.raw.spice" \
+  magic_b "$ROOT/scripts/pex_extract.tcl" >"$REP/pex.log" 2>&1 || true
+[ -s "$B/$TOP.raw.spice" ] || { tail "$REP/pex.log" >&2; echo "ERROR: no PEX netlist" >&2; exit 1; }
+# the R+C flow extracts a flattened copy (hk_pex_flat): give the subcircuit the block's name
+sed -e "s/^\.subckt hk_pex_flat /.subckt $TOP /I" -e "s/^\.ends hk_pex_flat/.ends $TOP/I" \
+  "$B/$TOP.raw.spice" > "$OUT"
 hdr=$(grep -i "^\.subckt $TOP" "$OUT" | head -1 | tr -s ' ')
 [ "$hdr" = ".subckt $TOP vdd vss i1 i2 out" ] || { echo "ERROR: PEX header is '$hdr'" >&2; exit 1; }
 nc=$(grep -ciE "^C" "$OUT" || true); nm=$(grep -ciE "^X.*(nfet|pfet)_01v8 " "$OUT" || true)
-nr=$(grep -ciE "^X.*res_xhigh" "$OUT" || true)
+nr=$(grep -ciE "^X.*res_xhigh" "$OUT" || true); npr=$(grep -ciE "^R" "$OUT" || true)
+nets=$(sed -n 's/^Nets extracted: //p' "$REP/pex.log" | tail -1)
 { echo "netlist/pex/$TOP.spice: $hdr"
-  echo "  devices: $nm MOS fingers, $nr resistor segments; parasitic capacitors: $nc (C only, cthresh 0)"
-  echo "  R extraction not done (C-only)"; } > "$REP/pex.txt"
+  echo "  mode: $MODE"
+  echo "  devices: $nm MOS fingers (incl. dummies), $nr resistor segments"
+  echo "  parasitics: $nc capacitors (cthresh 0), $npr resistors (rthresh 0)"
+  if [ "$MODE" = rc ]; then
+    echo "  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: $nets"
+  else echo "  R extraction not done (C-only, PEX_MODE=c)"; fi; } > "$REP/pex.txt"
 cat "$REP/pex.txt"
 "$ROOT/scripts/layout_summary.sh"

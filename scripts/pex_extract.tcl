@@ -1,14 +1,30 @@
-# C-only parasitic extraction of the whole block (flat), ports vdd vss i1 i2 out.
+# Parasitic extraction of the whole block, flat, ports vdd vss i1 i2 out.
+# HKMODE=rc: R+C (flatten, extract do resistance, ext2sim, extresist all, ext2spice extresist on)
+# HKMODE=c : C only.
 cd $::env(HKB)
 addpath $::env(HKMAG)
 load $::env(HKTOP)
+set mode $::env(HKMODE)
+if {$mode eq "rc"} {
+    flatten hk_pex_flat
+    load hk_pex_flat
+}
 select top cell
 extract path $::env(HKB)
 extract do local
 extract do capacitance
+if {$mode eq "rc"} { extract do resistance }
 extract all
+if {$mode eq "rc"} {
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice extresist on
+}
 ext2spice lvs
 ext2spice cthresh 0
+ext2spice rthresh 0
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice -p $::env(HKB) -o $::env(HKOUT)

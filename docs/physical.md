@@ -38,9 +38,17 @@ LVS: PASS
 
 ```
 netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 out
-  devices: 49 MOS fingers, 4 resistor segments; parasitic capacitors: 156 (C only, cthresh 0)
-  R extraction not done (C-only)
+  mode: rc
+  devices: 59 MOS fingers (incl. dummies), 4 resistor segments
+  parasitics: 282 capacitors (cthresh 0), 532 resistors (rthresh 0)
+  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 20 (0.833333)
 ```
+
+Default is R+C (`make pex`); `PEX_MODE=c make pex` gives C only. Measured on this machine: the
+tpd, trip_error and idd rows of the short set (15 simulations, 8 jobs) take 33 s on the R+C netlist
+against 15 s on the C-only one, and tt tpd grows from about 36 ns to about 41 ns with the wiring R,
+so R+C is kept as the default for `make sim-pex`. The real dummy transistors (XMD*, all terminals on
+vss) are in the extracted netlist as off devices, as in the schematic netlist.
 
 ## Layout check (matching structures)
 
