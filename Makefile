@@ -10,7 +10,7 @@ netlist-lvs:
 	scripts/netlist.sh $(TOP) netlist/lvs lvs
 
 # ---- layout (issue 3): Magic generators in mag/, checks in scripts/ ----
-.PHONY: layout drc lvs pex layout-check
+.PHONY: layout drc lvs pex layout-check lef
 layout: netlist-lvs
 	scripts/layout.sh
 drc: layout
@@ -21,6 +21,8 @@ pex: layout
 	scripts/pex.sh
 layout-check: layout
 	scripts/layout_check.sh
+lef: layout
+	scripts/lef.sh
 
 # ---- simulation and the datasheet ----
 JOBS ?= $(shell nproc)
@@ -43,3 +45,9 @@ verilog-test:
 signoff: sim drc lvs layout-check sim-pex hand datasheet
 test:
 	scripts/test.sh
+
+# ---- fault injection (issue 4): plants each tests/cases/faults/ recipe in a scratch copy under
+# build/faults/<fault>/ and checks the suite catches it (exits non-zero if a fault escapes) ----
+.PHONY: faults
+faults:
+	scripts/faults.sh
