@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393224
+timestamp 1797393312
 << checkpaint >>
 rect -5372 14490 1260 17308
 rect -5372 13112 1560 14490
@@ -268,34 +268,34 @@ rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
 use bias  xb
-timestamp 1797393224
+timestamp 1797393311
 transform 1 0 -2112 0 1 11132
 box -2000 -380 2112 4916
 use diff_stage  xd
-timestamp 1797393223
+timestamp 1797393311
 transform -1 0 9728 0 1 440
 box -200 -440 6248 5923
 use gain_stage  xg
-timestamp 1797393224
+timestamp 1797393311
 transform -1 0 6034 0 1 7743
 box -200 -980 2554 3945
 use wilson_in  xw1
-timestamp 1797393223
+timestamp 1797393310
 transform 1 0 -8532 0 1 800
 box -360 -800 8532 4176
 use wilson_in  xw2
-timestamp 1797393223
+timestamp 1797393310
 transform 1 0 -8532 0 1 6176
 box -360 -800 8532 4176
 << labels >>
 flabel metal3 180 13110 300 13230 0 FreeSans 480 0 0 0 vdd
-port 1 nsew
+port 1 nsew power bidirectional
 flabel metal3 480 11112 600 11232 0 FreeSans 480 0 0 0 vss
-port 2 nsew
+port 2 nsew ground bidirectional
 flabel metal3 780 2858 900 2978 0 FreeSans 480 0 0 0 i1
-port 3 nsew
+port 3 nsew signal input
 flabel metal3 1380 8234 1500 8354 0 FreeSans 480 0 0 0 i2
-port 4 nsew
+port 4 nsew signal input
 flabel metal3 3180 7383 3300 7503 0 FreeSans 480 0 0 0 out
-port 5 nsew
+port 5 nsew signal output
 << end >>

@@ -106,6 +106,13 @@ foreach p $::HK_PORTS($CELL) {
     box [hk_g [expr {$cx-0.3}]]um [hk_g [expr {$b-0.3}]]um [hk_g [expr {$cx+0.3}]]um [hk_g [expr {$b+0.3}]]um
     label $p FreeSans 0.3 0 0 0 c metal3
     port make $i
+    # pin class and use for LEF (from the .PININFO-style roles of the top ports)
+    switch $p {
+        vdd {port class inout; port use power}
+        vss {port class inout; port use ground}
+        out {port class output; port use signal}
+        default {port class input; port use signal}
+    }
 }
 hk_finish $CELL
 set bb [hk_cellbbox]

@@ -17,5 +17,9 @@ echo "tpd, trip_error and idd rows of the short set (15 simulations, 8 jobs) tak
 echo "against 15 s on the C-only one, and tt tpd grows from about 36 ns to about 41 ns with the wiring R,"
 echo "so R+C is kept as the default for \`make sim-pex\`. The real dummy transistors (XMD*, all terminals on"
 echo "vss) are in the extracted netlist as off devices, as in the schematic netlist."; echo
+echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
+echo; echo "\`make lef\` (Magic \`lef write -hide\`): pins are the metal3 port shapes at the top of the routing-channel"
+echo "columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins"
+echo "from metal4 (via3)."; echo
 echo "## Layout check (matching structures)"; echo; echo '```'; r layout_check.txt; echo '```'
 } > "$ROOT/docs/physical.md"

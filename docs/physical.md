@@ -50,6 +50,16 @@ against 15 s on the C-only one, and tt tpd grows from about 36 ns to about 41 ns
 so R+C is kept as the default for `make sim-pex`. The real dummy transistors (XMD*, all terminals on
 vss) are in the extracted netlist as off devices, as in the schematic netlist.
 
+## LEF
+
+```
+lef/hawkcmp_comparator.lef: pins i1 i2 out vdd vss ; SIZE 94.100 x 80.240 um = layout bbox
+```
+
+`make lef` (Magic `lef write -hide`): pins are the metal3 port shapes at the top of the routing-channel
+columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins
+from metal4 (via3).
+
 ## Layout check (matching structures)
 
 ```
