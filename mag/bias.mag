@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393224
+timestamp 0
 << checkpaint >>
 rect -3095 4365 695 6176
 rect -3260 -1640 3372 4365
@@ -194,31 +194,31 @@ rect -574 -366 1786 -314
 rect 1838 -366 2112 -314
 rect -2000 -380 2112 -366
 use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_0
-timestamp 1797393224
+timestamp 0
 transform 1 0 -1800 0 1 2500
 box -35 -2416 35 2416
 use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_1
-timestamp 1797393224
+timestamp 0
 transform 1 0 -1400 0 1 2500
 box -35 -2416 35 2416
 use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_2
-timestamp 1797393224
+timestamp 0
 transform 1 0 -1000 0 1 2500
 box -35 -2416 35 2416
 use sky130_fd_pr__res_xhigh_po_0p35_LCLRN7  R1_3
-timestamp 1797393224
+timestamp 0
 transform 1 0 -600 0 1 2500
 box -35 -2416 35 2416
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMNB_1
-timestamp 1797393224
+timestamp 0
 transform 1 0 258 0 1 1031
 box -258 -457 258 457
 use sky130_fd_pr__nfet_01v8_AUYX3U  XMNPB_1
-timestamp 1797393224
+timestamp 0
 transform 1 0 914 0 1 1031
 box -258 -457 258 457
 use sky130_fd_pr__pfet_01v8_JFL8K5  XMPB_1
-timestamp 1797393224
+timestamp 0
 transform 1 0 108 0 1 2654
 box -144 -298 144 264
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1360 6996 7508 7183
 rect -1460 2496 7508 6996
@@ -537,83 +537,83 @@ rect 260 -406 5522 -354
 rect 5574 -406 6248 -354
 rect -100 -420 6248 -406
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_L
-timestamp 1797393223
+timestamp 0
 transform 1 0 158 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_R
-timestamp 1797393223
+timestamp 0
 transform 1 0 4262 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 614 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_2
-timestamp 1797393223
+timestamp 0
 transform 1 0 1982 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_3
-timestamp 1797393223
+timestamp 0
 transform 1 0 2894 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_4
-timestamp 1797393223
+timestamp 0
 transform 1 0 3350 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1070 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_2
-timestamp 1797393223
+timestamp 0
 transform 1 0 1526 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_3
-timestamp 1797393223
+timestamp 0
 transform 1 0 2438 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_4
-timestamp 1797393223
+timestamp 0
 transform 1 0 3806 0 1 2659
 box -158 -307 158 307
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP1_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 158 0 1 5072
 box -194 -698 194 664
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP2_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 614 0 1 5072
 box -194 -698 194 664
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 258 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_2
-timestamp 1797393223
+timestamp 0
 transform 1 0 914 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_3
-timestamp 1797393223
+timestamp 0
 transform 1 0 1570 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_4
-timestamp 1797393223
+timestamp 0
 transform 1 0 2226 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_5
-timestamp 1797393223
+timestamp 0
 transform 1 0 2882 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_6
-timestamp 1797393223
+timestamp 0
 transform 1 0 3538 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_7
-timestamp 1797393223
+timestamp 0
 transform 1 0 4194 0 1 631
 box -258 -657 258 657
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_8
-timestamp 1797393223
+timestamp 0
 transform 1 0 4850 0 1 631
 box -258 -657 258 657
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393224
+timestamp 0
 << checkpaint >>
 rect -1360 4478 3814 5205
 rect -1460 18 3814 4478
@@ -304,35 +304,35 @@ rect -100 -946 20 -894
 rect 260 -946 2554 -894
 rect -100 -960 2554 -946
 use sky130_fd_pr__nfet_01v8_68AS9P  XMN19_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 108 0 1 131
 box -108 -157 108 157
 use sky130_fd_pr__nfet_01v8_68AS9P  XMN19R_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 464 0 1 131
 box -108 -157 108 157
 use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN20_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 820 0 1 231
 box -108 -257 108 257
 use sky130_fd_pr__nfet_01v8_9CZFHV  XMN23_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1141 0 1 131
 box -73 -157 73 157
 use sky130_fd_pr__pfet_01v8_2Y6384  XMP18_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 158 0 1 2504
 box -194 -248 194 214
 use sky130_fd_pr__pfet_01v8_2Y6384  XMP18R_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 614 0 1 2504
 box -194 -248 194 214
 use sky130_fd_pr__pfet_01v8_JYHUW4  XMP21_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1020 0 1 2754
 box -144 -498 144 464
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XMP22_1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1341 0 1 2554
 box -109 -298 109 264
 << labels >>

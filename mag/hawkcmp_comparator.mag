@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393312
+timestamp 0
 << checkpaint >>
 rect -5372 14490 1260 17308
 rect -5372 13112 1560 14490
@@ -268,23 +268,23 @@ rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
 use bias  xb
-timestamp 1797393311
+timestamp 0
 transform 1 0 -2112 0 1 11132
 box -2000 -380 2112 4916
 use diff_stage  xd
-timestamp 1797393311
+timestamp 0
 transform -1 0 9728 0 1 440
 box -200 -440 6248 5923
 use gain_stage  xg
-timestamp 1797393311
+timestamp 0
 transform -1 0 6034 0 1 7743
 box -200 -980 2554 3945
 use wilson_in  xw1
-timestamp 1797393310
+timestamp 0
 transform 1 0 -8532 0 1 800
 box -360 -800 8532 4176
 use wilson_in  xw2
-timestamp 1797393310
+timestamp 0
 transform 1 0 -8532 0 1 6176
 box -360 -800 8532 4176
 << labels >>

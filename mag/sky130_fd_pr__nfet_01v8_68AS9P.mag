@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1310 1364 1310 1448
 rect -1356 1360 1356 1364

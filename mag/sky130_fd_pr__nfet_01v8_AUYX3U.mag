@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393224
+timestamp 0
 << checkpaint >>
 rect -1460 1664 1460 1748
 rect -1506 1660 1506 1664

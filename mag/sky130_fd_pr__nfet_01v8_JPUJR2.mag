@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1360 1514 1360 1598
 rect -1406 1510 1406 1514

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1660 1464 1660 1548
 rect -1706 1460 1706 1464

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1460 1864 1460 1948
 rect -1506 1860 1506 1864

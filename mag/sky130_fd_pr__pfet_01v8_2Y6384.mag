@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1454 -1508 1454 1510
 << nwell >>

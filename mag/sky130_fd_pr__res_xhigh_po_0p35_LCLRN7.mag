@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393224
+timestamp 0
 << checkpaint >>
 rect -1295 -3676 1295 3676
 << xpolycontact >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393223
+timestamp 0
 << checkpaint >>
 rect -1620 5196 9612 5436
 rect -1620 -1820 9792 5196
@@ -527,59 +527,59 @@ rect 7266 -546 7826 -494
 rect 7878 -546 8532 -494
 rect -340 -560 8532 -546
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1514 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A2
-timestamp 1797393223
+timestamp 0
 transform 1 0 2570 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A3
-timestamp 1797393223
+timestamp 0
 transform 1 0 4682 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1A4
-timestamp 1797393223
+timestamp 0
 transform 1 0 5738 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1B1
-timestamp 1797393223
+timestamp 0
 transform 1 0 3626 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1D1
-timestamp 1797393223
+timestamp 0
 transform 1 0 458 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1D2
-timestamp 1797393223
+timestamp 0
 transform 1 0 6794 0 1 231
 box -458 -257 458 257
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A1
-timestamp 1797393223
+timestamp 0
 transform 1 0 464 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A2
-timestamp 1797393223
+timestamp 0
 transform 1 0 820 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A3
-timestamp 1797393223
+timestamp 0
 transform 1 0 1532 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A4
-timestamp 1797393223
+timestamp 0
 transform 1 0 1888 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2B1
-timestamp 1797393223
+timestamp 0
 transform 1 0 1176 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2D1
-timestamp 1797393223
+timestamp 0
 transform 1 0 108 0 1 2709
 box -108 -857 108 857
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2D2
-timestamp 1797393223
+timestamp 0
 transform 1 0 2244 0 1 2709
 box -108 -857 108 857
 << labels >>

@@ -15,5 +15,8 @@ for f in "$ROOT"/mag/sky130_fd_pr__*.mag; do
   c=$(basename "$f" .mag)
   grep -q "^use $c " "$ROOT"/mag/{wilson_in,diff_stage,gain_stage,bias,$TOP}.mag || rm -f "$f"
 done
+# timestamps only record when Magic wrote the file: zero them (Magic reads 0 as "unknown",
+# no timestamp-mismatch warnings) so a re-run with unchanged geometry leaves git clean
+sed -i 's/^timestamp [0-9]*$/timestamp 0/' "$ROOT"/mag/*.mag
 grep "^$TOP:" "$REP/layout_$TOP.log" > "$REP/area.txt"
 "$ROOT/scripts/layout_summary.sh"
