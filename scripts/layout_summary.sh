@@ -13,8 +13,9 @@ echo; echo "Density and fill rules were not applied (no fill generated; deck run
 echo "## LVS"; echo; echo '```'; r lvs.txt; echo '```'; echo
 echo "## PEX"; echo; echo '```'; r pex.txt; echo '```'
 echo; echo "Default is R+C (\`make pex\`); \`PEX_MODE=c make pex\` gives C only. Measured on this machine: the"
-echo "tpd, trip_error and idd rows of the short set (15 simulations, 8 jobs) take 33 s on the R+C netlist"
-echo "against 15 s on the C-only one, and tt tpd grows from about 36 ns to about 41 ns with the wiring R,"
+echo "tpd and trip_error rows of the short set (8 simulations, 4 jobs, separate checkout) take 11.7 s on the R+C netlist"
+echo "against 10.3 s on the C-only one; tt tpd (ovd 0.5) is 41.1 ns with R+C, 35.5 ns C-only, 12.8 ns on the"
+echo "schematic (wiring C dominates; R adds about 6 ns); trip_error at i2=10 is -1.29 (R+C) vs -1.21 (C only),"
 echo "so R+C is kept as the default for \`make sim-pex\`. The real dummy transistors (XMD*, all terminals on"
 echo "vss) are in the extracted netlist as off devices, as in the schematic netlist."; echo
 echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
