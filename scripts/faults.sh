@@ -8,6 +8,8 @@
 # fault could not be planted or a tool did not run (a suite that cannot plant is not a passing suite).
 #
 # Faults and the checks that must catch them:
+#   clean   (no recipe): the same checks on an unmodified copy must all PASS, otherwise a "caught" below
+#           would not be attributable to the planted fault (reported as ERROR).
 #   misize  (misize.sh, schematic + layout): side 1's Wilson M1 at 1/4 width. Must fail the trip_error or
 #           offset row (schematic, short set). Why M1 and not M3: M3 (the feedback device, gate on in,
 #           source on y) at 1/4 width was measured to move the tt trip error only to 2.7/15/25/35/43 nA at
@@ -27,7 +29,7 @@ FD="$ROOT/tests/cases/faults"
 OUT="$ROOT/build/faults"
 JOBS=${JOBS:-$(nproc)}
 RC="$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc"
-FAULTS=${*:-misize open spacing}
+FAULTS=${*:-clean misize open spacing}
 escaped=0; broken=0
 summary=()
 t0=$(date +%s)
@@ -62,9 +64,25 @@ need_row_fail() { # row, datasheet output file, label
 
 for F in $FAULTS; do
     ts=$(date +%s)
-    say "=== fault $F: $(sed -n '1s/^# *//p' "$FD/$F".* | head -1)"
+    if [ "$F" = clean ]; then say "=== baseline: unmodified copy, every check below must pass"
+    else say "=== fault $F: $(sed -n '1s/^# *//p' "$FD/$F".* | head -1)"; fi
     copy "$F" || continue
     case $F in
+    clean)
+        base_ok() { say "    pass     $1"; }
+        base_bad() { say "    FAIL     $1"; broke "baseline: $1"; }
+        mk netlist netlist-lvs || { tail "$D/faults.log"; broke "baseline netlist failed"; continue; }
+        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source schematic -params "trip_error offset" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 || broke "baseline benches did not run"
+        ( cd "$D" && tclsh scripts/datasheet.tcl -results build/results/schematic_short.txt ) >"$D/datasheet_sch.txt" 2>&1
+        for r in trip_error offset; do l=$(row $r "$D/datasheet_sch.txt"); { [ -n "$l" ] && ! echo "$l" | grep -q FAIL; } && base_ok "bench (schematic): $l" || base_bad "bench (schematic): ${l:-no $r row}"; done
+        mk layout || { tail "$D/faults.log"; broke "baseline layout failed"; continue; }
+        mk -o layout -o netlist-lvs lvs && base_ok "$(grep '^LVS' "$D/build/reports/lvs.txt")" || base_bad "LVS: $(grep '^LVS' "$D/build/reports/lvs.txt" 2>/dev/null)"
+        mk -o layout drc && base_ok "DRC: $(head -1 "$D/build/reports/drc_magic.txt"), $(head -1 "$D/build/reports/drc_klayout.txt" | sed 's/ (.*)//')" || base_bad "DRC: $(head -1 "$D/build/reports/drc_magic.txt" 2>/dev/null), $(head -1 "$D/build/reports/drc_klayout.txt" 2>/dev/null)"
+        mk -o layout pex || { tail "$D/faults.log"; broke "baseline pex failed"; continue; }
+        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source pex -params "idd tpd" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 || broke "baseline pex benches did not run"
+        ( cd "$D" && tclsh scripts/datasheet.tcl -results build/results/pex_short.txt ) >"$D/datasheet_pex.txt" 2>&1
+        for r in idd tpd; do l=$(row $r "$D/datasheet_pex.txt"); { [ -n "$l" ] && ! echo "$l" | grep -q FAIL; } && base_ok "bench (pex): $l" || base_bad "bench (pex): ${l:-no $r row}"; done
+        ;;
     misize)
         ( cd "$D" && bash "$FD/misize.sh" ) >"$D/recipe.log" 2>&1 || { cat "$D/recipe.log"; broke "recipe misize.sh did not apply"; continue; }
         mk netlist netlist-lvs || { tail "$D/faults.log"; broke "netlist of the faulty copy failed"; continue; }
@@ -80,8 +98,18 @@ for F in $FAULTS; do
         if mk layout && mk -o layout -o netlist-lvs lvs; then
             say "    layout planted, $(grep '^LVS' "$D/build/reports/lvs.txt") (expected: both views carry the fault)"
         else tail -5 "$D/faults.log"; broke "layout/LVS of the faulty copy did not run or did not match"; fi
-        nq=$(awk '/^\.subckt wilson_in_f /{s=1} /^\.ends/{s=0} s && /nfet_01v8/ && /[wW]=0\.5 /' "$D/build/lvs/hawkcmp_comparator.spice" 2>/dev/null | wc -l)
-        [ "$nq" -gt 0 ] && say "    extracted layout: $nq nfet finger(s) W=0.5 in wilson_in_f (xw1)" || broke "extracted layout shows no quarter-width finger in wilson_in_f"
+        # proof the layout carries it: device cells of W=0.5 L=4 used by wilson_in_f in the LVS extraction
+        nq=$(python3 - "$D/build/lvs/hawkcmp_comparator.spice" <<'PY'
+import sys,re
+t=open(sys.argv[1]).read(); cells=set(); n=0
+for m in re.finditer(r"^\.subckt (\S+)[^\n]*\n((?:(?!\.ends).*\n)*?)\.ends", t, re.M):
+    if re.search(r"nfet_01v8 .*\bw=0\.5 l=4\b", m.group(2)): cells.add(m.group(1))
+for m in re.finditer(r"^\.subckt wilson_in_f [^\n]*\n((?:(?!\.ends).*\n)*?)\.ends", t, re.M):
+    n += sum(1 for l in m.group(1).splitlines() if l.split() and l.split()[-1] in cells)
+print(n)
+PY
+)
+        [ "${nq:-0}" -gt 0 ] && say "    extracted layout: $nq finger(s) W=0.5 L=4 in wilson_in_f (xw1; M1 x4 + its 2 dummies)" || broke "extracted layout shows no quarter-width finger in wilson_in_f"
         ;;
     open)
         mk netlist netlist-lvs layout || { tail "$D/faults.log"; broke "layout of the copy failed"; continue; }

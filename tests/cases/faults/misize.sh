@@ -26,4 +26,6 @@ open("mag/wilson_in_f.tcl", "w").write(s)
 edit("mag/hawkcmp_comparator.tcl", [(r"foreach c \{wilson_in ", "foreach c {wilson_in wilson_in_f "),
                                     (r'\$c eq "wilson_in" \|\|', '[string match wilson_in* $c] ||')])
 edit("scripts/layout_common.sh", [(r'CELLS="wilson_in ', 'CELLS="wilson_in wilson_in_f ')])
+# layout.sh prunes device cells unused by a fixed list of cells: add the new cell to that list too
+edit("scripts/layout.sh", [(r"\{wilson_in,diff_stage,", "{wilson_in,wilson_in_f,diff_stage,")])
 PY

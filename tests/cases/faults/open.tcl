@@ -3,13 +3,13 @@
 snap internal
 load diff_stage
 set n 0
-for {set i 1} {$i <= 64} {incr i} {
-    if {[catch {select cell XMT_$i}]} break
-    set b [select list]
-    if {$b eq ""} break
+# MT finger instances, from the saved cell (XMT_1 ... XMT_nf)
+set fh [open diff_stage.mag]; set mt [regexp -all -inline -line {^use \S+\s+(XMT_\d+)$} [read $fh]]; close $fh
+foreach {all inst} $mt {
+    select cell $inst
     lassign [box values] x1 y1 x2 y2
-    # the drain stub runs down from the finger to the tail track just below the row (within 1.2 um)
-    box $x1 [expr {$y1 - 240}] $x2 $y1
+    # the drain stub runs down from the finger to the tail track just below the row (within 1.2 um); its via1 may stick out of the finger's bbox by up to 0.4 um
+    box [expr {$x1 - 80}] [expr {$y1 - 240}] [expr {$x2 + 80}] $y1
     erase via1
     incr n
 }
