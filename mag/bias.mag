@@ -4,7 +4,9 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -3095 4365 695 6176
-rect -3260 -1640 3372 4365
+rect -3095 4345 2912 4365
+rect -3095 3338 3372 4345
+rect -3260 -1640 3372 3338
 << nwell >>
 rect -200 1918 416 2918
 << psubdiff >>
@@ -148,37 +150,93 @@ rect 1386 -186 1438 -134
 rect -626 -366 -574 -314
 rect 1786 -366 1838 -314
 << metal2 >>
-rect -2000 3091 2112 3105
-rect -2000 3039 82 3091
-rect 134 3039 1586 3091
-rect 1638 3039 2112 3091
-rect -2000 3025 2112 3039
-rect -2000 2284 2112 2298
-rect -2000 2232 178 2284
-rect 230 2232 1586 2284
-rect 1638 2232 2112 2284
-rect -2000 2218 2112 2232
+rect 68 3091 148 3105
+rect 68 3085 82 3091
+rect 42 3045 82 3085
+rect 68 3039 82 3045
+rect 134 3085 148 3091
+rect 1572 3091 1652 3105
+rect 1572 3085 1586 3091
+rect 134 3045 1586 3085
+rect 134 3039 148 3045
+rect 68 3025 148 3039
+rect 1572 3039 1586 3045
+rect 1638 3085 1652 3091
+rect 1638 3045 2112 3085
+rect 1638 3039 1652 3045
+rect 1572 3025 1652 3039
+rect 164 2284 244 2298
+rect 164 2278 178 2284
+rect 144 2238 178 2278
+rect 164 2232 178 2238
+rect 230 2278 244 2284
+rect 1572 2284 1652 2298
+rect 1572 2278 1586 2284
+rect 230 2238 1586 2278
+rect 230 2232 244 2238
+rect 164 2218 244 2232
+rect 1572 2232 1586 2238
+rect 1638 2278 1652 2284
+rect 1638 2238 2112 2278
+rect 1638 2232 1652 2238
+rect 1572 2218 1652 2232
 rect -2000 2064 2112 2078
 rect -2000 2012 20 2064
 rect 216 2012 1786 2064
 rect 1838 2012 2112 2064
 rect -2000 1998 2112 2012
-rect -2000 1664 2112 1678
-rect -2000 1612 232 1664
-rect 284 1612 888 1664
-rect 940 1612 1386 1664
-rect 1438 1612 2112 1664
-rect -2000 1598 2112 1612
-rect -2000 466 2112 480
-rect -2000 414 478 466
-rect 530 414 1386 466
-rect 1438 414 2112 466
-rect -2000 400 2112 414
-rect -2000 286 2112 300
-rect -2000 234 1134 286
-rect 1186 234 1586 286
-rect 1638 234 2112 286
-rect -2000 220 2112 234
+rect 218 1664 298 1678
+rect 218 1658 232 1664
+rect 42 1618 232 1658
+rect 218 1612 232 1618
+rect 284 1658 298 1664
+rect 874 1664 954 1678
+rect 874 1658 888 1664
+rect 284 1618 888 1658
+rect 284 1612 298 1618
+rect 218 1598 298 1612
+rect 874 1612 888 1618
+rect 940 1658 954 1664
+rect 1372 1664 1452 1678
+rect 1372 1658 1386 1664
+rect 940 1618 1386 1658
+rect 940 1612 954 1618
+rect 874 1598 954 1612
+rect 1372 1612 1386 1618
+rect 1438 1658 1452 1664
+rect 1438 1618 2112 1658
+rect 1438 1612 1452 1618
+rect 1372 1598 1452 1612
+rect 464 466 544 480
+rect 464 460 478 466
+rect 444 420 478 460
+rect 464 414 478 420
+rect 530 460 544 466
+rect 1372 466 1452 480
+rect 1372 460 1386 466
+rect 530 420 1386 460
+rect 530 414 544 420
+rect 464 400 544 414
+rect 1372 414 1386 420
+rect 1438 460 1452 466
+rect 1438 420 2112 460
+rect 1438 414 1452 420
+rect 1372 400 1452 414
+rect 1120 286 1200 300
+rect 1120 280 1134 286
+rect 1100 240 1134 280
+rect 1120 234 1134 240
+rect 1186 280 1200 286
+rect 1572 286 1652 300
+rect 1572 280 1586 286
+rect 1186 240 1586 280
+rect 1186 234 1200 240
+rect 1120 220 1200 234
+rect 1572 234 1586 240
+rect 1638 280 1652 286
+rect 1638 240 2112 280
+rect 1638 234 1652 240
+rect 1572 220 1652 234
 rect -2000 66 2112 80
 rect -2000 14 20 66
 rect 260 14 2112 66
@@ -226,9 +284,9 @@ flabel metal2 2032 1998 2112 2078 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 2032 0 2112 80 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 2032 400 2112 480 0 FreeSans 320 0 0 0 nb
+flabel metal2 2032 420 2112 460 0 FreeSans 320 0 0 0 nb
 port 3 nsew
-flabel metal2 2032 220 2112 300 0 FreeSans 320 0 0 0 pb
+flabel metal2 2032 240 2112 280 0 FreeSans 320 0 0 0 pb
 port 4 nsew
 << properties >>
 string hk_ports vdd 10.190000000000001 vss 0.2 nb 2.1999999999999997 pb 1.3

@@ -3,7 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1360 6996 7508 7183
+rect -1142 7163 1914 7183
+rect 4648 7163 7248 7183
+rect -1218 6996 7508 7163
 rect -1460 2496 7508 6996
 rect -1360 -1680 7508 2496
 rect -1320 -1700 6428 -1680
@@ -435,22 +437,58 @@ rect 20 -397 260 -363
 rect 20 -406 260 -397
 rect 5522 -406 5574 -354
 << metal2 >>
-rect -100 5909 6248 5923
-rect -100 5857 132 5909
-rect 184 5857 588 5909
-rect 640 5857 5922 5909
-rect 5974 5857 6248 5909
-rect -100 5843 6248 5857
-rect -100 4302 6248 4316
-rect -100 4250 278 4302
-rect 330 4250 5722 4302
-rect 5774 4250 6248 4302
-rect -100 4236 6248 4250
-rect -100 4122 6248 4136
-rect -100 4070 734 4122
-rect 786 4070 5922 4122
-rect 5974 4070 6248 4122
-rect -100 4056 6248 4070
+rect 118 5909 198 5923
+rect 118 5903 132 5909
+rect 42 5863 132 5903
+rect 118 5857 132 5863
+rect 184 5903 198 5909
+rect 574 5909 654 5923
+rect 574 5903 588 5909
+rect 184 5863 588 5903
+rect 184 5857 198 5863
+rect 118 5843 198 5857
+rect 574 5857 588 5863
+rect 640 5903 654 5909
+rect 5908 5909 5988 5923
+rect 5908 5903 5922 5909
+rect 640 5863 5922 5903
+rect 640 5857 654 5863
+rect 574 5843 654 5857
+rect 5908 5857 5922 5863
+rect 5974 5903 5988 5909
+rect 5974 5863 6248 5903
+rect 5974 5857 5988 5863
+rect 5908 5843 5988 5857
+rect 264 4302 344 4316
+rect 264 4296 278 4302
+rect 244 4256 278 4296
+rect 264 4250 278 4256
+rect 330 4296 344 4302
+rect 5708 4302 5788 4316
+rect 5708 4296 5722 4302
+rect 330 4256 5722 4296
+rect 330 4250 344 4256
+rect 264 4236 344 4250
+rect 5708 4250 5722 4256
+rect 5774 4296 5788 4302
+rect 5774 4256 6248 4296
+rect 5774 4250 5788 4256
+rect 5708 4236 5788 4250
+rect 720 4122 800 4136
+rect 720 4116 734 4122
+rect 700 4076 734 4116
+rect 720 4070 734 4076
+rect 786 4116 800 4122
+rect 5908 4122 5988 4136
+rect 5908 4116 5922 4122
+rect 786 4076 5922 4116
+rect 786 4070 800 4076
+rect 720 4056 800 4070
+rect 5908 4070 5922 4076
+rect 5974 4116 5988 4122
+rect 5974 4076 6248 4116
+rect 5974 4070 5988 4076
+rect 5908 4056 5988 4070
 rect -100 3902 6248 3916
 rect -100 3850 20 3902
 rect 260 3850 6248 3902
@@ -461,76 +499,324 @@ rect 184 3450 4236 3502
 rect 4288 3450 5522 3502
 rect 5574 3450 6248 3502
 rect -100 3436 6248 3450
-rect -100 3322 6248 3336
-rect -100 3270 1044 3322
-rect 1096 3270 1500 3322
-rect 1552 3270 2412 3322
-rect 2464 3270 3780 3322
-rect 3832 3270 6248 3322
-rect -100 3256 6248 3270
-rect -100 3142 6248 3156
-rect -100 3090 588 3142
-rect 640 3090 1956 3142
-rect 2008 3090 2868 3142
-rect 2920 3090 3324 3142
-rect 3376 3090 6248 3142
-rect -100 3076 6248 3090
-rect -100 2244 6248 2258
-rect -100 2192 734 2244
-rect 786 2192 2102 2244
-rect 2154 2192 3014 2244
-rect 3066 2192 3470 2244
-rect 3522 2192 5722 2244
-rect 5774 2192 6248 2244
-rect -100 2178 6248 2192
-rect -100 2064 6248 2078
-rect -100 2012 1190 2064
-rect 1242 2012 1646 2064
-rect 1698 2012 2558 2064
-rect 2610 2012 3926 2064
-rect 3978 2012 5922 2064
-rect 5974 2012 6248 2064
-rect -100 1998 6248 2012
-rect -100 1884 6248 1898
-rect -100 1832 442 1884
-rect 494 1832 898 1884
-rect 950 1832 1354 1884
-rect 1406 1832 1810 1884
-rect 1862 1832 2266 1884
-rect 2318 1832 2722 1884
-rect 2774 1832 3178 1884
-rect 3230 1832 3634 1884
-rect 3686 1832 5322 1884
-rect 5374 1832 6248 1884
-rect -100 1818 6248 1832
+rect 1030 3322 1110 3336
+rect 1030 3316 1044 3322
+rect 954 3276 1044 3316
+rect 1030 3270 1044 3276
+rect 1096 3316 1110 3322
+rect 1486 3322 1566 3336
+rect 1486 3316 1500 3322
+rect 1096 3276 1500 3316
+rect 1096 3270 1110 3276
+rect 1030 3256 1110 3270
+rect 1486 3270 1500 3276
+rect 1552 3316 1566 3322
+rect 2398 3322 2478 3336
+rect 2398 3316 2412 3322
+rect 1552 3276 2412 3316
+rect 1552 3270 1566 3276
+rect 1486 3256 1566 3270
+rect 2398 3270 2412 3276
+rect 2464 3316 2478 3322
+rect 3766 3322 3846 3336
+rect 3766 3316 3780 3322
+rect 2464 3276 3780 3316
+rect 2464 3270 2478 3276
+rect 2398 3256 2478 3270
+rect 3766 3270 3780 3276
+rect 3832 3316 3846 3322
+rect 3832 3276 6248 3316
+rect 3832 3270 3846 3276
+rect 3766 3256 3846 3270
+rect 574 3142 654 3156
+rect 574 3136 588 3142
+rect 498 3096 588 3136
+rect 574 3090 588 3096
+rect 640 3136 654 3142
+rect 1942 3142 2022 3156
+rect 1942 3136 1956 3142
+rect 640 3096 1956 3136
+rect 640 3090 654 3096
+rect 574 3076 654 3090
+rect 1942 3090 1956 3096
+rect 2008 3136 2022 3142
+rect 2854 3142 2934 3156
+rect 2854 3136 2868 3142
+rect 2008 3096 2868 3136
+rect 2008 3090 2022 3096
+rect 1942 3076 2022 3090
+rect 2854 3090 2868 3096
+rect 2920 3136 2934 3142
+rect 3310 3142 3390 3156
+rect 3310 3136 3324 3142
+rect 2920 3096 3324 3136
+rect 2920 3090 2934 3096
+rect 2854 3076 2934 3090
+rect 3310 3090 3324 3096
+rect 3376 3136 3390 3142
+rect 3376 3096 6248 3136
+rect 3376 3090 3390 3096
+rect 3310 3076 3390 3090
+rect 720 2244 800 2258
+rect 720 2238 734 2244
+rect 700 2198 734 2238
+rect 720 2192 734 2198
+rect 786 2238 800 2244
+rect 2088 2244 2168 2258
+rect 2088 2238 2102 2244
+rect 786 2198 2102 2238
+rect 786 2192 800 2198
+rect 720 2178 800 2192
+rect 2088 2192 2102 2198
+rect 2154 2238 2168 2244
+rect 3000 2244 3080 2258
+rect 3000 2238 3014 2244
+rect 2154 2198 3014 2238
+rect 2154 2192 2168 2198
+rect 2088 2178 2168 2192
+rect 3000 2192 3014 2198
+rect 3066 2238 3080 2244
+rect 3456 2244 3536 2258
+rect 3456 2238 3470 2244
+rect 3066 2198 3470 2238
+rect 3066 2192 3080 2198
+rect 3000 2178 3080 2192
+rect 3456 2192 3470 2198
+rect 3522 2238 3536 2244
+rect 5708 2244 5788 2258
+rect 5708 2238 5722 2244
+rect 3522 2198 5722 2238
+rect 3522 2192 3536 2198
+rect 3456 2178 3536 2192
+rect 5708 2192 5722 2198
+rect 5774 2238 5788 2244
+rect 5774 2198 6248 2238
+rect 5774 2192 5788 2198
+rect 5708 2178 5788 2192
+rect 1176 2064 1256 2078
+rect 1176 2058 1190 2064
+rect 1156 2018 1190 2058
+rect 1176 2012 1190 2018
+rect 1242 2058 1256 2064
+rect 1632 2064 1712 2078
+rect 1632 2058 1646 2064
+rect 1242 2018 1646 2058
+rect 1242 2012 1256 2018
+rect 1176 1998 1256 2012
+rect 1632 2012 1646 2018
+rect 1698 2058 1712 2064
+rect 2544 2064 2624 2078
+rect 2544 2058 2558 2064
+rect 1698 2018 2558 2058
+rect 1698 2012 1712 2018
+rect 1632 1998 1712 2012
+rect 2544 2012 2558 2018
+rect 2610 2058 2624 2064
+rect 3912 2064 3992 2078
+rect 3912 2058 3926 2064
+rect 2610 2018 3926 2058
+rect 2610 2012 2624 2018
+rect 2544 1998 2624 2012
+rect 3912 2012 3926 2018
+rect 3978 2058 3992 2064
+rect 5908 2064 5988 2078
+rect 5908 2058 5922 2064
+rect 3978 2018 5922 2058
+rect 3978 2012 3992 2018
+rect 3912 1998 3992 2012
+rect 5908 2012 5922 2018
+rect 5974 2058 5988 2064
+rect 5974 2018 6248 2058
+rect 5974 2012 5988 2018
+rect 5908 1998 5988 2012
+rect 428 1884 508 1898
+rect 428 1832 442 1884
+rect 494 1878 508 1884
+rect 884 1884 964 1898
+rect 884 1878 898 1884
+rect 494 1838 898 1878
+rect 494 1832 508 1838
+rect 428 1818 508 1832
+rect 884 1832 898 1838
+rect 950 1878 964 1884
+rect 1340 1884 1420 1898
+rect 1340 1878 1354 1884
+rect 950 1838 1354 1878
+rect 950 1832 964 1838
+rect 884 1818 964 1832
+rect 1340 1832 1354 1838
+rect 1406 1878 1420 1884
+rect 1796 1884 1876 1898
+rect 1796 1878 1810 1884
+rect 1406 1838 1810 1878
+rect 1406 1832 1420 1838
+rect 1340 1818 1420 1832
+rect 1796 1832 1810 1838
+rect 1862 1878 1876 1884
+rect 2252 1884 2332 1898
+rect 2252 1878 2266 1884
+rect 1862 1838 2266 1878
+rect 1862 1832 1876 1838
+rect 1796 1818 1876 1832
+rect 2252 1832 2266 1838
+rect 2318 1878 2332 1884
+rect 2708 1884 2788 1898
+rect 2708 1878 2722 1884
+rect 2318 1838 2722 1878
+rect 2318 1832 2332 1838
+rect 2252 1818 2332 1832
+rect 2708 1832 2722 1838
+rect 2774 1878 2788 1884
+rect 3164 1884 3244 1898
+rect 3164 1878 3178 1884
+rect 2774 1838 3178 1878
+rect 2774 1832 2788 1838
+rect 2708 1818 2788 1832
+rect 3164 1832 3178 1838
+rect 3230 1878 3244 1884
+rect 3620 1884 3700 1898
+rect 3620 1878 3634 1884
+rect 3230 1838 3634 1878
+rect 3230 1832 3244 1838
+rect 3164 1818 3244 1832
+rect 3620 1832 3634 1838
+rect 3686 1878 3700 1884
+rect 5308 1884 5388 1898
+rect 5308 1878 5322 1884
+rect 3686 1838 5322 1878
+rect 3686 1832 3700 1838
+rect 3620 1818 3700 1832
+rect 5308 1832 5322 1838
+rect 5374 1878 5388 1884
+rect 5374 1838 6248 1878
+rect 5374 1832 5388 1838
+rect 5308 1818 5388 1832
 rect -100 1664 6248 1678
 rect -100 1612 20 1664
 rect 260 1612 5522 1664
 rect 5574 1612 6248 1664
 rect -100 1598 6248 1612
-rect -100 1464 6248 1478
-rect -100 1412 232 1464
-rect 284 1412 888 1464
-rect 940 1412 1544 1464
-rect 1596 1412 2200 1464
-rect 2252 1412 2856 1464
-rect 2908 1412 3512 1464
-rect 3564 1412 4168 1464
-rect 4220 1412 4824 1464
-rect 4876 1412 6248 1464
-rect -100 1398 6248 1412
-rect -100 -134 6248 -120
-rect -100 -186 478 -134
-rect 530 -186 1134 -134
-rect 1186 -186 1790 -134
-rect 1842 -186 2446 -134
-rect 2498 -186 3102 -134
-rect 3154 -186 3758 -134
-rect 3810 -186 4414 -134
-rect 4466 -186 5070 -134
-rect 5122 -186 5322 -134
-rect 5374 -186 6248 -134
-rect -100 -200 6248 -186
+rect 218 1464 298 1478
+rect 218 1458 232 1464
+rect 42 1418 232 1458
+rect 218 1412 232 1418
+rect 284 1458 298 1464
+rect 874 1464 954 1478
+rect 874 1458 888 1464
+rect 284 1418 888 1458
+rect 284 1412 298 1418
+rect 218 1398 298 1412
+rect 874 1412 888 1418
+rect 940 1458 954 1464
+rect 1530 1464 1610 1478
+rect 1530 1458 1544 1464
+rect 940 1418 1544 1458
+rect 940 1412 954 1418
+rect 874 1398 954 1412
+rect 1530 1412 1544 1418
+rect 1596 1458 1610 1464
+rect 2186 1464 2266 1478
+rect 2186 1458 2200 1464
+rect 1596 1418 2200 1458
+rect 1596 1412 1610 1418
+rect 1530 1398 1610 1412
+rect 2186 1412 2200 1418
+rect 2252 1458 2266 1464
+rect 2842 1464 2922 1478
+rect 2842 1458 2856 1464
+rect 2252 1418 2856 1458
+rect 2252 1412 2266 1418
+rect 2186 1398 2266 1412
+rect 2842 1412 2856 1418
+rect 2908 1458 2922 1464
+rect 3498 1464 3578 1478
+rect 3498 1458 3512 1464
+rect 2908 1418 3512 1458
+rect 2908 1412 2922 1418
+rect 2842 1398 2922 1412
+rect 3498 1412 3512 1418
+rect 3564 1458 3578 1464
+rect 4154 1464 4234 1478
+rect 4154 1458 4168 1464
+rect 3564 1418 4168 1458
+rect 3564 1412 3578 1418
+rect 3498 1398 3578 1412
+rect 4154 1412 4168 1418
+rect 4220 1458 4234 1464
+rect 4810 1464 4890 1478
+rect 4810 1458 4824 1464
+rect 4220 1418 4824 1458
+rect 4220 1412 4234 1418
+rect 4154 1398 4234 1412
+rect 4810 1412 4824 1418
+rect 4876 1458 4890 1464
+rect 4876 1418 6248 1458
+rect 4876 1412 4890 1418
+rect 4810 1398 4890 1412
+rect 464 -134 544 -120
+rect 464 -140 478 -134
+rect 444 -180 478 -140
+rect 464 -186 478 -180
+rect 530 -140 544 -134
+rect 1120 -134 1200 -120
+rect 1120 -140 1134 -134
+rect 530 -180 1134 -140
+rect 530 -186 544 -180
+rect 464 -200 544 -186
+rect 1120 -186 1134 -180
+rect 1186 -140 1200 -134
+rect 1776 -134 1856 -120
+rect 1776 -140 1790 -134
+rect 1186 -180 1790 -140
+rect 1186 -186 1200 -180
+rect 1120 -200 1200 -186
+rect 1776 -186 1790 -180
+rect 1842 -140 1856 -134
+rect 2432 -134 2512 -120
+rect 2432 -140 2446 -134
+rect 1842 -180 2446 -140
+rect 1842 -186 1856 -180
+rect 1776 -200 1856 -186
+rect 2432 -186 2446 -180
+rect 2498 -140 2512 -134
+rect 3088 -134 3168 -120
+rect 3088 -140 3102 -134
+rect 2498 -180 3102 -140
+rect 2498 -186 2512 -180
+rect 2432 -200 2512 -186
+rect 3088 -186 3102 -180
+rect 3154 -140 3168 -134
+rect 3744 -134 3824 -120
+rect 3744 -140 3758 -134
+rect 3154 -180 3758 -140
+rect 3154 -186 3168 -180
+rect 3088 -200 3168 -186
+rect 3744 -186 3758 -180
+rect 3810 -140 3824 -134
+rect 4400 -134 4480 -120
+rect 4400 -140 4414 -134
+rect 3810 -180 4414 -140
+rect 3810 -186 3824 -180
+rect 3744 -200 3824 -186
+rect 4400 -186 4414 -180
+rect 4466 -140 4480 -134
+rect 5056 -134 5136 -120
+rect 5056 -140 5070 -134
+rect 4466 -180 5070 -140
+rect 4466 -186 4480 -180
+rect 4400 -200 4480 -186
+rect 5056 -186 5070 -180
+rect 5122 -140 5136 -134
+rect 5308 -134 5388 -120
+rect 5308 -140 5322 -134
+rect 5122 -180 5322 -140
+rect 5122 -186 5136 -180
+rect 5056 -200 5136 -186
+rect 5308 -186 5322 -180
+rect 5374 -140 5388 -134
+rect 5374 -180 6248 -140
+rect 5374 -186 5388 -180
+rect 5308 -200 5388 -186
 rect -100 -354 6248 -340
 rect -100 -406 20 -354
 rect 260 -406 5522 -354
@@ -621,16 +907,17 @@ flabel metal2 6168 3836 6248 3916 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 6168 -420 6248 -340 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6168 3076 6248 3156 0 FreeSans 320 0 0 0 inp
+flabel metal2 6168 3096 6248 3136 0 FreeSans 320 0 0 0 inp
 port 3 nsew
-flabel metal2 6168 3256 6248 3336 0 FreeSans 320 0 0 0 inn
+flabel metal2 6168 3276 6248 3316 0 FreeSans 320 0 0 0 inn
 port 4 nsew
-flabel metal2 6168 1398 6248 1478 0 FreeSans 320 0 0 0 nb
+flabel metal2 6168 1418 6248 1458 0 FreeSans 320 0 0 0 nb
 port 5 nsew
-flabel metal2 6168 2178 6248 2258 0 FreeSans 320 0 0 0 out
+flabel metal2 6168 2198 6248 2238 0 FreeSans 320 0 0 0 out
 port 6 nsew
-flabel metal2 6168 1998 6248 2078 0 FreeSans 320 0 0 0 outd
+flabel metal2 6168 2018 6248 2058 0 FreeSans 320 0 0 0 outd
 port 7 nsew
+flabel metal2 6168 -180 6248 -140 0 FreeSans 320 0 0 0 tail
 << properties >>
 string hk_order_pair DABBABAABD
 string hk_ports vdd 19.380000000000003 vss -1.9000000000000001 inp 15.579999999999998 inn 16.479999999999997 nb 7.19 out 11.090000000000002 outd 10.190000000000001

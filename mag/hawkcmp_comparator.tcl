@@ -60,10 +60,11 @@ proc place_col {lst side} {
         foreach formal $::HK_PORTS($c) actual $conns {
             set y [expr {$Y + [dict get $PP($c) $formal]}]
             set cx [dict get $colx $actual]
+            set hw [expr {[hk_supply $actual] ? 0.2 : $::HK_TW/2}]
             if {$side eq "L"} {
-                hk_rect m2 [expr {$XL - 0.3}] [expr {$y-0.2}] [expr {$cx+0.3}] [expr {$y+0.2}]
+                hk_rect m2 [expr {$XL - 0.3}] [expr {$y-$hw}] [expr {$cx+0.3}] [expr {$y+$hw}]
             } else {
-                hk_rect m2 [expr {$cx-0.3}] [expr {$y-0.2}] [expr {$XR + 0.3}] [expr {$y+0.2}]
+                hk_rect m2 [expr {$cx-0.3}] [expr {$y-$hw}] [expr {$XR + 0.3}] [expr {$y+$hw}]
             }
             # a via2 of the same net already close by on this column: bridge in m2, no second via
             set near ""
@@ -94,7 +95,9 @@ dict for {n ab} $span {
     lassign $ab a b
     if {$b - $a < 2.0} {set b [expr {$a + 2.0}]}
     set cx [dict get $colx $n]
-    hk_rect m3 [expr {$cx-0.3}] [expr {$a-0.3}] [expr {$cx+0.3}] [expr {$b+0.3}]
+    # signal columns at minimum metal3 width (0.3), supplies 0.6; via2 pads stay 0.6
+    set hw [expr {[hk_supply $n] ? 0.3 : 0.15}]
+    hk_rect m3 [expr {$cx-$hw}] [expr {$a-0.3}] [expr {$cx+$hw}] [expr {$b+0.3}]
     dict set span $n [list $a $b]
 }
 # top-level pins on metal3 (top-cell geometry)
@@ -103,7 +106,8 @@ foreach p $::HK_PORTS($CELL) {
     incr i
     lassign [dict get $span $p] a b
     set cx [dict get $colx $p]
-    box [hk_g [expr {$cx-0.3}]]um [hk_g [expr {$b-0.3}]]um [hk_g [expr {$cx+0.3}]]um [hk_g [expr {$b+0.3}]]um
+    set hw [expr {[hk_supply $p] ? 0.3 : 0.15}]
+    box [hk_g [expr {$cx-$hw}]]um [hk_g [expr {$b-0.3}]]um [hk_g [expr {$cx+$hw}]]um [hk_g [expr {$b+0.3}]]um
     label $p FreeSans 0.3 0 0 0 c metal3
     port make $i
     # pin class and use for LEF (from the .PININFO-style roles of the top ports)

@@ -216,6 +216,7 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
             set yt [dict get $ybot $net]
             hk_rect m1 $a $b $c [expr {$yt}]
             if {$term eq "S"} {set vx [expr {$c-0.2}]} else {set vx [expr {$a+0.2}]}
+            hk_track_use $net $yt $a
             if {[llength $tap] && $net eq [lindex $tap 1] && $yt == $ylo} {
                 hk_rect m1 $a $yt $c $b
             } else { hk_via1 $vx $yt }
@@ -228,16 +229,32 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
         set hw [expr {max(($c-$a)/2.0, 0.15)}]
         hk_rect m1 [expr {$xm-$hw}] [expr {$d-0.05}] [expr {$xm+$hw}] $yt
         hk_via1 $xm $yt
+        hk_track_use $G $yt [expr {$xm-$hw}]
     }
     return [dict create tracks $tracks x1 $x1 x2 $x2 ylo [expr {$ylo-0.3}] yhi [expr {$yhi+0.3}] fingers $fl]
 }
+# leftmost x at which a track (net,y) is used: signal tracks start there, not at the cell edge
+# (less wiring C on the high-impedance nets); supply tracks (vdd/vss) keep the full span.
+proc hk_track_use {net y x} {
+    set k "$net,[hk_g $y]"
+    if {![info exists ::HK_TXMIN($k)] || $x < $::HK_TXMIN($k)} {set ::HK_TXMIN($k) $x}
+}
+# signal m2 track width (um); via1 pads stay 0.4 x 0.4. Supply tracks are 0.4 wide.
+set ::HK_TW 0.2
+proc hk_supply {n} { return [expr {$n in {vdd vss}}] }
 # draw m2 tracks from xa to xb, and m1 joiners for nets with several tracks at xj...
 # tracks: list of {net y ?tap?}. Returns dict net -> list of y.
 proc hk_tracks {tracks xa xb xj} {
     set bynet [dict create]
     foreach t $tracks {
         lassign $t n y
-        hk_rect m2 $xa [expr {$y-0.2}] $xb [expr {$y+0.2}]
+        set k "$n,[hk_g $y]"
+        if {[hk_supply $n] || ![info exists ::HK_TXMIN($k)]} {
+            hk_rect m2 $xa [expr {$y-0.2}] $xb [expr {$y+0.2}]
+        } else {
+            set x0 [expr {max($xa, $::HK_TXMIN($k) - 0.1)}]
+            hk_rect m2 $x0 [expr {$y-$::HK_TW/2}] $xb [expr {$y+$::HK_TW/2}]
+        }
         if {[lindex $t 2] eq "tap"} {
             # via1 row between tap m1 and its m2 track
             set tx [lindex $t 3]; set tx2 [expr {min([lindex $t 4], $tx+1.3)}]
@@ -262,10 +279,18 @@ proc hk_ports {cell ports bynet xa xb} {
     foreach n $ports {
         incr i
         set y [lindex [dict get $bynet $n] 0]
-        box [hk_g [expr {$xb-0.4}]]um [hk_g [expr {$y-0.2}]]um [hk_g $xb]um [hk_g [expr {$y+0.2}]]um
+        set hw [expr {[hk_supply $n] ? 0.2 : $::HK_TW/2}]
+        box [hk_g [expr {$xb-0.4}]]um [hk_g [expr {$y-$hw}]]um [hk_g $xb]um [hk_g [expr {$y+$hw}]]um
         label $n FreeSans 0.2 0 0 0 c metal2
         port make $i
         lappend p $n $y
+    }
+    # internal nets: plain labels (names in the extracted netlists, e.g. xd.tail, xg.n1)
+    dict for {n ys} $bynet {
+        if {$n in $ports} continue
+        set y [lindex $ys 0]
+        box [hk_g [expr {$xb-0.4}]]um [hk_g [expr {$y-$::HK_TW/2}]]um [hk_g $xb]um [hk_g [expr {$y+$::HK_TW/2}]]um
+        label $n FreeSans 0.2 0 0 0 c metal2
     }
     property hk_ports $p
     property hk_xb $xb

@@ -440,36 +440,132 @@ rect 134 3870 2218 3922
 rect 2270 3870 7826 3922
 rect 7878 3870 8532 3922
 rect -340 3856 8532 3870
-rect -300 3742 8532 3756
-rect -300 3690 438 3742
-rect 490 3690 794 3742
-rect 846 3690 1150 3742
-rect 1202 3690 1506 3742
-rect 1558 3690 1862 3742
-rect 1914 3690 8026 3742
-rect 8078 3690 8532 3742
-rect -300 3676 8532 3690
-rect -300 1744 8532 1758
-rect -300 1692 534 1744
-rect 586 1692 890 1744
-rect 942 1692 1602 1744
-rect 1654 1692 1958 1744
-rect 2010 1692 8026 1744
-rect 8078 1692 8532 1744
-rect -300 1678 8532 1692
-rect -300 1564 8532 1578
-rect -300 1512 342 1564
-rect 394 1512 698 1564
-rect 750 1512 1410 1564
-rect 1462 1512 1766 1564
-rect 1818 1512 7426 1564
-rect 7478 1512 8532 1564
-rect -300 1498 8532 1512
-rect -300 1384 8532 1398
-rect -300 1332 1054 1384
-rect 1106 1332 7626 1384
-rect 7678 1332 8532 1384
-rect -300 1318 8532 1332
+rect 424 3742 504 3756
+rect 424 3736 438 3742
+rect 398 3696 438 3736
+rect 424 3690 438 3696
+rect 490 3736 504 3742
+rect 780 3742 860 3756
+rect 780 3736 794 3742
+rect 490 3696 794 3736
+rect 490 3690 504 3696
+rect 424 3676 504 3690
+rect 780 3690 794 3696
+rect 846 3736 860 3742
+rect 1136 3742 1216 3756
+rect 1136 3736 1150 3742
+rect 846 3696 1150 3736
+rect 846 3690 860 3696
+rect 780 3676 860 3690
+rect 1136 3690 1150 3696
+rect 1202 3736 1216 3742
+rect 1492 3742 1572 3756
+rect 1492 3736 1506 3742
+rect 1202 3696 1506 3736
+rect 1202 3690 1216 3696
+rect 1136 3676 1216 3690
+rect 1492 3690 1506 3696
+rect 1558 3736 1572 3742
+rect 1848 3742 1928 3756
+rect 1848 3736 1862 3742
+rect 1558 3696 1862 3736
+rect 1558 3690 1572 3696
+rect 1492 3676 1572 3690
+rect 1848 3690 1862 3696
+rect 1914 3736 1928 3742
+rect 8012 3742 8092 3756
+rect 8012 3736 8026 3742
+rect 1914 3696 8026 3736
+rect 1914 3690 1928 3696
+rect 1848 3676 1928 3690
+rect 8012 3690 8026 3696
+rect 8078 3736 8092 3742
+rect 8078 3696 8532 3736
+rect 8078 3690 8092 3696
+rect 8012 3676 8092 3690
+rect 520 1744 600 1758
+rect 520 1738 534 1744
+rect 500 1698 534 1738
+rect 520 1692 534 1698
+rect 586 1738 600 1744
+rect 876 1744 956 1758
+rect 876 1738 890 1744
+rect 586 1698 890 1738
+rect 586 1692 600 1698
+rect 520 1678 600 1692
+rect 876 1692 890 1698
+rect 942 1738 956 1744
+rect 1588 1744 1668 1758
+rect 1588 1738 1602 1744
+rect 942 1698 1602 1738
+rect 942 1692 956 1698
+rect 876 1678 956 1692
+rect 1588 1692 1602 1698
+rect 1654 1738 1668 1744
+rect 1944 1744 2024 1758
+rect 1944 1738 1958 1744
+rect 1654 1698 1958 1738
+rect 1654 1692 1668 1698
+rect 1588 1678 1668 1692
+rect 1944 1692 1958 1698
+rect 2010 1738 2024 1744
+rect 8012 1744 8092 1758
+rect 8012 1738 8026 1744
+rect 2010 1698 8026 1738
+rect 2010 1692 2024 1698
+rect 1944 1678 2024 1692
+rect 8012 1692 8026 1698
+rect 8078 1738 8092 1744
+rect 8078 1698 8532 1738
+rect 8078 1692 8092 1698
+rect 8012 1678 8092 1692
+rect 328 1564 408 1578
+rect 328 1512 342 1564
+rect 394 1558 408 1564
+rect 684 1564 764 1578
+rect 684 1558 698 1564
+rect 394 1518 698 1558
+rect 394 1512 408 1518
+rect 328 1498 408 1512
+rect 684 1512 698 1518
+rect 750 1558 764 1564
+rect 1396 1564 1476 1578
+rect 1396 1558 1410 1564
+rect 750 1518 1410 1558
+rect 750 1512 764 1518
+rect 684 1498 764 1512
+rect 1396 1512 1410 1518
+rect 1462 1558 1476 1564
+rect 1752 1564 1832 1578
+rect 1752 1558 1766 1564
+rect 1462 1518 1766 1558
+rect 1462 1512 1476 1518
+rect 1396 1498 1476 1512
+rect 1752 1512 1766 1518
+rect 1818 1558 1832 1564
+rect 7412 1564 7492 1578
+rect 7412 1558 7426 1564
+rect 1818 1518 7426 1558
+rect 1818 1512 1832 1518
+rect 1752 1498 1832 1512
+rect 7412 1512 7426 1518
+rect 7478 1558 7492 1564
+rect 7478 1518 8532 1558
+rect 7478 1512 7492 1518
+rect 7412 1498 7492 1512
+rect 1040 1384 1120 1398
+rect 1040 1332 1054 1384
+rect 1106 1378 1120 1384
+rect 7612 1384 7692 1398
+rect 7612 1378 7626 1384
+rect 1106 1338 7626 1378
+rect 1106 1332 1120 1338
+rect 1040 1318 1120 1332
+rect 7612 1332 7626 1338
+rect 7678 1378 7692 1384
+rect 7678 1338 8532 1378
+rect 7678 1332 7692 1338
+rect 7612 1318 7692 1332
 rect -300 1204 8532 1218
 rect -300 1152 1246 1204
 rect 1298 1152 8532 1204
@@ -490,28 +586,100 @@ rect 484 792 6768 844
 rect 6820 792 7826 844
 rect 7878 792 8532 844
 rect -340 778 8532 792
-rect -300 664 8532 678
-rect -300 612 1488 664
-rect 1540 612 2544 664
-rect 2596 612 3600 664
-rect 3652 612 4656 664
-rect 4708 612 5712 664
-rect 5764 612 7626 664
-rect 7678 612 8532 664
-rect -300 598 8532 612
-rect -300 -134 8532 -120
-rect -300 -186 1934 -134
-rect 1986 -186 2990 -134
-rect 3042 -186 5102 -134
-rect 5154 -186 6158 -134
-rect 6210 -186 7426 -134
-rect 7478 -186 8532 -134
-rect -300 -200 8532 -186
-rect -300 -314 8532 -300
-rect -300 -366 4046 -314
-rect 4098 -366 7626 -314
-rect 7678 -366 8532 -314
-rect -300 -380 8532 -366
+rect 1474 664 1554 678
+rect 1474 658 1488 664
+rect 1098 618 1488 658
+rect 1474 612 1488 618
+rect 1540 658 1554 664
+rect 2530 664 2610 678
+rect 2530 658 2544 664
+rect 1540 618 2544 658
+rect 1540 612 1554 618
+rect 1474 598 1554 612
+rect 2530 612 2544 618
+rect 2596 658 2610 664
+rect 3586 664 3666 678
+rect 3586 658 3600 664
+rect 2596 618 3600 658
+rect 2596 612 2610 618
+rect 2530 598 2610 612
+rect 3586 612 3600 618
+rect 3652 658 3666 664
+rect 4642 664 4722 678
+rect 4642 658 4656 664
+rect 3652 618 4656 658
+rect 3652 612 3666 618
+rect 3586 598 3666 612
+rect 4642 612 4656 618
+rect 4708 658 4722 664
+rect 5698 664 5778 678
+rect 5698 658 5712 664
+rect 4708 618 5712 658
+rect 4708 612 4722 618
+rect 4642 598 4722 612
+rect 5698 612 5712 618
+rect 5764 658 5778 664
+rect 7612 664 7692 678
+rect 7612 658 7626 664
+rect 5764 618 7626 658
+rect 5764 612 5778 618
+rect 5698 598 5778 612
+rect 7612 612 7626 618
+rect 7678 658 7692 664
+rect 7678 618 8532 658
+rect 7678 612 7692 618
+rect 7612 598 7692 612
+rect 1920 -134 2000 -120
+rect 1920 -140 1934 -134
+rect 1900 -180 1934 -140
+rect 1920 -186 1934 -180
+rect 1986 -140 2000 -134
+rect 2976 -134 3056 -120
+rect 2976 -140 2990 -134
+rect 1986 -180 2990 -140
+rect 1986 -186 2000 -180
+rect 1920 -200 2000 -186
+rect 2976 -186 2990 -180
+rect 3042 -140 3056 -134
+rect 5088 -134 5168 -120
+rect 5088 -140 5102 -134
+rect 3042 -180 5102 -140
+rect 3042 -186 3056 -180
+rect 2976 -200 3056 -186
+rect 5088 -186 5102 -180
+rect 5154 -140 5168 -134
+rect 6144 -134 6224 -120
+rect 6144 -140 6158 -134
+rect 5154 -180 6158 -140
+rect 5154 -186 5168 -180
+rect 5088 -200 5168 -186
+rect 6144 -186 6158 -180
+rect 6210 -140 6224 -134
+rect 7412 -134 7492 -120
+rect 7412 -140 7426 -134
+rect 6210 -180 7426 -140
+rect 6210 -186 6224 -180
+rect 6144 -200 6224 -186
+rect 7412 -186 7426 -180
+rect 7478 -140 7492 -134
+rect 7478 -180 8532 -140
+rect 7478 -186 7492 -180
+rect 7412 -200 7492 -186
+rect 4032 -314 4112 -300
+rect 4032 -320 4046 -314
+rect 4012 -360 4046 -320
+rect 4032 -366 4046 -360
+rect 4098 -320 4112 -314
+rect 7612 -314 7692 -300
+rect 7612 -320 7626 -314
+rect 4098 -360 7626 -320
+rect 4098 -366 4112 -360
+rect 4032 -380 4112 -366
+rect 7612 -366 7626 -360
+rect 7678 -320 7692 -314
+rect 7678 -360 8532 -320
+rect 7678 -366 7692 -360
+rect 7612 -380 7692 -366
 rect -340 -494 8532 -480
 rect -340 -546 -326 -494
 rect -274 -546 -14 -494
@@ -587,10 +755,11 @@ flabel metal2 8452 1138 8532 1218 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 8452 -560 8532 -480 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 8452 1678 8532 1758 0 FreeSans 320 0 0 0 in
+flabel metal2 8452 1698 8532 1738 0 FreeSans 320 0 0 0 in
 port 3 nsew
-flabel metal2 8452 -380 8532 -300 0 FreeSans 320 0 0 0 y
+flabel metal2 8452 -360 8532 -320 0 FreeSans 320 0 0 0 y
 port 4 nsew
+flabel metal2 8452 -180 8532 -140 0 FreeSans 320 0 0 0 a
 << properties >>
 string hk_order_m12 DAABAAD
 string hk_order_m43 DAABAAD

@@ -18,6 +18,11 @@ echo "against 10.3 s on the C-only one; tt tpd (ovd 0.5) is 41.1 ns with R+C, 35
 echo "schematic (wiring C dominates; R adds about 6 ns); trip_error at i2=10 is -1.29 (R+C) vs -1.21 (C only),"
 echo "so R+C is kept as the default for \`make sim-pex\`. The real dummy transistors (XMD*, all terminals on"
 echo "vss) are in the extracted netlist as off devices, as in the schematic netlist."; echo
+echo "### Wiring capacitance of the speed-critical nets"; echo
+echo "From the extracted netlist (scripts/pex_netcap.tcl): total C of every parasitic capacitor with one"
+echo "terminal on the net (R-network sub-nodes folded in, coupling counted in full; vss includes substrate)."
+echo "d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to the pair gates."; echo
+echo '```'; r pex_netcap.txt; echo '```'; echo
 echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
 echo; echo "\`make lef\` (Magic \`lef write -hide\`): pins are the metal3 port shapes at the top of the routing-channel"
 echo "columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins"

@@ -28,4 +28,7 @@ nets=$(sed -n 's/^Nets extracted: //p' "$REP/pex.log" | tail -1)
     echo "  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: $nets"
   else echo "  R extraction not done (C-only, PEX_MODE=c)"; fi; } > "$REP/pex.txt"
 cat "$REP/pex.txt"
+# per-net wiring C of the speed-critical nets (docs/physical.md)
+tclsh "$ROOT/scripts/pex_netcap.tcl" "$OUT" > "$REP/pex_netcap.txt"
+cat "$REP/pex_netcap.txt"
 "$ROOT/scripts/layout_summary.sh"

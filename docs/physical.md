@@ -40,7 +40,7 @@ LVS: PASS
 netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 out
   mode: rc
   devices: 59 MOS fingers (incl. dummies), 4 resistor segments
-  parasitics: 282 capacitors (cthresh 0), 532 resistors (rthresh 0)
+  parasitics: 327 capacitors (cthresh 0), 544 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 20 (0.833333)
 ```
 
@@ -50,6 +50,25 @@ against 10.3 s on the C-only one; tt tpd (ovd 0.5) is 41.1 ns with R+C, 35.5 ns 
 schematic (wiring C dominates; R adds about 6 ns); trip_error at i2=10 is -1.29 (R+C) vs -1.21 (C only),
 so R+C is kept as the default for `make sim-pex`. The real dummy transistors (XMD*, all terminals on
 vss) are in the extracted netlist as off devices, as in the schematic netlist.
+
+### Wiring capacitance of the speed-critical nets
+
+From the extracted netlist (scripts/pex_netcap.tcl): total C of every parasitic capacitor with one
+terminal on the net (R-network sub-nodes folded in, coupling counted in full; vss includes substrate).
+d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to the pair gates.
+
+```
+net   flat          C/fF  largest parts (fF; vss includes substrate)
+d1    xd.out       34.64  vss 20.1, xd.outd 7.4, vdd 2.3, xd.tail 2.0
+d2    xd.outd      42.85  vss 26.0, xd.out 7.4, vdd 4.2, xd.tail 3.2
+n1    xg.n1        12.91  vss 7.5, xg.r 2.7, xg.n2 1.1, vdd 1.0
+n2    xg.n2        18.04  vss 10.7, xg.r 1.9, vdd 1.8, out 1.6
+y1    xd.inp       49.49  vss 35.2, xw1.a 5.2, vdd 3.2, xd.inn 2.6
+y2    xd.inn       50.45  vss 36.1, xw2.a 5.2, vdd 3.5, xd.inp 2.6
+tail  xd.tail      36.67  vss 26.1, xb.nb 4.2, xd.outd 3.2, xd.out 2.0
+i1    i1           30.03  vss 20.6, xw1.a 7.8, xd.inp 1.1, vdd 0.5
+i2    i2           30.13  vss 20.7, xw2.a 7.8, xd.inn 1.0, vdd 0.5
+```
 
 ## LEF
 
