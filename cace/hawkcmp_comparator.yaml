@@ -62,9 +62,8 @@ default_conditions:
     display: Corner
     typical: tt
   i2:
-    description: Reference current I2
-    display: I2
-    unit: uA
+    description: Reference current I2 in uA (plain number, so CACE passes it unscaled)
+    display: I2 (uA)
     typical: 10
 
 # Full sign-off PVT (the flow's "full" set); CI's short set is tt/1.8/27, ss/1.62/125, ff/1.98/-40.
@@ -75,10 +74,12 @@ parameters:
     unit: nA
     brief: 50
     spec:
+      minimum:
+        value: -50
+        fail: true
       maximum:
         value: 50
         fail: true
-        calculation: maxabs
     only_corner: tt
     tool:
       ngspice:
@@ -101,9 +102,10 @@ parameters:
     display: Trip error, all corners
     unit: nA
     spec:
+      minimum:
+        value: any
       maximum:
         value: any
-        calculation: maxabs
     tool:
       ngspice:
         template: tb_trip.sch
@@ -120,9 +122,10 @@ parameters:
     unit: nA
     paper: 5 nA resolution
     spec:
+      minimum:
+        value: any
       maximum:
         value: any
-        calculation: maxabs
     tool:
       ngspice:
         template: tb_trip.sch
@@ -345,7 +348,7 @@ parameters:
       seed:
         enumerate: [12345]
       iterations:
-        description: number of draws, looped inside one deck (40 at sign-off, 10 in CI)
+        description: number of draws, looped inside one deck (sign-off and CI alike)
         enumerate: [40]
 
   area:

@@ -82,19 +82,19 @@ append md "| Row | Unit | Brief | Limit | Paper (comparison) | Source | Min | Ty
 set notes ""
 dict for {name p} [dict get $ds parameters] {
     set spec [dict get $p spec]
-    set lim ""; set kind ""
-    foreach k {maximum minimum} {
-        if {[dict exists $spec $k value] && [dict get $spec $k value] ne "any"} { set lim [dict get $spec $k value]; set kind $k }
-    }
+    set lo ""; set hi ""
+    if {[dict exists $spec minimum value] && [dict get $spec minimum value] ne "any"} { set lo [dict get $spec minimum value] }
+    if {[dict exists $spec maximum value] && [dict get $spec maximum value] ne "any"} { set hi [dict get $spec maximum value] }
+    set lim [expr {$hi ne "" ? $hi : $lo}]
     set unit [expr {[dict exists $p unit] ? [dict get $p unit] : ""}]
     set brief [expr {[dict exists $p brief] ? [dict get $p brief] : "-"}]
     set paper [expr {[dict exists $p paper] ? [dict get $p paper] : "-"}]
-    set limtxt [expr {$lim eq "" ? "info" : ($kind eq "maximum" ? "<= $lim" : ">= $lim")}]
+    set limtxt [expr {$lo ne "" && $hi ne "" ? "$lo .. $hi" : ($hi ne "" ? "<= $hi" : ($lo ne "" ? ">= $lo" : "info"))}]
     set disp [dict get $p display]
     if {$name eq "area"} {
         if {![info exists aw]} { continue }
         set a [expr {$aw*$ah}]
-        set margin [expr {$lim - $a}]
+        set margin [expr {$hi - $a}]
         set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
         if {$st eq "pass"} { incr passes } else { incr fails }
         append md "| $disp | $unit | $brief | $limtxt | - | layout | | [fmt $a] ($aw x $ah um) | | [fmt $margin] | $st |\n"
@@ -111,8 +111,13 @@ dict for {name p} [dict get $ds parameters] {
             continue
         }
         set w [dict get $r worst]
-        if {$lim eq ""} { set margin ""; set st info } else {
-            set margin [expr {$kind eq "maximum" ? $lim - $w : $w - $lim}]
+        if {$lo eq "" && $hi eq ""} { set margin ""; set st info } else {
+            # margin: distance to the nearer limit from the worst figure on that side
+            set m {}
+            if {$hi ne ""} { lappend m [expr {$hi - [dict get $r max]}] }
+            if {$lo ne "" && [dict get $r min] ne ""} { lappend m [expr {[dict get $r min] - $lo}] }
+            set margin [tcl::mathfunc::min {*}$m]
+            set w [expr {$hi ne "" && ($lo eq "" || $hi - [dict get $r max] <= [dict get $r min] - $lo) ? [dict get $r max] : [dict get $r min]}]
             set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
             if {$st eq "pass"} { incr passes } else { incr fails }
         }

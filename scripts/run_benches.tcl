@@ -92,8 +92,6 @@ dict for {name p} [dict get $ds parameters] {
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {
         set points [lmap pt [mc_set $opt(-set)] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
-        # the bench loops over the draws itself; iterations is the number of draws
-        dict set extra iterations [mc_runs $opt(-set)]
     } else { set points $pvts }
     foreach pt $points {
         lassign $pt corner vdd temp

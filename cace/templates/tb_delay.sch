@@ -19,7 +19,8 @@ C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE b
 Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
-I1 vsrc i1 PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6] 20n 0.2n 0.2n 80n 200n)
+Vsense vsrc isrc 0
+I1 isrc i1 PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6] 20n 0.2n 0.2n 80n 200n)
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 Cload out vss 20f
 .control
@@ -31,5 +32,7 @@ let dr = (tr - 20.1n)*1e9
 let df = (tf - 100.3n)*1e9
 let worst = max(dr, df)
 echo $&worst $&dr $&df > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* waveform for the datasheet plot
+wrdata CACE\{simpath\}/wave.txt v(out) i(Vsense)
 .endc
 "}

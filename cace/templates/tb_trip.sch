@@ -39,5 +39,8 @@ end
 let trip = ($lo + $hi)/2
 let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
 echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* transfer curve for the datasheet plot (200 points)
+dc I1 0 CACE[2*CACE\{i2\}*1e-6+1e-6] CACE[(2*CACE\{i2\}*1e-6+1e-6)/200]
+wrdata CACE\{simpath\}/transfer.txt v(out)
 .endc
 "}
