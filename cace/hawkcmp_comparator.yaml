@@ -258,12 +258,16 @@ parameters:
         enumerate: [1]
 
   idd_balanced:
-    description: Supply current with I1 = I2 (output near mid-rail), information
+    description: Supply current with I1 = I2 = 10 uA (output near mid-rail); the minimum catches a dead tail or bias
     display: Supply current, balanced
     unit: uA
     spec:
+      minimum:
+        value: 20
+        fail: true
       maximum:
-        value: any
+        value: 60
+        fail: true
     tool:
       ngspice:
         template: tb_idd.sch

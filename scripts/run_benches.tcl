@@ -148,7 +148,9 @@ foreach d $list {
     set data [file join $d ${name}_$n.data]
     set vals {}
     if {[file exists $data]} { set fh [open $data]; set vals [join [string trim [read $fh]] { }]; close $fh }
-    if {$vals eq "" || ![string is double -strict [lindex $vals 0]]} {
+    set bad [expr {$vals eq ""}]
+    foreach x $vals { if {![string is double -strict $x]} { set bad 1 } }
+    if {$bad} {
         incr missing; set vals MISSING
         puts "  no figure: $name [dict values $conds] (see $d/ngspice.log)"
     }

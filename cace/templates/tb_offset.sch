@@ -45,7 +45,17 @@ repeat CACE\{iterations\}
   end
   let trip = ($lo + $hi)/2
   let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
-  echo $&err >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  * a trip at either end of the search range is no crossing: report no figure
+  if (abs(trip - CACE[(CACE\{i2\}-4)*1e-6]) < 8e-9) | (abs(trip - CACE[(CACE\{i2\}+4)*1e-6]) < 8e-9)
+    set nofig = 1
+  else
+    set nofig = 0
+  end
+  if $nofig
+    echo no_crossing >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  else
+    echo $&err >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  end
   let it1 = $it + 1
   set it = \"$&it1\"
 end

@@ -38,7 +38,17 @@ repeat 18
 end
 let trip = ($lo + $hi)/2
 let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
-echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* a trip at either end of the search range is no crossing: report no figure
+if (abs(trip - 0) < CACE[(2*CACE\{i2\}*1e-6+1e-6)*1e-3]) | (abs(trip - CACE[2*CACE\{i2\}*1e-6+1e-6]) < CACE[(2*CACE\{i2\}*1e-6+1e-6)*1e-3])
+  set nofig = 1
+else
+  set nofig = 0
+end
+if $nofig
+  echo no_crossing > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+else
+  echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
 * transfer curve for the datasheet plot (200 points)
 dc I1 0 CACE[2*CACE\{i2\}*1e-6+1e-6] CACE[(2*CACE\{i2\}*1e-6+1e-6)/200]
 wrdata CACE\{simpath\}/transfer.txt v(out)

@@ -24,3 +24,7 @@ The delay grows with that capacitance: tau of eq. (4) is 4.2 ns at the pair's ou
 | VOH / VOL | >= 90 % / <= 10 % of vdd | same | Confirmed: the output is an inverter, rail to rail. |
 | Line step | stays on its side | margin >= 0 V | Confirmed, and added as a row. |
 | Area | <= 100 x 100 um | <= 10000 um^2 | Confirmed. |
+
+Added at the milestone: **balanced supply current, 20 to 60 uA** (I1 = I2 = 10 uA). The maximum is the brief's supply row. The minimum is set
+at 60 % of the lowest sign-off figure (33.7 uA). The bias cell and the tail set almost all of this current, so a figure far below it means a dead
+or open bias path. The worst-state row (maximum only) cannot see that, because an open tail lowers the current.
