@@ -3,239 +3,238 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1142 7163 1914 7183
-rect 4648 7163 7248 7183
-rect -1218 6996 7508 7163
-rect -1460 2496 7508 6996
-rect -1360 -1680 7508 2496
-rect -1320 -1700 6428 -1680
+rect 2506 8003 7248 8023
+rect 2430 7836 7508 8003
+rect 2188 5776 7508 7836
+rect -1360 -1800 7508 5776
+rect -1320 -1820 6428 -1800
 << nwell >>
-rect -200 3756 972 5736
+rect 3448 4356 4620 6576
 << psubdiff >>
 rect -60 1655 4480 1698
 rect -60 1621 -20 1655
 rect 4440 1621 4480 1655
 rect -60 1578 4480 1621
-rect -60 -363 5168 -320
-rect -60 -397 -20 -363
-rect 5128 -397 5168 -363
-rect -60 -440 5168 -397
+rect -60 -483 5168 -440
+rect -60 -517 -20 -483
+rect 5128 -517 5168 -483
+rect -60 -560 5168 -517
 << nsubdiff >>
-rect -60 3893 832 3936
-rect -60 3859 -20 3893
-rect 792 3859 832 3893
-rect -60 3816 832 3859
+rect 3588 4493 4480 4536
+rect 3588 4459 3628 4493
+rect 4440 4459 4480 4493
+rect 3588 4416 4480 4459
 << psubdiffcont >>
 rect -20 1621 4440 1655
-rect -20 -397 5128 -363
+rect -20 -517 5128 -483
 << nsubdiffcont >>
-rect -20 3859 792 3893
+rect 3628 4459 4440 4493
 << locali >>
-rect -40 3893 812 3910
-rect -40 3859 -20 3893
-rect 792 3859 812 3893
-rect -40 3842 812 3859
+rect 3608 4493 4460 4510
+rect 3608 4459 3628 4493
+rect 4440 4459 4460 4493
+rect 3608 4442 4460 4459
 rect -40 1655 4460 1672
 rect -40 1621 -20 1655
 rect 4440 1621 4460 1655
 rect -40 1604 4460 1621
-rect -40 -363 5148 -346
-rect -40 -397 -20 -363
-rect 5128 -397 5148 -363
-rect -40 -414 5148 -397
+rect -40 -483 5148 -466
+rect -40 -517 -20 -483
+rect 5128 -517 5148 -483
+rect -40 -534 5148 -517
 << viali >>
-rect -20 3859 792 3893
+rect 3628 4459 4440 4493
 rect -20 1621 4440 1655
-rect -20 -397 5128 -363
+rect -20 -517 5128 -483
 << metal1 >>
-rect 118 5909 198 5923
-rect 118 5883 132 5909
-rect 62 5857 132 5883
-rect 184 5883 198 5909
-rect 574 5909 654 5923
-rect 574 5883 588 5909
-rect 184 5857 254 5883
-rect 62 5713 254 5857
-rect 518 5857 588 5883
-rect 640 5883 654 5909
-rect 5908 5909 5988 5923
-rect 640 5857 710 5883
-rect 518 5713 710 5857
-rect 5908 5857 5922 5909
-rect 5974 5857 5988 5909
-rect 6 3916 52 4436
-rect 264 4316 310 4436
-rect 264 4302 344 4316
-rect 264 4250 278 4302
-rect 330 4250 344 4302
-rect 264 4236 344 4250
-rect 462 3916 508 4436
-rect 720 4136 766 4436
-rect 5708 4302 5788 4316
-rect 5708 4250 5722 4302
-rect 5774 4250 5788 4302
-rect 720 4122 800 4136
-rect 720 4070 734 4122
-rect 786 4070 800 4122
-rect 720 4056 800 4070
-rect -40 3902 812 3916
-rect -40 3893 20 3902
-rect 260 3893 812 3902
-rect -40 3859 -20 3893
-rect 792 3859 812 3893
-rect -40 3850 20 3859
-rect 260 3850 812 3859
-rect -40 3836 812 3850
-rect 118 3502 198 3516
-rect 118 3476 132 3502
-rect 62 3450 132 3476
-rect 184 3476 198 3502
-rect 4222 3502 4302 3516
-rect 4222 3476 4236 3502
-rect 184 3450 254 3476
-rect 62 2946 254 3450
-rect 4166 3450 4236 3476
-rect 4288 3476 4302 3502
-rect 5508 3502 5588 3516
-rect 4288 3450 4358 3476
-rect 1030 3322 1110 3336
-rect 1030 3296 1044 3322
-rect 974 3270 1044 3296
-rect 1096 3296 1110 3322
-rect 1486 3322 1566 3336
-rect 1486 3296 1500 3322
-rect 1096 3270 1166 3296
-rect 574 3142 654 3156
-rect 574 3116 588 3142
-rect 518 3090 588 3116
-rect 640 3116 654 3142
-rect 640 3090 710 3116
-rect 518 2946 710 3090
-rect 974 2946 1166 3270
-rect 1430 3270 1500 3296
-rect 1552 3296 1566 3322
-rect 2398 3322 2478 3336
-rect 2398 3296 2412 3322
-rect 1552 3270 1622 3296
-rect 1430 2946 1622 3270
-rect 2342 3270 2412 3296
-rect 2464 3296 2478 3322
-rect 3766 3322 3846 3336
-rect 3766 3296 3780 3322
-rect 2464 3270 2534 3296
-rect 1942 3142 2022 3156
-rect 1942 3116 1956 3142
-rect 1886 3090 1956 3116
-rect 2008 3116 2022 3142
-rect 2008 3090 2078 3116
-rect 1886 2946 2078 3090
-rect 2342 2946 2534 3270
-rect 3710 3270 3780 3296
-rect 3832 3296 3846 3322
-rect 3832 3270 3902 3296
-rect 2854 3142 2934 3156
-rect 2854 3116 2868 3142
-rect 2798 3090 2868 3116
-rect 2920 3116 2934 3142
-rect 3310 3142 3390 3156
-rect 3310 3116 3324 3142
-rect 2920 3090 2990 3116
-rect 2798 2946 2990 3090
-rect 3254 3090 3324 3116
-rect 3376 3116 3390 3142
-rect 3376 3090 3446 3116
-rect 3254 2946 3446 3090
-rect 3710 2946 3902 3270
-rect 4166 2946 4358 3450
-rect 5508 3450 5522 3502
-rect 5574 3450 5588 3502
-rect 6 1678 52 2378
-rect 264 1678 310 2378
-rect 462 1898 508 2378
-rect 720 2258 766 2378
-rect 720 2244 800 2258
-rect 720 2192 734 2244
-rect 786 2192 800 2244
-rect 720 2178 800 2192
-rect 918 1898 964 2378
-rect 1176 2078 1222 2378
-rect 1176 2064 1256 2078
-rect 1176 2012 1190 2064
-rect 1242 2012 1256 2064
-rect 1176 1998 1256 2012
-rect 1374 1898 1420 2378
-rect 1632 2078 1678 2378
-rect 1632 2064 1712 2078
-rect 1632 2012 1646 2064
-rect 1698 2012 1712 2064
-rect 1632 1998 1712 2012
-rect 1830 1898 1876 2378
-rect 2088 2258 2134 2378
-rect 2088 2244 2168 2258
-rect 2088 2192 2102 2244
-rect 2154 2192 2168 2244
-rect 2088 2178 2168 2192
-rect 2286 1898 2332 2378
-rect 2544 2078 2590 2378
-rect 2544 2064 2624 2078
-rect 2544 2012 2558 2064
-rect 2610 2012 2624 2064
-rect 2544 1998 2624 2012
-rect 2742 1898 2788 2378
-rect 3000 2258 3046 2378
-rect 3000 2244 3080 2258
-rect 3000 2192 3014 2244
-rect 3066 2192 3080 2244
-rect 3000 2178 3080 2192
-rect 3198 1898 3244 2378
-rect 3456 2258 3502 2378
-rect 3456 2244 3536 2258
-rect 3456 2192 3470 2244
-rect 3522 2192 3536 2244
-rect 3456 2178 3536 2192
-rect 3654 1898 3700 2378
-rect 3912 2078 3958 2378
-rect 3912 2064 3992 2078
-rect 3912 2012 3926 2064
-rect 3978 2012 3992 2064
-rect 3912 1998 3992 2012
-rect 428 1884 508 1898
-rect 428 1832 442 1884
-rect 494 1832 508 1884
-rect 428 1818 508 1832
-rect 884 1884 964 1898
-rect 884 1832 898 1884
-rect 950 1832 964 1884
-rect 884 1818 964 1832
-rect 1340 1884 1420 1898
-rect 1340 1832 1354 1884
-rect 1406 1832 1420 1884
-rect 1340 1818 1420 1832
-rect 1796 1884 1876 1898
-rect 1796 1832 1810 1884
-rect 1862 1832 1876 1884
-rect 1796 1818 1876 1832
-rect 2252 1884 2332 1898
-rect 2252 1832 2266 1884
-rect 2318 1832 2332 1884
-rect 2252 1818 2332 1832
-rect 2708 1884 2788 1898
-rect 2708 1832 2722 1884
-rect 2774 1832 2788 1884
-rect 2708 1818 2788 1832
-rect 3164 1884 3244 1898
-rect 3164 1832 3178 1884
-rect 3230 1832 3244 1884
-rect 3164 1818 3244 1832
-rect 3620 1884 3700 1898
-rect 3620 1832 3634 1884
-rect 3686 1832 3700 1884
-rect 3620 1818 3700 1832
-rect 4110 1678 4156 2378
-rect 4368 1678 4414 2378
-rect 5308 1884 5388 1898
-rect 5308 1832 5322 1884
-rect 5374 1832 5388 1884
+rect 3766 6749 3846 6763
+rect 3766 6723 3780 6749
+rect 3710 6697 3780 6723
+rect 3832 6723 3846 6749
+rect 4222 6749 4302 6763
+rect 4222 6723 4236 6749
+rect 3832 6697 3902 6723
+rect 3710 6553 3902 6697
+rect 4166 6697 4236 6723
+rect 4288 6723 4302 6749
+rect 5908 6749 5988 6763
+rect 4288 6697 4358 6723
+rect 4166 6553 4358 6697
+rect 5908 6697 5922 6749
+rect 5974 6697 5988 6749
+rect 3654 4516 3700 5276
+rect 3912 5156 3958 5276
+rect 3912 5142 3992 5156
+rect 3912 5090 3926 5142
+rect 3978 5090 3992 5142
+rect 3912 5076 3992 5090
+rect 4110 4516 4156 5276
+rect 4368 4856 4414 5276
+rect 5708 5142 5788 5156
+rect 5708 5090 5722 5142
+rect 5774 5090 5788 5142
+rect 4368 4842 4448 4856
+rect 4368 4790 4382 4842
+rect 4434 4790 4448 4842
+rect 4368 4776 4448 4790
+rect 3608 4502 4460 4516
+rect 3608 4493 3668 4502
+rect 3908 4493 4460 4502
+rect 3608 4459 3628 4493
+rect 4440 4459 4460 4493
+rect 3608 4450 3668 4459
+rect 3908 4450 4460 4459
+rect 3608 4436 4460 4450
+rect 118 4102 198 4116
+rect 118 4076 132 4102
+rect 62 4050 132 4076
+rect 184 4076 198 4102
+rect 4222 4102 4302 4116
+rect 4222 4076 4236 4102
+rect 184 4050 254 4076
+rect 62 3306 254 4050
+rect 4166 4050 4236 4076
+rect 4288 4076 4302 4102
+rect 5508 4102 5588 4116
+rect 4288 4050 4358 4076
+rect 1030 3802 1110 3816
+rect 1030 3776 1044 3802
+rect 974 3750 1044 3776
+rect 1096 3776 1110 3802
+rect 1486 3802 1566 3816
+rect 1486 3776 1500 3802
+rect 1096 3750 1166 3776
+rect 574 3502 654 3516
+rect 574 3476 588 3502
+rect 518 3450 588 3476
+rect 640 3476 654 3502
+rect 640 3450 710 3476
+rect 518 3306 710 3450
+rect 974 3306 1166 3750
+rect 1430 3750 1500 3776
+rect 1552 3776 1566 3802
+rect 2398 3802 2478 3816
+rect 2398 3776 2412 3802
+rect 1552 3750 1622 3776
+rect 1430 3306 1622 3750
+rect 2342 3750 2412 3776
+rect 2464 3776 2478 3802
+rect 3766 3802 3846 3816
+rect 3766 3776 3780 3802
+rect 2464 3750 2534 3776
+rect 1942 3502 2022 3516
+rect 1942 3476 1956 3502
+rect 1886 3450 1956 3476
+rect 2008 3476 2022 3502
+rect 2008 3450 2078 3476
+rect 1886 3306 2078 3450
+rect 2342 3306 2534 3750
+rect 3710 3750 3780 3776
+rect 3832 3776 3846 3802
+rect 3832 3750 3902 3776
+rect 2854 3502 2934 3516
+rect 2854 3476 2868 3502
+rect 2798 3450 2868 3476
+rect 2920 3476 2934 3502
+rect 3310 3502 3390 3516
+rect 3310 3476 3324 3502
+rect 2920 3450 2990 3476
+rect 2798 3306 2990 3450
+rect 3254 3450 3324 3476
+rect 3376 3476 3390 3502
+rect 3376 3450 3446 3476
+rect 3254 3306 3446 3450
+rect 3710 3306 3902 3750
+rect 4166 3306 4358 4050
+rect 5508 4050 5522 4102
+rect 5574 4050 5588 4102
+rect 6 1678 52 2738
+rect 264 1678 310 2738
+rect 462 2018 508 2738
+rect 720 2618 766 2738
+rect 720 2604 800 2618
+rect 720 2552 734 2604
+rect 786 2552 800 2604
+rect 720 2538 800 2552
+rect 918 2018 964 2738
+rect 1176 2318 1222 2738
+rect 1176 2304 1256 2318
+rect 1176 2252 1190 2304
+rect 1242 2252 1256 2304
+rect 1176 2238 1256 2252
+rect 1374 2018 1420 2738
+rect 1632 2318 1678 2738
+rect 1632 2304 1712 2318
+rect 1632 2252 1646 2304
+rect 1698 2252 1712 2304
+rect 1632 2238 1712 2252
+rect 1830 2018 1876 2738
+rect 2088 2618 2134 2738
+rect 2088 2604 2168 2618
+rect 2088 2552 2102 2604
+rect 2154 2552 2168 2604
+rect 2088 2538 2168 2552
+rect 2286 2018 2332 2738
+rect 2544 2318 2590 2738
+rect 2544 2304 2624 2318
+rect 2544 2252 2558 2304
+rect 2610 2252 2624 2304
+rect 2544 2238 2624 2252
+rect 2742 2018 2788 2738
+rect 3000 2618 3046 2738
+rect 3000 2604 3080 2618
+rect 3000 2552 3014 2604
+rect 3066 2552 3080 2604
+rect 3000 2538 3080 2552
+rect 3198 2018 3244 2738
+rect 3456 2618 3502 2738
+rect 3456 2604 3536 2618
+rect 3456 2552 3470 2604
+rect 3522 2552 3536 2604
+rect 3456 2538 3536 2552
+rect 3654 2018 3700 2738
+rect 3912 2318 3958 2738
+rect 3912 2304 3992 2318
+rect 3912 2252 3926 2304
+rect 3978 2252 3992 2304
+rect 3912 2238 3992 2252
+rect 428 2004 508 2018
+rect 428 1952 442 2004
+rect 494 1952 508 2004
+rect 428 1938 508 1952
+rect 884 2004 964 2018
+rect 884 1952 898 2004
+rect 950 1952 964 2004
+rect 884 1938 964 1952
+rect 1340 2004 1420 2018
+rect 1340 1952 1354 2004
+rect 1406 1952 1420 2004
+rect 1340 1938 1420 1952
+rect 1796 2004 1876 2018
+rect 1796 1952 1810 2004
+rect 1862 1952 1876 2004
+rect 1796 1938 1876 1952
+rect 2252 2004 2332 2018
+rect 2252 1952 2266 2004
+rect 2318 1952 2332 2004
+rect 2252 1938 2332 1952
+rect 2708 2004 2788 2018
+rect 2708 1952 2722 2004
+rect 2774 1952 2788 2004
+rect 2708 1938 2788 1952
+rect 3164 2004 3244 2018
+rect 3164 1952 3178 2004
+rect 3230 1952 3244 2004
+rect 3164 1938 3244 1952
+rect 3620 2004 3700 2018
+rect 3620 1952 3634 2004
+rect 3686 1952 3700 2004
+rect 3620 1938 3700 1952
+rect 4110 1678 4156 2738
+rect 4368 1678 4414 2738
+rect 5308 2004 5388 2018
+rect 5308 1952 5322 2004
+rect 5374 1952 5388 2004
 rect -40 1664 4460 1678
 rect -40 1655 20 1664
 rect 260 1655 4460 1664
@@ -292,122 +291,122 @@ rect 4654 1412 4824 1438
 rect 4876 1438 4890 1464
 rect 4876 1412 5046 1438
 rect 4654 1268 5046 1412
-rect 6 -340 52 0
+rect 6 -460 52 0
 rect 464 -120 510 0
 rect 464 -134 544 -120
 rect 464 -186 478 -134
 rect 530 -186 544 -134
 rect 464 -200 544 -186
-rect 662 -340 708 0
+rect 662 -460 708 0
 rect 1120 -120 1166 0
 rect 1120 -134 1200 -120
 rect 1120 -186 1134 -134
 rect 1186 -186 1200 -134
 rect 1120 -200 1200 -186
-rect 1318 -340 1364 0
+rect 1318 -460 1364 0
 rect 1776 -120 1822 0
 rect 1776 -134 1856 -120
 rect 1776 -186 1790 -134
 rect 1842 -186 1856 -134
 rect 1776 -200 1856 -186
-rect 1974 -340 2020 0
+rect 1974 -460 2020 0
 rect 2432 -120 2478 0
 rect 2432 -134 2512 -120
 rect 2432 -186 2446 -134
 rect 2498 -186 2512 -134
 rect 2432 -200 2512 -186
-rect 2630 -340 2676 0
+rect 2630 -460 2676 0
 rect 3088 -120 3134 0
 rect 3088 -134 3168 -120
 rect 3088 -186 3102 -134
 rect 3154 -186 3168 -134
 rect 3088 -200 3168 -186
-rect 3286 -340 3332 0
+rect 3286 -460 3332 0
 rect 3744 -120 3790 0
 rect 3744 -134 3824 -120
 rect 3744 -186 3758 -134
 rect 3810 -186 3824 -134
 rect 3744 -200 3824 -186
-rect 3942 -340 3988 0
+rect 3942 -460 3988 0
 rect 4400 -120 4446 0
 rect 4400 -134 4480 -120
 rect 4400 -186 4414 -134
 rect 4466 -186 4480 -134
 rect 4400 -200 4480 -186
-rect 4598 -340 4644 0
+rect 4598 -460 4644 0
 rect 5056 -120 5102 0
 rect 5056 -134 5136 -120
 rect 5056 -186 5070 -134
 rect 5122 -186 5136 -134
 rect 5056 -200 5136 -186
-rect 5308 -134 5388 1832
+rect 5308 -134 5388 1952
 rect 5308 -186 5322 -134
 rect 5374 -186 5388 -134
 rect 5308 -200 5388 -186
-rect 5508 1664 5588 3450
-rect 5708 2244 5788 4250
-rect 5708 2192 5722 2244
-rect 5774 2192 5788 2244
-rect 5708 2178 5788 2192
-rect 5908 4122 5988 5857
-rect 5908 4070 5922 4122
-rect 5974 4070 5988 4122
-rect 5908 2064 5988 4070
-rect 5908 2012 5922 2064
-rect 5974 2012 5988 2064
-rect 5908 1998 5988 2012
+rect 5508 1664 5588 4050
+rect 5708 2604 5788 5090
+rect 5708 2552 5722 2604
+rect 5774 2552 5788 2604
+rect 5708 2538 5788 2552
+rect 5908 4842 5988 6697
+rect 5908 4790 5922 4842
+rect 5974 4790 5988 4842
+rect 5908 2304 5988 4790
+rect 5908 2252 5922 2304
+rect 5974 2252 5988 2304
+rect 5908 2238 5988 2252
 rect 5508 1612 5522 1664
 rect 5574 1612 5588 1664
-rect -40 -354 5148 -340
-rect -40 -363 20 -354
-rect 260 -363 5148 -354
-rect -40 -397 -20 -363
-rect 5128 -397 5148 -363
-rect -40 -406 20 -397
-rect 260 -406 5148 -397
-rect -40 -420 5148 -406
-rect 5508 -354 5588 1612
-rect 5508 -406 5522 -354
-rect 5574 -406 5588 -354
-rect 5508 -420 5588 -406
+rect -40 -474 5148 -460
+rect -40 -483 20 -474
+rect 260 -483 5148 -474
+rect -40 -517 -20 -483
+rect 5128 -517 5148 -483
+rect -40 -526 20 -517
+rect 260 -526 5148 -517
+rect -40 -540 5148 -526
+rect 5508 -474 5588 1612
+rect 5508 -526 5522 -474
+rect 5574 -526 5588 -474
+rect 5508 -540 5588 -526
 << via1 >>
-rect 132 5857 184 5909
-rect 588 5857 640 5909
-rect 5922 5857 5974 5909
-rect 278 4250 330 4302
-rect 5722 4250 5774 4302
-rect 734 4070 786 4122
-rect 20 3893 260 3902
-rect 20 3859 260 3893
-rect 20 3850 260 3859
-rect 132 3450 184 3502
-rect 4236 3450 4288 3502
-rect 1044 3270 1096 3322
-rect 588 3090 640 3142
-rect 1500 3270 1552 3322
-rect 2412 3270 2464 3322
-rect 1956 3090 2008 3142
-rect 3780 3270 3832 3322
-rect 2868 3090 2920 3142
-rect 3324 3090 3376 3142
-rect 5522 3450 5574 3502
-rect 734 2192 786 2244
-rect 1190 2012 1242 2064
-rect 1646 2012 1698 2064
-rect 2102 2192 2154 2244
-rect 2558 2012 2610 2064
-rect 3014 2192 3066 2244
-rect 3470 2192 3522 2244
-rect 3926 2012 3978 2064
-rect 442 1832 494 1884
-rect 898 1832 950 1884
-rect 1354 1832 1406 1884
-rect 1810 1832 1862 1884
-rect 2266 1832 2318 1884
-rect 2722 1832 2774 1884
-rect 3178 1832 3230 1884
-rect 3634 1832 3686 1884
-rect 5322 1832 5374 1884
+rect 3780 6697 3832 6749
+rect 4236 6697 4288 6749
+rect 5922 6697 5974 6749
+rect 3926 5090 3978 5142
+rect 5722 5090 5774 5142
+rect 4382 4790 4434 4842
+rect 3668 4493 3908 4502
+rect 3668 4459 3908 4493
+rect 3668 4450 3908 4459
+rect 132 4050 184 4102
+rect 4236 4050 4288 4102
+rect 1044 3750 1096 3802
+rect 588 3450 640 3502
+rect 1500 3750 1552 3802
+rect 2412 3750 2464 3802
+rect 1956 3450 2008 3502
+rect 3780 3750 3832 3802
+rect 2868 3450 2920 3502
+rect 3324 3450 3376 3502
+rect 5522 4050 5574 4102
+rect 734 2552 786 2604
+rect 1190 2252 1242 2304
+rect 1646 2252 1698 2304
+rect 2102 2552 2154 2604
+rect 2558 2252 2610 2304
+rect 3014 2552 3066 2604
+rect 3470 2552 3522 2604
+rect 3926 2252 3978 2304
+rect 442 1952 494 2004
+rect 898 1952 950 2004
+rect 1354 1952 1406 2004
+rect 1810 1952 1862 2004
+rect 2266 1952 2318 2004
+rect 2722 1952 2774 2004
+rect 3178 1952 3230 2004
+rect 3634 1952 3686 2004
+rect 5322 1952 5374 2004
 rect 20 1655 260 1664
 rect 20 1621 260 1655
 rect 20 1612 260 1621
@@ -428,269 +427,269 @@ rect 3758 -186 3810 -134
 rect 4414 -186 4466 -134
 rect 5070 -186 5122 -134
 rect 5322 -186 5374 -134
-rect 5722 2192 5774 2244
-rect 5922 4070 5974 4122
-rect 5922 2012 5974 2064
+rect 5722 2552 5774 2604
+rect 5922 4790 5974 4842
+rect 5922 2252 5974 2304
 rect 5522 1612 5574 1664
-rect 20 -363 260 -354
-rect 20 -397 260 -363
-rect 20 -406 260 -397
-rect 5522 -406 5574 -354
+rect 20 -483 260 -474
+rect 20 -517 260 -483
+rect 20 -526 260 -517
+rect 5522 -526 5574 -474
 << metal2 >>
-rect 118 5909 198 5923
-rect 118 5903 132 5909
-rect 42 5863 132 5903
-rect 118 5857 132 5863
-rect 184 5903 198 5909
-rect 574 5909 654 5923
-rect 574 5903 588 5909
-rect 184 5863 588 5903
-rect 184 5857 198 5863
-rect 118 5843 198 5857
-rect 574 5857 588 5863
-rect 640 5903 654 5909
-rect 5908 5909 5988 5923
-rect 5908 5903 5922 5909
-rect 640 5863 5922 5903
-rect 640 5857 654 5863
-rect 574 5843 654 5857
-rect 5908 5857 5922 5863
-rect 5974 5903 5988 5909
-rect 5974 5863 6248 5903
-rect 5974 5857 5988 5863
-rect 5908 5843 5988 5857
-rect 264 4302 344 4316
-rect 264 4296 278 4302
-rect 244 4256 278 4296
-rect 264 4250 278 4256
-rect 330 4296 344 4302
-rect 5708 4302 5788 4316
-rect 5708 4296 5722 4302
-rect 330 4256 5722 4296
-rect 330 4250 344 4256
-rect 264 4236 344 4250
-rect 5708 4250 5722 4256
-rect 5774 4296 5788 4302
-rect 5774 4256 6248 4296
-rect 5774 4250 5788 4256
-rect 5708 4236 5788 4250
-rect 720 4122 800 4136
-rect 720 4116 734 4122
-rect 700 4076 734 4116
-rect 720 4070 734 4076
-rect 786 4116 800 4122
-rect 5908 4122 5988 4136
-rect 5908 4116 5922 4122
-rect 786 4076 5922 4116
-rect 786 4070 800 4076
-rect 720 4056 800 4070
-rect 5908 4070 5922 4076
-rect 5974 4116 5988 4122
-rect 5974 4076 6248 4116
-rect 5974 4070 5988 4076
-rect 5908 4056 5988 4070
-rect -100 3902 6248 3916
-rect -100 3850 20 3902
-rect 260 3850 6248 3902
-rect -100 3836 6248 3850
-rect -100 3502 6248 3516
-rect -100 3450 132 3502
-rect 184 3450 4236 3502
-rect 4288 3450 5522 3502
-rect 5574 3450 6248 3502
-rect -100 3436 6248 3450
-rect 1030 3322 1110 3336
-rect 1030 3316 1044 3322
-rect 954 3276 1044 3316
-rect 1030 3270 1044 3276
-rect 1096 3316 1110 3322
-rect 1486 3322 1566 3336
-rect 1486 3316 1500 3322
-rect 1096 3276 1500 3316
-rect 1096 3270 1110 3276
-rect 1030 3256 1110 3270
-rect 1486 3270 1500 3276
-rect 1552 3316 1566 3322
-rect 2398 3322 2478 3336
-rect 2398 3316 2412 3322
-rect 1552 3276 2412 3316
-rect 1552 3270 1566 3276
-rect 1486 3256 1566 3270
-rect 2398 3270 2412 3276
-rect 2464 3316 2478 3322
-rect 3766 3322 3846 3336
-rect 3766 3316 3780 3322
-rect 2464 3276 3780 3316
-rect 2464 3270 2478 3276
-rect 2398 3256 2478 3270
-rect 3766 3270 3780 3276
-rect 3832 3316 3846 3322
-rect 3832 3276 6248 3316
-rect 3832 3270 3846 3276
-rect 3766 3256 3846 3270
-rect 574 3142 654 3156
-rect 574 3136 588 3142
-rect 498 3096 588 3136
-rect 574 3090 588 3096
-rect 640 3136 654 3142
-rect 1942 3142 2022 3156
-rect 1942 3136 1956 3142
-rect 640 3096 1956 3136
-rect 640 3090 654 3096
-rect 574 3076 654 3090
-rect 1942 3090 1956 3096
-rect 2008 3136 2022 3142
-rect 2854 3142 2934 3156
-rect 2854 3136 2868 3142
-rect 2008 3096 2868 3136
-rect 2008 3090 2022 3096
-rect 1942 3076 2022 3090
-rect 2854 3090 2868 3096
-rect 2920 3136 2934 3142
-rect 3310 3142 3390 3156
-rect 3310 3136 3324 3142
-rect 2920 3096 3324 3136
-rect 2920 3090 2934 3096
-rect 2854 3076 2934 3090
-rect 3310 3090 3324 3096
-rect 3376 3136 3390 3142
-rect 3376 3096 6248 3136
-rect 3376 3090 3390 3096
-rect 3310 3076 3390 3090
-rect 720 2244 800 2258
-rect 720 2238 734 2244
-rect 700 2198 734 2238
-rect 720 2192 734 2198
-rect 786 2238 800 2244
-rect 2088 2244 2168 2258
-rect 2088 2238 2102 2244
-rect 786 2198 2102 2238
-rect 786 2192 800 2198
-rect 720 2178 800 2192
-rect 2088 2192 2102 2198
-rect 2154 2238 2168 2244
-rect 3000 2244 3080 2258
-rect 3000 2238 3014 2244
-rect 2154 2198 3014 2238
-rect 2154 2192 2168 2198
-rect 2088 2178 2168 2192
-rect 3000 2192 3014 2198
-rect 3066 2238 3080 2244
-rect 3456 2244 3536 2258
-rect 3456 2238 3470 2244
-rect 3066 2198 3470 2238
-rect 3066 2192 3080 2198
-rect 3000 2178 3080 2192
-rect 3456 2192 3470 2198
-rect 3522 2238 3536 2244
-rect 5708 2244 5788 2258
-rect 5708 2238 5722 2244
-rect 3522 2198 5722 2238
-rect 3522 2192 3536 2198
-rect 3456 2178 3536 2192
-rect 5708 2192 5722 2198
-rect 5774 2238 5788 2244
-rect 5774 2198 6248 2238
-rect 5774 2192 5788 2198
-rect 5708 2178 5788 2192
-rect 1176 2064 1256 2078
-rect 1176 2058 1190 2064
-rect 1156 2018 1190 2058
-rect 1176 2012 1190 2018
-rect 1242 2058 1256 2064
-rect 1632 2064 1712 2078
-rect 1632 2058 1646 2064
-rect 1242 2018 1646 2058
-rect 1242 2012 1256 2018
-rect 1176 1998 1256 2012
-rect 1632 2012 1646 2018
-rect 1698 2058 1712 2064
-rect 2544 2064 2624 2078
-rect 2544 2058 2558 2064
-rect 1698 2018 2558 2058
-rect 1698 2012 1712 2018
-rect 1632 1998 1712 2012
-rect 2544 2012 2558 2018
-rect 2610 2058 2624 2064
-rect 3912 2064 3992 2078
-rect 3912 2058 3926 2064
-rect 2610 2018 3926 2058
-rect 2610 2012 2624 2018
-rect 2544 1998 2624 2012
-rect 3912 2012 3926 2018
-rect 3978 2058 3992 2064
-rect 5908 2064 5988 2078
-rect 5908 2058 5922 2064
-rect 3978 2018 5922 2058
-rect 3978 2012 3992 2018
-rect 3912 1998 3992 2012
-rect 5908 2012 5922 2018
-rect 5974 2058 5988 2064
-rect 5974 2018 6248 2058
-rect 5974 2012 5988 2018
-rect 5908 1998 5988 2012
-rect 428 1884 508 1898
-rect 428 1832 442 1884
-rect 494 1878 508 1884
-rect 884 1884 964 1898
-rect 884 1878 898 1884
-rect 494 1838 898 1878
-rect 494 1832 508 1838
-rect 428 1818 508 1832
-rect 884 1832 898 1838
-rect 950 1878 964 1884
-rect 1340 1884 1420 1898
-rect 1340 1878 1354 1884
-rect 950 1838 1354 1878
-rect 950 1832 964 1838
-rect 884 1818 964 1832
-rect 1340 1832 1354 1838
-rect 1406 1878 1420 1884
-rect 1796 1884 1876 1898
-rect 1796 1878 1810 1884
-rect 1406 1838 1810 1878
-rect 1406 1832 1420 1838
-rect 1340 1818 1420 1832
-rect 1796 1832 1810 1838
-rect 1862 1878 1876 1884
-rect 2252 1884 2332 1898
-rect 2252 1878 2266 1884
-rect 1862 1838 2266 1878
-rect 1862 1832 1876 1838
-rect 1796 1818 1876 1832
-rect 2252 1832 2266 1838
-rect 2318 1878 2332 1884
-rect 2708 1884 2788 1898
-rect 2708 1878 2722 1884
-rect 2318 1838 2722 1878
-rect 2318 1832 2332 1838
-rect 2252 1818 2332 1832
-rect 2708 1832 2722 1838
-rect 2774 1878 2788 1884
-rect 3164 1884 3244 1898
-rect 3164 1878 3178 1884
-rect 2774 1838 3178 1878
-rect 2774 1832 2788 1838
-rect 2708 1818 2788 1832
-rect 3164 1832 3178 1838
-rect 3230 1878 3244 1884
-rect 3620 1884 3700 1898
-rect 3620 1878 3634 1884
-rect 3230 1838 3634 1878
-rect 3230 1832 3244 1838
-rect 3164 1818 3244 1832
-rect 3620 1832 3634 1838
-rect 3686 1878 3700 1884
-rect 5308 1884 5388 1898
-rect 5308 1878 5322 1884
-rect 3686 1838 5322 1878
-rect 3686 1832 3700 1838
-rect 3620 1818 3700 1832
-rect 5308 1832 5322 1838
-rect 5374 1878 5388 1884
-rect 5374 1838 6248 1878
-rect 5374 1832 5388 1838
-rect 5308 1818 5388 1832
+rect 3766 6749 3846 6763
+rect 3766 6743 3780 6749
+rect 3690 6703 3780 6743
+rect 3766 6697 3780 6703
+rect 3832 6743 3846 6749
+rect 4222 6749 4302 6763
+rect 4222 6743 4236 6749
+rect 3832 6703 4236 6743
+rect 3832 6697 3846 6703
+rect 3766 6683 3846 6697
+rect 4222 6697 4236 6703
+rect 4288 6743 4302 6749
+rect 5908 6749 5988 6763
+rect 5908 6743 5922 6749
+rect 4288 6703 5922 6743
+rect 4288 6697 4302 6703
+rect 4222 6683 4302 6697
+rect 5908 6697 5922 6703
+rect 5974 6743 5988 6749
+rect 5974 6703 6248 6743
+rect 5974 6697 5988 6703
+rect 5908 6683 5988 6697
+rect 3912 5142 3992 5156
+rect 3912 5136 3926 5142
+rect 3892 5096 3926 5136
+rect 3912 5090 3926 5096
+rect 3978 5136 3992 5142
+rect 5708 5142 5788 5156
+rect 5708 5136 5722 5142
+rect 3978 5096 5722 5136
+rect 3978 5090 3992 5096
+rect 3912 5076 3992 5090
+rect 5708 5090 5722 5096
+rect 5774 5136 5788 5142
+rect 5774 5096 6248 5136
+rect 5774 5090 5788 5096
+rect 5708 5076 5788 5090
+rect 4368 4842 4448 4856
+rect 4368 4836 4382 4842
+rect 4348 4796 4382 4836
+rect 4368 4790 4382 4796
+rect 4434 4836 4448 4842
+rect 5908 4842 5988 4856
+rect 5908 4836 5922 4842
+rect 4434 4796 5922 4836
+rect 4434 4790 4448 4796
+rect 4368 4776 4448 4790
+rect 5908 4790 5922 4796
+rect 5974 4836 5988 4842
+rect 5974 4796 6248 4836
+rect 5974 4790 5988 4796
+rect 5908 4776 5988 4790
+rect -100 4502 6248 4516
+rect -100 4450 3668 4502
+rect 3908 4450 6248 4502
+rect -100 4436 6248 4450
+rect -100 4102 6248 4116
+rect -100 4050 132 4102
+rect 184 4050 4236 4102
+rect 4288 4050 5522 4102
+rect 5574 4050 6248 4102
+rect -100 4036 6248 4050
+rect 1030 3802 1110 3816
+rect 1030 3796 1044 3802
+rect 954 3756 1044 3796
+rect 1030 3750 1044 3756
+rect 1096 3796 1110 3802
+rect 1486 3802 1566 3816
+rect 1486 3796 1500 3802
+rect 1096 3756 1500 3796
+rect 1096 3750 1110 3756
+rect 1030 3736 1110 3750
+rect 1486 3750 1500 3756
+rect 1552 3796 1566 3802
+rect 2398 3802 2478 3816
+rect 2398 3796 2412 3802
+rect 1552 3756 2412 3796
+rect 1552 3750 1566 3756
+rect 1486 3736 1566 3750
+rect 2398 3750 2412 3756
+rect 2464 3796 2478 3802
+rect 3766 3802 3846 3816
+rect 3766 3796 3780 3802
+rect 2464 3756 3780 3796
+rect 2464 3750 2478 3756
+rect 2398 3736 2478 3750
+rect 3766 3750 3780 3756
+rect 3832 3796 3846 3802
+rect 3832 3756 6248 3796
+rect 3832 3750 3846 3756
+rect 3766 3736 3846 3750
+rect 574 3502 654 3516
+rect 574 3496 588 3502
+rect 498 3456 588 3496
+rect 574 3450 588 3456
+rect 640 3496 654 3502
+rect 1942 3502 2022 3516
+rect 1942 3496 1956 3502
+rect 640 3456 1956 3496
+rect 640 3450 654 3456
+rect 574 3436 654 3450
+rect 1942 3450 1956 3456
+rect 2008 3496 2022 3502
+rect 2854 3502 2934 3516
+rect 2854 3496 2868 3502
+rect 2008 3456 2868 3496
+rect 2008 3450 2022 3456
+rect 1942 3436 2022 3450
+rect 2854 3450 2868 3456
+rect 2920 3496 2934 3502
+rect 3310 3502 3390 3516
+rect 3310 3496 3324 3502
+rect 2920 3456 3324 3496
+rect 2920 3450 2934 3456
+rect 2854 3436 2934 3450
+rect 3310 3450 3324 3456
+rect 3376 3496 3390 3502
+rect 3376 3456 6248 3496
+rect 3376 3450 3390 3456
+rect 3310 3436 3390 3450
+rect 720 2604 800 2618
+rect 720 2598 734 2604
+rect 700 2558 734 2598
+rect 720 2552 734 2558
+rect 786 2598 800 2604
+rect 2088 2604 2168 2618
+rect 2088 2598 2102 2604
+rect 786 2558 2102 2598
+rect 786 2552 800 2558
+rect 720 2538 800 2552
+rect 2088 2552 2102 2558
+rect 2154 2598 2168 2604
+rect 3000 2604 3080 2618
+rect 3000 2598 3014 2604
+rect 2154 2558 3014 2598
+rect 2154 2552 2168 2558
+rect 2088 2538 2168 2552
+rect 3000 2552 3014 2558
+rect 3066 2598 3080 2604
+rect 3456 2604 3536 2618
+rect 3456 2598 3470 2604
+rect 3066 2558 3470 2598
+rect 3066 2552 3080 2558
+rect 3000 2538 3080 2552
+rect 3456 2552 3470 2558
+rect 3522 2598 3536 2604
+rect 5708 2604 5788 2618
+rect 5708 2598 5722 2604
+rect 3522 2558 5722 2598
+rect 3522 2552 3536 2558
+rect 3456 2538 3536 2552
+rect 5708 2552 5722 2558
+rect 5774 2598 5788 2604
+rect 5774 2558 6248 2598
+rect 5774 2552 5788 2558
+rect 5708 2538 5788 2552
+rect 1176 2304 1256 2318
+rect 1176 2298 1190 2304
+rect 1156 2258 1190 2298
+rect 1176 2252 1190 2258
+rect 1242 2298 1256 2304
+rect 1632 2304 1712 2318
+rect 1632 2298 1646 2304
+rect 1242 2258 1646 2298
+rect 1242 2252 1256 2258
+rect 1176 2238 1256 2252
+rect 1632 2252 1646 2258
+rect 1698 2298 1712 2304
+rect 2544 2304 2624 2318
+rect 2544 2298 2558 2304
+rect 1698 2258 2558 2298
+rect 1698 2252 1712 2258
+rect 1632 2238 1712 2252
+rect 2544 2252 2558 2258
+rect 2610 2298 2624 2304
+rect 3912 2304 3992 2318
+rect 3912 2298 3926 2304
+rect 2610 2258 3926 2298
+rect 2610 2252 2624 2258
+rect 2544 2238 2624 2252
+rect 3912 2252 3926 2258
+rect 3978 2298 3992 2304
+rect 5908 2304 5988 2318
+rect 5908 2298 5922 2304
+rect 3978 2258 5922 2298
+rect 3978 2252 3992 2258
+rect 3912 2238 3992 2252
+rect 5908 2252 5922 2258
+rect 5974 2298 5988 2304
+rect 5974 2258 6248 2298
+rect 5974 2252 5988 2258
+rect 5908 2238 5988 2252
+rect 428 2004 508 2018
+rect 428 1952 442 2004
+rect 494 1998 508 2004
+rect 884 2004 964 2018
+rect 884 1998 898 2004
+rect 494 1958 898 1998
+rect 494 1952 508 1958
+rect 428 1938 508 1952
+rect 884 1952 898 1958
+rect 950 1998 964 2004
+rect 1340 2004 1420 2018
+rect 1340 1998 1354 2004
+rect 950 1958 1354 1998
+rect 950 1952 964 1958
+rect 884 1938 964 1952
+rect 1340 1952 1354 1958
+rect 1406 1998 1420 2004
+rect 1796 2004 1876 2018
+rect 1796 1998 1810 2004
+rect 1406 1958 1810 1998
+rect 1406 1952 1420 1958
+rect 1340 1938 1420 1952
+rect 1796 1952 1810 1958
+rect 1862 1998 1876 2004
+rect 2252 2004 2332 2018
+rect 2252 1998 2266 2004
+rect 1862 1958 2266 1998
+rect 1862 1952 1876 1958
+rect 1796 1938 1876 1952
+rect 2252 1952 2266 1958
+rect 2318 1998 2332 2004
+rect 2708 2004 2788 2018
+rect 2708 1998 2722 2004
+rect 2318 1958 2722 1998
+rect 2318 1952 2332 1958
+rect 2252 1938 2332 1952
+rect 2708 1952 2722 1958
+rect 2774 1998 2788 2004
+rect 3164 2004 3244 2018
+rect 3164 1998 3178 2004
+rect 2774 1958 3178 1998
+rect 2774 1952 2788 1958
+rect 2708 1938 2788 1952
+rect 3164 1952 3178 1958
+rect 3230 1998 3244 2004
+rect 3620 2004 3700 2018
+rect 3620 1998 3634 2004
+rect 3230 1958 3634 1998
+rect 3230 1952 3244 1958
+rect 3164 1938 3244 1952
+rect 3620 1952 3634 1958
+rect 3686 1998 3700 2004
+rect 5308 2004 5388 2018
+rect 5308 1998 5322 2004
+rect 3686 1958 5322 1998
+rect 3686 1952 3700 1958
+rect 3620 1938 3700 1952
+rect 5308 1952 5322 1958
+rect 5374 1998 5388 2004
+rect 5374 1958 6248 1998
+rect 5374 1952 5388 1958
+rect 5308 1938 5388 1952
 rect -100 1664 6248 1678
 rect -100 1612 20 1664
 rect 260 1612 5522 1664
@@ -817,58 +816,58 @@ rect 5374 -140 5388 -134
 rect 5374 -180 6248 -140
 rect 5374 -186 5388 -180
 rect 5308 -200 5388 -186
-rect -100 -354 6248 -340
-rect -100 -406 20 -354
-rect 260 -406 5522 -354
-rect 5574 -406 6248 -354
-rect -100 -420 6248 -406
+rect -100 -474 6248 -460
+rect -100 -526 20 -474
+rect 260 -526 5522 -474
+rect 5574 -526 6248 -474
+rect -100 -540 6248 -526
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_L
 timestamp 0
-transform 1 0 158 0 1 2659
+transform 1 0 158 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_R
 timestamp 0
-transform 1 0 4262 0 1 2659
+transform 1 0 4262 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_1
 timestamp 0
-transform 1 0 614 0 1 2659
+transform 1 0 614 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_2
 timestamp 0
-transform 1 0 1982 0 1 2659
+transform 1 0 1982 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_3
 timestamp 0
-transform 1 0 2894 0 1 2659
+transform 1 0 2894 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_4
 timestamp 0
-transform 1 0 3350 0 1 2659
+transform 1 0 3350 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_1
 timestamp 0
-transform 1 0 1070 0 1 2659
+transform 1 0 1070 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_2
 timestamp 0
-transform 1 0 1526 0 1 2659
+transform 1 0 1526 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_3
 timestamp 0
-transform 1 0 2438 0 1 2659
+transform 1 0 2438 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_4
 timestamp 0
-transform 1 0 3806 0 1 2659
+transform 1 0 3806 0 1 3019
 box -158 -307 158 307
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP1_1
 timestamp 0
-transform 1 0 158 0 1 5072
+transform 1 0 3806 0 1 5912
 box -194 -698 194 664
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP2_1
 timestamp 0
-transform 1 0 614 0 1 5072
+transform 1 0 4262 0 1 5912
 box -194 -698 194 664
 use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_1
 timestamp 0
@@ -903,23 +902,23 @@ timestamp 0
 transform 1 0 4850 0 1 631
 box -258 -657 258 657
 << labels >>
-flabel metal2 6168 3836 6248 3916 0 FreeSans 320 0 0 0 vdd
+flabel metal2 6168 4436 6248 4516 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 6168 -420 6248 -340 0 FreeSans 320 0 0 0 vss
+flabel metal2 6168 -540 6248 -460 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6168 3096 6248 3136 0 FreeSans 320 0 0 0 inp
+flabel metal2 6168 3456 6248 3496 0 FreeSans 320 0 0 0 inp
 port 3 nsew
-flabel metal2 6168 3276 6248 3316 0 FreeSans 320 0 0 0 inn
+flabel metal2 6168 3756 6248 3796 0 FreeSans 320 0 0 0 inn
 port 4 nsew
 flabel metal2 6168 1418 6248 1458 0 FreeSans 320 0 0 0 nb
 port 5 nsew
-flabel metal2 6168 2198 6248 2238 0 FreeSans 320 0 0 0 out
+flabel metal2 6168 2558 6248 2598 0 FreeSans 320 0 0 0 out
 port 6 nsew
-flabel metal2 6168 2018 6248 2058 0 FreeSans 320 0 0 0 outd
+flabel metal2 6168 2258 6248 2298 0 FreeSans 320 0 0 0 outd
 port 7 nsew
 flabel metal2 6168 -180 6248 -140 0 FreeSans 320 0 0 0 tail
 << properties >>
 string hk_order_pair DABBABAABD
-string hk_ports vdd 19.380000000000003 vss -1.9000000000000001 inp 15.579999999999998 inn 16.479999999999997 nb 7.19 out 11.090000000000002 outd 10.190000000000001
+string hk_ports vdd 22.38 vss -2.5 inp 17.38 inn 18.88 nb 7.19 out 12.89 outd 11.39
 string hk_xb 31.24
 << end >>

@@ -1,5 +1,7 @@
 # diff_stage: MN1/MN2 common-centroid (ABBA BAAB) with dummy gates at both ends,
 # tail MT below, PMOS load MP1/MP2 on top (n-well with n-tap), p-tap strip under MT.
+# wider track pitch than the default 0.9: less coupling on d1/d2 (n1/n2), the slow nodes
+set ::HK_PITCH 1.5
 source [file join [file dirname [info script]] hk_lib.tcl]
 hk_read_netlist
 set CELL diff_stage
@@ -26,7 +28,9 @@ set y1 [hk_next_y0 [dict get $rT yhi] 3 1]
 set rD [hk_row 0 $y1 $fl {out outd tail} {inp inn vss} {p vss}]
 set y2 [hk_next_y0 [dict get $rD yhi] 2 1 1.0]
 set P [concat [hk_dev_fingers $CELL XMP1 P] [hk_dev_fingers $CELL XMP2 Q]]
-set rP [hk_row 0 $y2 $P {out outd} {outd} {n vdd}]
+# load row right-aligned with the pair row: its out/outd tracks then run only to the ports
+set xP [expr {[dict get $rD x2] - [hk_row_width $P]}]
+set rP [hk_row $xP $y2 $P {out outd} {outd} {n vdd}]
 hk_nwell_row $rP
 hk_wire_cell $CELL [list $rT $rD $rP] {vdd vss inp inn nb out outd}
 hk_tagprop hk_order_pair $rD

@@ -3,500 +3,502 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 41 5185 3354 5205
-rect 31 5025 3814 5185
-rect -280 5005 3814 5025
-rect -306 4845 3814 5005
-rect -686 4825 3814 4845
-rect -762 4665 3814 4825
-rect -1142 4645 3814 4665
-rect -1218 4478 3814 4645
-rect -1460 18 3814 4478
-rect -1360 -2220 3814 18
-rect -1320 -2240 2534 -2220
+rect -44 6265 2556 6285
+rect -120 5985 3814 6265
+rect -500 5965 3814 5985
+rect -576 5685 3814 5965
+rect -906 5665 3814 5685
+rect -932 5385 3814 5665
+rect -1227 5365 3814 5385
+rect -1237 5198 3814 5365
+rect -1460 258 3814 5198
+rect -1260 -80 3814 258
+rect -1320 -100 3814 -80
+rect -1360 -2700 3814 -100
+rect -1320 -2720 2534 -2700
 << nwell >>
-rect -200 1278 1614 3218
+rect -200 1518 1614 3938
 << psubdiff >>
-rect -60 -903 1274 -860
-rect -60 -937 -20 -903
-rect 1234 -937 1274 -903
-rect -60 -980 1274 -937
+rect -60 -1383 1274 -1340
+rect -60 -1417 -20 -1383
+rect 1234 -1417 1274 -1383
+rect -60 -1460 1274 -1417
 << nsubdiff >>
-rect -60 1415 1474 1458
-rect -60 1381 -20 1415
-rect 1434 1381 1474 1415
-rect -60 1338 1474 1381
+rect -60 1655 1474 1698
+rect -60 1621 -20 1655
+rect 1434 1621 1474 1655
+rect -60 1578 1474 1621
 << psubdiffcont >>
-rect -20 -937 1234 -903
+rect -20 -1417 1234 -1383
 << nsubdiffcont >>
-rect -20 1381 1434 1415
+rect -20 1621 1434 1655
 << locali >>
-rect -40 1415 1454 1432
-rect -40 1381 -20 1415
-rect 1434 1381 1454 1415
-rect -40 1364 1454 1381
-rect -40 -903 1254 -886
-rect -40 -937 -20 -903
-rect 1234 -937 1254 -903
-rect -40 -954 1254 -937
+rect -40 1655 1454 1672
+rect -40 1621 -20 1655
+rect 1434 1621 1454 1655
+rect -40 1604 1454 1621
+rect -40 -1383 1254 -1366
+rect -40 -1417 -20 -1383
+rect 1234 -1417 1254 -1383
+rect -40 -1434 1254 -1417
 << viali >>
-rect -20 1381 1434 1415
-rect -20 -937 1234 -903
+rect -20 1621 1434 1655
+rect -20 -1417 1234 -1383
 << metal1 >>
-rect 1301 3931 1381 3945
-rect 1301 3879 1315 3931
-rect 1367 3879 1381 3931
-rect 1301 3865 1381 3879
-rect 2014 3931 2094 3945
-rect 2014 3879 2028 3931
-rect 2080 3879 2094 3931
-rect 980 3751 1060 3765
-rect 980 3725 994 3751
-rect 974 3699 994 3725
-rect 1046 3725 1060 3751
-rect 1046 3699 1066 3725
-rect 574 3571 654 3585
-rect 574 3545 588 3571
-rect 518 3519 588 3545
-rect 640 3545 654 3571
-rect 640 3519 710 3545
-rect 118 3391 198 3405
-rect 118 3365 132 3391
-rect 62 3339 132 3365
-rect 184 3365 198 3391
-rect 184 3339 254 3365
-rect 62 2695 254 3339
-rect 518 2695 710 3519
-rect 974 3195 1066 3699
-rect 1311 2795 1371 3865
-rect 6 1438 52 2318
-rect 264 2198 310 2318
-rect 264 2184 344 2198
-rect 264 2132 278 2184
-rect 330 2132 344 2184
-rect 264 2118 344 2132
-rect 462 1438 508 2318
-rect 720 2018 766 2318
-rect 720 2004 800 2018
-rect 720 1952 734 2004
-rect 786 1952 800 2004
-rect 720 1938 800 1952
-rect 918 1438 964 2318
-rect 1076 1838 1122 2318
-rect 1076 1824 1156 1838
-rect 1076 1772 1090 1824
-rect 1142 1772 1156 1824
-rect 1076 1758 1156 1772
-rect 1274 1438 1324 2318
-rect 1358 1658 1408 2318
-rect 1614 2184 1694 2198
-rect 1614 2132 1628 2184
-rect 1680 2132 1694 2184
-rect 1358 1644 1438 1658
-rect 1358 1592 1372 1644
-rect 1424 1592 1438 1644
-rect 1358 1578 1438 1592
-rect -40 1424 1454 1438
-rect -40 1415 20 1424
-rect 260 1415 1454 1424
-rect -40 1381 -20 1415
-rect 1434 1381 1454 1415
-rect -40 1372 20 1381
-rect 260 1372 1454 1381
-rect -40 1358 1454 1372
-rect 1101 1024 1181 1038
-rect 1101 972 1115 1024
-rect 1167 972 1181 1024
-rect 1101 958 1181 972
-rect 780 844 860 858
-rect 780 818 794 844
-rect 774 792 794 818
-rect 846 818 860 844
-rect 846 792 866 818
-rect 68 664 148 678
-rect 68 638 82 664
-rect 62 612 82 638
-rect 134 638 148 664
-rect 424 664 504 678
-rect 424 638 438 664
-rect 134 612 154 638
-rect 62 268 154 612
-rect 418 612 438 638
-rect 490 638 504 664
-rect 490 612 510 638
-rect 418 268 510 612
-rect 774 468 866 792
-rect 1111 268 1171 958
-rect 1614 844 1694 2132
-rect 1614 792 1628 844
-rect 1680 792 1694 844
-rect 6 -880 52 0
-rect 164 -120 210 0
-rect 164 -134 244 -120
-rect 164 -186 178 -134
-rect 230 -186 244 -134
-rect 164 -200 244 -186
-rect 362 -880 408 0
-rect 520 -300 566 0
-rect 520 -314 600 -300
-rect 520 -366 534 -314
-rect 586 -366 600 -314
-rect 520 -380 600 -366
-rect 718 -880 764 0
-rect 876 -480 922 0
-rect 876 -494 956 -480
-rect 876 -546 890 -494
-rect 942 -546 956 -494
-rect 876 -560 956 -546
-rect 1074 -880 1124 0
-rect 1158 -660 1208 0
-rect 1614 -134 1694 792
+rect 1216 5011 1296 5025
+rect 1216 4985 1230 5011
+rect 1160 4959 1230 4985
+rect 1282 4985 1296 5011
+rect 1282 4959 1352 4985
+rect 760 4711 840 4725
+rect 760 4685 774 4711
+rect 704 4659 774 4685
+rect 826 4685 840 4711
+rect 826 4659 896 4685
+rect 354 4411 434 4425
+rect 354 4385 368 4411
+rect 348 4359 368 4385
+rect 420 4385 434 4411
+rect 420 4359 440 4385
+rect 33 4111 113 4125
+rect 33 4059 47 4111
+rect 99 4059 113 4111
+rect 33 4045 113 4059
+rect 43 3515 103 4045
+rect 348 3915 440 4359
+rect 704 3415 896 4659
+rect 1160 3415 1352 4959
+rect 2014 4111 2094 4125
+rect 2014 4059 2028 4111
+rect 2080 4059 2094 4111
+rect 6 1678 56 3038
+rect 90 2918 140 3038
+rect 90 2904 170 2918
+rect 90 2852 104 2904
+rect 156 2852 170 2904
+rect 90 2838 170 2852
+rect 292 1678 338 3038
+rect 450 2618 496 3038
+rect 450 2604 530 2618
+rect 450 2552 464 2604
+rect 516 2552 530 2604
+rect 450 2538 530 2552
+rect 648 1678 694 3038
+rect 906 2318 952 3038
+rect 906 2304 986 2318
+rect 906 2252 920 2304
+rect 972 2252 986 2304
+rect 906 2238 986 2252
+rect 1104 1678 1150 3038
+rect 1362 2018 1408 3038
+rect 1614 2904 1694 2918
+rect 1614 2852 1628 2904
+rect 1680 2852 1694 2904
+rect 1362 2004 1442 2018
+rect 1362 1952 1376 2004
+rect 1428 1952 1442 2004
+rect 1362 1938 1442 1952
+rect -40 1664 1454 1678
+rect -40 1655 20 1664
+rect 260 1655 1454 1664
+rect -40 1621 -20 1655
+rect 1434 1621 1454 1655
+rect -40 1612 20 1621
+rect 260 1612 1454 1621
+rect -40 1598 1454 1612
+rect 710 1264 790 1278
+rect 710 1238 724 1264
+rect 704 1212 724 1238
+rect 776 1238 790 1264
+rect 776 1212 796 1238
+rect 354 964 434 978
+rect 354 938 368 964
+rect 348 912 368 938
+rect 420 938 434 964
+rect 420 912 440 938
+rect 33 664 113 678
+rect 33 612 47 664
+rect 99 612 113 664
+rect 33 598 113 612
+rect 43 268 103 598
+rect 348 268 440 912
+rect 704 468 796 1212
+rect 1066 964 1146 978
+rect 1066 938 1080 964
+rect 1060 912 1080 938
+rect 1132 938 1146 964
+rect 1132 912 1152 938
+rect 1060 268 1152 912
+rect 6 -1360 56 0
+rect 90 -120 140 0
+rect 90 -134 170 -120
+rect 90 -186 104 -134
+rect 156 -186 170 -134
+rect 90 -200 170 -186
+rect 292 -1360 338 0
+rect 450 -420 496 0
+rect 450 -434 530 -420
+rect 450 -486 464 -434
+rect 516 -486 530 -434
+rect 450 -500 530 -486
+rect 648 -1360 694 0
+rect 806 -720 852 0
+rect 806 -734 886 -720
+rect 806 -786 820 -734
+rect 872 -786 886 -734
+rect 806 -800 886 -786
+rect 1004 -1360 1050 0
+rect 1162 -1020 1208 0
+rect 1614 -134 1694 2852
+rect 2014 2604 2094 4059
+rect 2014 2552 2028 2604
+rect 2080 2552 2094 2604
 rect 1614 -186 1628 -134
 rect 1680 -186 1694 -134
 rect 1614 -200 1694 -186
-rect 1814 2004 1894 2018
-rect 1814 1952 1828 2004
-rect 1880 1952 1894 2004
-rect 1814 664 1894 1952
-rect 1814 612 1828 664
-rect 1880 612 1894 664
-rect 1814 -314 1894 612
-rect 1814 -366 1828 -314
-rect 1880 -366 1894 -314
-rect 1814 -380 1894 -366
-rect 2014 1824 2094 3879
-rect 2014 1772 2028 1824
-rect 2080 1772 2094 1824
-rect 2014 1024 2094 1772
-rect 2014 972 2028 1024
-rect 2080 972 2094 1024
-rect 2014 -494 2094 972
-rect 2014 -546 2028 -494
-rect 2080 -546 2094 -494
-rect 2014 -560 2094 -546
-rect 2214 1644 2294 1658
-rect 2214 1592 2228 1644
-rect 2280 1592 2294 1644
-rect 1158 -674 1238 -660
-rect 1158 -726 1172 -674
-rect 1224 -726 1238 -674
-rect 1158 -740 1238 -726
-rect 2214 -674 2294 1592
-rect 2214 -726 2228 -674
-rect 2280 -726 2294 -674
-rect 2214 -740 2294 -726
-rect -40 -894 1254 -880
-rect -40 -903 20 -894
-rect 260 -903 1254 -894
-rect -40 -937 -20 -903
-rect 1234 -937 1254 -903
-rect -40 -946 20 -937
-rect 260 -946 1254 -937
-rect -40 -960 1254 -946
+rect 1814 2304 1894 2318
+rect 1814 2252 1828 2304
+rect 1880 2252 1894 2304
+rect 1814 964 1894 2252
+rect 1814 912 1828 964
+rect 1880 912 1894 964
+rect 1814 -434 1894 912
+rect 1814 -486 1828 -434
+rect 1880 -486 1894 -434
+rect 1814 -500 1894 -486
+rect 2014 664 2094 2552
+rect 2014 612 2028 664
+rect 2080 612 2094 664
+rect 2014 -734 2094 612
+rect 2014 -786 2028 -734
+rect 2080 -786 2094 -734
+rect 2014 -800 2094 -786
+rect 2214 2004 2294 2018
+rect 2214 1952 2228 2004
+rect 2280 1952 2294 2004
+rect 2214 1264 2294 1952
+rect 2214 1212 2228 1264
+rect 2280 1212 2294 1264
+rect 1162 -1034 1242 -1020
+rect 1162 -1086 1176 -1034
+rect 1228 -1086 1242 -1034
+rect 1162 -1100 1242 -1086
+rect 2214 -1034 2294 1212
+rect 2214 -1086 2228 -1034
+rect 2280 -1086 2294 -1034
+rect 2214 -1100 2294 -1086
+rect -40 -1374 1254 -1360
+rect -40 -1383 20 -1374
+rect 260 -1383 1254 -1374
+rect -40 -1417 -20 -1383
+rect 1234 -1417 1254 -1383
+rect -40 -1426 20 -1417
+rect 260 -1426 1254 -1417
+rect -40 -1440 1254 -1426
 << via1 >>
-rect 1315 3879 1367 3931
-rect 2028 3879 2080 3931
-rect 994 3699 1046 3751
-rect 588 3519 640 3571
-rect 132 3339 184 3391
-rect 278 2132 330 2184
-rect 734 1952 786 2004
-rect 1090 1772 1142 1824
-rect 1628 2132 1680 2184
-rect 1372 1592 1424 1644
-rect 20 1415 260 1424
-rect 20 1381 260 1415
-rect 20 1372 260 1381
-rect 1115 972 1167 1024
-rect 794 792 846 844
-rect 82 612 134 664
-rect 438 612 490 664
-rect 1628 792 1680 844
-rect 178 -186 230 -134
-rect 534 -366 586 -314
-rect 890 -546 942 -494
+rect 1230 4959 1282 5011
+rect 774 4659 826 4711
+rect 368 4359 420 4411
+rect 47 4059 99 4111
+rect 2028 4059 2080 4111
+rect 104 2852 156 2904
+rect 464 2552 516 2604
+rect 920 2252 972 2304
+rect 1628 2852 1680 2904
+rect 1376 1952 1428 2004
+rect 20 1655 260 1664
+rect 20 1621 260 1655
+rect 20 1612 260 1621
+rect 724 1212 776 1264
+rect 368 912 420 964
+rect 47 612 99 664
+rect 1080 912 1132 964
+rect 104 -186 156 -134
+rect 464 -486 516 -434
+rect 820 -786 872 -734
+rect 2028 2552 2080 2604
 rect 1628 -186 1680 -134
-rect 1828 1952 1880 2004
-rect 1828 612 1880 664
-rect 1828 -366 1880 -314
-rect 2028 1772 2080 1824
-rect 2028 972 2080 1024
-rect 2028 -546 2080 -494
-rect 2228 1592 2280 1644
-rect 1172 -726 1224 -674
-rect 2228 -726 2280 -674
-rect 20 -903 260 -894
-rect 20 -937 260 -903
-rect 20 -946 260 -937
+rect 1828 2252 1880 2304
+rect 1828 912 1880 964
+rect 1828 -486 1880 -434
+rect 2028 612 2080 664
+rect 2028 -786 2080 -734
+rect 2228 1952 2280 2004
+rect 2228 1212 2280 1264
+rect 1176 -1086 1228 -1034
+rect 2228 -1086 2280 -1034
+rect 20 -1383 260 -1374
+rect 20 -1417 260 -1383
+rect 20 -1426 260 -1417
 << metal2 >>
-rect 1301 3931 1381 3945
-rect 1301 3925 1315 3931
-rect 1291 3885 1315 3925
-rect 1301 3879 1315 3885
-rect 1367 3925 1381 3931
-rect 2014 3931 2094 3945
-rect 2014 3925 2028 3931
-rect 1367 3885 2028 3925
-rect 1367 3879 1381 3885
-rect 1301 3865 1381 3879
-rect 2014 3879 2028 3885
-rect 2080 3925 2094 3931
-rect 2080 3885 2554 3925
-rect 2080 3879 2094 3885
-rect 2014 3865 2094 3879
-rect 980 3751 1060 3765
-rect 980 3745 994 3751
-rect 954 3705 994 3745
-rect 980 3699 994 3705
-rect 1046 3745 1060 3751
-rect 1046 3705 2554 3745
-rect 1046 3699 1060 3705
-rect 980 3685 1060 3699
-rect 574 3571 654 3585
-rect 574 3565 588 3571
-rect 498 3525 588 3565
-rect 574 3519 588 3525
-rect 640 3565 654 3571
-rect 640 3525 2554 3565
-rect 640 3519 654 3525
-rect 574 3505 654 3519
-rect 118 3391 198 3405
-rect 118 3385 132 3391
-rect 42 3345 132 3385
-rect 118 3339 132 3345
-rect 184 3385 198 3391
-rect 184 3345 2554 3385
-rect 184 3339 198 3345
-rect 118 3325 198 3339
-rect 264 2184 344 2198
-rect 264 2178 278 2184
-rect 244 2138 278 2178
-rect 264 2132 278 2138
-rect 330 2178 344 2184
-rect 1614 2184 1694 2198
-rect 1614 2178 1628 2184
-rect 330 2138 1628 2178
-rect 330 2132 344 2138
-rect 264 2118 344 2132
-rect 1614 2132 1628 2138
-rect 1680 2178 1694 2184
-rect 1680 2138 2554 2178
-rect 1680 2132 1694 2138
-rect 1614 2118 1694 2132
-rect 720 2004 800 2018
-rect 720 1998 734 2004
-rect 700 1958 734 1998
-rect 720 1952 734 1958
-rect 786 1998 800 2004
-rect 1814 2004 1894 2018
-rect 1814 1998 1828 2004
-rect 786 1958 1828 1998
-rect 786 1952 800 1958
-rect 720 1938 800 1952
-rect 1814 1952 1828 1958
-rect 1880 1998 1894 2004
-rect 1880 1958 2554 1998
-rect 1880 1952 1894 1958
-rect 1814 1938 1894 1952
-rect 1076 1824 1156 1838
-rect 1076 1818 1090 1824
-rect 1056 1778 1090 1818
-rect 1076 1772 1090 1778
-rect 1142 1818 1156 1824
-rect 2014 1824 2094 1838
-rect 2014 1818 2028 1824
-rect 1142 1778 2028 1818
-rect 1142 1772 1156 1778
-rect 1076 1758 1156 1772
-rect 2014 1772 2028 1778
-rect 2080 1818 2094 1824
-rect 2080 1778 2554 1818
-rect 2080 1772 2094 1778
-rect 2014 1758 2094 1772
-rect 1358 1644 1438 1658
-rect 1358 1638 1372 1644
-rect 1338 1598 1372 1638
-rect 1358 1592 1372 1598
-rect 1424 1638 1438 1644
-rect 2214 1644 2294 1658
-rect 2214 1638 2228 1644
-rect 1424 1598 2228 1638
-rect 1424 1592 1438 1598
-rect 1358 1578 1438 1592
-rect 2214 1592 2228 1598
-rect 2280 1638 2294 1644
-rect 2280 1598 2554 1638
-rect 2280 1592 2294 1598
-rect 2214 1578 2294 1592
-rect -100 1424 2554 1438
-rect -100 1372 20 1424
-rect 260 1372 2554 1424
-rect -100 1358 2554 1372
-rect 1101 1024 1181 1038
-rect 1101 1018 1115 1024
-rect 1091 978 1115 1018
-rect 1101 972 1115 978
-rect 1167 1018 1181 1024
-rect 2014 1024 2094 1038
-rect 2014 1018 2028 1024
-rect 1167 978 2028 1018
-rect 1167 972 1181 978
-rect 1101 958 1181 972
-rect 2014 972 2028 978
-rect 2080 1018 2094 1024
-rect 2080 978 2554 1018
-rect 2080 972 2094 978
-rect 2014 958 2094 972
-rect 780 844 860 858
-rect 780 838 794 844
-rect 754 798 794 838
-rect 780 792 794 798
-rect 846 838 860 844
-rect 1614 844 1694 858
-rect 1614 838 1628 844
-rect 846 798 1628 838
-rect 846 792 860 798
-rect 780 778 860 792
-rect 1614 792 1628 798
-rect 1680 838 1694 844
-rect 1680 798 2554 838
-rect 1680 792 1694 798
-rect 1614 778 1694 792
-rect 68 664 148 678
-rect 68 658 82 664
-rect 42 618 82 658
-rect 68 612 82 618
-rect 134 658 148 664
-rect 424 664 504 678
-rect 424 658 438 664
-rect 134 618 438 658
-rect 134 612 148 618
-rect 68 598 148 612
-rect 424 612 438 618
-rect 490 658 504 664
-rect 1814 664 1894 678
-rect 1814 658 1828 664
-rect 490 618 1828 658
-rect 490 612 504 618
-rect 424 598 504 612
-rect 1814 612 1828 618
-rect 1880 658 1894 664
-rect 1880 618 2554 658
-rect 1880 612 1894 618
-rect 1814 598 1894 612
-rect 164 -134 244 -120
-rect 164 -140 178 -134
-rect 144 -180 178 -140
-rect 164 -186 178 -180
-rect 230 -140 244 -134
+rect 1216 5011 1296 5025
+rect 1216 5005 1230 5011
+rect 1140 4965 1230 5005
+rect 1216 4959 1230 4965
+rect 1282 5005 1296 5011
+rect 1282 4965 2554 5005
+rect 1282 4959 1296 4965
+rect 1216 4945 1296 4959
+rect 760 4711 840 4725
+rect 760 4705 774 4711
+rect 684 4665 774 4705
+rect 760 4659 774 4665
+rect 826 4705 840 4711
+rect 826 4665 2554 4705
+rect 826 4659 840 4665
+rect 760 4645 840 4659
+rect 354 4411 434 4425
+rect 354 4405 368 4411
+rect 328 4365 368 4405
+rect 354 4359 368 4365
+rect 420 4405 434 4411
+rect 420 4365 2554 4405
+rect 420 4359 434 4365
+rect 354 4345 434 4359
+rect 33 4111 113 4125
+rect 33 4105 47 4111
+rect 23 4065 47 4105
+rect 33 4059 47 4065
+rect 99 4105 113 4111
+rect 2014 4111 2094 4125
+rect 2014 4105 2028 4111
+rect 99 4065 2028 4105
+rect 99 4059 113 4065
+rect 33 4045 113 4059
+rect 2014 4059 2028 4065
+rect 2080 4105 2094 4111
+rect 2080 4065 2554 4105
+rect 2080 4059 2094 4065
+rect 2014 4045 2094 4059
+rect 90 2904 170 2918
+rect 90 2898 104 2904
+rect 70 2858 104 2898
+rect 90 2852 104 2858
+rect 156 2898 170 2904
+rect 1614 2904 1694 2918
+rect 1614 2898 1628 2904
+rect 156 2858 1628 2898
+rect 156 2852 170 2858
+rect 90 2838 170 2852
+rect 1614 2852 1628 2858
+rect 1680 2898 1694 2904
+rect 1680 2858 2554 2898
+rect 1680 2852 1694 2858
+rect 1614 2838 1694 2852
+rect 450 2604 530 2618
+rect 450 2598 464 2604
+rect 430 2558 464 2598
+rect 450 2552 464 2558
+rect 516 2598 530 2604
+rect 2014 2604 2094 2618
+rect 2014 2598 2028 2604
+rect 516 2558 2028 2598
+rect 516 2552 530 2558
+rect 450 2538 530 2552
+rect 2014 2552 2028 2558
+rect 2080 2598 2094 2604
+rect 2080 2558 2554 2598
+rect 2080 2552 2094 2558
+rect 2014 2538 2094 2552
+rect 906 2304 986 2318
+rect 906 2298 920 2304
+rect 886 2258 920 2298
+rect 906 2252 920 2258
+rect 972 2298 986 2304
+rect 1814 2304 1894 2318
+rect 1814 2298 1828 2304
+rect 972 2258 1828 2298
+rect 972 2252 986 2258
+rect 906 2238 986 2252
+rect 1814 2252 1828 2258
+rect 1880 2298 1894 2304
+rect 1880 2258 2554 2298
+rect 1880 2252 1894 2258
+rect 1814 2238 1894 2252
+rect 1362 2004 1442 2018
+rect 1362 1998 1376 2004
+rect 1342 1958 1376 1998
+rect 1362 1952 1376 1958
+rect 1428 1998 1442 2004
+rect 2214 2004 2294 2018
+rect 2214 1998 2228 2004
+rect 1428 1958 2228 1998
+rect 1428 1952 1442 1958
+rect 1362 1938 1442 1952
+rect 2214 1952 2228 1958
+rect 2280 1998 2294 2004
+rect 2280 1958 2554 1998
+rect 2280 1952 2294 1958
+rect 2214 1938 2294 1952
+rect -100 1664 2554 1678
+rect -100 1612 20 1664
+rect 260 1612 2554 1664
+rect -100 1598 2554 1612
+rect 710 1264 790 1278
+rect 710 1258 724 1264
+rect 684 1218 724 1258
+rect 710 1212 724 1218
+rect 776 1258 790 1264
+rect 2214 1264 2294 1278
+rect 2214 1258 2228 1264
+rect 776 1218 2228 1258
+rect 776 1212 790 1218
+rect 710 1198 790 1212
+rect 2214 1212 2228 1218
+rect 2280 1258 2294 1264
+rect 2280 1218 2554 1258
+rect 2280 1212 2294 1218
+rect 2214 1198 2294 1212
+rect 354 964 434 978
+rect 354 958 368 964
+rect 328 918 368 958
+rect 354 912 368 918
+rect 420 958 434 964
+rect 1066 964 1146 978
+rect 1066 958 1080 964
+rect 420 918 1080 958
+rect 420 912 434 918
+rect 354 898 434 912
+rect 1066 912 1080 918
+rect 1132 958 1146 964
+rect 1814 964 1894 978
+rect 1814 958 1828 964
+rect 1132 918 1828 958
+rect 1132 912 1146 918
+rect 1066 898 1146 912
+rect 1814 912 1828 918
+rect 1880 958 1894 964
+rect 1880 918 2554 958
+rect 1880 912 1894 918
+rect 1814 898 1894 912
+rect 33 664 113 678
+rect 33 658 47 664
+rect 23 618 47 658
+rect 33 612 47 618
+rect 99 658 113 664
+rect 2014 664 2094 678
+rect 2014 658 2028 664
+rect 99 618 2028 658
+rect 99 612 113 618
+rect 33 598 113 612
+rect 2014 612 2028 618
+rect 2080 658 2094 664
+rect 2080 618 2554 658
+rect 2080 612 2094 618
+rect 2014 598 2094 612
+rect 90 -134 170 -120
+rect 90 -140 104 -134
+rect 70 -180 104 -140
+rect 90 -186 104 -180
+rect 156 -140 170 -134
 rect 1614 -134 1694 -120
 rect 1614 -140 1628 -134
-rect 230 -180 1628 -140
-rect 230 -186 244 -180
-rect 164 -200 244 -186
+rect 156 -180 1628 -140
+rect 156 -186 170 -180
+rect 90 -200 170 -186
 rect 1614 -186 1628 -180
 rect 1680 -140 1694 -134
 rect 1680 -180 2554 -140
 rect 1680 -186 1694 -180
 rect 1614 -200 1694 -186
-rect 520 -314 600 -300
-rect 520 -320 534 -314
-rect 500 -360 534 -320
-rect 520 -366 534 -360
-rect 586 -320 600 -314
-rect 1814 -314 1894 -300
-rect 1814 -320 1828 -314
-rect 586 -360 1828 -320
-rect 586 -366 600 -360
-rect 520 -380 600 -366
-rect 1814 -366 1828 -360
-rect 1880 -320 1894 -314
-rect 1880 -360 2554 -320
-rect 1880 -366 1894 -360
-rect 1814 -380 1894 -366
-rect 876 -494 956 -480
-rect 876 -500 890 -494
-rect 856 -540 890 -500
-rect 876 -546 890 -540
-rect 942 -500 956 -494
-rect 2014 -494 2094 -480
-rect 2014 -500 2028 -494
-rect 942 -540 2028 -500
-rect 942 -546 956 -540
-rect 876 -560 956 -546
-rect 2014 -546 2028 -540
-rect 2080 -500 2094 -494
-rect 2080 -540 2554 -500
-rect 2080 -546 2094 -540
-rect 2014 -560 2094 -546
-rect 1158 -674 1238 -660
-rect 1158 -680 1172 -674
-rect 1138 -720 1172 -680
-rect 1158 -726 1172 -720
-rect 1224 -680 1238 -674
-rect 2214 -674 2294 -660
-rect 2214 -680 2228 -674
-rect 1224 -720 2228 -680
-rect 1224 -726 1238 -720
-rect 1158 -740 1238 -726
-rect 2214 -726 2228 -720
-rect 2280 -680 2294 -674
-rect 2280 -720 2554 -680
-rect 2280 -726 2294 -720
-rect 2214 -740 2294 -726
-rect -100 -894 2554 -880
-rect -100 -946 20 -894
-rect 260 -946 2554 -894
-rect -100 -960 2554 -946
+rect 450 -434 530 -420
+rect 450 -440 464 -434
+rect 430 -480 464 -440
+rect 450 -486 464 -480
+rect 516 -440 530 -434
+rect 1814 -434 1894 -420
+rect 1814 -440 1828 -434
+rect 516 -480 1828 -440
+rect 516 -486 530 -480
+rect 450 -500 530 -486
+rect 1814 -486 1828 -480
+rect 1880 -440 1894 -434
+rect 1880 -480 2554 -440
+rect 1880 -486 1894 -480
+rect 1814 -500 1894 -486
+rect 806 -734 886 -720
+rect 806 -740 820 -734
+rect 786 -780 820 -740
+rect 806 -786 820 -780
+rect 872 -740 886 -734
+rect 2014 -734 2094 -720
+rect 2014 -740 2028 -734
+rect 872 -780 2028 -740
+rect 872 -786 886 -780
+rect 806 -800 886 -786
+rect 2014 -786 2028 -780
+rect 2080 -740 2094 -734
+rect 2080 -780 2554 -740
+rect 2080 -786 2094 -780
+rect 2014 -800 2094 -786
+rect 1162 -1034 1242 -1020
+rect 1162 -1040 1176 -1034
+rect 1142 -1080 1176 -1040
+rect 1162 -1086 1176 -1080
+rect 1228 -1040 1242 -1034
+rect 2214 -1034 2294 -1020
+rect 2214 -1040 2228 -1034
+rect 1228 -1080 2228 -1040
+rect 1228 -1086 1242 -1080
+rect 1162 -1100 1242 -1086
+rect 2214 -1086 2228 -1080
+rect 2280 -1040 2294 -1034
+rect 2280 -1080 2554 -1040
+rect 2280 -1086 2294 -1080
+rect 2214 -1100 2294 -1086
+rect -100 -1374 2554 -1360
+rect -100 -1426 20 -1374
+rect 260 -1426 2554 -1374
+rect -100 -1440 2554 -1426
 use sky130_fd_pr__nfet_01v8_68AS9P  XMN19_1
 timestamp 0
-transform 1 0 108 0 1 131
+transform 1 0 1106 0 1 131
 box -108 -157 108 157
 use sky130_fd_pr__nfet_01v8_68AS9P  XMN19R_1
 timestamp 0
-transform 1 0 464 0 1 131
+transform 1 0 394 0 1 131
 box -108 -157 108 157
 use sky130_fd_pr__nfet_01v8_H9AJ9T  XMN20_1
 timestamp 0
-transform 1 0 820 0 1 231
+transform 1 0 750 0 1 231
 box -108 -257 108 257
 use sky130_fd_pr__nfet_01v8_9CZFHV  XMN23_1
 timestamp 0
-transform 1 0 1141 0 1 131
+transform 1 0 73 0 1 131
 box -73 -157 73 157
 use sky130_fd_pr__pfet_01v8_2Y6384  XMP18_1
 timestamp 0
-transform 1 0 158 0 1 2504
+transform 1 0 1256 0 1 3224
 box -194 -248 194 214
 use sky130_fd_pr__pfet_01v8_2Y6384  XMP18R_1
 timestamp 0
-transform 1 0 614 0 1 2504
+transform 1 0 800 0 1 3224
 box -194 -248 194 214
 use sky130_fd_pr__pfet_01v8_JYHUW4  XMP21_1
 timestamp 0
-transform 1 0 1020 0 1 2754
+transform 1 0 394 0 1 3474
 box -144 -498 144 464
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XMP22_1
 timestamp 0
-transform 1 0 1341 0 1 2554
+transform 1 0 73 0 1 3274
 box -109 -298 109 264
 << labels >>
-flabel metal2 2474 1358 2554 1438 0 FreeSans 320 0 0 0 vdd
+flabel metal2 2474 1598 2554 1678 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 2474 -960 2554 -880 0 FreeSans 320 0 0 0 vss
+flabel metal2 2474 -1440 2554 -1360 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 2474 3345 2554 3385 0 FreeSans 320 0 0 0 in
+flabel metal2 2474 4965 2554 5005 0 FreeSans 320 0 0 0 in
 port 3 nsew
-flabel metal2 2474 3525 2554 3565 0 FreeSans 320 0 0 0 ref
+flabel metal2 2474 4665 2554 4705 0 FreeSans 320 0 0 0 ref
 port 4 nsew
-flabel metal2 2474 3705 2554 3745 0 FreeSans 320 0 0 0 pb
+flabel metal2 2474 4365 2554 4405 0 FreeSans 320 0 0 0 pb
 port 5 nsew
-flabel metal2 2474 -720 2554 -680 0 FreeSans 320 0 0 0 out
+flabel metal2 2474 -180 2554 -140 0 FreeSans 320 0 0 0 out
 port 6 nsew
-flabel metal2 2474 -180 2554 -140 0 FreeSans 320 0 0 0 n1
-flabel metal2 2474 -360 2554 -320 0 FreeSans 320 0 0 0 r
-flabel metal2 2474 -540 2554 -500 0 FreeSans 320 0 0 0 n2
+flabel metal2 2474 -480 2554 -440 0 FreeSans 320 0 0 0 r
+flabel metal2 2474 -780 2554 -740 0 FreeSans 320 0 0 0 n2
+flabel metal2 2474 -1080 2554 -1040 0 FreeSans 320 0 0 0 n1
 << properties >>
-string hk_ports vdd 6.989999999999999 vss -4.6000000000000005 in 16.825 ref 17.724999999999998 pb 18.625 out -3.5000000000000004
+string hk_ports vdd 8.19 vss -7.0 in 24.924999999999997 ref 23.424999999999997 pb 21.924999999999997 out -0.8
 string hk_xb 12.77
 << end >>

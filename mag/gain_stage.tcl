@@ -1,10 +1,19 @@
 # gain_stage: NMOS row (p-tap strip) below, PMOS row (n-well, n-tap strip) above.
+# wider track pitch than the default 0.9: less coupling on d1/d2 (n1/n2), the slow nodes
+set ::HK_PITCH 1.5
 source [file join [file dirname [info script]] hk_lib.tcl]
 hk_read_netlist
 set CELL gain_stage
 hk_load $CELL
 set N {}; set P {}
-foreach d $::HK_DEVS($CELL) {
+# finger order: the high-impedance input side (MP18 on in, n1 = MP18/MN19 drains, MN20 gate) at
+# the right, next to the ports, so in/n1 tracks are short; output inverter at the far left
+set ord {}
+foreach nm {XMP22 XMP21 XMP18R XMP18 XMN23 XMN19R XMN20 XMN19} {
+    foreach d $::HK_DEVS($CELL) { if {[string equal -nocase [lindex $d 0] $nm]} {lappend ord $d} }
+}
+if {[llength $ord] != [llength $::HK_DEVS($CELL)]} {error "gain_stage device list changed"}
+foreach d $ord {
     set nm [lindex $d 0]
     if {[string match *pfet* [lindex $d 1]]} {
         set P [concat $P [hk_dev_fingers $CELL $nm P]]

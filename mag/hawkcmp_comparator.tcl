@@ -31,6 +31,8 @@ foreach i $insts {
     lassign $i n c conns
     if {$c eq "wilson_in" || $c eq "bias"} {lappend left $i} else {lappend right $i}
 }
+# right column: gain_stage first (bottom), diff_stage above it: d1/d2 short
+set right [lsort -command {apply {{a b} {expr {([lindex $a 1] eq "diff_stage") - ([lindex $b 1] eq "diff_stage")}}}} $right]
 set nets {}
 foreach i $insts { foreach n [lindex $i 2] { if {[lsearch $nets $n] < 0} {lappend nets $n} } }
 set XL 0.0

@@ -138,6 +138,16 @@ proc hk_mosgen {model w l} {
     set ::HK_GEN($key) $d
     return $d
 }
+# x extent of a row of fingers (as hk_row places them), to right-align a short row
+proc hk_row_width {fingers} {
+    set w 0.0
+    foreach f $fingers {
+        lassign $f model fw l
+        lassign [dict get [hk_mosgen $model $fw $l] diff] dx1 dy1 dx2 dy2
+        set w [expr {$w + ($dx2-$dx1) + $::HK_GAP}]
+    }
+    return [expr {$w - $::HK_GAP}]
+}
 proc hk_place {cell iname x y} {
     box 0um 0um 0um 0um
     getcell $cell child 0 0 parent [hk_g $x]um [hk_g $y]um
@@ -151,7 +161,7 @@ proc hk_load {cell} { set ::HK_CUR $cell; file delete -force $cell.mag; load $ce
 # bot: nets of bottom tracks (nearest first), top: nets of gate tracks (nearest first)
 # tap: {} or {p vss} / {n vdd}: tap strip placed as farthest bottom track.
 # returns dict with tracks (list of {net y}), x1 x2 (finger span), ylo yhi, fingers
-set ::HK_PITCH 0.9
+if {![info exists ::HK_PITCH]} {set ::HK_PITCH 0.9}
 set ::HK_GAP 0.7
 # dummies: 'poly' = dummy gate stripes (not devices, nothing to reconcile in LVS);
 # 'device' = tied-off transistors (need matching dummies in the schematic for LVS)
@@ -310,8 +320,8 @@ proc hk_finish {cell} {
 
 # y0 for a row stacked above a row whose top edge is prev_yhi
 proc hk_next_y0 {prev_yhi nbot {tap 0} {extra 0}} {
-    set y [expr {$prev_yhi + 0.4 + 0.3 + 0.6 + 0.9*($nbot-1) + 0.2 + $extra}]
-    if {$tap} {set y [expr {$y + 1.1}]}
+    set y [expr {$prev_yhi + 0.4 + 0.3 + 0.6 + $::HK_PITCH*($nbot-1) + 0.2 + $extra}]
+    if {$tap} {set y [expr {$y + $::HK_PITCH + 0.2}]}
     return $y
 }
 # fingers for one device of cell: {S G D} from the netlist, nf fingers of W/nf

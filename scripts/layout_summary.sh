@@ -23,6 +23,20 @@ echo "From the extracted netlist (scripts/pex_netcap.tcl): total C of every para
 echo "terminal on the net (R-network sub-nodes folded in, coupling counted in full; vss includes substrate)."
 echo "d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to the pair gates."; echo
 echo '```'; r pex_netcap.txt; echo '```'; echo
+echo "Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/ff):"
+echo "- before (labels only): d1 41.4, d2 52.8, n1 17.2, n2 26.4, y1 64.1, y2 65.7, tail 40.2, i1/i2 33.5 fF;"
+echo "  tpd 47.0 / 50.1 / 47.0 ns."
+echo "- narrow signal wiring (m2 0.2, m3 0.3), signal tracks trimmed to their leftmost tap: d1 34.6, d2 42.9,"
+echo "  n1 12.9, n2 18.0, y1 49.5, y2 50.5 fF; tpd 40.0 / 42.9 / 40.2 ns."
+echo "- diff_stage load row right-aligned, gain_stage input side (MP18/MN19/MN20) next to its ports, gain_stage"
+echo "  below diff_stage, track pitch 1.5 in diff/gain: table above; tpd 35.8 / 36.1 / 36.5 ns (C-only netlist"
+echo "  of the same layout: 27.6 / 28.0 / 28.6 ns)."
+echo "- sensitivity (schematic netlist plus one lumped C): +40 fF on d1 -> 31.6 ns, +17 fF n1 -> 17.7, +26 fF n2"
+echo "  -> 19.9, +50 fF d2, +40 fF tail, +19 fF r -> 12.8-12.9 (no effect), y/in/a of both Wilsons together +2.4 ns."
+echo "  d1 (about 0.45 ns/fF), then n1/n2 (about 0.28 ns/fF) set the delay."
+echo "- caveat: the R+C flow counts more C than the C-only one on the same layout (d1 26.8 vs 15.4 fF): extresist"
+echo "  moves coupling C to substrate and can keep the original node's C as well (Magic issue #550), so the"
+echo "  R+C figures are pessimistic."; echo
 echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
 echo; echo "\`make lef\` (Magic \`lef write -hide\`): pins are the metal3 port shapes at the top of the routing-channel"
 echo "columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins"

@@ -3,7 +3,9 @@
 # on the net, R-network sub-nodes <net>.tN/.nN folded into the net; coupling counted in full).
 # usage: pex_netcap.tcl netlist.spice  -> one line per net: name, flat name, total fF, largest parts
 # Nets: top-level name = the flat name Magic gives it (subcell label of the driving port).
-set nets {d1 xd.out d2 xd.outd n1 xg.n1 n2 xg.n2 y1 xd.inp y2 xd.inn tail xd.tail i1 i1 i2 i2}
+# net {flat names tried in order: R+C flat netlist (xd.out), C-only hierarchical (xd/out, xg/in)}
+set nets {d1 {xd.out xd/out xg/in xg.in} d2 {xd.outd xd/outd xg/ref xg.ref} n1 {xg.n1 xg/n1} n2 {xg.n2 xg/n2}
+    y1 {xd.inp xd/inp xw1/y xw1.y} y2 {xd.inn xd/inn xw2/y xw2.y} tail {xd.tail xd/tail} i1 i1 i2 i2}
 set f [open [lindex $argv 0]]; set lines [split [read $f] \n]; close $f
 proc val {v} {
     if {![regexp {^([0-9.eE+-]+)([a-zA-Z]*)} $v -> m u]} {error "bad value $v"}
@@ -35,7 +37,9 @@ foreach l $lines {
     }
 }
 puts [format "%-5s %-9s %8s  %s" net flat "C/fF" "largest parts (fF; vss includes substrate)"]
-foreach {n fl} $nets {
+foreach {n alts} $nets {
+    set fl [lindex $alts 0]
+    foreach a $alts { if {[dict exists $tot $a]} {set fl $a; break} }
     if {![dict exists $tot $fl]} { puts [format "%-5s %-9s %8s" $n $fl "n/a"]; continue }
     set ps [lsort -real -decreasing -stride 2 -index 1 [dict get $part $fl]]
     set s ""
