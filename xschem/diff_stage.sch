@@ -88,7 +88,7 @@ C {lab_pin.sym} 320 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MT
 L=2
-W=48
+W=56
 nf=8
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 130 0 0 {name=p_M1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=p_M1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2
 L=4
-W=2
+W=1
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=p_M4_S sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -100 0 0 {name=p_M4_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M3
 L=0.5
-W=8
+W=4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
