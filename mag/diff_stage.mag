@@ -3,294 +3,294 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 2506 8003 7248 8023
-rect 2430 7836 7508 8003
-rect 2188 5776 7508 7836
-rect -1360 -1800 7508 5776
+rect 2506 8203 7248 8223
+rect 2430 8036 7508 8203
+rect 2188 5976 7508 8036
+rect -1360 -1800 7508 5976
 rect -1320 -1820 6428 -1800
 << nwell >>
-rect 3448 4356 4620 6576
+rect 3448 4556 4620 6776
 << psubdiff >>
-rect -60 1655 4480 1698
-rect -60 1621 -20 1655
-rect 4440 1621 4480 1655
-rect -60 1578 4480 1621
+rect -60 1855 4480 1898
+rect -60 1821 -20 1855
+rect 4440 1821 4480 1855
+rect -60 1778 4480 1821
 rect -60 -483 5168 -440
 rect -60 -517 -20 -483
 rect 5128 -517 5168 -483
 rect -60 -560 5168 -517
 << nsubdiff >>
-rect 3588 4493 4480 4536
-rect 3588 4459 3628 4493
-rect 4440 4459 4480 4493
-rect 3588 4416 4480 4459
+rect 3588 4693 4480 4736
+rect 3588 4659 3628 4693
+rect 4440 4659 4480 4693
+rect 3588 4616 4480 4659
 << psubdiffcont >>
-rect -20 1621 4440 1655
+rect -20 1821 4440 1855
 rect -20 -517 5128 -483
 << nsubdiffcont >>
-rect 3628 4459 4440 4493
+rect 3628 4659 4440 4693
 << locali >>
-rect 3608 4493 4460 4510
-rect 3608 4459 3628 4493
-rect 4440 4459 4460 4493
-rect 3608 4442 4460 4459
-rect -40 1655 4460 1672
-rect -40 1621 -20 1655
-rect 4440 1621 4460 1655
-rect -40 1604 4460 1621
+rect 3608 4693 4460 4710
+rect 3608 4659 3628 4693
+rect 4440 4659 4460 4693
+rect 3608 4642 4460 4659
+rect -40 1855 4460 1872
+rect -40 1821 -20 1855
+rect 4440 1821 4460 1855
+rect -40 1804 4460 1821
 rect -40 -483 5148 -466
 rect -40 -517 -20 -483
 rect 5128 -517 5148 -483
 rect -40 -534 5148 -517
 << viali >>
-rect 3628 4459 4440 4493
-rect -20 1621 4440 1655
+rect 3628 4659 4440 4693
+rect -20 1821 4440 1855
 rect -20 -517 5128 -483
 << metal1 >>
-rect 3766 6749 3846 6763
-rect 3766 6723 3780 6749
-rect 3710 6697 3780 6723
-rect 3832 6723 3846 6749
-rect 4222 6749 4302 6763
-rect 4222 6723 4236 6749
-rect 3832 6697 3902 6723
-rect 3710 6553 3902 6697
-rect 4166 6697 4236 6723
-rect 4288 6723 4302 6749
-rect 5908 6749 5988 6763
-rect 4288 6697 4358 6723
-rect 4166 6553 4358 6697
-rect 5908 6697 5922 6749
-rect 5974 6697 5988 6749
-rect 3654 4516 3700 5276
-rect 3912 5156 3958 5276
-rect 3912 5142 3992 5156
-rect 3912 5090 3926 5142
-rect 3978 5090 3992 5142
-rect 3912 5076 3992 5090
-rect 4110 4516 4156 5276
-rect 4368 4856 4414 5276
-rect 5708 5142 5788 5156
-rect 5708 5090 5722 5142
-rect 5774 5090 5788 5142
-rect 4368 4842 4448 4856
-rect 4368 4790 4382 4842
-rect 4434 4790 4448 4842
-rect 4368 4776 4448 4790
-rect 3608 4502 4460 4516
-rect 3608 4493 3668 4502
-rect 3908 4493 4460 4502
-rect 3608 4459 3628 4493
-rect 4440 4459 4460 4493
-rect 3608 4450 3668 4459
-rect 3908 4450 4460 4459
-rect 3608 4436 4460 4450
-rect 118 4102 198 4116
-rect 118 4076 132 4102
-rect 62 4050 132 4076
-rect 184 4076 198 4102
-rect 4222 4102 4302 4116
-rect 4222 4076 4236 4102
-rect 184 4050 254 4076
-rect 62 3306 254 4050
-rect 4166 4050 4236 4076
-rect 4288 4076 4302 4102
-rect 5508 4102 5588 4116
-rect 4288 4050 4358 4076
-rect 1030 3802 1110 3816
-rect 1030 3776 1044 3802
-rect 974 3750 1044 3776
-rect 1096 3776 1110 3802
-rect 1486 3802 1566 3816
-rect 1486 3776 1500 3802
-rect 1096 3750 1166 3776
-rect 574 3502 654 3516
-rect 574 3476 588 3502
-rect 518 3450 588 3476
-rect 640 3476 654 3502
-rect 640 3450 710 3476
-rect 518 3306 710 3450
-rect 974 3306 1166 3750
-rect 1430 3750 1500 3776
-rect 1552 3776 1566 3802
-rect 2398 3802 2478 3816
-rect 2398 3776 2412 3802
-rect 1552 3750 1622 3776
-rect 1430 3306 1622 3750
-rect 2342 3750 2412 3776
-rect 2464 3776 2478 3802
-rect 3766 3802 3846 3816
-rect 3766 3776 3780 3802
-rect 2464 3750 2534 3776
-rect 1942 3502 2022 3516
-rect 1942 3476 1956 3502
-rect 1886 3450 1956 3476
-rect 2008 3476 2022 3502
-rect 2008 3450 2078 3476
-rect 1886 3306 2078 3450
-rect 2342 3306 2534 3750
-rect 3710 3750 3780 3776
-rect 3832 3776 3846 3802
-rect 3832 3750 3902 3776
-rect 2854 3502 2934 3516
-rect 2854 3476 2868 3502
-rect 2798 3450 2868 3476
-rect 2920 3476 2934 3502
-rect 3310 3502 3390 3516
-rect 3310 3476 3324 3502
-rect 2920 3450 2990 3476
-rect 2798 3306 2990 3450
-rect 3254 3450 3324 3476
-rect 3376 3476 3390 3502
-rect 3376 3450 3446 3476
-rect 3254 3306 3446 3450
-rect 3710 3306 3902 3750
-rect 4166 3306 4358 4050
-rect 5508 4050 5522 4102
-rect 5574 4050 5588 4102
-rect 6 1678 52 2738
-rect 264 1678 310 2738
-rect 462 2018 508 2738
-rect 720 2618 766 2738
-rect 720 2604 800 2618
-rect 720 2552 734 2604
-rect 786 2552 800 2604
-rect 720 2538 800 2552
-rect 918 2018 964 2738
-rect 1176 2318 1222 2738
-rect 1176 2304 1256 2318
-rect 1176 2252 1190 2304
-rect 1242 2252 1256 2304
-rect 1176 2238 1256 2252
-rect 1374 2018 1420 2738
-rect 1632 2318 1678 2738
-rect 1632 2304 1712 2318
-rect 1632 2252 1646 2304
-rect 1698 2252 1712 2304
-rect 1632 2238 1712 2252
-rect 1830 2018 1876 2738
-rect 2088 2618 2134 2738
-rect 2088 2604 2168 2618
-rect 2088 2552 2102 2604
-rect 2154 2552 2168 2604
-rect 2088 2538 2168 2552
-rect 2286 2018 2332 2738
-rect 2544 2318 2590 2738
-rect 2544 2304 2624 2318
-rect 2544 2252 2558 2304
-rect 2610 2252 2624 2304
-rect 2544 2238 2624 2252
-rect 2742 2018 2788 2738
-rect 3000 2618 3046 2738
-rect 3000 2604 3080 2618
-rect 3000 2552 3014 2604
-rect 3066 2552 3080 2604
-rect 3000 2538 3080 2552
-rect 3198 2018 3244 2738
-rect 3456 2618 3502 2738
-rect 3456 2604 3536 2618
-rect 3456 2552 3470 2604
-rect 3522 2552 3536 2604
-rect 3456 2538 3536 2552
-rect 3654 2018 3700 2738
-rect 3912 2318 3958 2738
-rect 3912 2304 3992 2318
-rect 3912 2252 3926 2304
-rect 3978 2252 3992 2304
-rect 3912 2238 3992 2252
-rect 428 2004 508 2018
-rect 428 1952 442 2004
-rect 494 1952 508 2004
-rect 428 1938 508 1952
-rect 884 2004 964 2018
-rect 884 1952 898 2004
-rect 950 1952 964 2004
-rect 884 1938 964 1952
-rect 1340 2004 1420 2018
-rect 1340 1952 1354 2004
-rect 1406 1952 1420 2004
-rect 1340 1938 1420 1952
-rect 1796 2004 1876 2018
-rect 1796 1952 1810 2004
-rect 1862 1952 1876 2004
-rect 1796 1938 1876 1952
-rect 2252 2004 2332 2018
-rect 2252 1952 2266 2004
-rect 2318 1952 2332 2004
-rect 2252 1938 2332 1952
-rect 2708 2004 2788 2018
-rect 2708 1952 2722 2004
-rect 2774 1952 2788 2004
-rect 2708 1938 2788 1952
-rect 3164 2004 3244 2018
-rect 3164 1952 3178 2004
-rect 3230 1952 3244 2004
-rect 3164 1938 3244 1952
-rect 3620 2004 3700 2018
-rect 3620 1952 3634 2004
-rect 3686 1952 3700 2004
-rect 3620 1938 3700 1952
-rect 4110 1678 4156 2738
-rect 4368 1678 4414 2738
-rect 5308 2004 5388 2018
-rect 5308 1952 5322 2004
-rect 5374 1952 5388 2004
-rect -40 1664 4460 1678
-rect -40 1655 20 1664
-rect 260 1655 4460 1664
-rect -40 1621 -20 1655
-rect 4440 1621 4460 1655
-rect -40 1612 20 1621
-rect 260 1612 4460 1621
-rect -40 1598 4460 1612
-rect 218 1464 298 1478
-rect 218 1438 232 1464
-rect 62 1412 232 1438
-rect 284 1438 298 1464
-rect 874 1464 954 1478
-rect 874 1438 888 1464
-rect 284 1412 454 1438
-rect 62 1268 454 1412
-rect 718 1412 888 1438
-rect 940 1438 954 1464
-rect 1530 1464 1610 1478
-rect 1530 1438 1544 1464
-rect 940 1412 1110 1438
-rect 718 1268 1110 1412
-rect 1374 1412 1544 1438
-rect 1596 1438 1610 1464
-rect 2186 1464 2266 1478
-rect 2186 1438 2200 1464
-rect 1596 1412 1766 1438
-rect 1374 1268 1766 1412
-rect 2030 1412 2200 1438
-rect 2252 1438 2266 1464
-rect 2842 1464 2922 1478
-rect 2842 1438 2856 1464
-rect 2252 1412 2422 1438
-rect 2030 1268 2422 1412
-rect 2686 1412 2856 1438
-rect 2908 1438 2922 1464
-rect 3498 1464 3578 1478
-rect 3498 1438 3512 1464
-rect 2908 1412 3078 1438
-rect 2686 1268 3078 1412
-rect 3342 1412 3512 1438
-rect 3564 1438 3578 1464
-rect 4154 1464 4234 1478
-rect 4154 1438 4168 1464
-rect 3564 1412 3734 1438
-rect 3342 1268 3734 1412
-rect 3998 1412 4168 1438
-rect 4220 1438 4234 1464
-rect 4810 1464 4890 1478
-rect 4810 1438 4824 1464
-rect 4220 1412 4390 1438
-rect 3998 1268 4390 1412
-rect 4654 1412 4824 1438
-rect 4876 1438 4890 1464
-rect 4876 1412 5046 1438
-rect 4654 1268 5046 1412
+rect 3766 6949 3846 6963
+rect 3766 6923 3780 6949
+rect 3710 6897 3780 6923
+rect 3832 6923 3846 6949
+rect 4222 6949 4302 6963
+rect 4222 6923 4236 6949
+rect 3832 6897 3902 6923
+rect 3710 6753 3902 6897
+rect 4166 6897 4236 6923
+rect 4288 6923 4302 6949
+rect 5908 6949 5988 6963
+rect 4288 6897 4358 6923
+rect 4166 6753 4358 6897
+rect 5908 6897 5922 6949
+rect 5974 6897 5988 6949
+rect 3654 4716 3700 5476
+rect 3912 5356 3958 5476
+rect 3912 5342 3992 5356
+rect 3912 5290 3926 5342
+rect 3978 5290 3992 5342
+rect 3912 5276 3992 5290
+rect 4110 4716 4156 5476
+rect 4368 5056 4414 5476
+rect 5708 5342 5788 5356
+rect 5708 5290 5722 5342
+rect 5774 5290 5788 5342
+rect 4368 5042 4448 5056
+rect 4368 4990 4382 5042
+rect 4434 4990 4448 5042
+rect 4368 4976 4448 4990
+rect 3608 4702 4460 4716
+rect 3608 4693 3668 4702
+rect 3908 4693 4460 4702
+rect 3608 4659 3628 4693
+rect 4440 4659 4460 4693
+rect 3608 4650 3668 4659
+rect 3908 4650 4460 4659
+rect 3608 4636 4460 4650
+rect 118 4302 198 4316
+rect 118 4276 132 4302
+rect 62 4250 132 4276
+rect 184 4276 198 4302
+rect 4222 4302 4302 4316
+rect 4222 4276 4236 4302
+rect 184 4250 254 4276
+rect 62 3506 254 4250
+rect 4166 4250 4236 4276
+rect 4288 4276 4302 4302
+rect 5508 4302 5588 4316
+rect 4288 4250 4358 4276
+rect 1030 4002 1110 4016
+rect 1030 3976 1044 4002
+rect 974 3950 1044 3976
+rect 1096 3976 1110 4002
+rect 1486 4002 1566 4016
+rect 1486 3976 1500 4002
+rect 1096 3950 1166 3976
+rect 574 3702 654 3716
+rect 574 3676 588 3702
+rect 518 3650 588 3676
+rect 640 3676 654 3702
+rect 640 3650 710 3676
+rect 518 3506 710 3650
+rect 974 3506 1166 3950
+rect 1430 3950 1500 3976
+rect 1552 3976 1566 4002
+rect 2398 4002 2478 4016
+rect 2398 3976 2412 4002
+rect 1552 3950 1622 3976
+rect 1430 3506 1622 3950
+rect 2342 3950 2412 3976
+rect 2464 3976 2478 4002
+rect 3766 4002 3846 4016
+rect 3766 3976 3780 4002
+rect 2464 3950 2534 3976
+rect 1942 3702 2022 3716
+rect 1942 3676 1956 3702
+rect 1886 3650 1956 3676
+rect 2008 3676 2022 3702
+rect 2008 3650 2078 3676
+rect 1886 3506 2078 3650
+rect 2342 3506 2534 3950
+rect 3710 3950 3780 3976
+rect 3832 3976 3846 4002
+rect 3832 3950 3902 3976
+rect 2854 3702 2934 3716
+rect 2854 3676 2868 3702
+rect 2798 3650 2868 3676
+rect 2920 3676 2934 3702
+rect 3310 3702 3390 3716
+rect 3310 3676 3324 3702
+rect 2920 3650 2990 3676
+rect 2798 3506 2990 3650
+rect 3254 3650 3324 3676
+rect 3376 3676 3390 3702
+rect 3376 3650 3446 3676
+rect 3254 3506 3446 3650
+rect 3710 3506 3902 3950
+rect 4166 3506 4358 4250
+rect 5508 4250 5522 4302
+rect 5574 4250 5588 4302
+rect 6 1878 52 2938
+rect 264 1878 310 2938
+rect 462 2218 508 2938
+rect 720 2818 766 2938
+rect 720 2804 800 2818
+rect 720 2752 734 2804
+rect 786 2752 800 2804
+rect 720 2738 800 2752
+rect 918 2218 964 2938
+rect 1176 2518 1222 2938
+rect 1176 2504 1256 2518
+rect 1176 2452 1190 2504
+rect 1242 2452 1256 2504
+rect 1176 2438 1256 2452
+rect 1374 2218 1420 2938
+rect 1632 2518 1678 2938
+rect 1632 2504 1712 2518
+rect 1632 2452 1646 2504
+rect 1698 2452 1712 2504
+rect 1632 2438 1712 2452
+rect 1830 2218 1876 2938
+rect 2088 2818 2134 2938
+rect 2088 2804 2168 2818
+rect 2088 2752 2102 2804
+rect 2154 2752 2168 2804
+rect 2088 2738 2168 2752
+rect 2286 2218 2332 2938
+rect 2544 2518 2590 2938
+rect 2544 2504 2624 2518
+rect 2544 2452 2558 2504
+rect 2610 2452 2624 2504
+rect 2544 2438 2624 2452
+rect 2742 2218 2788 2938
+rect 3000 2818 3046 2938
+rect 3000 2804 3080 2818
+rect 3000 2752 3014 2804
+rect 3066 2752 3080 2804
+rect 3000 2738 3080 2752
+rect 3198 2218 3244 2938
+rect 3456 2818 3502 2938
+rect 3456 2804 3536 2818
+rect 3456 2752 3470 2804
+rect 3522 2752 3536 2804
+rect 3456 2738 3536 2752
+rect 3654 2218 3700 2938
+rect 3912 2518 3958 2938
+rect 3912 2504 3992 2518
+rect 3912 2452 3926 2504
+rect 3978 2452 3992 2504
+rect 3912 2438 3992 2452
+rect 428 2204 508 2218
+rect 428 2152 442 2204
+rect 494 2152 508 2204
+rect 428 2138 508 2152
+rect 884 2204 964 2218
+rect 884 2152 898 2204
+rect 950 2152 964 2204
+rect 884 2138 964 2152
+rect 1340 2204 1420 2218
+rect 1340 2152 1354 2204
+rect 1406 2152 1420 2204
+rect 1340 2138 1420 2152
+rect 1796 2204 1876 2218
+rect 1796 2152 1810 2204
+rect 1862 2152 1876 2204
+rect 1796 2138 1876 2152
+rect 2252 2204 2332 2218
+rect 2252 2152 2266 2204
+rect 2318 2152 2332 2204
+rect 2252 2138 2332 2152
+rect 2708 2204 2788 2218
+rect 2708 2152 2722 2204
+rect 2774 2152 2788 2204
+rect 2708 2138 2788 2152
+rect 3164 2204 3244 2218
+rect 3164 2152 3178 2204
+rect 3230 2152 3244 2204
+rect 3164 2138 3244 2152
+rect 3620 2204 3700 2218
+rect 3620 2152 3634 2204
+rect 3686 2152 3700 2204
+rect 3620 2138 3700 2152
+rect 4110 1878 4156 2938
+rect 4368 1878 4414 2938
+rect 5308 2204 5388 2218
+rect 5308 2152 5322 2204
+rect 5374 2152 5388 2204
+rect -40 1864 4460 1878
+rect -40 1855 20 1864
+rect 260 1855 4460 1864
+rect -40 1821 -20 1855
+rect 4440 1821 4460 1855
+rect -40 1812 20 1821
+rect 260 1812 4460 1821
+rect -40 1798 4460 1812
+rect 218 1664 298 1678
+rect 218 1638 232 1664
+rect 62 1612 232 1638
+rect 284 1638 298 1664
+rect 874 1664 954 1678
+rect 874 1638 888 1664
+rect 284 1612 454 1638
+rect 62 1468 454 1612
+rect 718 1612 888 1638
+rect 940 1638 954 1664
+rect 1530 1664 1610 1678
+rect 1530 1638 1544 1664
+rect 940 1612 1110 1638
+rect 718 1468 1110 1612
+rect 1374 1612 1544 1638
+rect 1596 1638 1610 1664
+rect 2186 1664 2266 1678
+rect 2186 1638 2200 1664
+rect 1596 1612 1766 1638
+rect 1374 1468 1766 1612
+rect 2030 1612 2200 1638
+rect 2252 1638 2266 1664
+rect 2842 1664 2922 1678
+rect 2842 1638 2856 1664
+rect 2252 1612 2422 1638
+rect 2030 1468 2422 1612
+rect 2686 1612 2856 1638
+rect 2908 1638 2922 1664
+rect 3498 1664 3578 1678
+rect 3498 1638 3512 1664
+rect 2908 1612 3078 1638
+rect 2686 1468 3078 1612
+rect 3342 1612 3512 1638
+rect 3564 1638 3578 1664
+rect 4154 1664 4234 1678
+rect 4154 1638 4168 1664
+rect 3564 1612 3734 1638
+rect 3342 1468 3734 1612
+rect 3998 1612 4168 1638
+rect 4220 1638 4234 1664
+rect 4810 1664 4890 1678
+rect 4810 1638 4824 1664
+rect 4220 1612 4390 1638
+rect 3998 1468 4390 1612
+rect 4654 1612 4824 1638
+rect 4876 1638 4890 1664
+rect 4876 1612 5046 1638
+rect 4654 1468 5046 1612
 rect 6 -460 52 0
 rect 464 -120 510 0
 rect 464 -134 544 -120
@@ -339,24 +339,24 @@ rect 5056 -134 5136 -120
 rect 5056 -186 5070 -134
 rect 5122 -186 5136 -134
 rect 5056 -200 5136 -186
-rect 5308 -134 5388 1952
+rect 5308 -134 5388 2152
 rect 5308 -186 5322 -134
 rect 5374 -186 5388 -134
 rect 5308 -200 5388 -186
-rect 5508 1664 5588 4050
-rect 5708 2604 5788 5090
-rect 5708 2552 5722 2604
-rect 5774 2552 5788 2604
-rect 5708 2538 5788 2552
-rect 5908 4842 5988 6697
-rect 5908 4790 5922 4842
-rect 5974 4790 5988 4842
-rect 5908 2304 5988 4790
-rect 5908 2252 5922 2304
-rect 5974 2252 5988 2304
-rect 5908 2238 5988 2252
-rect 5508 1612 5522 1664
-rect 5574 1612 5588 1664
+rect 5508 1864 5588 4250
+rect 5708 2804 5788 5290
+rect 5708 2752 5722 2804
+rect 5774 2752 5788 2804
+rect 5708 2738 5788 2752
+rect 5908 5042 5988 6897
+rect 5908 4990 5922 5042
+rect 5974 4990 5988 5042
+rect 5908 2504 5988 4990
+rect 5908 2452 5922 2504
+rect 5974 2452 5988 2504
+rect 5908 2438 5988 2452
+rect 5508 1812 5522 1864
+rect 5574 1812 5588 1864
 rect -40 -474 5148 -460
 rect -40 -483 20 -474
 rect 260 -483 5148 -474
@@ -365,59 +365,59 @@ rect 5128 -517 5148 -483
 rect -40 -526 20 -517
 rect 260 -526 5148 -517
 rect -40 -540 5148 -526
-rect 5508 -474 5588 1612
+rect 5508 -474 5588 1812
 rect 5508 -526 5522 -474
 rect 5574 -526 5588 -474
 rect 5508 -540 5588 -526
 << via1 >>
-rect 3780 6697 3832 6749
-rect 4236 6697 4288 6749
-rect 5922 6697 5974 6749
-rect 3926 5090 3978 5142
-rect 5722 5090 5774 5142
-rect 4382 4790 4434 4842
-rect 3668 4493 3908 4502
-rect 3668 4459 3908 4493
-rect 3668 4450 3908 4459
-rect 132 4050 184 4102
-rect 4236 4050 4288 4102
-rect 1044 3750 1096 3802
-rect 588 3450 640 3502
-rect 1500 3750 1552 3802
-rect 2412 3750 2464 3802
-rect 1956 3450 2008 3502
-rect 3780 3750 3832 3802
-rect 2868 3450 2920 3502
-rect 3324 3450 3376 3502
-rect 5522 4050 5574 4102
-rect 734 2552 786 2604
-rect 1190 2252 1242 2304
-rect 1646 2252 1698 2304
-rect 2102 2552 2154 2604
-rect 2558 2252 2610 2304
-rect 3014 2552 3066 2604
-rect 3470 2552 3522 2604
-rect 3926 2252 3978 2304
-rect 442 1952 494 2004
-rect 898 1952 950 2004
-rect 1354 1952 1406 2004
-rect 1810 1952 1862 2004
-rect 2266 1952 2318 2004
-rect 2722 1952 2774 2004
-rect 3178 1952 3230 2004
-rect 3634 1952 3686 2004
-rect 5322 1952 5374 2004
-rect 20 1655 260 1664
-rect 20 1621 260 1655
-rect 20 1612 260 1621
-rect 232 1412 284 1464
-rect 888 1412 940 1464
-rect 1544 1412 1596 1464
-rect 2200 1412 2252 1464
-rect 2856 1412 2908 1464
-rect 3512 1412 3564 1464
-rect 4168 1412 4220 1464
-rect 4824 1412 4876 1464
+rect 3780 6897 3832 6949
+rect 4236 6897 4288 6949
+rect 5922 6897 5974 6949
+rect 3926 5290 3978 5342
+rect 5722 5290 5774 5342
+rect 4382 4990 4434 5042
+rect 3668 4693 3908 4702
+rect 3668 4659 3908 4693
+rect 3668 4650 3908 4659
+rect 132 4250 184 4302
+rect 4236 4250 4288 4302
+rect 1044 3950 1096 4002
+rect 588 3650 640 3702
+rect 1500 3950 1552 4002
+rect 2412 3950 2464 4002
+rect 1956 3650 2008 3702
+rect 3780 3950 3832 4002
+rect 2868 3650 2920 3702
+rect 3324 3650 3376 3702
+rect 5522 4250 5574 4302
+rect 734 2752 786 2804
+rect 1190 2452 1242 2504
+rect 1646 2452 1698 2504
+rect 2102 2752 2154 2804
+rect 2558 2452 2610 2504
+rect 3014 2752 3066 2804
+rect 3470 2752 3522 2804
+rect 3926 2452 3978 2504
+rect 442 2152 494 2204
+rect 898 2152 950 2204
+rect 1354 2152 1406 2204
+rect 1810 2152 1862 2204
+rect 2266 2152 2318 2204
+rect 2722 2152 2774 2204
+rect 3178 2152 3230 2204
+rect 3634 2152 3686 2204
+rect 5322 2152 5374 2204
+rect 20 1855 260 1864
+rect 20 1821 260 1855
+rect 20 1812 260 1821
+rect 232 1612 284 1664
+rect 888 1612 940 1664
+rect 1544 1612 1596 1664
+rect 2200 1612 2252 1664
+rect 2856 1612 2908 1664
+rect 3512 1612 3564 1664
+rect 4168 1612 4220 1664
+rect 4824 1612 4876 1664
 rect 478 -186 530 -134
 rect 1134 -186 1186 -134
 rect 1790 -186 1842 -134
@@ -427,331 +427,331 @@ rect 3758 -186 3810 -134
 rect 4414 -186 4466 -134
 rect 5070 -186 5122 -134
 rect 5322 -186 5374 -134
-rect 5722 2552 5774 2604
-rect 5922 4790 5974 4842
-rect 5922 2252 5974 2304
-rect 5522 1612 5574 1664
+rect 5722 2752 5774 2804
+rect 5922 4990 5974 5042
+rect 5922 2452 5974 2504
+rect 5522 1812 5574 1864
 rect 20 -483 260 -474
 rect 20 -517 260 -483
 rect 20 -526 260 -517
 rect 5522 -526 5574 -474
 << metal2 >>
-rect 3766 6749 3846 6763
-rect 3766 6743 3780 6749
-rect 3690 6703 3780 6743
-rect 3766 6697 3780 6703
-rect 3832 6743 3846 6749
-rect 4222 6749 4302 6763
-rect 4222 6743 4236 6749
-rect 3832 6703 4236 6743
-rect 3832 6697 3846 6703
-rect 3766 6683 3846 6697
-rect 4222 6697 4236 6703
-rect 4288 6743 4302 6749
-rect 5908 6749 5988 6763
-rect 5908 6743 5922 6749
-rect 4288 6703 5922 6743
-rect 4288 6697 4302 6703
-rect 4222 6683 4302 6697
-rect 5908 6697 5922 6703
-rect 5974 6743 5988 6749
-rect 5974 6703 6248 6743
-rect 5974 6697 5988 6703
-rect 5908 6683 5988 6697
-rect 3912 5142 3992 5156
-rect 3912 5136 3926 5142
-rect 3892 5096 3926 5136
-rect 3912 5090 3926 5096
-rect 3978 5136 3992 5142
-rect 5708 5142 5788 5156
-rect 5708 5136 5722 5142
-rect 3978 5096 5722 5136
-rect 3978 5090 3992 5096
-rect 3912 5076 3992 5090
-rect 5708 5090 5722 5096
-rect 5774 5136 5788 5142
-rect 5774 5096 6248 5136
-rect 5774 5090 5788 5096
-rect 5708 5076 5788 5090
-rect 4368 4842 4448 4856
-rect 4368 4836 4382 4842
-rect 4348 4796 4382 4836
-rect 4368 4790 4382 4796
-rect 4434 4836 4448 4842
-rect 5908 4842 5988 4856
-rect 5908 4836 5922 4842
-rect 4434 4796 5922 4836
-rect 4434 4790 4448 4796
-rect 4368 4776 4448 4790
-rect 5908 4790 5922 4796
-rect 5974 4836 5988 4842
-rect 5974 4796 6248 4836
-rect 5974 4790 5988 4796
-rect 5908 4776 5988 4790
-rect -100 4502 6248 4516
-rect -100 4450 3668 4502
-rect 3908 4450 6248 4502
-rect -100 4436 6248 4450
-rect -100 4102 6248 4116
-rect -100 4050 132 4102
-rect 184 4050 4236 4102
-rect 4288 4050 5522 4102
-rect 5574 4050 6248 4102
-rect -100 4036 6248 4050
-rect 1030 3802 1110 3816
-rect 1030 3796 1044 3802
-rect 954 3756 1044 3796
-rect 1030 3750 1044 3756
-rect 1096 3796 1110 3802
-rect 1486 3802 1566 3816
-rect 1486 3796 1500 3802
-rect 1096 3756 1500 3796
-rect 1096 3750 1110 3756
-rect 1030 3736 1110 3750
-rect 1486 3750 1500 3756
-rect 1552 3796 1566 3802
-rect 2398 3802 2478 3816
-rect 2398 3796 2412 3802
-rect 1552 3756 2412 3796
-rect 1552 3750 1566 3756
-rect 1486 3736 1566 3750
-rect 2398 3750 2412 3756
-rect 2464 3796 2478 3802
-rect 3766 3802 3846 3816
-rect 3766 3796 3780 3802
-rect 2464 3756 3780 3796
-rect 2464 3750 2478 3756
-rect 2398 3736 2478 3750
-rect 3766 3750 3780 3756
-rect 3832 3796 3846 3802
-rect 3832 3756 6248 3796
-rect 3832 3750 3846 3756
-rect 3766 3736 3846 3750
-rect 574 3502 654 3516
-rect 574 3496 588 3502
-rect 498 3456 588 3496
-rect 574 3450 588 3456
-rect 640 3496 654 3502
-rect 1942 3502 2022 3516
-rect 1942 3496 1956 3502
-rect 640 3456 1956 3496
-rect 640 3450 654 3456
-rect 574 3436 654 3450
-rect 1942 3450 1956 3456
-rect 2008 3496 2022 3502
-rect 2854 3502 2934 3516
-rect 2854 3496 2868 3502
-rect 2008 3456 2868 3496
-rect 2008 3450 2022 3456
-rect 1942 3436 2022 3450
-rect 2854 3450 2868 3456
-rect 2920 3496 2934 3502
-rect 3310 3502 3390 3516
-rect 3310 3496 3324 3502
-rect 2920 3456 3324 3496
-rect 2920 3450 2934 3456
-rect 2854 3436 2934 3450
-rect 3310 3450 3324 3456
-rect 3376 3496 3390 3502
-rect 3376 3456 6248 3496
-rect 3376 3450 3390 3456
-rect 3310 3436 3390 3450
-rect 720 2604 800 2618
-rect 720 2598 734 2604
-rect 700 2558 734 2598
-rect 720 2552 734 2558
-rect 786 2598 800 2604
-rect 2088 2604 2168 2618
-rect 2088 2598 2102 2604
-rect 786 2558 2102 2598
-rect 786 2552 800 2558
-rect 720 2538 800 2552
-rect 2088 2552 2102 2558
-rect 2154 2598 2168 2604
-rect 3000 2604 3080 2618
-rect 3000 2598 3014 2604
-rect 2154 2558 3014 2598
-rect 2154 2552 2168 2558
-rect 2088 2538 2168 2552
-rect 3000 2552 3014 2558
-rect 3066 2598 3080 2604
-rect 3456 2604 3536 2618
-rect 3456 2598 3470 2604
-rect 3066 2558 3470 2598
-rect 3066 2552 3080 2558
-rect 3000 2538 3080 2552
-rect 3456 2552 3470 2558
-rect 3522 2598 3536 2604
-rect 5708 2604 5788 2618
-rect 5708 2598 5722 2604
-rect 3522 2558 5722 2598
-rect 3522 2552 3536 2558
-rect 3456 2538 3536 2552
-rect 5708 2552 5722 2558
-rect 5774 2598 5788 2604
-rect 5774 2558 6248 2598
-rect 5774 2552 5788 2558
-rect 5708 2538 5788 2552
-rect 1176 2304 1256 2318
-rect 1176 2298 1190 2304
-rect 1156 2258 1190 2298
-rect 1176 2252 1190 2258
-rect 1242 2298 1256 2304
-rect 1632 2304 1712 2318
-rect 1632 2298 1646 2304
-rect 1242 2258 1646 2298
-rect 1242 2252 1256 2258
-rect 1176 2238 1256 2252
-rect 1632 2252 1646 2258
-rect 1698 2298 1712 2304
-rect 2544 2304 2624 2318
-rect 2544 2298 2558 2304
-rect 1698 2258 2558 2298
-rect 1698 2252 1712 2258
-rect 1632 2238 1712 2252
-rect 2544 2252 2558 2258
-rect 2610 2298 2624 2304
-rect 3912 2304 3992 2318
-rect 3912 2298 3926 2304
-rect 2610 2258 3926 2298
-rect 2610 2252 2624 2258
-rect 2544 2238 2624 2252
-rect 3912 2252 3926 2258
-rect 3978 2298 3992 2304
-rect 5908 2304 5988 2318
-rect 5908 2298 5922 2304
-rect 3978 2258 5922 2298
-rect 3978 2252 3992 2258
-rect 3912 2238 3992 2252
-rect 5908 2252 5922 2258
-rect 5974 2298 5988 2304
-rect 5974 2258 6248 2298
-rect 5974 2252 5988 2258
-rect 5908 2238 5988 2252
-rect 428 2004 508 2018
-rect 428 1952 442 2004
-rect 494 1998 508 2004
-rect 884 2004 964 2018
-rect 884 1998 898 2004
-rect 494 1958 898 1998
-rect 494 1952 508 1958
-rect 428 1938 508 1952
-rect 884 1952 898 1958
-rect 950 1998 964 2004
-rect 1340 2004 1420 2018
-rect 1340 1998 1354 2004
-rect 950 1958 1354 1998
-rect 950 1952 964 1958
-rect 884 1938 964 1952
-rect 1340 1952 1354 1958
-rect 1406 1998 1420 2004
-rect 1796 2004 1876 2018
-rect 1796 1998 1810 2004
-rect 1406 1958 1810 1998
-rect 1406 1952 1420 1958
-rect 1340 1938 1420 1952
-rect 1796 1952 1810 1958
-rect 1862 1998 1876 2004
-rect 2252 2004 2332 2018
-rect 2252 1998 2266 2004
-rect 1862 1958 2266 1998
-rect 1862 1952 1876 1958
-rect 1796 1938 1876 1952
-rect 2252 1952 2266 1958
-rect 2318 1998 2332 2004
-rect 2708 2004 2788 2018
-rect 2708 1998 2722 2004
-rect 2318 1958 2722 1998
-rect 2318 1952 2332 1958
-rect 2252 1938 2332 1952
-rect 2708 1952 2722 1958
-rect 2774 1998 2788 2004
-rect 3164 2004 3244 2018
-rect 3164 1998 3178 2004
-rect 2774 1958 3178 1998
-rect 2774 1952 2788 1958
-rect 2708 1938 2788 1952
-rect 3164 1952 3178 1958
-rect 3230 1998 3244 2004
-rect 3620 2004 3700 2018
-rect 3620 1998 3634 2004
-rect 3230 1958 3634 1998
-rect 3230 1952 3244 1958
-rect 3164 1938 3244 1952
-rect 3620 1952 3634 1958
-rect 3686 1998 3700 2004
-rect 5308 2004 5388 2018
-rect 5308 1998 5322 2004
-rect 3686 1958 5322 1998
-rect 3686 1952 3700 1958
-rect 3620 1938 3700 1952
-rect 5308 1952 5322 1958
-rect 5374 1998 5388 2004
-rect 5374 1958 6248 1998
-rect 5374 1952 5388 1958
-rect 5308 1938 5388 1952
-rect -100 1664 6248 1678
-rect -100 1612 20 1664
-rect 260 1612 5522 1664
-rect 5574 1612 6248 1664
-rect -100 1598 6248 1612
-rect 218 1464 298 1478
-rect 218 1458 232 1464
-rect 42 1418 232 1458
-rect 218 1412 232 1418
-rect 284 1458 298 1464
-rect 874 1464 954 1478
-rect 874 1458 888 1464
-rect 284 1418 888 1458
-rect 284 1412 298 1418
-rect 218 1398 298 1412
-rect 874 1412 888 1418
-rect 940 1458 954 1464
-rect 1530 1464 1610 1478
-rect 1530 1458 1544 1464
-rect 940 1418 1544 1458
-rect 940 1412 954 1418
-rect 874 1398 954 1412
-rect 1530 1412 1544 1418
-rect 1596 1458 1610 1464
-rect 2186 1464 2266 1478
-rect 2186 1458 2200 1464
-rect 1596 1418 2200 1458
-rect 1596 1412 1610 1418
-rect 1530 1398 1610 1412
-rect 2186 1412 2200 1418
-rect 2252 1458 2266 1464
-rect 2842 1464 2922 1478
-rect 2842 1458 2856 1464
-rect 2252 1418 2856 1458
-rect 2252 1412 2266 1418
-rect 2186 1398 2266 1412
-rect 2842 1412 2856 1418
-rect 2908 1458 2922 1464
-rect 3498 1464 3578 1478
-rect 3498 1458 3512 1464
-rect 2908 1418 3512 1458
-rect 2908 1412 2922 1418
-rect 2842 1398 2922 1412
-rect 3498 1412 3512 1418
-rect 3564 1458 3578 1464
-rect 4154 1464 4234 1478
-rect 4154 1458 4168 1464
-rect 3564 1418 4168 1458
-rect 3564 1412 3578 1418
-rect 3498 1398 3578 1412
-rect 4154 1412 4168 1418
-rect 4220 1458 4234 1464
-rect 4810 1464 4890 1478
-rect 4810 1458 4824 1464
-rect 4220 1418 4824 1458
-rect 4220 1412 4234 1418
-rect 4154 1398 4234 1412
-rect 4810 1412 4824 1418
-rect 4876 1458 4890 1464
-rect 4876 1418 6248 1458
-rect 4876 1412 4890 1418
-rect 4810 1398 4890 1412
+rect 3766 6949 3846 6963
+rect 3766 6943 3780 6949
+rect 3690 6903 3780 6943
+rect 3766 6897 3780 6903
+rect 3832 6943 3846 6949
+rect 4222 6949 4302 6963
+rect 4222 6943 4236 6949
+rect 3832 6903 4236 6943
+rect 3832 6897 3846 6903
+rect 3766 6883 3846 6897
+rect 4222 6897 4236 6903
+rect 4288 6943 4302 6949
+rect 5908 6949 5988 6963
+rect 5908 6943 5922 6949
+rect 4288 6903 5922 6943
+rect 4288 6897 4302 6903
+rect 4222 6883 4302 6897
+rect 5908 6897 5922 6903
+rect 5974 6943 5988 6949
+rect 5974 6903 6248 6943
+rect 5974 6897 5988 6903
+rect 5908 6883 5988 6897
+rect 3912 5342 3992 5356
+rect 3912 5336 3926 5342
+rect 3892 5296 3926 5336
+rect 3912 5290 3926 5296
+rect 3978 5336 3992 5342
+rect 5708 5342 5788 5356
+rect 5708 5336 5722 5342
+rect 3978 5296 5722 5336
+rect 3978 5290 3992 5296
+rect 3912 5276 3992 5290
+rect 5708 5290 5722 5296
+rect 5774 5336 5788 5342
+rect 5774 5296 6248 5336
+rect 5774 5290 5788 5296
+rect 5708 5276 5788 5290
+rect 4368 5042 4448 5056
+rect 4368 5036 4382 5042
+rect 4348 4996 4382 5036
+rect 4368 4990 4382 4996
+rect 4434 5036 4448 5042
+rect 5908 5042 5988 5056
+rect 5908 5036 5922 5042
+rect 4434 4996 5922 5036
+rect 4434 4990 4448 4996
+rect 4368 4976 4448 4990
+rect 5908 4990 5922 4996
+rect 5974 5036 5988 5042
+rect 5974 4996 6248 5036
+rect 5974 4990 5988 4996
+rect 5908 4976 5988 4990
+rect -100 4702 6248 4716
+rect -100 4650 3668 4702
+rect 3908 4650 6248 4702
+rect -100 4636 6248 4650
+rect -100 4302 6248 4316
+rect -100 4250 132 4302
+rect 184 4250 4236 4302
+rect 4288 4250 5522 4302
+rect 5574 4250 6248 4302
+rect -100 4236 6248 4250
+rect 1030 4002 1110 4016
+rect 1030 3996 1044 4002
+rect 954 3956 1044 3996
+rect 1030 3950 1044 3956
+rect 1096 3996 1110 4002
+rect 1486 4002 1566 4016
+rect 1486 3996 1500 4002
+rect 1096 3956 1500 3996
+rect 1096 3950 1110 3956
+rect 1030 3936 1110 3950
+rect 1486 3950 1500 3956
+rect 1552 3996 1566 4002
+rect 2398 4002 2478 4016
+rect 2398 3996 2412 4002
+rect 1552 3956 2412 3996
+rect 1552 3950 1566 3956
+rect 1486 3936 1566 3950
+rect 2398 3950 2412 3956
+rect 2464 3996 2478 4002
+rect 3766 4002 3846 4016
+rect 3766 3996 3780 4002
+rect 2464 3956 3780 3996
+rect 2464 3950 2478 3956
+rect 2398 3936 2478 3950
+rect 3766 3950 3780 3956
+rect 3832 3996 3846 4002
+rect 3832 3956 6248 3996
+rect 3832 3950 3846 3956
+rect 3766 3936 3846 3950
+rect 574 3702 654 3716
+rect 574 3696 588 3702
+rect 498 3656 588 3696
+rect 574 3650 588 3656
+rect 640 3696 654 3702
+rect 1942 3702 2022 3716
+rect 1942 3696 1956 3702
+rect 640 3656 1956 3696
+rect 640 3650 654 3656
+rect 574 3636 654 3650
+rect 1942 3650 1956 3656
+rect 2008 3696 2022 3702
+rect 2854 3702 2934 3716
+rect 2854 3696 2868 3702
+rect 2008 3656 2868 3696
+rect 2008 3650 2022 3656
+rect 1942 3636 2022 3650
+rect 2854 3650 2868 3656
+rect 2920 3696 2934 3702
+rect 3310 3702 3390 3716
+rect 3310 3696 3324 3702
+rect 2920 3656 3324 3696
+rect 2920 3650 2934 3656
+rect 2854 3636 2934 3650
+rect 3310 3650 3324 3656
+rect 3376 3696 3390 3702
+rect 3376 3656 6248 3696
+rect 3376 3650 3390 3656
+rect 3310 3636 3390 3650
+rect 720 2804 800 2818
+rect 720 2798 734 2804
+rect 700 2758 734 2798
+rect 720 2752 734 2758
+rect 786 2798 800 2804
+rect 2088 2804 2168 2818
+rect 2088 2798 2102 2804
+rect 786 2758 2102 2798
+rect 786 2752 800 2758
+rect 720 2738 800 2752
+rect 2088 2752 2102 2758
+rect 2154 2798 2168 2804
+rect 3000 2804 3080 2818
+rect 3000 2798 3014 2804
+rect 2154 2758 3014 2798
+rect 2154 2752 2168 2758
+rect 2088 2738 2168 2752
+rect 3000 2752 3014 2758
+rect 3066 2798 3080 2804
+rect 3456 2804 3536 2818
+rect 3456 2798 3470 2804
+rect 3066 2758 3470 2798
+rect 3066 2752 3080 2758
+rect 3000 2738 3080 2752
+rect 3456 2752 3470 2758
+rect 3522 2798 3536 2804
+rect 5708 2804 5788 2818
+rect 5708 2798 5722 2804
+rect 3522 2758 5722 2798
+rect 3522 2752 3536 2758
+rect 3456 2738 3536 2752
+rect 5708 2752 5722 2758
+rect 5774 2798 5788 2804
+rect 5774 2758 6248 2798
+rect 5774 2752 5788 2758
+rect 5708 2738 5788 2752
+rect 1176 2504 1256 2518
+rect 1176 2498 1190 2504
+rect 1156 2458 1190 2498
+rect 1176 2452 1190 2458
+rect 1242 2498 1256 2504
+rect 1632 2504 1712 2518
+rect 1632 2498 1646 2504
+rect 1242 2458 1646 2498
+rect 1242 2452 1256 2458
+rect 1176 2438 1256 2452
+rect 1632 2452 1646 2458
+rect 1698 2498 1712 2504
+rect 2544 2504 2624 2518
+rect 2544 2498 2558 2504
+rect 1698 2458 2558 2498
+rect 1698 2452 1712 2458
+rect 1632 2438 1712 2452
+rect 2544 2452 2558 2458
+rect 2610 2498 2624 2504
+rect 3912 2504 3992 2518
+rect 3912 2498 3926 2504
+rect 2610 2458 3926 2498
+rect 2610 2452 2624 2458
+rect 2544 2438 2624 2452
+rect 3912 2452 3926 2458
+rect 3978 2498 3992 2504
+rect 5908 2504 5988 2518
+rect 5908 2498 5922 2504
+rect 3978 2458 5922 2498
+rect 3978 2452 3992 2458
+rect 3912 2438 3992 2452
+rect 5908 2452 5922 2458
+rect 5974 2498 5988 2504
+rect 5974 2458 6248 2498
+rect 5974 2452 5988 2458
+rect 5908 2438 5988 2452
+rect 428 2204 508 2218
+rect 428 2152 442 2204
+rect 494 2198 508 2204
+rect 884 2204 964 2218
+rect 884 2198 898 2204
+rect 494 2158 898 2198
+rect 494 2152 508 2158
+rect 428 2138 508 2152
+rect 884 2152 898 2158
+rect 950 2198 964 2204
+rect 1340 2204 1420 2218
+rect 1340 2198 1354 2204
+rect 950 2158 1354 2198
+rect 950 2152 964 2158
+rect 884 2138 964 2152
+rect 1340 2152 1354 2158
+rect 1406 2198 1420 2204
+rect 1796 2204 1876 2218
+rect 1796 2198 1810 2204
+rect 1406 2158 1810 2198
+rect 1406 2152 1420 2158
+rect 1340 2138 1420 2152
+rect 1796 2152 1810 2158
+rect 1862 2198 1876 2204
+rect 2252 2204 2332 2218
+rect 2252 2198 2266 2204
+rect 1862 2158 2266 2198
+rect 1862 2152 1876 2158
+rect 1796 2138 1876 2152
+rect 2252 2152 2266 2158
+rect 2318 2198 2332 2204
+rect 2708 2204 2788 2218
+rect 2708 2198 2722 2204
+rect 2318 2158 2722 2198
+rect 2318 2152 2332 2158
+rect 2252 2138 2332 2152
+rect 2708 2152 2722 2158
+rect 2774 2198 2788 2204
+rect 3164 2204 3244 2218
+rect 3164 2198 3178 2204
+rect 2774 2158 3178 2198
+rect 2774 2152 2788 2158
+rect 2708 2138 2788 2152
+rect 3164 2152 3178 2158
+rect 3230 2198 3244 2204
+rect 3620 2204 3700 2218
+rect 3620 2198 3634 2204
+rect 3230 2158 3634 2198
+rect 3230 2152 3244 2158
+rect 3164 2138 3244 2152
+rect 3620 2152 3634 2158
+rect 3686 2198 3700 2204
+rect 5308 2204 5388 2218
+rect 5308 2198 5322 2204
+rect 3686 2158 5322 2198
+rect 3686 2152 3700 2158
+rect 3620 2138 3700 2152
+rect 5308 2152 5322 2158
+rect 5374 2198 5388 2204
+rect 5374 2158 6248 2198
+rect 5374 2152 5388 2158
+rect 5308 2138 5388 2152
+rect -100 1864 6248 1878
+rect -100 1812 20 1864
+rect 260 1812 5522 1864
+rect 5574 1812 6248 1864
+rect -100 1798 6248 1812
+rect 218 1664 298 1678
+rect 218 1658 232 1664
+rect 42 1618 232 1658
+rect 218 1612 232 1618
+rect 284 1658 298 1664
+rect 874 1664 954 1678
+rect 874 1658 888 1664
+rect 284 1618 888 1658
+rect 284 1612 298 1618
+rect 218 1598 298 1612
+rect 874 1612 888 1618
+rect 940 1658 954 1664
+rect 1530 1664 1610 1678
+rect 1530 1658 1544 1664
+rect 940 1618 1544 1658
+rect 940 1612 954 1618
+rect 874 1598 954 1612
+rect 1530 1612 1544 1618
+rect 1596 1658 1610 1664
+rect 2186 1664 2266 1678
+rect 2186 1658 2200 1664
+rect 1596 1618 2200 1658
+rect 1596 1612 1610 1618
+rect 1530 1598 1610 1612
+rect 2186 1612 2200 1618
+rect 2252 1658 2266 1664
+rect 2842 1664 2922 1678
+rect 2842 1658 2856 1664
+rect 2252 1618 2856 1658
+rect 2252 1612 2266 1618
+rect 2186 1598 2266 1612
+rect 2842 1612 2856 1618
+rect 2908 1658 2922 1664
+rect 3498 1664 3578 1678
+rect 3498 1658 3512 1664
+rect 2908 1618 3512 1658
+rect 2908 1612 2922 1618
+rect 2842 1598 2922 1612
+rect 3498 1612 3512 1618
+rect 3564 1658 3578 1664
+rect 4154 1664 4234 1678
+rect 4154 1658 4168 1664
+rect 3564 1618 4168 1658
+rect 3564 1612 3578 1618
+rect 3498 1598 3578 1612
+rect 4154 1612 4168 1618
+rect 4220 1658 4234 1664
+rect 4810 1664 4890 1678
+rect 4810 1658 4824 1664
+rect 4220 1618 4824 1658
+rect 4220 1612 4234 1618
+rect 4154 1598 4234 1612
+rect 4810 1612 4824 1618
+rect 4876 1658 4890 1664
+rect 4876 1618 6248 1658
+rect 4876 1612 4890 1618
+rect 4810 1598 4890 1612
 rect 464 -134 544 -120
 rect 464 -140 478 -134
 rect 444 -180 478 -140
@@ -823,102 +823,102 @@ rect 5574 -526 6248 -474
 rect -100 -540 6248 -526
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_L
 timestamp 0
-transform 1 0 158 0 1 3019
+transform 1 0 158 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMD_R
 timestamp 0
-transform 1 0 4262 0 1 3019
+transform 1 0 4262 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_1
 timestamp 0
-transform 1 0 614 0 1 3019
+transform 1 0 614 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_2
 timestamp 0
-transform 1 0 1982 0 1 3019
+transform 1 0 1982 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_3
 timestamp 0
-transform 1 0 2894 0 1 3019
+transform 1 0 2894 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN1_4
 timestamp 0
-transform 1 0 3350 0 1 3019
+transform 1 0 3350 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_1
 timestamp 0
-transform 1 0 1070 0 1 3019
+transform 1 0 1070 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_2
 timestamp 0
-transform 1 0 1526 0 1 3019
+transform 1 0 1526 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_3
 timestamp 0
-transform 1 0 2438 0 1 3019
+transform 1 0 2438 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__nfet_01v8_JPUJR2  XMN2_4
 timestamp 0
-transform 1 0 3806 0 1 3019
+transform 1 0 3806 0 1 3219
 box -158 -307 158 307
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP1_1
 timestamp 0
-transform 1 0 3806 0 1 5912
+transform 1 0 3806 0 1 6112
 box -194 -698 194 664
 use sky130_fd_pr__pfet_01v8_CC7TQX  XMP2_1
 timestamp 0
-transform 1 0 4262 0 1 5912
+transform 1 0 4262 0 1 6112
 box -194 -698 194 664
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_1
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_1
 timestamp 0
-transform 1 0 258 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_2
+transform 1 0 258 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_2
 timestamp 0
-transform 1 0 914 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_3
+transform 1 0 914 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_3
 timestamp 0
-transform 1 0 1570 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_4
+transform 1 0 1570 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_4
 timestamp 0
-transform 1 0 2226 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_5
+transform 1 0 2226 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_5
 timestamp 0
-transform 1 0 2882 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_6
+transform 1 0 2882 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_6
 timestamp 0
-transform 1 0 3538 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_7
+transform 1 0 3538 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_7
 timestamp 0
-transform 1 0 4194 0 1 631
-box -258 -657 258 657
-use sky130_fd_pr__nfet_01v8_UNSTRS  XMT_8
+transform 1 0 4194 0 1 731
+box -258 -757 258 757
+use sky130_fd_pr__nfet_01v8_VT43PY  XMT_8
 timestamp 0
-transform 1 0 4850 0 1 631
-box -258 -657 258 657
+transform 1 0 4850 0 1 731
+box -258 -757 258 757
 << labels >>
-flabel metal2 6168 4436 6248 4516 0 FreeSans 320 0 0 0 vdd
+flabel metal2 6168 4636 6248 4716 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 6168 -540 6248 -460 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6168 3456 6248 3496 0 FreeSans 320 0 0 0 inp
+flabel metal2 6168 3656 6248 3696 0 FreeSans 320 0 0 0 inp
 port 3 nsew
-flabel metal2 6168 3756 6248 3796 0 FreeSans 320 0 0 0 inn
+flabel metal2 6168 3956 6248 3996 0 FreeSans 320 0 0 0 inn
 port 4 nsew
-flabel metal2 6168 1418 6248 1458 0 FreeSans 320 0 0 0 nb
+flabel metal2 6168 1618 6248 1658 0 FreeSans 320 0 0 0 nb
 port 5 nsew
-flabel metal2 6168 2558 6248 2598 0 FreeSans 320 0 0 0 out
+flabel metal2 6168 2758 6248 2798 0 FreeSans 320 0 0 0 out
 port 6 nsew
-flabel metal2 6168 2258 6248 2298 0 FreeSans 320 0 0 0 outd
+flabel metal2 6168 2458 6248 2498 0 FreeSans 320 0 0 0 outd
 port 7 nsew
 flabel metal2 6168 -180 6248 -140 0 FreeSans 320 0 0 0 tail
 << properties >>
 string hk_order_pair DABBABAABD
-string hk_ports vdd 22.38 vss -2.5 inp 17.38 inn 18.88 nb 7.19 out 12.89 outd 11.39
+string hk_ports vdd 23.38 vss -2.5 inp 18.38 inn 19.88 nb 8.19 out 13.89 outd 12.39
 string hk_xb 31.24
 << end >>

@@ -4,11 +4,11 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -5372 14490 1260 17308
-rect -5372 13221 1560 14490
-rect 2220 13221 11088 15468
-rect -5372 11612 11088 13221
-rect -10152 5625 11088 11612
-rect -10152 -1240 7494 5625
+rect -5372 14021 1560 14490
+rect 2220 14021 11088 16268
+rect -5372 11612 11088 14021
+rect -10152 6225 11088 11612
+rect -10152 -1240 7494 6225
 rect -10152 -1260 1860 -1240
 rect 2220 -1260 7494 -1240
 << metal2 >>
@@ -18,12 +18,24 @@ rect -60 13138 208 13202
 rect 272 13138 300 13202
 rect -60 13130 300 13138
 rect 180 13110 300 13130
-rect 180 11961 300 11981
-rect 180 11953 3540 11961
-rect 180 11889 208 11953
-rect 272 11889 3540 11953
-rect 180 11881 3540 11889
-rect 180 11861 300 11881
+rect 180 12761 300 12781
+rect 180 12753 3540 12761
+rect 180 12689 208 12753
+rect 272 12689 3540 12753
+rect 180 12681 3540 12689
+rect 180 12661 300 12681
+rect 1680 12053 1800 12081
+rect 1680 11989 1708 12053
+rect 1772 12041 1800 12053
+rect 1772 12001 3540 12041
+rect 1772 11989 1800 12001
+rect 1680 11961 1800 11989
+rect 1080 11753 1200 11781
+rect 1080 11689 1108 11753
+rect 1172 11741 1200 11753
+rect 1172 11701 3540 11741
+rect 1172 11689 1200 11701
+rect 1080 11661 1200 11689
 rect 1980 11604 2100 11632
 rect 1980 11592 2008 11604
 rect -60 11552 2008 11592
@@ -36,60 +48,48 @@ rect -60 11372 2308 11412
 rect 2280 11360 2308 11372
 rect 2372 11360 2400 11424
 rect 2280 11332 2400 11360
-rect 1680 11253 1800 11281
 rect 480 11212 600 11232
 rect -60 11204 600 11212
 rect -60 11140 508 11204
 rect 572 11140 600 11204
-rect 1680 11189 1708 11253
-rect 1772 11241 1800 11253
-rect 1772 11201 3540 11241
-rect 1772 11189 1800 11201
-rect 1680 11161 1800 11189
 rect -60 11132 600 11140
 rect 480 11112 600 11132
-rect 1080 10953 1200 10981
-rect 1080 10889 1108 10953
-rect 1172 10941 1200 10953
-rect 1172 10901 3540 10941
-rect 1172 10889 1200 10901
-rect 1080 10861 1200 10889
-rect 2580 10055 2700 10083
-rect 2580 9991 2608 10055
-rect 2672 10043 2700 10055
-rect 2672 10003 3540 10043
-rect 2672 9991 2700 10003
-rect 2580 9963 2700 9991
-rect 2880 9755 3000 9783
-rect 2880 9691 2908 9755
-rect 2972 9743 3000 9755
-rect 2972 9703 3540 9743
-rect 2972 9691 3000 9703
-rect 2880 9663 3000 9691
-rect 1980 8915 2100 8943
-rect 1980 8851 2008 8915
-rect 2072 8903 2100 8915
-rect 2072 8863 3540 8903
-rect 2072 8851 2100 8863
-rect 1980 8823 2100 8851
+rect 2580 10855 2700 10883
+rect 2580 10791 2608 10855
+rect 2672 10843 2700 10855
+rect 2672 10803 3540 10843
+rect 2672 10791 2700 10803
+rect 2580 10763 2700 10791
+rect 2880 10555 3000 10583
+rect 2880 10491 2908 10555
+rect 2972 10543 3000 10555
+rect 2972 10503 3540 10543
+rect 2972 10491 3000 10503
+rect 2880 10463 3000 10491
+rect 1980 9715 2100 9743
+rect 1980 9651 2008 9715
+rect 2072 9703 2100 9715
+rect 2072 9663 3540 9703
+rect 2072 9651 2100 9663
+rect 1980 9623 2100 9651
 rect 1380 7926 1500 7954
 rect 1380 7914 1408 7926
 rect -60 7874 1408 7914
 rect 1380 7862 1408 7874
 rect 1472 7862 1500 7926
 rect 1380 7834 1500 7862
+rect 480 7585 600 7605
+rect 480 7577 3540 7585
+rect 480 7513 508 7577
+rect 572 7513 3540 7577
+rect 480 7505 3540 7513
+rect 480 7485 600 7505
 rect 180 7394 300 7414
 rect -60 7386 300 7394
 rect -60 7322 208 7386
 rect 272 7322 300 7386
 rect -60 7314 300 7322
 rect 180 7294 300 7314
-rect 480 6985 600 7005
-rect 480 6977 3540 6985
-rect 480 6913 508 6977
-rect 572 6913 3540 6977
-rect 480 6905 3540 6913
-rect 480 6885 600 6905
 rect 2580 6477 2700 6505
 rect 2580 6413 2608 6477
 rect 2672 6465 2700 6477
@@ -164,18 +164,18 @@ rect 480 20 3540 28
 rect 480 0 600 20
 << via2 >>
 rect 208 13138 272 13202
-rect 208 11889 272 11953
+rect 208 12689 272 12753
+rect 1708 11989 1772 12053
+rect 1108 11689 1172 11753
 rect 2008 11540 2072 11604
 rect 2308 11360 2372 11424
 rect 508 11140 572 11204
-rect 1708 11189 1772 11253
-rect 1108 10889 1172 10953
-rect 2608 9991 2672 10055
-rect 2908 9691 2972 9755
-rect 2008 8851 2072 8915
+rect 2608 10791 2672 10855
+rect 2908 10491 2972 10555
+rect 2008 9651 2072 9715
 rect 1408 7862 1472 7926
+rect 508 7513 572 7577
 rect 208 7322 272 7386
-rect 508 6913 572 6977
 rect 2608 6413 2672 6477
 rect 2908 6113 2972 6177
 rect 1708 5804 1772 5868
@@ -192,15 +192,18 @@ rect 508 28 572 92
 rect 180 13202 300 13230
 rect 180 13138 208 13202
 rect 272 13138 300 13202
-rect 180 11953 300 13138
-rect 180 11889 208 11953
-rect 272 11889 300 11953
-rect 180 7386 300 11889
-rect 1980 11604 2100 11632
-rect 1980 11540 2008 11604
-rect 2072 11540 2100 11604
-rect 1980 11512 2100 11540
-rect 1680 11253 1800 11281
+rect 180 12753 300 13138
+rect 180 12689 208 12753
+rect 272 12689 300 12753
+rect 180 7386 300 12689
+rect 1680 12053 1800 12081
+rect 1680 11989 1708 12053
+rect 1772 11989 1800 12053
+rect 1680 11961 1800 11989
+rect 1080 11753 1200 11781
+rect 1080 11689 1108 11753
+rect 1172 11689 1200 11753
+rect 1080 11661 1200 11689
 rect 180 7322 208 7386
 rect 272 7322 300 7386
 rect 180 3130 300 7322
@@ -213,17 +216,10 @@ rect 180 1918 300 1946
 rect 480 11204 600 11232
 rect 480 11140 508 11204
 rect 572 11140 600 11204
-rect 1680 11189 1708 11253
-rect 1772 11189 1800 11253
-rect 1680 11161 1800 11189
-rect 480 6977 600 11140
-rect 1080 10953 1200 10981
-rect 1080 10889 1108 10953
-rect 1172 10889 1200 10953
-rect 1080 10861 1200 10889
-rect 480 6913 508 6977
-rect 572 6913 600 6977
-rect 480 5688 600 6913
+rect 480 7577 600 11140
+rect 480 7513 508 7577
+rect 572 7513 600 7577
+rect 480 5688 600 7513
 rect 480 5624 508 5688
 rect 572 5624 600 5688
 rect 480 312 600 5624
@@ -232,37 +228,41 @@ rect 780 2550 900 2578
 rect 780 2486 808 2550
 rect 872 2486 900 2550
 rect 780 2458 900 2486
-rect 1110 520 1170 10861
+rect 1110 520 1170 11661
 rect 1410 7954 1470 8354
 rect 1380 7926 1500 7954
 rect 1380 7862 1408 7926
 rect 1472 7862 1500 7926
 rect 1380 7834 1500 7862
-rect 1710 5896 1770 11161
-rect 2010 8943 2070 11512
+rect 1710 5896 1770 11961
+rect 1980 11604 2100 11632
+rect 1980 11540 2008 11604
+rect 2072 11540 2100 11604
+rect 1980 11512 2100 11540
+rect 2010 9743 2070 11512
 rect 2280 11424 2400 11452
 rect 2280 11360 2308 11424
 rect 2372 11360 2400 11424
 rect 2280 11332 2400 11360
-rect 1980 8915 2100 8943
-rect 1980 8851 2008 8915
-rect 2072 8851 2100 8915
-rect 1980 8823 2100 8851
+rect 1980 9715 2100 9743
+rect 1980 9651 2008 9715
+rect 2072 9651 2100 9715
+rect 1980 9623 2100 9651
 rect 2310 5905 2370 11332
-rect 2580 10055 2700 10083
-rect 2580 9991 2608 10055
-rect 2672 9991 2700 10055
-rect 2580 9963 2700 9991
-rect 2610 6505 2670 9963
-rect 2880 9755 3000 9783
-rect 2880 9691 2908 9755
-rect 2972 9691 3000 9755
-rect 2880 9663 3000 9691
+rect 2580 10855 2700 10883
+rect 2580 10791 2608 10855
+rect 2672 10791 2700 10855
+rect 2580 10763 2700 10791
+rect 2610 6505 2670 10763
+rect 2880 10555 3000 10583
+rect 2880 10491 2908 10555
+rect 2972 10491 3000 10555
+rect 2880 10463 3000 10491
 rect 2580 6477 2700 6505
 rect 2580 6413 2608 6477
 rect 2672 6413 2700 6477
 rect 2580 6385 2700 6413
-rect 2910 6205 2970 9663
+rect 2910 6205 2970 10463
 rect 2880 6177 3000 6205
 rect 2880 6113 2908 6177
 rect 2972 6113 3000 6177
@@ -296,8 +296,8 @@ transform 1 0 -2112 0 1 11132
 box -2000 -380 2112 4916
 use diff_stage  xd
 timestamp 0
-transform -1 0 9728 0 1 7445
-box -100 -560 6248 6763
+transform -1 0 9728 0 1 8045
+box -100 -560 6248 6963
 use gain_stage  xg
 timestamp 0
 transform -1 0 6034 0 1 1460

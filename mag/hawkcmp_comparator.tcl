@@ -41,14 +41,18 @@ set k 0
 foreach n $nets { dict set colx $n [expr {$XL + 1.2 + $k*1.5}]; incr k }
 set XR [expr {$XL + 1.2 + ($k-1)*1.5 + 1.2}]
 set vias {}
+set ::STUBS {}; set ::V2 {}
 proc place_col {lst side} {
     global BB PP XB XL XR colx vias
     set cury 0.0
     foreach i $lst {
         lassign $i n c conns
         lassign $BB($c) bx1 by1 bx2 by2
+        if {![info exists ::EXTRA($n)]} {set ::EXTRA($n) 0.0}
+        set cury [expr {$cury + $::EXTRA($n)}]
         set Y [expr {$cury - $by1}]
-        if {$side eq "L"} {
+        if {$::DRY} {
+        } elseif {$side eq "L"} {
             set X [expr {$XL - $XB($c)}]
             box 0um 0um 0um 0um
             getcell $c child 0 0 parent [hk_g $X]um [hk_g $Y]um
@@ -57,32 +61,62 @@ proc place_col {lst side} {
             box 0um 0um 0um 0um
             getcell $c h child 0 0 parent [hk_g $X]um [hk_g $Y]um
         }
-        identify $n
+        if {!$::DRY} {identify $n}
         # connect ports: formal order from the subckt ports
         foreach formal $::HK_PORTS($c) actual $conns {
             set y [expr {$Y + [dict get $PP($c) $formal]}]
             set cx [dict get $colx $actual]
             set hw [expr {[hk_supply $actual] ? 0.2 : $::HK_TW/2}]
-            if {$side eq "L"} {
+            if {$::DRY} {
+            } elseif {$side eq "L"} {
                 hk_rect m2 [expr {$XL - 0.3}] [expr {$y-$hw}] [expr {$cx+0.3}] [expr {$y+$hw}]
             } else {
                 hk_rect m2 [expr {$cx-0.3}] [expr {$y-$hw}] [expr {$XR + 0.3}] [expr {$y+$hw}]
             }
+            if {$side eq "L"} {lappend ::STUBS [list $actual $y [expr {$XL-0.3}] [expr {$cx+0.3}] $hw $n]} else {lappend ::STUBS [list $actual $y [expr {$cx-0.3}] [expr {$XR+0.3}] $hw $n]}
             # a via2 of the same net already close by on this column: bridge in m2, no second via
             set near ""
             foreach v $vias {
                 if {[lindex $v 0] eq $actual && abs([lindex $v 1]-$y) < 0.9} {set near [lindex $v 1]}
             }
             if {$near ne ""} {
-                hk_rect m2 [expr {$cx-0.3}] [expr {min($y,$near)-0.3}] [expr {$cx+0.3}] [expr {max($y,$near)+0.3}]
+                if {!$::DRY} {hk_rect m2 [expr {$cx-0.3}] [expr {min($y,$near)-0.3}] [expr {$cx+0.3}] [expr {max($y,$near)+0.3}]}
                 continue
             }
-            hk_via2 $cx $y
+            if {!$::DRY} {hk_via2 $cx $y}
             lappend vias [list $actual $y]
+            lappend ::V2 [list $actual $cx $y $n]
         }
         set cury [expr {$cury + ($by2-$by1) + 2.0}]
     }
 }
+# dry runs: an instance whose port stub would touch another net's via2 (or whose via2 would sit
+# on another net's stub) is moved up in 0.5 um steps (both checks in one pass per try)
+proc stub_conflict {} {
+    foreach v $::V2 {
+        lassign $v vn vx vy vi
+        foreach st $::STUBS {
+            lassign $st sn sy sa sb hw si
+            if {$sn ne $vn && $vx+0.3 > $sa-0.14 && $vx-0.3 < $sb+0.14 && abs($vy-$sy) < 0.3+$hw+0.14} {
+                return [list $si $vi "m2 stub of $sn at y $sy touches via2 of $vn at ($vx,$vy)"]
+            }
+        }
+    }
+    return {}
+}
+set ::DRY 1
+for {set try 0} {$try < 60} {incr try} {
+    set vias {}; set ::STUBS {}; set ::V2 {}
+    place_col $left L; place_col $right R
+    set c [stub_conflict]
+    if {$c eq ""} break
+    lassign $c si vi msg
+    puts "placement: $msg -> move $si up"
+    set ::EXTRA($si) [expr {$::EXTRA($si) + 0.5}]
+}
+if {[stub_conflict] ne ""} {error "placement: [lindex [stub_conflict] 2]"}
+set ::DRY 0
+set vias {}; set ::STUBS {}; set ::V2 {}
 place_col $left L
 place_col $right R
 # metal3 columns

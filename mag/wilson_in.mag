@@ -115,7 +115,7 @@ rect 1202 3716 1216 3742
 rect 1492 3742 1572 3756
 rect 1492 3716 1506 3742
 rect 1202 3690 1222 3716
-rect 1130 3546 1222 3690
+rect 1130 2746 1222 3690
 rect 1486 3690 1506 3716
 rect 1558 3716 1572 3742
 rect 1848 3742 1928 3756
@@ -240,7 +240,7 @@ rect 3652 638 3666 664
 rect 4642 664 4722 678
 rect 4642 638 4656 664
 rect 3652 612 4022 638
-rect 3230 468 4022 612
+rect 3230 268 4022 612
 rect 4286 612 4656 638
 rect 4708 638 4722 664
 rect 5698 664 5778 678
@@ -710,10 +710,10 @@ use sky130_fd_pr__nfet_01v8_QTFLRA  r1A4
 timestamp 0
 transform 1 0 5738 0 1 231
 box -458 -257 458 257
-use sky130_fd_pr__nfet_01v8_QTFLRA  r1B1
+use sky130_fd_pr__nfet_01v8_QTN9YA  r1B1
 timestamp 0
-transform 1 0 3626 0 1 231
-box -458 -257 458 257
+transform 1 0 3626 0 1 131
+box -458 -157 458 157
 use sky130_fd_pr__nfet_01v8_QTFLRA  r1D1
 timestamp 0
 transform 1 0 458 0 1 231
@@ -738,10 +738,10 @@ use sky130_fd_pr__nfet_01v8_G8A2VJ  r2A4
 timestamp 0
 transform 1 0 1888 0 1 2709
 box -108 -857 108 857
-use sky130_fd_pr__nfet_01v8_G8A2VJ  r2B1
+use sky130_fd_pr__nfet_01v8_CNYHUK  r2B1
 timestamp 0
-transform 1 0 1176 0 1 2709
-box -108 -857 108 857
+transform 1 0 1176 0 1 2309
+box -108 -457 108 457
 use sky130_fd_pr__nfet_01v8_G8A2VJ  r2D1
 timestamp 0
 transform 1 0 108 0 1 2709
