@@ -1,17 +1,25 @@
 #!/bin/bash
 # make pex: parasitic extraction to netlist/pex/hawkcmp_comparator.spice (.subckt with ports
 # vdd vss i1 i2 out, usable in place of the schematic netlist).
-# PEX_MODE=rc (default): flat R+C (Magic extresist on every net above tolerance, C to substrate
-#   and coupling, cthresh 0).  PEX_MODE=c: C only.
+# PEX_MODE=rcc (default): R from Magic extresist, C from the C-only extraction of the same
+#   flattened layout (scripts/pex_merge.tcl): extresist keeps each net's lumped C and adds its
+#   distributed C as well (d1 27.6 fF against 16.1 C-only), so its C elements are all replaced.
+# PEX_MODE=rc: Magic's R+C as written (C double-counted on resistive nets; for comparison).
+# PEX_MODE=c: C only.
 set -euo pipefail
 . "$(dirname "$0")/layout_common.sh"
-MODE=${PEX_MODE:-rc}
-case $MODE in rc|c) ;; *) echo "ERROR: PEX_MODE must be rc or c" >&2; exit 1;; esac
+MODE=${PEX_MODE:-rcc}
+case $MODE in rcc|rc|c) ;; *) echo "ERROR: PEX_MODE must be rcc, rc or c" >&2; exit 1;; esac
 B="$ROOT/build/pex"; rm -rf "$B"; mkdir -p "$B" "$ROOT/netlist/pex"
 OUT="$ROOT/netlist/pex/$TOP.spice"; rm -f "$OUT"
-HKB="$B" HKMAG="$ROOT/mag" HKTOP=$TOP HKMODE=$MODE HKOUT="$B/$TOP.raw.spice" \
+HKB="$B" HKMAG="$ROOT/mag" HKTOP=$TOP HKMODE=$MODE HKOUT="$B/$TOP.raw.spice" HKOUTC="$B/$TOP.c.spice" \
   magic_b "$ROOT/scripts/pex_extract.tcl" >"$REP/pex.log" 2>&1 || true
 [ -s "$B/$TOP.raw.spice" ] || { tail "$REP/pex.log" >&2; echo "ERROR: no PEX netlist" >&2; exit 1; }
+if [ "$MODE" = rcc ]; then
+  [ -s "$B/$TOP.c.spice" ] || { tail "$REP/pex.log" >&2; echo "ERROR: no C-only PEX netlist" >&2; exit 1; }
+  mv "$B/$TOP.raw.spice" "$B/$TOP.rc.spice"
+  tclsh "$ROOT/scripts/pex_merge.tcl" "$B/$TOP.rc.spice" "$B/$TOP.c.spice" "$B/$TOP.raw.spice" | tee "$REP/pex_merge.txt"
+fi
 # the R+C flow extracts a flattened copy (hk_pex_flat): give the subcircuit the block's name
 sed -e "s/^\.subckt hk_pex_flat /.subckt $TOP /I" -e "s/^\.ends hk_pex_flat/.ends $TOP/I" \
   "$B/$TOP.raw.spice" > "$OUT"
@@ -24,7 +32,10 @@ nets=$(sed -n 's/^Nets extracted: //p' "$REP/pex.log" | tail -1)
   echo "  mode: $MODE"
   echo "  devices: $nm MOS fingers (incl. dummies), $nr resistor segments"
   echo "  parasitics: $nc capacitors (cthresh 0), $npr resistors (rthresh 0)"
-  if [ "$MODE" = rc ]; then
+  if [ "$MODE" = rcc ]; then
+    echo "  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: $nets"
+    echo "  C: C-only extraction of the same flattened layout ($(cat "$REP/pex_merge.txt"))"
+  elif [ "$MODE" = rc ]; then
     echo "  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: $nets"
   else echo "  R extraction not done (C-only, PEX_MODE=c)"; fi; } > "$REP/pex.txt"
 cat "$REP/pex.txt"

@@ -38,10 +38,11 @@ LVS: PASS
 
 ```
 netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 out
-  mode: rc
+  mode: rcc
   devices: 59 MOS fingers (incl. dummies), 4 resistor segments
-  parasitics: 327 capacitors (cthresh 0), 539 resistors (rthresh 0)
+  parasitics: 88 capacitors (cthresh 0), 539 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 20 (0.833333)
+  C: C-only extraction of the same flattened layout (pex_merge: dropped 327 C of the R+C netlist, added 88 C of the C-only one)
 ```
 
 Default is R+C (`make pex`); `PEX_MODE=c make pex` gives C only. Measured on this machine: the
@@ -59,15 +60,15 @@ d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to 
 
 ```
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-d1    xd.out       27.60  vss 16.2, xd.outd 4.5, vdd 2.0, xd.tail 2.0
-d2    xd.outd      31.80  vss 19.6, xd.out 4.5, vdd 3.0, xd.tail 2.9
-n1    xg.n1        11.99  vss 7.5, xg.n2 1.5, xg.r 1.2, vdd 1.1
-n2    xg.n2        19.50  vss 11.6, xg.r 2.3, vdd 1.9, xg.n1 1.5
-y1    xd.inp       51.72  vss 37.7, xw1.a 5.2, vdd 3.0, xd.inn 2.7
-y2    xd.inn       50.31  vss 36.2, xw2.a 5.2, vdd 3.0, xd.inp 2.7
-tail  xd.tail      38.01  vss 27.4, xb.nb 4.6, xd.outd 2.9, xd.out 2.0
-i1    i1           29.56  vss 20.5, xw1.a 8.0, xd.inp 0.7, vdd 0.4
-i2    i2           29.95  vss 20.8, xw2.a 8.0, xd.inn 0.7, vdd 0.3
+d1    xd.out       16.08  vss 4.7, xd.outd 4.5, vdd 2.0, xd.tail 2.0
+d2    xd.outd      19.46  vss 7.3, xd.out 4.5, vdd 3.0, xd.tail 2.9
+n1    xg.n1         7.49  vss 3.0, xg.n2 1.5, xg.r 1.2, vdd 1.1
+n2    xg.n2        11.57  vss 3.7, xg.r 2.3, vdd 1.9, xg.n1 1.5
+y1    xd.inp       37.10  vss 23.1, xw1.a 5.2, vdd 3.0, xd.inn 2.7
+y2    xd.inn       35.63  vss 21.5, xw2.a 5.2, vdd 3.0, xd.inp 2.7
+tail  xd.tail      25.82  vss 15.2, xb.nb 4.6, xd.outd 2.9, xd.out 2.0
+i1    i1           20.12  vss 11.0, xw1.a 8.0, xd.inp 0.7, vdd 0.4
+i2    i2           20.41  vss 11.2, xw2.a 8.0, xd.inn 0.7, vdd 0.3
 ```
 
 Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/ff):
@@ -88,7 +89,7 @@ Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/f
 ## LEF
 
 ```
-lef/hawkcmp_comparator.lef: pins i1 i2 out vdd vss ; SIZE 94.100 x 80.240 um = layout bbox
+lef/hawkcmp_comparator.lef: pins i1 i2 out vdd vss ; SIZE 93.600 x 80.240 um = layout bbox
 ```
 
 `make lef` (Magic `lef write -hide`): pins are the metal3 port shapes at the top of the routing-channel
