@@ -12,18 +12,23 @@ echo "## DRC"; echo; echo '```'; r drc_magic.txt; r drc_klayout.txt; echo '```'
 echo; echo "Density and fill rules were not applied (no fill generated; deck run with feol=1 beol=1 only)."; echo
 echo "## LVS"; echo; echo '```'; r lvs.txt; echo '```'; echo
 echo "## PEX"; echo; echo '```'; r pex.txt; echo '```'
-echo; echo "Default is R+C (\`make pex\`); \`PEX_MODE=c make pex\` gives C only. Measured on this machine: the"
-echo "tpd and trip_error rows of the short set (8 simulations, 4 jobs, separate checkout) take 11.7 s on the R+C netlist"
-echo "against 10.3 s on the C-only one; tt tpd (ovd 0.5) is 41.1 ns with R+C, 35.5 ns C-only, 12.8 ns on the"
-echo "schematic (wiring C dominates; R adds about 6 ns); trip_error at i2=10 is -1.29 (R+C) vs -1.21 (C only),"
-echo "so R+C is kept as the default for \`make sim-pex\`. The real dummy transistors (XMD*, all terminals on"
+echo; echo "Default \\`make pex\\` is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a"
+echo "C-only extraction of the same flattened layout (scripts/pex_merge.tcl drops every C that extresist wrote"
+echo "and puts the C-only ones on the main nodes). Reason: extresist keeps each resistive net's lumped C to"
+echo "substrate (the '**FLOATING' element on the main node) and adds the distributed C of its R network on"
+echo "top; on this layout d1 is 27.6 fF in the plain R+C netlist, 16.1 fF C-only flat (15.8 hierarchical),"
+echo "every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). \\`PEX_MODE=rc\\` (Magic's"
+echo "R+C as written) and \\`PEX_MODE=c\\` (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,"
+echo "separate checkout): rcc 25.3 / 26.8 / 25.1 ns, c 25.2 / 26.7 / 24.9 ns, rc 31.9 / 33.2 / 32.5 ns: the"
+echo "wiring R adds about 0.1 ns, the 6-7 ns of the plain R+C netlist were the duplicated C. The real dummy"
+echo "transistors (XMD*, all terminals on"
 echo "vss) are in the extracted netlist as off devices, as in the schematic netlist."; echo
 echo "### Wiring capacitance of the speed-critical nets"; echo
 echo "From the extracted netlist (scripts/pex_netcap.tcl): total C of every parasitic capacitor with one"
 echo "terminal on the net (R-network sub-nodes folded in, coupling counted in full; vss includes substrate)."
 echo "d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to the pair gates."; echo
 echo '```'; r pex_netcap.txt; echo '```'; echo
-echo "Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/ff):"
+echo "Wiring-C work (measured on this machine, plain R+C netlist up to the caveat below, tpd bench ovd 0.5, tt/ss/ff):"
 echo "- before (labels only): d1 41.4, d2 52.8, n1 17.2, n2 26.4, y1 64.1, y2 65.7, tail 40.2, i1/i2 33.5 fF;"
 echo "  tpd 47.0 / 50.1 / 47.0 ns."
 echo "- narrow signal wiring (m2 0.2, m3 0.3), signal tracks trimmed to their leftmost tap: d1 34.6, d2 42.9,"
@@ -36,7 +41,11 @@ echo "  -> 19.9, +50 fF d2, +40 fF tail, +19 fF r -> 12.8-12.9 (no effect), y/in
 echo "  d1 (about 0.45 ns/fF), then n1/n2 (about 0.28 ns/fF) set the delay."
 echo "- caveat: the R+C flow counts more C than the C-only one on the same layout (d1 26.8 vs 15.4 fF): extresist"
 echo "  moves coupling C to substrate and can keep the original node's C as well (Magic issue #550), so the"
-echo "  R+C figures are pessimistic."; echo
+echo "  R+C figures are pessimistic (fixed by PEX_MODE=rcc, above)."
+echo "- new sizes (tail 56/2, Wilson M2 1/4, M3 4/0.5, CS1 1.5/1), same floorplan, rcc netlist: table above;"
+echo "  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met). Not done yet: d1/d2 routed directly"
+echo "  diff_stage -> gain_stage instead of through the central channel, pair fingers with shared diffusion"
+echo "  (each pair finger now has its own drain, ad 0.725 um2, pd 5.58 um, on d1 four times)."; echo
 echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
 echo; echo "\`make lef\` (Magic \`lef write -hide\`): pins are the metal3 port shapes at the top of the routing-channel"
 echo "columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins"

@@ -45,11 +45,16 @@ netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 o
   C: C-only extraction of the same flattened layout (pex_merge: dropped 327 C of the R+C netlist, added 88 C of the C-only one)
 ```
 
-Default is R+C (`make pex`); `PEX_MODE=c make pex` gives C only. Measured on this machine: the
-tpd and trip_error rows of the short set (8 simulations, 4 jobs, separate checkout) take 11.7 s on the R+C netlist
-against 10.3 s on the C-only one; tt tpd (ovd 0.5) is 41.1 ns with R+C, 35.5 ns C-only, 12.8 ns on the
-schematic (wiring C dominates; R adds about 6 ns); trip_error at i2=10 is -1.29 (R+C) vs -1.21 (C only),
-so R+C is kept as the default for `make sim-pex`. The real dummy transistors (XMD*, all terminals on
+Default \ is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a
+C-only extraction of the same flattened layout (scripts/pex_merge.tcl drops every C that extresist wrote
+and puts the C-only ones on the main nodes). Reason: extresist keeps each resistive net's lumped C to
+substrate (the '**FLOATING' element on the main node) and adds the distributed C of its R network on
+top; on this layout d1 is 27.6 fF in the plain R+C netlist, 16.1 fF C-only flat (15.8 hierarchical),
+every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). \ (Magic's
+R+C as written) and \ (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,
+separate checkout): rcc 25.3 / 26.8 / 25.1 ns, c 25.2 / 26.7 / 24.9 ns, rc 31.9 / 33.2 / 32.5 ns: the
+wiring R adds about 0.1 ns, the 6-7 ns of the plain R+C netlist were the duplicated C. The real dummy
+transistors (XMD*, all terminals on
 vss) are in the extracted netlist as off devices, as in the schematic netlist.
 
 ### Wiring capacitance of the speed-critical nets
@@ -71,7 +76,7 @@ i1    i1           20.12  vss 11.0, xw1.a 8.0, xd.inp 0.7, vdd 0.4
 i2    i2           20.41  vss 11.2, xw2.a 8.0, xd.inn 0.7, vdd 0.3
 ```
 
-Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/ff):
+Wiring-C work (measured on this machine, plain R+C netlist up to the caveat below, tpd bench ovd 0.5, tt/ss/ff):
 - before (labels only): d1 41.4, d2 52.8, n1 17.2, n2 26.4, y1 64.1, y2 65.7, tail 40.2, i1/i2 33.5 fF;
   tpd 47.0 / 50.1 / 47.0 ns.
 - narrow signal wiring (m2 0.2, m3 0.3), signal tracks trimmed to their leftmost tap: d1 34.6, d2 42.9,
@@ -84,7 +89,11 @@ Wiring-C work (measured on this machine, R+C netlist, tpd bench ovd 0.5, tt/ss/f
   d1 (about 0.45 ns/fF), then n1/n2 (about 0.28 ns/fF) set the delay.
 - caveat: the R+C flow counts more C than the C-only one on the same layout (d1 26.8 vs 15.4 fF): extresist
   moves coupling C to substrate and can keep the original node's C as well (Magic issue #550), so the
-  R+C figures are pessimistic.
+  R+C figures are pessimistic (fixed by PEX_MODE=rcc, above).
+- new sizes (tail 56/2, Wilson M2 1/4, M3 4/0.5, CS1 1.5/1), same floorplan, rcc netlist: table above;
+  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met). Not done yet: d1/d2 routed directly
+  diff_stage -> gain_stage instead of through the central channel, pair fingers with shared diffusion
+  (each pair finger now has its own drain, ad 0.725 um2, pd 5.58 um, on d1 four times).
 
 ## LEF
 
