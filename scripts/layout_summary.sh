@@ -12,13 +12,13 @@ echo "## DRC"; echo; echo '```'; r drc_magic.txt; r drc_klayout.txt; echo '```'
 echo; echo "Density and fill rules were not applied (no fill generated; deck run with feol=1 beol=1 only)."; echo
 echo "## LVS"; echo; echo '```'; r lvs.txt; echo '```'; echo
 echo "## PEX"; echo; echo '```'; r pex.txt; echo '```'
-echo; echo "Default \\`make pex\\` is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a"
+echo; echo "Default \`make pex\` is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a"
 echo "C-only extraction of the same flattened layout (scripts/pex_merge.tcl drops every C that extresist wrote"
 echo "and puts the C-only ones on the main nodes). Reason: extresist keeps each resistive net's lumped C to"
 echo "substrate (the '**FLOATING' element on the main node) and adds the distributed C of its R network on"
 echo "top; on this layout d1 is 27.6 fF in the plain R+C netlist, 16.1 fF C-only flat (15.8 hierarchical),"
-echo "every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). \\`PEX_MODE=rc\\` (Magic's"
-echo "R+C as written) and \\`PEX_MODE=c\\` (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,"
+echo "every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). \`PEX_MODE=rc\` (Magic's"
+echo "R+C as written) and \`PEX_MODE=c\` (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,"
 echo "separate checkout): rcc 25.3 / 26.8 / 25.1 ns, c 25.2 / 26.7 / 24.9 ns, rc 31.9 / 33.2 / 32.5 ns: the"
 echo "wiring R adds about 0.1 ns, the 6-7 ns of the plain R+C netlist were the duplicated C. The real dummy"
 echo "transistors (XMD*, all terminals on"

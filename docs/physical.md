@@ -45,13 +45,13 @@ netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 o
   C: C-only extraction of the same flattened layout (pex_merge: dropped 327 C of the R+C netlist, added 88 C of the C-only one)
 ```
 
-Default \ is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a
+Default `make pex` is PEX_MODE=rcc: resistor networks from Magic extresist, capacitors from a
 C-only extraction of the same flattened layout (scripts/pex_merge.tcl drops every C that extresist wrote
 and puts the C-only ones on the main nodes). Reason: extresist keeps each resistive net's lumped C to
 substrate (the '**FLOATING' element on the main node) and adds the distributed C of its R network on
 top; on this layout d1 is 27.6 fF in the plain R+C netlist, 16.1 fF C-only flat (15.8 hierarchical),
-every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). \ (Magic's
-R+C as written) and \ (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,
+every coupling term identical, only the substrate part differs (16.2 vs 4.7 fF). `PEX_MODE=rc` (Magic's
+R+C as written) and `PEX_MODE=c` (C only) stay available. Measured (short set, tpd ovd 0.5, tt/ss/ff,
 separate checkout): rcc 25.3 / 26.8 / 25.1 ns, c 25.2 / 26.7 / 24.9 ns, rc 31.9 / 33.2 / 32.5 ns: the
 wiring R adds about 0.1 ns, the 6-7 ns of the plain R+C netlist were the duplicated C. The real dummy
 transistors (XMD*, all terminals on
