@@ -74,19 +74,20 @@ parameters:
     unit: nA
     brief: 50
     spec:
-      minimum:
-        value: -50
-        fail: true
-      maximum:
-        value: 50
-        fail: true
+      trip_error:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
     only_corner: tt
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error]
     conditions:
       i2:
         enumerate: [0.5, 5, 10, 15, 19.5]
@@ -102,16 +103,17 @@ parameters:
     display: Trip error, all corners
     unit: nA
     spec:
-      minimum:
-        value: any
-      maximum:
-        value: any
+      trip_error_all:
+        minimum:
+          value: any
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error_all]
     conditions:
       i2:
         enumerate: [0.5, 5, 10, 15, 19.5]
@@ -122,16 +124,17 @@ parameters:
     unit: nA
     paper: 5 nA resolution
     spec:
-      minimum:
-        value: any
-      maximum:
-        value: any
+      trip_error_5nA:
+        minimum:
+          value: any
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error_5nA]
     conditions:
       i2:
         enumerate: [0.005]
@@ -144,15 +147,16 @@ parameters:
     paper: 2.2 ns (1 uA, 1 V, 0.18 um)
     only_corner: tt
     spec:
-      maximum:
-        value: 20
-        fail: true
+      tpd:
+        maximum:
+          value: 20
+          fail: true
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -166,15 +170,16 @@ parameters:
     brief: 10
     except_corner: tt
     spec:
-      maximum:
-        value: 25
-        fail: true
+      tpd_corners:
+        maximum:
+          value: 25
+          fail: true
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd_corners, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -185,14 +190,15 @@ parameters:
     unit: ns
     paper: 2.2 ns
     spec:
-      maximum:
-        value: any
+      tpd_paper:
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd_paper, null, null]
     conditions:
       ovd:
         enumerate: [1]
@@ -203,15 +209,16 @@ parameters:
     unit: kohm
     brief: 10
     spec:
-      maximum:
-        value: 25
-        fail: true
+      rin:
+        maximum:
+          value: 25
+          fail: true
     tool:
       ngspice:
         template: tb_rin.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [rin, null, null]
     conditions:
       ibias:
         enumerate: [10, 19.5]
@@ -222,15 +229,16 @@ parameters:
     unit: kohm
     brief: 10
     spec:
-      maximum:
-        value: 300
-        fail: true
+      rin_low:
+        maximum:
+          value: 300
+          fail: true
     tool:
       ngspice:
         template: tb_rin.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [rin_low, null, null]
     conditions:
       ibias:
         enumerate: [0.5]
@@ -242,15 +250,16 @@ parameters:
     brief: 60
     paper: 95 uW at 1 V (95 uA)
     spec:
-      maximum:
-        value: 60
-        fail: true
+      idd:
+        maximum:
+          value: 60
+          fail: true
     tool:
       ngspice:
         template: tb_idd.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [idd, null, null]
     conditions:
       i2:
         enumerate: [0.5, 10, 19.5]
@@ -262,18 +271,19 @@ parameters:
     display: Supply current, balanced
     unit: uA
     spec:
-      minimum:
-        value: 20
-        fail: true
-      maximum:
-        value: 60
-        fail: true
+      idd_balanced:
+        minimum:
+          value: 20
+          fail: true
+        maximum:
+          value: 60
+          fail: true
     tool:
       ngspice:
         template: tb_idd.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [idd_balanced, null, null]
     conditions:
       i2:
         enumerate: [10]
@@ -281,52 +291,55 @@ parameters:
         enumerate: [0]
 
   voh:
-    description: Output high level, I1 = I2 + 1 uA
+    description: Output high level as a fraction of vdd, I1 = I2 + 1 uA
     display: VOH
-    unit: '% vdd'
-    brief: 90
+    unit: V/V
+    brief: 0.9
     spec:
-      minimum:
-        value: 90
-        fail: true
+      voh:
+        minimum:
+          value: 0.9
+          fail: true
     tool:
       ngspice:
         template: tb_vout.sch
         format: ascii
         suffix: .data
-        variables: [result, null]
+        variables: [voh, null]
 
   vol:
-    description: Output low level, I1 = I2 - 1 uA
+    description: Output low level as a fraction of vdd, I1 = I2 - 1 uA
     display: VOL
-    unit: '% vdd'
-    brief: 10
+    unit: V/V
+    brief: 0.1
     spec:
-      maximum:
-        value: 10
-        fail: true
+      vol:
+        maximum:
+          value: 0.1
+          fail: true
     tool:
       ngspice:
         template: tb_vout.sch
         format: ascii
         suffix: .data
-        variables: [null, result]
+        variables: [null, vol]
 
   line_step:
     description: Worst distance of out from vdd/2 on its correct side while vdd steps 1.62-1.98-1.62 V
     display: Line-step margin
     unit: V
     spec:
-      minimum:
-        value: 0
-        fail: true
+      line_step:
+        minimum:
+          value: 0
+          fail: true
     supply_swept: false
     tool:
       ngspice:
         template: tb_linestep.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [line_step]
     conditions:
       ovd:
         enumerate: [1, -1]
@@ -337,17 +350,18 @@ parameters:
     unit: nA
     brief: 300
     spec:
-      maximum:
-        value: 1000
-        fail: true
-        calculation: 3sigma
+      offset:
+        maximum:
+          value: 1000
+          fail: true
+          calculation: 3sigma
     monte_carlo: true
     tool:
       ngspice:
         template: tb_offset.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [offset]
     conditions:
       seed:
         enumerate: [12345]
@@ -361,7 +375,8 @@ parameters:
     unit: um^2
     brief: 10000
     spec:
-      maximum:
-        value: 10000
-        fail: true
+      area:
+        maximum:
+          value: 10000
+          fail: true
     tool: magic_area

@@ -9,16 +9,22 @@ foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; s
 if {$opt(-results) eq {}} { die "no -results given" }
 set ds [read_datasheet $opt(-datasheet)]
 
+# benches write SI units (as CACE expects); rows are shown in their display unit
+proc unit_scale {unit} {
+    set t {nA 1e9 uA 1e6 ns 1e9 us 1e6 kohm 1e-3 ohm 1 V 1 V/V 1 um^2 1 {} 1}
+    if {![dict exists $t $unit]} { die "unknown unit '$unit' in the datasheet" }
+    return [dict get $t $unit]
+}
 proc median {l} { set s [lsort -real $l]; set n [llength $s]
     expr {$n % 2 ? [lindex $s [expr {$n/2}]] : ([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]]) / 2.0} }
 proc fmt {x} { if {![string is double -strict $x]} { return $x }; if {abs($x) >= 100} { return [format %.0f $x] }; return [format %.3g $x] }
 
 # figure of one parameter over one results set: returns dict {worst min typ max n notes} or {} if no rows
 proc evaluate {name p rows} {
-    set col 0
-    if {[dict exists $p tool ngspice variables]} { set col [lsearch [dict get $p tool ngspice variables] result] }
+    lassign [row_spec $name $p] rname spec
+    set col [lsearch [dict get $p tool ngspice variables] $rname]
+    set scale [unit_scale [expr {[dict exists $p unit] ? [dict get $p unit] : ""}]]
     set calc ""
-    set spec [dict get $p spec]
     foreach k {maximum minimum} { if {[dict exists $spec $k calculation]} { set calc [dict get $spec $k calculation] } }
     set vals {}; set typ {}; set missing 0; set groups {}
     foreach r $rows {
@@ -28,10 +34,10 @@ proc evaluate {name p rows} {
         set key [dict get $cd corner]
         if {$calc eq "3sigma"} {
             # a Monte Carlo line carries every draw of its corner
-            foreach x $v { lappend vals $x; dict lappend groups $key $x }
+            foreach x $v { set x [expr {$x*$scale}]; lappend vals $x; dict lappend groups $key $x }
             continue
         }
-        set x [lindex $v $col]
+        set x [expr {[lindex $v $col]*$scale}]
         lappend vals $x
         dict lappend groups $key $x
         if {[dict get $cd corner] eq "tt" && [dict get $cd Vvdd] == 1.8 && [dict get $cd temperature] == 27} { lappend typ $x }
@@ -81,7 +87,7 @@ append md "Limits are the datasheet's (`cace/hawkcmp_comparator.yaml`), revised 
 append md "| Row | Unit | Brief | Limit | Paper (comparison) | Source | Min | Typ | Max | Margin | Status |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
 set notes ""
 dict for {name p} [dict get $ds parameters] {
-    set spec [dict get $p spec]
+    set spec [lindex [row_spec $name $p] 1]
     set lo ""; set hi ""
     if {[dict exists $spec minimum value] && [dict get $spec minimum value] ne "any"} { set lo [dict get $spec minimum value] }
     if {[dict exists $spec maximum value] && [dict get $spec maximum value] ne "any"} { set hi [dict get $spec maximum value] }

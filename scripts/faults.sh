@@ -18,7 +18,7 @@
 #           from the faulty netlist; LVS is expected to MATCH (both views carry the fault) and the
 #           extracted netlist must show the quarter-width fingers (proof the layout was planted).
 #   open    (open.tcl, layout): MT's drain stubs cut from the tail net. Must fail LVS, and on the
-#           extracted netlist the idd and tpd rows.
+#           extracted netlist the idd_balanced (supply-current floor) and tpd rows.
 #   spacing (spacing.tcl, layout): a dummy gate 0.15 um from a mirror finger's gate. make drc must fail,
 #           Magic and KLayout totals must both be non-zero and both must name poly.2.
 set -uo pipefail
@@ -79,9 +79,9 @@ for F in $FAULTS; do
         mk -o layout -o netlist-lvs lvs && base_ok "$(grep '^LVS' "$D/build/reports/lvs.txt")" || base_bad "LVS: $(grep '^LVS' "$D/build/reports/lvs.txt" 2>/dev/null)"
         mk -o layout drc && base_ok "DRC: $(head -1 "$D/build/reports/drc_magic.txt"), $(head -1 "$D/build/reports/drc_klayout.txt" | sed 's/ (.*)//')" || base_bad "DRC: $(head -1 "$D/build/reports/drc_magic.txt" 2>/dev/null), $(head -1 "$D/build/reports/drc_klayout.txt" 2>/dev/null)"
         mk -o layout pex || { tail "$D/faults.log"; broke "baseline pex failed"; continue; }
-        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source pex -params "idd tpd" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 || broke "baseline pex benches did not run"
+        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source pex -params "idd_balanced tpd" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 || broke "baseline pex benches did not run"
         ( cd "$D" && tclsh scripts/datasheet.tcl -results build/results/pex_short.txt ) >"$D/datasheet_pex.txt" 2>&1
-        for r in idd tpd; do l=$(row $r "$D/datasheet_pex.txt"); { [ -n "$l" ] && ! echo "$l" | grep -q FAIL; } && base_ok "bench (pex): $l" || base_bad "bench (pex): ${l:-no $r row}"; done
+        for r in idd_balanced tpd; do l=$(row $r "$D/datasheet_pex.txt"); { [ -n "$l" ] && ! echo "$l" | grep -q FAIL; } && base_ok "bench (pex): $l" || base_bad "bench (pex): ${l:-no $r row}"; done
         ;;
     misize)
         ( cd "$D" && bash "$FD/misize.sh" ) >"$D/recipe.log" 2>&1 || { cat "$D/recipe.log"; broke "recipe misize.sh did not apply"; continue; }
@@ -119,10 +119,10 @@ PY
             caught "LVS: $(grep '^LVS' "$D/build/reports/lvs.txt"); $(grep -m1 'Final result' "$D/build/lvs/hawkcmp_comparator.lvs.out" | tr -s ' ')"
         else tail -5 "$D/faults.log"; broke "LVS did not run"; fi
         mk -o layout pex || { tail "$D/faults.log"; broke "pex of the faulty copy failed"; continue; }
-        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source pex -params "idd tpd" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 \
+        ( cd "$D" && tclsh scripts/run_benches.tcl -set short -source pex -params "idd_balanced tpd" -jobs "$JOBS" ) >>"$D/faults.log" 2>&1 \
             || { tail "$D/faults.log"; broke "benches on the extracted netlist did not run"; continue; }
         ( cd "$D" && tclsh scripts/datasheet.tcl -results build/results/pex_short.txt ) >"$D/datasheet.txt" 2>&1
-        for r in idd tpd; do need_row_fail $r "$D/datasheet.txt" "bench (pex)"; [ $? = 3 ] && escape "bench (pex): $(row $r "$D/datasheet.txt")"; done
+        for r in idd_balanced tpd; do need_row_fail $r "$D/datasheet.txt" "bench (pex)"; [ $? = 3 ] && escape "bench (pex): $(row $r "$D/datasheet.txt")"; done
         ;;
     spacing)
         mk netlist-lvs layout || { tail "$D/faults.log"; broke "layout of the copy failed"; continue; }

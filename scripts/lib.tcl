@@ -7,7 +7,7 @@ proc read_datasheet {path} {
     set ds [lindex $txt 0]
     dict for {name p} [dict get $ds parameters] {
         if {![dict exists $p spec]} { die "datasheet row '$name' has no spec (no limit)" }
-        set spec [dict get $p spec]
+        lassign [row_spec $name $p] rname spec
         set haslim 0
         foreach k {minimum maximum} {
             if {[dict exists $spec $k value]} {
@@ -17,8 +17,17 @@ proc read_datasheet {path} {
             }
         }
         if {!$haslim} { die "datasheet row '$name' has no minimum or maximum limit" }
+        if {[dict exists $p tool ngspice variables] && $rname ni [dict get $p tool ngspice variables]} {
+            die "datasheet row '$name': spec result '$rname' is not among the bench variables" }
     }
     return $ds
+}
+
+# CACE 5.2: spec is keyed by the result name -> {result-name limits}
+proc row_spec {name p} {
+    set spec [dict get $p spec]
+    if {[dict size $spec] != 1} { die "datasheet row '$name': expected one result under spec" }
+    return [list [lindex [dict keys $spec] 0] [lindex [dict values $spec] 0]]
 }
 
 # PVT points as {corner vdd temp}. short = what CI runs; full = sign-off.

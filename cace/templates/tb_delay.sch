@@ -28,8 +28,8 @@ tran 0.05n 180n
 * input edge midpoints: 20.1 ns (rising) and 100.3 ns (falling)
 meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=20n
 meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=100.2n
-let dr = (tr - 20.1n)*1e9
-let df = (tf - 100.3n)*1e9
+let dr = tr - 20.1n
+let df = tf - 100.3n
 let worst = max(dr, df)
 echo $&worst $&dr $&df > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 * waveform for the datasheet plot

@@ -23,12 +23,12 @@ I1 vsrc i1 CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6]
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
 op
-let ihi = -i(Vvdd)*1e6
+let ihi = -i(Vvdd)
 * vectors belong to their plot: carry the first result in a variable
 set ihis = $&ihi
 alter I1 = CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6]
 op
-let ilo = -i(Vvdd)*1e6
+let ilo = -i(Vvdd)
 let worst = max($ihis, ilo)
 echo $&worst $ihis $&ilo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

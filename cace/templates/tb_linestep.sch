@@ -23,8 +23,9 @@ I1 vsrc i1 CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6]
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
 tran 0.05n 100n
-* margin: distance of out from vdd/2 on its correct side, worst over time (positive = correct side)
-let m = CACE[CACE\{ovd\}/abs(CACE\{ovd\})]*(v(out) - v(vdd)/2)
+* margin: distance of out from vdd/2 on its correct side, worst over time (positive = correct side);
+* ovd is +-1 uA, so it is also the sign of the expected output
+let m = CACE\{ovd\}*(v(out) - v(vdd)/2)
 let worst = minimum(m)
 echo $&worst > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

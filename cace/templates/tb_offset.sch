@@ -44,7 +44,7 @@ repeat CACE\{iterations\}
     end
   end
   let trip = ($lo + $hi)/2
-  let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
+  let err = trip - CACE[CACE\{i2\}*1e-6]
   * a trip at either end of the search range is no crossing: report no figure
   if (abs(trip - CACE[(CACE\{i2\}-4)*1e-6]) < 8e-9) | (abs(trip - CACE[(CACE\{i2\}+4)*1e-6]) < 8e-9)
     set nofig = 1

@@ -23,12 +23,12 @@ I1 vsrc i1 DC CACE[CACE\{ibias\}*1e-6] AC 1
 I2 vsrc i2 DC CACE[CACE\{ibias\}*1e-6] AC 0
 .control
 ac dec 1 1k 1k
-let r1 = mag(v(i1))/1e3
+let r1 = mag(v(i1))
 set r1s = $&r1
 alter @I1[acmag] = 0
 alter @I2[acmag] = 1
 ac dec 1 1k 1k
-let r2 = mag(v(i2))/1e3
+let r2 = mag(v(i2))
 let worst = max($r1s, r2)
 echo $&worst $r1s $&r2 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

@@ -37,7 +37,7 @@ repeat 18
   end
 end
 let trip = ($lo + $hi)/2
-let err = (trip - CACE[CACE\{i2\}*1e-6])*1e9
+let err = trip - CACE[CACE\{i2\}*1e-6]
 * a trip at either end of the search range is no crossing: report no figure
 if (abs(trip - 0) < CACE[(2*CACE\{i2\}*1e-6+1e-6)*1e-3]) | (abs(trip - CACE[2*CACE\{i2\}*1e-6+1e-6]) < CACE[(2*CACE\{i2\}*1e-6+1e-6)*1e-3])
   set nofig = 1

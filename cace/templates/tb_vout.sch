@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output levels with 1 uA overdrive each way (percent of vdd)} -300 -500 0 0 0.4 0.4 {}
+T {Output levels with 1 uA overdrive each way (fraction of vdd)} -300 -500 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -23,11 +23,11 @@ I1 vsrc i1 CACE[(CACE\{i2\}+1)*1e-6]
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
 op
-let voh = v(out)/CACE\{Vvdd\}*100
+let voh = v(out)/CACE\{Vvdd\}
 set vohs = $&voh
 alter I1 = CACE[(CACE\{i2\}-1)*1e-6]
 op
-let vol = v(out)/CACE\{Vvdd\}*100
+let vol = v(out)/CACE\{Vvdd\}
 echo $vohs $&vol > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

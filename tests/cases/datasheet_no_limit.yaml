@@ -62,9 +62,8 @@ default_conditions:
     display: Corner
     typical: tt
   i2:
-    description: Reference current I2
-    display: I2
-    unit: uA
+    description: Reference current I2 in uA (plain number, so CACE passes it unscaled)
+    display: I2 (uA)
     typical: 10
 
 # Full sign-off PVT (the flow's "full" set); CI's short set is tt/1.8/27, ss/1.62/125, ff/1.98/-40.
@@ -75,17 +74,20 @@ parameters:
     unit: nA
     brief: 50
     spec:
-      maximum:
-        value: 50
-        fail: true
-        calculation: maxabs
+      trip_error:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
     only_corner: tt
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error]
     conditions:
       i2:
         enumerate: [0.5, 5, 10, 15, 19.5]
@@ -101,15 +103,17 @@ parameters:
     display: Trip error, all corners
     unit: nA
     spec:
-      maximum:
-        value: any
-        calculation: maxabs
+      trip_error_all:
+        minimum:
+          value: any
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error_all]
     conditions:
       i2:
         enumerate: [0.5, 5, 10, 15, 19.5]
@@ -120,15 +124,17 @@ parameters:
     unit: nA
     paper: 5 nA resolution
     spec:
-      maximum:
-        value: any
-        calculation: maxabs
+      trip_error_5nA:
+        minimum:
+          value: any
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_trip.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [trip_error_5nA]
     conditions:
       i2:
         enumerate: [0.005]
@@ -141,15 +147,16 @@ parameters:
     paper: 2.2 ns (1 uA, 1 V, 0.18 um)
     only_corner: tt
     spec:
-      maximum:
-        value: 35
-        fail: true
+      tpd:
+        maximum:
+          value: 20
+          fail: true
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -163,15 +170,16 @@ parameters:
     brief: 10
     except_corner: tt
     spec:
-      maximum:
-        value: 50
-        fail: true
+      tpd_corners:
+        maximum:
+          value: 25
+          fail: true
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd_corners, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -182,14 +190,15 @@ parameters:
     unit: ns
     paper: 2.2 ns
     spec:
-      maximum:
-        value: any
+      tpd_paper:
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [tpd_paper, null, null]
     conditions:
       ovd:
         enumerate: [1]
@@ -200,15 +209,16 @@ parameters:
     unit: kohm
     brief: 10
     spec:
-      maximum:
-        value: 20
-        fail: true
+      rin:
+        maximum:
+          value: 25
+          fail: true
     tool:
       ngspice:
         template: tb_rin.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [rin, null, null]
     conditions:
       ibias:
         enumerate: [10, 19.5]
@@ -219,15 +229,16 @@ parameters:
     unit: kohm
     brief: 10
     spec:
-      maximum:
-        value: 300
-        fail: true
+      rin_low:
+        maximum:
+          value: 300
+          fail: true
     tool:
       ngspice:
         template: tb_rin.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [rin_low, null, null]
     conditions:
       ibias:
         enumerate: [0.5]
@@ -239,15 +250,16 @@ parameters:
     brief: 60
     paper: 95 uW at 1 V (95 uA)
     spec:
-      maximum:
-        value: 60
-        fail: true
+      idd:
+        maximum:
+          value: 60
+          fail: true
     tool:
       ngspice:
         template: tb_idd.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [idd, null, null]
     conditions:
       i2:
         enumerate: [0.5, 10, 19.5]
@@ -255,18 +267,23 @@ parameters:
         enumerate: [1]
 
   idd_balanced:
-    description: Supply current with I1 = I2 (output near mid-rail), information
+    description: Supply current with I1 = I2 = 10 uA (output near mid-rail); the minimum catches a dead tail or bias
     display: Supply current, balanced
     unit: uA
     spec:
-      maximum:
-        value: any
+      idd_balanced:
+        minimum:
+          value: 20
+          fail: true
+        maximum:
+          value: 60
+          fail: true
     tool:
       ngspice:
         template: tb_idd.sch
         format: ascii
         suffix: .data
-        variables: [result, null, null]
+        variables: [idd_balanced, null, null]
     conditions:
       i2:
         enumerate: [10]
@@ -279,45 +296,48 @@ parameters:
     unit: '% vdd'
     brief: 90
     spec:
-      minimum:
-        value: 90
-        fail: true
+      voh:
+        minimum:
+          value: 90
+          fail: true
     tool:
       ngspice:
         template: tb_vout.sch
         format: ascii
         suffix: .data
-        variables: [result, null]
+        variables: [voh, null]
 
   vol:
     description: Output low level with its limit removed (malformed row)
     display: VOL
     unit: '% vdd'
     spec:
-      typical:
-        value: 5
+      vol:
+        typical:
+          value: 5
     tool:
       ngspice:
         template: tb_vout.sch
         format: ascii
         suffix: .data
-        variables: [null, result]
+        variables: [null, vol]
 
   line_step:
     description: Worst distance of out from vdd/2 on its correct side while vdd steps 1.62-1.98-1.62 V
     display: Line-step margin
     unit: V
     spec:
-      minimum:
-        value: 0
-        fail: true
+      line_step:
+        minimum:
+          value: 0
+          fail: true
     supply_swept: false
     tool:
       ngspice:
         template: tb_linestep.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [line_step]
     conditions:
       ovd:
         enumerate: [1, -1]
@@ -328,25 +348,24 @@ parameters:
     unit: nA
     brief: 300
     spec:
-      maximum:
-        value: 1500
-        fail: true
-        calculation: 3sigma
+      offset:
+        maximum:
+          value: 1000
+          fail: true
+          calculation: 3sigma
     monte_carlo: true
     tool:
       ngspice:
         template: tb_offset.sch
         format: ascii
         suffix: .data
-        variables: [result]
+        variables: [offset]
     conditions:
       seed:
         enumerate: [12345]
       iterations:
-        minimum: 1
-        maximum: 40
-        step: linear
-        stepsize: 1
+        description: number of draws, looped inside one deck (sign-off and CI alike)
+        enumerate: [40]
 
   area:
     description: Layout bounding box area
@@ -354,7 +373,8 @@ parameters:
     unit: um^2
     brief: 10000
     spec:
-      maximum:
-        value: 10000
-        fail: true
+      area:
+        maximum:
+          value: 10000
+          fail: true
     tool: magic_area
