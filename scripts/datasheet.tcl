@@ -4,7 +4,7 @@
 # Exit 1 if any row fails (a missing figure is a failure), 2 on bad input.
 source [file join [file dirname [info script]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt [list -datasheet $root/cace/hawkcmp_comparator.yaml -results {} -area {} -out {}]
+array set opt [list -datasheet $root/cace/hawkcmp_comparator.yaml -results {} -area {} -reports {} -plots {} -out {}]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {$opt(-results) eq {}} { die "no -results given" }
 set ds [read_datasheet $opt(-datasheet)]
@@ -131,6 +131,32 @@ dict for {name p} [dict get $ds parameters] {
         if {[dict get $r notes] ne ""} { append notes "- $disp ($label): [dict get $r notes]\n" }
         puts [format "%-16s %-10s worst %10s  limit %-10s %s" $name $label [fmt $w] $limtxt $st]
     }
+}
+# physical sign-off rows from the layout reports (each must be present: a missing report is a failure)
+if {$opt(-reports) ne {}} {
+    append md "\n| Physical check | Result | Status |\n|---|---|---|\n"
+    foreach {label file pattern} {
+        "Magic DRC, drc(full)" drc_magic.txt {errors: 0$}
+        "KLayout DRC, sky130A_mr.drc (feol, beol; density/fill not applied to a block)" drc_klayout.txt {items: 0$}
+        "netgen LVS" lvs.txt {Circuits match uniquely}
+        "Layout check (guard rings, common centroid, interdigitation, dummies)" layout_check.txt {^layout-check: PASS}
+    } {
+        set f [file join $opt(-reports) $file]
+        set txt [expr {[file exists $f] ? [string trim [read [set fh [open $f]]][close $fh]] : ""}]
+        set ok [expr {$txt ne "" && [regexp -line $pattern $txt]}]
+        if {$ok} { incr passes } else { incr fails }
+        set first [lindex [split $txt \n] 0]
+        if {$file eq "layout_check.txt"} { set first [join [lrange [split $txt \n] 0 2] "; "] }
+        append md "| $label | [expr {$txt eq "" ? "no report" : $first}] | [expr {$ok ? "pass" : "FAIL"}] |\n"
+        puts [format "%-16s %s" $file [expr {$ok ? "pass" : "FAIL"}]]
+    }
+}
+if {$opt(-plots) ne {}} {
+    append md "\n"
+    foreach {png title} {dc_transfer.png "DC transfer (tt)" delay_waveform.png "Delay waveform (tt)" offset_histogram.png "Monte Carlo offset"} {
+        if {[file exists [file join $opt(-plots) $png]]} { append md "!\[$title\](plots/$png) " }
+    }
+    append md "\n"
 }
 append md "\nMin/Typ/Max are over every simulated condition of the row (Typ: tt, 1.8 V, 27 C). Margin is limit minus worst (positive = inside). Skewed corners: sf = fast n / slow p, fs = slow n / fast p.\n"
 if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }

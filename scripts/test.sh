@@ -21,8 +21,7 @@ tfail() { # name, code, pattern, command...
   if [ $rc -eq $code ] && grep -q "$pat" "build/test/$name.log"; then pass=$((pass+1)); echo "    pass (rejected, exit $rc)";
   else fail=$((fail+1)); failed+=("$name"); echo "    FAIL: expected exit $code and '$pat', got $rc"; fi
 }
-INFO="trip_error_all trip_error_5nA tpd_paper idd_balanced"
-MAIN="trip_error tpd tpd_corners rin rin_low idd voh vol line_step offset"
+MAIN="trip_error tpd tpd_corners rin rin_low idd idd_balanced voh vol line_step offset"
 
 t netlist make -s netlist netlist-lvs
 t sim_schematic tclsh scripts/run_benches.tcl -set short -source schematic -jobs "$JOBS"
@@ -38,14 +37,19 @@ tfail bad_corner 2 "unknown corner 'xx'" tclsh scripts/run_benches.tcl -corners 
 tfail pdk_unset 2 "PDK_ROOT is not set" env -u PDK_ROOT scripts/netlist.sh hawkcmp_comparator build/test/nl
 tfail pdk_wrong 2 "does not hold" env PDK_ROOT=/nonexistent scripts/netlist.sh hawkcmp_comparator build/test/nl
 # layout and its checks
+t setup make -s setup
+t cace_crosscheck make -s cace
 t layout make -s layout
 t drc make -s drc
 t lvs make -s lvs
 t layout_check make -s layout-check
 t pex make -s pex
 t sim_pex tclsh scripts/run_benches.tcl -set short -source pex -params "$MAIN" -jobs "$JOBS"
-t datasheet_both tclsh scripts/datasheet.tcl -results "build/results/schematic_short.txt build/results/pex_short.txt" -area build/reports/area.txt -out build/test/datasheet.md
+t lef make -s lef
+t datasheet_both tclsh scripts/datasheet.tcl -results "build/results/schematic_short.txt build/results/pex_short.txt" -area build/reports/area.txt -reports build/reports -out build/test/datasheet.md
+t plots build/venv/bin/python scripts/plots.py build/sim/schematic_short build/results/schematic_short.txt build/test/plots
 t verilog_model scripts/verilog_test.sh
+t planted_faults make -s faults
 echo
 [ $fail -gt 0 ] && echo "failed: ${failed[*]}"
 echo "$pass passed, $fail failed"
