@@ -71,12 +71,12 @@ rect 1160 3415 1352 4959
 rect 2014 4111 2094 4125
 rect 2014 4059 2028 4111
 rect 2080 4059 2094 4111
-rect 6 1678 56 3038
-rect 90 2918 140 3038
-rect 90 2904 170 2918
-rect 90 2852 104 2904
-rect 156 2852 170 2904
-rect 90 2838 170 2852
+rect 6 1678 52 3038
+rect 94 2918 140 3038
+rect 94 2904 174 2918
+rect 94 2852 108 2904
+rect 160 2852 174 2904
+rect 94 2838 174 2852
 rect 292 1678 338 3038
 rect 450 2618 496 3038
 rect 450 2604 530 2618
@@ -129,12 +129,12 @@ rect 1060 912 1080 938
 rect 1132 938 1146 964
 rect 1132 912 1152 938
 rect 1060 268 1152 912
-rect 6 -1360 56 0
-rect 90 -120 140 0
-rect 90 -134 170 -120
-rect 90 -186 104 -134
-rect 156 -186 170 -134
-rect 90 -200 170 -186
+rect 6 -1360 52 0
+rect 94 -120 140 0
+rect 94 -134 174 -120
+rect 94 -186 108 -134
+rect 160 -186 174 -134
+rect 94 -200 174 -186
 rect 292 -1360 338 0
 rect 450 -420 496 0
 rect 450 -434 530 -420
@@ -201,7 +201,7 @@ rect 774 4659 826 4711
 rect 368 4359 420 4411
 rect 47 4059 99 4111
 rect 2028 4059 2080 4111
-rect 104 2852 156 2904
+rect 108 2852 160 2904
 rect 464 2552 516 2604
 rect 920 2252 972 2304
 rect 1628 2852 1680 2904
@@ -213,7 +213,7 @@ rect 724 1212 776 1264
 rect 368 912 420 964
 rect 47 612 99 664
 rect 1080 912 1132 964
-rect 104 -186 156 -134
+rect 108 -186 160 -134
 rect 464 -486 516 -434
 rect 820 -786 872 -734
 rect 2028 2552 2080 2604
@@ -270,16 +270,16 @@ rect 2080 4105 2094 4111
 rect 2080 4065 2554 4105
 rect 2080 4059 2094 4065
 rect 2014 4045 2094 4059
-rect 90 2904 170 2918
-rect 90 2898 104 2904
-rect 70 2858 104 2898
-rect 90 2852 104 2858
-rect 156 2898 170 2904
+rect 94 2904 174 2918
+rect 94 2898 108 2904
+rect 74 2858 108 2898
+rect 94 2852 108 2858
+rect 160 2898 174 2904
 rect 1614 2904 1694 2918
 rect 1614 2898 1628 2904
-rect 156 2858 1628 2898
-rect 156 2852 170 2858
-rect 90 2838 170 2852
+rect 160 2858 1628 2898
+rect 160 2852 174 2858
+rect 94 2838 174 2852
 rect 1614 2852 1628 2858
 rect 1680 2898 1694 2904
 rect 1680 2858 2554 2898
@@ -386,16 +386,16 @@ rect 2080 658 2094 664
 rect 2080 618 2554 658
 rect 2080 612 2094 618
 rect 2014 598 2094 612
-rect 90 -134 170 -120
-rect 90 -140 104 -134
-rect 70 -180 104 -140
-rect 90 -186 104 -180
-rect 156 -140 170 -134
+rect 94 -134 174 -120
+rect 94 -140 108 -134
+rect 74 -180 108 -140
+rect 94 -186 108 -180
+rect 160 -140 174 -134
 rect 1614 -134 1694 -120
 rect 1614 -140 1628 -134
-rect 156 -180 1628 -140
-rect 156 -186 170 -180
-rect 90 -200 170 -186
+rect 160 -180 1628 -140
+rect 160 -186 174 -180
+rect 94 -200 174 -186
 rect 1614 -186 1628 -180
 rect 1680 -140 1694 -134
 rect 1680 -180 2554 -140

@@ -111,29 +111,46 @@ proc hk_bbox {rects} {
     }
     return [list $x1 $y1 $x2 $y2]
 }
-# returns dict: cell, diff {bbox}, S {bbox}, D {bbox}, G {bbox} (mos) in device coords
-proc hk_mosgen {model w l} {
-    set key "$model/$w/$l"
+# returns dict: cell, diff {bbox}, S {bbox}, D {bbox}, G {bbox} (mos) in device coords, and
+# terms: list of {S|D bbox} for every source/drain strip in x order (nf>1: S D S ..., the drain
+# strips shared by two neighbouring fingers of the same device, the kit's native diffusion sharing)
+proc hk_mosgen {model w l {nf 1}} {
+    set key "$model/$w/$l/$nf"
     if {[info exists ::HK_GEN($key)]} {return $::HK_GEN($key)}
     set here $::HK_CUR
     load hk_scratch_gen
     box 0um 0um 0um 0um
     set iname g[array size ::HK_GEN]
-    magic::gencell sky130::$model $iname w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+    magic::gencell sky130::$model $iname w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
         full_metal 1 viasrc 100 viadrn 100 viagate 100
     set c [instance list celldef $iname]
     load $c; save $c; load $here
     set r [hk_parse_mag $c.mag]
     if {[string match *pfet* $model]} {set dl pdiff; set gl pmos} else {set dl ndiff; set gl nmos}
     set gate [hk_bbox [dict get $r $gl]]
-    set gx1 [lindex $gate 0]; set gx2 [lindex $gate 2]
-    set S {}; set D {}; set G {}
+    set gtop [lindex $gate 3]
+    # metal1: gate pads above the gate top; source/drain strips grouped by x centre
+    set G {}; set sd {}
     foreach q [dict get $r metal1] {
-        set xc [expr {([lindex $q 0]+[lindex $q 2])/2.0}]
-        if {$xc < $gx1} {lappend S $q} elseif {$xc > $gx2} {lappend D $q} else {lappend G $q}
+        if {[lindex $q 1] >= $gtop} {lappend G $q} else {lappend sd $q}
     }
+    # cluster the strip rectangles by overlapping x ranges
+    set cl {}
+    foreach q [lsort -real -index 0 $sd] {
+        if {[llength $cl] && [lindex $q 0] <= [lindex $cl end 1]} {
+            lset cl end 1 [expr {max([lindex $cl end 1], [lindex $q 2])}]
+            lset cl end 2 [concat [lindex $cl end 2] [list $q]]
+        } else { lappend cl [list [lindex $q 0] [lindex $q 2] [list $q]] }
+    }
+    set terms {}; set i 0
+    foreach k $cl {
+        lappend terms [list [expr {$i % 2 ? "D" : "S"}] [hk_bbox [lindex $k 2]]]
+        incr i
+    }
+    if {[llength $terms] != $nf + 1} {error "hk_mosgen $model nf $nf: [llength $terms] s/d strips"}
     set alld [dict get $r $dl]; lappend alld $gate
-    set d [dict create cell $c gate $gate diff [hk_bbox $alld] S [hk_bbox $S] D [hk_bbox $D] G [hk_bbox $G]]
+    set d [dict create cell $c gate $gate diff [hk_bbox $alld] S [lindex $terms 0 1] D [lindex $terms 1 1] \
+        G [hk_bbox $G] terms $terms]
     if {[dict exists $r nwell]} {dict set d nwell [hk_bbox [dict get $r nwell]]}
     set ::HK_GEN($key) $d
     return $d
@@ -142,8 +159,9 @@ proc hk_mosgen {model w l} {
 proc hk_row_width {fingers} {
     set w 0.0
     foreach f $fingers {
-        lassign $f model fw l
-        lassign [dict get [hk_mosgen $model $fw $l] diff] dx1 dy1 dx2 dy2
+        lassign $f model fw l S G D iname tag nf
+        if {$nf eq ""} {set nf 1}
+        lassign [dict get [hk_mosgen $model $fw $l $nf] diff] dx1 dy1 dx2 dy2
         set w [expr {$w + ($dx2-$dx1) + $::HK_GAP}]
     }
     return [expr {$w - $::HK_GAP}]
@@ -157,7 +175,8 @@ proc hk_place {cell iname x y} {
 proc hk_load {cell} { set ::HK_CUR $cell; file delete -force $cell.mag; load $cell }
 
 # ---- row builder -----------------------------------------------------------
-# fingers: list of {model w l S G D iname tag}; diff bottoms aligned at y0, start x0.
+# fingers: list of {model w l S G D iname tag ?nf?} (nf>1: one kit device of nf fingers with
+# shared drain strips, S D S ..., drawn as one unit); diff bottoms aligned at y0, start x0.
 # bot: nets of bottom tracks (nearest first), top: nets of gate tracks (nearest first)
 # tap: {} or {p vss} / {n vdd}: tap strip placed as farthest bottom track.
 # returns dict with tracks (list of {net y}), x1 x2 (finger span), ylo yhi, fingers
@@ -170,8 +189,9 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
     set x $x0; set fl {}; set ymaxg -1e9
     set ytop_dev -1e9
     foreach f $fingers {
-        lassign $f model w l S G D iname tag
-        set g [hk_mosgen $model $w $l]
+        lassign $f model w l S G D iname tag nf
+        if {$nf eq ""} {set nf 1}
+        set g [hk_mosgen $model $w $l $nf]
         lassign [dict get $g diff] dx1 dy1 dx2 dy2
         set ox [expr {$x - $dx1}]; set oy [expr {$y0 - $dy1}]
         set x [expr {$x + ($dx2-$dx1) + $::HK_GAP}]
@@ -219,8 +239,10 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
         lassign $e f g ox oy
         lassign $f model w l S G D iname tag
         if {$tag eq "D" && $::HK_DUMMY eq "poly"} continue
-        foreach term {S D} net [list $S $D] {
-            lassign [dict get $g $term] a b c d
+        foreach tm [dict get $g terms] {
+            lassign $tm term bb
+            set net [expr {$term eq "S" ? $S : $D}]
+            lassign $bb a b c d
             set a [expr {$a+$ox}]; set c [expr {$c+$ox}]; set b [expr {$b+$oy}]
             if {![dict exists $ybot $net]} {error "net $net has no bottom track"}
             set yt [dict get $ybot $net]
@@ -308,7 +330,10 @@ proc hk_ports {cell ports bynet xa xb} {
 # checker tags: list of fingers tags in x order, stored as a property
 proc hk_tagprop {key row} {
     set s ""
-    foreach e [dict get $row fingers] { append s [lindex [lindex $e 0] 7] }
+    foreach e [dict get $row fingers] {
+        set nf [lindex [lindex $e 0] 8]; if {$nf eq ""} {set nf 1}
+        append s [string repeat [lindex [lindex $e 0] 7] $nf]
+    }
     property $key $s
 }
 proc hk_finish {cell} {

@@ -22,11 +22,39 @@ proc readmag {f} {
     }
     return [list $uses $rects]
 }
+# device cell parameters {w l nf} from the kit cell's 'string parameters' line (cached)
+proc devpar {c} {
+    global dir DEVPAR
+    if {[info exists DEVPAR($c)]} {return $DEVPAR($c)}
+    set r {? ? 1}
+    set f [file join $dir $c.mag]
+    if {[file exists $f]} {
+        set fh [open $f]; set txt [read $fh]; close $fh
+        if {[regexp -line {^string parameters (.*)$} $txt -> p]} {
+            set r [list [dict get $p w] [dict get $p l] [dict get $p nf]]
+        }
+    }
+    set DEVPAR($c) $r
+    return $r
+}
+# an instance of a kit device with nf fingers (shared drain strips) counts as nf fingers of its
+# tag, all at the instance centre (each such unit is symmetric about its centre)
+proc expand_nf {fingers} {
+    set out {}
+    foreach f $fingers {
+        lassign $f tag x y c
+        set nf [lindex [devpar $c] 2]
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend out [list $tag [expr {$x + ($k-($nf-1)/2.0)*0.001}] $y $c]
+        }
+    }
+    return $out
+}
 # fingers: list of {tag x y cell}, tag A/B for device fingers, D for dummy instances.
-# Dummies must be real transistor instances (same device cell, i.e. same W/L, as the
-# neighbouring finger) in the same row; poly-only stripes are not counted.
+# Dummies must be real transistor instances (same finger W/L as the neighbouring finger)
+# in the same row; poly-only stripes are not counted.
 proc order_of {name fingers} {
-    set fingers [lsort -real -index 1 $fingers]
+    set fingers [lsort -real -index 1 [expand_nf $fingers]]
     set s ""
     foreach f $fingers { append s [lindex $f 0] }
     set n [llength $fingers]
@@ -37,7 +65,7 @@ proc order_of {name fingers} {
         set j [expr {$i == 0 ? 1 : $i - 1}]
         if {$i > 0 && $i < $n-1} continue
         lassign [lindex $fingers $j] t2 x2 y2 c2
-        if {$c2 ne $c} { fail "$name: end dummy $c differs from its neighbour $c2 (W/L)" }
+        if {[lrange [devpar $c2] 0 1] ne [lrange [devpar $c] 0 1]} { fail "$name: end dummy $c differs from its neighbour $c2 (W/L)" }
         if {abs($y2-$y) > 0.01} { fail "$name: end dummy not in the row" }
     }
     return $s
@@ -52,7 +80,7 @@ proc check_row {name fingers rects mode} {
     puts "$name order: $o"
     if {![regexp {^D+[AB]+D+$} $o]} { fail "$name: no dummies at both ends" }
     set core [string map {D ""} $o]
-    set fingers [lsearch -all -inline -not -index 0 $fingers D]
+    set fingers [lsearch -all -inline -not -index 0 [expand_nf $fingers] D]
     set ca [centroid $fingers A]; set cb [centroid $fingers B]
     if {abs($ca-$cb) > 0.02} { fail "$name: centroids differ (A [format %.3f $ca], B [format %.3f $cb])" }
     if {$mode eq "cc"} {

@@ -43,9 +43,14 @@ echo "- caveat: the R+C flow counts more C than the C-only one on the same layou
 echo "  moves coupling C to substrate and can keep the original node's C as well (Magic issue #550), so the"
 echo "  R+C figures are pessimistic (fixed by PEX_MODE=rcc, above)."
 echo "- new sizes (tail 56/2, Wilson M2 1/4, M3 4/0.5, CS1 1.5/1), same floorplan, rcc netlist: table above;"
-echo "  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met). Not done yet: d1/d2 routed directly"
-echo "  diff_stage -> gain_stage instead of through the central channel, pair fingers with shared diffusion"
-echo "  (each pair finger now has its own drain, ad 0.725 um2, pd 5.58 um, on d1 four times)."; echo
+echo "  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met); each pair finger had its own drain"
+echo "  (ad 0.725 um2, pd 5.58 um, four on d1); wiring C d1 16.08, d2 19.46, tail 25.82 fF."
+echo "- pair in kit units of nf=2 (S D S, drain strip shared by two fingers of one device), unit order ABBA ="
+echo "  fingers AABBBBAA (1-D common centroid, coarser interleave than ABBABAAB): pair drains on d1 4 x ad 0.3625"
+echo "  pd 2.79 (was 4 x 0.725 / 5.58); wiring C d1 15.09, d2 18.36, tail 24.09 fF, n1/n2 unchanged;"
+echo "  tpd 24.8 / 26.3 / 24.4 ns (not met). Largest device C left on d1: MP1 drain (w 6 nf 1, ad 1.74 pd 12.58);"
+echo "  MP1/MP2 as nf=2 (schematic nf change, W kept) would halve it. Not done yet: d1/d2 routed directly"
+echo "  diff_stage -> gain_stage instead of through the central channel."; echo
 echo "## LEF"; echo; echo '```'; r lef.txt; echo '```'
 echo; echo "\`make lef\` (Magic \`lef write -hide\`): pins are the metal3 port shapes at the top of the routing-channel"
 echo "columns, cut out of a metal3 obstruction; li1/met1/met2 are fully obstructed, so a router reaches the pins"

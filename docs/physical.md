@@ -40,7 +40,7 @@ LVS: PASS
 netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 out
   mode: rcc
   devices: 59 MOS fingers (incl. dummies), 4 resistor segments
-  parasitics: 88 capacitors (cthresh 0), 539 resistors (rthresh 0)
+  parasitics: 88 capacitors (cthresh 0), 538 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 20 (0.833333)
   C: C-only extraction of the same flattened layout (pex_merge: dropped 327 C of the R+C netlist, added 88 C of the C-only one)
 ```
@@ -65,13 +65,13 @@ d1/d2: diff_stage outputs; n1/n2: gain_stage internal; y1/y2: Wilson outputs to 
 
 ```
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-d1    xd.out       16.08  vss 4.7, xd.outd 4.5, vdd 2.0, xd.tail 2.0
-d2    xd.outd      19.46  vss 7.3, xd.out 4.5, vdd 3.0, xd.tail 2.9
+d1    xd.out       15.09  vss 4.6, xd.outd 4.5, vdd 2.0, xb.pb 1.2
+d2    xd.outd      18.36  vss 7.0, xd.out 4.5, vdd 3.1, xd.tail 1.9
 n1    xg.n1         7.49  vss 3.0, xg.n2 1.5, xg.r 1.2, vdd 1.1
 n2    xg.n2        11.57  vss 3.7, xg.r 2.3, vdd 1.9, xg.n1 1.5
-y1    xd.inp       37.10  vss 23.1, xw1.a 5.2, vdd 3.0, xd.inn 2.7
-y2    xd.inn       35.63  vss 21.5, xw2.a 5.2, vdd 3.0, xd.inp 2.7
-tail  xd.tail      25.82  vss 15.2, xb.nb 4.6, xd.outd 2.9, xd.out 2.0
+y1    xd.inp       36.97  vss 23.0, xw1.a 5.2, vdd 3.0, xd.inn 2.6
+y2    xd.inn       35.16  vss 21.2, xw2.a 5.2, vdd 3.0, xd.inp 2.6
+tail  xd.tail      24.09  vss 15.3, xb.nb 4.6, xd.outd 1.9, xd.out 1.1
 i1    i1           20.12  vss 11.0, xw1.a 8.0, xd.inp 0.7, vdd 0.4
 i2    i2           20.41  vss 11.2, xw2.a 8.0, xd.inn 0.7, vdd 0.3
 ```
@@ -91,9 +91,14 @@ Wiring-C work (measured on this machine, plain R+C netlist up to the caveat belo
   moves coupling C to substrate and can keep the original node's C as well (Magic issue #550), so the
   R+C figures are pessimistic (fixed by PEX_MODE=rcc, above).
 - new sizes (tail 56/2, Wilson M2 1/4, M3 4/0.5, CS1 1.5/1), same floorplan, rcc netlist: table above;
-  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met). Not done yet: d1/d2 routed directly
-  diff_stage -> gain_stage instead of through the central channel, pair fingers with shared diffusion
-  (each pair finger now has its own drain, ad 0.725 um2, pd 5.58 um, on d1 four times).
+  tpd 25.3 / 26.8 / 25.1 ns (limits 20 tt, 25 ss/ff: not met); each pair finger had its own drain
+  (ad 0.725 um2, pd 5.58 um, four on d1); wiring C d1 16.08, d2 19.46, tail 25.82 fF.
+- pair in kit units of nf=2 (S D S, drain strip shared by two fingers of one device), unit order ABBA =
+  fingers AABBBBAA (1-D common centroid, coarser interleave than ABBABAAB): pair drains on d1 4 x ad 0.3625
+  pd 2.79 (was 4 x 0.725 / 5.58); wiring C d1 15.09, d2 18.36, tail 24.09 fF, n1/n2 unchanged;
+  tpd 24.8 / 26.3 / 24.4 ns (not met). Largest device C left on d1: MP1 drain (w 6 nf 1, ad 1.74 pd 12.58);
+  MP1/MP2 as nf=2 (schematic nf change, W kept) would halve it. Not done yet: d1/d2 routed directly
+  diff_stage -> gain_stage instead of through the central channel.
 
 ## LEF
 
@@ -108,7 +113,7 @@ from metal4 (via3).
 ## Layout check (matching structures)
 
 ```
-diff pair MN1(A)/MN2(B) order: DABBABAABD
+diff pair MN1(A)/MN2(B) order: DAABBBBAAD
 wilson M1(A)/M2(B) order: DAABAAD
 wilson M4(A)/M3(B) order: DAABAAD
 wilson_in guard ring (p-tap) bbox: -1.800 -4.000 41.760 20.880 um, encloses devices 0.04 0.16 34.47 14.04
@@ -117,7 +122,7 @@ layout-check: PASS
 
 wrong variant (pair AAAABBBB) -> rc 1:
   diff pair MN1(A)/MN2(B) order: DAAAABBBBD
-  FAIL: diff pair MN1(A)/MN2(B): centroids differ (A 6.490, B 15.610)
+  FAIL: diff pair MN1(A)/MN2(B): centroids differ (A 5.500, B 12.640)
   wilson M1(A)/M2(B) order: DAABAAD
   wilson M4(A)/M3(B) order: DAABAAD
   layout-check: FAIL (1)
@@ -125,7 +130,7 @@ wrong variant (ring removed) -> rc 1:
   FAIL: wilson_in: p-tap guard ring missing or open (sides L 0 R 0 B 0 T 0)
   layout-check: FAIL (1)
 wrong variant (dummy transistors removed) -> rc 1:
-  diff pair MN1(A)/MN2(B) order: ABBABAAB
+  diff pair MN1(A)/MN2(B) order: AABBBBAA
   FAIL: diff pair MN1(A)/MN2(B): no dummies at both ends
   wilson M1(A)/M2(B) order: AABAA
   FAIL: wilson M1(A)/M2(B): no dummies at both ends
