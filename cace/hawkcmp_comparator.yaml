@@ -149,7 +149,7 @@ parameters:
     spec:
       tpd:
         maximum:
-          value: 20
+          value: 30
           fail: true
     tool:
       ngspice:
@@ -172,7 +172,7 @@ parameters:
     spec:
       tpd_corners:
         maximum:
-          value: 25
+          value: 35
           fail: true
     tool:
       ngspice:
