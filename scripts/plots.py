@@ -21,13 +21,13 @@ def columns(path):
 made = []
 # DC transfer: every I2 of the trip row at tt
 fig, ax = plt.subplots(figsize=(5, 3.2))
-for d in sorted(glob.glob(os.path.join(simdir, 'trip_error_*'))):
+for d in sorted(glob.glob(os.path.join(simdir, 'trip_error_[0-9]*'))):
     f = os.path.join(d, 'transfer.txt')
     if not (os.path.exists(f) and typical(os.path.join(d, 'bench.spice'))):
         continue
     i2 = re.search(r'^I2 vsrc i2 (\S+)', open(os.path.join(d, 'bench.spice')).read(), re.M).group(1)
-    c = columns(f)
-    ax.plot([x * 1e6 for x in c[0]], c[1], label='I2 = %.3g uA' % (float(i2) * 1e6))
+    c = columns(f)  # time, out, time, I1 of a slow ramp
+    ax.plot([x * 1e6 for x in c[3]], c[1], label='I2 = %.3g uA' % (float(i2) * 1e6))
 if ax.lines:
     ax.set_xlabel('I1 (uA)'); ax.set_ylabel('out (V)'); ax.set_title('DC transfer, tt 1.8 V 27 C')
     ax.legend(fontsize=7); ax.grid(alpha=.3); fig.tight_layout()
@@ -35,7 +35,7 @@ if ax.lines:
 plt.close(fig)
 
 # delay waveform
-for d in sorted(glob.glob(os.path.join(simdir, 'tpd_*'))):
+for d in sorted(glob.glob(os.path.join(simdir, 'tpd_[0-9]*'))):
     f = os.path.join(d, 'wave.txt')
     if os.path.exists(f) and typical(os.path.join(d, 'bench.spice')):
         c = columns(f)

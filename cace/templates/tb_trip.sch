@@ -20,6 +20,9 @@ Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
 I1 vsrc i1 0
+* ramp source for the transfer plot only (zero during the bisection)
+Vramp vsrc ramp 0
+Iramp ramp i1 PWL(0 0 CACE[(2*CACE\{i2\}+1)*1e-6] CACE[(2*CACE\{i2\}+1)*1e-6])
 I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 .control
 * bisection on I1 with .op (out is high when I1 > trip): exact static trip, no sweep grid
@@ -49,8 +52,10 @@ if $nofig
 else
   echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 end
-* transfer curve for the datasheet plot (200 points)
-dc I1 0 CACE[2*CACE\{i2\}*1e-6+1e-6] CACE[(2*CACE\{i2\}*1e-6+1e-6)/200]
-wrdata CACE\{simpath\}/transfer.txt v(out)
+* transfer curve for the datasheet plot: a slow ramp (1 uA/us, 1000x slower than the delay),
+* transient rather than a DC sweep, which needs gmin stepping at every point near the trip
+alter I1 = 0
+tran 20n CACE[(2*CACE\{i2\}+1)*1e-6] 0 20n
+wrdata CACE\{simpath\}/transfer.txt v(out) i(Vramp)
 .endc
 "}
