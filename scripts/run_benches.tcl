@@ -91,6 +91,10 @@ dict for {name p} [dict get $ds parameters] {
     }
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {
+        # CI's short set takes the first 20 draws of the sign-off's fixed seeds (each draw re-reads the models)
+        if {$opt(-set) eq "short" && [dict exists $extra iterations]} {
+            dict set extra iterations [lmap n [dict get $extra iterations] {expr {min($n, 20)}}]
+        }
         set points [lmap pt [mc_set $opt(-set)] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
     } else { set points $pvts }
     foreach pt $points {

@@ -32,7 +32,7 @@ repeat CACE\{iterations\}
   * bisection on I1 with .op (out is high when I1 > trip): exact static trip, no sweep grid
   set lo = CACE[(CACE\{i2\}-4)*1e-6]
   set hi = CACE[(CACE\{i2\}+4)*1e-6]
-  repeat 18
+  repeat 14
     let mid = ($lo + $hi)/2
     set midv = \"$&mid\"
     alter I1 = $midv

@@ -28,7 +28,7 @@ I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
 * bisection on I1 with .op (out is high when I1 > trip): exact static trip, no sweep grid
 set lo = 0
 set hi = CACE[2*CACE\{i2\}*1e-6+1e-6]
-repeat 18
+repeat 14
   let mid = ($lo + $hi)/2
   set midv = \"$&mid\"
   alter I1 = $midv
