@@ -7,40 +7,40 @@ Hand values use the paper's equations with gm, gds, C from the simulator's opera
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 1.39e+03 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 101.9 | 102.0 | 1.00 |
-| Output time constant | (4) | 4.18 ns (C = 6.9 fF) | - | - |
-| Input resistance, paper | (7) | 0.0352 kohm | 16.8 kohm | 0.0021 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 15 kohm | 16.8 kohm | 0.89 |
+| Wilson output resistance | (1) | 3.42e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 98.4 | 98.5 | 1.00 |
+| Output time constant | (4) | 3.7 ns (C = 7.0 fF) | - | - |
+| Input resistance, paper | (7) | 0.0726 kohm | 16.9 kohm | 0.0043 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 15.1 kohm | 16.9 kohm | 0.89 |
 | gm1/I1 | - | 9.4 /V | - | - |
-| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 249 nA (0.85 + 1.52 + 1.99 mV) | Monte Carlo in the datasheet | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 246 nA (0.85 + 1.52 + 1.94 mV) | Monte Carlo in the datasheet | - |
 
 ## ss (1.62 V, 125 C)
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 1.44e+03 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 79.0 | 79.0 | 1.00 |
-| Output time constant | (4) | 4.22 ns (C = 7.1 fF) | - | - |
-| Input resistance, paper | (7) | 0.0495 kohm | 20.6 kohm | 0.0024 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 18.3 kohm | 20.6 kohm | 0.89 |
+| Wilson output resistance | (1) | 3.76e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 74.8 | 74.9 | 1.00 |
+| Output time constant | (4) | 3.69 ns (C = 7.2 fF) | - | - |
+| Input resistance, paper | (7) | 0.104 kohm | 20.8 kohm | 0.00498 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 18.6 kohm | 20.8 kohm | 0.89 |
 | gm1/I1 | - | 7.8 /V | - | - |
-| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 208 nA (0.85 + 1.52 + 2.02 mV) | Monte Carlo in the datasheet | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 205 nA (0.85 + 1.52 + 1.98 mV) | Monte Carlo in the datasheet | - |
 
 ## ff (1.98 V, -40 C)
 
 | Quantity | Equation | Hand | Sim | Hand/Sim |
 |---|---|---|---|---|
-| Wilson output resistance | (1) | 1.19e+03 Mohm | - | - |
-| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 122.4 | 122.5 | 1.00 |
-| Output time constant | (4) | 4.11 ns (C = 6.9 fF) | - | - |
-| Input resistance, paper | (7) | 0.0303 kohm | 14.2 kohm | 0.00213 |
-| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 12.7 kohm | 14.2 kohm | 0.90 |
+| Wilson output resistance | (1) | 2.69e+03 Mohm | - | - |
+| Differential gain | (3) gm_N1 (ro_N2 \|\| ro_P1) | 120.3 | 120.4 | 1.00 |
+| Output time constant | (4) | 3.69 ns (C = 7.0 fF) | - | - |
+| Input resistance, paper | (7) | 0.0613 kohm | 14.2 kohm | 0.00431 |
+| Input resistance, (1+gm2/gm3)/gm1 | this wiring | 12.8 kohm | 14.2 kohm | 0.90 |
 | gm1/I1 | - | 11.2 /V | - | - |
-| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 294 nA (0.85 + 1.52 + 1.96 mV) | Monte Carlo in the datasheet | - |
+| Offset sigma, gm1 * sqrt(2 dVt(M1)^2 + dVt(pair)^2 + (gm_P1/gm_N1 dVt(load))^2) | Pelgrom | 289 nA (0.85 + 1.52 + 1.91 mV) | Monte Carlo in the datasheet | - |
 
 ## Ratio condition (2)
 
-(W/L)3/(W/L)4 = 0.250, (W/L)2/(W/L)1 = 0.250: met.
+(W/L)3/(W/L)4 = 0.125, (W/L)2/(W/L)1 = 0.125: met.
 
 Why eq. (7) misses: it is the paper's expression for its own wiring (input at the mirror's feedback node). Here the input enters the diode-connected M4, and the loop fixes M1's current, so the input must move y by dI/gm1 and x by (1 + gm2/gm3) times that: Rin = (1 + gm2/gm3)/gm1, which the simulator confirms.
