@@ -46,7 +46,7 @@ proc check_corner {c} {
     if {$c ni {tt ss ff sf fs}} { die "unknown corner '$c' (valid: tt ss ff sf fs)" }
 }
 # Monte Carlo corners: tt plus the two extremes (the draws per deck are the datasheet's 'iterations')
-proc mc_set {which} { return {{tt 1.8 27} {ss 1.62 125} {ff 1.98 -40}} }
+proc mc_set {} { return [pvt_set short] }
 
 # results file: one line per simulation: param <TAB> key=val ... <TAB> values
 proc read_results {path} {

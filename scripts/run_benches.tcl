@@ -95,7 +95,7 @@ dict for {name p} [dict get $ds parameters] {
         if {$opt(-set) eq "short" && [dict exists $extra iterations]} {
             dict set extra iterations [lmap n [dict get $extra iterations] {expr {min($n, 20)}}]
         }
-        set points [lmap pt [mc_set $opt(-set)] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
+        set points [lmap pt [mc_set] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
     } else { set points $pvts }
     foreach pt $points {
         lassign $pt corner vdd temp
