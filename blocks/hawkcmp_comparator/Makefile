@@ -1,0 +1,23 @@
+# hawkcmp_comparator: what the generic flow (flow/block.mk) needs to know about this block,
+# and the block's own steps. `make signoff` here signs off this block alone.
+LAYOUT_CELLS := wilson_in diff_stage gain_stage bias hawkcmp_comparator
+CACE_ROWS    := trip_error tpd rin idd idd_balanced voh vol line_step
+PEX_NETS     := d1 {xd.out xd/out xg/in xg.in} d2 {xd.outd xd/outd xg/ref xg.ref} n1 {xg.n1 xg/n1} n2 {xg.n2 xg/n2} \
+                y1 {xd.inp xd/inp xw1/y xw1.y} y2 {xd.inn xd/inn xw2/y xw2.y} tail {xd.tail xd/tail} i1 i1 i2 i2
+BLOCK_STEPS  := hand plots verilog verilog-test
+TEST_STEPS   := plots-short verilog-test
+include ../../flow/block.mk
+
+.PHONY: hand plots plots-short verilog verilog-test faults
+hand: netlist           ## docs/hand_analysis.md: the paper's equations beside the simulator
+	tclsh analysis/hand_analysis.tcl
+plots: setup            ## transfer, delay waveform, Monte Carlo histogram for the datasheet
+	$(ROOT)/build/venv/bin/python cace/plots.py $(BUILD)/sim/schematic_full $(SCH_FULL) docs/plots
+plots-short: setup      ## the same plots from CI's short set (into build/, not docs/)
+	$(ROOT)/build/venv/bin/python cace/plots.py $(BUILD)/sim/schematic_short $(BUILD)/results/schematic_short.txt $(BUILD)/plots
+verilog:                ## the behavioural model's figures and its test table from the tt simulation
+	tclsh verilog/params.tcl $(SCH_FULL)
+verilog-test:
+	$(FLOW)/verilog_test.sh $(CURDIR)
+faults:                 ## planted faults (tests/cases/hawkcmp_comparator/faults), each must be caught
+	tests/faults.sh

@@ -1,0 +1,51 @@
+#!/usr/bin/env tclsh
+# Writes the behavioural model's typical figures and its test table from the SPICE results:
+# verilog/hawkcmp_comparator_params.vh (tt, 1.8 V, 27 C delays and trip offset at I2 = 10 uA)
+# tests/cases/hawkcmp_comparator/verilog_cases.txt (steps across the trip point with the SPICE delays).
+# usage: tclsh verilog/params.tcl RESULTS   (make verilog)
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. .. flow lib.tcl]
+set root [file normalize [file join $here .. .. ..]]
+if {[llength $argv] != 1} { die "usage: params.tcl RESULTS" }
+set rows [read_results [lindex $argv 0]]
+proc typ {rows name match} {
+    foreach r $rows {
+        lassign $r p cd v
+        if {$p ne $name || [dict get $cd corner] ne "tt" || [dict get $cd Vvdd] != 1.8 || [dict get $cd temperature] != 27} continue
+        set ok 1
+        dict for {k x} $match { if {![dict exists $cd $k] || [dict get $cd $k] != $x} { set ok 0 } }
+        if {$ok} { if {$v eq "MISSING"} { die "$name has no figure at tt" }; return $v }
+    }
+    die "no tt result for $name $match"
+}
+# results are in SI units
+lassign [typ $rows tpd {ovd 0.5}] worst dr df
+set dr [expr {$dr*1e9}]; set df [expr {$df*1e9}]
+set trip [expr {[lindex [typ $rows trip_error {i2 10}] 0]*1e9}]
+set fh [open $here/hawkcmp_comparator_params.vh w]
+puts $fh "// hawkcmp_comparator_params.vh: written by verilog/params.tcl (make verilog) from\n// [file tail [lindex $argv 0]], tt 1.8 V 27 C, I2 = 10 uA, +-0.5 uA steps, 20 fF. Do not edit.\n// Units: seconds and amperes.
+`define HAWKCMP_TPD_RISE    [format %.4g $dr]e-9
+`define HAWKCMP_TPD_FALL    [format %.4g $df]e-9
+`define HAWKCMP_TRIP_OFFSET [format %.4g $trip]e-9"
+close $fh
+set r [format %.2f $dr]; set f [format %.2f $df]
+set tr [expr {10e-6 + $trip*1e-9}]
+set fh [open $root/tests/cases/hawkcmp_comparator/verilog_cases.txt w]
+puts $fh "# Written by blocks/hawkcmp_comparator/verilog/params.tcl from the SPICE results (tt): do not edit.
+# i2_A i1_start_A i1_end_A expected_out_after expected_delay_ns (-1: no change) tolerance_ns
+# the datasheet's delay condition: I1 steps 0.5 uA across I2 = 10 uA
+10e-6 9.5e-6 10.5e-6 1 $r 0.5
+10e-6 10.5e-6 9.5e-6 0 $f 0.5
+# just either side of the SPICE trip point ([format %.4g $trip] nA from I2)
+10e-6 [format %.6e [expr {$tr - 20e-9}]] [format %.6e [expr {$tr + 20e-9}]] 1 $r 0.5
+10e-6 [format %.6e [expr {$tr + 20e-9}]] [format %.6e [expr {$tr - 20e-9}]] 0 $f 0.5
+# full-scale steps (the model has one delay per edge; SPICE is faster for large overdrive)
+2e-6 0 20e-6 1 $r 0.5
+18e-6 20e-6 0 0 $f 0.5
+# steps that stay on one side: no change
+10e-6 15e-6 12e-6 1 -1 0.5
+10e-6 5e-6 8e-6 0 -1 0.5
+# above full scale: the model warns once and does not clamp
+10e-6 5e-6 25e-6 1 $r 0.5"
+close $fh
+puts "verilog: tpd rise $r ns, fall $f ns, trip offset [format %.3g $trip] nA"

@@ -1,382 +1,0 @@
-#--------------------------------------------------------------
-# CACE datasheet: hawkcmp_comparator (single source of limits)
-# Limits as revised once at the first milestone: docs/spec_revision.md
-# brief: the limit given in the project brief, kept beside the limit in force
-# paper: the reference paper's figure (0.18 um, 1 V), a comparison only
-#--------------------------------------------------------------
-name: hawkcmp_comparator
-description: Low-power current comparator (improved Wilson inputs, differential stage, gain stage)
-PDK: sky130A
-cace_format: 5.2
-
-authorship:
-  designer: hawkcmp team
-  company: hawkcmp
-  creation_date: December 16, 2026
-  license: Apache 2.0
-
-paths:
-  root: ..
-  schematic: xschem
-  magic: mag
-  netlist: netlist
-  documentation: docs
-
-pins:
-  vdd:
-    description: Supply
-    type: power
-    direction: inout
-    Vmin: 1.62
-    Vmax: 1.98
-  vss:
-    description: Ground
-    type: ground
-    direction: inout
-  i1:
-    description: Signal current input (current flows into the pin), 0 to 20 uA
-    type: signal
-    direction: input
-  i2:
-    description: Reference current input (current flows into the pin), 0 to 20 uA
-    type: signal
-    direction: input
-  out:
-    description: Digital output, high when I1 > I2
-    type: digital
-    direction: output
-
-default_conditions:
-  Vvdd:
-    description: Supply voltage
-    display: vdd
-    unit: V
-    typical: 1.8
-  temperature:
-    description: Ambient temperature
-    display: Temp
-    unit: °C
-    typical: 27
-  corner:
-    description: Process corner (sf = fast n / slow p, fs = slow n / fast p)
-    display: Corner
-    typical: tt
-  i2:
-    description: Reference current I2 in uA (plain number, so CACE passes it unscaled)
-    display: I2 (uA)
-    typical: 10
-
-# Full sign-off PVT (the flow's "full" set); CI's short set is tt/1.8/27, ss/1.62/125, ff/1.98/-40.
-parameters:
-  trip_error:
-    description: DC trip error (trip - I2), worst |error| over I2
-    display: Trip error
-    unit: nA
-    brief: 50
-    spec:
-      trip_error:
-        minimum:
-          value: -50
-          fail: true
-        maximum:
-          value: 50
-          fail: true
-    only_corner: tt
-    tool:
-      ngspice:
-        template: tb_trip.sch
-        format: ascii
-        suffix: .data
-        variables: [trip_error]
-    conditions:
-      i2:
-        enumerate: [0.5, 5, 10, 15, 19.5]
-      Vvdd:
-        enumerate: [1.62, 1.8, 1.98]
-      temperature:
-        enumerate: [-40, 27, 125]
-      corner:
-        enumerate: [tt]
-
-  trip_error_all:
-    description: DC trip error at every corner (information; the limit applies at tt)
-    display: Trip error, all corners
-    unit: nA
-    spec:
-      trip_error_all:
-        minimum:
-          value: any
-        maximum:
-          value: any
-    tool:
-      ngspice:
-        template: tb_trip.sch
-        format: ascii
-        suffix: .data
-        variables: [trip_error_all]
-    conditions:
-      i2:
-        enumerate: [0.5, 5, 10, 15, 19.5]
-
-  trip_error_5nA:
-    description: Trip error at I2 = 5 nA (the paper's condition, comparison)
-    display: Trip error at 5 nA
-    unit: nA
-    paper: 5 nA resolution
-    spec:
-      trip_error_5nA:
-        minimum:
-          value: any
-        maximum:
-          value: any
-    tool:
-      ngspice:
-        template: tb_trip.sch
-        format: ascii
-        suffix: .data
-        variables: [trip_error_5nA]
-    conditions:
-      i2:
-        enumerate: [0.005]
-
-  tpd:
-    description: Propagation delay, I1 = I2 -+ 0.5 uA step, 20 fF, worse edge (tt)
-    display: Delay (tt)
-    unit: ns
-    brief: 5
-    paper: 2.2 ns (1 uA, 1 V, 0.18 um)
-    only_corner: tt
-    spec:
-      tpd:
-        maximum:
-          value: 30
-          fail: true
-    tool:
-      ngspice:
-        template: tb_delay.sch
-        format: ascii
-        suffix: .data
-        variables: [tpd, null, null]
-    conditions:
-      ovd:
-        enumerate: [0.5]
-      corner:
-        enumerate: [tt]
-
-  tpd_corners:
-    description: Propagation delay at every non-tt corner, worse edge
-    display: Delay (corners)
-    unit: ns
-    brief: 10
-    except_corner: tt
-    spec:
-      tpd_corners:
-        maximum:
-          value: 35
-          fail: true
-    tool:
-      ngspice:
-        template: tb_delay.sch
-        format: ascii
-        suffix: .data
-        variables: [tpd_corners, null, null]
-    conditions:
-      ovd:
-        enumerate: [0.5]
-
-  tpd_paper:
-    description: Delay with 1 uA overdrive each side (the paper's condition, comparison)
-    display: Delay, 1 uA overdrive
-    unit: ns
-    paper: 2.2 ns
-    spec:
-      tpd_paper:
-        maximum:
-          value: any
-    tool:
-      ngspice:
-        template: tb_delay.sch
-        format: ascii
-        suffix: .data
-        variables: [tpd_paper, null, null]
-    conditions:
-      ovd:
-        enumerate: [1]
-
-  rin:
-    description: Small-signal input resistance at i1 and i2 (worse), I1 = I2 = 10 and 19.5 uA
-    display: Input resistance
-    unit: kohm
-    brief: 10
-    spec:
-      rin:
-        maximum:
-          value: 25
-          fail: true
-    tool:
-      ngspice:
-        template: tb_rin.sch
-        format: ascii
-        suffix: .data
-        variables: [rin, null, null]
-    conditions:
-      ibias:
-        enumerate: [10, 19.5]
-
-  rin_low:
-    description: Input resistance at I1 = I2 = 0.5 uA (weak-inversion floor, see spec revision)
-    display: Input resistance at 0.5 uA
-    unit: kohm
-    brief: 10
-    spec:
-      rin_low:
-        maximum:
-          value: 300
-          fail: true
-    tool:
-      ngspice:
-        template: tb_rin.sch
-        format: ascii
-        suffix: .data
-        variables: [rin_low, null, null]
-    conditions:
-      ibias:
-        enumerate: [0.5]
-
-  idd:
-    description: Static supply current, output settled, worse state (I1 = I2 +- 1 uA)
-    display: Supply current
-    unit: uA
-    brief: 60
-    paper: 95 uW at 1 V (95 uA)
-    spec:
-      idd:
-        maximum:
-          value: 60
-          fail: true
-    tool:
-      ngspice:
-        template: tb_idd.sch
-        format: ascii
-        suffix: .data
-        variables: [idd, null, null]
-    conditions:
-      i2:
-        enumerate: [0.5, 10, 19.5]
-      ovd:
-        enumerate: [1]
-
-  idd_balanced:
-    description: Supply current with I1 = I2 = 10 uA (output near mid-rail); the minimum catches a dead tail or bias
-    display: Supply current, balanced
-    unit: uA
-    spec:
-      idd_balanced:
-        minimum:
-          value: 20
-          fail: true
-        maximum:
-          value: 60
-          fail: true
-    tool:
-      ngspice:
-        template: tb_idd.sch
-        format: ascii
-        suffix: .data
-        variables: [idd_balanced, null, null]
-    conditions:
-      i2:
-        enumerate: [10]
-      ovd:
-        enumerate: [0]
-
-  voh:
-    description: Output high level as a fraction of vdd, I1 = I2 + 1 uA
-    display: VOH
-    unit: V/V
-    brief: 0.9
-    spec:
-      voh:
-        minimum:
-          value: 0.9
-          fail: true
-    tool:
-      ngspice:
-        template: tb_vout.sch
-        format: ascii
-        suffix: .data
-        variables: [voh, null]
-
-  vol:
-    description: Output low level as a fraction of vdd, I1 = I2 - 1 uA
-    display: VOL
-    unit: V/V
-    brief: 0.1
-    spec:
-      vol:
-        maximum:
-          value: 0.1
-          fail: true
-    tool:
-      ngspice:
-        template: tb_vout.sch
-        format: ascii
-        suffix: .data
-        variables: [null, vol]
-
-  line_step:
-    description: Worst distance of out from vdd/2 on its correct side while vdd steps 1.62-1.98-1.62 V
-    display: Line-step margin
-    unit: V
-    spec:
-      line_step:
-        minimum:
-          value: 0
-          fail: true
-    supply_swept: false
-    tool:
-      ngspice:
-        template: tb_linestep.sch
-        format: ascii
-        suffix: .data
-        variables: [line_step]
-    conditions:
-      ovd:
-        enumerate: [1, -1]
-
-  offset:
-    description: Mismatch offset (trip - I2) at I2 = 10 uA, fixed-seed Monte Carlo; row is 3 sigma
-    display: Offset, 3 sigma
-    unit: nA
-    brief: 300
-    spec:
-      offset:
-        maximum:
-          value: 1000
-          fail: true
-          calculation: 3sigma
-    monte_carlo: true
-    tool:
-      ngspice:
-        template: tb_offset.sch
-        format: ascii
-        suffix: .data
-        variables: [offset]
-    conditions:
-      seed:
-        enumerate: [12345]
-      iterations:
-        description: number of draws, looped inside one deck (sign-off and CI alike)
-        enumerate: [40]
-
-  area:
-    description: Layout bounding box area
-    display: Area
-    unit: um^2
-    brief: 10000
-    spec:
-      area:
-        maximum:
-          value: 10000
-          fail: true
-    tool: magic_area

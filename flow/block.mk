@@ -1,0 +1,62 @@
+# The generic flow of one block, included by blocks/<cell>/Makefile. It names no block: the cell is
+# the folder's name, everything else comes from the block's datasheet (cace/<cell>.yaml) and the
+# few variables its Makefile sets before including this file:
+#   LAYOUT_CELLS  Magic generators in mag/, subcells first, the block last
+#   CACE_ROWS     rows CACE itself runs at tt as a cross-check of flow/run_benches.tcl
+#   PEX_NETS      (optional) Tcl dict {net {flat names}} whose wiring C is reported
+#   BLOCK_STEPS   the block's own sign-off steps (hand analysis, plots, Verilog ...), defined there
+#   TEST_STEPS    those of them flow/test.sh runs (they need no full-set results)
+# and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
+# BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
+BLOCK  := $(notdir $(CURDIR))
+ROOT   := $(abspath $(CURDIR)/../..)
+FLOW   := $(ROOT)/flow
+BUILD  := $(ROOT)/build/$(BLOCK)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export HK_BLOCK := $(CURDIR)
+export HK_CELLS := $(LAYOUT_CELLS)
+export HK_PEX_NETS := $(PEX_NETS)
+JOBS ?= $(shell nproc)
+RUN  := tclsh $(FLOW)/run_benches.tcl -block $(CURDIR) -jobs $(JOBS)
+SCH_FULL := $(BUILD)/results/schematic_full.txt
+PEX_SHORT := $(BUILD)/results/pex_short.txt
+
+.PHONY: netlist netlist-lvs layout drc lvs pex layout-check lef setup sim sim-short sim-pex datasheet \
+        datasheet-short cace signoff
+netlist:
+	$(FLOW)/netlist.sh $(CURDIR) $(BUILD)/netlist/schematic
+netlist-lvs:
+	$(FLOW)/netlist.sh $(CURDIR) $(BUILD)/netlist/lvs lvs
+layout: netlist-lvs
+	$(FLOW)/layout.sh
+drc: layout
+	$(FLOW)/drc.sh
+lvs: layout netlist-lvs
+	$(FLOW)/lvs.sh
+pex: layout
+	$(FLOW)/pex.sh
+layout-check: layout
+	$(FLOW)/layout_check.sh
+lef: layout
+	$(FLOW)/lef.sh
+setup:
+	$(FLOW)/setup.sh
+sim: netlist            ## every bench, full PVT set, schematic netlist
+	$(RUN) -set full -source schematic
+sim-short: netlist      ## tt/ss/ff only (what CI runs)
+	$(RUN) -set short -source schematic
+sim-pex: pex            ## every row with a pass mark on the extracted netlist, short set + Monte Carlo
+	$(RUN) -set short -source pex -params limits
+datasheet:              ## docs/<cell>_datasheet.md from the sign-off results
+	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) -results "$(SCH_FULL) $(PEX_SHORT)" -area $(BUILD)/reports/area.txt \
+	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
+cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
+	$(FLOW)/cace.sh "$(CACE_ROWS)"
+# full sign-off of the block
+signoff: sim drc lvs layout-check lef sim-pex cace $(BLOCK_STEPS) faults datasheet
+# the block's own steps flow/test.sh runs (those that need no full-set results)
+TEST_STEPS ?=
+.PHONY: print-test-steps
+print-test-steps:
+	@echo $(TEST_STEPS)

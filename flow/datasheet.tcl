@@ -1,0 +1,192 @@
+#!/usr/bin/env tclsh
+# Holds every measured figure against the datasheet's limits and writes the Markdown datasheet.
+# usage: datasheet.tcl -block blocks/<cell> -results "schematic results [pex results]" [-datasheet yaml]
+#        [-area area.txt] [-reports dir] [-plots dir] [-out <cell>_datasheet.md] [-summary rows.tsv]
+# -summary: one line per row and source (limit, brief, worst, margin, status, brief met) for the
+# not-yet-met list (flow/not_yet_met.tcl) and the test log's table.
+# Exit 1 if any row fails (a missing figure is a failure), 2 on bad input.
+source [file join [file dirname [info script]] lib.tcl]
+array set opt {-block {} -datasheet {} -results {} -area {} -reports {} -plots {} -out {} -summary {}}
+foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
+if {$opt(-results) eq {}} { die "no -results given" }
+if {$opt(-datasheet) eq {}} {
+    if {$opt(-block) eq {}} { die "no -block (or -datasheet) given" }
+    set opt(-datasheet) [file join $opt(-block) cace [file tail [file normalize $opt(-block)]].yaml]
+}
+set ds [read_datasheet $opt(-datasheet)]
+set cell [dict get $ds name]
+set tsv ""
+
+# benches write SI units (as CACE expects); rows are shown in their display unit
+proc unit_scale {unit} {
+    set t {nA 1e9 uA 1e6 ns 1e9 us 1e6 kohm 1e-3 ohm 1 V 1 V/V 1 um^2 1 {} 1}
+    if {![dict exists $t $unit]} { die "unknown unit '$unit' in the datasheet" }
+    return [dict get $t $unit]
+}
+proc median {l} { set s [lsort -real $l]; set n [llength $s]
+    expr {$n % 2 ? [lindex $s [expr {$n/2}]] : ([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]]) / 2.0} }
+proc fmt {x} { if {![string is double -strict $x]} { return $x }; if {abs($x) >= 100} { return [format %.0f $x] }; return [format %.3g $x] }
+
+# figure of one parameter over one results set: returns dict {worst min typ max n notes} or {} if no rows
+proc evaluate {name p rows} {
+    lassign [row_spec $name $p] rname spec
+    set col [lsearch [dict get $p tool ngspice variables] $rname]
+    set scale [unit_scale [expr {[dict exists $p unit] ? [dict get $p unit] : ""}]]
+    set calc ""
+    foreach k {maximum minimum} { if {[dict exists $spec $k calculation]} { set calc [dict get $spec $k calculation] } }
+    set vals {}; set typ {}; set missing 0; set groups {}
+    foreach r $rows {
+        lassign $r pn cd v
+        if {$pn ne $name} continue
+        if {$v eq "MISSING" || ![string is double -strict [lindex $v $col]]} { incr missing; continue }
+        set key [dict get $cd corner]
+        if {$calc eq "3sigma"} {
+            # a Monte Carlo line carries every draw of its corner
+            foreach x $v { set x [expr {$x*$scale}]; lappend vals $x; dict lappend groups $key $x }
+            continue
+        }
+        set x [expr {[lindex $v $col]*$scale}]
+        lappend vals $x
+        dict lappend groups $key $x
+        if {[dict get $cd corner] eq "tt" && [dict get $cd Vvdd] == 1.8 && [dict get $cd temperature] == 27} { lappend typ $x }
+    }
+    if {![llength $vals] && !$missing} { return {} }
+    set res [dict create n [llength $vals] missing $missing notes ""]
+    if {![llength $vals]} { return $res }
+    if {$calc eq "3sigma"} {
+        # Monte Carlo: per corner mean, sigma (population), 3 sigma, worst |offset|
+        set worst 0; set notes {}; set typv {}
+        dict for {c l} $groups {
+            set n [llength $l]; set m [expr {[tcl::mathop::+ {*}$l] / double($n)}]
+            set s 0; foreach x $l { set s [expr {$s + ($x-$m)**2}] }; set s [expr {sqrt($s/$n)}]
+            set w 0; foreach x $l { if {abs($x) > $w} { set w [expr {abs($x)}] } }
+            lappend notes "$c: n=$n mean=[fmt $m] sigma=[fmt $s] 3sigma=[fmt [expr {3*$s}]] worst=[fmt $w]"
+            if {3*$s > $worst} { set worst [expr {3*$s}] }
+            if {$c eq "tt"} { set typv [expr {3*$s}] }
+            dict set res sigma_$c $s
+        }
+        dict set res worst $worst; dict set res min {}; dict set res max $worst; dict set res typ $typv
+        dict set res notes [join $notes "; "]
+        return $res
+    }
+    if {$calc eq "maxabs"} { set l {}; foreach x $vals { lappend l [expr {abs($x)}] }; set vals $l; if {[llength $typ]} { set typ [lmap x $typ {expr {abs($x)}}] } }
+    set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals]
+    dict set res min $mn; dict set res max $mx
+    dict set res typ [expr {[llength $typ] ? [median $typ] : [median $vals]}]
+    dict set res worst [expr {[dict exists $spec minimum value] && [dict get $spec minimum value] ne "any" ? $mn : $mx}]
+    return $res
+}
+
+# does a worst-case figure meet the brief's figure? (same direction as the row's limit; two-sided: +-brief)
+proc brief_met {brief lo hi mn mx} {
+    if {![string is double -strict $brief]} { return - }
+    if {$lo ne "" && $hi ne ""} { return [expr {$mx <= $brief && $mn >= -$brief ? "yes" : "no"}] }
+    if {$hi ne ""} { return [expr {$mx <= $brief ? "yes" : "no"}] }
+    if {$lo ne ""} { return [expr {$mn >= $brief ? "yes" : "no"}] }
+    return -
+}
+proc tsv_row {args} { global tsv cell; append tsv [join [linsert $args 0 $cell] \t] \n }
+set sets {}
+foreach f $opt(-results) {
+    set rows [read_results $f]
+    set label [lindex [split [file rootname [file tail $f]] _] 0]
+    lappend sets $label $rows
+}
+if {$opt(-area) ne {}} {
+    if {![file exists $opt(-area)]} { die "area report $opt(-area) not found" }
+    set fh [open $opt(-area)]; set t [read $fh]; close $fh
+    if {![regexp {size ([0-9.]+) x ([0-9.]+)} $t -> aw ah]} { die "area report $opt(-area) is malformed" }
+}
+
+set fails 0; set passes 0
+set md "# $cell datasheet\n\nGenerated by `flow/datasheet.tcl` from the simulation results ([join [dict keys $sets] ", "]); do not edit.\n"
+append md "Limits are the datasheet's (`cace/$cell.yaml`), revised as `docs/spec_revision.md` records; the brief's figure is printed beside each (rows that do not meet it are on `docs/not_yet_met.md`).\n\n"
+append md "| Row | Unit | Brief | Limit | Paper (comparison) | Source | Min | Typ | Max | Margin | Status |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+set notes ""
+dict for {name p} [dict get $ds parameters] {
+    set spec [lindex [row_spec $name $p] 1]
+    set lo ""; set hi ""
+    if {[dict exists $spec minimum value] && [dict get $spec minimum value] ne "any"} { set lo [dict get $spec minimum value] }
+    if {[dict exists $spec maximum value] && [dict get $spec maximum value] ne "any"} { set hi [dict get $spec maximum value] }
+    set lim [expr {$hi ne "" ? $hi : $lo}]
+    set unit [expr {[dict exists $p unit] ? [dict get $p unit] : ""}]
+    set brief [expr {[dict exists $p brief] ? [dict get $p brief] : "-"}]
+    set paper [expr {[dict exists $p paper] ? [dict get $p paper] : "-"}]
+    set limtxt [expr {$lo ne "" && $hi ne "" ? "$lo .. $hi" : ($hi ne "" ? "<= $hi" : ($lo ne "" ? ">= $lo" : "info"))}]
+    set disp [dict get $p display]
+    if {$name eq "area"} {
+        if {![info exists aw]} { continue }
+        set a [expr {$aw*$ah}]
+        set margin [expr {$hi - $a}]
+        set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
+        if {$st eq "pass"} { incr passes } else { incr fails }
+        append md "| $disp | $unit | $brief | $limtxt | - | layout | | [fmt $a] ($aw x $ah um) | | [fmt $margin] | $st |\n"
+        tsv_row $name $unit layout $limtxt $brief [fmt $a] [fmt $margin] $st [brief_met $brief $lo $hi $a $a]
+        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name layout $limtxt [fmt $a] [fmt $margin] $st]
+        continue
+    }
+    foreach {label rows} $sets {
+        set r [evaluate $name $p $rows]
+        if {$r eq {}} continue
+        if {[dict get $r missing] > 0 || [dict get $r n] == 0} {
+            set st FAIL; incr fails
+            append md "| $disp | $unit | $brief | $limtxt | $paper | $label | | | | | FAIL ([dict get $r missing] runs without a figure) |\n"
+            tsv_row $name $unit $label $limtxt $brief "no figure" - FAIL no
+            puts [format "%-16s %-10s %s" $name $label "FAIL: [dict get $r missing] simulations produced no figure"]
+            continue
+        }
+        set w [dict get $r worst]
+        if {$lo eq "" && $hi eq ""} { set margin ""; set st info } else {
+            # margin: distance to the nearer limit from the worst figure on that side
+            set m {}
+            if {$hi ne ""} { lappend m [expr {$hi - [dict get $r max]}] }
+            if {$lo ne "" && [dict get $r min] ne ""} { lappend m [expr {[dict get $r min] - $lo}] }
+            set margin [tcl::mathfunc::min {*}$m]
+            set w [expr {$hi ne "" && ($lo eq "" || $hi - [dict get $r max] <= [dict get $r min] - $lo) ? [dict get $r max] : [dict get $r min]}]
+            set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
+            if {$st eq "pass"} { incr passes } else { incr fails }
+        }
+        append md "| $disp | $unit | $brief | $limtxt | $paper | $label | [fmt [dict get $r min]] | [fmt [dict get $r typ]] | [fmt [dict get $r max]] | [fmt $margin] | $st |\n"
+        set mn [expr {[dict get $r min] eq "" ? $w : [dict get $r min]}]
+        tsv_row $name $unit $label $limtxt $brief [fmt $w] [fmt $margin] $st [brief_met $brief $lo $hi $mn [dict get $r max]]
+        if {[dict get $r notes] ne ""} { append notes "- $disp ($label): [dict get $r notes]\n" }
+        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name $label $limtxt [fmt $w] [fmt $margin] $st]
+    }
+}
+# physical sign-off rows from the layout reports (each must be present: a missing report is a failure)
+if {$opt(-reports) ne {}} {
+    append md "\n| Physical check | Result | Status |\n|---|---|---|\n"
+    foreach {label file pattern} {
+        "Magic DRC, drc(full)" drc_magic.txt {errors: 0$}
+        "KLayout DRC, sky130A_mr.drc (feol, beol; density/fill not applied to a block)" drc_klayout.txt {items: 0$}
+        "netgen LVS" lvs.txt {Circuits match uniquely}
+        "Layout check (guard rings, common centroid, interdigitation, dummies)" layout_check.txt {^layout-check: PASS}
+    } {
+        set f [file join $opt(-reports) $file]
+        set txt [expr {[file exists $f] ? [string trim [read [set fh [open $f]]][close $fh]] : ""}]
+        set ok [expr {$txt ne "" && [regexp -line $pattern $txt]}]
+        if {$ok} { incr passes } else { incr fails }
+        set first [lindex [split $txt \n] 0]
+        if {$file eq "layout_check.txt"} { set first [join [lrange [split $txt \n] 0 2] "; "] }
+        append md "| $label | [expr {$txt eq "" ? "no report" : $first}] | [expr {$ok ? "pass" : "FAIL"}] |\n"
+        tsv_row [file rootname $file] - layout "0 errors / match" - [string map {\t " "} $first] - [expr {$ok ? "pass" : "FAIL"}] -
+        puts [format "%-16s %s" $file [expr {$ok ? "pass" : "FAIL"}]]
+    }
+}
+if {$opt(-plots) ne {}} {
+    append md "\n"
+    foreach {png title} {dc_transfer.png "DC transfer (tt)" delay_waveform.png "Delay waveform (tt)" offset_histogram.png "Monte Carlo offset"} {
+        if {[file exists [file join $opt(-plots) $png]]} { append md "!\[$title\](plots/$png) " }
+    }
+    append md "\n"
+}
+append md "\nMin/Typ/Max are over every simulated condition of the row (Typ: tt, 1.8 V, 27 C). Margin is limit minus worst (positive = inside). Skewed corners: sf = fast n / slow p, fs = slow n / fast p.\n"
+if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }
+if {$opt(-summary) ne {}} {
+    file mkdir [file dirname $opt(-summary)]
+    set fh [open $opt(-summary) w]
+    puts -nonewline $fh "# cell\trow\tunit\tsource\tlimit\tbrief\tworst\tmargin\tstatus\tbrief_met\n$tsv"; close $fh
+}
+if {$opt(-out) ne {}} { set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh; puts "datasheet: $opt(-out)" }
+puts "datasheet rows: $passes passed, $fails failed"
+exit [expr {$fails ? 1 : 0}]

@@ -1,0 +1,193 @@
+#!/usr/bin/env tclsh
+# Runs every datasheet row's bench at the PVT points of a run set, on one netlist source of one block.
+# usage: run_benches.tcl -block blocks/<cell> -set short|full -source schematic|pex
+#        [-params "a b" | -params limits] [-corners "tt ss"] [-jobs N] [-models reduced|kit] [-tag name]
+# -params limits: every row with a pass mark (what is re-run on the extracted netlist).
+# -models reduced (default): the kit's sections with only the FETs the decks use (flow/models.tcl,
+#   about 10x faster to load); kit: the kit's combined library as CACE loads it (flow/test.sh compares).
+# Writes build/<cell>/results/<source>_<set>[_tag].txt (one line per simulation) for datasheet.tcl.
+source [file join [file dirname [info script]] lib.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+array set opt {-block {} -set short -source schematic -params {} -jobs 0 -corners {} -models reduced -tag {}}
+foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
+if {$opt(-block) eq {}} { die "no -block given (e.g. -block blocks/hawkcmp_comparator)" }
+set kitlib [kit_lib]
+set pdkroot $env(PDK_ROOT)
+set bdir [file normalize $opt(-block)]
+set cell [file tail $bdir]
+set ds [read_datasheet [file join $bdir cace $cell.yaml]]
+if {[dict get $ds name] ne $cell} { die "datasheet name '[dict get $ds name]' is not the block folder's name '$cell'" }
+set build [file join $root build $cell]
+set dut [file join $build netlist $opt(-source) $cell.spice]
+if {![file exists $dut]} { die "DUT netlist $dut missing (run make netlist / make pex first)" }
+if {$opt(-models) ni {reduced kit}} { die "-models must be reduced or kit" }
+set pvts [pvt_set $opt(-set)]
+# -corners restricts the run to some process corners (e.g. "tt ss")
+if {$opt(-corners) ne {}} {
+    foreach c $opt(-corners) { check_corner $c }
+    set pvts [lmap pt $pvts {expr {[lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
+}
+if {$opt(-params) eq "limits"} {
+    set opt(-params) [rows_with_limits $ds]
+}
+if {$opt(-jobs) == 0} { set opt(-jobs) [exec nproc] }
+set runname $opt(-source)_$opt(-set)[expr {$opt(-tag) ne {} ? "_$opt(-tag)" : ""}]
+set simroot [file join $build sim $runname]
+file delete -force $simroot; file mkdir $simroot
+
+# Netlist each bench template once (xschem), cut the DUT definition out: the DUT comes from -source.
+array set tmpl {}
+proc bench_text {name} {
+    global root tmpl pdkroot bdir build
+    if {[info exists tmpl($name)]} { return $tmpl($name) }
+    set out [file join $build benches]; file mkdir $out
+    set sch [file join $bdir cace templates $name]
+    if {![file exists $sch]} { die "bench template $sch not found" }
+    set base [file rootname $name]
+    catch {exec xschem -n -s -q -x --rcfile $pdkroot/sky130A/libs.tech/xschem/xschemrc \
+        --tcl "append XSCHEM_LIBRARY_PATH [xschem_path]" \
+        -o $out -N $base.spice $sch < /dev/null} msg
+    set f [file join $out $base.spice]
+    if {![file exists $f]} { die "xschem could not netlist $sch: $msg" }
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set cut [string first "* expanding   symbol:" $txt]
+    if {$cut >= 0} { set txt "[string range $txt 0 [expr {$cut-1}]]\n.end\n" }
+    set tmpl($name) $txt
+    return $txt
+}
+
+# CACE{x} substitution, then CACE[expr] arithmetic (same placeholders CACE uses)
+proc subst_cace {txt vars} {
+    dict for {k v} $vars { set txt [string map [list "CACE\{$k\}" $v] $txt] }
+    if {[regexp {CACE\{([^\}]+)\}} $txt -> miss]} { die "bench needs condition '$miss' that the datasheet row does not give" }
+    while {[regexp -indices {CACE\[([^\]]+)\]} $txt all inner]} {
+        set e [string range $txt {*}$inner]
+        if {[catch {expr "double($e)"} val]} { die "bad bench expression '$e': $val" }
+        set txt [string replace $txt {*}$all [format %.9g $val]]
+    }
+    return $txt
+}
+
+proc cond_values {c} {
+    if {[dict exists $c enumerate]} { return [dict get $c enumerate] }
+    if {[dict exists $c minimum] && [dict exists $c maximum] && [dict exists $c stepsize]} {
+        set l {}; for {set i [dict get $c minimum]} {$i <= [dict get $c maximum]} {incr i [dict get $c stepsize]} { lappend l $i }
+        return $l
+    }
+    set l {}; foreach k {minimum typical maximum} { if {[dict exists $c $k]} { lappend l [dict get $c $k] } }
+    return $l
+}
+# cartesian product of a dict of lists -> list of dicts
+proc product {d} {
+    set res [list {}]
+    dict for {k vals} $d {
+        set n {}
+        foreach r $res { foreach v $vals { lappend n [dict merge $r [list $k $v]] } }
+        set res $n
+    }
+    return $res
+}
+
+set defaults {}
+dict for {k c} [dict get $ds default_conditions] { if {[dict exists $c typical]} { dict set defaults $k [dict get $c typical] } }
+set jobs {}
+dict for {name p} [dict get $ds parameters] {
+    if {$opt(-params) ne {} && $name ni $opt(-params)} continue
+    if {![dict exists $p tool ngspice]} continue
+    set templ [dict get $p tool ngspice template]
+    set conds [expr {[dict exists $p conditions] ? [dict get $p conditions] : {}}]
+    set extra {}
+    set pvtfilter {}
+    dict for {k c} $conds {
+        if {$k in {corner Vvdd temperature}} { dict set pvtfilter $k [cond_values $c]; continue }
+        dict set extra $k [cond_values $c]
+    }
+    set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
+    if {$mc} {
+        set points [lmap pt [mc_set] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
+    } else { set points $pvts }
+    foreach pt $points {
+        lassign $pt corner vdd temp
+        check_corner $corner
+        if {[dict exists $p only_corner] && $corner ne [dict get $p only_corner]} continue
+        if {[dict exists $p except_corner] && $corner eq [dict get $p except_corner]} continue
+        if {[dict exists $pvtfilter corner] && $corner ni [dict get $pvtfilter corner]} continue
+        if {[dict exists $p supply_swept] && ![dict get $p supply_swept] && $vdd != [dict get $defaults Vvdd] && $opt(-set) eq "full"} continue
+        foreach ex [product $extra] {
+            set vars [dict merge $defaults $ex [list corner [expr {$mc ? "${corner}_mm" : $corner}] Vvdd $vdd temperature $temp]]
+            lappend jobs [list $name $templ $vars [dict merge [list corner $corner Vvdd $vdd temperature $temp] $ex]]
+        }
+    }
+}
+if {![llength $jobs]} { die "no simulations selected" }
+
+# Write the decks, run them in parallel, report progress.
+set redlib [file join $root build models sky130_reduced.lib.spice]
+set used {}
+set fh [open $dut]; foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} [read $fh]] { dict set used [string tolower $d] 1 }; close $fh
+set i 0; set list {}
+foreach j $jobs {
+    lassign $j name templ vars conds
+    incr i
+    set dir [file join $simroot [format %s_%04d $name $i]]
+    file mkdir $dir
+    file copy -force $pdkroot/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    dict set vars filename $name; dict set vars N $i; dict set vars simpath $dir
+    dict set vars DUT_path $dut; dict set vars PDK_ROOT $pdkroot; dict set vars PDK sky130A
+    set deck [subst_cace [bench_text $templ] $vars]
+    # the kit library line becomes the reduced one (same section name), and the KLU sparse solver
+    # is chosen (about 1.7x faster on the extracted netlist's Monte Carlo, same figures)
+    set lib [expr {$opt(-models) eq "reduced" ? $redlib : $kitlib}]
+    set n [regsub -all -line "^\\.lib [string map {. \\.} $kitlib] (\\S+)$" $deck ".lib $lib \\1\n.option klu" deck]
+    if {!$n} { die "bench $templ does not load the kit library $kitlib" }
+    foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} $deck] { dict set used [string tolower $d] 1 }
+    set fh [open $dir/bench.spice w]; puts $fh $deck; close $fh
+    lappend list $dir
+    set meta($dir) [list $name $conds $i]
+}
+set fh [open $simroot/jobs.txt w]; puts $fh [join $list \n]; close $fh
+if {$opt(-models) eq "reduced"} {
+    # the FETs the decks use, as kit model names; regenerate the reduced library if one is missing
+    set fets [lsort [lmap d [dict keys $used] {expr {[regexp {^sky130_fd_pr__([np]fet_\S+)$} $d -> f] ? $f : [continue]}}]]
+    set have {}
+    if {[file exists $redlib]} { set fh [open $redlib]; regexp -line {devices: ([^)]*)\)} [read $fh] -> have; close $fh }
+    if {[llength [lmap f $fets {expr {$f in $have ? [continue] : $f}}]]} {
+        exec tclsh [file join $root flow models.tcl] [file dirname $redlib] [lsort -unique [concat $have $fets]] >@ stdout 2>@ stderr
+    }
+}
+puts "run_benches: $cell, [llength $list] simulations ($opt(-set) set, $opt(-source) netlist, $opt(-models) models, $opt(-jobs) at a time)"
+set t0 [clock milliseconds]
+# one thread per ngspice: its OpenMP threads would oversubscribe the cores the jobs already share
+set env(OMP_NUM_THREADS) 1
+set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && timeout 600 ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
+set done 0
+while {[gets $pipe d] >= 0} {
+    incr done
+    if {$done % 10 == 0 || $done == [llength $list]} {
+        puts [format "  \[%d/%d\] %s  (%.0f s)" $done [llength $list] [lindex $meta($d) 0] [expr {([clock milliseconds]-$t0)/1000.0}]]
+        flush stdout
+    }
+}
+catch {close $pipe}
+
+file mkdir [file join $build results]
+set resf [file join $build results $runname.txt]
+set out [open $resf w]
+puts $out "# block=$cell source=$opt(-source) set=$opt(-set) models=$opt(-models) [clock format [clock seconds] -gmt 1]"
+set missing 0
+foreach d $list {
+    lassign $meta($d) name conds n
+    set data [file join $d ${name}_$n.data]
+    set vals {}
+    if {[file exists $data]} { set fh [open $data]; set vals [join [string trim [read $fh]] { }]; close $fh }
+    set bad [expr {$vals eq ""}]
+    foreach x $vals { if {![string is double -strict $x]} { set bad 1 } }
+    if {$bad} {
+        incr missing; set vals MISSING
+        puts "  no figure: $name [dict values $conds] (see $d/ngspice.log)"
+    }
+    set kv {}; dict for {k v} $conds { lappend kv $k=$v }
+    puts $out "$name\t$kv\t$vals"
+}
+close $out
+puts "run_benches: results in $resf ($missing without a figure)"

@@ -1,0 +1,89 @@
+#!/bin/bash
+# The project's test command (README, .ci/run), for every block (or those given as arguments):
+# netlists, the reduced models against the kit's, benches at the short PVT set on the schematic,
+# the datasheet checker against its cases, bad input, CACE's cross-check, layout, DRC, LVS, layout
+# check, extraction and every row with a pass mark re-run on it, LEF, the block's own steps and its
+# planted faults. Then each block's rows as a table, the list of figures not yet met, and the closing
+# "N passed, N failed". Exits non-zero on any failure.
+set -u
+cd "$(dirname "$0")/.."
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=${PDK:-sky130A}
+JOBS=${JOBS:-$(nproc)}
+blocks=${*:-$(for m in blocks/*/Makefile; do basename "$(dirname "$m")"; done)}
+pass=0; fail=0; failed=()
+T=build/test; mkdir -p $T; : > $T/times.txt
+# name, command...: runs it, logs it, keeps its CPU time (user+sys) for docs/flow_cost.md
+t() {
+  local name=$1; shift
+  echo "=== $name"
+  local s=$(date +%s)
+  if /usr/bin/time -a -o $T/times.txt -f "$name %U %S" "$@" > "$T/$name.log" 2>&1; then
+    pass=$((pass+1)); echo "    pass ($(( $(date +%s) - s )) s)"
+  else fail=$((fail+1)); failed+=("$name"); echo "    FAIL (build/test/$name.log)"; tail -15 "$T/$name.log" | sed 's/^/    | /'; fi
+}
+# name, code, pattern, command...: the command must fail with that exit code and message
+tfail() {
+  local name=$1 code=$2 pat=$3; shift 3
+  echo "=== $name"
+  "$@" > "$T/$name.log" 2>&1; local rc=$?
+  if [ $rc -eq $code ] && grep -qE "$pat" "$T/$name.log"; then pass=$((pass+1)); echo "    pass (exit $rc and message as expected)";
+  else fail=$((fail+1)); failed+=("$name"); echo "    FAIL: expected exit $code and '$pat', got $rc"; fi
+}
+first=$(echo $blocks | cut -d' ' -f1)
+
+t setup flow/setup.sh
+# bad input is a clear error
+tfail bad_corner 2 "unknown corner 'xx'" tclsh flow/run_benches.tcl -block blocks/$first -corners "tt xx"
+tfail bad_block 2 "no -block given" tclsh flow/run_benches.tcl -set short
+tfail pdk_unset 2 "PDK_ROOT is not set" env -u PDK_ROOT flow/netlist.sh blocks/$first $T/nl
+tfail pdk_wrong 2 "does not hold" env PDK_ROOT=/nonexistent flow/netlist.sh blocks/$first $T/nl
+tfail make_bad_block 2 "unknown block 'nosuch'" make -s signoff BLOCK=nosuch
+
+for b in $blocks; do
+  M="make -s -C blocks/$b"; R="tclsh flow/run_benches.tcl -block blocks/$b -jobs $JOBS"; BD=build/$b
+  echo "##### block $b"
+  t ${b}.netlist $M netlist netlist-lvs
+  t ${b}.sim_schematic $R -set short -source schematic
+  # the reduced model library gives the kit's figures (same rows at tt through both)
+  t ${b}.models_match sh -c "$R -set short -source schematic -corners tt -params 'idd rin' -models kit -tag kit && \
+      tclsh flow/compare_results.tcl $BD/results/schematic_short.txt $BD/results/schematic_short_kit.txt 1e-3"
+  t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b -results $BD/results/schematic_short.txt
+  # the checker against its cases: each case's first line says the exit code and message it expects
+  for c in tests/cases/$b/checker/*.txt; do
+    [ -f "$c" ] || continue
+    read -r code pat < <(sed -n '1s/^# expect: exit \([0-9]*\) "\(.*\)".*/\1 \2/p' "$c")
+    tfail ${b}.checker_$(basename "$c" .txt) "$code" "$pat" tclsh flow/datasheet.tcl -block blocks/$b -results "$c"
+  done
+  [ -f tests/cases/$b/datasheet_no_limit.yaml ] && tfail ${b}.datasheet_no_limit 2 "has no minimum or maximum limit" \
+      tclsh flow/datasheet.tcl -datasheet tests/cases/$b/datasheet_no_limit.yaml -results $BD/results/schematic_short.txt
+  t ${b}.cace_crosscheck $M cace
+  t ${b}.layout $M layout
+  t ${b}.drc $M -o layout drc
+  t ${b}.lvs $M -o layout lvs
+  t ${b}.layout_check $M -o layout layout-check
+  t ${b}.pex $M -o layout pex
+  t ${b}.sim_pex $R -set short -source pex -params limits
+  t ${b}.lef $M -o layout lef
+  t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
+      -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
+  # the block's own steps that need no full-set results, then its planted faults
+  for s in $($M -s print-test-steps); do t ${b}.$s $M $s; done
+  t ${b}.faults $M faults BASELINE=no
+done
+
+echo
+echo "##### datasheet rows (short PVT set; schematic and extracted)"
+for b in $blocks; do
+  [ -f $T/${b}_rows.tsv ] || continue
+  printf '%-22s %-16s %-10s %-16s %-12s %-10s %s\n' block row source limit worst margin status
+  awk -F'\t' '!/^#/ {printf "%-22s %-16s %-10s %-16s %-12s %-10s %s\n", $1, $2, $4, $5, $7, $8, $9}' $T/${b}_rows.tsv
+done
+echo
+tclsh flow/not_yet_met.tcl -out $T/not_yet_met.md -title "results of this run (short PVT set)" \
+  -rows "$(for b in $blocks; do echo $T/${b}_rows.tsv; done)" -faults "$(for b in $blocks; do echo build/$b/faults/summary.tsv; done)" >/dev/null \
+  && cat $T/not_yet_met.md || echo "(not-yet-met list could not be built: an input is missing)"
+echo
+awk '{u+=$2; s+=$3} END {printf "CPU time of the steps: %.1f min (user+sys)\n", (u+s)/60}' $T/times.txt
+[ $fail -gt 0 ] && echo "failed: ${failed[*]}"
+echo "$pass passed, $fail failed"
+[ $fail -eq 0 ]

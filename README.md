@@ -1,32 +1,75 @@
-# hawkcmp: SKY130 current comparator IP
+# hawkcmp: current-mode analog IP on SKY130
 
-`hawkcmp_comparator` is a port of a published low-power current comparator (improved Wilson input mirrors, a
-differential stage with a current-mirror load, two common-source stages and an inverter) to sky130
-`nfet_01v8` / `pfet_01v8`, for 1.62-1.98 V and -40 to 125 C. `out` is high when I1 > I2.
+Analog and current-mode blocks on sky130A (`nfet_01v8` / `pfet_01v8`), 1.62-1.98 V, -40 to 125 C, each signed off
+like a tape-out block: a CACE datasheet held over corners and mismatch, DRC on two decks, LVS, and the same rows
+re-run on the extracted netlist.
 
-## The two commands (fresh machine: the tools in the brief and sky130A at `PDK_ROOT`, default `/opt/pdk`)
+| Block | What it is | Datasheet |
+|---|---|---|
+| `blocks/hawkcmp_comparator` | Current comparator ported from a published design (improved Wilson inputs, differential stage, two common-source stages and an inverter) | `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` |
 
-    make signoff     # full sign-off: every bench at 5 corners x 3 supplies x 3 temperatures, 40-run Monte Carlo
-                     # at tt/ss/ff, layout, both DRC decks, LVS, layout check, extraction and re-simulation,
-                     # hand analysis, then docs/hawkcmp_comparator_datasheet.md (exits non-zero on any failing row)
-    make test        # what CI runs (.ci/run): short PVT set (tt 1.8 V 27 C, ss 1.62 V 125 C, ff 1.98 V -40 C),
-                     # 10-run Monte Carlo, layout + checks, extracted re-run, checker self-tests; ends "N passed, N failed"
+Figures the design does not meet yet, brief and datasheet alike, are on one generated list: `docs/not_yet_met.md`.
 
-Set-up happens inside both commands: `scripts/setup.sh` makes `build/venv` (Python 3.11) with the two packages the flow
-imports from PyPI, `matplotlib` (datasheet plots) and `cace` 2.13 (CACE itself). Everything else is the machine's own tools:
-ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3 with PyYAML, which reads the YAML datasheet
-because tclsh here has no YAML reader.
+## The two commands (fresh machine: the tools of the brief and sky130A at `PDK_ROOT`, default `/opt/pdk`)
 
-The datasheet `cace/hawkcmp_comparator.yaml` is in CACE 5.2 format and its benches are xschem templates (`cace/templates/tb_*.sch`,
-`CACE{...}` placeholders, results in SI units). Two programs run it:
-- `scripts/run_benches.tcl` (Tcl) runs every row over the sign-off PVT set (5 corners x 3 supplies x 3 temperatures) or CI's
-  short set, on the schematic or the extracted netlist. It substitutes the placeholders the way CACE does and runs ngspice in parallel.
-- `make cace` runs CACE itself on the same datasheet and templates at the default conditions (tt, 1.8 V, 27 C) and writes
-  `docs/cace_summary.md`, as a cross-check of the Tcl runner. The two agree at tt (for example delay 13.43 ns and Rin 16.9 kohm in both).
-  The rows CACE cannot express, the offset (3 sigma of a looped Monte Carlo) and the PVT sweep, are left to the Tcl runner.
-  The datasheet's own keys (`brief`, `paper`, `only_corner`, `monte_carlo`) are ignored by CACE.
+    make signoff     # every block: full PVT set (5 corners x 3 supplies x 3 temperatures) and 40-draw Monte Carlo
+                     # on the schematic, layout, both DRC decks, LVS, layout check, extraction and every row with a
+                     # pass mark re-run on it, CACE cross-check, block steps, planted faults, datasheets, then
+                     # docs/not_yet_met.md. Exits non-zero on any failing row. `make signoff BLOCK=<cell>` (or
+                     # `make -C blocks/<cell> signoff`) signs off one block.
+    make test        # what CI runs (.ci/run): the same on the short PVT set (tt 1.8 V 27 C, ss 1.62 V 125 C,
+                     # ff 1.98 V -40 C) with the full Monte Carlo; prints every block's rows (limit, worst, margin,
+                     # status), the not-yet-met list, and "N passed, N failed".
 
-## Using the comparator
+`make release VERSION=x.y` tags a release, and refuses (naming the rows) while `docs/not_yet_met.md` holds one.
+
+Set-up happens inside both commands: `flow/setup.sh` makes `build/venv` (Python 3.11) with the two packages the flow
+imports from PyPI, `matplotlib` (plots) and `cace` 2.13 (CACE itself). Everything else is the machine's own tools:
+ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3 with PyYAML (tclsh here has no YAML reader).
+
+## Layout of the repository
+
+    blocks/<cell>/          one folder per block, laid out like a CACE IP
+      Makefile              what the generic flow needs to know (layout cells, CACE rows) and the block's own steps
+      xschem/               schematics (one cell per file) and symbols
+      cace/<cell>.yaml      the datasheet: pins, conditions, every row with its limit, the brief's and the paper's figure
+      cace/templates/       one bench per measured quantity (xschem, CACE placeholders)
+      mag/                  Magic Tcl layout generators (one per cell), the generated .mag, the layout check
+      lef/ verilog/         abstract view, behavioural model and its test
+      analysis/             hand analysis (Tcl)
+      docs/                 datasheet, physical summary, spec revision, port note (generated ones say so)
+    flow/                   the generic flow: names no block, reads everything from the block's datasheet/Makefile
+    tests/cases/<cell>/     test inputs the project writes: checker cases, planted faults, wrong layout variants
+    docs/                   project-wide: not_yet_met.md, flow_cost.md
+    build/                  everything generated (netlists, GDS, simulations, extraction); ignored by git
+
+## How the flow runs a datasheet
+
+`flow/run_benches.tcl -block blocks/<cell> -set short|full -source schematic|pex` reads the block's CACE 5.2 datasheet,
+netlists each bench template with xschem (the library path covers every block's `xschem/`, so a block can use another's
+cells), substitutes the `CACE{...}` placeholders the way CACE does, and runs ngspice in parallel over the PVT set, with
+progress. Shared conventions live once in `flow/lib.tcl`: the PVT sets, the Monte Carlo corners, the datasheet checks.
+
+- Models: each deck loads `build/models/sky130_reduced.lib.spice` (`flow/models.tcl`): the kit's own `.lib` sections with
+  `models_fet.spice` cut down to the FETs the decks use. It loads in 0.4 s instead of 3.6 s and gives the kit's figures
+  (same Monte Carlo draws; `make test` checks it against the kit's library). The kit files stay where they lie.
+- `make cace` (in a block) runs CACE itself on the same datasheet and templates at tt, 1.8 V, 27 C with the kit's
+  library, and `flow/cace_compare.tcl` checks every figure against the Tcl runner's. The rows CACE cannot express
+  (3 sigma of a looped Monte Carlo, the PVT sweep) are left to the Tcl runner; the datasheet keys it adds (`brief`,
+  `paper`, `only_corner`, `except_corner`, `monte_carlo`, `supply_swept`) are ignored by CACE.
+- `flow/datasheet.tcl` holds every figure against its limit and writes the Markdown datasheet and a row summary;
+  `flow/not_yet_met.tcl` builds `docs/not_yet_met.md` from the summaries' `brief` comparison and the fault suites.
+- Bad input stops with a clear message: PDK_ROOT unset or wrong, an unknown block or corner, a datasheet row without a
+  limit, a bench that produced no figure, a malformed results line.
+
+Steps of one block (each a make target in `blocks/<cell>`, failing loudly): `netlist`, `netlist-lvs`, `sim`, `sim-short`,
+`layout`, `drc`, `lvs`, `layout-check`, `pex`, `sim-pex`, `lef`, `cace`, `datasheet`, `faults`, and the block's own
+(`hand`, `plots`, `verilog`, `verilog-test` for the comparator). From the top: `make <step> BLOCK=<cell>`.
+The cost of the flow, before and after the reduced models, is in `docs/flow_cost.md`.
+
+## hawkcmp_comparator
+
+`out` is high when I1 > I2.
 
 | Pin | Direction | Range |
 |---|---|---|
@@ -36,24 +79,13 @@ The datasheet `cace/hawkcmp_comparator.yaml` is in CACE 5.2 format and its bench
 | i2 | current into the pin (reference) | 0-20 uA |
 | out | digital output | high when I1 > I2 |
 
-Figures (limit, measured min/typ/max, margin, the brief's and the paper's figures): `docs/hawkcmp_comparator_datasheet.md`.
-
-| View | Where |
+| View | Where (in `blocks/hawkcmp_comparator/`) |
 |---|---|
-| Schematics, one cell per file, and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`, `bias`) |
-| Datasheet (limits, conditions) and benches | `cace/hawkcmp_comparator.yaml`, `cace/templates/tb_*.sch` |
-| Layout (Magic Tcl generators, regenerated by `make layout`) | `mag/*.tcl`, `mag/*.mag` |
-| Behavioural Verilog model (currents passed with `$realtobits`; delays and trip offset written from the tt simulation by `make verilog`) | `verilog/hawkcmp_comparator.v`, `verilog/hawkcmp_comparator_params.vh`, test `scripts/verilog_test.sh` |
-| Abstract view | `lef/hawkcmp_comparator.lef` (`make lef`) |
-| Planted faults (mis-size, open tail, poly spacing) | `tests/cases/faults/`, `make faults` |
+| Schematics and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`, `bias`) |
+| Datasheet and benches | `cace/hawkcmp_comparator.yaml`, `cace/templates/tb_*.sch` |
+| Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` |
+| Behavioural Verilog (figures written from the tt simulation by `make verilog`) | `verilog/` |
+| Abstract view | `lef/hawkcmp_comparator.lef` |
+| Planted faults (mis-size of M1 and of the brief's M3, open tail, poly spacing) | `tests/faults.sh`, `tests/cases/hawkcmp_comparator/faults/` |
 | Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |
 | Spec revision, port note, physical summary, CACE cross-check | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md` |
-| Generated netlists, GDS, simulations (git-ignored) | `netlist/`, `build/` |
-
-## Steps (each a make target that fails loudly)
-
-`make setup`, `make netlist` (schematic netlist to `netlist/schematic/`), `make sim` / `make sim-short`, `make layout`,
-`make drc`, `make lvs`, `make pex`, `make sim-pex`, `make layout-check`, `make lef`, `make hand`, `make plots`, `make cace`,
-`make verilog`, `make verilog-test`, `make faults`, `make datasheet`.
-`tclsh scripts/run_benches.tcl -set short|full -source schematic|pex [-corners "tt ss"] [-params "tpd idd"]` runs a subset.
-Bad input stops with a clear message: PDK_ROOT unset or wrong, an unknown corner, a datasheet row without a limit, a bench that produced no figure.
