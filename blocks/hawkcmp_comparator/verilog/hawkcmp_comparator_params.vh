@@ -1,4 +1,4 @@
-// hawkcmp_comparator_params.vh: written by scripts/verilog_params.tcl (make verilog) from
+// hawkcmp_comparator_params.vh: written by verilog/params.tcl (make verilog) from
 // schematic_full.txt, tt 1.8 V 27 C, I2 = 10 uA, +-0.5 uA steps, 20 fF. Do not edit.
 // Units: seconds and amperes.
 `define HAWKCMP_TPD_RISE    8.411e-9
