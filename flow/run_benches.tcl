@@ -10,7 +10,8 @@ source [file join [file dirname [info script]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt {-block {} -set short -source schematic -params {} -jobs 0 -corners {} -models reduced -tag {}}
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
-if {$opt(-block) eq {}} { die "no -block given (e.g. -block blocks/hawkcmp_comparator)" }
+if {$opt(-block) eq {}} { die "no -block given (e.g. -block blocks/<cell>)" }
+foreach c $opt(-corners) { check_corner $c }
 set kitlib [kit_lib]
 set pdkroot $env(PDK_ROOT)
 set bdir [file normalize $opt(-block)]
@@ -24,7 +25,6 @@ if {$opt(-models) ni {reduced kit}} { die "-models must be reduced or kit" }
 set pvts [pvt_set $opt(-set)]
 # -corners restricts the run to some process corners (e.g. "tt ss")
 if {$opt(-corners) ne {}} {
-    foreach c $opt(-corners) { check_corner $c }
     set pvts [lmap pt $pvts {expr {[lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
 }
 if {$opt(-params) eq "limits"} {
