@@ -53,7 +53,8 @@ datasheet:              ## docs/<cell>_datasheet.md from the sign-off results
 	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
-# full sign-off of the block
+# full sign-off of the block (its fault suite skips the clean copy: the steps before it checked the tree)
+signoff: export BASELINE = no
 signoff: sim drc lvs layout-check lef sim-pex cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=

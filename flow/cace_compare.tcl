@@ -8,7 +8,7 @@ lassign $argv fds fsum fres rows
 set ds [read_datasheet $fds]
 set fh [open $fsum]; set sum [read $fh]; close $fh
 set res [read_results $fres]
-set scale {nA 1e9 uA 1e6 ns 1e9 us 1e6 kohm 1e-3 ohm 1 V 1 V/V 1 {} 1}
+set scale {nA 1e9 uA 1e6 ns 1e9 us 1e6 fJ 1e15 kohm 1e-3 ohm 1 V 1 V/V 1 {} 1}
 set bad 0
 foreach name $rows {
     set p [dict get $ds parameters $name]

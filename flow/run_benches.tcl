@@ -50,11 +50,28 @@ proc bench_text {name} {
     set f [file join $out $base.spice]
     if {![file exists $f]} { die "xschem could not netlist $sch: $msg" }
     set fh [open $f]; set txt [read $fh]; close $fh
+    # the DUT's own subcircuits come from -source (schematic or extracted): drop xschem's copies,
+    # keep the bench's other cells (e.g. a driver)
+    global dutcells
     set cut [string first "* expanding   symbol:" $txt]
-    if {$cut >= 0} { set txt "[string range $txt 0 [expr {$cut-1}]]\n.end\n" }
+    if {$cut >= 0} {
+        set keep ""; set on 0
+        foreach line [split [string range $txt $cut end] \n] {
+            if {[regexp {^\.subckt (\S+)} $line -> sub]} { set on [expr {$sub ni $dutcells}] }
+            if {$on} { append keep $line \n }
+            if {[string match .ends* $line]} { set on 0 }
+        }
+        set txt "[string range $txt 0 [expr {$cut-1}]]$keep\n.end\n"
+    }
     set tmpl($name) $txt
     return $txt
 }
+
+# the DUT's subcircuits (from its schematic netlist: an extracted netlist is flat), which the bench
+# must not carry copies of
+set dutcells {}
+set sch [file join $build netlist schematic $cell.spice]
+set fh [open [expr {[file exists $sch] ? $sch : $dut}]]; foreach {all n} [regexp -all -inline -line {^\.subckt (\S+)} [read $fh]] { lappend dutcells $n }; close $fh
 
 # CACE{x} substitution, then CACE[expr] arithmetic (same placeholders CACE uses)
 proc subst_cace {txt vars} {
