@@ -280,7 +280,7 @@ proc hk_tracks {tracks xa xb xj} {
     foreach t $tracks {
         lassign $t n y
         set k "$n,[hk_g $y]"
-        if {[hk_supply $n] || ![info exists ::HK_TXMIN($k)]} {
+        if {[hk_supply $n] || [lindex $t 2] eq "tap" || ![info exists ::HK_TXMIN($k)]} {
             hk_rect m2 $xa [expr {$y-0.2}] $xb [expr {$y+0.2}]
         } else {
             set x0 [expr {max($xa, $::HK_TXMIN($k) - 0.1)}]
@@ -406,4 +406,41 @@ proc hk_wire_cell {cell rows ports {xa -0.5}} {
     lassign [hk_tracks $tracks $xa $xb $xj] bynet _
     hk_ports $cell $ports $bynet $xa $xb
     return [list $bynet $xb]
+}
+
+# ---- deep n-well island ------------------------------------------------------
+# An isolated p-well for nfets whose body is not vss (e.g. tied to their source): p-well over
+# the given interior box (devices and their own p-tap), deep n-well 1.03 beyond it, an n-well
+# ring from the p-well edge to 0.4 beyond the deep n-well (nwell.5a: >= 1.03 inside, >= 0.4
+# outside) carrying an n-tap ring with li and m1, and a via1 on the ring at each y in vdd_ys
+# (where a vdd m2 track crosses it). Keep other n-wells >= 4.5 um from the deep n-well.
+# Returns the outer box of the n-well ring.
+proc hk_dnw_island {x1 y1 x2 y2 {vdd_ys {}}} {
+    # the devices' own p-tap stays 0.13 from the n-well ring (diff/tap.11): 0.2 of p-well margin
+    set x1 [expr {$x1-0.2}]; set y1 [expr {$y1-0.2}]; set x2 [expr {$x2+0.2}]; set y2 [expr {$y2+0.2}]
+    hk_rect pwell $x1 $y1 $x2 $y2
+    set d 1.03; set o 0.4
+    hk_rect dnwell [expr {$x1-$d}] [expr {$y1-$d}] [expr {$x2+$d}] [expr {$y2+$d}]
+    set X1 [expr {$x1-$d-$o}]; set Y1 [expr {$y1-$d-$o}]; set X2 [expr {$x2+$d+$o}]; set Y2 [expr {$y2+$d+$o}]
+    foreach {a b c e} [list $X1 $Y1 $X2 $y1  $X1 $y2 $X2 $Y2  $X1 $y1 $x1 $y2  $x2 $y1 $X2 $y2] {
+        hk_rect nwell $a $b $c $e
+    }
+    # n-tap ring (one closed diffusion) on the centre line of the n-well ring, with li and m1;
+    # contacts kept off the corners (li.5)
+    set m [expr {($d+$o)/2.0}]
+    set cx1 [expr {$x1-$m}]; set cy1 [expr {$y1-$m}]; set cx2 [expr {$x2+$m}]; set cy2 [expr {$y2+$m}]
+    foreach {lay hw} {nsd 0.3 li 0.17 m1 0.2} {
+        hk_rect $lay [expr {$cx1-$hw}] [expr {$cy1-$hw}] [expr {$cx2+$hw}] [expr {$cy1+$hw}]
+        hk_rect $lay [expr {$cx1-$hw}] [expr {$cy2-$hw}] [expr {$cx2+$hw}] [expr {$cy2+$hw}]
+        hk_rect $lay [expr {$cx1-$hw}] [expr {$cy1-$hw}] [expr {$cx1+$hw}] [expr {$cy2+$hw}]
+        hk_rect $lay [expr {$cx2-$hw}] [expr {$cy1-$hw}] [expr {$cx2+$hw}] [expr {$cy2+$hw}]
+    }
+    foreach c {nsc mcon} {
+        hk_rect $c [expr {$cx1+0.5}] [expr {$cy1-0.085}] [expr {$cx2-0.5}] [expr {$cy1+0.085}]
+        hk_rect $c [expr {$cx1+0.5}] [expr {$cy2-0.085}] [expr {$cx2-0.5}] [expr {$cy2+0.085}]
+        hk_rect $c [expr {$cx1-0.085}] [expr {$cy1+0.5}] [expr {$cx1+0.085}] [expr {$cy2-0.5}]
+        hk_rect $c [expr {$cx2-0.085}] [expr {$cy1+0.5}] [expr {$cx2+0.085}] [expr {$cy2-0.5}]
+    }
+    foreach y $vdd_ys { hk_via1 $cx2 $y }
+    return [list $X1 $Y1 $X2 $Y2 $cx2]
 }
