@@ -34,11 +34,11 @@ pins:
     type: ground
     direction: inout
   i1:
-    description: Signal current input (current flows into the pin), 0 to 20 uA
+    description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - xschem/pmirror_drv.sch, 8 units of W=4 L=2 per side)
     type: signal
     direction: input
   i2:
-    description: Reference current input (current flows into the pin), 0 to 20 uA
+    description: Reference current input (current flows into the pin), 0 to 20 uA; same driver as i1
     type: signal
     direction: input
   out:
@@ -185,6 +185,28 @@ parameters:
       corner:
         enumerate: [tt]
 
+  energy:
+    description: Energy per decision, block supply current x vdd x delay (tt, I2 = 10 uA, +-0.5 uA steps)
+    display: Energy per decision
+    unit: fJ
+    paper: 209 fJ (95 uW x 2.2 ns)
+    only_corner: tt
+    spec:
+      energy:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_delay.sch
+        format: ascii
+        suffix: .data
+        variables: [null, null, null, energy]
+    conditions:
+      ovd:
+        enumerate: [0.5]
+      corner:
+        enumerate: [tt]
+
   tpd_corners:
     description: Propagation delay at every non-tt corner, worse edge
     display: Delay (corners)
@@ -224,6 +246,26 @@ parameters:
     conditions:
       ovd:
         enumerate: [1]
+
+  compliance:
+    description: Input compliance, vdd minus the pin voltage with 20 uA into each input (worse pin); a pfet_01v8 mirror output needs about 0.25 V
+    display: Input compliance
+    unit: V
+    brief: 0.25
+    spec:
+      compliance:
+        minimum:
+          value: 0.25
+          fail: true
+    tool:
+      ngspice:
+        template: tb_compliance.sch
+        format: ascii
+        suffix: .data
+        variables: [compliance, null, null]
+    conditions:
+      iin:
+        enumerate: [20]
 
   rin:
     description: Small-signal input resistance at i1 and i2 (worse), I1 = I2 = 10 and 19.5 uA

@@ -4,36 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) carries the input current as a voltage.
-M2/M1 = M3/M4 = 1/4 (eq.2 ratio condition): output leg copies Iin/4 to save supply current.
-M1 long (L=2) and large for matching: it is the current-to-voltage transducer seen by the pair.} -380 -620 0 0 0.3 0.3 {}
+T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) is the input current as a voltage.\nM1 = 8 units, M2 = 1 unit (copy 1/8); M3/M4 = the same 1/8 (eq.2) from identical short units.\nM3 sits in a deep-n-well island with its body on its source y: no body effect, so the pin (y + Vgs3) stays\n0.25 V below vdd at 20 uA, 1.62 V, -40 C while M1 keeps enough overdrive for signal. M4's body on vss: the\nVds difference of M1/M2 it causes is the same on both sides and cancels at the trip point.\nMD1/MD2: dummies at the ends of the M1/M2 row.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=y}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
-L=4
-W=8
-nf=4
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 70 0 0 {name=p_M1_D sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 100 0 1 {name=p_M1_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 20 130 0 0 {name=p_M1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=p_M1_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2
-L=4
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1
+L=2
+W=2
 nf=1
-mult=1
+mult=8
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -43,51 +23,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 70 0 0 {name=p_M2_D sig_type=std_logic lab=y}
-C {lab_pin.sym} 280 100 0 1 {name=p_M2_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 320 130 0 0 {name=p_M2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 100 0 0 {name=p_M2_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M4
-L=0.5
-W=32
-nf=4
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -130 0 0 {name=p_M4_D sig_type=std_logic lab=in}
-C {lab_pin.sym} -20 -100 0 1 {name=p_M4_G sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -70 0 0 {name=p_M4_S sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 -100 0 0 {name=p_M4_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M3
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -130 0 0 {name=p_M3_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -100 0 1 {name=p_M3_G sig_type=std_logic lab=in}
-C {lab_pin.sym} 320 -70 0 0 {name=p_M3_S sig_type=std_logic lab=y}
-C {lab_pin.sym} 320 -100 0 0 {name=p_M3_B sig_type=std_logic lab=vss}
-T {Layout dummies (all terminals on vss, always off): MD1/MD2 end the M1:M2 row
-(finger W and L of M1), MD3/MD4 end the M4:M3 row (finger W and L of M4).
-They make LVS compare the real dummy devices of the layout.} 560 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MD1
-L=4
+C {lab_pin.sym} 20 -130 0 0 {name=p_M1_D sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 -100 0 1 {name=p_M1_G sig_type=std_logic lab=y}
+C {lab_pin.sym} 20 -70 0 0 {name=p_M1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -100 0 0 {name=p_M1_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2
+L=2
 W=2
 nf=1
 mult=1
@@ -100,12 +41,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 70 0 0 {name=p_MD1_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 100 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 130 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MD2
-L=4
+C {lab_pin.sym} 320 -130 0 0 {name=p_M2_D sig_type=std_logic lab=y}
+C {lab_pin.sym} 280 -100 0 1 {name=p_M2_G sig_type=std_logic lab=y}
+C {lab_pin.sym} 320 -70 0 0 {name=p_M2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 -100 0 0 {name=p_M2_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M4
+L=0.15
+W=10
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -130 0 0 {name=p_M4_D sig_type=std_logic lab=in}
+C {lab_pin.sym} 580 -100 0 1 {name=p_M4_G sig_type=std_logic lab=in}
+C {lab_pin.sym} 620 -70 0 0 {name=p_M4_S sig_type=std_logic lab=a}
+C {lab_pin.sym} 620 -100 0 0 {name=p_M4_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3
+L=0.15
+W=10
+nf=1
+mult=6
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -130 0 0 {name=p_M3_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -100 0 1 {name=p_M3_G sig_type=std_logic lab=in}
+C {lab_pin.sym} 920 -70 0 0 {name=p_M3_S sig_type=std_logic lab=y}
+C {lab_pin.sym} 920 -100 0 0 {name=p_M3_B sig_type=std_logic lab=y}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MD1
+L=2
 W=2
 nf=1
 mult=1
@@ -118,13 +95,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 70 0 0 {name=p_MD2_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 100 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 130 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 100 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MD3
-L=0.5
-W=8
+C {lab_pin.sym} 20 120 0 0 {name=p_MD1_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 150 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 180 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 150 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MD2
+L=2
+W=2
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -136,25 +113,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -130 0 0 {name=p_MD3_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -100 0 1 {name=p_MD3_G sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -70 0 0 {name=p_MD3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -100 0 0 {name=p_MD3_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MD4
-L=0.5
-W=8
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 -130 0 0 {name=p_MD4_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 -100 0 1 {name=p_MD4_G sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -70 0 0 {name=p_MD4_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -100 0 0 {name=p_MD4_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 120 0 0 {name=p_MD2_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 150 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 180 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 150 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}

@@ -4,35 +4,52 @@ K {}
 V {}
 S {}
 E {}
-T {Propagation delay: I1 steps across I2 by +-ovd, 20 fF load} -300 -500 0 0 0.4 0.4 {}
+T {Propagation delay: the I1 reference steps I2 -+ ovd; delay from the pin current crossing I2 to out at vdd/2; 20 fF} -300 -560 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=i1}
 C {lab_pin.sym} -80 20 0 1 {name=l3 sig_type=std_logic lab=i2}
 C {lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=out}
-C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
+C {pmirror_drv.sym} -400 -200 0 0 {name=XD1}
+C {lab_pin.sym} -480 -240 0 1 {name=l5 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 -220 0 1 {name=l6 sig_type=std_logic lab=ir1}
+C {lab_pin.sym} -320 -240 0 0 {name=l7 sig_type=std_logic lab=o1}
+C {pmirror_drv.sym} -400 200 0 0 {name=XD2}
+C {lab_pin.sym} -480 160 0 1 {name=l8 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 180 0 1 {name=l9 sig_type=std_logic lab=ir2}
+C {lab_pin.sym} -320 160 0 0 {name=l10 sig_type=std_logic lab=o2}
+C {code_shown.sym} -700 -500 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .option TEMP=CACE\{temperature\}
-* input currents come from their own supply so that i(Vvdd) is the block's current only
-Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
-Vsense vsrc isrc 0
-I1 isrc i1 PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6] 20n 0.2n 0.2n 80n 200n)
-I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
+* i1, i2 driven by pfet_01v8 mirrors (pmirror_drv) on the block's own vdd; ideal reference sinks.
+* Vdrv: the drivers' share of the vdd current (block current = -i(Vvdd) - i(Vdrv)); Vi1/Vi2: pin currents
+Vdrv vdd vdrv 0
+Vi1 o1 i1 0
+Vi2 o2 i2 0
+Ir1 ir1 vss PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6] 40n 0.2n 0.2n 100n 250n)
+Ir2 ir2 vss CACE[CACE\{i2\}*1e-6]
 Cload out vss 20f
 .control
-tran 0.05n 180n
-* input edge midpoints: 20.1 ns (rising) and 100.3 ns (falling)
-meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=20n
-meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=100.2n
-let dr = tr - 20.1n
-let df = tf - 100.3n
+tran 0.05n 240n
+* the input edge is where the pin current crosses I2 (the driver's own edge is part of the input)
+let di = i(Vi1) - i(Vi2)
+meas tran tir when di=0 rise=1 from=40n
+meas tran tif when di=0 fall=1 from=140n
+meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=40n
+meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=140n
+let dr = tr - tir
+let df = tf - tif
 let worst = max(dr, df)
-echo $&worst $&dr $&df > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* energy per decision: the block's static current just before the step x vdd x the worse delay
+let iblk = -i(Vvdd) - i(Vdrv)
+meas tran ib find iblk at=39n
+let en = ib*CACE\{Vvdd\}*worst
+echo $&worst $&dr $&df $&en > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 * waveform for the datasheet plot
-wrdata CACE\{simpath\}/wave.txt v(out) i(Vsense)
+wrdata CACE\{simpath\}/wave.txt v(out) i(Vi1)
 .endc
 "}

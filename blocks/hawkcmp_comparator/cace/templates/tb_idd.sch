@@ -4,31 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {Supply current with the output settled, both output states (I1 = I2 +- ovd)} -300 -500 0 0 0.4 0.4 {}
+T {Supply current of the block (drivers excluded): I1 = I2 +- ovd, worse state} -300 -560 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=i1}
 C {lab_pin.sym} -80 20 0 1 {name=l3 sig_type=std_logic lab=i2}
 C {lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=out}
-C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
+C {pmirror_drv.sym} -400 -200 0 0 {name=XD1}
+C {lab_pin.sym} -480 -240 0 1 {name=l5 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 -220 0 1 {name=l6 sig_type=std_logic lab=ir1}
+C {lab_pin.sym} -320 -240 0 0 {name=l7 sig_type=std_logic lab=o1}
+C {pmirror_drv.sym} -400 200 0 0 {name=XD2}
+C {lab_pin.sym} -480 160 0 1 {name=l8 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 180 0 1 {name=l9 sig_type=std_logic lab=ir2}
+C {lab_pin.sym} -320 160 0 0 {name=l10 sig_type=std_logic lab=o2}
+C {code_shown.sym} -700 -500 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .option TEMP=CACE\{temperature\}
-* input currents come from their own supply so that i(Vvdd) is the block's current only
-Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
-I1 vsrc i1 CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6]
-I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
+* i1, i2 driven by pfet_01v8 mirrors (pmirror_drv) on the block's own vdd; ideal reference sinks.
+* Vdrv: the drivers' share of the vdd current (block current = -i(Vvdd) - i(Vdrv)); Vi1/Vi2: pin currents
+Vdrv vdd vdrv 0
+Vi1 o1 i1 0
+Vi2 o2 i2 0
+Ir1 ir1 vss CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6]
+Ir2 ir2 vss CACE[CACE\{i2\}*1e-6]
 .control
 op
-let ihi = -i(Vvdd)
+let ihi = -i(Vvdd) - i(Vdrv)
 * vectors belong to their plot: carry the first result in a variable
 set ihis = $&ihi
-alter I1 = CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6]
+alter Ir1 = CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6]
 op
-let ilo = -i(Vvdd)
+let ilo = -i(Vvdd) - i(Vdrv)
 let worst = max($ihis, ilo)
 echo $&worst $ihis $&ilo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

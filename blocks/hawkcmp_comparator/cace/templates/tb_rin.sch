@@ -4,31 +4,46 @@ K {}
 V {}
 S {}
 E {}
-T {Input resistance at i1 and i2: 1 A AC on one input at a time, 1 kHz} -300 -500 0 0 0.4 0.4 {}
+T {Input resistance at i1 and i2: bias from the pfet mirror drivers, 1 A AC on one input at a time, 1 kHz} -300 -560 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=i1}
 C {lab_pin.sym} -80 20 0 1 {name=l3 sig_type=std_logic lab=i2}
 C {lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=out}
-C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
+C {pmirror_drv.sym} -400 -200 0 0 {name=XD1}
+C {lab_pin.sym} -480 -240 0 1 {name=l5 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 -220 0 1 {name=l6 sig_type=std_logic lab=ir1}
+C {lab_pin.sym} -320 -240 0 0 {name=l7 sig_type=std_logic lab=o1}
+C {pmirror_drv.sym} -400 200 0 0 {name=XD2}
+C {lab_pin.sym} -480 160 0 1 {name=l8 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 180 0 1 {name=l9 sig_type=std_logic lab=ir2}
+C {lab_pin.sym} -320 160 0 0 {name=l10 sig_type=std_logic lab=o2}
+C {code_shown.sym} -700 -500 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .option TEMP=CACE\{temperature\}
-* input currents come from their own supply so that i(Vvdd) is the block's current only
-Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
-I1 vsrc i1 DC CACE[CACE\{ibias\}*1e-6] AC 1
-I2 vsrc i2 DC CACE[CACE\{ibias\}*1e-6] AC 0
+* i1, i2 driven by pfet_01v8 mirrors (pmirror_drv) on the block's own vdd; ideal reference sinks.
+* Vdrv: the drivers' share of the vdd current (block current = -i(Vvdd) - i(Vdrv)); Vi1/Vi2: pin currents
+Vdrv vdd vdrv 0
+Vi1 o1 i1 0
+Vi2 o2 i2 0
+Ir1 ir1 vss CACE[CACE\{ibias\}*1e-6]
+Ir2 ir2 vss CACE[CACE\{ibias\}*1e-6]
+* small-signal test currents only (no DC): the pins' operating point is the drivers'
+Iac1 vss i1 DC 0 AC 1
+Iac2 vss i2 DC 0 AC 0
 .control
 ac dec 1 1k 1k
-let r1 = mag(v(i1))
+* the driver's output resistance is in parallel: remove it with the measured ac current into the pin
+let r1 = mag(v(i1))/mag(1 + i(Vi1))
 set r1s = $&r1
-alter @I1[acmag] = 0
-alter @I2[acmag] = 1
+alter @Iac1[acmag] = 0
+alter @Iac2[acmag] = 1
 ac dec 1 1k 1k
-let r2 = mag(v(i2))
+let r2 = mag(v(i2))/mag(1 + i(Vi2))
 let worst = max($r1s, r2)
 echo $&worst $r1s $&r2 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

@@ -4,32 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {Transfer curve: I1 ramps slowly through I2 (for the plot); figure = ramp trip - I2} -300 -500 0 0 0.4 0.4 {}
+T {Transfer curve: the I1 reference ramps slowly through I2 (for the plot); figure = ramp trip - I2} -300 -560 0 0 0.4 0.4 {}
 C {hawkcmp_comparator.sym} 0 0 0 0 {name=XDUT}
 C {lab_pin.sym} -80 -40 0 1 {name=l0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -20 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 0 0 1 {name=l2 sig_type=std_logic lab=i1}
 C {lab_pin.sym} -80 20 0 1 {name=l3 sig_type=std_logic lab=i2}
 C {lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=out}
-C {code_shown.sym} -700 -400 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
+C {pmirror_drv.sym} -400 -200 0 0 {name=XD1}
+C {lab_pin.sym} -480 -240 0 1 {name=l5 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 -220 0 1 {name=l6 sig_type=std_logic lab=ir1}
+C {lab_pin.sym} -320 -240 0 0 {name=l7 sig_type=std_logic lab=o1}
+C {pmirror_drv.sym} -400 200 0 0 {name=XD2}
+C {lab_pin.sym} -480 160 0 1 {name=l8 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -480 180 0 1 {name=l9 sig_type=std_logic lab=ir2}
+C {lab_pin.sym} -320 160 0 0 {name=l10 sig_type=std_logic lab=o2}
+C {code_shown.sym} -700 -500 0 0 {name=BENCH only_toplevel=false value="* CACE bench CACE\{filename\}_CACE\{N\}
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .option TEMP=CACE\{temperature\}
-* input currents come from their own supply so that i(Vvdd) is the block's current only
-Vsrc vsrc 0 2.5
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
-* I1 ramps at 1 uA/us (1 nA per ns of delay: the figure carries the delay, information only)
-Vramp vsrc ramp 0
-Iramp ramp i1 PWL(0 0 CACE[(2*CACE\{i2\}+1)*1e-6] CACE[(2*CACE\{i2\}+1)*1e-6])
-I2 vsrc i2 CACE[CACE\{i2\}*1e-6]
+* i1, i2 driven by pfet_01v8 mirrors (pmirror_drv) on the block's own vdd; ideal reference sinks.
+* Vdrv: the drivers' share of the vdd current (block current = -i(Vvdd) - i(Vdrv)); Vi1/Vi2: pin currents
+Vdrv vdd vdrv 0
+Vi1 o1 i1 0
+Vi2 o2 i2 0
+* the I1 reference ramps at 1 uA/us (about 1 nA per ns of delay: information only)
+Ir1 ir1 vss PWL(0 0 CACE[(2*CACE\{i2\}+1)*1e-6] CACE[(2*CACE\{i2\}+1)*1e-6])
+Ir2 ir2 vss CACE[CACE\{i2\}*1e-6]
 .control
-* a slow ramp (1 uA/us, 1000x slower than the delay): transient rather than a DC sweep, which needs
-* gmin stepping at every point near the trip
 tran 20n CACE[(2*CACE\{i2\}+1)*1e-6] 0 20n
+let di = i(Vi1) - i(Vi2)
 meas tran tcross when v(out)=CACE[CACE\{Vvdd\}/2] rise=1
-let err = tcross*1 - CACE[CACE\{i2\}*1e-6]
+meas tran err find di at=tcross
 echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-wrdata CACE\{simpath\}/transfer.txt v(out) i(Vramp)
+wrdata CACE\{simpath\}/transfer.txt v(out) i(Vi1)
 .endc
 "}
