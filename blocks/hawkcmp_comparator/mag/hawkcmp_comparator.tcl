@@ -16,7 +16,7 @@ while {[gets $f line] >= 0} {
 }
 close $f
 # per-cell bbox and port property
-foreach c {wilson_in diff_stage gain_stage bias} {
+foreach c {wilson_in diff_stage gain_stage} {
     load $c
     select top cell
     set BB($c) [box values]
@@ -28,7 +28,7 @@ hk_load $CELL
 set left {}; set right {}
 foreach i $insts {
     lassign $i n c conns
-    if {$c eq "wilson_in" || $c eq "bias"} {lappend left $i} else {lappend right $i}
+    if {$c eq "wilson_in"} {lappend left $i} else {lappend right $i}
 }
 # right column: gain_stage first (bottom), diff_stage above it: d1/d2 short
 set right [lsort -command {apply {{a b} {expr {([lindex $a 1] eq "diff_stage") - ([lindex $b 1] eq "diff_stage")}}}} $right]

@@ -1,7 +1,10 @@
 # layout-check: reads mag/*.mag (or the directory in argv) and checks the matching structures:
-#  - diff pair MN1/MN2 common-centroid with real dummy transistors at both ends (diff_stage)
-#  - Wilson M1/M2 and M4/M3 interdigitated (B fingers inside A fingers, same centroid), dummy transistors at ends
-#  - p-tap guard ring (psubdiff) closed around each input mirror (wilson_in), top uses 2 of them
+#  - diff pair MN1/MN2: two rows, each common-centroid with real dummy transistors at both ends, and
+#    the two rows together share one centroid (diff_stage)
+#  - Wilson M1/M2 interdigitated (B fingers inside A fingers, same centroid), dummy transistors at ends
+#  - p-tap guard ring (psubdiff) closed around each input mirror's M1/M2/M4 (wilson_in), top uses 2 of them
+#  - Wilson M3 inside a deep-n-well island: every M3 gate inside the deep n-well, an isolated p-well
+#    with its own p-tap, an n-well ring on all four sides
 # Prints the order strings and ring bbox; exits 1 on any failure.
 set dir [lindex $argv 0]
 set fails 0
@@ -91,7 +94,7 @@ proc check_row {name fingers rects mode} {
         if {![regexp {^A+(B+A+)+$} $core]} { fail "$name: B fingers not interdigitated inside A fingers" }
     }
 }
-# ---- diff pair
+# ---- diff pair: rows by y, each common centroid, and one centroid over both rows
 lassign [readmag [file join $dir diff_stage.mag]] uses rects
 set F {}
 foreach u $uses {
@@ -100,16 +103,50 @@ foreach u $uses {
     if {[string match XMN2_* $i]} {lappend F [list B $x $y $c]}
     if {[string match XMD_* $i]} {lappend F [list D $x $y $c]}
 }
-if {[llength $F] < 2} { fail "diff pair fingers not found" } else { check_row "diff pair MN1(A)/MN2(B)" $F $rects cc }
-# ---- wilson
-lassign [readmag [file join $dir wilson_in.mag]] uses rects
-foreach {row label} {r1 "wilson M1(A)/M2(B)" r2 "wilson M4(A)/M3(B)"} {
-    set F {}
-    foreach u $uses {
-        lassign $u c i x y
-        if {[regexp "^${row}(\[ABD\])\\d+$" $i -> t]} {lappend F [list $t $x $y $c]}
+set ys [lsort -real -unique [lmap f $F {format %.2f [lindex $f 2]}]]
+if {[llength $F] < 2 || [llength $ys] != 2} { fail "diff pair: expected fingers in two rows, found rows at y = $ys" } else {
+    set k 0
+    foreach yr $ys {
+        incr k
+        check_row "diff pair row $k MN1(A)/MN2(B)" [lmap f $F {expr {abs([lindex $f 2]-$yr) < 0.01 ? $f : [continue]}}] $rects cc
     }
-    if {[llength $F] < 2} { fail "$label fingers not found" } else { check_row $label $F $rects id }
+    set ca [centroid $F A]; set cb [centroid $F B]
+    set ya 0; set yb 0; set na 0; set nb 0
+    foreach f $F { if {[lindex $f 0] eq "A"} {set ya [expr {$ya+[lindex $f 2]}]; incr na} elseif {[lindex $f 0] eq "B"} {set yb [expr {$yb+[lindex $f 2]}]; incr nb} }
+    if {abs($ya/$na - $yb/$nb) > 0.02} { fail "diff pair: A and B do not share the rows equally (y centroids [format %.3f [expr {$ya/$na}]], [format %.3f [expr {$yb/$nb}]])" }
+}
+# ---- wilson M1/M2 row
+lassign [readmag [file join $dir wilson_in.mag]] uses rects
+set F {}
+foreach u $uses {
+    lassign $u c i x y
+    if {[regexp {^r1([ABD])\d+$} $i -> t]} {lappend F [list $t $x $y $c]}
+}
+if {[llength $F] < 2} { fail "wilson M1(A)/M2(B) fingers not found" } else { check_row "wilson M1(A)/M2(B)" $F $rects id }
+# ---- M3 island: gates (flattened into wilson_in) inside the deep n-well, own p-tap, n-well ring
+proc inside {r b} { lassign $r x1 y1 x2 y2; lassign $b a c d e; expr {$x1 >= $a && $y1 >= $c && $x2 <= $d && $y2 <= $e} }
+if {![dict exists $rects dnwell] || ![dict exists $rects nmos]} { fail "wilson_in: no deep n-well island with M3 in it" } else {
+    set dn [lindex [dict get $rects dnwell] 0]
+    set ng [lmap r [dict get $rects nmos] {expr {[inside $r $dn] ? $r : [continue]}}]
+    set tap [expr {[dict exists $rects psubdiff] ? [lmap r [dict get $rects psubdiff] {expr {[inside $r $dn] ? $r : [continue]}}] : {}}]
+    lassign $dn a c d e
+    # each edge of the deep n-well is crossed by n-well rectangles that together cover its length
+    set ring {}
+    foreach {side pos lo hi vert} [list L $a $c $e 1 R $d $c $e 1 B $c $a $d 0 T $e $a $d 0] {
+        set mn 1e9; set mx -1e9
+        foreach r [dict get $rects nwell] {
+            lassign $r x1 y1 x2 y2
+            if {$vert} { if {$x1 < $pos && $x2 > $pos} { set mn [expr {min($mn,$y1)}]; set mx [expr {max($mx,$y2)}] } } else {
+                if {$y1 < $pos && $y2 > $pos} { set mn [expr {min($mn,$x1)}]; set mx [expr {max($mx,$x2)}] } }
+        }
+        dict set ring $side [expr {$mn <= $lo && $mx >= $hi}]
+    }
+    if {![llength $ng]} { fail "wilson_in: no M3 gate inside the deep n-well" }
+    if {![llength $tap]} { fail "wilson_in: the island has no p-tap of its own (M3's body)" }
+    if {"0" in [dict values $ring]} { fail "wilson_in: n-well ring around the deep n-well open (sides $ring)" }
+    if {[llength $ng] && [llength $tap] && "0" ni [dict values $ring]} {
+        puts "wilson_in M3 island: [llength $ng] gates inside deep n-well [lmap v $dn {format %.2f $v}], p-tap inside, n-well ring closed"
+    }
 }
 # ---- guard ring: psubdiff sides enclosing all device instances of wilson_in
 set xs {}; set ys {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Differential stage: NMOS pair MN1/MN2 (short L: d1/d2 swing little when overdriven), PMOS mirror load MP1/MP2\n(long L: its mismatch is the pair's input-referred offset scaled by gm_p/gm_n), tail MT.\nMT is biased from the reference Wilson's diode node (tg = y2): a copy of I2 in the Wilson's own units, so\nthe tail tracks the reference current and no separate bias branch can mismatch or starve at 1.62 V.\nMD1/MD2: dummies at the ends of the common-centroid pair row.} -380 -620 0 0 0.3 0.3 {}
+T {Differential stage: NMOS pair MN1/MN2 (short L: d1/d2 swing little when overdriven), PMOS mirror load MP1/MP2\n(long L: its mismatch is the pair's input-referred offset scaled by gm_p/gm_n), tail MT.\nMT is biased from the reference Wilson's diode node (tg = y2): a copy of I2 in the Wilson's own units, so\nthe tail tracks the reference current and no separate bias branch can mismatch or starve at 1.62 V.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
@@ -13,8 +13,8 @@ C {ipin.sym} -400 -280 0 0 {name=p5 lab=tg}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=out}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=outd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1
-L=0.3
-W=4
+L=0.2
+W=6
 nf=1
 mult=24
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -31,8 +31,8 @@ C {lab_pin.sym} -20 -100 0 1 {name=p_MN1_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=p_MN1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -100 0 0 {name=p_MN1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MN2
-L=0.3
-W=4
+L=0.2
+W=6
 nf=1
 mult=24
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -49,10 +49,10 @@ C {lab_pin.sym} 280 -100 0 1 {name=p_MN2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -70 0 0 {name=p_MN2_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MN2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP1
-L=1
-W=2
+L=1.5
+W=1
 nf=1
-mult=4
+mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -67,10 +67,10 @@ C {lab_pin.sym} 580 -100 0 1 {name=p_MP1_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 620 -70 0 0 {name=p_MP1_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 -100 0 0 {name=p_MP1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP2
-L=1
-W=2
+L=1.5
+W=1
 nf=1
-mult=4
+mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -85,8 +85,8 @@ C {lab_pin.sym} 880 -100 0 1 {name=p_MP2_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT
-L=2
-W=2
+L=4
+W=3
 nf=1
 mult=10
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -103,8 +103,8 @@ C {lab_pin.sym} -20 150 0 1 {name=p_MT_G sig_type=std_logic lab=tg}
 C {lab_pin.sym} 20 180 0 0 {name=p_MT_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=p_MT_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MD1
-L=0.3
-W=4
+L=0.2
+W=6
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -121,8 +121,8 @@ C {lab_pin.sym} 280 150 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 180 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 150 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MD2
-L=0.3
-W=4
+L=0.2
+W=6
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -138,3 +138,39 @@ C {lab_pin.sym} 620 120 0 0 {name=p_MD2_D sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 150 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 180 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MD3
+L=0.2
+W=6
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 120 0 0 {name=p_MD3_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 150 0 1 {name=p_MD3_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 180 0 0 {name=p_MD3_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 150 0 0 {name=p_MD3_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MD4
+L=0.2
+W=6
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=p_MD4_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 400 0 1 {name=p_MD4_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 430 0 0 {name=p_MD4_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=p_MD4_B sig_type=std_logic lab=vss}

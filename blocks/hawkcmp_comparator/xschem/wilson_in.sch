@@ -10,8 +10,8 @@ C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=y}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1
-L=2
-W=2
+L=4
+W=3
 nf=1
 mult=8
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -28,8 +28,8 @@ C {lab_pin.sym} -20 -100 0 1 {name=p_M1_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 -70 0 0 {name=p_M1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=p_M1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2
-L=2
-W=2
+L=4
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -82,8 +82,8 @@ C {lab_pin.sym} 880 -100 0 1 {name=p_M3_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 920 -70 0 0 {name=p_M3_S sig_type=std_logic lab=y}
 C {lab_pin.sym} 920 -100 0 0 {name=p_M3_B sig_type=std_logic lab=y}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MD1
-L=2
-W=2
+L=4
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -100,8 +100,8 @@ C {lab_pin.sym} -20 150 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 180 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MD2
-L=2
-W=2
+L=4
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
