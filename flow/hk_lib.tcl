@@ -348,14 +348,16 @@ proc hk_next_y0 {prev_yhi nbot {tap 0} {extra 0}} {
     if {$tap} {set y [expr {$y + $::HK_PITCH + 0.2}]}
     return $y
 }
-# fingers for one device of cell: {S G D} from the netlist, nf fingers of W/nf
+# fingers for one device of cell: {S G D} from the netlist, m*nf fingers of W/nf
 proc hk_dev_fingers {cell dname tag} {
     lassign [hk_dev $cell $dname] n model nets p
     lassign $nets d g s b
     set nf [dict get $p nf]; set W [dict get $p w]; set L [dict get $p l]
+    # m parallel units of nf fingers each: m*nf fingers of W/nf (netgen merges them back)
+    set m [expr {[dict exists $p m] ? [dict get $p m] : 1}]
     set w [expr {$W/double($nf)}]
     set fl {}
-    for {set i 1} {$i <= $nf} {incr i} {
+    for {set i 1} {$i <= $nf*$m} {incr i} {
         lappend fl [list $model $w $L $s $g $d ${dname}_$i $tag]
     }
     return $fl
