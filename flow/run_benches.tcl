@@ -138,6 +138,16 @@ dict for {name p} [dict get $ds parameters] {
 }
 if {![llength $jobs]} { die "no simulations selected" }
 
+# .spiceinit beside each deck: the kit's spinit, and one thread per ngspice. ngspice's OpenMP model
+# evaluation takes its thread count from num_threads (OMP_NUM_THREADS is not read); with several
+# decks in parallel, spinning threads cost 4-10x the CPU time (measured: 4 decks on 2 cores,
+# 9.2 CPU-s with the default, 2.2 with num_threads=1).
+proc write_spiceinit {dir} {
+    global pdkroot
+    set fh [open $pdkroot/sky130A/libs.tech/combined/spinit]; set t [read $fh]; close $fh
+    set fh [open $dir/.spiceinit w]; puts -nonewline $fh "$t\nset num_threads=1\n"; close $fh
+}
+
 # Write the decks, run them in parallel, report progress.
 set redlib [file join $root build models sky130_reduced.lib.spice]
 set used {}
@@ -148,14 +158,13 @@ foreach j $jobs {
     incr i
     set dir [file join $simroot [format %s_%04d $name $i]]
     file mkdir $dir
-    file copy -force $pdkroot/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    write_spiceinit $dir
     dict set vars filename $name; dict set vars N $i; dict set vars simpath $dir
     dict set vars DUT_path $dut; dict set vars PDK_ROOT $pdkroot; dict set vars PDK sky130A
     set deck [subst_cace [bench_text $templ] $vars]
-    # the kit library line becomes the reduced one (same section name), and the KLU sparse solver
-    # is chosen (about 1.7x faster on the extracted netlist's Monte Carlo, same figures)
+    # the kit library line becomes the reduced one (same section name)
     set lib [expr {$opt(-models) eq "reduced" ? $redlib : $kitlib}]
-    set n [regsub -all -line "^\\.lib [string map {. \\.} $kitlib] (\\S+)$" $deck ".lib $lib \\1\n.option klu" deck]
+    set n [regsub -all -line "^\\.lib [string map {. \\.} $kitlib] (\\S+)$" $deck ".lib $lib \\1" deck]
     if {!$n} { die "bench $templ does not load the kit library $kitlib" }
     foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} $deck] { dict set used [string tolower $d] 1 }
     set fh [open $dir/bench.spice w]; puts $fh $deck; close $fh
@@ -174,8 +183,6 @@ if {$opt(-models) eq "reduced"} {
 }
 puts "run_benches: $cell, [llength $list] simulations ($opt(-set) set, $opt(-source) netlist, $opt(-models) models, $opt(-jobs) at a time)"
 set t0 [clock milliseconds]
-# one thread per ngspice: its OpenMP threads would oversubscribe the cores the jobs already share
-set env(OMP_NUM_THREADS) 1
 set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && timeout 600 ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
 set done 0
 while {[gets $pipe d] >= 0} {
