@@ -1,36 +1,52 @@
 # Cost of the flow (hawkcmp_comparator v1)
 
-CPU time is user+sys from `/usr/bin/time` (GNU time counts the waited-for ngspice children), never wall time.
-The sign-off steps were timed by running make with a `SHELL` wrapper that puts `/usr/bin/time -a -o steps.txt` around
-every recipe line; `make test` records its own steps in `build/test/times.txt`. Same machine (8 cores, shared with other
-jobs during both runs, so single figures carry some noise), same design, same datasheet.
-Before = commit 7fb8243 (flow as the first session left it); after = this flow.
+CPU time is user+sys from `/usr/bin/time` (GNU time counts the waited-for ngspice children), never wall time alone.
+The sign-off steps were timed with a make `SHELL` wrapper that puts `/usr/bin/time -a` around every recipe line;
+`make test` records its own steps in `build/test/times.txt` and prints the total. Same machine (8 cores), same design,
+same datasheet. Before = commit 7fb8243 (the flow as the first session left it); after = this flow.
+
+## What made it cheaper
+
+1. **Reduced model library** (`flow/models.tcl`): the kit's own `.lib` sections with `models_fet.spice` cut to the
+   FETs the decks use. A deck loads in 0.4 s instead of 3.6 s, and a Monte Carlo draw (`mc_source` re-reads the
+   models) costs 0.4 s instead of 3.6 s. Same figures (checked in every `make test`, `models_match`).
+2. **One ngspice thread per deck**: ngspice takes its OpenMP thread count from its `num_threads` variable, not from
+   OMP_NUM_THREADS, so every deck ran one thread per core. With several decks in parallel the spinning threads cost
+   4 to 10 times the CPU (measured: 4 decks on 2 cores, 9.2 CPU-s by default, 2.2 with `set num_threads=1`;
+   the CI short set on 2 cores, 2087 CPU-s before, 109 after). Every deck's `.spiceinit` now sets it.
+3. **Plot-only work runs once**: the 41 us transfer ramp left the 45 trip-error runs and became its own information
+   row at tt 1.8 V 27 C (5 runs).
+4. **CACE runs what it checks**: the trip row no longer enumerates supply and temperature (CACE ran 45 points to
+   cross-check one).
+5. **No repeated baseline**: the fault suite takes the run's own checks of the unmodified tree as its baseline
+   inside `make test` and `make signoff` (`make faults` alone still checks a clean copy first).
 
 ## make signoff (comparator)
 
-| Step | Before (CPU s) | After (CPU s) | Why it changed |
-|---|---|---|---|
-| Benches, full PVT set, schematic (843 / 888 runs) | 6926 | 1432 | every run loads the reduced model library (0.4 s instead of 3.6 s); the 41 us transfer ramp runs only at tt 1.8 V 27 C (its own info row, 5 runs) instead of inside all 45 trip runs; Monte Carlo draws re-read 0.4 s of models instead of 3.6 s |
-| Benches, extracted netlist, short set + Monte Carlo | 442 (20 draws) | 530 (40 draws) | the sign-off now uses the 40 draws it states (the first 20 are identical); KLU solver |
-| CACE cross-check | 260 | 86 | trip_error no longer enumerates supply and temperature (CACE ran 45 points where it checks one) |
-| Hand analysis, layout, DRC, LVS, PEX, LEF, plots, Verilog | 23 | 24 | - |
-| Planted faults (new in the sign-off) | - | 592 | the brief's M3 mis-size and every other fault are now part of the sign-off (a clean-copy baseline is no longer repeated there) |
-| **Total** | **7650 (127.5 min)** | **2665 (44.4 min)**; 2073 (34.6 min) like for like, without the faults | 3.7x cheaper for the same work |
-
-Largest change of any figure: none. All 843 schematic figures of the full set agree to 0.01 % (checked with
-`flow/compare_results.tcl` against the before run), and the first 20 draws of every extracted Monte Carlo are identical.
-The extracted offset row moves from 980 nA (20 draws) to 937 nA (40 draws): the sample, not the simulator.
+| Step | Before (CPU s) | After (CPU s) |
+|---|---|---|
+| Benches, full PVT set, schematic (843 / 888 runs) | 6926 | 666 |
+| Benches, extracted netlist, short set + Monte Carlo | 442 (20 draws) | 330 (40 draws, as the sign-off states) |
+| CACE cross-check | 260 | 111 |
+| Hand analysis, layout, DRC, LVS, PEX, LEF, plots, Verilog | 23 | 37 |
+| Planted faults (now part of the sign-off, with the brief's M3 mis-size) | - | 207 |
+| **Total** | **7650 (127.5 min)** | **1351 (22.5 min)**, 5.7x cheaper; 6 min 50 s wall |
 
 ## make test (CI part, comparator)
 
-| Step | Before (CPU s) | After (CPU s) |
+| Step | Before (CPU s) | After (CPU s), fresh clone, 2 cores (`taskset -c 0,1 .ci/run`) |
 |---|---|---|
-| Benches, short set, schematic (Monte Carlo 20 draws before, 40 after) | 507 | see below |
-| CACE cross-check | 395 | see below |
-| Benches, extracted netlist (20 draws before, 40 after) | 619 | see below |
-| Planted faults | 163 | see below |
-| Set-up, netlists, layout, DRC, LVS, PEX, LEF, plots, model, checker cases | 50 | see below |
-| **Total** | **1734 (28.9 min)** | see below |
+| Benches, short set, schematic (Monte Carlo 20 draws before, 40 after) | 507 | 108 |
+| Reduced models against the kit's library (new) | - | 30 |
+| CACE cross-check | 395 | 193 |
+| Benches, extracted netlist (20 draws before, 40 after) | 619 | 317 |
+| Planted faults (M3 mis-size added) | 163 | 197 |
+| Set-up, netlists, layout, DRC, LVS, PEX, LEF, plots, model, checker cases | 50 | 43 |
+| **Total** | **1734 (28.9 min)** on 8 cores; 64 min on 2 cores (issue 7) | **888 (14.8 min)**; 9 min 12 s wall on 2 cores, 28 passed |
 
-The figures above were measured on this machine, which is faster than the one in the issue (206 and 64 CPU-minutes
-there for the same two commands); the ratios are what carry over.
+Largest change of any figure: none. All 843 schematic figures of the full set agree with the before run to 0.01 %
+(`flow/compare_results.tcl`), and the first 20 draws of every extracted Monte Carlo are identical. The extracted
+offset row moves from 980 nA (20 draws) to 937 nA (40 draws): the sample, not the simulator.
+
+The before figures on 8 cores were measured on this machine while other jobs ran; the issue's 206 and 64
+CPU-minutes were measured elsewhere, and on 2 cores the thread effect above inflates them most.
