@@ -19,14 +19,16 @@ klayout sky130A_mr.drc (feol=1 beol=1 offgrid=1; density/fill not run) items: 0
 
 ```
 netgen: Final result: Circuits match uniquely.
+  1 Device classes bias and bias are equivalent.
   1 Device classes diff_stage and diff_stage are equivalent.
   1 Device classes gain_stage and gain_stage are equivalent.
   1 Device classes hawkcmp_comparator and hawkcmp_comparator are equivalent.
   1 Device classes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__nfet_01v8 are equivalent.
   1 Device classes sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8 are equivalent.
+  1 Device classes sky130_fd_pr__res_xhigh_po_0p35 and sky130_fd_pr__res_xhigh_po_0p35 are equivalent.
   1 Device classes wilson_in and wilson_in are equivalent.
   1 Final result: Circuits match uniquely.
-  4 Netlists match uniquely.
+  5 Netlists match uniquely.
 LVS: PASS
 ```
 
@@ -60,45 +62,35 @@ lef/hawkcmp_comparator.lef: pins i1 i2 out vdd vss ; SIZE 93.600 x 80.240 um = l
 ## Layout check (matching structures)
 
 ```
-diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAABBAABBAD
-diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABBAABBAABD
-wilson M1(A)/M2(B) order: DAAAABAAAAD
-wilson_in M3 island: 6 gates inside deep n-well -2.13 20.01 10.01 37.06, p-tap inside, n-well ring closed
-wilson_in guard ring (p-tap) bbox: -1.800 -4.000 36.880 21.840 um, encloses devices -0.14 0.66 34.59 12.45
+diff pair MN1(A)/MN2(B) order: DAABBBBAAD
+wilson M1(A)/M2(B) order: DAABAAD
+wilson M4(A)/M3(B) order: DAABAAD
+wilson_in guard ring (p-tap) bbox: -1.800 -4.000 41.760 20.880 um, encloses devices 0.04 0.16 34.47 14.04
 top: 2 wilson_in instances (each with its own ring)
 layout-check: PASS
 
 wrong variant dummies_removed (Wrong variant: the real dummy transistors removed from wilson_in and diff_stage. Must fail.) -> rc 1:
-  diff pair row 1 MN1(A)/MN2(B) order: ABBAABBAABBAABBAABBAABBA
-  FAIL: diff pair row 1 MN1(A)/MN2(B): no dummies at both ends
-  diff pair row 2 MN1(A)/MN2(B) order: BAABBAABBAABBAABBAABBAAB
-  FAIL: diff pair row 2 MN1(A)/MN2(B): no dummies at both ends
-  wilson M1(A)/M2(B) order: AAAABAAAA
+  diff pair MN1(A)/MN2(B) order: AABBBBAA
+  FAIL: diff pair MN1(A)/MN2(B): no dummies at both ends
+  wilson M1(A)/M2(B) order: AABAA
   FAIL: wilson M1(A)/M2(B): no dummies at both ends
+  wilson M4(A)/M3(B) order: AABAA
+  FAIL: wilson M4(A)/M3(B): no dummies at both ends
   layout-check: FAIL (3)
 
-wrong variant island_removed (Wrong variant: the deep n-well under Wilson M3 removed (M3's body back on the substrate). Must fail.) -> rc 1:
-  diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAABBAABBAD
-  diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABBAABBAABD
-  wilson M1(A)/M2(B) order: DAAAABAAAAD
-  FAIL: wilson_in: no deep n-well island with M3 in it
+wrong variant pair_aaaabbbb (Wrong variant: diff pair reordered AAAABBBB (swap the positions of interleaved instances). Must fail.) -> rc 1:
+  diff pair MN1(A)/MN2(B) order: DAAAABBBBD
+  FAIL: diff pair MN1(A)/MN2(B): centroids differ (A 5.500, B 12.640)
+  wilson M1(A)/M2(B) order: DAABAAD
+  wilson M4(A)/M3(B) order: DAABAAD
   layout-check: FAIL (1)
 
-wrong variant pair_aaaabbbb (Wrong variant: diff pair reordered AAAABBBB (swap the positions of interleaved instances). Must fail.) -> rc 1:
-  diff pair row 1 MN1(A)/MN2(B) order: DAAAAAAAAAAAABBBBBBBBBBBBD
-  FAIL: diff pair row 1 MN1(A)/MN2(B): centroids differ (A 11.120, B 28.880)
-  diff pair row 2 MN1(A)/MN2(B) order: DAAAAAAAAAAAABBBBBBBBBBBBD
-  FAIL: diff pair row 2 MN1(A)/MN2(B): centroids differ (A 8.900, B 26.660)
-  wilson M1(A)/M2(B) order: DAAAABAAAAD
-  layout-check: FAIL (2)
-
-wrong variant ring_removed (Wrong variant: p-tap removed from wilson_in (the guard ring around M1/M2/M4 and the island's own). Must fail.) -> rc 1:
-  diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAABBAABBAD
-  diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABBAABBAABD
-  wilson M1(A)/M2(B) order: DAAAABAAAAD
-  FAIL: wilson_in: the island has no p-tap of its own (M3's body)
+wrong variant ring_removed (Wrong variant: p-tap guard ring removed from wilson_in. Must fail.) -> rc 1:
+  diff pair MN1(A)/MN2(B) order: DAABBBBAAD
+  wilson M1(A)/M2(B) order: DAABAAD
+  wilson M4(A)/M3(B) order: DAABAAD
   FAIL: wilson_in: p-tap guard ring missing or open (sides L 0 R 0 B 0 T 0)
-  layout-check: FAIL (2)
+  layout-check: FAIL (1)
 ```
 
 ## Notes
