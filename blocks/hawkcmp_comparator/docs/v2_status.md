@@ -61,10 +61,15 @@ Measured trade-offs (about 60 sizings, schematic, short set):
 
 Wiring and junction C (flow/pex_netcap.tcl): d1 70 fF and d2 90 fF (37 and 45 fF of it to the tail: every source stub
 of the two pair rows crosses the out/outd tracks), y1 116 fF and y2 141 fF (48 fF of it is the island's p-well to
-deep-n-well junction, on y), tail 123 fF. Next steps, in order:
+deep-n-well junction, on y), tail 123 fF. Sensitivity, measured by adding the extracted C to the schematic netlist (schematic 21.0 / 26.3 ns):
+37/45 fF from d1/d2 to the tail: 26.4 / 33.9 ns; 20/30 fF from d1/d2 to vss: 23.7 / 30.7 ns; the island junction
+and wiring on y1/y2 (48 fF to vdd, 40-60 fF to vss): 21.2 / 26.6 ns. So the pair's output nodes carry the layout
+penalty, and the y nodes do not. The d1/d2-to-tail C sits mostly in the pair's own fingers (source and drain m1
+strips side by side over 6 um, 24 fingers a side) and their stubs. Next steps, in order:
 1. Pair rows: drains up and sources down (no stub crossing the other device's track), or one row of nf=2 units with a
    longer L (L >= 0.3 keeps the gate contacts on one side) and shared drains.
-2. Island: keep the tracks outside the p-well (only diffusion and the body tap inside): about half the junction C.
+2. Fewer, wider pair fingers or a narrower source/drain metal where the current allows (the d1/d2 C scales with the
+   number of fingers), and the pair row next to the gain stage's input.
 3. Floorplan: M1 as nf=2 units in two rows; the cell is set by M1's 4 um gates.
 4. Then re-centre the sizing on the extracted delay (tail current) and offset (pair area), with the line step checked
    at every step.
