@@ -42,3 +42,9 @@ the extracted delay from 47 to 24.8 ns (tt) and 26.3 ns (ss). Closing the last 5
 60 uA supply row allows, or a smaller M1, which the offset row cannot spare.
 The delay limits are therefore set from the schematic estimate plus the measured parasitic sensitivity, with about 20 % margin:
 **30 ns at tt and 35 ns at every other corner**. This is the milestone's one revision; it is final from here on.
+
+## Later changes (no limit changed)
+
+- Issue 7: the slow I1 ramp that only the transfer plot used left the trip-error bench and became its own
+  information row, `transfer` (limits `any`, as every information row). The trip-error row no longer enumerates
+  supply and temperature, which filtered nothing (it runs at every PVT point of the set at tt). No limit moved.
