@@ -71,8 +71,8 @@ The cost of the flow, before and after the reduced models, is in `docs/flow_cost
 
 `out` is high when I1 > I2. This is v1: its inputs sit too close to vdd for an on-chip pfet_01v8 source at 1.62 V
 (issue 8). Comparator v2 (pfet_01v8 mirror drivers in every bench, a compliance row, M3 in a deep-n-well island) is
-on branch `v2-wip`, not signed off yet; its status and measured trade-offs are in
-`blocks/hawkcmp_comparator/docs/v2_status.md` on that branch.
+on branch `v2-wip` (and as `docs/v2_wip.patch`), not signed off yet; its status and measured trade-offs are in
+`blocks/hawkcmp_comparator/docs/v2_status.md`.
 
 | Pin | Direction | Range |
 |---|---|---|
