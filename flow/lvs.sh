@@ -19,7 +19,7 @@ for c in $CELLS; do
   grep -qiE "(^|[^a-z_])$c[^a-z_].*black box|black box.*[^a-z_]$c([^a-z_]|$)" "$REP/lvs_netgen.log" "$R" && { ok=0; why="$why blackbox:$c"; }
 done
 res=$(grep "Final result" "$R" | tail -1)
-{ echo "netgen: $res"; for c in $CELLS; do grep -A0 -m1 "Circuit 1: $c\b" "$R" >/dev/null || true; done
+{ echo "netgen: $res"
   grep -E "^(Device classes|Final result|Netlists match)" "$R" | sort | uniq -c | sed 's/^ */  /'
   [ $ok = 1 ] && echo "LVS: PASS" || echo "LVS: FAIL ($why)"; } > "$REP/lvs.txt"
 cat "$REP/lvs.txt"
