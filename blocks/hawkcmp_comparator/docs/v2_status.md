@@ -1,7 +1,10 @@
 # Comparator v2 (issue 8): status of the work on branch v2-wip
 
-Not signed off. `main` still holds v1; this branch holds everything v2 needs except a layout and a sizing that meet
-the limits in force on the extracted netlist. Figures below are measured (ngspice 45, reduced model library).
+Not signed off. `main` still holds v1. The v2 sources (schematics, benches, datasheet rows, layout generators, layout
+check) are on branch `v2-wip` and, in case the branch is not carried over, in `v2_wip.patch` beside this page
+(`git apply blocks/hawkcmp_comparator/docs/v2_wip.patch`, then `make layout` regenerates the .mag files). They hold
+everything v2 needs except a layout and a sizing that meet the limits in force on the extracted netlist. Figures below
+are measured (ngspice 45, reduced model library).
 
 ## What is done here
 
