@@ -113,15 +113,19 @@ proc hk_bbox {rects} {
 # returns dict: cell, diff {bbox}, S {bbox}, D {bbox}, G {bbox} (mos) in device coords, and
 # terms: list of {S|D bbox} for every source/drain strip in x order (nf>1: S D S ..., the drain
 # strips shared by two neighbouring fingers of the same device, the kit's native diffusion sharing)
-proc hk_mosgen {model w l {nf 1}} {
-    set key "$model/$w/$l/$nf"
+# li = 1: source/drain strips in li only (no mcon, no metal1 over the device): each strip is
+#   contacted to metal1 once, below the device (hk_row). Measured on a W=6 L=0.2 finger: the
+#   source-to-drain wiring C falls from 0.89 to 0.36 fF and the strip-to-substrate C halves.
+proc hk_mosgen {model w l {nf 1} {li 0}} {
+    set key "$model/$w/$l/$nf/$li"
     if {[info exists ::HK_GEN($key)]} {return $::HK_GEN($key)}
     set here $::HK_CUR
     load hk_scratch_gen
     box 0um 0um 0um 0um
     set iname g[array size ::HK_GEN]
+    set vsd [expr {$li ? 0 : 100}]
     magic::gencell sky130::$model $iname w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100
+        full_metal 1 viasrc $vsd viadrn $vsd viagate 100
     set c [instance list celldef $iname]
     load $c; save $c; load $here
     set r [hk_parse_mag $c.mag]
@@ -131,7 +135,10 @@ proc hk_mosgen {model w l {nf 1}} {
     # metal1: gate pads above the gate top; source/drain strips grouped by x centre
     set G {}; set sd {}
     foreach q [dict get $r metal1] {
-        if {[lindex $q 1] >= $gtop} {lappend G $q} else {lappend sd $q}
+        if {[lindex $q 1] >= $gtop} {lappend G $q} elseif {!$li} {lappend sd $q}
+    }
+    if {$li} {
+        foreach q [dict get $r locali] { if {[lindex $q 3] <= $gtop} {lappend sd $q} }
     }
     # cluster the strip rectangles by overlapping x ranges
     set cl {}
@@ -149,7 +156,7 @@ proc hk_mosgen {model w l {nf 1}} {
     if {[llength $terms] != $nf + 1} {error "hk_mosgen $model nf $nf: [llength $terms] s/d strips"}
     set alld [dict get $r $dl]; lappend alld $gate
     set d [dict create cell $c gate $gate diff [hk_bbox $alld] S [lindex $terms 0 1] D [lindex $terms 1 1] \
-        G [hk_bbox $G] terms $terms]
+        G [hk_bbox $G] terms $terms li $li]
     if {[dict exists $r nwell]} {dict set d nwell [hk_bbox [dict get $r nwell]]}
     set ::HK_GEN($key) $d
     return $d
@@ -160,7 +167,7 @@ proc hk_row_width {fingers} {
     foreach f $fingers {
         lassign $f model fw l S G D iname tag nf
         if {$nf eq ""} {set nf 1}
-        lassign [dict get [hk_mosgen $model $fw $l $nf] diff] dx1 dy1 dx2 dy2
+        lassign [dict get [hk_mosgen $model $fw $l $nf $::HK_SDLI] diff] dx1 dy1 dx2 dy2
         set w [expr {$w + ($dx2-$dx1) + $::HK_GAP}]
     }
     return [expr {$w - $::HK_GAP}]
@@ -180,6 +187,8 @@ proc hk_load {cell} { set ::HK_CUR $cell; file delete -force $cell.mag; load $ce
 # tap: {} or {p vss} / {n vdd}: tap strip placed as farthest bottom track.
 # returns dict with tracks (list of {net y}), x1 x2 (finger span), ylo yhi, fingers
 if {![info exists ::HK_PITCH]} {set ::HK_PITCH 0.9}
+# rows drawn while HK_SDLI is 1 get li-only source/drain strips (hk_mosgen)
+if {![info exists ::HK_SDLI]} {set ::HK_SDLI 0}
 set ::HK_GAP 0.7
 # dummies: 'poly' = dummy gate stripes (not devices, nothing to reconcile in LVS);
 # 'device' = tied-off transistors (need matching dummies in the schematic for LVS)
@@ -190,7 +199,7 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
     foreach f $fingers {
         lassign $f model w l S G D iname tag nf
         if {$nf eq ""} {set nf 1}
-        set g [hk_mosgen $model $w $l $nf]
+        set g [hk_mosgen $model $w $l $nf $::HK_SDLI]
         lassign [dict get $g diff] dx1 dy1 dx2 dy2
         set ox [expr {$x - $dx1}]; set oy [expr {$y0 - $dy1}]
         set x [expr {$x + ($dx2-$dx1) + $::HK_GAP}]
@@ -245,6 +254,14 @@ proc hk_row {x0 y0 fingers bot top {tap {}}} {
             set a [expr {$a+$ox}]; set c [expr {$c+$ox}]; set b [expr {$b+$oy}]
             if {![dict exists $ybot $net]} {error "net $net has no bottom track"}
             set yt [dict get $ybot $net]
+            if {[dict get $g li]} {
+                # li strip: one mcon below the diffusion, metal1 from there to the track
+                set xm [expr {($a+$c)/2.0}]; set yc [expr {$oy + [lindex [dict get $g diff] 1] - 0.3}]
+                hk_rect li $a $yc $c $b
+                hk_rect li $a [expr {$yc-0.17}] $c $yc
+                hk_rect mcon [expr {$xm-0.085}] [expr {$yc-0.085}] [expr {$xm+0.085}] [expr {$yc+0.085}]
+                set a [expr {$xm-0.145}]; set c [expr {$xm+0.145}]; set b [expr {$yc+0.145}]
+            }
             hk_rect m1 $a $b $c [expr {$yt}]
             if {$term eq "S"} {set vx [expr {$c-0.2}]} else {set vx [expr {$a+0.2}]}
             hk_track_use $net $yt $a

@@ -22,15 +22,21 @@ foreach pat {ABBA BAAB} {
     lappend fl [concat [lindex $DM $idm] XMD_[incr idm] D]
     lappend rows $fl
 }
-set rT [hk_row 0 0 [hk_dev_fingers $CELL XMT T] {tail} {tg} {p vss}]
+# tail: MT (gate tg = y2) and MT2 (gate inp = y1) interleaved, so y1 and y2 carry the same gate load
+set T1 [hk_dev_fingers $CELL XMT T]; set T2 [hk_dev_fingers $CELL XMT2 T]
+set TF {}; foreach a $T1 b $T2 { if {$a ne ""} {lappend TF $a}; if {$b ne ""} {lappend TF $b} }
+set rT [hk_row 0 0 $TF {tail} {tg inp} {p vss}]
 set y1 [hk_next_y0 [dict get $rT yhi] 3 1]
-set rD1 [hk_row 0 $y1 [lindex $rows 0] {out outd tail} {inp inn vss} {p vss}]
+# pair fingers with li-only strips: most of d1/d2's wiring C was drain-to-source metal1 inside them
+set ::HK_SDLI 1
+set rD1 [hk_row 0 $y1 [lindex $rows 0] {tail out outd} {inp inn vss} {p vss}]
 set y2 [hk_next_y0 [dict get $rD1 yhi] 3 1]
-set rD2 [hk_row 0 $y2 [lindex $rows 1] {out outd tail} {inp inn vss} {p vss}]
+set rD2 [hk_row 0 $y2 [lindex $rows 1] {tail out outd} {inp inn vss} {p vss}]
+set ::HK_SDLI 0
 set y3 [hk_next_y0 [dict get $rD2 yhi] 2 1 1.0]
 set P [concat [hk_dev_fingers $CELL XMP1 P] [hk_dev_fingers $CELL XMP2 Q]]
 # load row right-aligned with the pair rows: its out/outd tracks then run only to the ports
-set xP [expr {[dict get $rD1 x2] - [hk_row_width $P]}]
+set xP [expr {max([dict get $rD1 x1], [dict get $rD1 x2] - [hk_row_width $P])}]
 set rP [hk_row $xP $y3 $P {out outd} {outd} {n vdd}]
 hk_nwell_row $rP
 hk_wire_cell $CELL [list $rT $rD1 $rD2 $rP] {vdd vss inp inn tg out outd}

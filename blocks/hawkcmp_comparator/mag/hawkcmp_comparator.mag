@@ -3,41 +3,39 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -14682 15740 1260 18644
-rect -14682 15659 1560 15740
-rect 1620 15659 16200 16906
-rect -14682 13059 16200 15659
-rect -14682 12810 1560 13059
-rect 1620 12810 16200 13059
-rect -14682 4625 16200 12810
-rect -14682 -1260 6694 4625
+rect -14682 16529 1260 18644
+rect -14682 16509 1560 16529
+rect 1620 16509 16684 17756
+rect -14682 13909 16684 16509
+rect -14682 12810 1560 13909
+rect 1620 12810 16684 13909
+rect -14682 4425 16684 12810
+rect -14682 -1260 6694 4425
 << metal2 >>
+rect 180 15249 300 15269
+rect 180 15241 2940 15249
+rect 180 15177 208 15241
+rect 272 15177 2940 15241
+rect 180 15169 2940 15177
+rect 180 15149 300 15169
 rect 180 14460 300 14480
 rect -60 14452 300 14460
 rect -60 14388 208 14452
-rect 272 14399 300 14452
-rect 272 14388 2940 14399
-rect -60 14380 2940 14388
-rect 180 14319 2940 14380
-rect 180 14299 300 14319
+rect 272 14388 300 14452
+rect -60 14380 300 14388
+rect 180 14360 300 14380
 rect 1380 11122 1500 11150
 rect 1380 11110 1408 11122
 rect -60 11070 1408 11110
 rect 1380 11058 1408 11070
 rect 1472 11058 1500 11122
 rect 1380 11030 1500 11058
-rect 1680 10353 1800 10381
-rect 1680 10289 1708 10353
-rect 1772 10341 1800 10353
-rect 1772 10301 2940 10341
-rect 1772 10289 1800 10301
-rect 1680 10261 1800 10289
-rect 1080 10053 1200 10081
-rect 1080 9989 1108 10053
-rect 1172 10041 1200 10053
-rect 1172 10001 2940 10041
-rect 1172 9989 1200 10001
-rect 1080 9961 1200 9989
+rect 1680 10603 1800 10631
+rect 1680 10539 1708 10603
+rect 1772 10591 1800 10603
+rect 1772 10551 2940 10591
+rect 1772 10539 1800 10551
+rect 1680 10511 1800 10539
 rect 1680 9384 1800 9412
 rect 1680 9372 1708 9384
 rect -60 9332 1708 9372
@@ -50,54 +48,60 @@ rect -60 9140 508 9204
 rect 572 9140 600 9204
 rect -60 9132 600 9140
 rect 480 9112 600 9132
-rect 1980 8455 2100 8483
-rect 1980 8391 2008 8455
-rect 2072 8443 2100 8455
-rect 2072 8403 2940 8443
-rect 2072 8391 2100 8403
-rect 1980 8363 2100 8391
-rect 2280 8155 2400 8183
-rect 2280 8091 2308 8155
-rect 2372 8143 2400 8155
-rect 2372 8103 2940 8143
-rect 2372 8091 2400 8103
-rect 2280 8063 2400 8091
-rect 1680 7315 1800 7343
-rect 1680 7251 1708 7315
-rect 1772 7303 1800 7315
-rect 1772 7263 2940 7303
-rect 1772 7251 1800 7263
-rect 1680 7223 1800 7251
-rect 480 5985 600 6005
-rect 480 5977 2940 5985
-rect 480 5913 508 5977
-rect 572 5913 2940 5977
-rect 480 5905 2940 5913
-rect 480 5885 600 5905
+rect 1980 7805 2100 7833
+rect 1980 7741 2008 7805
+rect 2072 7793 2100 7805
+rect 2072 7753 2940 7793
+rect 2072 7741 2100 7753
+rect 1980 7713 2100 7741
+rect 2280 7505 2400 7533
+rect 2280 7441 2308 7505
+rect 2372 7493 2400 7505
+rect 2372 7453 2940 7493
+rect 2372 7441 2400 7453
+rect 2280 7413 2400 7441
+rect 1080 6965 1200 6993
+rect 1080 6901 1108 6965
+rect 1172 6953 1200 6965
+rect 1172 6913 2940 6953
+rect 1172 6901 1200 6913
+rect 1080 6873 1200 6901
+rect 1680 6665 1800 6693
+rect 1680 6601 1708 6665
+rect 1772 6653 1800 6665
+rect 1772 6613 2940 6653
+rect 1772 6601 1800 6613
+rect 1680 6573 1800 6601
+rect 480 5785 600 5805
+rect 480 5777 2940 5785
+rect 480 5713 508 5777
+rect 572 5713 2940 5777
+rect 480 5705 2940 5713
+rect 480 5685 600 5705
 rect 180 5568 300 5588
 rect -60 5560 300 5568
 rect -60 5496 208 5560
 rect 272 5496 300 5560
 rect -60 5488 300 5496
 rect 180 5468 300 5488
-rect 1980 5477 2100 5505
-rect 1980 5413 2008 5477
-rect 2072 5465 2100 5477
-rect 2072 5425 2940 5465
-rect 2072 5413 2100 5425
-rect 1980 5385 2100 5413
-rect 2280 5177 2400 5205
-rect 2280 5113 2308 5177
-rect 2372 5165 2400 5177
-rect 2372 5125 2940 5165
-rect 2372 5113 2400 5125
-rect 2280 5085 2400 5113
-rect 180 2938 300 2958
-rect 180 2930 2940 2938
-rect 180 2866 208 2930
-rect 272 2866 2940 2930
-rect 180 2858 2940 2866
+rect 1980 5277 2100 5305
+rect 1980 5213 2008 5277
+rect 2072 5265 2100 5277
+rect 2072 5225 2940 5265
+rect 2072 5213 2100 5225
+rect 1980 5185 2100 5213
+rect 2280 4977 2400 5005
+rect 2280 4913 2308 4977
+rect 2372 4965 2400 4977
+rect 2372 4925 2940 4965
+rect 2372 4913 2400 4925
+rect 2280 4885 2400 4913
 rect 180 2838 300 2858
+rect 180 2830 2940 2838
+rect 180 2766 208 2830
+rect 272 2766 2940 2830
+rect 180 2758 2940 2766
+rect 180 2738 300 2758
 rect 780 2230 900 2258
 rect 780 2218 808 2230
 rect -60 2178 808 2218
@@ -129,27 +133,31 @@ rect 572 28 2940 92
 rect 480 20 2940 28
 rect 480 0 600 20
 << via2 >>
+rect 208 15177 272 15241
 rect 208 14388 272 14452
 rect 1408 11058 1472 11122
-rect 1708 10289 1772 10353
-rect 1108 9989 1172 10053
+rect 1708 10539 1772 10603
 rect 1708 9320 1772 9384
 rect 508 9140 572 9204
-rect 2008 8391 2072 8455
-rect 2308 8091 2372 8155
-rect 1708 7251 1772 7315
-rect 508 5913 572 5977
+rect 2008 7741 2072 7805
+rect 2308 7441 2372 7505
+rect 1108 6901 1172 6965
+rect 1708 6601 1772 6665
+rect 508 5713 572 5777
 rect 208 5496 272 5560
-rect 2008 5413 2072 5477
-rect 2308 5113 2372 5177
-rect 208 2866 272 2930
+rect 2008 5213 2072 5277
+rect 2308 4913 2372 4977
+rect 208 2766 272 2830
 rect 808 2166 872 2230
 rect 2608 1268 2672 1332
 rect 1108 428 1172 492
 rect 508 248 572 312
 rect 508 28 572 92
 << metal3 >>
-rect 180 14452 300 14480
+rect 180 15241 300 15269
+rect 180 15177 208 15241
+rect 272 15177 300 15241
+rect 180 14452 300 15177
 rect 180 14388 208 14452
 rect 272 14388 300 14452
 rect 180 5560 300 14388
@@ -158,61 +166,61 @@ rect 1380 11122 1500 11150
 rect 1380 11058 1408 11122
 rect 1472 11058 1500 11122
 rect 1380 11030 1500 11058
-rect 1680 10353 1800 10381
-rect 1680 10289 1708 10353
-rect 1772 10289 1800 10353
-rect 1680 10261 1800 10289
-rect 1080 10053 1200 10081
-rect 1080 9989 1108 10053
-rect 1172 9989 1200 10053
-rect 1080 9961 1200 9989
+rect 1680 10603 1800 10631
+rect 1680 10539 1708 10603
+rect 1772 10539 1800 10603
+rect 1680 10511 1800 10539
+rect 1710 9412 1770 10511
+rect 1680 9384 1800 9412
+rect 1680 9320 1708 9384
+rect 1772 9320 1800 9384
+rect 1680 9292 1800 9320
 rect 180 5496 208 5560
 rect 272 5496 300 5560
-rect 180 2930 300 5496
-rect 180 2866 208 2930
-rect 272 2866 300 2930
-rect 180 2838 300 2866
+rect 180 2830 300 5496
+rect 180 2766 208 2830
+rect 272 2766 300 2830
+rect 180 2738 300 2766
 rect 480 9204 600 9232
 rect 480 9140 508 9204
 rect 572 9140 600 9204
-rect 480 5977 600 9140
-rect 480 5913 508 5977
-rect 572 5913 600 5977
-rect 480 312 600 5913
+rect 480 5777 600 9140
+rect 1080 6965 1200 6993
+rect 1080 6901 1108 6965
+rect 1172 6901 1200 6965
+rect 1080 6873 1200 6901
+rect 480 5713 508 5777
+rect 572 5713 600 5777
+rect 480 312 600 5713
 rect 810 2258 870 2658
 rect 780 2230 900 2258
 rect 780 2166 808 2230
 rect 872 2166 900 2230
 rect 780 2138 900 2166
-rect 1110 520 1170 9961
-rect 1710 9412 1770 10261
-rect 1680 9384 1800 9412
-rect 1680 9320 1708 9384
-rect 1772 9320 1800 9384
-rect 1680 9292 1800 9320
-rect 1710 7343 1770 9292
-rect 1980 8455 2100 8483
-rect 1980 8391 2008 8455
-rect 2072 8391 2100 8455
-rect 1980 8363 2100 8391
-rect 1680 7315 1800 7343
-rect 1680 7251 1708 7315
-rect 1772 7251 1800 7315
-rect 1680 7223 1800 7251
-rect 2010 5505 2070 8363
-rect 2280 8155 2400 8183
-rect 2280 8091 2308 8155
-rect 2372 8091 2400 8155
-rect 2280 8063 2400 8091
-rect 1980 5477 2100 5505
-rect 1980 5413 2008 5477
-rect 2072 5413 2100 5477
-rect 1980 5385 2100 5413
-rect 2310 5205 2370 8063
-rect 2280 5177 2400 5205
-rect 2280 5113 2308 5177
-rect 2372 5113 2400 5177
-rect 2280 5085 2400 5113
+rect 1110 520 1170 6873
+rect 1710 6693 1770 9292
+rect 1980 7805 2100 7833
+rect 1980 7741 2008 7805
+rect 2072 7741 2100 7805
+rect 1980 7713 2100 7741
+rect 1680 6665 1800 6693
+rect 1680 6601 1708 6665
+rect 1772 6601 1800 6665
+rect 1680 6573 1800 6601
+rect 2010 5305 2070 7713
+rect 2280 7505 2400 7533
+rect 2280 7441 2308 7505
+rect 2372 7441 2400 7505
+rect 2280 7413 2400 7441
+rect 1980 5277 2100 5305
+rect 1980 5213 2008 5277
+rect 2072 5213 2100 5277
+rect 1980 5185 2100 5213
+rect 2310 5005 2370 7413
+rect 2280 4977 2400 5005
+rect 2280 4913 2308 4977
+rect 2372 4913 2400 4977
+rect 2280 4885 2400 4913
 rect 2610 1360 2670 1760
 rect 2580 1332 2700 1360
 rect 2580 1268 2608 1332
@@ -230,12 +238,12 @@ rect 572 28 600 92
 rect 480 0 600 28
 use diff_stage  xd
 timestamp 0
-transform -1 0 14840 0 1 6445
-box -100 -560 11960 9201
+transform -1 0 15224 0 1 6245
+box -200 -560 12344 10251
 use gain_stage  xg
 timestamp 0
 transform -1 0 5234 0 1 1460
-box -200 -1460 2354 4025
+box -200 -1460 2354 3825
 use wilson_in  xw1
 timestamp 0
 transform 1 0 -12816 0 1 800
@@ -245,7 +253,7 @@ timestamp 0
 transform 1 0 -12816 0 1 9692
 box -606 -800 12816 7692
 << labels >>
-flabel metal3 180 14360 300 14480 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 15149 300 15269 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
 flabel metal3 480 9112 600 9232 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional

@@ -13,10 +13,10 @@ C {ipin.sym} -400 -280 0 0 {name=p5 lab=tg}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=out}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=outd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
-mult=24
+mult=16
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -31,10 +31,10 @@ C {lab_pin.sym} -20 -100 0 1 {name=p_MN1_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=p_MN1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -100 0 0 {name=p_MN1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MN2
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
-mult=24
+mult=16
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -85,10 +85,10 @@ C {lab_pin.sym} 880 -100 0 1 {name=p_MP2_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT
-L=4
-W=3
+L=1
+W=0.75
 nf=1
-mult=10
+mult=12
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -98,13 +98,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT2
+L=1
+W=0.75
+nf=1
+mult=12
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 220 0 0 {name=p_MT2_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 250 0 1 {name=p_MT2_G sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 280 0 0 {name=p_MT2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=p_MT2_B sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=p_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 150 0 1 {name=p_MT_G sig_type=std_logic lab=tg}
 C {lab_pin.sym} 20 180 0 0 {name=p_MT_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=p_MT_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MD1
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -121,8 +139,8 @@ C {lab_pin.sym} 280 150 0 1 {name=p_MD1_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 180 0 0 {name=p_MD1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 150 0 0 {name=p_MD1_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MD2
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -139,8 +157,8 @@ C {lab_pin.sym} 580 150 0 1 {name=p_MD2_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 180 0 0 {name=p_MD2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=p_MD2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MD3
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -157,8 +175,8 @@ C {lab_pin.sym} 880 150 0 1 {name=p_MD3_G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 180 0 0 {name=p_MD3_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 150 0 0 {name=p_MD3_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MD4
-L=0.2
-W=6
+L=0.18
+W=9
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
