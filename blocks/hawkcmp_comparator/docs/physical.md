@@ -36,19 +36,19 @@ LVS: PASS
 build/hawkcmp_comparator/netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_comparator vdd vss i1 i2 out
   mode: rcc
   devices: 116 MOS fingers (incl. dummies), 0 resistor segments
-  parasitics: 63 capacitors (cthresh 0), 971 resistors (rthresh 0)
+  parasitics: 68 capacitors (cthresh 0), 988 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 15 (1.000000)
-  C: C-only extraction of the same flattened layout (pex_merge: dropped 669 C of the R+C netlist, added 63 C of the C-only one)
+  C: C-only extraction of the same flattened layout (pex_merge: dropped 673 C of the R+C netlist, added 68 C of the C-only one)
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-d1    xd.out       52.26  xd.tail 20.4, xd.outd 12.2, vss 11.4, xd.inp 3.9
-d2    xd.outd      66.62  vss 23.5, xd.tail 16.6, xd.out 12.2, vdd 10.2
-n1    xg.n1         6.89  vss 2.7, xg.n2 1.4, vdd 1.1, xg.r 1.1
-n2    xg.n2         9.33  vss 3.0, xg.r 2.1, xg.n1 1.4, out 1.2
-y1    xd.inp      130.65  vss 55.3, vdd 47.7, xd.inn 10.6, xw1.a 5.7
-y2    xd.inn      126.25  vss 51.1, vdd 47.8, xd.inp 10.6, xw2.a 5.7
+d1    xd.out       52.20  xd.tail 20.4, xd.outd 12.3, vss 11.2, xd.inp 3.9
+d2    xd.outd      66.28  vss 22.9, xd.tail 16.6, xd.out 12.3, vdd 10.7
+n1    xg.n1         1.72  vss 0.8, vdd 0.5, xg.r 0.3, xg.n2 0.1
+n2    xg.n2         2.06  vss 0.8, vdd 0.8, out 0.2, xd.outd 0.1
+y1    xd.inp      129.02  vss 53.5, vdd 47.8, xd.inn 10.6, xw1.a 5.7
+y2    xd.inn      127.33  vss 52.2, vdd 47.7, xd.inp 10.6, xw2.a 5.7
 tail  xd.tail      69.63  vss 25.8, xd.out 20.4, xd.outd 16.6, xd.inn 3.8
-i1    i1           26.75  vss 15.9, xw1.a 5.1, xd.inp 3.9, vdd 1.8
-i2    i2           27.05  vss 16.3, xw2.a 5.1, xd.inn 3.8, vdd 1.8
+i1    i1           26.83  vss 16.0, xw1.a 5.1, xd.inp 3.9, vdd 1.8
+i2    i2           27.16  vss 16.1, xw2.a 5.1, xd.inn 3.8, vdd 2.1
 ```
 
 ## LEF
