@@ -3,78 +3,74 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -14682 15740 1260 18644
-rect -14682 12810 1560 15740
-rect 1620 12810 16684 13878
-rect -14682 547 16684 12810
+rect -14682 12781 1260 15644
+rect -14682 12761 1560 12781
+rect 1620 12761 12412 14008
+rect -14682 547 12412 12761
 rect -14682 -1260 6328 547
 << metal2 >>
-rect 180 14460 300 14480
-rect -60 14452 300 14460
-rect -60 14388 208 14452
-rect 272 14388 300 14452
-rect -60 14380 300 14388
-rect 180 14360 300 14380
-rect 180 11371 300 11391
-rect 180 11363 2940 11371
-rect 180 11299 208 11363
-rect 272 11299 2940 11363
-rect 180 11291 2940 11299
-rect 180 11271 300 11291
-rect 1380 11122 1500 11150
-rect 1380 11110 1408 11122
-rect -60 11070 1408 11110
-rect 1380 11058 1408 11070
-rect 1472 11058 1500 11122
-rect 1380 11030 1500 11058
-rect 1680 9384 1800 9412
-rect 1680 9372 1708 9384
-rect -60 9332 1708 9372
-rect 1680 9320 1708 9332
-rect 1772 9320 1800 9384
-rect 1680 9292 1800 9320
-rect 480 9212 600 9232
-rect -60 9204 600 9212
-rect -60 9140 508 9204
-rect 572 9140 600 9204
-rect -60 9132 600 9140
-rect 480 9112 600 9132
-rect 1680 6725 1800 6753
-rect 1680 6661 1708 6725
-rect 1772 6713 1800 6725
-rect 1772 6673 2940 6713
-rect 1772 6661 1800 6673
-rect 1680 6633 1800 6661
-rect 180 5568 300 5588
-rect -60 5560 300 5568
-rect -60 5496 208 5560
-rect 272 5496 300 5560
-rect -60 5488 300 5496
-rect 180 5468 300 5488
-rect 1980 3927 2100 3955
-rect 1980 3863 2008 3927
-rect 2072 3915 2100 3927
-rect 2072 3875 2940 3915
-rect 2072 3863 2100 3875
-rect 1980 3835 2100 3863
-rect 2280 3627 2400 3655
-rect 2280 3563 2308 3627
-rect 2372 3615 2400 3627
-rect 2372 3575 2940 3615
-rect 2372 3563 2400 3575
-rect 2280 3535 2400 3563
-rect 1080 3087 1200 3115
-rect 1080 3023 1108 3087
-rect 1172 3075 1200 3087
-rect 1172 3035 2940 3075
-rect 1172 3023 1200 3035
-rect 1080 2995 1200 3023
-rect 1680 2787 1800 2815
-rect 1680 2723 1708 2787
-rect 1772 2775 1800 2787
-rect 1772 2735 2940 2775
-rect 1772 2723 1800 2735
-rect 1680 2695 1800 2723
+rect 180 11501 300 11521
+rect 180 11460 2940 11501
+rect -60 11452 2940 11460
+rect -60 11388 208 11452
+rect 272 11421 2940 11452
+rect 272 11388 300 11421
+rect -60 11380 300 11388
+rect 180 11360 300 11380
+rect 1380 9622 1500 9650
+rect 1380 9610 1408 9622
+rect -60 9570 1408 9610
+rect 1380 9558 1408 9570
+rect 1472 9558 1500 9622
+rect 1380 9530 1500 9558
+rect 1680 7884 1800 7912
+rect 1680 7872 1708 7884
+rect -60 7832 1708 7872
+rect 1680 7820 1708 7832
+rect 1772 7820 1800 7884
+rect 1680 7792 1800 7820
+rect 480 7712 600 7732
+rect -60 7704 600 7712
+rect -60 7640 508 7704
+rect 572 7640 600 7704
+rect -60 7632 600 7640
+rect 480 7612 600 7632
+rect 1680 6855 1800 6883
+rect 1680 6791 1708 6855
+rect 1772 6843 1800 6855
+rect 1772 6803 2940 6843
+rect 1772 6791 1800 6803
+rect 1680 6763 1800 6791
+rect 180 4068 300 4088
+rect -60 4060 300 4068
+rect -60 3996 208 4060
+rect 272 3996 300 4060
+rect -60 3988 300 3996
+rect 180 3968 300 3988
+rect 1980 4057 2100 4085
+rect 1980 3993 2008 4057
+rect 2072 4045 2100 4057
+rect 2072 4005 2940 4045
+rect 2072 3993 2100 4005
+rect 1980 3965 2100 3993
+rect 2280 3757 2400 3785
+rect 2280 3693 2308 3757
+rect 2372 3745 2400 3757
+rect 2372 3705 2940 3745
+rect 2372 3693 2400 3705
+rect 2280 3665 2400 3693
+rect 1080 3217 1200 3245
+rect 1080 3153 1108 3217
+rect 1172 3205 1200 3217
+rect 1172 3165 2940 3205
+rect 1172 3153 1200 3165
+rect 1080 3125 1200 3153
+rect 1680 2917 1800 2945
+rect 1680 2853 1708 2917
+rect 1772 2905 1800 2917
+rect 1772 2865 2940 2905
+rect 1772 2853 1800 2865
+rect 1680 2825 1800 2853
 rect 780 2230 900 2258
 rect 780 2218 808 2230
 rect -60 2178 808 2218
@@ -130,17 +126,16 @@ rect 572 28 2940 92
 rect 480 20 2940 28
 rect 480 0 600 20
 << via2 >>
-rect 208 14388 272 14452
-rect 208 11299 272 11363
-rect 1408 11058 1472 11122
-rect 1708 9320 1772 9384
-rect 508 9140 572 9204
-rect 1708 6661 1772 6725
-rect 208 5496 272 5560
-rect 2008 3863 2072 3927
-rect 2308 3563 2372 3627
-rect 1108 3023 1172 3087
-rect 1708 2723 1772 2787
+rect 208 11388 272 11452
+rect 1408 9558 1472 9622
+rect 1708 7820 1772 7884
+rect 508 7640 572 7704
+rect 1708 6791 1772 6855
+rect 208 3996 272 4060
+rect 2008 3993 2072 4057
+rect 2308 3693 2372 3757
+rect 1108 3153 1172 3217
+rect 1708 2853 1772 2917
 rect 808 2166 872 2230
 rect 508 1835 572 1899
 rect 2008 1335 2072 1399
@@ -151,41 +146,38 @@ rect 1108 428 1172 492
 rect 508 248 572 312
 rect 508 28 572 92
 << metal3 >>
-rect 180 14452 300 14480
-rect 180 14388 208 14452
-rect 272 14388 300 14452
-rect 180 11363 300 14388
-rect 180 11299 208 11363
-rect 272 11299 300 11363
-rect 180 5560 300 11299
-rect 1410 11150 1470 11550
-rect 1380 11122 1500 11150
-rect 1380 11058 1408 11122
-rect 1472 11058 1500 11122
-rect 1380 11030 1500 11058
-rect 1680 9384 1800 9412
-rect 1680 9320 1708 9384
-rect 1772 9320 1800 9384
-rect 1680 9292 1800 9320
-rect 180 5496 208 5560
-rect 272 5496 300 5560
-rect 180 882 300 5496
+rect 180 11452 300 11480
+rect 180 11388 208 11452
+rect 272 11388 300 11452
+rect 180 4060 300 11388
+rect 1410 9650 1470 10050
+rect 1380 9622 1500 9650
+rect 1380 9558 1408 9622
+rect 1472 9558 1500 9622
+rect 1380 9530 1500 9558
+rect 1680 7884 1800 7912
+rect 1680 7820 1708 7884
+rect 1772 7820 1800 7884
+rect 1680 7792 1800 7820
+rect 180 3996 208 4060
+rect 272 3996 300 4060
+rect 180 882 300 3996
 rect 180 818 208 882
 rect 272 818 300 882
 rect 180 790 300 818
-rect 480 9204 600 9232
-rect 480 9140 508 9204
-rect 572 9140 600 9204
-rect 480 1899 600 9140
-rect 1710 6753 1770 9292
-rect 1680 6725 1800 6753
-rect 1680 6661 1708 6725
-rect 1772 6661 1800 6725
-rect 1680 6633 1800 6661
-rect 1080 3087 1200 3115
-rect 1080 3023 1108 3087
-rect 1172 3023 1200 3087
-rect 1080 2995 1200 3023
+rect 480 7704 600 7732
+rect 480 7640 508 7704
+rect 572 7640 600 7704
+rect 480 1899 600 7640
+rect 1710 6883 1770 7792
+rect 1680 6855 1800 6883
+rect 1680 6791 1708 6855
+rect 1772 6791 1800 6855
+rect 1680 6763 1800 6791
+rect 1080 3217 1200 3245
+rect 1080 3153 1108 3217
+rect 1172 3153 1200 3217
+rect 1080 3125 1200 3153
 rect 810 2258 870 2658
 rect 780 2230 900 2258
 rect 780 2166 808 2230
@@ -194,26 +186,26 @@ rect 780 2138 900 2166
 rect 480 1835 508 1899
 rect 572 1835 600 1899
 rect 480 312 600 1835
-rect 1110 520 1170 2995
-rect 1710 2815 1770 6633
-rect 1980 3927 2100 3955
-rect 1980 3863 2008 3927
-rect 2072 3863 2100 3927
-rect 1980 3835 2100 3863
-rect 1680 2787 1800 2815
-rect 1680 2723 1708 2787
-rect 1772 2723 1800 2787
-rect 1680 2695 1800 2723
-rect 2010 1427 2070 3835
-rect 2280 3627 2400 3655
-rect 2280 3563 2308 3627
-rect 2372 3563 2400 3627
-rect 2280 3535 2400 3563
+rect 1110 520 1170 3125
+rect 1710 2945 1770 6763
+rect 1980 4057 2100 4085
+rect 1980 3993 2008 4057
+rect 2072 3993 2100 4057
+rect 1980 3965 2100 3993
+rect 1680 2917 1800 2945
+rect 1680 2853 1708 2917
+rect 1772 2853 1800 2917
+rect 1680 2825 1800 2853
+rect 2010 1427 2070 3965
+rect 2280 3757 2400 3785
+rect 2280 3693 2308 3757
+rect 2372 3693 2400 3757
+rect 2280 3665 2400 3693
 rect 1980 1399 2100 1427
 rect 1980 1335 2008 1399
 rect 2072 1335 2100 1399
 rect 1980 1307 2100 1335
-rect 2310 1244 2370 3535
+rect 2310 1244 2370 3665
 rect 2280 1216 2400 1244
 rect 2280 1152 2308 1216
 rect 2372 1152 2400 1216
@@ -235,8 +227,8 @@ rect 572 28 600 92
 rect 480 0 600 28
 use diff_stage  xd
 timestamp 0
-transform -1 0 15224 0 1 2367
-box -200 -560 12344 10251
+transform -1 0 10952 0 1 2367
+box -200 -560 8072 10381
 use gain_stage  xg
 timestamp 0
 transform -1 0 4968 0 1 60
@@ -244,19 +236,19 @@ box -100 -60 2088 1347
 use wilson_in  xw1
 timestamp 0
 transform 1 0 -12816 0 1 800
-box -606 -800 12816 7692
+box -606 -800 12816 6192
 use wilson_in  xw2
 timestamp 0
-transform 1 0 -12816 0 1 9692
-box -606 -800 12816 7692
+transform 1 0 -12816 0 1 8192
+box -606 -800 12816 6192
 << labels >>
-flabel metal3 180 14360 300 14480 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 11360 300 11480 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
-flabel metal3 480 9112 600 9232 0 FreeSans 480 0 0 0 vss
+flabel metal3 480 7612 600 7732 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional
 flabel metal3 810 2538 870 2658 0 FreeSans 480 0 0 0 i1
 port 3 nsew signal input
-flabel metal3 1410 11430 1470 11550 0 FreeSans 480 0 0 0 i2
+flabel metal3 1410 9930 1470 10050 0 FreeSans 480 0 0 0 i2
 port 4 nsew signal input
 flabel metal3 2610 930 2670 1050 0 FreeSans 480 0 0 0 out
 port 5 nsew signal output

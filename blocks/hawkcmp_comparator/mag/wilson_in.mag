@@ -3,109 +3,106 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1766 8586 3342 8952
-rect 11216 8586 13816 8606
-rect -1766 6208 14076 8586
-rect -1866 3208 14076 6208
-rect -1766 2862 14076 3208
-rect -1620 2318 14076 2862
-rect -1866 -1820 14076 2318
+rect -1766 7086 3342 7452
+rect 11216 7086 13816 7106
+rect -1766 4708 14076 7086
+rect -1866 -1820 14076 4708
 rect -1620 -2060 13036 -1820
 << dnwell >>
-rect -426 4202 2002 7612
+rect -426 2702 2002 6112
 << nwell >>
-rect -506 7406 2082 7692
-rect -506 4408 -220 7406
-rect 1796 4408 2082 7406
-rect -506 4122 2082 4408
+rect -506 5906 2082 6192
+rect -506 2908 -220 5906
+rect 1796 2908 2082 5906
+rect -506 2622 2082 2908
 << pwell >>
-rect -220 4408 1796 7406
+rect -220 2908 1796 5906
 << nmos >>
-rect 58 5068 88 7068
-rect 344 5068 374 7068
-rect 630 5068 660 7068
-rect 916 5068 946 7068
-rect 1202 5068 1232 7068
-rect 1488 5068 1518 7068
+rect 58 3568 88 5568
+rect 344 3568 374 5568
+rect 630 3568 660 5568
+rect 916 3568 946 5568
+rect 1202 3568 1232 5568
+rect 1488 3568 1518 5568
 << ndiff >>
-rect 0 7056 58 7068
-rect 0 5080 12 7056
-rect 46 5080 58 7056
-rect 0 5068 58 5080
-rect 88 7056 146 7068
-rect 88 5080 100 7056
-rect 134 5080 146 7056
-rect 88 5068 146 5080
-rect 286 7056 344 7068
-rect 286 5080 298 7056
-rect 332 5080 344 7056
-rect 286 5068 344 5080
-rect 374 7056 432 7068
-rect 374 5080 386 7056
-rect 420 5080 432 7056
-rect 374 5068 432 5080
-rect 572 7056 630 7068
-rect 572 5080 584 7056
-rect 618 5080 630 7056
-rect 572 5068 630 5080
-rect 660 7056 718 7068
-rect 660 5080 672 7056
-rect 706 5080 718 7056
-rect 660 5068 718 5080
-rect 858 7056 916 7068
-rect 858 5080 870 7056
-rect 904 5080 916 7056
-rect 858 5068 916 5080
-rect 946 7056 1004 7068
-rect 946 5080 958 7056
-rect 992 5080 1004 7056
-rect 946 5068 1004 5080
-rect 1144 7056 1202 7068
-rect 1144 5080 1156 7056
-rect 1190 5080 1202 7056
-rect 1144 5068 1202 5080
-rect 1232 7056 1290 7068
-rect 1232 5080 1244 7056
-rect 1278 5080 1290 7056
-rect 1232 5068 1290 5080
-rect 1430 7056 1488 7068
-rect 1430 5080 1442 7056
-rect 1476 5080 1488 7056
-rect 1430 5068 1488 5080
-rect 1518 7056 1576 7068
-rect 1518 5080 1530 7056
-rect 1564 5080 1576 7056
-rect 1518 5068 1576 5080
+rect 0 5556 58 5568
+rect 0 3580 12 5556
+rect 46 3580 58 5556
+rect 0 3568 58 3580
+rect 88 5556 146 5568
+rect 88 3580 100 5556
+rect 134 3580 146 5556
+rect 88 3568 146 3580
+rect 286 5556 344 5568
+rect 286 3580 298 5556
+rect 332 3580 344 5556
+rect 286 3568 344 3580
+rect 374 5556 432 5568
+rect 374 3580 386 5556
+rect 420 3580 432 5556
+rect 374 3568 432 3580
+rect 572 5556 630 5568
+rect 572 3580 584 5556
+rect 618 3580 630 5556
+rect 572 3568 630 3580
+rect 660 5556 718 5568
+rect 660 3580 672 5556
+rect 706 3580 718 5556
+rect 660 3568 718 3580
+rect 858 5556 916 5568
+rect 858 3580 870 5556
+rect 904 3580 916 5556
+rect 858 3568 916 3580
+rect 946 5556 1004 5568
+rect 946 3580 958 5556
+rect 992 3580 1004 5556
+rect 946 3568 1004 3580
+rect 1144 5556 1202 5568
+rect 1144 3580 1156 5556
+rect 1190 3580 1202 5556
+rect 1144 3568 1202 3580
+rect 1232 5556 1290 5568
+rect 1232 3580 1244 5556
+rect 1278 3580 1290 5556
+rect 1232 3568 1290 3580
+rect 1430 5556 1488 5568
+rect 1430 3580 1442 5556
+rect 1476 3580 1488 5556
+rect 1430 3568 1488 3580
+rect 1518 5556 1576 5568
+rect 1518 3580 1530 5556
+rect 1564 3580 1576 5556
+rect 1518 3568 1576 3580
 << ndiffc >>
-rect 12 5080 46 7056
-rect 100 5080 134 7056
-rect 298 5080 332 7056
-rect 386 5080 420 7056
-rect 584 5080 618 7056
-rect 672 5080 706 7056
-rect 870 5080 904 7056
-rect 958 5080 992 7056
-rect 1156 5080 1190 7056
-rect 1244 5080 1278 7056
-rect 1442 5080 1476 7056
-rect 1530 5080 1564 7056
+rect 12 3580 46 5556
+rect 100 3580 134 5556
+rect 298 3580 332 5556
+rect 386 3580 420 5556
+rect 584 3580 618 5556
+rect 672 3580 706 5556
+rect 870 3580 904 5556
+rect 958 3580 992 5556
+rect 1156 3580 1190 5556
+rect 1244 3580 1278 5556
+rect 1442 3580 1476 5556
+rect 1530 3580 1564 5556
 << psubdiff >>
-rect -60 4525 1636 4568
-rect -60 4491 -20 4525
-rect 1596 4491 1636 4525
-rect -60 4448 1636 4491
-rect -360 4036 11776 4076
-rect -360 4033 -317 4036
-rect -283 4033 11699 4036
-rect 11733 4033 11776 4036
-rect -360 3999 -320 4033
-rect 11736 3999 11776 4033
-rect -360 -723 -317 3999
-rect -283 3956 11699 3999
-rect -283 -680 -240 3956
-rect 11656 -680 11699 3956
+rect -60 3025 1636 3068
+rect -60 2991 -20 3025
+rect 1596 2991 1636 3025
+rect -60 2948 1636 2991
+rect -360 2536 11776 2576
+rect -360 2533 -317 2536
+rect -283 2533 11699 2536
+rect 11733 2533 11776 2536
+rect -360 2499 -320 2533
+rect 11736 2499 11776 2533
+rect -360 -723 -317 2499
+rect -283 2456 11699 2499
+rect -283 -680 -240 2456
+rect 11656 -680 11699 2456
 rect -283 -723 11699 -680
-rect 11733 -723 11776 3999
+rect 11733 -723 11776 2499
 rect -360 -757 -320 -723
 rect 11736 -757 11776 -723
 rect -360 -760 -317 -757
@@ -113,155 +110,155 @@ rect -283 -760 11699 -757
 rect 11733 -760 11776 -757
 rect -360 -800 11776 -760
 << nsubdiff >>
-rect -423 7566 1999 7609
-rect -423 7532 -263 7566
-rect 1839 7532 1999 7566
-rect -423 7489 1999 7532
-rect -423 7449 -303 7489
-rect -423 4365 -380 7449
-rect -346 4365 -303 7449
-rect 1879 7449 1999 7489
-rect -423 4325 -303 4365
-rect 1879 4365 1922 7449
-rect 1956 4365 1999 7449
-rect 1879 4325 1999 4365
-rect -423 4282 1999 4325
-rect -423 4248 -263 4282
-rect 1839 4248 1999 4282
-rect -423 4205 1999 4248
+rect -423 6066 1999 6109
+rect -423 6032 -263 6066
+rect 1839 6032 1999 6066
+rect -423 5989 1999 6032
+rect -423 5949 -303 5989
+rect -423 2865 -380 5949
+rect -346 2865 -303 5949
+rect 1879 5949 1999 5989
+rect -423 2825 -303 2865
+rect 1879 2865 1922 5949
+rect 1956 2865 1999 5949
+rect 1879 2825 1999 2865
+rect -423 2782 1999 2825
+rect -423 2748 -263 2782
+rect 1839 2748 1999 2782
+rect -423 2705 1999 2748
 << psubdiffcont >>
-rect -20 4491 1596 4525
-rect -317 4033 -283 4036
-rect 11699 4033 11733 4036
-rect -320 3999 11736 4033
-rect -317 -723 -283 3999
-rect 11699 -723 11733 3999
+rect -20 2991 1596 3025
+rect -317 2533 -283 2536
+rect 11699 2533 11733 2536
+rect -320 2499 11736 2533
+rect -317 -723 -283 2499
+rect 11699 -723 11733 2499
 rect -320 -757 11736 -723
 rect -317 -760 -283 -757
 rect 11699 -760 11733 -757
 << nsubdiffcont >>
-rect -263 7532 1839 7566
-rect -380 4365 -346 7449
-rect 1922 4365 1956 7449
-rect -263 4248 1839 4282
+rect -263 6032 1839 6066
+rect -380 2865 -346 5949
+rect 1922 2865 1956 5949
+rect -263 2748 1839 2782
 << poly >>
-rect 40 7140 106 7156
-rect 40 7106 56 7140
-rect 90 7106 106 7140
-rect 40 7090 106 7106
-rect 326 7140 392 7156
-rect 326 7106 342 7140
-rect 376 7106 392 7140
-rect 326 7090 392 7106
-rect 612 7140 678 7156
-rect 612 7106 628 7140
-rect 662 7106 678 7140
-rect 612 7090 678 7106
-rect 898 7140 964 7156
-rect 898 7106 914 7140
-rect 948 7106 964 7140
-rect 898 7090 964 7106
-rect 1184 7140 1250 7156
-rect 1184 7106 1200 7140
-rect 1234 7106 1250 7140
-rect 1184 7090 1250 7106
-rect 1470 7140 1536 7156
-rect 1470 7106 1486 7140
-rect 1520 7106 1536 7140
-rect 1470 7090 1536 7106
-rect 58 7068 88 7090
-rect 344 7068 374 7090
-rect 630 7068 660 7090
-rect 916 7068 946 7090
-rect 1202 7068 1232 7090
-rect 1488 7068 1518 7090
-rect 58 5042 88 5068
-rect 344 5042 374 5068
-rect 630 5042 660 5068
-rect 916 5042 946 5068
-rect 1202 5042 1232 5068
-rect 1488 5042 1518 5068
+rect 40 5640 106 5656
+rect 40 5606 56 5640
+rect 90 5606 106 5640
+rect 40 5590 106 5606
+rect 326 5640 392 5656
+rect 326 5606 342 5640
+rect 376 5606 392 5640
+rect 326 5590 392 5606
+rect 612 5640 678 5656
+rect 612 5606 628 5640
+rect 662 5606 678 5640
+rect 612 5590 678 5606
+rect 898 5640 964 5656
+rect 898 5606 914 5640
+rect 948 5606 964 5640
+rect 898 5590 964 5606
+rect 1184 5640 1250 5656
+rect 1184 5606 1200 5640
+rect 1234 5606 1250 5640
+rect 1184 5590 1250 5606
+rect 1470 5640 1536 5656
+rect 1470 5606 1486 5640
+rect 1520 5606 1536 5640
+rect 1470 5590 1536 5606
+rect 58 5568 88 5590
+rect 344 5568 374 5590
+rect 630 5568 660 5590
+rect 916 5568 946 5590
+rect 1202 5568 1232 5590
+rect 1488 5568 1518 5590
+rect 58 3542 88 3568
+rect 344 3542 374 3568
+rect 630 3542 660 3568
+rect 916 3542 946 3568
+rect 1202 3542 1232 3568
+rect 1488 3542 1518 3568
 << polycont >>
-rect 56 7106 90 7140
-rect 342 7106 376 7140
-rect 628 7106 662 7140
-rect 914 7106 948 7140
-rect 1200 7106 1234 7140
-rect 1486 7106 1520 7140
+rect 56 5606 90 5640
+rect 342 5606 376 5640
+rect 628 5606 662 5640
+rect 914 5606 948 5640
+rect 1200 5606 1234 5640
+rect 1486 5606 1520 5640
 << locali >>
-rect -397 7566 1973 7583
-rect -397 7532 -263 7566
-rect 1839 7532 1973 7566
-rect -397 7515 1973 7532
-rect -397 7449 -329 7515
-rect -397 4365 -380 7449
-rect -346 4365 -329 7449
-rect 1905 7449 1973 7515
-rect 40 7106 56 7140
-rect 90 7106 106 7140
-rect 326 7106 342 7140
-rect 376 7106 392 7140
-rect 612 7106 628 7140
-rect 662 7106 678 7140
-rect 898 7106 914 7140
-rect 948 7106 964 7140
-rect 1184 7106 1200 7140
-rect 1234 7106 1250 7140
-rect 1470 7106 1486 7140
-rect 1520 7106 1536 7140
-rect 12 7056 46 7072
-rect 12 5064 46 5080
-rect 100 7056 134 7072
-rect 100 5064 134 5080
-rect 298 7056 332 7072
-rect 298 5064 332 5080
-rect 386 7056 420 7072
-rect 386 5064 420 5080
-rect 584 7056 618 7072
-rect 584 5064 618 5080
-rect 672 7056 706 7072
-rect 672 5064 706 5080
-rect 870 7056 904 7072
-rect 870 5064 904 5080
-rect 958 7056 992 7072
-rect 958 5064 992 5080
-rect 1156 7056 1190 7072
-rect 1156 5064 1190 5080
-rect 1244 7056 1278 7072
-rect 1244 5064 1278 5080
-rect 1442 7056 1476 7072
-rect 1442 5064 1476 5080
-rect 1530 7056 1564 7072
-rect 1530 5064 1564 5080
-rect -40 4525 1616 4542
-rect -40 4491 -20 4525
-rect 1596 4491 1616 4525
-rect -40 4474 1616 4491
-rect -397 4299 -329 4365
-rect 1905 4365 1922 7449
-rect 1956 4365 1973 7449
-rect 1905 4299 1973 4365
-rect -397 4282 1973 4299
-rect -397 4248 -263 4282
-rect 1839 4248 1973 4282
-rect -397 4231 1973 4248
-rect -334 4050 -266 4056
-rect 11682 4050 11750 4056
-rect -340 4036 11756 4050
-rect -340 4033 -317 4036
-rect -283 4033 11699 4036
-rect 11733 4033 11756 4036
-rect -340 3999 -320 4033
-rect 11736 3999 11756 4033
-rect -340 3982 -317 3999
-rect -334 -706 -317 3982
+rect -397 6066 1973 6083
+rect -397 6032 -263 6066
+rect 1839 6032 1973 6066
+rect -397 6015 1973 6032
+rect -397 5949 -329 6015
+rect -397 2865 -380 5949
+rect -346 2865 -329 5949
+rect 1905 5949 1973 6015
+rect 40 5606 56 5640
+rect 90 5606 106 5640
+rect 326 5606 342 5640
+rect 376 5606 392 5640
+rect 612 5606 628 5640
+rect 662 5606 678 5640
+rect 898 5606 914 5640
+rect 948 5606 964 5640
+rect 1184 5606 1200 5640
+rect 1234 5606 1250 5640
+rect 1470 5606 1486 5640
+rect 1520 5606 1536 5640
+rect 12 5556 46 5572
+rect 12 3564 46 3580
+rect 100 5556 134 5572
+rect 100 3564 134 3580
+rect 298 5556 332 5572
+rect 298 3564 332 3580
+rect 386 5556 420 5572
+rect 386 3564 420 3580
+rect 584 5556 618 5572
+rect 584 3564 618 3580
+rect 672 5556 706 5572
+rect 672 3564 706 3580
+rect 870 5556 904 5572
+rect 870 3564 904 3580
+rect 958 5556 992 5572
+rect 958 3564 992 3580
+rect 1156 5556 1190 5572
+rect 1156 3564 1190 3580
+rect 1244 5556 1278 5572
+rect 1244 3564 1278 3580
+rect 1442 5556 1476 5572
+rect 1442 3564 1476 3580
+rect 1530 5556 1564 5572
+rect 1530 3564 1564 3580
+rect -40 3025 1616 3042
+rect -40 2991 -20 3025
+rect 1596 2991 1616 3025
+rect -40 2974 1616 2991
+rect -397 2799 -329 2865
+rect 1905 2865 1922 5949
+rect 1956 2865 1973 5949
+rect 1905 2799 1973 2865
+rect -397 2782 1973 2799
+rect -397 2748 -263 2782
+rect 1839 2748 1973 2782
+rect -397 2731 1973 2748
+rect -334 2550 -266 2556
+rect 11682 2550 11750 2556
+rect -340 2536 11756 2550
+rect -340 2533 -317 2536
+rect -283 2533 11699 2536
+rect 11733 2533 11756 2536
+rect -340 2499 -320 2533
+rect 11736 2499 11756 2533
+rect -340 2482 -317 2499
+rect -334 -706 -317 2482
 rect -340 -723 -317 -706
-rect -283 3982 11699 3999
-rect -283 -706 -266 3982
-rect 11682 -706 11699 3982
+rect -283 2482 11699 2499
+rect -283 -706 -266 2482
+rect 11682 -706 11699 2482
 rect -283 -723 11699 -706
-rect 11733 3982 11756 3999
-rect 11733 -706 11750 3982
+rect 11733 2482 11756 2499
+rect 11733 -706 11750 2482
 rect 11733 -723 11756 -706
 rect -340 -757 -320 -723
 rect 11736 -757 11756 -723
@@ -272,231 +269,276 @@ rect -340 -774 11756 -760
 rect -334 -780 -266 -774
 rect 11682 -780 11750 -774
 << viali >>
-rect -263 7532 1839 7566
-rect -380 4365 -346 7449
-rect 56 7106 90 7140
-rect 342 7106 376 7140
-rect 628 7106 662 7140
-rect 914 7106 948 7140
-rect 1200 7106 1234 7140
-rect 1486 7106 1520 7140
-rect 12 5080 46 7056
-rect 100 5080 134 7056
-rect 298 5080 332 7056
-rect 386 5080 420 7056
-rect 584 5080 618 7056
-rect 672 5080 706 7056
-rect 870 5080 904 7056
-rect 958 5080 992 7056
-rect 1156 5080 1190 7056
-rect 1244 5080 1278 7056
-rect 1442 5080 1476 7056
-rect 1530 5080 1564 7056
-rect -20 4491 1596 4525
-rect 1922 4365 1956 7449
-rect -263 4248 1839 4282
-rect -317 4033 -283 4036
-rect 11699 4033 11733 4036
-rect -320 3999 11736 4033
-rect -317 -723 -283 3999
-rect 11699 -723 11733 3999
+rect -263 6032 1839 6066
+rect -380 2865 -346 5949
+rect 56 5606 90 5640
+rect 342 5606 376 5640
+rect 628 5606 662 5640
+rect 914 5606 948 5640
+rect 1200 5606 1234 5640
+rect 1486 5606 1520 5640
+rect 12 3580 46 5556
+rect 100 3580 134 5556
+rect 298 3580 332 5556
+rect 386 3580 420 5556
+rect 584 3580 618 5556
+rect 672 3580 706 5556
+rect 870 3580 904 5556
+rect 958 3580 992 5556
+rect 1156 3580 1190 5556
+rect 1244 3580 1278 5556
+rect 1442 3580 1476 5556
+rect 1530 3580 1564 5556
+rect -20 2991 1596 3025
+rect 1922 2865 1956 5949
+rect -263 2748 1839 2782
+rect -317 2533 -283 2536
+rect 11699 2533 11733 2536
+rect -320 2499 11736 2533
+rect -317 -723 -283 2499
+rect 11699 -723 11733 2499
 rect -320 -757 11736 -723
 rect -317 -760 -283 -757
 rect 11699 -760 11733 -757
 << metal1 >>
-rect -403 7566 1979 7589
-rect -403 7532 -263 7566
-rect 1839 7532 1979 7566
-rect -403 7509 1979 7532
-rect -403 7449 -323 7509
-rect -403 4365 -380 7449
-rect -346 4365 -323 7449
-rect 1899 7449 1979 7509
-rect 33 7332 113 7346
-rect 33 7280 47 7332
-rect 99 7280 113 7332
-rect 33 7266 113 7280
-rect 319 7332 399 7346
-rect 319 7280 333 7332
-rect 385 7280 399 7332
-rect 319 7266 399 7280
-rect 605 7332 685 7346
-rect 605 7280 619 7332
-rect 671 7280 685 7332
-rect 605 7266 685 7280
-rect 891 7332 971 7346
-rect 891 7280 905 7332
-rect 957 7280 971 7332
-rect 891 7266 971 7280
-rect 1177 7332 1257 7346
-rect 1177 7280 1191 7332
-rect 1243 7280 1257 7332
-rect 1177 7266 1257 7280
-rect 1463 7332 1543 7346
-rect 1463 7280 1477 7332
-rect 1529 7280 1543 7332
-rect 1463 7266 1543 7280
-rect 43 7140 103 7266
-rect 43 7136 56 7140
-rect 44 7106 56 7136
-rect 90 7136 103 7140
-rect 329 7140 389 7266
-rect 329 7136 342 7140
-rect 90 7106 102 7136
-rect 44 7100 102 7106
-rect 330 7106 342 7136
-rect 376 7136 389 7140
-rect 615 7140 675 7266
-rect 615 7136 628 7140
-rect 376 7106 388 7136
-rect 330 7100 388 7106
-rect 616 7106 628 7136
-rect 662 7136 675 7140
-rect 901 7140 961 7266
-rect 901 7136 914 7140
-rect 662 7106 674 7136
-rect 616 7100 674 7106
-rect 902 7106 914 7136
-rect 948 7136 961 7140
-rect 1187 7140 1247 7266
-rect 1187 7136 1200 7140
-rect 948 7106 960 7136
-rect 902 7100 960 7106
-rect 1188 7106 1200 7136
-rect 1234 7136 1247 7140
-rect 1473 7140 1533 7266
-rect 1473 7136 1486 7140
-rect 1234 7106 1246 7136
-rect 1188 7100 1246 7106
-rect 1474 7106 1486 7136
-rect 1520 7136 1533 7140
-rect 1520 7106 1532 7136
-rect 1474 7100 1532 7106
-rect 6 7056 52 7068
-rect 6 5080 12 7056
-rect 46 5080 52 7056
-rect 6 4548 52 5080
-rect 94 7056 140 7068
-rect 94 5080 100 7056
-rect 134 5080 140 7056
-rect 94 4768 140 5080
-rect 292 7056 338 7068
-rect 292 5080 298 7056
-rect 332 5080 338 7056
-rect 94 4754 174 4768
-rect 94 4702 108 4754
-rect 160 4702 174 4754
-rect 94 4688 174 4702
-rect 292 4548 338 5080
-rect 380 7056 426 7068
-rect 380 5080 386 7056
-rect 420 5080 426 7056
-rect 380 4768 426 5080
-rect 578 7056 624 7068
-rect 578 5080 584 7056
-rect 618 5080 624 7056
-rect 380 4754 460 4768
-rect 380 4702 394 4754
-rect 446 4702 460 4754
-rect 380 4688 460 4702
-rect 578 4548 624 5080
-rect 666 7056 712 7068
-rect 666 5080 672 7056
-rect 706 5080 712 7056
-rect 666 4768 712 5080
-rect 864 7056 910 7068
-rect 864 5080 870 7056
-rect 904 5080 910 7056
-rect 666 4754 746 4768
-rect 666 4702 680 4754
-rect 732 4702 746 4754
-rect 666 4688 746 4702
-rect 864 4548 910 5080
-rect 952 7056 998 7068
-rect 952 5080 958 7056
-rect 992 5080 998 7056
-rect 952 4768 998 5080
-rect 1150 7056 1196 7068
-rect 1150 5080 1156 7056
-rect 1190 5080 1196 7056
-rect 952 4754 1032 4768
-rect 952 4702 966 4754
-rect 1018 4702 1032 4754
-rect 952 4688 1032 4702
-rect 1150 4548 1196 5080
-rect 1238 7056 1284 7068
-rect 1238 5080 1244 7056
-rect 1278 5080 1284 7056
-rect 1238 4768 1284 5080
-rect 1436 7056 1482 7068
-rect 1436 5080 1442 7056
-rect 1476 5080 1482 7056
-rect 1238 4754 1318 4768
-rect 1238 4702 1252 4754
-rect 1304 4702 1318 4754
-rect 1238 4688 1318 4702
-rect 1436 4548 1482 5080
-rect 1524 7056 1570 7068
-rect 1524 5080 1530 7056
-rect 1564 5080 1570 7056
-rect 1524 4768 1570 5080
-rect 1524 4754 1604 4768
-rect 1524 4702 1538 4754
-rect 1590 4702 1604 4754
-rect 1524 4688 1604 4702
-rect 1899 4754 1922 7449
-rect 1956 4754 1979 7449
-rect 12476 7332 12556 7346
-rect 12476 7280 12490 7332
-rect 12542 7280 12556 7332
-rect 1899 4702 1913 4754
-rect 1965 4702 1979 4754
-rect -40 4534 1616 4548
-rect -40 4525 20 4534
-rect 260 4525 1616 4534
-rect -40 4491 -20 4525
-rect 1596 4491 1616 4525
-rect -40 4482 20 4491
-rect 260 4482 1616 4491
-rect -40 4468 1616 4482
-rect -403 4305 -323 4365
-rect 1899 4365 1922 4702
-rect 1956 4365 1979 4702
-rect 1899 4305 1979 4365
-rect -403 4282 1979 4305
-rect -403 4248 -263 4282
-rect 1839 4248 1979 4282
-rect -403 4225 1979 4248
-rect 12076 4934 12156 4948
-rect 12076 4882 12090 4934
-rect 12142 4882 12156 4934
-rect 12076 4534 12156 4882
-rect 12076 4482 12090 4534
-rect 12142 4482 12156 4534
-rect -340 4036 11756 4056
-rect -340 4033 -317 4036
-rect -283 4033 11699 4036
-rect 11733 4033 11756 4036
-rect -340 3999 -320 4033
-rect 11736 3999 11756 4033
-rect -340 1044 -317 3999
-rect -283 3976 11699 3999
-rect -283 1044 -260 3976
-rect 33 3822 113 3836
-rect 33 3770 47 3822
-rect 99 3770 113 3822
-rect 33 3756 113 3770
-rect 43 3626 103 3756
+rect -403 6066 1979 6089
+rect -403 6032 -263 6066
+rect 1839 6032 1979 6066
+rect -403 6009 1979 6032
+rect -403 5949 -323 6009
+rect -403 2865 -380 5949
+rect -346 2865 -323 5949
+rect 1899 5949 1979 6009
+rect 33 5832 113 5846
+rect 33 5780 47 5832
+rect 99 5780 113 5832
+rect 33 5766 113 5780
+rect 319 5832 399 5846
+rect 319 5780 333 5832
+rect 385 5780 399 5832
+rect 319 5766 399 5780
+rect 605 5832 685 5846
+rect 605 5780 619 5832
+rect 671 5780 685 5832
+rect 605 5766 685 5780
+rect 891 5832 971 5846
+rect 891 5780 905 5832
+rect 957 5780 971 5832
+rect 891 5766 971 5780
+rect 1177 5832 1257 5846
+rect 1177 5780 1191 5832
+rect 1243 5780 1257 5832
+rect 1177 5766 1257 5780
+rect 1463 5832 1543 5846
+rect 1463 5780 1477 5832
+rect 1529 5780 1543 5832
+rect 1463 5766 1543 5780
+rect 43 5640 103 5766
+rect 43 5636 56 5640
+rect 44 5606 56 5636
+rect 90 5636 103 5640
+rect 329 5640 389 5766
+rect 329 5636 342 5640
+rect 90 5606 102 5636
+rect 44 5600 102 5606
+rect 330 5606 342 5636
+rect 376 5636 389 5640
+rect 615 5640 675 5766
+rect 615 5636 628 5640
+rect 376 5606 388 5636
+rect 330 5600 388 5606
+rect 616 5606 628 5636
+rect 662 5636 675 5640
+rect 901 5640 961 5766
+rect 901 5636 914 5640
+rect 662 5606 674 5636
+rect 616 5600 674 5606
+rect 902 5606 914 5636
+rect 948 5636 961 5640
+rect 1187 5640 1247 5766
+rect 1187 5636 1200 5640
+rect 948 5606 960 5636
+rect 902 5600 960 5606
+rect 1188 5606 1200 5636
+rect 1234 5636 1247 5640
+rect 1473 5640 1533 5766
+rect 1473 5636 1486 5640
+rect 1234 5606 1246 5636
+rect 1188 5600 1246 5606
+rect 1474 5606 1486 5636
+rect 1520 5636 1533 5640
+rect 1520 5606 1532 5636
+rect 1474 5600 1532 5606
+rect 6 5556 52 5568
+rect 6 3580 12 5556
+rect 46 3580 52 5556
+rect 6 3048 52 3580
+rect 94 5556 140 5568
+rect 94 3580 100 5556
+rect 134 3580 140 5556
+rect 94 3268 140 3580
+rect 292 5556 338 5568
+rect 292 3580 298 5556
+rect 332 3580 338 5556
+rect 94 3254 174 3268
+rect 94 3202 108 3254
+rect 160 3202 174 3254
+rect 94 3188 174 3202
+rect 292 3048 338 3580
+rect 380 5556 426 5568
+rect 380 3580 386 5556
+rect 420 3580 426 5556
+rect 380 3268 426 3580
+rect 578 5556 624 5568
+rect 578 3580 584 5556
+rect 618 3580 624 5556
+rect 380 3254 460 3268
+rect 380 3202 394 3254
+rect 446 3202 460 3254
+rect 380 3188 460 3202
+rect 578 3048 624 3580
+rect 666 5556 712 5568
+rect 666 3580 672 5556
+rect 706 3580 712 5556
+rect 666 3268 712 3580
+rect 864 5556 910 5568
+rect 864 3580 870 5556
+rect 904 3580 910 5556
+rect 666 3254 746 3268
+rect 666 3202 680 3254
+rect 732 3202 746 3254
+rect 666 3188 746 3202
+rect 864 3048 910 3580
+rect 952 5556 998 5568
+rect 952 3580 958 5556
+rect 992 3580 998 5556
+rect 952 3268 998 3580
+rect 1150 5556 1196 5568
+rect 1150 3580 1156 5556
+rect 1190 3580 1196 5556
+rect 952 3254 1032 3268
+rect 952 3202 966 3254
+rect 1018 3202 1032 3254
+rect 952 3188 1032 3202
+rect 1150 3048 1196 3580
+rect 1238 5556 1284 5568
+rect 1238 3580 1244 5556
+rect 1278 3580 1284 5556
+rect 1238 3268 1284 3580
+rect 1436 5556 1482 5568
+rect 1436 3580 1442 5556
+rect 1476 3580 1482 5556
+rect 1238 3254 1318 3268
+rect 1238 3202 1252 3254
+rect 1304 3202 1318 3254
+rect 1238 3188 1318 3202
+rect 1436 3048 1482 3580
+rect 1524 5556 1570 5568
+rect 1524 3580 1530 5556
+rect 1564 3580 1570 5556
+rect 1524 3268 1570 3580
+rect 1524 3254 1604 3268
+rect 1524 3202 1538 3254
+rect 1590 3202 1604 3254
+rect 1524 3188 1604 3202
+rect 1899 3254 1922 5949
+rect 1956 3254 1979 5949
+rect 12476 5832 12556 5846
+rect 12476 5780 12490 5832
+rect 12542 5780 12556 5832
+rect 1899 3202 1913 3254
+rect 1965 3202 1979 3254
+rect -40 3034 1616 3048
+rect -40 3025 20 3034
+rect 260 3025 1616 3034
+rect -40 2991 -20 3025
+rect 1596 2991 1616 3025
+rect -40 2982 20 2991
+rect 260 2982 1616 2991
+rect -40 2968 1616 2982
+rect -403 2805 -323 2865
+rect 1899 2865 1922 3202
+rect 1956 2865 1979 3202
+rect 1899 2805 1979 2865
+rect -403 2782 1979 2805
+rect -403 2748 -263 2782
+rect 1839 2748 1979 2782
+rect -403 2725 1979 2748
+rect 12076 3434 12156 3448
+rect 12076 3382 12090 3434
+rect 12142 3382 12156 3434
+rect 12076 3034 12156 3382
+rect 12076 2982 12090 3034
+rect 12142 2982 12156 3034
+rect -340 2536 11756 2556
+rect -340 2533 -317 2536
+rect -283 2533 11699 2536
+rect 11733 2533 11756 2536
+rect -340 2499 -320 2533
+rect 11736 2499 11756 2533
+rect -340 1044 -317 2499
+rect -283 2476 11699 2499
+rect -283 1044 -260 2476
+rect 33 2322 113 2336
+rect 33 2270 47 2322
+rect 99 2270 113 2322
+rect 33 2256 113 2270
+rect 319 2322 399 2336
+rect 319 2270 333 2322
+rect 385 2270 399 2322
+rect 319 2256 399 2270
+rect 605 2322 685 2336
+rect 605 2270 619 2322
+rect 671 2270 685 2322
+rect 605 2256 685 2270
+rect 891 2322 971 2336
+rect 891 2270 905 2322
+rect 957 2270 971 2322
+rect 891 2256 971 2270
+rect 43 2126 103 2256
+rect 329 2126 389 2256
+rect 615 2126 675 2256
+rect 901 2126 961 2256
 rect 6 1258 52 1558
 rect 94 1438 140 1558
 rect 94 1424 174 1438
 rect 94 1372 108 1424
 rect 160 1372 174 1424
 rect 94 1358 174 1372
+rect 292 1258 338 1558
+rect 380 1438 426 1558
+rect 380 1424 460 1438
+rect 380 1372 394 1424
+rect 446 1372 460 1424
+rect 380 1358 460 1372
+rect 578 1258 624 1558
+rect 666 1438 712 1558
+rect 666 1424 746 1438
+rect 666 1372 680 1424
+rect 732 1372 746 1424
+rect 666 1358 746 1372
+rect 864 1258 910 1558
+rect 952 1438 998 1558
+rect 952 1424 1032 1438
+rect 952 1372 966 1424
+rect 1018 1372 1032 1424
+rect 952 1358 1032 1372
 rect -28 1244 52 1258
 rect -28 1192 -14 1244
 rect 38 1192 52 1244
 rect -28 1178 52 1192
+rect 258 1244 338 1258
+rect 258 1192 272 1244
+rect 324 1192 338 1244
+rect 258 1178 338 1192
+rect 544 1244 624 1258
+rect 544 1192 558 1244
+rect 610 1192 624 1244
+rect 544 1178 624 1192
+rect 830 1244 910 1258
+rect 830 1192 844 1244
+rect 896 1192 910 1244
+rect 830 1178 910 1192
 rect -340 992 -326 1044
 rect -274 992 -260 1044
 rect 418 1044 498 1058
@@ -681,9 +723,9 @@ rect 11424 -494 11504 -480
 rect 11424 -546 11438 -494
 rect 11490 -546 11504 -494
 rect 11424 -560 11504 -546
-rect 11676 -700 11699 3976
+rect 11676 -700 11699 2476
 rect -283 -723 11699 -700
-rect 11733 -723 11756 3999
+rect 11733 -723 11756 2499
 rect 11876 1244 11956 1258
 rect 11876 1192 11890 1244
 rect 11942 1192 11956 1244
@@ -691,11 +733,11 @@ rect 11876 -134 11956 1192
 rect 11876 -186 11890 -134
 rect 11942 -186 11956 -134
 rect 11876 -200 11956 -186
-rect 12076 864 12156 4482
-rect 12476 3822 12556 7280
-rect 12476 3770 12490 3822
-rect 12542 3770 12556 3822
-rect 12476 1424 12556 3770
+rect 12076 864 12156 2982
+rect 12476 2322 12556 5780
+rect 12476 2270 12490 2322
+rect 12542 2270 12556 2322
+rect 12476 1424 12556 2270
 rect 12476 1372 12490 1424
 rect 12542 1372 12556 1424
 rect 12476 1358 12556 1372
@@ -719,30 +761,39 @@ rect -283 -760 11699 -757
 rect 11733 -760 11756 -757
 rect -340 -780 11756 -760
 << via1 >>
-rect 47 7280 99 7332
-rect 333 7280 385 7332
-rect 619 7280 671 7332
-rect 905 7280 957 7332
-rect 1191 7280 1243 7332
-rect 1477 7280 1529 7332
-rect 108 4702 160 4754
-rect 394 4702 446 4754
-rect 680 4702 732 4754
-rect 966 4702 1018 4754
-rect 1252 4702 1304 4754
-rect 1538 4702 1590 4754
-rect 12490 7280 12542 7332
-rect 1913 4702 1922 4754
-rect 1922 4702 1956 4754
-rect 1956 4702 1965 4754
-rect 20 4525 260 4534
-rect 20 4491 260 4525
-rect 20 4482 260 4491
-rect 12090 4882 12142 4934
-rect 12090 4482 12142 4534
-rect 47 3770 99 3822
+rect 47 5780 99 5832
+rect 333 5780 385 5832
+rect 619 5780 671 5832
+rect 905 5780 957 5832
+rect 1191 5780 1243 5832
+rect 1477 5780 1529 5832
+rect 108 3202 160 3254
+rect 394 3202 446 3254
+rect 680 3202 732 3254
+rect 966 3202 1018 3254
+rect 1252 3202 1304 3254
+rect 1538 3202 1590 3254
+rect 12490 5780 12542 5832
+rect 1913 3202 1922 3254
+rect 1922 3202 1956 3254
+rect 1956 3202 1965 3254
+rect 20 3025 260 3034
+rect 20 2991 260 3025
+rect 20 2982 260 2991
+rect 12090 3382 12142 3434
+rect 12090 2982 12142 3034
+rect 47 2270 99 2322
+rect 333 2270 385 2322
+rect 619 2270 671 2322
+rect 905 2270 957 2322
 rect 108 1372 160 1424
+rect 394 1372 446 1424
+rect 680 1372 732 1424
+rect 966 1372 1018 1424
 rect -14 1192 38 1244
+rect 272 1192 324 1244
+rect 558 1192 610 1244
+rect 844 1192 896 1244
 rect -326 992 -317 1044
 rect -317 992 -283 1044
 rect -283 992 -274 1044
@@ -784,107 +835,149 @@ rect 10546 -546 10598 -494
 rect 11438 -546 11490 -494
 rect 11890 1192 11942 1244
 rect 11890 -186 11942 -134
-rect 12490 3770 12542 3822
+rect 12490 2270 12542 2322
 rect 12490 1372 12542 1424
 rect 12090 812 12142 864
 rect 12090 -366 12142 -314
 rect 12290 992 12342 1044
 rect 12290 -546 12342 -494
 << metal2 >>
-rect 33 7332 113 7346
-rect 33 7326 47 7332
-rect 23 7286 47 7326
-rect 33 7280 47 7286
-rect 99 7326 113 7332
-rect 319 7332 399 7346
-rect 319 7326 333 7332
-rect 99 7286 333 7326
-rect 99 7280 113 7286
-rect 33 7266 113 7280
-rect 319 7280 333 7286
-rect 385 7326 399 7332
-rect 605 7332 685 7346
-rect 605 7326 619 7332
-rect 385 7286 619 7326
-rect 385 7280 399 7286
-rect 319 7266 399 7280
-rect 605 7280 619 7286
-rect 671 7326 685 7332
-rect 891 7332 971 7346
-rect 891 7326 905 7332
-rect 671 7286 905 7326
-rect 671 7280 685 7286
-rect 605 7266 685 7280
-rect 891 7280 905 7286
-rect 957 7326 971 7332
-rect 1177 7332 1257 7346
-rect 1177 7326 1191 7332
-rect 957 7286 1191 7326
-rect 957 7280 971 7286
-rect 891 7266 971 7280
-rect 1177 7280 1191 7286
-rect 1243 7326 1257 7332
-rect 1463 7332 1543 7346
-rect 1463 7326 1477 7332
-rect 1243 7286 1477 7326
-rect 1243 7280 1257 7286
-rect 1177 7266 1257 7280
-rect 1463 7280 1477 7286
-rect 1529 7326 1543 7332
-rect 12476 7332 12556 7346
-rect 12476 7326 12490 7332
-rect 1529 7286 12490 7326
-rect 1529 7280 1543 7286
-rect 1463 7266 1543 7280
-rect 12476 7280 12490 7286
-rect 12542 7326 12556 7332
-rect 12542 7286 12816 7326
-rect 12542 7280 12556 7286
-rect 12476 7266 12556 7280
-rect -606 4934 12816 4948
-rect -606 4882 12090 4934
-rect 12142 4882 12816 4934
-rect -606 4868 12816 4882
-rect -606 4754 12816 4768
-rect -606 4702 108 4754
-rect 160 4702 394 4754
-rect 446 4702 680 4754
-rect 732 4702 966 4754
-rect 1018 4702 1252 4754
-rect 1304 4702 1538 4754
-rect 1590 4702 1913 4754
-rect 1965 4702 12816 4754
-rect -606 4688 12816 4702
-rect -606 4534 12816 4548
-rect -606 4482 20 4534
-rect 260 4482 12090 4534
-rect 12142 4482 12816 4534
-rect -606 4468 12816 4482
-rect 33 3822 113 3836
-rect 33 3816 47 3822
-rect 23 3776 47 3816
-rect 33 3770 47 3776
-rect 99 3816 113 3822
-rect 12476 3822 12556 3836
-rect 12476 3816 12490 3822
-rect 99 3776 12490 3816
-rect 99 3770 113 3776
-rect 33 3756 113 3770
-rect 12476 3770 12490 3776
-rect 12542 3816 12556 3822
-rect 12542 3776 12816 3816
-rect 12542 3770 12556 3776
-rect 12476 3756 12556 3770
+rect 33 5832 113 5846
+rect 33 5826 47 5832
+rect 23 5786 47 5826
+rect 33 5780 47 5786
+rect 99 5826 113 5832
+rect 319 5832 399 5846
+rect 319 5826 333 5832
+rect 99 5786 333 5826
+rect 99 5780 113 5786
+rect 33 5766 113 5780
+rect 319 5780 333 5786
+rect 385 5826 399 5832
+rect 605 5832 685 5846
+rect 605 5826 619 5832
+rect 385 5786 619 5826
+rect 385 5780 399 5786
+rect 319 5766 399 5780
+rect 605 5780 619 5786
+rect 671 5826 685 5832
+rect 891 5832 971 5846
+rect 891 5826 905 5832
+rect 671 5786 905 5826
+rect 671 5780 685 5786
+rect 605 5766 685 5780
+rect 891 5780 905 5786
+rect 957 5826 971 5832
+rect 1177 5832 1257 5846
+rect 1177 5826 1191 5832
+rect 957 5786 1191 5826
+rect 957 5780 971 5786
+rect 891 5766 971 5780
+rect 1177 5780 1191 5786
+rect 1243 5826 1257 5832
+rect 1463 5832 1543 5846
+rect 1463 5826 1477 5832
+rect 1243 5786 1477 5826
+rect 1243 5780 1257 5786
+rect 1177 5766 1257 5780
+rect 1463 5780 1477 5786
+rect 1529 5826 1543 5832
+rect 12476 5832 12556 5846
+rect 12476 5826 12490 5832
+rect 1529 5786 12490 5826
+rect 1529 5780 1543 5786
+rect 1463 5766 1543 5780
+rect 12476 5780 12490 5786
+rect 12542 5826 12556 5832
+rect 12542 5786 12816 5826
+rect 12542 5780 12556 5786
+rect 12476 5766 12556 5780
+rect -606 3434 12816 3448
+rect -606 3382 12090 3434
+rect 12142 3382 12816 3434
+rect -606 3368 12816 3382
+rect -606 3254 12816 3268
+rect -606 3202 108 3254
+rect 160 3202 394 3254
+rect 446 3202 680 3254
+rect 732 3202 966 3254
+rect 1018 3202 1252 3254
+rect 1304 3202 1538 3254
+rect 1590 3202 1913 3254
+rect 1965 3202 12816 3254
+rect -606 3188 12816 3202
+rect -606 3034 12816 3048
+rect -606 2982 20 3034
+rect 260 2982 12090 3034
+rect 12142 2982 12816 3034
+rect -606 2968 12816 2982
+rect 33 2322 113 2336
+rect 33 2316 47 2322
+rect 23 2276 47 2316
+rect 33 2270 47 2276
+rect 99 2316 113 2322
+rect 319 2322 399 2336
+rect 319 2316 333 2322
+rect 99 2276 333 2316
+rect 99 2270 113 2276
+rect 33 2256 113 2270
+rect 319 2270 333 2276
+rect 385 2316 399 2322
+rect 605 2322 685 2336
+rect 605 2316 619 2322
+rect 385 2276 619 2316
+rect 385 2270 399 2276
+rect 319 2256 399 2270
+rect 605 2270 619 2276
+rect 671 2316 685 2322
+rect 891 2322 971 2336
+rect 891 2316 905 2322
+rect 671 2276 905 2316
+rect 671 2270 685 2276
+rect 605 2256 685 2270
+rect 891 2270 905 2276
+rect 957 2316 971 2322
+rect 12476 2322 12556 2336
+rect 12476 2316 12490 2322
+rect 957 2276 12490 2316
+rect 957 2270 971 2276
+rect 891 2256 971 2270
+rect 12476 2270 12490 2276
+rect 12542 2316 12556 2322
+rect 12542 2276 12816 2316
+rect 12542 2270 12556 2276
+rect 12476 2256 12556 2270
 rect 94 1424 174 1438
 rect 94 1418 108 1424
 rect 74 1378 108 1418
 rect 94 1372 108 1378
 rect 160 1418 174 1424
-rect 12476 1424 12556 1438
-rect 12476 1418 12490 1424
-rect 160 1378 12490 1418
+rect 380 1424 460 1438
+rect 380 1418 394 1424
+rect 160 1378 394 1418
 rect 160 1372 174 1378
 rect 94 1358 174 1372
+rect 380 1372 394 1378
+rect 446 1418 460 1424
+rect 666 1424 746 1438
+rect 666 1418 680 1424
+rect 446 1378 680 1418
+rect 446 1372 460 1378
+rect 380 1358 460 1372
+rect 666 1372 680 1378
+rect 732 1418 746 1424
+rect 952 1424 1032 1438
+rect 952 1418 966 1424
+rect 732 1378 966 1418
+rect 732 1372 746 1378
+rect 666 1358 746 1372
+rect 952 1372 966 1378
+rect 1018 1418 1032 1424
+rect 12476 1424 12556 1438
+rect 12476 1418 12490 1424
+rect 1018 1378 12490 1418
+rect 1018 1372 1032 1378
+rect 952 1358 1032 1372
 rect 12476 1372 12490 1378
 rect 12542 1418 12556 1424
 rect 12542 1378 12816 1418
@@ -893,11 +986,32 @@ rect 12476 1358 12556 1372
 rect -28 1244 52 1258
 rect -28 1192 -14 1244
 rect 38 1238 52 1244
-rect 11876 1244 11956 1258
-rect 11876 1238 11890 1244
-rect 38 1198 11890 1238
+rect 258 1244 338 1258
+rect 258 1238 272 1244
+rect 38 1198 272 1238
 rect 38 1192 52 1198
 rect -28 1178 52 1192
+rect 258 1192 272 1198
+rect 324 1238 338 1244
+rect 544 1244 624 1258
+rect 544 1238 558 1244
+rect 324 1198 558 1238
+rect 324 1192 338 1198
+rect 258 1178 338 1192
+rect 544 1192 558 1198
+rect 610 1238 624 1244
+rect 830 1244 910 1258
+rect 830 1238 844 1244
+rect 610 1198 844 1238
+rect 610 1192 624 1198
+rect 544 1178 624 1192
+rect 830 1192 844 1198
+rect 896 1238 910 1244
+rect 11876 1244 11956 1258
+rect 11876 1238 11890 1244
+rect 896 1198 11890 1238
+rect 896 1192 910 1198
+rect 830 1178 910 1192
 rect 11876 1192 11890 1198
 rect 11942 1238 11956 1244
 rect 11942 1198 12816 1238
@@ -1122,12 +1236,24 @@ use sky130_fd_pr__nfet_01v8_QT8BJB  r1D2
 timestamp 0
 transform 1 0 11018 0 1 331
 box -458 -357 458 357
-use sky130_fd_pr__nfet_01v8_NENUYR  XM4_1
+use sky130_fd_pr__nfet_01v8_2JHC94  XM4_1
 timestamp 0
-transform 1 0 73 0 1 2589
-box -73 -1057 73 1057
+transform 1 0 73 0 1 1839
+box -73 -307 73 307
+use sky130_fd_pr__nfet_01v8_2JHC94  XM4_2
+timestamp 0
+transform 1 0 359 0 1 1839
+box -73 -307 73 307
+use sky130_fd_pr__nfet_01v8_2JHC94  XM4_3
+timestamp 0
+transform 1 0 645 0 1 1839
+box -73 -307 73 307
+use sky130_fd_pr__nfet_01v8_2JHC94  XM4_4
+timestamp 0
+transform 1 0 931 0 1 1839
+box -73 -307 73 307
 << labels >>
-flabel metal2 12736 4688 12816 4768 0 FreeSans 320 0 0 0 vdd
+flabel metal2 12736 3188 12816 3268 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 12736 -560 12816 -480 0 FreeSans 320 0 0 0 vss
 port 2 nsew
@@ -1137,9 +1263,9 @@ flabel metal2 12736 -360 12816 -320 0 FreeSans 320 0 0 0 y
 port 4 nsew
 flabel metal2 12736 -180 12816 -140 0 FreeSans 320 0 0 0 a
 << properties >>
-string hk_island -2.53 20.610000000000007 10.409999999999997 38.46000000000001 9.694999999999997
+string hk_island -2.53 13.110000000000005 10.409999999999997 30.960000000000004 9.694999999999997
 string hk_order_m12 DAAAABAAAAD
-string hk_ports vdd 23.640000000000004 vss -2.6 in 6.990000000000001 y -1.7
-string hk_ring -1.5 -3.7 58.580000000000005 20.080000000000002
+string hk_ports vdd 16.140000000000004 vss -2.6 in 6.990000000000001 y -1.7
+string hk_ring -1.5 -3.7 58.580000000000005 12.58
 string hk_xb 64.08000000000001
 << end >>

@@ -86,9 +86,9 @@ C {lab_pin.sym} 920 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT
 L=1
-W=0.75
+W=1.4
 nf=1
-mult=12
+mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -100,9 +100,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT2
 L=1
-W=0.75
+W=1.4
 nf=1
-mult=12
+mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"

@@ -47,9 +47,9 @@ C {lab_pin.sym} 320 -70 0 0 {name=p_M2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -100 0 0 {name=p_M2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M4
 L=0.15
-W=10
+W=2.5
 nf=1
-mult=1
+mult=4
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
