@@ -149,6 +149,20 @@ dict for {name p} [dict get $ds parameters] {
         append md "| $disp | $unit | $brief | $limtxt | $paper | $label | [fmt [dict get $r min]] | [fmt [dict get $r typ]] | [fmt [dict get $r max]] | [fmt $margin] | $st |\n"
         set mn [expr {[dict get $r min] eq "" ? $w : [dict get $r min]}]
         tsv_row $name $unit $label $limtxt $brief [fmt $w] [fmt $margin] $st [brief_met $brief $lo $hi $mn [dict get $r max]]
+        # an issue's goal beyond the limit in force (key `goal`, same direction as the limit): listed
+        # on docs/not_yet_met.md until met, like the brief's figure
+        if {[dict exists $p goal]} {
+            set g [dict get $p goal]
+            tsv_row "$name:goal" $unit $label $limtxt $g [fmt $w] [fmt $margin] goal [brief_met $g $lo $hi $mn [dict get $r max]]
+        }
+        set worst_of($name,$label) $w
+        # goal on the extracted/schematic ratio of the worst figure (key `goal_pex_ratio`)
+        if {[dict exists $p goal_pex_ratio] && $label eq "pex" && [info exists worst_of($name,schematic)]} {
+            set q [expr {$w / double($worst_of($name,schematic))}]
+            set g [dict get $p goal_pex_ratio]
+            tsv_row "$name:pex/schematic" ratio $label - $g [fmt $q] - info [expr {$q <= $g ? "yes" : "no"}]
+            append notes "- $disp: extracted / schematic = [fmt $q] (goal <= $g)\n"
+        }
         if {[dict get $r notes] ne ""} { append notes "- $disp ($label): [dict get $r notes]\n" }
         puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name $label $limtxt [fmt $w] [fmt $margin] $st]
     }

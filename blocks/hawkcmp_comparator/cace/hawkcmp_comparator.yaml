@@ -166,6 +166,9 @@ parameters:
     display: Delay (tt)
     unit: ns
     brief: 5
+    # issue 8's goals for v2: 10 ns extracted, and extracted at most 1.4 x the schematic
+    goal: 10
+    goal_pex_ratio: 1.4
     paper: 2.2 ns (1 uA, 1 V, 0.18 um)
     only_corner: tt
     spec:
@@ -211,6 +214,7 @@ parameters:
     description: Propagation delay at every non-tt corner, worse edge
     display: Delay (corners)
     unit: ns
+    goal: 12
     brief: 10
     except_corner: tt
     spec:
@@ -413,6 +417,8 @@ parameters:
     display: Offset, 3 sigma
     unit: nA
     brief: 300
+    # issue 8: at least 10 % margin under the limit in force, 40 draws, extracted netlist
+    goal: 900
     spec:
       offset:
         maximum:

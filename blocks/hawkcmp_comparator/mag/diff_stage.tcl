@@ -25,7 +25,10 @@ foreach pat {ABBA BAAB} {
 # tail: MT (gate tg = y2) and MT2 (gate inp = y1) interleaved, so y1 and y2 carry the same gate load
 set T1 [hk_dev_fingers $CELL XMT T]; set T2 [hk_dev_fingers $CELL XMT2 T]
 set TF {}; foreach a $T1 b $T2 { if {$a ne ""} {lappend TF $a}; if {$b ne ""} {lappend TF $b} }
-set rT [hk_row 0 0 $TF {tail} {tg inp} {p vss}]
+# two rows (the tail's long units would otherwise set the cell's width)
+set h [expr {[llength $TF]/2}]
+set rT0 [hk_row 0 0 [lrange $TF 0 $h-1] {tail} {tg inp} {p vss}]
+set rT [hk_row 0 [hk_next_y0 [dict get $rT0 yhi] 1 1] [lrange $TF $h end] {tail} {tg inp} {p vss}]
 set y1 [hk_next_y0 [dict get $rT yhi] 3 1]
 # pair fingers with li-only strips: most of d1/d2's wiring C was drain-to-source metal1 inside them
 set ::HK_SDLI 1
@@ -39,7 +42,7 @@ set P [concat [hk_dev_fingers $CELL XMP1 P] [hk_dev_fingers $CELL XMP2 Q]]
 set xP [expr {max([dict get $rD1 x1], [dict get $rD1 x2] - [hk_row_width $P])}]
 set rP [hk_row $xP $y3 $P {out outd} {outd} {n vdd}]
 hk_nwell_row $rP
-hk_wire_cell $CELL [list $rT $rD1 $rD2 $rP] {vdd vss inp inn tg out outd}
+hk_wire_cell $CELL [list $rT0 $rT $rD1 $rD2 $rP] {vdd vss inp inn tg out outd}
 hk_tagprop hk_order_pair1 $rD1
 hk_tagprop hk_order_pair2 $rD2
 hk_finish $CELL

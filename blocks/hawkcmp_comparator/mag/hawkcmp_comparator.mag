@@ -3,18 +3,25 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -14682 12781 1260 15644
-rect -14682 12761 1560 12781
-rect 1620 12761 12412 14008
-rect -14682 547 12412 12761
+rect -14682 14939 1260 15644
+rect -14682 14919 1560 14939
+rect 1620 14919 12612 16166
+rect -14682 12319 12612 14919
+rect -14682 11310 1560 12319
+rect 1620 11310 12612 12319
+rect -14682 547 12612 11310
 rect -14682 -1260 6328 547
 << metal2 >>
-rect 180 11501 300 11521
-rect 180 11460 2940 11501
-rect -60 11452 2940 11460
+rect 180 13659 300 13679
+rect 180 13651 2940 13659
+rect 180 13587 208 13651
+rect 272 13587 2940 13651
+rect 180 13579 2940 13587
+rect 180 13559 300 13579
+rect 180 11460 300 11480
+rect -60 11452 300 11460
 rect -60 11388 208 11452
-rect 272 11421 2940 11452
-rect 272 11388 300 11421
+rect 272 11388 300 11452
 rect -60 11380 300 11388
 rect 180 11360 300 11380
 rect 1380 9622 1500 9650
@@ -23,6 +30,12 @@ rect -60 9570 1408 9610
 rect 1380 9558 1408 9570
 rect 1472 9558 1500 9622
 rect 1380 9530 1500 9558
+rect 1680 9013 1800 9041
+rect 1680 8949 1708 9013
+rect 1772 9001 1800 9013
+rect 1772 8961 2940 9001
+rect 1772 8949 1800 8961
+rect 1680 8921 1800 8949
 rect 1680 7884 1800 7912
 rect 1680 7872 1708 7884
 rect -60 7832 1708 7872
@@ -35,42 +48,36 @@ rect -60 7640 508 7704
 rect 572 7640 600 7704
 rect -60 7632 600 7640
 rect 480 7612 600 7632
-rect 1680 6855 1800 6883
-rect 1680 6791 1708 6855
-rect 1772 6843 1800 6855
-rect 1772 6803 2940 6843
-rect 1772 6791 1800 6803
-rect 1680 6763 1800 6791
+rect 1980 6215 2100 6243
+rect 1980 6151 2008 6215
+rect 2072 6203 2100 6215
+rect 2072 6163 2940 6203
+rect 2072 6151 2100 6163
+rect 1980 6123 2100 6151
+rect 2280 5915 2400 5943
+rect 2280 5851 2308 5915
+rect 2372 5903 2400 5915
+rect 2372 5863 2940 5903
+rect 2372 5851 2400 5863
+rect 2280 5823 2400 5851
 rect 180 4068 300 4088
 rect -60 4060 300 4068
 rect -60 3996 208 4060
 rect 272 3996 300 4060
 rect -60 3988 300 3996
 rect 180 3968 300 3988
-rect 1980 4057 2100 4085
-rect 1980 3993 2008 4057
-rect 2072 4045 2100 4057
-rect 2072 4005 2940 4045
-rect 2072 3993 2100 4005
-rect 1980 3965 2100 3993
-rect 2280 3757 2400 3785
-rect 2280 3693 2308 3757
-rect 2372 3745 2400 3757
-rect 2372 3705 2940 3745
-rect 2372 3693 2400 3705
-rect 2280 3665 2400 3693
-rect 1080 3217 1200 3245
-rect 1080 3153 1108 3217
-rect 1172 3205 1200 3217
-rect 1172 3165 2940 3205
-rect 1172 3153 1200 3165
-rect 1080 3125 1200 3153
-rect 1680 2917 1800 2945
-rect 1680 2853 1708 2917
-rect 1772 2905 1800 2917
-rect 1772 2865 2940 2905
-rect 1772 2853 1800 2865
-rect 1680 2825 1800 2853
+rect 1080 3537 1200 3565
+rect 1080 3473 1108 3537
+rect 1172 3525 1200 3537
+rect 1172 3485 2940 3525
+rect 1172 3473 1200 3485
+rect 1080 3445 1200 3473
+rect 1680 3237 1800 3265
+rect 1680 3173 1708 3237
+rect 1772 3225 1800 3237
+rect 1772 3185 2940 3225
+rect 1772 3173 1800 3185
+rect 1680 3145 1800 3173
 rect 780 2230 900 2258
 rect 780 2218 808 2230
 rect -60 2178 808 2218
@@ -126,16 +133,17 @@ rect 572 28 2940 92
 rect 480 20 2940 28
 rect 480 0 600 20
 << via2 >>
+rect 208 13587 272 13651
 rect 208 11388 272 11452
 rect 1408 9558 1472 9622
+rect 1708 8949 1772 9013
 rect 1708 7820 1772 7884
 rect 508 7640 572 7704
-rect 1708 6791 1772 6855
+rect 2008 6151 2072 6215
+rect 2308 5851 2372 5915
 rect 208 3996 272 4060
-rect 2008 3993 2072 4057
-rect 2308 3693 2372 3757
-rect 1108 3153 1172 3217
-rect 1708 2853 1772 2917
+rect 1108 3473 1172 3537
+rect 1708 3173 1772 3237
 rect 808 2166 872 2230
 rect 508 1835 572 1899
 rect 2008 1335 2072 1399
@@ -146,7 +154,10 @@ rect 1108 428 1172 492
 rect 508 248 572 312
 rect 508 28 572 92
 << metal3 >>
-rect 180 11452 300 11480
+rect 180 13651 300 13679
+rect 180 13587 208 13651
+rect 272 13587 300 13651
+rect 180 11452 300 13587
 rect 180 11388 208 11452
 rect 272 11388 300 11452
 rect 180 4060 300 11388
@@ -155,6 +166,11 @@ rect 1380 9622 1500 9650
 rect 1380 9558 1408 9622
 rect 1472 9558 1500 9622
 rect 1380 9530 1500 9558
+rect 1680 9013 1800 9041
+rect 1680 8949 1708 9013
+rect 1772 8949 1800 9013
+rect 1680 8921 1800 8949
+rect 1710 7912 1770 8921
 rect 1680 7884 1800 7912
 rect 1680 7820 1708 7884
 rect 1772 7820 1800 7884
@@ -169,15 +185,10 @@ rect 480 7704 600 7732
 rect 480 7640 508 7704
 rect 572 7640 600 7704
 rect 480 1899 600 7640
-rect 1710 6883 1770 7792
-rect 1680 6855 1800 6883
-rect 1680 6791 1708 6855
-rect 1772 6791 1800 6855
-rect 1680 6763 1800 6791
-rect 1080 3217 1200 3245
-rect 1080 3153 1108 3217
-rect 1172 3153 1200 3217
-rect 1080 3125 1200 3153
+rect 1080 3537 1200 3565
+rect 1080 3473 1108 3537
+rect 1172 3473 1200 3537
+rect 1080 3445 1200 3473
 rect 810 2258 870 2658
 rect 780 2230 900 2258
 rect 780 2166 808 2230
@@ -186,26 +197,26 @@ rect 780 2138 900 2166
 rect 480 1835 508 1899
 rect 572 1835 600 1899
 rect 480 312 600 1835
-rect 1110 520 1170 3125
-rect 1710 2945 1770 6763
-rect 1980 4057 2100 4085
-rect 1980 3993 2008 4057
-rect 2072 3993 2100 4057
-rect 1980 3965 2100 3993
-rect 1680 2917 1800 2945
-rect 1680 2853 1708 2917
-rect 1772 2853 1800 2917
-rect 1680 2825 1800 2853
-rect 2010 1427 2070 3965
-rect 2280 3757 2400 3785
-rect 2280 3693 2308 3757
-rect 2372 3693 2400 3757
-rect 2280 3665 2400 3693
+rect 1110 520 1170 3445
+rect 1710 3265 1770 7792
+rect 1980 6215 2100 6243
+rect 1980 6151 2008 6215
+rect 2072 6151 2100 6215
+rect 1980 6123 2100 6151
+rect 1680 3237 1800 3265
+rect 1680 3173 1708 3237
+rect 1772 3173 1800 3237
+rect 1680 3145 1800 3173
+rect 2010 1427 2070 6123
+rect 2280 5915 2400 5943
+rect 2280 5851 2308 5915
+rect 2372 5851 2400 5915
+rect 2280 5823 2400 5851
 rect 1980 1399 2100 1427
 rect 1980 1335 2008 1399
 rect 2072 1335 2100 1399
 rect 1980 1307 2100 1335
-rect 2310 1244 2370 3665
+rect 2310 1244 2370 5823
 rect 2280 1216 2400 1244
 rect 2280 1152 2308 1216
 rect 2372 1152 2400 1216
@@ -227,8 +238,8 @@ rect 572 28 600 92
 rect 480 0 600 28
 use diff_stage  xd
 timestamp 0
-transform -1 0 10952 0 1 2367
-box -200 -560 8072 10381
+transform -1 0 11152 0 1 2367
+box -200 -560 8272 12539
 use gain_stage  xg
 timestamp 0
 transform -1 0 4968 0 1 60
@@ -242,7 +253,7 @@ timestamp 0
 transform 1 0 -12816 0 1 8192
 box -606 -800 12816 6192
 << labels >>
-flabel metal3 180 11360 300 11480 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 13559 300 13679 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
 flabel metal3 480 7612 600 7732 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Differential stage: NMOS pair MN1/MN2 (short L: d1/d2 swing little when overdriven), PMOS mirror load MP1/MP2\n(long L: its mismatch is the pair's input-referred offset scaled by gm_p/gm_n), tail MT.\nMT is biased from the reference Wilson's diode node (tg = y2): a copy of I2 in the Wilson's own units, so\nthe tail tracks the reference current and no separate bias branch can mismatch or starve at 1.62 V.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
+T {Differential stage: NMOS pair MN1/MN2 (short L = 0.18: d1/d2 swing little when overdriven, so the gain stage\nsees the crossing early), PMOS mirror load MP1/MP2 (long L: its mismatch enters the offset scaled by gm_p/gm_n).\nTail MT + MT2, gates on y2 (tg) and y1 (inp), 6 units each: a copy of (I1 + I2)/2 with no bias branch to\nmismatch or starve at 1.62 V, and the same gate load on both Wilson nodes (one-sided load made y1 and y2\nsettle at different rates after a supply step). Small units (1.4/1): the tail's accuracy does not matter, its\ngate area on y does.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 880 -100 0 1 {name=p_MP2_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -70 0 0 {name=p_MP2_D sig_type=std_logic lab=outd}
 C {lab_pin.sym} 920 -100 0 0 {name=p_MP2_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT
-L=1
-W=1.4
+L=4
+W=3
 nf=1
 mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -99,8 +99,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT2
-L=1
-W=1.4
+L=4
+W=3
 nf=1
 mult=6
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

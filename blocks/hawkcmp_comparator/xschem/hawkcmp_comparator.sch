@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hawkcmp_comparator v2: out high when I1 > I2. Input currents flow into i1 and i2, 0..20 uA, each pin\nat least 0.25 V below vdd at 20 uA (drive from a pfet_01v8 mirror on the same vdd, e.g. pmirror_drv).\nThe tail of the differential stage is biased from the reference Wilson (y2): the block has no other bias.} -380 -620 0 0 0.3 0.3 {}
+T {hawkcmp_comparator v2: out high when I1 > I2. Input currents flow into i1 and i2, 0..20 uA, each pin\nat least 0.25 V below vdd at 20 uA (drive from a pfet_01v8 mirror on the same vdd, e.g. pmirror_drv).\nThe tail of the differential stage is biased from both Wilsons (y1, y2): the block has no other bias.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=i1}
