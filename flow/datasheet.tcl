@@ -155,10 +155,10 @@ dict for {name p} [dict get $ds parameters] {
             set g [dict get $p goal]
             tsv_row "$name:goal" $unit $label $limtxt $g [fmt $w] [fmt $margin] goal [brief_met $g $lo $hi $mn [dict get $r max]]
         }
-        set worst_of($name,$label) $w
-        # goal on the extracted/schematic ratio of the worst figure (key `goal_pex_ratio`)
-        if {[dict exists $p goal_pex_ratio] && $label eq "pex" && [info exists worst_of($name,schematic)]} {
-            set q [expr {$w / double($worst_of($name,schematic))}]
+        set typ_of($name,$label) [dict get $r typ]
+        # goal on the extracted/schematic ratio at the typical point (tt, 1.8 V, 27 C; key `goal_pex_ratio`)
+        if {[dict exists $p goal_pex_ratio] && $label eq "pex" && [info exists typ_of($name,schematic)]} {
+            set q [expr {[dict get $r typ] / double($typ_of($name,schematic))}]
             set g [dict get $p goal_pex_ratio]
             tsv_row "$name:pex/schematic" ratio $label - $g [fmt $q] - info [expr {$q <= $g ? "yes" : "no"}]
             append notes "- $disp: extracted / schematic = [fmt $q] (goal <= $g)\n"

@@ -3,118 +3,118 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1100 2587 1500 2607
-rect -1100 2507 3348 2587
-rect -1360 -570 3348 2507
-rect -1320 -1300 3348 -570
-rect -1260 -1320 3028 -1300
+rect -1100 2687 1500 2707
+rect -1100 2607 3648 2687
+rect -1360 -470 3648 2607
+rect -1320 -1300 3648 -470
+rect -1260 -1320 3328 -1300
 << nwell >>
-rect -100 690 1808 1247
+rect -100 790 2108 1347
 << psubdiff >>
-rect 0 17 1768 60
+rect 0 17 2068 60
 rect 0 -17 40 17
-rect 1728 -17 1768 17
-rect 0 -60 1768 -17
+rect 2028 -17 2068 17
+rect 0 -60 2068 -17
 << nsubdiff >>
-rect 0 807 1478 850
-rect 0 773 40 807
-rect 1438 773 1478 807
-rect 0 730 1478 773
+rect 0 907 1778 950
+rect 0 873 40 907
+rect 1738 873 1778 907
+rect 0 830 1778 873
 << psubdiffcont >>
-rect 40 -17 1728 17
+rect 40 -17 2028 17
 << nsubdiffcont >>
-rect 40 773 1438 807
+rect 40 873 1738 907
 << poly >>
-rect 610 1095 1158 1153
-rect 154 366 702 424
-rect 1553 408 1583 912
+rect 690 1195 1378 1253
+rect 104 466 852 524
+rect 1853 408 1883 1012
 << locali >>
-rect 20 807 1458 824
-rect 20 773 40 807
-rect 1438 773 1458 807
-rect 20 756 1458 773
-rect 20 17 1748 34
+rect 20 907 1758 924
+rect 20 873 40 907
+rect 1738 873 1758 907
+rect 20 856 1758 873
+rect 20 17 2048 34
 rect 20 -17 40 17
-rect 1728 -17 1748 17
-rect 20 -34 1748 -17
+rect 2028 -17 2048 17
+rect 20 -34 2048 -17
 << viali >>
-rect 40 773 1438 807
-rect 40 -17 1728 17
+rect 40 873 1738 907
+rect 40 -17 2028 17
 << metal1 >>
-rect 160 1333 240 1347
-rect 160 1281 174 1333
-rect 226 1281 240 1333
-rect 160 1267 240 1281
-rect 170 1101 230 1267
-rect 616 1150 696 1164
-rect 1538 1151 1598 1211
-rect 616 1098 630 1150
-rect 682 1098 696 1150
-rect 616 1084 696 1098
-rect 1592 1036 1672 1050
-rect 259 1011 339 1025
-rect 259 959 273 1011
-rect 325 959 339 1011
-rect 259 945 339 959
-rect 715 1011 795 1025
-rect 715 959 729 1011
-rect 781 959 795 1011
-rect 715 945 795 959
-rect 1171 1011 1251 1025
-rect 1171 959 1185 1011
-rect 1237 959 1251 1011
-rect 1592 984 1606 1036
-rect 1658 984 1672 1036
-rect 1592 970 1672 984
-rect 1171 945 1251 959
-rect 98 830 144 910
-rect 554 830 600 910
-rect 1010 830 1056 910
-rect 1501 830 1547 910
-rect 20 816 1888 830
-rect 20 807 1822 816
-rect 20 773 40 807
-rect 1438 773 1822 807
-rect 20 764 1822 773
-rect 1874 764 1888 816
-rect 20 750 1888 764
-rect 1171 680 1251 690
-rect 1171 676 1598 680
-rect 1171 624 1185 676
-rect 1237 624 1598 676
-rect 1171 620 1598 624
-rect 1171 610 1251 620
-rect 259 560 339 570
-rect 259 556 1142 560
-rect 259 504 273 556
-rect 325 504 1142 556
-rect 259 500 1142 504
-rect 259 490 339 500
-rect 610 372 758 418
-rect 1082 372 1142 500
-rect 1538 372 1598 620
-rect 712 340 758 372
-rect 259 316 339 330
-rect 259 264 273 316
-rect 325 264 339 316
-rect 259 250 339 264
-rect 715 316 795 330
-rect 715 264 729 316
-rect 781 264 795 316
-rect 715 250 795 264
-rect 1171 316 1251 330
-rect 1171 264 1185 316
-rect 1237 264 1251 316
-rect 1171 250 1251 264
-rect 1592 316 1672 330
-rect 1592 264 1606 316
-rect 1658 264 1672 316
-rect 1592 250 1672 264
-rect 98 40 144 240
-rect 554 40 600 240
-rect 1010 40 1056 240
-rect 1501 40 1547 240
-rect 20 26 1748 40
+rect 160 1433 240 1447
+rect 160 1381 174 1433
+rect 226 1381 240 1433
+rect 160 1367 240 1381
+rect 170 1201 230 1367
+rect 716 1250 796 1264
+rect 1838 1251 1898 1311
+rect 716 1198 730 1250
+rect 782 1198 796 1250
+rect 716 1184 796 1198
+rect 1892 1136 1972 1150
+rect 279 1111 359 1125
+rect 279 1059 293 1111
+rect 345 1059 359 1111
+rect 279 1045 359 1059
+rect 835 1111 915 1125
+rect 835 1059 849 1111
+rect 901 1059 915 1111
+rect 835 1045 915 1059
+rect 1391 1111 1471 1125
+rect 1391 1059 1405 1111
+rect 1457 1059 1471 1111
+rect 1892 1084 1906 1136
+rect 1958 1084 1972 1136
+rect 1892 1070 1972 1084
+rect 1391 1045 1471 1059
+rect 78 930 124 1010
+rect 634 930 680 1010
+rect 1190 930 1236 1010
+rect 1801 930 1847 1010
+rect 20 916 2188 930
+rect 20 907 2122 916
+rect 20 873 40 907
+rect 1738 873 2122 907
+rect 20 864 2122 873
+rect 2174 864 2188 916
+rect 20 850 2188 864
+rect 1371 780 1451 790
+rect 1371 776 1898 780
+rect 1371 724 1385 776
+rect 1437 724 1898 776
+rect 1371 720 1898 724
+rect 1371 710 1451 720
+rect 309 660 389 670
+rect 309 656 1342 660
+rect 309 604 323 656
+rect 375 604 1342 656
+rect 309 600 1342 604
+rect 309 590 389 600
+rect 660 472 908 518
+rect 862 440 908 472
+rect 309 366 389 380
+rect 309 314 323 366
+rect 375 314 389 366
+rect 309 300 389 314
+rect 865 366 945 380
+rect 1282 372 1342 600
+rect 1838 372 1898 720
+rect 865 314 879 366
+rect 931 314 945 366
+rect 865 300 945 314
+rect 1371 316 1451 330
+rect 1371 264 1385 316
+rect 1437 264 1451 316
+rect 1371 250 1451 264
+rect 1892 316 1972 330
+rect 1892 264 1906 316
+rect 1958 264 1972 316
+rect 1892 250 1972 264
+rect 48 40 94 240
+rect 604 40 650 240
+rect 1210 40 1256 240
+rect 1801 40 1847 240
+rect 20 26 2048 40
 rect 20 -26 34 26
 rect 86 17 234 26
 rect 286 17 434 26
@@ -124,8 +124,9 @@ rect 886 17 1034 26
 rect 1086 17 1234 26
 rect 1286 17 1434 26
 rect 1486 17 1634 26
-rect 1686 17 1748 26
-rect 1728 -17 1748 17
+rect 1686 17 1834 26
+rect 1886 17 2048 26
+rect 2028 -17 2048 17
 rect 86 -26 234 -17
 rect 286 -26 434 -17
 rect 486 -26 634 -17
@@ -134,22 +135,23 @@ rect 886 -26 1034 -17
 rect 1086 -26 1234 -17
 rect 1286 -26 1434 -17
 rect 1486 -26 1634 -17
-rect 1686 -26 1748 -17
-rect 20 -40 1748 -26
+rect 1686 -26 1834 -17
+rect 1886 -26 2048 -17
+rect 20 -40 2048 -26
 << via1 >>
-rect 174 1281 226 1333
-rect 630 1098 682 1150
-rect 273 959 325 1011
-rect 729 959 781 1011
-rect 1185 959 1237 1011
-rect 1606 984 1658 1036
-rect 1822 764 1874 816
-rect 1185 624 1237 676
-rect 273 504 325 556
-rect 273 264 325 316
-rect 729 264 781 316
-rect 1185 264 1237 316
-rect 1606 264 1658 316
+rect 174 1381 226 1433
+rect 730 1198 782 1250
+rect 293 1059 345 1111
+rect 849 1059 901 1111
+rect 1405 1059 1457 1111
+rect 1906 1084 1958 1136
+rect 2122 864 2174 916
+rect 1385 724 1437 776
+rect 323 604 375 656
+rect 323 314 375 366
+rect 879 314 931 366
+rect 1385 264 1437 316
+rect 1906 264 1958 316
 rect 34 17 86 26
 rect 234 17 286 26
 rect 434 17 486 26
@@ -159,6 +161,7 @@ rect 1034 17 1086 26
 rect 1234 17 1286 26
 rect 1434 17 1486 26
 rect 1634 17 1686 26
+rect 1834 17 1886 26
 rect 34 -17 40 17
 rect 40 -17 86 17
 rect 234 -17 286 17
@@ -169,6 +172,7 @@ rect 1034 -17 1086 17
 rect 1234 -17 1286 17
 rect 1434 -17 1486 17
 rect 1634 -17 1686 17
+rect 1834 -17 1886 17
 rect 34 -26 86 -17
 rect 234 -26 286 -17
 rect 434 -26 486 -17
@@ -178,72 +182,75 @@ rect 1034 -26 1086 -17
 rect 1234 -26 1286 -17
 rect 1434 -26 1486 -17
 rect 1634 -26 1686 -17
+rect 1834 -26 1886 -17
 << metal2 >>
-rect 160 1333 240 1347
-rect 160 1281 174 1333
-rect 226 1327 240 1333
-rect 226 1287 2088 1327
-rect 226 1281 240 1287
-rect 160 1267 240 1281
-rect 616 1150 696 1164
-rect 616 1098 630 1150
-rect 682 1144 696 1150
-rect 682 1104 2088 1144
-rect 682 1098 696 1104
-rect 616 1084 696 1098
-rect 1592 1036 1672 1050
-rect 259 1011 339 1025
-rect 259 959 273 1011
-rect 325 959 339 1011
-rect 259 945 339 959
-rect 715 1011 795 1025
-rect 715 959 729 1011
-rect 781 959 795 1011
-rect 715 945 795 959
-rect 1171 1011 1251 1025
-rect 1171 959 1185 1011
-rect 1237 959 1251 1011
-rect 1592 984 1606 1036
-rect 1658 984 1672 1036
-rect 1592 970 1672 984
-rect 1171 945 1251 959
-rect 279 570 319 945
-rect 259 556 339 570
-rect 259 504 273 556
-rect 325 504 339 556
-rect 259 490 339 504
-rect 279 330 319 490
-rect 735 330 775 945
-rect 1191 690 1231 945
-rect 1171 676 1251 690
-rect 1171 624 1185 676
-rect 1237 624 1251 676
-rect 1171 610 1251 624
-rect 1191 330 1231 610
-rect 1612 550 1652 970
-rect 1808 816 2088 830
-rect 1808 764 1822 816
-rect 1874 764 2088 816
-rect 1808 750 2088 764
-rect 1612 510 2088 550
-rect 1612 330 1652 510
-rect 259 316 339 330
-rect 259 264 273 316
-rect 325 264 339 316
-rect 259 250 339 264
-rect 715 316 795 330
-rect 715 264 729 316
-rect 781 264 795 316
-rect 715 250 795 264
-rect 1171 316 1251 330
-rect 1171 264 1185 316
-rect 1237 264 1251 316
-rect 1171 250 1251 264
-rect 1592 316 1672 330
-rect 1592 264 1606 316
-rect 1658 264 1672 316
-rect 1592 250 1672 264
-rect -60 26 2088 40
+rect 160 1433 240 1447
+rect 160 1381 174 1433
+rect 226 1427 240 1433
+rect 226 1387 2388 1427
+rect 226 1381 240 1387
+rect 160 1367 240 1381
+rect 716 1250 796 1264
+rect 716 1198 730 1250
+rect 782 1244 796 1250
+rect 782 1204 2388 1244
+rect 782 1198 796 1204
+rect 716 1184 796 1198
+rect 1892 1136 1972 1150
+rect 279 1111 359 1125
+rect 279 1059 293 1111
+rect 345 1105 359 1111
+rect 835 1111 915 1125
+rect 345 1059 369 1105
+rect 279 1045 369 1059
+rect 835 1059 849 1111
+rect 901 1105 915 1111
+rect 1391 1111 1471 1125
+rect 901 1059 925 1105
+rect 835 1045 925 1059
+rect 329 670 369 1045
+rect 309 656 389 670
+rect 309 604 323 656
+rect 375 604 389 656
+rect 309 590 389 604
+rect 329 380 369 590
+rect 885 380 925 1045
+rect 1391 1059 1405 1111
+rect 1457 1059 1471 1111
+rect 1892 1084 1906 1136
+rect 1958 1084 1972 1136
+rect 1892 1070 1972 1084
+rect 1391 1045 1471 1059
+rect 1391 790 1431 1045
+rect 1371 776 1451 790
+rect 1371 724 1385 776
+rect 1437 724 1451 776
+rect 1371 710 1451 724
+rect 309 366 389 380
+rect 309 314 323 366
+rect 375 314 389 366
+rect 309 300 389 314
+rect 865 366 945 380
+rect 865 314 879 366
+rect 931 314 945 366
+rect 1391 330 1431 710
+rect 1912 650 1952 1070
+rect 2108 916 2388 930
+rect 2108 864 2122 916
+rect 2174 864 2388 916
+rect 2108 850 2388 864
+rect 1912 610 2388 650
+rect 1912 330 1952 610
+rect 865 300 945 314
+rect 1371 316 1451 330
+rect 1371 264 1385 316
+rect 1437 264 1451 316
+rect 1371 250 1451 264
+rect 1892 316 1972 330
+rect 1892 264 1906 316
+rect 1958 264 1972 316
+rect 1892 250 1972 264
+rect -60 26 2388 40
 rect -60 -26 34 26
 rect 86 -26 234 26
 rect 286 -26 434 26
@@ -253,55 +260,56 @@ rect 886 -26 1034 26
 rect 1086 -26 1234 26
 rect 1286 -26 1434 26
 rect 1486 -26 1634 26
-rect 1686 -26 2088 26
-rect -60 -40 2088 -26
-use sky130_fd_pr__nfet_01v8_98T6HH  XMN19
+rect 1686 -26 1834 26
+rect 1886 -26 2388 26
+rect -60 -40 2388 -26
+use sky130_fd_pr__nfet_01v8_YUWJQV  XMN19
 timestamp 0
-transform 1 0 200 0 1 321
-box -108 -107 108 107
-use sky130_fd_pr__nfet_01v8_98T6HH  XMN19R
+transform 1 0 200 0 1 371
+box -158 -157 158 157
+use sky130_fd_pr__nfet_01v8_YUWJQV  XMN19R
 timestamp 0
-transform 1 0 656 0 1 321
-box -108 -107 108 107
+transform 1 0 756 0 1 371
+box -158 -157 158 157
 use sky130_fd_pr__nfet_01v8_98T6HH  XMN20
 timestamp 0
-transform 1 0 1112 0 1 321
+transform 1 0 1312 0 1 321
 box -108 -107 108 107
 use sky130_fd_pr__nfet_01v8_TN5MY5  XMN23
 timestamp 0
-transform 1 0 1568 0 1 321
+transform 1 0 1868 0 1 321
 box -73 -107 73 107
-use sky130_fd_pr__pfet_01v8_VJDV2L  XMP18
+use sky130_fd_pr__pfet_01v8_VJDCAS  XMP18
 timestamp 0
-transform 1 0 200 0 1 1021
-box -144 -173 144 139
-use sky130_fd_pr__pfet_01v8_VJDV2L  XMP18R
+transform 1 0 200 0 1 1121
+box -164 -173 164 139
+use sky130_fd_pr__pfet_01v8_VJDCAS  XMP18R
 timestamp 0
-transform 1 0 656 0 1 1021
-box -144 -173 144 139
-use sky130_fd_pr__pfet_01v8_VJDV2L  XMP21
+transform 1 0 756 0 1 1121
+box -164 -173 164 139
+use sky130_fd_pr__pfet_01v8_VJDCAS  XMP21
 timestamp 0
-transform 1 0 1112 0 1 1021
-box -144 -173 144 139
+transform 1 0 1312 0 1 1121
+box -164 -173 164 139
 use sky130_fd_pr__pfet_01v8_CW55HR  XMP22
 timestamp 0
-transform 1 0 1568 0 1 1046
+transform 1 0 1868 0 1 1146
 box -109 -198 109 164
 << labels >>
-flabel metal1 1092 510 1132 550 0 FreeSans 160 0 0 0 n1
-flabel metal1 1548 630 1588 670 0 FreeSans 160 0 0 0 n2
-flabel metal1 636 375 676 415 0 FreeSans 160 0 0 0 r
-flabel metal2 2008 750 2088 830 0 FreeSans 320 0 0 0 vdd
+flabel metal1 1292 610 1332 650 0 FreeSans 160 0 0 0 n1
+flabel metal1 1848 730 1888 770 0 FreeSans 160 0 0 0 n2
+flabel metal1 736 475 776 515 0 FreeSans 160 0 0 0 r
+flabel metal2 2308 850 2388 930 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 2008 -40 2088 40 0 FreeSans 320 0 0 0 vss
+flabel metal2 2308 -40 2388 40 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 2008 1287 2088 1327 0 FreeSans 320 0 0 0 in
+flabel metal2 2308 1387 2388 1427 0 FreeSans 320 0 0 0 in
 port 3 nsew
-flabel metal2 2008 1104 2088 1144 0 FreeSans 320 0 0 0 ref
+flabel metal2 2308 1204 2388 1244 0 FreeSans 320 0 0 0 ref
 port 4 nsew
-flabel metal2 2008 510 2088 550 0 FreeSans 320 0 0 0 out
+flabel metal2 2308 610 2388 650 0 FreeSans 320 0 0 0 out
 port 5 nsew
 << properties >>
-string hk_ports vdd 3.95 vss 0.0 in 6.534999999999999 ref 5.619999999999999 out 2.65
-string hk_xb 10.44
+string hk_ports vdd 4.45 vss 0.0 in 7.034999999999999 ref 6.119999999999999 out 3.15
+string hk_xb 11.94
 << end >>

@@ -26,8 +26,13 @@ foreach c $cols {
     }
 }
 set pitch [expr {max($pitch, 2.2)}]
-# vertical plan (um)
-set yN0 1.2;  set yn1 2.65; set yn2 3.25; set yvdd 3.95; set yP0 4.55
+# vertical plan (um): the tracks between the rows start above the tallest NMOS gate pad
+set yN0 1.2; set padtop 0
+foreach c $cols {
+    set g $G([lindex $c 1])
+    set padtop [expr {max($padtop, $yN0 - [lindex [dict get $g diff] 1] + [lindex [dict get $g G] 3])}]
+}
+set yn1 [expr {$padtop + 0.56}]; set yn2 [expr {$yn1 + 0.6}]; set yvdd [expr {$yn2 + 0.7}]; set yP0 [expr {$yvdd + 0.6}]
 set OX {}
 for {set i 0} {$i < 4} {incr i} { lappend OX [expr {1.0 + $i*$pitch}] }
 # place: diffusion bottoms aligned at yN0 / yP0

@@ -3,21 +3,21 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -14682 14939 1260 15644
-rect -14682 14919 1560 14939
-rect 1620 14919 12612 16166
-rect -14682 12319 12612 14919
-rect -14682 11310 1560 12319
-rect 1620 11310 12612 12319
-rect -14682 547 12612 11310
-rect -14682 -1260 6328 547
+rect -14682 15039 1260 15644
+rect -14682 15019 1560 15039
+rect 1620 15019 12176 16346
+rect -14682 12419 12176 15019
+rect -14682 11310 1560 12419
+rect 1620 11310 12176 12419
+rect -14682 647 12176 11310
+rect -14682 -1260 6628 647
 << metal2 >>
+rect 180 13759 300 13779
+rect 180 13751 2940 13759
+rect 180 13687 208 13751
+rect 272 13687 2940 13751
+rect 180 13679 2940 13687
 rect 180 13659 300 13679
-rect 180 13651 2940 13659
-rect 180 13587 208 13651
-rect 272 13587 2940 13651
-rect 180 13579 2940 13587
-rect 180 13559 300 13579
 rect 180 11460 300 11480
 rect -60 11452 300 11460
 rect -60 11388 208 11452
@@ -30,12 +30,12 @@ rect -60 9570 1408 9610
 rect 1380 9558 1408 9570
 rect 1472 9558 1500 9622
 rect 1380 9530 1500 9558
-rect 1680 9013 1800 9041
-rect 1680 8949 1708 9013
-rect 1772 9001 1800 9013
-rect 1772 8961 2940 9001
-rect 1772 8949 1800 8961
-rect 1680 8921 1800 8949
+rect 1680 9113 1800 9141
+rect 1680 9049 1708 9113
+rect 1772 9101 1800 9113
+rect 1772 9061 2940 9101
+rect 1772 9049 1800 9061
+rect 1680 9021 1800 9049
 rect 1680 7884 1800 7912
 rect 1680 7872 1708 7884
 rect -60 7832 1708 7872
@@ -48,72 +48,72 @@ rect -60 7640 508 7704
 rect 572 7640 600 7704
 rect -60 7632 600 7640
 rect 480 7612 600 7632
-rect 1980 6215 2100 6243
-rect 1980 6151 2008 6215
-rect 2072 6203 2100 6215
-rect 2072 6163 2940 6203
-rect 2072 6151 2100 6163
-rect 1980 6123 2100 6151
-rect 2280 5915 2400 5943
-rect 2280 5851 2308 5915
-rect 2372 5903 2400 5915
-rect 2372 5863 2940 5903
-rect 2372 5851 2400 5863
-rect 2280 5823 2400 5851
+rect 1980 6315 2100 6343
+rect 1980 6251 2008 6315
+rect 2072 6303 2100 6315
+rect 2072 6263 2940 6303
+rect 2072 6251 2100 6263
+rect 1980 6223 2100 6251
+rect 2280 6015 2400 6043
+rect 2280 5951 2308 6015
+rect 2372 6003 2400 6015
+rect 2372 5963 2940 6003
+rect 2372 5951 2400 5963
+rect 2280 5923 2400 5951
 rect 180 4068 300 4088
 rect -60 4060 300 4068
 rect -60 3996 208 4060
 rect 272 3996 300 4060
 rect -60 3988 300 3996
 rect 180 3968 300 3988
-rect 1080 3537 1200 3565
-rect 1080 3473 1108 3537
-rect 1172 3525 1200 3537
-rect 1172 3485 2940 3525
-rect 1172 3473 1200 3485
-rect 1080 3445 1200 3473
-rect 1680 3237 1800 3265
-rect 1680 3173 1708 3237
-rect 1772 3225 1800 3237
-rect 1772 3185 2940 3225
-rect 1772 3173 1800 3185
-rect 1680 3145 1800 3173
+rect 1080 3637 1200 3665
+rect 1080 3573 1108 3637
+rect 1172 3625 1200 3637
+rect 1172 3585 2940 3625
+rect 1172 3573 1200 3585
+rect 1080 3545 1200 3573
+rect 1680 3337 1800 3365
+rect 1680 3273 1708 3337
+rect 1772 3325 1800 3337
+rect 1772 3285 2940 3325
+rect 1772 3273 1800 3285
+rect 1680 3245 1800 3273
 rect 780 2230 900 2258
 rect 780 2218 808 2230
 rect -60 2178 808 2218
 rect 780 2166 808 2178
 rect 872 2166 900 2230
 rect 780 2138 900 2166
+rect 480 2007 600 2027
+rect 480 1999 2940 2007
+rect 480 1935 508 1999
+rect 572 1935 2940 1999
+rect 480 1927 2940 1935
 rect 480 1907 600 1927
-rect 480 1899 2940 1907
-rect 480 1835 508 1899
-rect 572 1835 2940 1899
-rect 480 1827 2940 1835
-rect 480 1807 600 1827
-rect 1980 1399 2100 1427
-rect 1980 1335 2008 1399
-rect 2072 1387 2100 1399
-rect 2072 1347 2940 1387
-rect 2072 1335 2100 1347
-rect 1980 1307 2100 1335
-rect 2280 1216 2400 1244
-rect 2280 1152 2308 1216
-rect 2372 1204 2400 1216
-rect 2372 1164 2940 1204
-rect 2372 1152 2400 1164
-rect 2280 1124 2400 1152
+rect 1980 1499 2100 1527
+rect 1980 1435 2008 1499
+rect 2072 1487 2100 1499
+rect 2072 1447 2940 1487
+rect 2072 1435 2100 1447
+rect 1980 1407 2100 1435
+rect 2280 1316 2400 1344
+rect 2280 1252 2308 1316
+rect 2372 1304 2400 1316
+rect 2372 1264 2940 1304
+rect 2372 1252 2400 1264
+rect 2280 1224 2400 1252
+rect 180 990 300 1010
+rect 180 982 2940 990
+rect 180 918 208 982
+rect 272 918 2940 982
+rect 180 910 2940 918
 rect 180 890 300 910
-rect 180 882 2940 890
-rect 180 818 208 882
-rect 272 818 2940 882
-rect 180 810 2940 818
-rect 180 790 300 810
-rect 2580 622 2700 650
-rect 2580 558 2608 622
-rect 2672 610 2700 622
-rect 2672 570 2940 610
-rect 2672 558 2700 570
-rect 2580 530 2700 558
+rect 2580 722 2700 750
+rect 2580 658 2608 722
+rect 2672 710 2700 722
+rect 2672 670 2940 710
+rect 2672 658 2700 670
+rect 2580 630 2700 658
 rect 1080 492 1200 520
 rect 1080 480 1108 492
 rect -60 440 1108 480
@@ -133,31 +133,31 @@ rect 572 28 2940 92
 rect 480 20 2940 28
 rect 480 0 600 20
 << via2 >>
-rect 208 13587 272 13651
+rect 208 13687 272 13751
 rect 208 11388 272 11452
 rect 1408 9558 1472 9622
-rect 1708 8949 1772 9013
+rect 1708 9049 1772 9113
 rect 1708 7820 1772 7884
 rect 508 7640 572 7704
-rect 2008 6151 2072 6215
-rect 2308 5851 2372 5915
+rect 2008 6251 2072 6315
+rect 2308 5951 2372 6015
 rect 208 3996 272 4060
-rect 1108 3473 1172 3537
-rect 1708 3173 1772 3237
+rect 1108 3573 1172 3637
+rect 1708 3273 1772 3337
 rect 808 2166 872 2230
-rect 508 1835 572 1899
-rect 2008 1335 2072 1399
-rect 2308 1152 2372 1216
-rect 208 818 272 882
-rect 2608 558 2672 622
+rect 508 1935 572 1999
+rect 2008 1435 2072 1499
+rect 2308 1252 2372 1316
+rect 208 918 272 982
+rect 2608 658 2672 722
 rect 1108 428 1172 492
 rect 508 248 572 312
 rect 508 28 572 92
 << metal3 >>
-rect 180 13651 300 13679
-rect 180 13587 208 13651
-rect 272 13587 300 13651
-rect 180 11452 300 13587
+rect 180 13751 300 13779
+rect 180 13687 208 13751
+rect 272 13687 300 13751
+rect 180 11452 300 13687
 rect 180 11388 208 11452
 rect 272 11388 300 11452
 rect 180 4060 300 11388
@@ -166,66 +166,66 @@ rect 1380 9622 1500 9650
 rect 1380 9558 1408 9622
 rect 1472 9558 1500 9622
 rect 1380 9530 1500 9558
-rect 1680 9013 1800 9041
-rect 1680 8949 1708 9013
-rect 1772 8949 1800 9013
-rect 1680 8921 1800 8949
-rect 1710 7912 1770 8921
+rect 1680 9113 1800 9141
+rect 1680 9049 1708 9113
+rect 1772 9049 1800 9113
+rect 1680 9021 1800 9049
+rect 1710 7912 1770 9021
 rect 1680 7884 1800 7912
 rect 1680 7820 1708 7884
 rect 1772 7820 1800 7884
 rect 1680 7792 1800 7820
 rect 180 3996 208 4060
 rect 272 3996 300 4060
-rect 180 882 300 3996
-rect 180 818 208 882
-rect 272 818 300 882
-rect 180 790 300 818
+rect 180 982 300 3996
+rect 180 918 208 982
+rect 272 918 300 982
+rect 180 890 300 918
 rect 480 7704 600 7732
 rect 480 7640 508 7704
 rect 572 7640 600 7704
-rect 480 1899 600 7640
-rect 1080 3537 1200 3565
-rect 1080 3473 1108 3537
-rect 1172 3473 1200 3537
-rect 1080 3445 1200 3473
+rect 480 1999 600 7640
+rect 1080 3637 1200 3665
+rect 1080 3573 1108 3637
+rect 1172 3573 1200 3637
+rect 1080 3545 1200 3573
 rect 810 2258 870 2658
 rect 780 2230 900 2258
 rect 780 2166 808 2230
 rect 872 2166 900 2230
 rect 780 2138 900 2166
-rect 480 1835 508 1899
-rect 572 1835 600 1899
-rect 480 312 600 1835
-rect 1110 520 1170 3445
-rect 1710 3265 1770 7792
-rect 1980 6215 2100 6243
-rect 1980 6151 2008 6215
-rect 2072 6151 2100 6215
-rect 1980 6123 2100 6151
-rect 1680 3237 1800 3265
-rect 1680 3173 1708 3237
-rect 1772 3173 1800 3237
-rect 1680 3145 1800 3173
-rect 2010 1427 2070 6123
-rect 2280 5915 2400 5943
-rect 2280 5851 2308 5915
-rect 2372 5851 2400 5915
-rect 2280 5823 2400 5851
-rect 1980 1399 2100 1427
-rect 1980 1335 2008 1399
-rect 2072 1335 2100 1399
-rect 1980 1307 2100 1335
-rect 2310 1244 2370 5823
-rect 2280 1216 2400 1244
-rect 2280 1152 2308 1216
-rect 2372 1152 2400 1216
-rect 2280 1124 2400 1152
-rect 2610 650 2670 1050
-rect 2580 622 2700 650
-rect 2580 558 2608 622
-rect 2672 558 2700 622
-rect 2580 530 2700 558
+rect 480 1935 508 1999
+rect 572 1935 600 1999
+rect 480 312 600 1935
+rect 1110 520 1170 3545
+rect 1710 3365 1770 7792
+rect 1980 6315 2100 6343
+rect 1980 6251 2008 6315
+rect 2072 6251 2100 6315
+rect 1980 6223 2100 6251
+rect 1680 3337 1800 3365
+rect 1680 3273 1708 3337
+rect 1772 3273 1800 3337
+rect 1680 3245 1800 3273
+rect 2010 1527 2070 6223
+rect 2280 6015 2400 6043
+rect 2280 5951 2308 6015
+rect 2372 5951 2400 6015
+rect 2280 5923 2400 5951
+rect 1980 1499 2100 1527
+rect 1980 1435 2008 1499
+rect 2072 1435 2100 1499
+rect 1980 1407 2100 1435
+rect 2310 1344 2370 5923
+rect 2280 1316 2400 1344
+rect 2280 1252 2308 1316
+rect 2372 1252 2400 1316
+rect 2280 1224 2400 1252
+rect 2610 750 2670 1150
+rect 2580 722 2700 750
+rect 2580 658 2608 722
+rect 2672 658 2700 722
+rect 2580 630 2700 658
 rect 1080 492 1200 520
 rect 1080 428 1108 492
 rect 1172 428 1200 492
@@ -238,12 +238,12 @@ rect 572 28 600 92
 rect 480 0 600 28
 use diff_stage  xd
 timestamp 0
-transform -1 0 11152 0 1 2367
-box -200 -560 8272 12539
+transform -1 0 10816 0 1 2467
+box -100 -560 7936 12619
 use gain_stage  xg
 timestamp 0
-transform -1 0 4968 0 1 60
-box -100 -60 2088 1347
+transform -1 0 5268 0 1 60
+box -100 -60 2388 1447
 use wilson_in  xw1
 timestamp 0
 transform 1 0 -12816 0 1 800
@@ -253,7 +253,7 @@ timestamp 0
 transform 1 0 -12816 0 1 8192
 box -606 -800 12816 6192
 << labels >>
-flabel metal3 180 13559 300 13679 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 13659 300 13779 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
 flabel metal3 480 7612 600 7732 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional
@@ -261,6 +261,6 @@ flabel metal3 810 2538 870 2658 0 FreeSans 480 0 0 0 i1
 port 3 nsew signal input
 flabel metal3 1410 9930 1470 10050 0 FreeSans 480 0 0 0 i2
 port 4 nsew signal input
-flabel metal3 2610 930 2670 1050 0 FreeSans 480 0 0 0 out
+flabel metal3 2610 1030 2670 1150 0 FreeSans 480 0 0 0 out
 port 5 nsew signal output
 << end >>

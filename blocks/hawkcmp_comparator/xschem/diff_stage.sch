@@ -49,10 +49,10 @@ C {lab_pin.sym} 280 -100 0 1 {name=p_MN2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -70 0 0 {name=p_MN2_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MN2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP1
-L=1.5
-W=1
+L=2.1
+W=1.4
 nf=1
-mult=6
+mult=3
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -67,10 +67,10 @@ C {lab_pin.sym} 580 -100 0 1 {name=p_MP1_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 620 -70 0 0 {name=p_MP1_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 -100 0 0 {name=p_MP1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP2
-L=1.5
-W=1
+L=2.1
+W=1.4
 nf=1
-mult=6
+mult=3
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"

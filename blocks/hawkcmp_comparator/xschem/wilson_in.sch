@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) is the input current as a voltage.\nM1 = 8 units, M2 = 1 unit (copy 1/8); M3/M4 = the same 1/8 (eq.2) from identical short units.\nM3 sits in a deep-n-well island with its body on its source y: no body effect, so the pin (y + Vgs3) stays\n0.25 V below vdd at 20 uA, 1.62 V, -40 C while M1 keeps enough overdrive for signal. M4 (4 units, body on vss): the\nVds difference of M1/M2 it causes is the same on both sides and cancels at the trip point.\nMD1/MD2: dummies at the ends of the M1/M2 row.} -380 -620 0 0 0.3 0.3 {}
+T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) is the input current as a voltage.\nM1 = 8 units, M2 = 1 unit (copy 1/8). M3/M4 do not keep eq. 2's ratio: M3 is wide (6 x 10/0.15) so that\nVGS3 at I/8 stays low; this moves M1's Vds only (it stays saturated, and equally on both sides).\nM3 sits in a deep-n-well island with its body on its source y: no body effect, so the pin (y + Vgs3) stays\n0.25 V below vdd at 20 uA, 1.62 V, -40 C while M1 keeps enough overdrive for signal. M4 (4 units, body on vss): the\nVds difference of M1/M2 it causes is the same on both sides and cancels at the trip point.\nMD1/MD2: dummies at the ends of the M1/M2 row.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}

@@ -7,3 +7,10 @@
   plain R+C netlist against 16.1 fF C-only, every coupling term identical). PEX_MODE=rc and c stay available.
 - LEF (`make lef`, Magic `lef write -hide`): pins are the metal3 port shapes; li1 to met2 are obstructed,
   so a router reaches the pins from metal4.
+- v2 layout (issue 8), measured by removing or scaling extracted C in the extracted netlist and re-running the delay:
+  the penalty sat on d1/d2 (pair output) and on n1 (first gain node), not on y1/y2.
+  - Pair fingers use li-only source/drain strips (`HK_SDLI`, one mcon below each strip): on a W=6 L=0.2 finger the
+    drain-to-source wiring C falls from 0.89 to 0.36 fF; d1-to-tail went from 37 to 19 fF.
+  - The gain stage is drawn by hand (`mag/gain_stage.tcl`): four PMOS-over-NMOS columns with one metal2 drain
+    joint each; n1 carries 1.7 fF of wiring instead of 6.9 fF (that alone was 7 ns of the tt delay).
+  - The tail's twelve long units sit in two rows, so the pair rows set the cell's width.
