@@ -34,7 +34,7 @@ pins:
     type: ground
     direction: inout
   i1:
-    description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - xschem/pmirror_drv.sch, 8 units of W=4 L=2 per side)
+    description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - xschem/pmirror_drv.sch, 4 units of W=4 L=1 per side; at 20 uA the pin sits at least 0.25 V below vdd)
     type: signal
     direction: input
   i2:

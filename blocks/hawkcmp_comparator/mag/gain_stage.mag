@@ -25,7 +25,7 @@ rect 40 -17 2028 17
 << nsubdiffcont >>
 rect 40 873 1738 907
 << poly >>
-rect 690 1195 1378 1253
+rect 685 1195 1383 1253
 rect 104 466 852 524
 rect 1853 408 1883 1012
 << locali >>
@@ -52,24 +52,24 @@ rect 716 1198 730 1250
 rect 782 1198 796 1250
 rect 716 1184 796 1198
 rect 1892 1136 1972 1150
-rect 279 1111 359 1125
-rect 279 1059 293 1111
-rect 345 1059 359 1111
-rect 279 1045 359 1059
-rect 835 1111 915 1125
-rect 835 1059 849 1111
-rect 901 1059 915 1111
-rect 835 1045 915 1059
-rect 1391 1111 1471 1125
-rect 1391 1059 1405 1111
-rect 1457 1059 1471 1111
+rect 284 1111 364 1125
+rect 284 1059 298 1111
+rect 350 1059 364 1111
+rect 284 1045 364 1059
+rect 840 1111 920 1125
+rect 840 1059 854 1111
+rect 906 1059 920 1111
+rect 840 1045 920 1059
+rect 1396 1111 1476 1125
+rect 1396 1059 1410 1111
+rect 1462 1059 1476 1111
 rect 1892 1084 1906 1136
 rect 1958 1084 1972 1136
 rect 1892 1070 1972 1084
-rect 1391 1045 1471 1059
-rect 78 930 124 1010
-rect 634 930 680 1010
-rect 1190 930 1236 1010
+rect 1396 1045 1476 1059
+rect 73 930 119 1010
+rect 629 930 675 1010
+rect 1185 930 1231 1010
 rect 1801 930 1847 1010
 rect 20 916 2188 930
 rect 20 907 2122 916
@@ -141,9 +141,9 @@ rect 20 -40 2048 -26
 << via1 >>
 rect 174 1381 226 1433
 rect 730 1198 782 1250
-rect 293 1059 345 1111
-rect 849 1059 901 1111
-rect 1405 1059 1457 1111
+rect 298 1059 350 1111
+rect 854 1059 906 1111
+rect 1410 1059 1462 1111
 rect 1906 1084 1958 1136
 rect 2122 864 2174 916
 rect 1385 724 1437 776
@@ -197,17 +197,18 @@ rect 782 1204 2388 1244
 rect 782 1198 796 1204
 rect 716 1184 796 1198
 rect 1892 1136 1972 1150
-rect 279 1111 359 1125
-rect 279 1059 293 1111
-rect 345 1105 359 1111
-rect 835 1111 915 1125
-rect 345 1059 369 1105
-rect 279 1045 369 1059
-rect 835 1059 849 1111
-rect 901 1105 915 1111
-rect 1391 1111 1471 1125
-rect 901 1059 925 1105
-rect 835 1045 925 1059
+rect 284 1111 364 1125
+rect 284 1059 298 1111
+rect 350 1105 364 1111
+rect 840 1111 920 1125
+rect 350 1059 369 1105
+rect 284 1045 369 1059
+rect 840 1059 854 1111
+rect 906 1105 920 1111
+rect 1396 1111 1476 1125
+rect 1396 1105 1410 1111
+rect 906 1059 925 1105
+rect 840 1045 925 1059
 rect 329 670 369 1045
 rect 309 656 389 670
 rect 309 604 323 656
@@ -215,12 +216,12 @@ rect 375 604 389 656
 rect 309 590 389 604
 rect 329 380 369 590
 rect 885 380 925 1045
-rect 1391 1059 1405 1111
-rect 1457 1059 1471 1111
+rect 1391 1059 1410 1105
+rect 1462 1059 1476 1111
 rect 1892 1084 1906 1136
 rect 1958 1084 1972 1136
 rect 1892 1070 1972 1084
-rect 1391 1045 1471 1059
+rect 1391 1045 1476 1059
 rect 1391 790 1431 1045
 rect 1371 776 1451 790
 rect 1371 724 1385 776
@@ -279,18 +280,18 @@ use sky130_fd_pr__nfet_01v8_TN5MY5  XMN23
 timestamp 0
 transform 1 0 1868 0 1 321
 box -73 -107 73 107
-use sky130_fd_pr__pfet_01v8_VJDCAS  XMP18
+use sky130_fd_pr__pfet_01v8_DR59UP  XMP18
 timestamp 0
 transform 1 0 200 0 1 1121
-box -164 -173 164 139
-use sky130_fd_pr__pfet_01v8_VJDCAS  XMP18R
+box -169 -173 169 139
+use sky130_fd_pr__pfet_01v8_DR59UP  XMP18R
 timestamp 0
 transform 1 0 756 0 1 1121
-box -164 -173 164 139
-use sky130_fd_pr__pfet_01v8_VJDCAS  XMP21
+box -169 -173 169 139
+use sky130_fd_pr__pfet_01v8_DR59UP  XMP21
 timestamp 0
 transform 1 0 1312 0 1 1121
-box -164 -173 164 139
+box -169 -173 169 139
 use sky130_fd_pr__pfet_01v8_CW55HR  XMP22
 timestamp 0
 transform 1 0 1868 0 1 1146

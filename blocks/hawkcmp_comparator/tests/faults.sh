@@ -21,7 +21,7 @@
 #   misize_m3 (misize.sh M3, schematic): the brief's planted fault, the Wilson feedback device M3 (gate on
 #           in, source on y) at 1/4 width; every row with a pass mark at the short set. M1 fixes the
 #           input-leg current, so M3's width only shifts y by a Vgs difference: it may escape (see above).
-#   open    (open.tcl, layout): MT's drain stubs cut from the tail net. Must fail LVS, and on the
+#   open    (open.tcl, layout): the drain stubs of MT and MT2 cut from the tail net. Must fail LVS, and on the
 #           extracted netlist the idd_balanced (supply-current floor) and tpd rows.
 #   spacing (spacing.tcl, layout): a dummy gate 0.15 um from a mirror finger's gate. make drc must fail,
 #           Magic and KLayout totals must both be non-zero and both must name poly.2.
@@ -116,18 +116,18 @@ for F in $FAULTS; do
         if mk layout && mk -o layout -o netlist-lvs lvs; then
             say "    layout planted, $(grep '^LVS' "$B/reports/lvs.txt") (expected: both views carry the fault)"
         else tail -5 "$R/faults.log"; broke "layout/LVS of the faulty copy did not run or did not match"; fi
-        # proof the layout carries it: quarter-width fingers (W=0.5 L=4) used by wilson_in_f in the LVS extraction
+        # proof the layout carries it: quarter-width fingers (W=0.75 L=4) used by wilson_in_f in the LVS extraction
         nq=$(python3 - "$B/lvs/$CELL.spice" <<'PY'
 import sys,re
 t=open(sys.argv[1]).read(); cells=set(); n=0
 for m in re.finditer(r"^\.subckt (\S+)[^\n]*\n((?:(?!\.ends).*\n)*?)\.ends", t, re.M):
-    if re.search(r"nfet_01v8 .*\bw=0\.5 l=4\b", m.group(2)): cells.add(m.group(1))
+    if re.search(r"nfet_01v8 .*\bw=0\.75 l=4\b", m.group(2)): cells.add(m.group(1))
 for m in re.finditer(r"^\.subckt wilson_in_f [^\n]*\n((?:(?!\.ends).*\n)*?)\.ends", t, re.M):
     n += sum(1 for l in m.group(1).splitlines() if l.split() and l.split()[-1] in cells)
 print(n)
 PY
 )
-        [ "${nq:-0}" -gt 0 ] && say "    extracted layout: $nq finger(s) W=0.5 L=4 in wilson_in_f (xw1; M1 x4 + its 2 dummies)" || broke "extracted layout shows no quarter-width finger in wilson_in_f"
+        [ "${nq:-0}" -gt 0 ] && say "    extracted layout: $nq finger(s) W=0.75 L=4 in wilson_in_f (xw1; M1 x4 + its 2 dummies)" || broke "extracted layout shows no quarter-width finger in wilson_in_f"
         ;;
     open)
         mk netlist netlist-lvs layout || { tail "$R/faults.log"; broke "layout of the copy failed"; continue; }

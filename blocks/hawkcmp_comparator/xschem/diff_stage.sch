@@ -49,7 +49,7 @@ C {lab_pin.sym} 280 -100 0 1 {name=p_MN2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -70 0 0 {name=p_MN2_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MN2_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP1
-L=2.1
+L=1.8
 W=1.4
 nf=1
 mult=3
@@ -67,7 +67,7 @@ C {lab_pin.sym} 580 -100 0 1 {name=p_MP1_G sig_type=std_logic lab=outd}
 C {lab_pin.sym} 620 -70 0 0 {name=p_MP1_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 -100 0 0 {name=p_MP1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP2
-L=2.1
+L=1.8
 W=1.4
 nf=1
 mult=3

@@ -11,7 +11,7 @@ C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}
 C {ipin.sym} -400 -310 0 0 {name=p4 lab=ref}
 C {opin.sym} -400 -280 0 0 {name=p5 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP18
-L=0.7
+L=0.75
 W=0.75
 nf=1
 mult=1
@@ -47,7 +47,7 @@ C {lab_pin.sym} 280 -100 0 1 {name=p_MN19_G sig_type=std_logic lab=r}
 C {lab_pin.sym} 320 -70 0 0 {name=p_MN19_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -100 0 0 {name=p_MN19_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP18R
-L=0.7
+L=0.75
 W=0.75
 nf=1
 mult=1
@@ -101,7 +101,7 @@ C {lab_pin.sym} -20 150 0 1 {name=p_MN20_G sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 180 0 0 {name=p_MN20_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=p_MN20_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=MP21
-L=0.7
+L=0.75
 W=0.75
 nf=1
 mult=1

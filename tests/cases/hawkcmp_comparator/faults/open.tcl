@@ -1,10 +1,10 @@
-# Plants: diff_stage tail source MT's drain opened: every via1 joining MT's drain stubs to the tail metal2 track is erased.
+# Plants: diff_stage tail opened: every via1 joining the drain stubs of MT and MT2 to the tail metal2 track is erased.
 # Magic Tcl, run by blocks/hawkcmp_comparator/tests/faults.sh in the copy's mag/ after `make layout`; the edited diff_stage is saved.
 snap internal
 load diff_stage
 set n 0
-# MT finger instances, from the saved cell (XMT_1 ... XMT_nf)
-set fh [open diff_stage.mag]; set mt [regexp -all -inline -line {^use \S+\s+(XMT_\d+)$} [read $fh]]; close $fh
+# tail finger instances, from the saved cell (XMT_1 ..., XMT2_1 ...)
+set fh [open diff_stage.mag]; set mt [regexp -all -inline -line {^use \S+\s+(XMT2?_\d+)$} [read $fh]]; close $fh
 foreach {all inst} $mt {
     select cell $inst
     lassign [box values] x1 y1 x2 y2

@@ -69,22 +69,22 @@ The cost of the flow, before and after the reduced models, is in `docs/flow_cost
 
 ## hawkcmp_comparator
 
-`out` is high when I1 > I2. This is v1: its inputs sit too close to vdd for an on-chip pfet_01v8 source at 1.62 V
-(issue 8). Comparator v2 (pfet_01v8 mirror drivers in every bench, a compliance row, M3 in a deep-n-well island) is
-on branch `v2-wip` (and as `docs/v2_wip.patch`), not signed off yet; its status and measured trade-offs are in
-`blocks/hawkcmp_comparator/docs/v2_status.md`.
+`out` is high when I1 > I2. This is v2 (issue 8): every row is measured with both inputs driven by pfet_01v8 mirrors
+on the block's own vdd, as the sample-and-hold and the flash slice drive it, and the inputs sit low enough for that.
+The figures are in `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` (schematic at 45 PVT points and
+extracted at the short set side by side); what is not met yet is on `docs/not_yet_met.md`.
 
 | Pin | Direction | Range |
 |---|---|---|
 | vdd | supply | 1.62-1.98 V |
 | vss | ground | 0 V |
-| i1 | current into the pin (signal) | 0-20 uA; the pin sits 0.9 V (0.5 uA, ff, 125 C) to 1.7 V (20 uA, ss, -40 C) above vss (1.48 V at 10 uA, tt), so the source needs that compliance |
-| i2 | current into the pin (reference) | 0-20 uA |
-| out | digital output | high when I1 > I2 |
+| i1 | current into the pin (signal) | 0-20 uA. Input compliance: at 20 uA the pin sits at least 0.25 V below vdd at every PVT point (worst 0.272 V, fs, 1.62 V, -40 C), so a pfet_01v8 mirror output on the same vdd stays saturated. Recommended driver: `xschem/pmirror_drv.sch` (4 units of W=4 L=1 per side). |
+| i2 | current into the pin (reference) | 0-20 uA, same compliance and driver |
+| out | digital output | high when I1 > I2, rail to rail |
 
 | View | Where (in `blocks/hawkcmp_comparator/`) |
 |---|---|
-| Schematics and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`, `bias`) |
+| Schematics and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`; bench driver `pmirror_drv`) |
 | Datasheet and benches | `cace/hawkcmp_comparator.yaml`, `cace/templates/tb_*.sch` |
 | Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` |
 | Behavioural Verilog (figures written from the tt simulation by `make verilog`) | `verilog/` |

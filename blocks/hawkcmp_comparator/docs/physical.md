@@ -40,8 +40,8 @@ build/hawkcmp_comparator/netlist/pex/hawkcmp_comparator.spice: .subckt hawkcmp_c
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 15 (1.000000)
   C: C-only extraction of the same flattened layout (pex_merge: dropped 619 C of the R+C netlist, added 67 C of the C-only one)
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-d1    xd.out       46.36  xd.tail 19.0, vss 10.0, xd.outd 10.0, xd.inp 3.9
-d2    xd.outd      55.74  vss 18.5, xd.tail 16.6, xd.out 10.0, vdd 6.9
+d1    xd.out       46.26  xd.tail 19.0, vss 10.0, xd.outd 9.9, xd.inp 3.9
+d2    xd.outd      54.97  vss 18.1, xd.tail 16.6, xd.out 9.9, vdd 6.6
 n1    xg.n1         1.96  vss 0.9, vdd 0.5, xg.r 0.4, xg.n2 0.1
 n2    xg.n2         2.29  vss 1.0, vdd 0.8, out 0.2, xd.outd 0.1
 y1    xd.inp      133.16  vss 55.6, vdd 47.8, xd.inn 11.4, xw1.a 5.7
