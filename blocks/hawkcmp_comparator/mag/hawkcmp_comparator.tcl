@@ -24,7 +24,7 @@ foreach c {wilson_in diff_stage gain_stage} {
     set XB($c) [property hk_xb]
 }
 hk_load $CELL
-# left column: wilson instances and bias; right column (mirrored): the rest
+# left column: the two Wilson inputs; right column (mirrored): the differential and gain stages
 set left {}; set right {}
 foreach i $insts {
     lassign $i n c conns

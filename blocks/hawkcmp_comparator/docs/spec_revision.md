@@ -48,3 +48,15 @@ The delay limits are therefore set from the schematic estimate plus the measured
 - Issue 7: the slow I1 ramp that only the transfer plot used left the trip-error bench and became its own
   information row, `transfer` (limits `any`, as every information row). The trip-error row no longer enumerates
   supply and temperature, which filtered nothing (it runs at every PVT point of the set at tt). No limit moved.
+- Issue 8 (comparator v2): a new row and the inputs' drive.
+  - Every row is now measured with the inputs driven by pfet_01v8 mirrors on the block's own vdd
+    (`xschem/pmirror_drv.sch`); no bench holds a rail above vdd. This is a change of bench, not of limit.
+  - New row **input compliance >= 0.25 V** (vdd minus the pin voltage at 20 uA, every PVT point), from the issue: a
+    pfet_01v8 mirror output needs about that to stay saturated. Hand floor in `docs/hand_analysis.md`.
+  - New information row **energy per decision** (block current x vdd x delay), beside the paper's 209 fJ.
+  - The limits in force were reviewed against v2's measurements, as the issue asks ("a faster design exists,
+    measured"). None can be tightened with margin: delay 30 / 35 ns against 29.0 / 32.1 ns extracted (3 % / 8 %),
+    offset 1000 nA against the extracted 40-draw figure (see the datasheet), supply 60 uA against 57.4 uA. They stay.
+  - The issue's goals beyond the limits are datasheet keys (`goal`, `goal_pex_ratio`) and sit on
+    `docs/not_yet_met.md` until met: delay 10 ns (tt) and 12 ns (corners) extracted, offset with 10 % margin
+    (900 nA) from 40 extracted draws, extracted delay at most 1.4 x the schematic's at tt.
