@@ -43,11 +43,13 @@ proc rows_with_limits {ds} {
     }
     return $l
 }
-# xschem search path covering every block's schematics (a block may use another block's cells)
+# xschem search path covering every block's schematics (a block may use another block's cells) and
+# bench elements (cace/templates: CACE itself adds a block's templates folder to its search path)
 proc xschem_path {} {
     set root [file dirname $::HK_FLOWDIR]
     set p ""
     foreach d [lsort [glob -nocomplain -type d [file join $root blocks * xschem]]] { append p ":$d" }
+    foreach d [lsort [glob -nocomplain -type d [file join $root blocks * cace templates]]] { append p ":$d" }
     return $p
 }
 

@@ -34,7 +34,7 @@ pins:
     type: ground
     direction: inout
   i1:
-    description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - xschem/pmirror_drv.sch, 4 units of W=4 L=1 per side; at 20 uA the pin sits at least 0.25 V below vdd)
+    description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - cace/templates/pmirror_drv.sch, 4 units of W=4 L=1 per side; at 20 uA the pin sits at least 0.25 V below vdd)
     type: signal
     direction: input
   i2:
@@ -181,7 +181,7 @@ parameters:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [tpd, null, null]
+        variables: [tpd, null, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -227,7 +227,7 @@ parameters:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [tpd_corners, null, null]
+        variables: [tpd_corners, null, null, null]
     conditions:
       ovd:
         enumerate: [0.5]
@@ -246,7 +246,7 @@ parameters:
         template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [tpd_paper, null, null]
+        variables: [tpd_paper, null, null, null]
     conditions:
       ovd:
         enumerate: [1]

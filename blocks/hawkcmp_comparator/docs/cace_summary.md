@@ -5,17 +5,19 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Trip error           | ngspice              | trip_error           |          -50 nA |  -4.100 nA |            ​ |          ​ |        50 nA |   0.061 nA |   Pass ✅    |
+| Trip error           | ngspice              | trip_error           |          -50 nA |   0.122 nA |            ​ |          ​ |        50 nA |   9.172 nA |   Pass ✅    |
 | Trip error, slow ramp | ngspice              | transfer             |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Trip error, all corners | ngspice              | trip_error_all       |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Trip error at 5 nA   | ngspice              | trip_error_5nA       |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
-| Delay (tt)           | ngspice              | tpd                  |               ​ |          ​ |            ​ |          ​ |        30 ns |  13.430 ns |   Pass ✅    |
+| Delay (tt)           | ngspice              | tpd                  |               ​ |          ​ |            ​ |          ​ |        30 ns |  20.727 ns |   Pass ✅    |
+| Energy per decision  | ngspice              | energy               |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Delay (corners)      | ngspice              | tpd_corners          |               ​ |          ​ |            ​ |          ​ |        35 ns |          ​ |   Skip 🟧    |
 | Delay, 1 uA overdrive | ngspice              | tpd_paper            |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
-| Input resistance     | ngspice              | rin                  |               ​ |          ​ |            ​ |          ​ |      25 kohm | 16.902 kohm |   Pass ✅    |
+| Input compliance     | ngspice              | compliance           |          0.25 V |    0.626 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Input resistance     | ngspice              | rin                  |               ​ |          ​ |            ​ |          ​ |      25 kohm | 10.489 kohm |   Pass ✅    |
 | Input resistance at 0.5 uA | ngspice              | rin_low              |               ​ |          ​ |            ​ |          ​ |     300 kohm |          ​ |   Skip 🟧    |
-| Supply current       | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |        60 uA |  49.592 uA |   Pass ✅    |
-| Supply current, balanced | ngspice              | idd_balanced         |           20 uA |  40.595 uA |            ​ |          ​ |        60 uA |  40.595 uA |   Pass ✅    |
+| Supply current       | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |        60 uA |  51.401 uA |   Pass ✅    |
+| Supply current, balanced | ngspice              | idd_balanced         |           20 uA |  26.694 uA |            ​ |          ​ |        60 uA |  26.694 uA |   Pass ✅    |
 | VOH                  | ngspice              | voh                  |         0.9 V/V |  1.000 V/V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | VOL                  | ngspice              | vol                  |               ​ |          ​ |            ​ |          ​ |      0.1 V/V |  0.000 V/V |   Pass ✅    |
 | Line-step margin     | ngspice              | line_step            |             0 V |    0.810 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |

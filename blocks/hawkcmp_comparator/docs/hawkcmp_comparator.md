@@ -24,11 +24,11 @@
   + Type: ground
   + Direction: inout
 - i1
-  + Description: Signal current input (current flows into the pin), 0 to 20 uA
+  + Description: Signal current input (current flows into the pin), 0 to 20 uA; drive from a pfet_01v8 mirror on the same vdd (recommended and used by every bench but Rin and compliance - cace/templates/pmirror_drv.sch, 4 units of W=4 L=1 per side; at 20 uA the pin sits at least 0.25 V below vdd)
   + Type: signal
   + Direction: input
 - i2
-  + Description: Reference current input (current flows into the pin), 0 to 20 uA
+  + Description: Reference current input (current flows into the pin), 0 to 20 uA; same driver as i1
   + Type: signal
   + Direction: input
 - out

@@ -54,13 +54,51 @@ i2    i2           25.97  vss 14.2, xw2.a 6.3, xd.inn 3.6, vdd 1.8
 ## LEF
 
 ```
-(not run yet)
+lef/hawkcmp_comparator.lef: pins i1 i2 out vdd vss ; SIZE 121.690 x 75.430 um = layout bbox
 ```
 
 ## Layout check (matching structures)
 
 ```
-(not run yet)
+diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAD
+diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABD
+wilson M1(A)/M2(B) order: DAAAABAAAAD
+wilson_in M3 island: 6 gates inside deep n-well -2.13 13.51 10.01 30.56, p-tap inside, n-well ring closed
+wilson_in guard ring (p-tap) bbox: -1.800 -4.000 58.880 15.340 um, encloses devices -0.14 1.16 55.59 9.70
+top: 2 wilson_in instances (each with its own ring)
+layout-check: PASS
+
+wrong variant dummies_removed (Wrong variant: the real dummy transistors removed from wilson_in and diff_stage. Must fail.) -> rc 1:
+  diff pair row 1 MN1(A)/MN2(B) order: ABBAABBAABBAABBA
+  FAIL: diff pair row 1 MN1(A)/MN2(B): no dummies at both ends
+  diff pair row 2 MN1(A)/MN2(B) order: BAABBAABBAABBAAB
+  FAIL: diff pair row 2 MN1(A)/MN2(B): no dummies at both ends
+  wilson M1(A)/M2(B) order: AAAABAAAA
+  FAIL: wilson M1(A)/M2(B): no dummies at both ends
+  layout-check: FAIL (3)
+
+wrong variant island_removed (Wrong variant: the deep n-well under Wilson M3 removed (M3's body back on the substrate). Must fail.) -> rc 1:
+  diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAD
+  diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABD
+  wilson M1(A)/M2(B) order: DAAAABAAAAD
+  FAIL: wilson_in: no deep n-well island with M3 in it
+  layout-check: FAIL (1)
+
+wrong variant pair_aaaabbbb (Wrong variant: diff pair reordered AAAABBBB (swap the positions of interleaved instances). Must fail.) -> rc 1:
+  diff pair row 1 MN1(A)/MN2(B) order: DAAAAAAAABBBBBBBBD
+  FAIL: diff pair row 1 MN1(A)/MN2(B): centroids differ (A 8.593, B 20.273)
+  diff pair row 2 MN1(A)/MN2(B) order: DAAAAAAAABBBBBBBBD
+  FAIL: diff pair row 2 MN1(A)/MN2(B): centroids differ (A 5.307, B 16.988)
+  wilson M1(A)/M2(B) order: DAAAABAAAAD
+  layout-check: FAIL (2)
+
+wrong variant ring_removed (Wrong variant: p-tap removed from wilson_in (the guard ring around M1/M2/M4 and the island's own). Must fail.) -> rc 1:
+  diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAD
+  diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABD
+  wilson M1(A)/M2(B) order: DAAAABAAAAD
+  FAIL: wilson_in: the island has no p-tap of its own (M3's body)
+  FAIL: wilson_in: p-tap guard ring missing or open (sides L 0 R 0 B 0 T 0)
+  layout-check: FAIL (2)
 ```
 
 ## Notes

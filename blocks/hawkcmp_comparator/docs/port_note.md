@@ -2,7 +2,7 @@
 
 The paper's figures (5 nA resolution, 2.2 ns at 1 uA, 95 uW at 1 V) are comparisons only; measured values are in
 `docs/hawkcmp_comparator_datasheet.md`. This is v2 (issue 8): every row is measured with the inputs driven by
-pfet_01v8 mirrors on the block's own vdd (`xschem/pmirror_drv.sch`), as the flash slice and the sample-and-hold drive it.
+pfet_01v8 mirrors on the block's own vdd (`cace/templates/pmirror_drv.sch`), as the flash slice and the sample-and-hold drive it.
 
 | Change from the paper | Reason |
 |---|---|

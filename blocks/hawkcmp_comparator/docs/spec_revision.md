@@ -50,7 +50,7 @@ The delay limits are therefore set from the schematic estimate plus the measured
   supply and temperature, which filtered nothing (it runs at every PVT point of the set at tt). No limit moved.
 - Issue 8 (comparator v2): a new row and the inputs' drive.
   - Every row is now measured with the inputs driven by pfet_01v8 mirrors on the block's own vdd
-    (`xschem/pmirror_drv.sch`); no bench holds a rail above vdd. This is a change of bench, not of limit.
+    (`cace/templates/pmirror_drv.sch`); no bench holds a rail above vdd. This is a change of bench, not of limit.
   - New row **input compliance >= 0.25 V** (vdd minus the pin voltage at 20 uA, every PVT point), from the issue: a
     pfet_01v8 mirror output needs about that to stay saturated. Hand floor in `docs/hand_analysis.md`.
   - New information row **energy per decision** (block current x vdd x delay), beside the paper's 209 fJ.
