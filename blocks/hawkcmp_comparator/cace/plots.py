@@ -25,7 +25,8 @@ for d in sorted(glob.glob(os.path.join(simdir, 'transfer_[0-9]*'))):
     f = os.path.join(d, 'transfer.txt')
     if not (os.path.exists(f) and typical(os.path.join(d, 'bench.spice'))):
         continue
-    i2 = re.search(r'^I2 vsrc i2 (\S+)', open(os.path.join(d, 'bench.spice')).read(), re.M).group(1)
+    # I2 is the reference sink of the i2 driver (pmirror_drv) in the v2 benches
+    i2 = re.search(r'^Ir2 ir2 vss (\S+)', open(os.path.join(d, 'bench.spice')).read(), re.M).group(1)
     c = columns(f)  # time, out, time, I1 of a slow ramp
     ax.plot([x * 1e6 for x in c[3]], c[1], label='I2 = %.3g uA' % (float(i2) * 1e6))
 if ax.lines:
@@ -54,7 +55,7 @@ for line in open(results):
     p = line.rstrip('\n').split('\t')
     if len(p) == 3 and p[0] == 'offset' and p[2] != 'MISSING':
         corner = re.search(r'corner=(\S+)', p[1]).group(1)
-        ax.hist([float(x) for x in p[2].split()], bins=12, alpha=.5, label=corner)
+        ax.hist([float(x) * 1e9 for x in p[2].split()], bins=12, alpha=.5, label=corner)
 if ax.patches:
     ax.set_xlabel('offset = trip - I2 (nA), I2 = 10 uA'); ax.set_ylabel('draws'); ax.set_title('Mismatch Monte Carlo')
     ax.legend(fontsize=7); ax.grid(alpha=.3); fig.tight_layout()

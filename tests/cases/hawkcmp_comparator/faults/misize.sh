@@ -26,6 +26,6 @@ s, n2 = re.subn(r'puts "wilson_in:', 'puts "wilson_in_f:', s)
 if (n1, n2) != (1, 1): raise SystemExit("misize recipe: mag/wilson_in.tcl changed shape (%d,%d)" % (n1, n2))
 open("mag/wilson_in_f.tcl", "w").write(s)
 edit("mag/hawkcmp_comparator.tcl", [(r"foreach c \{wilson_in ", "foreach c {wilson_in wilson_in_f "),
-                                    (r'\$c eq "wilson_in" \|\|', '[string match wilson_in* $c] ||')])
+                                    (r'\$c eq "wilson_in"\}', '[string match wilson_in* $c]}')])
 edit("Makefile", [(r"LAYOUT_CELLS := wilson_in ", "LAYOUT_CELLS := wilson_in wilson_in_f ")])
 PY

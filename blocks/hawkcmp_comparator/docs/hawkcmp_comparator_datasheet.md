@@ -5,45 +5,49 @@ Limits are the datasheet's (`cace/hawkcmp_comparator.yaml`), revised as `docs/sp
 
 | Row | Unit | Brief | Limit | Paper (comparison) | Source | Min | Typ | Max | Margin | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Trip error | nA | 50 | -50 .. 50 | - | schematic | -6.55 | -1.81 | 0.061 | 43.5 | pass |
-| Trip error | nA | 50 | -50 .. 50 | - | pex | -6.55 | -3.09 | 0.061 | 43.5 | pass |
-| Trip error, slow ramp | nA | - | info | - | schematic | -164 | 15.6 | 18.2 |  | info |
-| Trip error, all corners | nA | - | info | - | schematic | -9 | -1.81 | 0.061 |  | info |
-| Trip error at 5 nA | nA | - | info | 5 nA resolution | schematic | 0.0241 | 0.0241 | 0.0241 |  | info |
-| Delay (tt) | ns | 5 | <= 30 | 2.2 ns (1 uA, 1 V, 0.18 um) | schematic | 12.5 | 13.4 | 15.2 | 14.8 | pass |
-| Delay (tt) | ns | 5 | <= 30 | 2.2 ns (1 uA, 1 V, 0.18 um) | pex | 24.8 | 24.8 | 24.8 | 5.18 | pass |
-| Delay (corners) | ns | 10 | <= 35 | - | schematic | 11.6 | 13.6 | 16.1 | 18.9 | pass |
-| Delay (corners) | ns | 10 | <= 35 | - | pex | 24.4 | 25.4 | 26.3 | 8.71 | pass |
-| Delay, 1 uA overdrive | ns | - | info | 2.2 ns | schematic | 11.7 | 13.5 | 15.9 |  | info |
-| Input resistance | kohm | 10 | <= 25 | - | schematic | 9.48 | 14.2 | 20.8 | 4.18 | pass |
-| Input resistance | kohm | 10 | <= 25 | - | pex | 9.51 | 14.2 | 20.8 | 4.19 | pass |
-| Input resistance at 0.5 uA | kohm | 10 | <= 300 | - | schematic | 152 | 186 | 242 | 58.3 | pass |
-| Input resistance at 0.5 uA | kohm | 10 | <= 300 | - | pex | 152 | 186 | 242 | 58.2 | pass |
-| Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | schematic | 9.15 | 41.2 | 57.8 | 2.16 | pass |
-| Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | pex | 10.3 | 40.9 | 54 | 6.03 | pass |
-| Supply current, balanced | uA | - | 20 .. 60 | - | schematic | 34.6 | 40.6 | 45.7 | 14.3 | pass |
-| Supply current, balanced | uA | - | 20 .. 60 | - | pex | 37.1 | 40.4 | 43.4 | 16.6 | pass |
+| Trip error | nA | 50 | -50 .. 50 | - | schematic | 0.119 | 3.93 | 23.4 | 26.6 | pass |
+| Trip error | nA | 50 | -50 .. 50 | - | pex | 0.122 | 6.39 | 14 | 36 | pass |
+| Trip error, slow ramp | nA | - | info | - | schematic | 23.4 | 32.1 | 249 |  | info |
+| Trip error, all corners | nA | - | info | - | schematic | -0.178 | 3.93 | 37.4 |  | info |
+| Trip error at 5 nA | nA | - | info | 5 nA resolution | schematic | -0.00698 | -0.00682 | -0.00666 |  | info |
+| Delay (tt) | ns | 5 | <= 30 | 2.2 ns (1 uA, 1 V, 0.18 um) | schematic | 17.7 | 20.7 | 24.9 | 5.11 | pass |
+| Delay (tt) | ns | 5 | <= 30 | 2.2 ns (1 uA, 1 V, 0.18 um) | pex | 29 | 29 | 29 | 1.01 | pass |
+| Energy per decision | fJ | - | info | 209 fJ (95 uW x 2.2 ns) | schematic | 565 | 802 | 1146 |  | info |
+| Delay (corners) | ns | 10 | <= 35 | - | schematic | 15.8 | 20.4 | 26.2 | 8.81 | pass |
+| Delay (corners) | ns | 10 | <= 35 | - | pex | 25.4 | 28.8 | 32.1 | 2.88 | pass |
+| Delay, 1 uA overdrive | ns | - | info | 2.2 ns | schematic | 16.4 | 22.2 | 28.1 |  | info |
+| Input compliance | V | 0.25 | >= 0.25 | - | schematic | 0.272 | 0.626 | 1.02 | 0.0216 | pass |
+| Input compliance | V | 0.25 | >= 0.25 | - | pex | 0.528 | 0.626 | 0.77 | 0.278 | pass |
+| Input resistance | kohm | 10 | <= 25 | - | schematic | 5.45 | 8.48 | 13.5 | 11.5 | pass |
+| Input resistance | kohm | 10 | <= 25 | - | pex | 5.47 | 8.49 | 13.6 | 11.4 | pass |
+| Input resistance at 0.5 uA | kohm | 10 | <= 300 | - | schematic | 120 | 155 | 211 | 89.4 | pass |
+| Input resistance at 0.5 uA | kohm | 10 | <= 300 | - | pex | 120 | 155 | 211 | 89.4 | pass |
+| Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | schematic | 2.88 | 29 | 57.4 | 2.64 | pass |
+| Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | pex | 3.58 | 29 | 52.3 | 7.65 | pass |
+| Supply current, balanced | uA | - | 20 .. 60 | - | schematic | 22.8 | 26.7 | 33.7 | 2.84 | pass |
+| Supply current, balanced | uA | - | 20 .. 60 | - | pex | 26.4 | 26.4 | 27 | 6.44 | pass |
 | VOH | V/V | 0.9 | >= 0.9 | - | schematic | 1 | 1 | 1 | 0.1 | pass |
 | VOH | V/V | 0.9 | >= 0.9 | - | pex | 1 | 1 | 1 | 0.1 | pass |
-| VOL | V/V | 0.1 | <= 0.1 | - | schematic | 1.03e-09 | 2.3e-07 | 0.000194 | 0.0998 | pass |
-| VOL | V/V | 0.1 | <= 0.1 | - | pex | 1.14e-05 | 1.18e-05 | 1.81e-05 | 0.1 | pass |
+| VOL | V/V | 0.1 | <= 0.1 | - | schematic | 2.41e-09 | 4.12e-07 | 0.00025 | 0.0998 | pass |
+| VOL | V/V | 0.1 | <= 0.1 | - | pex | 3.74e-06 | 4.66e-06 | 1.77e-05 | 0.1 | pass |
 | Line-step margin | V | - | >= 0 | - | schematic | 0.81 | 0.81 | 0.81 | 0.81 | pass |
 | Line-step margin | V | - | >= 0 | - | pex | 0.81 | 0.81 | 0.81 | 0.81 | pass |
-| Offset, 3 sigma | nA | 300 | <= 1000 | - | schematic |  | 731 | 861 | 139 | pass |
-| Offset, 3 sigma | nA | 300 | <= 1000 | - | pex |  | 794 | 937 | 63.4 | pass |
-| Area | um^2 | 10000 | <= 10000 | - | layout | | 7510 (93.60 x 80.24 um) | | 2490 | pass |
+| Offset, 3 sigma | nA | 300 | <= 1000 | - | schematic |  | 738 | 845 | 155 | pass |
+| Offset, 3 sigma | nA | 300 | <= 1000 | - | pex |  | 753 | 867 | 133 | pass |
+| Area | um^2 | 10000 | <= 10000 | - | layout | | 9179 (121.69 x 75.43 um) | | 821 | pass |
 
 | Physical check | Result | Status |
 |---|---|---|
 | Magic DRC, drc(full) | magic drc(full) errors: 0 | pass |
 | KLayout DRC, sky130A_mr.drc (feol, beol; density/fill not applied to a block) | klayout sky130A_mr.drc (feol=1 beol=1 offgrid=1; density/fill not run) items: 0 | pass |
 | netgen LVS | netgen: Final result: Circuits match uniquely. | pass |
-| Layout check (guard rings, common centroid, interdigitation, dummies) | diff pair MN1(A)/MN2(B) order: DAABBBBAAD; wilson M1(A)/M2(B) order: DAABAAD; wilson M4(A)/M3(B) order: DAABAAD | pass |
+| Layout check (guard rings, common centroid, interdigitation, dummies) | diff pair row 1 MN1(A)/MN2(B) order: DABBAABBAABBAABBAD; diff pair row 2 MN1(A)/MN2(B) order: DBAABBAABBAABBAABD; wilson M1(A)/M2(B) order: DAAAABAAAAD | pass |
 
 ![DC transfer (tt)](plots/dc_transfer.png) ![Delay waveform (tt)](plots/delay_waveform.png) ![Monte Carlo offset](plots/offset_histogram.png) 
 
 Min/Typ/Max are over every simulated condition of the row (Typ: tt, 1.8 V, 27 C). Margin is limit minus worst (positive = inside). Skewed corners: sf = fast n / slow p, fs = slow n / fast p.
 
 Monte Carlo detail:
-- Offset, 3 sigma (schematic): tt: n=40 mean=75.9 sigma=244 3sigma=731 worst=739; ss: n=40 mean=62.4 sigma=205 3sigma=614 worst=613; ff: n=40 mean=90.4 sigma=287 3sigma=861 worst=877
-- Offset, 3 sigma (pex): tt: n=40 mean=13.5 sigma=265 3sigma=794 worst=515; ss: n=40 mean=10.4 sigma=221 3sigma=664 worst=436; ff: n=40 mean=16.8 sigma=312 3sigma=937 worst=601
+- Delay (tt): extracted / schematic = 1.4 (goal <= 1.4)
+- Offset, 3 sigma (schematic): tt: n=40 mean=39.6 sigma=246 3sigma=738 worst=628; ss: n=40 mean=43.8 sigma=212 3sigma=636 worst=557; ff: n=40 mean=42.1 sigma=282 3sigma=845 worst=699
+- Offset, 3 sigma (pex): tt: n=40 mean=-13.3 sigma=251 3sigma=753 worst=579; ss: n=40 mean=-6.54 sigma=211 3sigma=634 worst=476; ff: n=40 mean=-18.7 sigma=289 3sigma=867 worst=670
