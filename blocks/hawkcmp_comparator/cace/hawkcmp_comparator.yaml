@@ -266,7 +266,25 @@ parameters:
         template: tb_compliance.sch
         format: ascii
         suffix: .data
-        variables: [compliance, null, null]
+        variables: [compliance, null, null, null]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  pin_voltage:
+    description: Input pin voltage with 20 uA into each input (higher pin), the compliance a source driving i1 or i2 must have (the sample-and-hold's out range ends here)
+    display: Input pin voltage at 20 uA
+    unit: V
+    spec:
+      pin_voltage:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_compliance.sch
+        format: ascii
+        suffix: .data
+        variables: [null, null, null, pin_voltage]
     conditions:
       iin:
         enumerate: [20]

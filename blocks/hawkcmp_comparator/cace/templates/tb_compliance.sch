@@ -25,6 +25,8 @@ op
 let h1 = CACE\{Vvdd\} - v(i1)
 let h2 = CACE\{Vvdd\} - v(i2)
 let worst = min(h1, h2)
-echo $&worst $&h1 $&h2 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* the higher pin's voltage: what a source driving the pin (the sample-and-hold's out) must reach
+let vpin = max(v(i1), v(i2))
+echo $&worst $&h1 $&h2 $&vpin > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

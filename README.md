@@ -78,7 +78,7 @@ extracted at the short set side by side); what is not met yet is on `docs/not_ye
 |---|---|---|
 | vdd | supply | 1.62-1.98 V |
 | vss | ground | 0 V |
-| i1 | current into the pin (signal) | 0-20 uA. Input compliance: at 20 uA the pin sits at least 0.25 V below vdd at every PVT point (worst 0.272 V, fs, 1.62 V, -40 C), so a pfet_01v8 mirror output on the same vdd stays saturated. Recommended driver: `cace/templates/pmirror_drv.sch` (4 units of W=4 L=1 per side). |
+| i1 | current into the pin (signal) | 0-20 uA. Input compliance: at 20 uA the pin sits at least 0.25 V below vdd at every PVT point (worst 0.272 V, fs, 1.62 V, -40 C; the pin itself reaches at most 1.35 V above vss), so a pfet_01v8 mirror output on the same vdd stays saturated. Recommended driver: `cace/templates/pmirror_drv.sch` (4 units of W=4 L=1 per side). |
 | i2 | current into the pin (reference) | 0-20 uA, same compliance and driver |
 | out | digital output | high when I1 > I2, rail to rail |
 

@@ -18,6 +18,7 @@ Limits are the datasheet's (`cace/hawkcmp_comparator.yaml`), revised as `docs/sp
 | Delay, 1 uA overdrive | ns | - | info | 2.2 ns | schematic | 16.4 | 22.2 | 28.1 |  | info |
 | Input compliance | V | 0.25 | >= 0.25 | - | schematic | 0.272 | 0.626 | 1.02 | 0.0216 | pass |
 | Input compliance | V | 0.25 | >= 0.25 | - | pex | 0.528 | 0.626 | 0.77 | 0.278 | pass |
+| Input pin voltage at 20 uA | V | - | info | - | schematic | 0.959 | 1.17 | 1.35 |  | info |
 | Input resistance | kohm | 10 | <= 25 | - | schematic | 5.45 | 8.48 | 13.5 | 11.5 | pass |
 | Input resistance | kohm | 10 | <= 25 | - | pex | 5.47 | 8.49 | 13.6 | 11.4 | pass |
 | Input resistance at 0.5 uA | kohm | 10 | <= 300 | - | schematic | 120 | 155 | 211 | 89.4 | pass |
