@@ -50,3 +50,9 @@ offset row moves from 980 nA (20 draws) to 937 nA (40 draws): the sample, not th
 
 The before figures on 8 cores were measured on this machine while other jobs ran; the issue's 206 and 64
 CPU-minutes were measured elsewhere, and on 2 cores the thread effect above inflates them most.
+
+## Comparator v2 (issue 8), same measure
+
+`make test` on a fresh clone pinned to 2 cores (`taskset -c 0,1 .ci/run`): 28 passed, 14.3 CPU-min (user+sys),
+9 min 4 s wall. The v2 benches drive the inputs through pfet_01v8 mirrors and add the compliance and pin-voltage
+rows; the cost stayed where v1's was (14.8 CPU-min).
