@@ -129,6 +129,9 @@ dict for {name p} [dict get $ds parameters] {
         if {[dict exists $p only_corner] && $corner ne [dict get $p only_corner]} continue
         if {[dict exists $p except_corner] && $corner eq [dict get $p except_corner]} continue
         if {[dict exists $pvtfilter corner] && $corner ni [dict get $pvtfilter corner]} continue
+        # a row's own supply or temperature list narrows the run set the same way (numbers compared as numbers)
+        if {[dict exists $pvtfilter Vvdd] && ![llength [lmap v [dict get $pvtfilter Vvdd] {expr {$v == $vdd ? 1 : [continue]}}]]} continue
+        if {[dict exists $pvtfilter temperature] && ![llength [lmap v [dict get $pvtfilter temperature] {expr {$v == $temp ? 1 : [continue]}}]]} continue
         if {[dict exists $p supply_swept] && ![dict get $p supply_swept] && $vdd != [dict get $defaults Vvdd] && $opt(-set) eq "full"} continue
         foreach ex [product $extra] {
             set vars [dict merge $defaults $ex [list corner [expr {$mc ? "${corner}_mm" : $corner}] Vvdd $vdd temperature $temp]]
