@@ -21,9 +21,14 @@ JOBS ?= $(shell nproc)
 RUN  := tclsh $(FLOW)/run_benches.tcl -block $(CURDIR) -jobs $(JOBS)
 SCH_FULL := $(BUILD)/results/schematic_full.txt
 PEX_SHORT := $(BUILD)/results/pex_short.txt
+# PEX_FULL_ROWS (block Makefile, optional): rows also run on the extracted netlist at every PVT point of the full
+# set, a check beyond the sign-off (the extracted sign-off set is the short one): shown as pex-full in the
+# datasheet and, where a limit is missed, on docs/not_yet_met.md
+PEX_FULL_ROWS ?=
+PEX_FULL := $(if $(strip $(PEX_FULL_ROWS)),$(BUILD)/results/pex_full.txt)
 
 .PHONY: netlist netlist-lvs layout drc lvs pex layout-check lef setup sim sim-short sim-pex datasheet \
-        datasheet-short cace signoff
+        datasheet-short cace signoff sim-pex-full
 netlist:
 	$(FLOW)/netlist.sh $(CURDIR) $(BUILD)/netlist/schematic
 netlist-lvs:
@@ -46,16 +51,18 @@ sim: netlist            ## every bench, full PVT set, schematic netlist
 	$(RUN) -set full -source schematic
 sim-short: netlist      ## tt/ss/ff only (what CI runs)
 	$(RUN) -set short -source schematic
+sim-pex-full: pex       ## PEX_FULL_ROWS on the extracted netlist at the full set (beyond the sign-off)
+	$(if $(PEX_FULL),$(RUN) -set full -source pex -params "$(PEX_FULL_ROWS)",@echo "no PEX_FULL_ROWS")
 sim-pex: pex            ## every row with a pass mark on the extracted netlist, short set + Monte Carlo
 	$(RUN) -set short -source pex -params limits
 datasheet:              ## docs/<cell>_datasheet.md from the sign-off results
-	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) -results "$(SCH_FULL) $(PEX_SHORT)" -area $(BUILD)/reports/area.txt \
+	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) -results "$(SCH_FULL) $(PEX_SHORT) $(PEX_FULL)" -area $(BUILD)/reports/area.txt \
 	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
 # full sign-off of the block (its fault suite skips the clean copy: the steps before it checked the tree)
 signoff: export BASELINE = no
-signoff: sim drc lvs layout-check lef sim-pex cace $(BLOCK_STEPS) faults datasheet
+signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
 .PHONY: print-test-steps

@@ -6,6 +6,8 @@ PEX_NETS     := d1 {xd.out xd/out xg/in xg.in} d2 {xd.outd xd/outd xg/ref xg.ref
                 y1 {xd.inp xd/inp xw1/y xw1.y} y2 {xd.inn xd/inn xw2/y xw2.y} tail {xd.tail xd/tail} i1 i1 i2 i2
 BLOCK_STEPS  := hand plots verilog verilog-test
 TEST_STEPS   := plots-short verilog-test
+# the delay rows also on the extracted netlist at every PVT point (beyond the sign-off; hot corners are the slowest)
+PEX_FULL_ROWS := tpd tpd_corners
 include ../../flow/block.mk
 
 .PHONY: hand plots plots-short verilog verilog-test faults

@@ -63,7 +63,8 @@ progress. Shared conventions live once in `flow/lib.tcl`: the PVT sets, the Mont
   limit, a bench that produced no figure, a malformed results line.
 
 Steps of one block (each a make target in `blocks/<cell>`, failing loudly): `netlist`, `netlist-lvs`, `sim`, `sim-short`,
-`layout`, `drc`, `lvs`, `layout-check`, `pex`, `sim-pex`, `lef`, `cace`, `datasheet`, `faults`, and the block's own
+`layout`, `drc`, `lvs`, `layout-check`, `pex`, `sim-pex`, `sim-pex-full` (rows named by the block's `PEX_FULL_ROWS` on the
+extracted netlist at every PVT point, beyond the sign-off; misses are listed), `lef`, `cace`, `datasheet`, `faults`, and the block's own
 (`hand`, `plots`, `verilog`, `verilog-test` for the comparator). From the top: `make <step> BLOCK=<cell>`.
 The cost of the flow, before and after the reduced models, is in `docs/flow_cost.md`.
 

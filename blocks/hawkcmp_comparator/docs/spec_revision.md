@@ -60,3 +60,7 @@ The delay limits are therefore set from the schematic estimate plus the measured
   - The issue's goals beyond the limits are datasheet keys (`goal`, `goal_pex_ratio`) and sit on
     `docs/not_yet_met.md` until met: delay 10 ns (tt) and 12 ns (corners) extracted, offset with 10 % margin
     (900 nA) from 40 extracted draws, extracted delay at most 1.4 x the schematic's at tt.
+  - Beyond the sign-off set, the delay rows were also run on the extracted netlist at all 45 PVT points
+    (`make sim-pex-full`, `PEX_FULL_ROWS`): the hot corners are the slowest (weak-inversion gm falls with U_T while
+    the tail current does not rise), 34.5 ns at tt 1.98 V 125 C and 35.5 ns at fs 1.98 V 125 C. Both miss the
+    limits in force and are on `docs/not_yet_met.md`; no limit moved.
