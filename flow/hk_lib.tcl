@@ -463,3 +463,45 @@ proc hk_dnw_island {x1 y1 x2 y2 {vdd_ys {}}} {
     foreach y $vdd_ys { hk_via1 $cx2 $y }
     return [list $X1 $Y1 $X2 $Y2 $cx2]
 }
+
+# ---- added for hawkcmp_sh (none of the procs above changed) -------------------
+# units of one device for hk_row: its m*nf fingers of W/nf grouped into kit devices of equal size,
+# at most maxnf fingers each, sharing diffusion (netgen adds parallel widths back: W=4 m=30 in the
+# schematic matches three extracted W=40 devices). Instance names dname_1, dname_2 ...
+proc hk_dev_units {cell dname tag {maxnf 10}} {
+    lassign [hk_dev $cell $dname] n model nets p
+    lassign $nets d g s b
+    set nf [dict get $p nf]; set W [dict get $p w]; set L [dict get $p l]
+    set m [expr {[dict exists $p m] ? [dict get $p m] : 1}]
+    set tot [expr {$nf*$m}]; set w [expr {$W/double($nf)}]
+    for {set u [expr {min($maxnf,$tot)}]} {$tot % $u} {incr u -1} {}
+    set fl {}
+    for {set i 1} {$i <= $tot/$u} {incr i} { lappend fl [list $model $w $L $s $g $d ${dname}_$i $tag $u] }
+    return $fl
+}
+# closed tap ring of either type (p: p-tap, psub or p-well; n: n-tap, inside an n-well drawn by the
+# caller): centre-line rectangle x1 y1 x2 y2, the same construction as hk_ring
+proc hk_ring_t {type x1 y1 x2 y2} {
+    hk_tap_h $type [expr {$x1-0.3}] [expr {$x2+0.3}] $y1
+    hk_tap_h $type [expr {$x1-0.3}] [expr {$x2+0.3}] $y2
+    hk_tap_v $type $x1 [expr {$y1-0.3}] [expr {$y2+0.3}]
+    hk_tap_v $type $x2 [expr {$y1-0.3}] [expr {$y2+0.3}]
+}
+proc hk_via3 {x y} {
+    hk_rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    hk_rect m4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    hk_rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# MiM capacitor (sky130_fd_pr__cap_mim_m3_1) drawn directly, for sizes beyond the kit generator's
+# 30 um limit: capm w x l with its lower left corner at (x,y), the same layer stack as the kit cell:
+# metal3 bottom plate 0.2 beyond capm (terminal c1), contact 0.2 inside capm under a metal4 top
+# plate (terminal c0). Magic extracts it as the kit device with w, l of the capm rectangle.
+# Returns the metal3 plate box. Keep other metal3 >= 1.34 from the capm and via2 off it.
+proc hk_mim {x y w l} {
+    set x2 [expr {$x+$w}]; set y2 [expr {$y+$l}]
+    hk_rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]
+    hk_rect mimcap $x $y $x2 $y2
+    hk_rect m4 [expr {$x+0.195}] [expr {$y+0.195}] [expr {$x2-0.195}] [expr {$y2-0.195}]
+    hk_rect mimcapcontact [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x2-0.2}] [expr {$y2-0.2}]
+    return [list [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]]
+}

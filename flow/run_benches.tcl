@@ -22,6 +22,11 @@ set build [file join $root build $cell]
 set dut [file join $build netlist $opt(-source) $cell.spice]
 if {![file exists $dut]} { die "DUT netlist $dut missing (run make netlist / make pex first)" }
 if {$opt(-models) ni {reduced kit}} { die "-models must be reduced or kit" }
+# every kit device's terminal pairs of this DUT, for benches that check device stress: CACE{fet_probes}
+# on a line of its own in a .control block becomes the probe fragment itself
+set probes [file join $build netlist $opt(-source) fet_probes.ctl]
+exec tclsh [file join $root flow fet_probes.tcl] $dut $cell xdut $probes
+set fh [open $probes]; set probetext [read $fh]; close $fh
 set pvts [pvt_set $opt(-set)]
 # -corners restricts the run to some process corners (e.g. "tt ss")
 if {$opt(-corners) ne {}} {
@@ -164,6 +169,9 @@ foreach j $jobs {
     write_spiceinit $dir
     dict set vars filename $name; dict set vars N $i; dict set vars simpath $dir
     dict set vars DUT_path $dut; dict set vars PDK_ROOT $pdkroot; dict set vars PDK sky130A
+    # a bench that also needs another block's netlist of the same kind (a co-simulation) finds it under
+    # CACE{build_root}/<cell>/netlist/CACE{source}/
+    dict set vars fet_probes $probetext; dict set vars build_root [file join $root build]; dict set vars source $opt(-source)
     set deck [subst_cace [bench_text $templ] $vars]
     # the kit library line becomes the reduced one (same section name)
     set lib [expr {$opt(-models) eq "reduced" ? $redlib : $kitlib}]

@@ -169,7 +169,7 @@ C {lab_pin.sym} 20 630 0 0 {name=p_MNB_U sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=p_MNB_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=S1
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -187,7 +187,7 @@ C {lab_pin.sym} 320 630 0 0 {name=p_S1_U sig_type=std_logic lab=d}
 C {lab_pin.sym} 320 600 0 0 {name=p_S1_B sig_type=std_logic lab=bb}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=SD
 L=0.15
-W=0.84
+W=0.6
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=x}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=c2}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0
-L=20
+L=10
 W=0.42
 nf=1
 mult=1

@@ -1,0 +1,413 @@
+#--------------------------------------------------------------
+# CACE datasheet: hawkcmp_sh (single source of limits)
+# Limits set once at the first milestone from the hand analysis: docs/spec_revision.md
+# brief: the limit given in the project brief, kept beside the limit in force
+#--------------------------------------------------------------
+name: hawkcmp_sh
+description: Switched-current sample-and-hold (pfet memory in triode with a regulated drain, bootstrapped sampling switch with dummy)
+PDK: sky130A
+cace_format: 5.2
+
+authorship:
+  designer: hawkcmp team
+  company: hawkcmp
+  creation_date: December 16, 2026
+  license: Apache 2.0
+
+paths:
+  root: ..
+  schematic: xschem
+  magic: mag
+  netlist: netlist
+  documentation: docs
+
+pins:
+  vdd:
+    description: Supply
+    type: power
+    direction: inout
+    Vmin: 1.62
+    Vmax: 1.98
+  vss:
+    description: Ground
+    type: ground
+    direction: inout
+  in:
+    description: Input current 0 to 20 uA, flowing OUT of the pin into an upstream sink (e.g. an nfet_01v8 mirror output, as every bench uses - cace/templates/nmirror_snk.sch); during sample the pin sits 0.3-1.0 V above vss
+    type: signal
+    direction: inout
+  out:
+    description: During hold the held current flows OUT of the pin (into the comparator's i1); out may sit anywhere from 0.3 V to the comparator's highest pin voltage (1.35 V) at every supply
+    type: signal
+    direction: inout
+  clk:
+    description: Clock, rail to rail; high = sample (track), low = hold
+    type: digital
+    direction: input
+
+default_conditions:
+  Vvdd:
+    description: Supply voltage
+    display: vdd
+    unit: V
+    typical: 1.8
+  temperature:
+    description: Ambient temperature
+    display: Temp
+    unit: °C
+    typical: 27
+  corner:
+    description: Process corner (sf = fast n / slow p, fs = slow n / fast p)
+    display: Corner
+    typical: tt
+  iin:
+    description: Input current in uA (plain number, so CACE passes it unscaled)
+    display: Iin (uA)
+    typical: 10
+  vout:
+    description: Voltage held on out during hold (V); 0.9 V is mid-range of the comparator's input pin
+    display: Vout
+    unit: V
+    typical: 0.9
+  dummy:
+    description: 1 = the circuit as drawn; 0 = dummy switch made ineffective (information rows only)
+    display: Dummy
+    typical: 1
+
+parameters:
+  settle_err:
+    description: Held current 100 ns into hold minus the settled input, after the input steps 0 -> 20 uA as a 200 ns sample starts
+    display: Settling error, 200 ns sample
+    unit: nA
+    brief: 100
+    spec:
+      settle_err:
+        minimum:
+          value: -100
+          fail: true
+        maximum:
+          value: 100
+          fail: true
+    tool:
+      ngspice:
+        template: tb_settle.sch
+        format: ascii
+        suffix: .data
+        variables: [settle_err, null]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  t_sample_min:
+    description: Shortest sample width (of 40, 60, 80, 100, 140, 200 ns) whose held current is within 100 nA of the settled input after the 0 -> 20 uA step
+    display: Shortest sampling time
+    unit: ns
+    spec:
+      t_sample_min:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_settle.sch
+        format: ascii
+        suffix: .data
+        variables: [null, t_sample_min]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  hold_error:
+    description: Sample-to-hold error (charge injection and feedthrough) of the held current 100 ns into hold, against the input at the end of the sample; steady input
+    display: Sample-to-hold error
+    unit: nA
+    brief: 50
+    spec:
+      hold_error:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [hold_error, null, null]
+    conditions:
+      iin:
+        enumerate: [1, 10, 20]
+
+  hold_error_nodummy:
+    description: The same error with the dummy switch made ineffective (information - what the dummy is worth)
+    display: Sample-to-hold error, no dummy
+    unit: nA
+    spec:
+      hold_error_nodummy:
+        minimum:
+          value: any
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [hold_error_nodummy, null, null]
+    conditions:
+      iin:
+        enumerate: [1, 10, 20]
+      dummy:
+        enumerate: [0]
+
+  droop:
+    description: Change of the held current from 100 ns to 1.1 us into hold (1 us), 20 uA input
+    display: Hold droop over 1 us
+    unit: nA
+    brief: 50
+    spec:
+      droop:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [null, droop, null]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  compliance:
+    description: Sample-to-hold error at 20 uA with out held at the ends of its range (0.3 V and the comparator's highest pin, 1.35 V)
+    display: Error over the out range
+    unit: nA
+    brief: 50
+    spec:
+      compliance:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [compliance, null, null]
+    conditions:
+      iin:
+        enumerate: [20]
+      vout:
+        enumerate: [0.3, 1.35]
+
+  compliance_droop:
+    description: Droop over 1 us at 20 uA with out at the ends of its range (0.3 V, 1.35 V)
+    display: Droop over the out range
+    unit: nA
+    brief: 50
+    spec:
+      compliance_droop:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [null, compliance_droop, null]
+    conditions:
+      iin:
+        enumerate: [20]
+      vout:
+        enumerate: [0.3, 1.35]
+
+  mc_error:
+    description: Sample-to-hold error at 10 uA with mismatch, fixed-seed Monte Carlo; row is 3 sigma
+    display: Error with mismatch, 3 sigma
+    unit: nA
+    spec:
+      mc_error:
+        maximum:
+          value: 50
+          fail: true
+          calculation: 3sigma
+    monte_carlo: true
+    tool:
+      ngspice:
+        template: tb_mc.sch
+        format: ascii
+        suffix: .data
+        variables: [mc_error]
+    conditions:
+      seed:
+        enumerate: [12345]
+      iterations:
+        enumerate: [40]
+
+  ron:
+    description: Sampling-switch on-resistance at the end of a 10 uA sample, bootstrapped, at 1.8 V
+    display: Switch Ron, bootstrapped
+    unit: kohm
+    supply_swept: false
+    spec:
+      ron:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_ron.sch
+        format: ascii
+        suffix: .data
+        variables: [ron, null, null, null]
+
+  ron_plain:
+    description: The same switch with a plain gate at vdd and its body on vss (replica, for comparison), at 1.8 V
+    display: Switch Ron, plain gate
+    unit: kohm
+    supply_swept: false
+    spec:
+      ron_plain:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_ron.sch
+        format: ascii
+        suffix: .data
+        variables: [null, ron_plain, null, null]
+
+  ron_ratio:
+    description: Worst-to-best on-resistance over supply (1.62, 1.8, 1.98 V) at each corner and temperature, bootstrapped
+    display: Ron spread over supply, bootstrapped
+    unit: ''
+    supply_swept: false
+    spec:
+      ron_ratio:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_ron.sch
+        format: ascii
+        suffix: .data
+        variables: [null, null, ron_ratio, null]
+
+  ron_ratio_plain:
+    description: Worst-to-best on-resistance over supply, plain gate at vdd
+    display: Ron spread over supply, plain gate
+    unit: ''
+    supply_swept: false
+    spec:
+      ron_ratio_plain:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_ron.sch
+        format: ascii
+        suffix: .data
+        variables: [null, null, null, ron_ratio_plain]
+
+  idd:
+    description: Supply current averaged over one clock period at 1 MS/s (300 ns sample), 20 uA input; includes the 20 uA the block sources
+    display: Supply current, clocked
+    unit: uA
+    brief: 60
+    spec:
+      idd:
+        maximum:
+          value: 60
+          fail: true
+    tool:
+      ngspice:
+        template: tb_idd.sch
+        format: ascii
+        suffix: .data
+        variables: [idd, null]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  idd_static:
+    description: Supply current during hold, away from clock edges, 20 uA input (the held current included)
+    display: Supply current, static
+    unit: uA
+    spec:
+      idd_static:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_idd.sch
+        format: ascii
+        suffix: .data
+        variables: [null, idd_static]
+    conditions:
+      iin:
+        enumerate: [20]
+
+  stress:
+    description: Largest voltage between any two terminals of any device over steady sample/hold cycles (every device of the netlist, after the first cycle); 1.98 V + 5 %
+    display: Device stress
+    unit: V
+    brief: 2.079
+    spec:
+      stress:
+        maximum:
+          value: 2.079
+          fail: true
+    tool:
+      ngspice:
+        template: tb_stress.sch
+        format: ascii
+        suffix: .data
+        variables: [stress, null]
+    conditions:
+      iin:
+        enumerate: [0, 20]
+      vout:
+        enumerate: [0.3, 1.35]
+
+  stress_startup:
+    description: "The same from power-up (t = 0, held node discharged); the first sample boosts the gate of S1 against a held node at 0 V (information, see docs/design_note.md)"
+    display: Device stress, first cycle from power-up
+    unit: V
+    spec:
+      stress_startup:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_stress.sch
+        format: ascii
+        suffix: .data
+        variables: [null, stress_startup]
+    conditions:
+      iin:
+        enumerate: [0, 20]
+      vout:
+        enumerate: [0.3, 1.35]
+
+  area:
+    description: Layout bounding box area
+    display: Area
+    unit: um^2
+    spec:
+      area:
+        maximum:
+          value: 12000
+          fail: true
+    tool: magic_area

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vss dir=inout}
+L 7 -80 -40 -60 -40 {}
+T {vss} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=iref dir=in}
+L 7 -80 -20 -60 -20 {}
+T {iref} -55 -26 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
+L 7 60 -40 80 -40 {}
+T {out} 55 -46 0 1 0.2 0.2 {}
+T {@symname} -50 65 0 0 0.25 0.25 {}
+T {@name} -50 -85 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@
 | Delay (corners)      | ngspice              | tpd_corners          |               ​ |          ​ |            ​ |          ​ |        35 ns |          ​ |   Skip 🟧    |
 | Delay, 1 uA overdrive | ngspice              | tpd_paper            |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Input compliance     | ngspice              | compliance           |          0.25 V |    0.626 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Input pin voltage at 20 uA | ngspice              | pin_voltage          |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Input resistance     | ngspice              | rin                  |               ​ |          ​ |            ​ |          ​ |      25 kohm | 10.489 kohm |   Pass ✅    |
 | Input resistance at 0.5 uA | ngspice              | rin_low              |               ​ |          ​ |            ​ |          ​ |     300 kohm |          ​ |   Skip 🟧    |
 | Supply current       | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |        60 uA |  51.401 uA |   Pass ✅    |
