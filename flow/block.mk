@@ -6,6 +6,9 @@
 #   PEX_NETS      (optional) Tcl dict {net {flat names}} whose wiring C is reported
 #   BLOCK_STEPS   the block's own sign-off steps (hand analysis, plots, Verilog ...), defined there
 #   TEST_STEPS    those of them flow/test.sh runs (they need no full-set results)
+#   STATE         signoff (default) or development: a block not signed off yet; flow/test.sh then lists the
+#                 rows that miss their limits on the not-yet-met list instead of failing on them (every other
+#                 check still fails); make signoff is strict either way
 # and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
 # BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
 BLOCK  := $(notdir $(CURDIR))
@@ -65,6 +68,9 @@ signoff: export BASELINE = no
 signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
-.PHONY: print-test-steps
+STATE ?= signoff
+.PHONY: print-test-steps print-state
 print-test-steps:
 	@echo $(TEST_STEPS)
+print-state:
+	@echo $(STATE)

@@ -132,6 +132,8 @@ dict for {name p} [dict get $ds parameters] {
         lassign $pt corner vdd temp
         check_corner $corner
         if {[dict exists $p only_corner] && $corner ne [dict get $p only_corner]} continue
+        # pvt_set: short runs a row only at the short set's points, whatever set is run (e.g. a long co-simulation)
+        if {[dict exists $p pvt_set] && $pt ni [pvt_set [dict get $p pvt_set]]} continue
         if {[dict exists $p except_corner] && $corner eq [dict get $p except_corner]} continue
         if {[dict exists $pvtfilter corner] && $corner ni [dict get $pvtfilter corner]} continue
         # a row's own supply or temperature list narrows the run set the same way (numbers compared as numbers)
@@ -160,10 +162,20 @@ proc write_spiceinit {dir} {
 set redlib [file join $root build models sky130_reduced.lib.spice]
 set used {}
 set fh [open $dut]; foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} [read $fh]] { dict set used [string tolower $d] 1 }; close $fh
-set i 0; set list {}
+set i 0; set list {}; set shared {}
+# rows that read other columns of the same bench at the same conditions (e.g. droop and hold_error at 20 uA)
+# share one simulation: keyed by template and substitutions
+set seen [dict create]
 foreach j $jobs {
     lassign $j name templ vars conds
     incr i
+    set key [list $templ $vars]
+    if {[dict exists $seen $key]} {
+        lassign [dict get $seen $key] pdir pname pi
+        lappend shared [list $name $conds $pdir $pname $pi]
+        continue
+    }
+    dict set seen $key [list [file join $simroot [format %s_%04d $name $i]] $name $i]
     set dir [file join $simroot [format %s_%04d $name $i]]
     file mkdir $dir
     write_spiceinit $dir
@@ -192,7 +204,7 @@ if {$opt(-models) eq "reduced"} {
         exec tclsh [file join $root flow models.tcl] [file dirname $redlib] [lsort -unique [concat $have $fets]] >@ stdout 2>@ stderr
     }
 }
-puts "run_benches: $cell, [llength $list] simulations ($opt(-set) set, $opt(-source) netlist, $opt(-models) models, $opt(-jobs) at a time)"
+puts "run_benches: $cell, [llength $list] simulations for [expr {[llength $list]+[llength $shared]}] row points ($opt(-set) set, $opt(-source) netlist, $opt(-models) models, $opt(-jobs) at a time)"
 set t0 [clock milliseconds]
 set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && timeout 600 ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
 set done 0
@@ -210,12 +222,19 @@ set resf [file join $build results $runname.txt]
 set out [open $resf w]
 puts $out "# block=$cell source=$opt(-source) set=$opt(-set) models=$opt(-models) [clock format [clock seconds] -gmt 1]"
 set missing 0
-foreach d $list {
-    lassign $meta($d) name conds n
-    set data [file join $d ${name}_$n.data]
+set points [lmap d $list {list {*}$meta($d) $d [lindex $meta($d) 0] [lindex $meta($d) 2]}]
+foreach s $shared { lassign $s name conds pdir pname pi; lappend points [list $name $conds {} $pdir $pname $pi] }
+foreach pt $points {
+    lassign $pt name conds - d dname n
+    set data [file join $d ${dname}_$n.data]
     set vals {}
     if {[file exists $data]} { set fh [open $data]; set vals [join [string trim [read $fh]] { }]; close $fh }
     set bad [expr {$vals eq ""}]
+    # a measurement that failed or a control-script error makes the figure untrustworthy, whatever was written
+    if {[file exists $d/ngspice.log]} {
+        set fh [open $d/ngspice.log]; set log [read $fh]; close $fh
+        if {[regexp -line {^Error|^ *meas .* failed!} $log err]} { set bad 1; puts "  bench error: $name: [string trim $err]" }
+    }
     foreach x $vals { if {![string is double -strict $x]} { set bad 1 } }
     if {$bad} {
         incr missing; set vals MISSING

@@ -47,7 +47,8 @@ for b in $blocks; do
   # the reduced model library gives the kit's figures (same rows at tt through both)
   t ${b}.models_match sh -c "$R -set short -source schematic -corners tt -params 'idd rin' -models kit -tag kit && \
       tclsh flow/compare_results.tcl $BD/results/schematic_short.txt $BD/results/schematic_short_kit.txt 1e-3"
-  t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b -results $BD/results/schematic_short.txt
+  ST=$($M -s print-state)
+  t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results $BD/results/schematic_short.txt
   # the checker against its cases: each case's first line says the exit code and message it expects
   for c in tests/cases/$b/checker/*.txt; do
     [ -f "$c" ] || continue
@@ -64,7 +65,7 @@ for b in $blocks; do
   t ${b}.pex $M -o layout pex
   t ${b}.sim_pex $R -set short -source pex -params limits
   t ${b}.lef $M -o layout lef
-  t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
+  t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
       -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
   # the block's own steps that need no full-set results, then its planted faults
   for s in $($M -s print-test-steps); do t ${b}.$s $M $s; done

@@ -2,6 +2,20 @@
 LAYOUT_CELLS := sh_clkgen sh_boot sh_mem sh_reg hawkcmp_sh
 CACE_ROWS    := idd
 PEX_NETS     := g g d {d xmem.d xmem/d xbt.d xbt/d} x {x xmem.x xmem/x xreg.x xreg/x} c2 {c2 xmem.c2 xreg.c2}
-BLOCK_STEPS  :=
-TEST_STEPS   :=
+BLOCK_STEPS  := hand verilog verilog-test
+TEST_STEPS   := verilog-test
+# not signed off yet (issue 9): rows that miss their limits are listed on docs/not_yet_met.md; make signoff fails
+STATE        := development
 include ../../flow/block.mk
+
+.PHONY: hand verilog verilog-test
+hand: netlist           ## docs/hand_analysis.md: each row's first-order estimate beside the simulator's figure
+	tclsh analysis/hand_analysis.tcl $(wildcard $(SCH_FULL))
+verilog:                ## the behavioural model's figures and its test table from the tt simulation
+	tclsh verilog/params.tcl $(SCH_FULL)
+verilog-test:
+	$(FLOW)/verilog_test.sh $(CURDIR)
+
+.PHONY: faults
+faults:                 ## planted faults (tests/cases/hawkcmp_sh/faults), each must be caught
+	tests/faults.sh

@@ -401,6 +401,24 @@ parameters:
       vout:
         enumerate: [0.3, 1.35]
 
+  noise:
+    description: Noise of the held current at 10 uA, rms - the noise on g integrated over all frequencies while tracking (kT/C through the diode-connected loop, with the loop's device noise), frozen by the falling edge, times gm1; beside the hand estimate in docs/hand_analysis.md
+    display: Held-current noise (rms)
+    unit: nA
+    spec:
+      noise:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_noise.sch
+        format: ascii
+        suffix: .data
+        variables: [noise, null, null]
+    conditions:
+      iin:
+        enumerate: [10]
+
   area:
     description: Layout bounding box area
     display: Area
@@ -411,3 +429,61 @@ parameters:
           value: 12000
           fail: true
     tool: magic_area
+
+  cosim_errors:
+    description: "Co-simulation with the comparator (out wired straight to its i1, i2 = 10 uA from a pfet mirror, one vdd, 1 MS/s, 300 ns sample): wrong decisions at the end of hold (against I_in at the end of the sample > the current into i2) over a slow ramp across 10 uA and a 0 / 20 uA / near-10 uA step pattern, counted where |I_in - I_i2| >= guard (hold_error 50 nA + the comparator's trip_error 50 nA); both blocks extracted on -source pex"
+    display: Co-simulation, wrong decisions
+    unit: ''
+    spec:
+      cosim_errors:
+        maximum:
+          value: 0
+          fail: true
+    pvt_set: short
+    tool:
+      ngspice:
+        template: tb_cosim.sch
+        format: ascii
+        suffix: .data
+        variables: [cosim_errors, null, null, null, null, null]
+    conditions:
+      guard:
+        enumerate: [100]
+
+  cosim_min_diff:
+    description: Smallest |I_in - I_i2| among the co-simulation's samples decided correctly (the ramp steps 20 nA per sample across 9.6-10.4 uA)
+    display: Co-simulation, smallest difference decided correctly
+    unit: nA
+    spec:
+      cosim_min_diff:
+        maximum:
+          value: any
+    pvt_set: short
+    tool:
+      ngspice:
+        template: tb_cosim.sch
+        format: ascii
+        suffix: .data
+        variables: [null, cosim_min_diff, null, null, null, null]
+    conditions:
+      guard:
+        enumerate: [100]
+
+  cosim_tdec:
+    description: Worst time over the co-simulation's correctly decided samples from the end of sampling (clk falling) to the comparator's last vdd/2 crossing in the hold (out is low while sampling; longest at the smallest differences)
+    display: Co-simulation, decision time
+    unit: ns
+    spec:
+      cosim_tdec:
+        maximum:
+          value: any
+    pvt_set: short
+    tool:
+      ngspice:
+        template: tb_cosim.sch
+        format: ascii
+        suffix: .data
+        variables: [null, null, cosim_tdec, null, null, null]
+    conditions:
+      guard:
+        enumerate: [100]

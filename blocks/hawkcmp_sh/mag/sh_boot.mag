@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1227 8628 1373 8648
 rect -1237 8461 7188 8628
@@ -20,19 +20,19 @@ rect 240 800 2256 1086
 << pwell >>
 rect 526 1086 1970 3512
 << nmos >>
-rect 804 2466 834 2586
+rect 804 2466 834 2550
 rect 1090 2466 1120 2634
 rect 1376 2466 1406 2550
 rect 1662 2466 1692 2634
 << ndiff >>
 rect 1032 2622 1090 2634
-rect 746 2574 804 2586
-rect 746 2478 758 2574
-rect 792 2478 804 2574
+rect 746 2538 804 2550
+rect 746 2478 758 2538
+rect 792 2478 804 2538
 rect 746 2466 804 2478
-rect 834 2574 892 2586
-rect 834 2478 846 2574
-rect 880 2478 892 2574
+rect 834 2538 892 2550
+rect 834 2478 846 2538
+rect 880 2478 892 2538
 rect 834 2466 892 2478
 rect 1032 2478 1044 2622
 rect 1078 2478 1090 2622
@@ -58,8 +58,8 @@ rect 1692 2478 1704 2622
 rect 1738 2478 1750 2622
 rect 1692 2466 1750 2478
 << ndiffc >>
-rect 758 2478 792 2574
-rect 846 2478 880 2574
+rect 758 2478 792 2538
+rect 846 2478 880 2538
 rect 1044 2478 1078 2622
 rect 1132 2478 1166 2622
 rect 1330 2478 1364 2538
@@ -119,9 +119,6 @@ rect 2096 1043 2130 3555
 rect 483 926 2013 960
 << poly >>
 rect 1072 2706 1138 2722
-rect 786 2658 852 2674
-rect 786 2624 802 2658
-rect 836 2624 852 2658
 rect 1072 2672 1088 2706
 rect 1122 2672 1138 2706
 rect 1072 2656 1138 2672
@@ -129,9 +126,12 @@ rect 1644 2706 1710 2722
 rect 1644 2672 1660 2706
 rect 1694 2672 1710 2706
 rect 1644 2656 1710 2672
+rect 786 2622 852 2638
 rect 1090 2634 1120 2656
-rect 786 2608 852 2624
-rect 804 2586 834 2608
+rect 786 2588 802 2622
+rect 836 2588 852 2622
+rect 786 2572 852 2588
+rect 804 2550 834 2572
 rect 1358 2622 1424 2638
 rect 1662 2634 1692 2656
 rect 1358 2588 1374 2622
@@ -143,9 +143,9 @@ rect 1090 2440 1120 2466
 rect 1376 2440 1406 2466
 rect 1662 2440 1692 2466
 << polycont >>
-rect 802 2624 836 2658
 rect 1088 2672 1122 2706
 rect 1660 2672 1694 2706
+rect 802 2588 836 2622
 rect 1374 2588 1408 2622
 << locali >>
 rect -40 6570 186 6587
@@ -172,12 +172,12 @@ rect 1072 2672 1088 2706
 rect 1122 2672 1138 2706
 rect 1644 2672 1660 2706
 rect 1694 2672 1710 2706
-rect 786 2624 802 2658
-rect 836 2624 852 2658
 rect 1044 2622 1078 2638
-rect 758 2574 792 2590
+rect 786 2588 802 2622
+rect 836 2588 852 2622
+rect 758 2538 792 2554
 rect 758 2462 792 2478
-rect 846 2574 880 2590
+rect 846 2538 880 2554
 rect 846 2462 880 2478
 rect 1044 2462 1078 2478
 rect 1132 2622 1166 2638
@@ -219,9 +219,9 @@ rect -257 -543 -223 2666
 rect 366 1043 400 3555
 rect 1088 2672 1122 2706
 rect 1660 2672 1694 2706
-rect 802 2624 836 2658
-rect 758 2478 792 2574
-rect 846 2478 880 2574
+rect 802 2588 836 2622
+rect 758 2478 792 2538
+rect 846 2478 880 2538
 rect 1044 2478 1078 2622
 rect 1132 2478 1166 2622
 rect 1374 2588 1408 2622
@@ -297,13 +297,13 @@ rect 2013 3638 2153 3672
 rect 343 3615 2153 3638
 rect 343 3555 423 3615
 rect 33 3438 113 3452
-rect 33 3386 47 3438
-rect 99 3386 113 3438
-rect 33 3372 113 3386
-rect 43 2702 103 3372
+rect 33 3338 47 3438
+rect 99 3338 113 3438
+rect 33 3324 113 3338
 rect -280 2666 -200 2686
 rect -280 -543 -257 2666
 rect -223 -520 -200 2666
+rect 43 2654 103 3324
 rect 6 2346 52 2466
 rect -28 2332 52 2346
 rect -28 2280 -14 2332
@@ -337,26 +337,26 @@ rect 1065 2898 1145 2912
 rect 1065 2846 1079 2898
 rect 1131 2846 1145 2898
 rect 1065 2832 1145 2846
-rect 789 2658 849 2832
+rect 789 2622 849 2832
 rect 1075 2706 1135 2832
 rect 1075 2702 1088 2706
 rect 1076 2672 1088 2702
 rect 1122 2702 1135 2706
 rect 1122 2672 1134 2702
 rect 1076 2666 1134 2672
-rect 789 2654 802 2658
-rect 790 2624 802 2654
-rect 836 2654 849 2658
-rect 836 2624 848 2654
-rect 790 2618 848 2624
+rect 789 2618 802 2622
+rect 790 2588 802 2618
+rect 836 2618 849 2622
 rect 1038 2622 1084 2634
-rect 752 2574 798 2586
-rect 752 2478 758 2574
-rect 792 2478 798 2574
+rect 836 2588 848 2618
+rect 790 2582 848 2588
+rect 752 2538 798 2550
+rect 752 2478 758 2538
+rect 792 2478 798 2538
 rect 752 2166 798 2478
-rect 840 2574 886 2586
-rect 840 2478 846 2574
-rect 880 2478 886 2574
+rect 840 2538 886 2550
+rect 840 2478 846 2538
+rect 880 2478 886 2538
 rect 840 2346 886 2478
 rect 1038 2478 1044 2622
 rect 1078 2478 1084 2622
@@ -538,7 +538,7 @@ rect 764 5132 816 5184
 rect 20 4775 260 4784
 rect 20 4741 260 4775
 rect 20 4732 260 4741
-rect 47 3386 99 3438
+rect 47 3338 99 3438
 rect -14 2280 38 2332
 rect 108 2280 160 2332
 rect 1651 3206 1703 3258
@@ -677,18 +677,18 @@ rect 3856 4698 3976 4718
 rect 33 3438 113 3452
 rect 33 3432 47 3438
 rect 23 3392 47 3432
-rect 33 3386 47 3392
+rect 33 3338 47 3392
 rect 99 3432 113 3438
 rect 2816 3438 2896 3452
 rect 2816 3432 2830 3438
 rect 99 3392 2830 3432
-rect 99 3386 113 3392
-rect 33 3372 113 3386
+rect 99 3338 113 3392
 rect 2816 3386 2830 3392
 rect 2882 3432 2896 3438
 rect 2882 3392 5928 3432
 rect 2882 3386 2896 3392
 rect 2816 3372 2896 3386
+rect 33 3324 113 3338
 rect -100 3258 5928 3272
 rect -100 3206 1651 3258
 rect 1703 3206 2087 3258
@@ -893,33 +893,33 @@ rect 3948 4726 3976 4790
 rect 3856 1246 3976 4726
 rect 3856 1126 4496 1246
 use sky130_fd_pr__cap_mim_m3_1_7CPSX4  XCB
-timestamp 1797439408
+timestamp 0
 transform 1 0 5042 0 1 1186
 box -786 -640 786 640
 use sky130_fd_pr__nfet_01v8_QZED9V  XM7B_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 73 0 1 73
 box -73 -99 73 99
 use sky130_fd_pr__nfet_01v8_PAEEMF  XMNB_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 359 0 1 115
 box -73 -141 73 141
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMP2_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 729 0 1 5618
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_5LNRSB  XMPC_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 258 0 1 5576
 box -294 -140 294 106
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPZ_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 73 0 1 7053
 box -109 -182 109 148
-use sky130_fd_pr__nfet_01v8_PAEEMF  XSD_1
-timestamp 1797439408
-transform 1 0 73 0 1 2581
-box -73 -141 73 141
+use sky130_fd_pr__nfet_01v8_Q5NX5P  XSD_1
+timestamp 0
+transform 1 0 73 0 1 2557
+box -73 -117 73 117
 << labels >>
 flabel metal4 3896 1166 3936 1206 0 FreeSans 160 0 0 0 bt
 flabel metal2 5848 3192 5928 3272 0 FreeSans 320 0 0 0 vdd
@@ -946,6 +946,6 @@ flabel metal2 5848 4958 5928 4998 0 FreeSans 320 0 0 0 bt
 << properties >>
 string hk_island 1.1999999999999997 3.999999999999998 11.28 18.989999999999995 10.565
 string hk_ports vdd 16.159999999999997 vss -2.8000000000000003 g 11.53 d 10.629999999999999 s 15.259999999999996 ad2 36.74 bn 2.0300000000000002 b2n 2.93
-string hk_s1 4.02 12.329999999999998 4.17 12.929999999999998
+string hk_s1 4.02 12.329999999999998 4.17 12.749999999999998
 string hk_xb 29.64
 << end >>

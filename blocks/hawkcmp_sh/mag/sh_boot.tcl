@@ -22,7 +22,30 @@ set yA [expr {[hk_next_y0 [dict get $rB yhi] [llength $botA] 1] + 2.0}]
 set rSD [hk_row 0 $yA [F XSD D] $botA $topA]
 set xI [expr {[dict get $rSD x2] + 3.0}]
 set rA [hk_row $xI $yA [concat [F XS1 S] [F XMNBI I] [F XMNS I] [F XM7A I]] $botA $topA {p bb}]
-if {[lindex [dict get $rSD tracks] end 1] != [lindex [dict get $rA tracks] end 1]} {error "row A: SD and island gate tracks differ"}
+# the bottom tracks (g first) are shared: both rows start at yA. The gate tracks sit above each row's
+# tallest gate pad, so they differ when SD's W differs from the island's widest device: SD's gate
+# stub is then carried on in metal1 to the island's track of its gate net (bn), via1 there.
+foreach n $botA {
+    set ys [lmap r [list $rSD $rA] {lindex [lsearch -inline -index 0 [dict get $r tracks] $n] 1}]
+    if {abs([lindex $ys 0] - [lindex $ys 1]) > 1e-6} {error "row A: SD and island bottom track $n differ ($ys)"}
+}
+lassign [lindex [dict get $rSD fingers] 0] fSD gSD oxSD oySD
+set nSD [lindex $fSD 4]
+set ySD [lindex [lsearch -inline -index 0 [dict get $rSD tracks] $nSD] 1]
+set yIS [lindex [lsearch -inline -index 0 [dict get $rA tracks] $nSD] 1]
+if {abs($ySD - $yIS) > 1e-6} {
+    lassign [dict get $gSD G] a b c d
+    set xm [expr {$oxSD + ($a+$c)/2.0}]
+    set hw [expr {max(($c-$a)/2.0, 0.15)}]
+    hk_rect m1 [expr {$xm-$hw}] [expr {min($ySD,$yIS)-0.2}] [expr {$xm+$hw}] [expr {max($ySD,$yIS)+0.2}]
+    hk_via1 $xm $yIS
+    hk_track_use $nSD $yIS [expr {$xm-$hw}]
+    # the via1 hk_row left on SD's own (undrawn) track: removed when clear of the new one
+    if {abs($ySD - $yIS) >= 0.6} {
+        box [hk_g [expr {$xm-0.2}]]um [hk_g [expr {$ySD-0.2}]]um [hk_g [expr {$xm+0.2}]]um [hk_g [expr {$ySD+0.2}]]um
+        erase via1; erase m2
+    }
+}
 # SD's body: a p-tap strip on its left, down to row B's vss tap (latch-up tap distance)
 foreach t [dict get $rB tracks] { if {[lindex $t 2] eq "tap"} { set yvs [lindex $t 1] } }
 hk_tap_v p -1.2 [expr {$yvs-0.3}] [expr {$yA + 1.2}]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439407
+timestamp 0
 << checkpaint >>
 rect -1367 3501 1273 3541
 rect -1367 2401 8238 3501
@@ -567,107 +567,107 @@ rect 5999 524 6027 588
 rect 6091 524 6119 588
 rect 5999 496 6119 524
 use sky130_fd_pr__nfet_01v8_PAEEMF  XMNA1
-timestamp 1797439407
+timestamp 0
 transform 1 0 6179 0 1 355
 box -73 -141 73 141
 use sky130_fd_pr__nfet_01v8_PAEEMF  XMNA2
-timestamp 1797439407
+timestamp 0
 transform 1 0 5893 0 1 355
 box -73 -141 73 141
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd1
-timestamp 1797439407
+timestamp 0
 transform 1 0 830 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd2
-timestamp 1797439407
+timestamp 0
 transform 1 0 1486 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd3
-timestamp 1797439407
+timestamp 0
 transform 1 0 2142 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd4
-timestamp 1797439407
+timestamp 0
 transform 1 0 2798 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd5
-timestamp 1797439407
+timestamp 0
 transform 1 0 3454 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd6
-timestamp 1797439407
+timestamp 0
 transform 1 0 4110 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd7
-timestamp 1797439407
+timestamp 0
 transform 1 0 4766 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_3DZXRM  XMNd8
-timestamp 1797439407
+timestamp 0
 transform 1 0 5422 0 1 313
 box -258 -99 258 99
 use sky130_fd_pr__nfet_01v8_QZED9V  XMNi1
-timestamp 1797439407
+timestamp 0
 transform 1 0 73 0 1 313
 box -73 -99 73 99
 use sky130_fd_pr__nfet_01v8_QZED9V  XMNi2
-timestamp 1797439407
+timestamp 0
 transform 1 0 359 0 1 313
 box -73 -99 73 99
 use sky130_fd_pr__nfet_01v8_QZED9V  XMNi8
-timestamp 1797439407
+timestamp 0
 transform 1 0 6465 0 1 313
 box -73 -99 73 99
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPA1
-timestamp 1797439407
+timestamp 0
 transform 1 0 6179 0 -1 791
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPA2
-timestamp 1797439407
+timestamp 0
 transform 1 0 5893 0 -1 791
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd1
-timestamp 1797439407
+timestamp 0
 transform 1 0 830 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd2
-timestamp 1797439407
+timestamp 0
 transform 1 0 1486 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd3
-timestamp 1797439407
+timestamp 0
 transform 1 0 2142 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd4
-timestamp 1797439407
+timestamp 0
 transform 1 0 2798 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd5
-timestamp 1797439407
+timestamp 0
 transform 1 0 3454 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd6
-timestamp 1797439407
+timestamp 0
 transform 1 0 4110 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd7
-timestamp 1797439407
+timestamp 0
 transform 1 0 4766 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_B3CT5X  XMPd8
-timestamp 1797439407
+timestamp 0
 transform 1 0 5422 0 -1 791
 box -294 -182 294 148
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPi1
-timestamp 1797439407
+timestamp 0
 transform 1 0 73 0 -1 791
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPi2
-timestamp 1797439407
+timestamp 0
 transform 1 0 359 0 -1 791
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPi8
-timestamp 1797439407
+timestamp 0
 transform 1 0 6465 0 -1 791
 box -109 -182 109 148
 << labels >>

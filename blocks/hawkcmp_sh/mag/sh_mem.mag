@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -941 8059 1659 8079
 rect 4934 8059 7534 8079
@@ -1189,47 +1189,47 @@ rect 1614 -366 6408 -314
 rect 6460 -366 6934 -314
 rect -440 -380 6934 -366
 use sky130_fd_pr__pfet_01v8_YRATQB  XM1_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 674 0 1 436
 box -710 -498 710 464
 use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 819 0 1 2443
 box -855 -498 855 464
 use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_2
-timestamp 1797439408
+timestamp 0
 transform 1 0 2597 0 1 2443
 box -855 -498 855 464
 use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_3
-timestamp 1797439408
+timestamp 0
 transform 1 0 4375 0 1 2443
 box -855 -498 855 464
 use sky130_fd_pr__nfet_01v8_9CZFHV  XS2N_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 73 0 1 6092
 box -73 -157 73 157
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XS2P_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 73 0 1 4230
 box -109 -298 109 264
 use sky130_fd_pr__nfet_01v8_2JZF5X  XS3N_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 359 0 1 6192
 box -73 -257 73 257
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XS3P_1_1
-timestamp 1797439408
+timestamp 0
 transform 1 0 359 0 1 4230
 box -109 -298 109 264
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XS3P_1_2
-timestamp 1797439408
+timestamp 0
 transform 1 0 645 0 1 4230
 box -109 -298 109 264
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XS3P_1_3
-timestamp 1797439408
+timestamp 0
 transform 1 0 931 0 1 4230
 box -109 -298 109 264
 use sky130_fd_pr__pfet_01v8_KCE4QQ  XS3P_1_4
-timestamp 1797439408
+timestamp 0
 transform 1 0 1217 0 1 4230
 box -109 -298 109 264
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439407
+timestamp 0
 << checkpaint >>
 rect -1460 1306 1460 1390
 rect -1506 1302 1506 1306

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439409
+timestamp 0
 << checkpaint >>
 rect -1360 1364 1360 1448
 rect -1406 1360 1406 1364

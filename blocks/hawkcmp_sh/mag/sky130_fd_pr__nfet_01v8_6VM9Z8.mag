@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439409
+timestamp 0
 << checkpaint >>
 rect -1660 1417 1660 1448
 rect -2947 1333 2947 1417

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1293 1324 1293 1408
 rect -1321 1320 1321 1324

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1293 1306 1293 1390
 rect -1321 1302 1321 1306

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1554 -1400 1554 1402
 << nwell >>

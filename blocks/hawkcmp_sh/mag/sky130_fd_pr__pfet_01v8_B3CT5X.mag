@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439407
+timestamp 0
 << checkpaint >>
 rect -1554 -1442 1554 1444
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439409
+timestamp 0
 << checkpaint >>
 rect -1454 1724 1454 1760
 rect -2615 -1758 2615 1724

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439409
+timestamp 0
 << checkpaint >>
 rect -1454 -1458 1454 1460
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439409
+timestamp 0
 << checkpaint >>
 rect -1554 -1558 1554 1560
 << nwell >>

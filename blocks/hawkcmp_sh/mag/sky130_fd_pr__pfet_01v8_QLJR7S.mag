@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1404 1724 1404 1760
 rect -2115 -1758 2115 1724

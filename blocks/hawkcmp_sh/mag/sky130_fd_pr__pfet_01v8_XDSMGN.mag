@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439408
+timestamp 0
 << checkpaint >>
 rect -1369 -1442 1369 1444
 << nwell >>

@@ -16,7 +16,7 @@ C {sh_clkgen.sym} 0 0 0 0 {name=xck}
 C {lab_pin.sym} -80 -60 0 1 {name=l_xck_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -40 0 1 {name=l_xck_vss sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -20 0 1 {name=l_xck_clk sig_type=std_logic lab=clk}
-C {lab_pin.sym} -80 0 0 1 {name=l_xck_a sig_type=std_logic lab=a}
+C {lab_pin.sym} -80 0 0 1 {name=l_xck_ad1 sig_type=std_logic lab=ad1}
 C {lab_pin.sym} -80 20 0 1 {name=l_xck_ad2 sig_type=std_logic lab=ad2}
 C {lab_pin.sym} -80 40 0 1 {name=l_xck_bn sig_type=std_logic lab=bn}
 C {lab_pin.sym} -80 60 0 1 {name=l_xck_b2 sig_type=std_logic lab=b2}
@@ -28,9 +28,10 @@ C {lab_pin.sym} 320 -40 0 1 {name=l_xbt_vss sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -20 0 1 {name=l_xbt_g sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 0 0 1 {name=l_xbt_d sig_type=std_logic lab=d}
 C {lab_pin.sym} 320 20 0 1 {name=l_xbt_s sig_type=std_logic lab=s}
-C {lab_pin.sym} 320 40 0 1 {name=l_xbt_ad2 sig_type=std_logic lab=ad2}
-C {lab_pin.sym} 320 60 0 1 {name=l_xbt_bn sig_type=std_logic lab=bn}
-C {lab_pin.sym} 320 80 0 1 {name=l_xbt_b2n sig_type=std_logic lab=b2n}
+C {lab_pin.sym} 320 40 0 1 {name=l_xbt_ad1 sig_type=std_logic lab=ad1}
+C {lab_pin.sym} 320 60 0 1 {name=l_xbt_ad2 sig_type=std_logic lab=ad2}
+C {lab_pin.sym} 320 80 0 1 {name=l_xbt_bn sig_type=std_logic lab=bn}
+C {lab_pin.sym} 320 100 0 1 {name=l_xbt_b2n sig_type=std_logic lab=b2n}
 C {sh_mem.sym} 800 0 0 0 {name=xmem}
 C {lab_pin.sym} 720 -60 0 1 {name=l_xmem_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -40 0 1 {name=l_xmem_vss sig_type=std_logic lab=vss}

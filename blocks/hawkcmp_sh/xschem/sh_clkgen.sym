@@ -20,9 +20,9 @@ T {vss} -55 -46 0 0 0.2 0.2 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=clk dir=in}
 L 7 -80 -20 -60 -20 {}
 T {clk} -55 -26 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=a dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=ad1 dir=out}
 L 7 -80 0 -60 0 {}
-T {a} -55 -6 0 0 0.2 0.2 {}
+T {ad1} -55 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=ad2 dir=out}
 L 7 -80 20 -60 20 {}
 T {ad2} -55 14 0 0 0.2 0.2 {}

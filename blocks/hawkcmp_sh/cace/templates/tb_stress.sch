@@ -30,10 +30,13 @@ Ir vref ir CACE[CACE\{iin\}*1e-6]
 Vom out nout 0
 Vout nout 0 CACE\{vout\}
 Vclk clk 0 PULSE(0 CACE\{Vvdd\} 10n 0.2n 0.2n 300n 700n)
+* gear integration: trapezoidal steps of 0.1 ns ring on the clock edges and invent overshoot (measured at ff -40 C,
+* 1.98 V: 2.083 V at 0.1 ns and 2.088 V at 0.05 ns, against 2.0615 V at 0.02 ns; gear at 0.1 ns gives 2.0618 V)
+.option method=gear
 .control
-tran 0.1n 2110n
+tran 0.1n 1420n
 * every device's terminal pairs (generated from the DUT netlist by flow/fet_probes.tcl), first from t = 0
-* (power-up: the held node starts discharged, information), then over the steady cycles after the first
+* (power-up: the held node starts discharged, information), then over the second, steady cycle [710, 1410] ns
 let stress_t0 = 0
 CACE\{fet_probes\}
 let s_up = stress_v

@@ -1,0 +1,148 @@
+#!/bin/bash
+# usage: blocks/hawkcmp_sh/tests/faults.sh [clean|short ...]   (make faults: all)
+# Fault-injection suite of this block. For each recipe in tests/cases/hawkcmp_sh/faults/ it copies the
+# tracked sources (working tree, no build/) to build/hawkcmp_sh/faults/<fault>/, plants the fault there
+# (never in the real sources), runs the checks that must catch it with the project's own targets
+# (make -C <copy>/blocks/hawkcmp_sh) and flow/run_benches.tcl, and prints per check CAUGHT/ESCAPED with
+# the failing figure beside its limit. Outcomes go to build/hawkcmp_sh/faults/summary.tsv (the
+# comparator's format: fault, check, outcome, figure, brief).
+# Exit 0 only if every fault is caught by every check that should catch it; 1 if one escapes; 2 if a
+# fault could not be planted or a tool did not run (a suite that cannot plant is not a passing suite).
+#
+# Faults and the checks that must catch them:
+#   clean   (no recipe): the same checks on an unmodified copy: LVS and DRC must pass (else ERROR); the
+#           extracted-netlist rows droop, hold_error, settle_err are run and their status kept as the
+#           reference for the short below. A row that already fails on the clean copy is a finding of
+#           the layout itself (reported, and on the datasheet through make sim-pex), not of this suite:
+#           it counts as catching a fault only as described under short.
+#   short   (short.tcl, layout): the held node g shorted to its neighbour d (a metal2 bridge between
+#           sh_boot's g and d stubs in the top cell). Must fail LVS, and on the extracted netlist of the
+#           faulty layout at least one of the rows droop, hold_error, settle_err must fail (short PVT set,
+#           flow/run_benches.tcl -source pex). A row that fails on the clean copy too counts only when the
+#           fault takes it at least 10x further past its limit (margin); otherwise it is UNATTRIBUTED.
+# With BASELINE=no (flow/test.sh, make signoff) the clean copy is skipped: the reference for the rows is
+# then the tree's own build/hawkcmp_sh/results/pex_short.txt when it holds them.
+set -uo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+ROOT=$(cd "$here/../../.." && pwd); . "$ROOT/flow/env.sh"
+CELL=hawkcmp_sh
+export PDK_ROOT PDK
+FD="$ROOT/tests/cases/$CELL/faults"
+OUT="$ROOT/build/$CELL/faults"
+mkdir -p "$OUT"; SUM="$OUT/summary.tsv"; printf '# fault\tcheck\toutcome\tfigure\tbrief\n' > "$SUM"
+JOBS=${JOBS:-4}
+RC="$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc"
+ROWS="droop hold_error settle_err"
+FAULTS=${*:-$([ "${BASELINE:-yes}" = no ] || echo clean) short}
+escaped=0; broken=0
+summary=()
+t0=$(date +%s)
+
+say() { echo "$*"; }
+record() { printf '%s\t%s\t%s\t%s\t%s\n' "$F" "${1%%:*}" "$2" "${1#*: }" "$3" >> "$SUM"; }
+caught() { say "    CAUGHT   $1"; record "$1" CAUGHT no; }
+escape() { say "    ESCAPED  $1"; escaped=$((escaped+1)); summary+=("$F: ESCAPED $1"); record "$1" ESCAPED no; }
+broke() { say "    ERROR    $1"; broken=$((broken+1)); summary+=("$F: ERROR $1"); }
+
+copy() { # fresh scratch copy of the tracked sources (working tree)
+    R="$OUT/$1"; rm -rf "$R"; mkdir -p "$R"
+    ( cd "$ROOT" && git ls-files -z --cached --others --exclude-standard | tar --null --ignore-failed-read -T - -cf - 2>/dev/null ) | tar -xf - -C "$R"
+    D="$R/blocks/$CELL"; B="$R/build/$CELL"; mkdir -p "$R/build"
+    # the venv and the reduced models are shared with the real tree (read only here)
+    [ -d "$ROOT/build/models" ] && ln -s "$ROOT/build/models" "$R/build/models"
+    [ -f "$D/Makefile" ] || { broke "could not copy sources to $R"; return 1; }
+}
+mk() { make -s -C "$D" "$@" >>"$R/faults.log" 2>&1; }
+bench() { ( cd "$R" && tclsh flow/run_benches.tcl -block "$D" -jobs "$JOBS" "$@" ) >>"$R/faults.log" 2>&1; }
+sheet() { ( cd "$R" && tclsh flow/datasheet.tcl -block "$D" -results "$1" ) > "$2" 2>&1; }
+magic_recipe() { # apply a Magic Tcl recipe to the copy's generated layout
+    local log="$R/recipe.log"
+    ( cd "$D/mag" && HK_NETLIST="$B/netlist/lvs/$CELL.spice" magic -dnull -noconsole -rcfile "$RC" "$1" </dev/null ) >"$log" 2>&1
+    if grep -q "HK_ERROR" "$log" || ! grep -q "^HK_FAULT" "$log"; then tail -5 "$log"; broke "recipe $(basename "$1") did not apply"; return 1; fi
+    grep "^HK_FAULT" "$log" | sed 's/^/    /'
+}
+row() { # datasheet line of a row from a datasheet.tcl output file
+    grep -E "^$1 " "$2" | head -1 | tr -s ' '
+}
+margin() { echo "$1" | sed -n 's/.* margin *\([-0-9.eE+]*\).*/\1/p'; }
+# reference status of the rows on an unmodified layout: this run's clean copy, else the tree's results
+REF=""
+ref_sheet() {
+    [ -n "$REF" ] && return 0
+    if [ -s "$OUT/clean/datasheet_pex.txt" ] && [ "${BASELINE:-yes}" != no ]; then REF="$OUT/clean/datasheet_pex.txt"; return 0; fi
+    local t="$ROOT/build/$CELL/results/pex_short.txt"
+    if [ -s "$t" ]; then
+        ( cd "$ROOT" && tclsh flow/datasheet.tcl -block "blocks/$CELL" -results "$t" ) > "$OUT/reference_pex.txt" 2>&1
+        for r in $ROWS; do grep -qE "^$r " "$OUT/reference_pex.txt" || { REF=""; return 1; }; done
+        REF="$OUT/reference_pex.txt"; return 0
+    fi
+    return 1
+}
+
+for F in $FAULTS; do
+    ts=$(date +%s)
+    if [ "$F" = clean ]; then say "=== baseline: unmodified copy (LVS and DRC must pass; the pex rows are the reference)"
+    else say "=== fault $F: $(sed -n '1s/^# *//p' "$FD/$F".* 2>/dev/null | head -1)"; fi
+    copy "$F" || continue
+    case $F in
+    clean)
+        base_ok() { say "    pass     $1"; }
+        base_bad() { say "    FAIL     $1"; broke "baseline: $1"; }
+        mk netlist netlist-lvs layout || { tail "$R/faults.log"; broke "baseline layout failed"; continue; }
+        mk -o layout -o netlist-lvs lvs && base_ok "$(grep '^LVS' "$B/reports/lvs.txt")" || base_bad "LVS: $(grep '^LVS' "$B/reports/lvs.txt" 2>/dev/null)"
+        mk -o layout drc && base_ok "DRC: $(head -1 "$B/reports/drc_magic.txt"), $(head -1 "$B/reports/drc_klayout.txt" | sed 's/ (.*)//')" || base_bad "DRC: $(head -1 "$B/reports/drc_magic.txt" 2>/dev/null), $(head -1 "$B/reports/drc_klayout.txt" 2>/dev/null)"
+        mk -o layout pex || { tail "$R/faults.log"; broke "baseline pex failed"; continue; }
+        bench -set short -source pex -params "$ROWS" || { broke "baseline pex benches did not run"; continue; }
+        sheet "$B/results/pex_short.txt" "$R/datasheet_pex.txt"
+        for r in $ROWS; do
+            l=$(row $r "$R/datasheet_pex.txt")
+            if [ -z "$l" ]; then broke "baseline: no $r row"
+            elif echo "$l" | grep -q FAIL; then say "    note     bench (pex) fails on the clean copy (a layout finding; not counted for the faults): $l"
+            else base_ok "bench (pex): $l"; fi
+        done
+        ;;
+    short)
+        mk netlist netlist-lvs layout || { tail "$R/faults.log"; broke "layout of the copy failed"; continue; }
+        magic_recipe "$FD/short.tcl" || continue
+        if mk -o layout -o netlist-lvs lvs; then escape "LVS: $(grep '^LVS' "$B/reports/lvs.txt")"
+        elif [ -s "$B/reports/lvs.txt" ] && grep -q "^LVS: FAIL" "$B/reports/lvs.txt"; then
+            caught "LVS: $(grep '^LVS' "$B/reports/lvs.txt"); $(grep -m1 'Final result' "$B/lvs/$CELL.lvs.out" | tr -s ' ')"
+        else tail -5 "$R/faults.log"; broke "LVS did not run"; fi
+        mk -o layout pex || { tail "$R/faults.log"; broke "pex of the faulty copy failed"; continue; }
+        # proof the extracted netlist carries the short: g and d are one node (only one of the names left)
+        nn=$(awk '!/^[*.+]/ {for (i=2;i<=NF;i++) if ($i=="g"||$i=="d") s[$i]=1} END {print length(s)}' "$B/netlist/pex/$CELL.spice")
+        [ "$nn" = 1 ] && say "    extracted netlist: g and d are one node" || say "    extracted netlist: g and d still separate nodes ($nn names)"
+        bench -set short -source pex -params "$ROWS" || { tail "$R/faults.log"; broke "benches on the extracted netlist did not run"; continue; }
+        sheet "$B/results/pex_short.txt" "$R/datasheet.txt"
+        ref_sheet || say "    (no clean reference for the rows: every failing row counts)"
+        n=0
+        for r in $ROWS; do
+            l=$(row $r "$R/datasheet.txt")
+            if [ -z "$l" ]; then broke "bench (pex): row $r not in the datasheet output"; continue; fi
+            if ! echo "$l" | grep -q FAIL; then say "    pass     bench (pex): $l"; continue; fi
+            if [ -n "$REF" ] && row $r "$REF" | grep -q FAIL; then
+                # failing on the clean layout too: counts only if the fault takes it 10x further past the limit
+                cl=$(row $r "$REF" | sed 's/.*worst *//')
+                if awk -v a="$(margin "$l")" -v b="$(margin "$(row $r "$REF")")" 'BEGIN {exit !(a < 0 && b < 0 && -a >= -10*b)}'; then
+                    caught "bench (pex): $l (clean layout: $cl)"; n=$((n+1))
+                else
+                    say "    n/a      bench (pex): $l (fails on the clean layout too: $cl)"
+                    record "bench (pex): $l (fails on the clean layout too: $cl)" UNATTRIBUTED no
+                fi
+                continue
+            fi
+            caught "bench (pex): $l"; n=$((n+1))
+        done
+        [ $n -gt 0 ] || escape "bench (pex): none of $ROWS fails where the clean layout passes"
+        ;;
+    *) broke "unknown fault $F"; continue ;;
+    esac
+    say "    ($(( $(date +%s) - ts )) s; copy and logs in build/$CELL/faults/$F/)"
+done
+say ""
+say "faults: $(echo $FAULTS | wc -w) run, $escaped escaped check(s), $broken error(s); $(( $(date +%s) - t0 )) s"
+for s in "${summary[@]}"; do say "  $s"; done
+[ $broken -gt 0 ] && exit 2
+[ $escaped -gt 0 ] && exit 1
+say "every planted fault was caught by every check that must catch it"
+exit 0

@@ -56,7 +56,7 @@ progress. Shared conventions live once in `flow/lib.tcl`: the PVT sets, the Mont
 - `make cace` (in a block) runs CACE itself on the same datasheet and templates at tt, 1.8 V, 27 C with the kit's
   library, and `flow/cace_compare.tcl` checks every figure against the Tcl runner's. The rows CACE cannot express
   (3 sigma of a looped Monte Carlo, the PVT sweep) are left to the Tcl runner; the datasheet keys it adds (`brief`,
-  `paper`, `only_corner`, `except_corner`, `monte_carlo`, `supply_swept`) are ignored by CACE.
+  `paper`, `only_corner`, `except_corner`, `pvt_set`, `monte_carlo`, `supply_swept`) are ignored by CACE.
 - `flow/datasheet.tcl` holds every figure against its limit and writes the Markdown datasheet and a row summary;
   `flow/not_yet_met.tcl` builds `docs/not_yet_met.md` from the summaries' `brief` comparison and the fault suites.
 - Bad input stops with a clear message: PDK_ROOT unset or wrong, an unknown block or corner, a datasheet row without a

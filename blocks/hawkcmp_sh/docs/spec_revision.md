@@ -1,0 +1,22 @@
+# hawkcmp_sh specification revision (first milestone, made once)
+
+The limits are the datasheet's (`cace/hawkcmp_sh.yaml`). Each figure of issue 9 was confirmed or set here once, from the hand
+analysis (`analysis/hand_analysis.tcl` -> `docs/hand_analysis.md`). From here on a limit changes only for a written
+engineering reason added below, never to make a run pass; tightening for a measured reason is always allowed.
+
+No figure of the issue was loosened. Where the issue names a quantity without a limit, the limit chosen is written here.
+
+| Row | Issue | Limit in force | Decision and reason |
+|---|---|---|---|
+| Settling error, 200 ns sample, 0 -> 20 uA step | within 100 nA (0.5 %) | -100 .. 100 nA | Confirmed. Hand: tau = CH/gm1 = 18-30 ns over the short set, so 0.5 % needs tau ln 200 = 110-180 ns including the slew of g: the 200 ns row holds with a small margin only at ss 1.62 V 125 C. The shortest sampling time is an information row beside it, as the issue asks. |
+| Sample-to-hold error at 1, 10, 20 uA, every PVT point | <= 50 nA | -50 .. 50 nA | Confirmed. Hand: without the dummy, half of S1's channel charge plus its overlap under the bootstrapped gate swing gives 15-25 nA; the dummy takes most of it out. 50 nA also covers the regulation loop's remaining settling at 100 ns into hold. |
+| Same error without the dummy | information | none | Information, as the issue asks (what the dummy is worth). |
+| Droop over 1 us at 20 uA, every PVT point | <= 50 nA (ff 1.98 V 125 C) | -50 .. 50 nA at every PVT point | Confirmed and applied at every point, not only ff 1.98 V 125 C. Hand: junction leakage (two drains on g, about 7 pA each at 125 C) gives under 1 nA over 1 us on 4 pF. |
+| Error and droop with out at 0.3 V and 1.35 V | within the error and droop rows | -50 .. 50 nA each | The top of the range is the comparator's highest input-pin voltage, measured on comparator v2 (1.35 V, its `pin_voltage` row, at every supply). Hand: out can rise to x - Vdsat(MC) = 1.39 V at 1.62 V, ss: 40 mV of headroom. |
+| Held-current error with mismatch, 3 sigma, 40 draws at tt, ss, ff (10 uA) | report 3 sigma | <= 50 nA | Set here: the same 50 nA as the sample-to-hold error, because the co-simulated comparator sees mismatch and systematic error alike. 40 draws leave about +-11 % on a 3-sigma figure. |
+| Held-current noise, rms | report beside a hand estimate | none | Information. Hand: kT/CH x gm1 = 4-6 nA; the simulator's figure includes every device's noise (see the design note). |
+| Switch on-resistance and its spread over supply, bootstrapped and plain | information | none | Information. |
+| Supply current, clocked at 1 MS/s, 20 uA | <= 60 uA | <= 60 uA | Confirmed. Hand: 20 uA held + M1's standing bias (the regulation amplifier draws 1-4 uA from x) + its bias branches: 29-47 uA static over the short set. |
+| Device stress, every device, every PVT point, steady cycles | <= 1.98 V + 5 % | <= 2.079 V | Confirmed (the issue's). Measured from the first full cycle on; the same figure from power-up is an information row. |
+| Area | - | <= 12000 um^2 | Set here: the 4 pF hold capacitor (45 x 45 um MiM) is about a fifth of it; the rest is the comparator's size class. |
+| Co-simulation with the comparator: wrong decisions | every decision correct | 0 | Set here: the issue's pass mark. Smallest difference decided and decision time are information rows. |
