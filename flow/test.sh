@@ -49,11 +49,13 @@ for b in $blocks; do
       tclsh flow/compare_results.tcl $BD/results/schematic_short.txt $BD/results/schematic_short_kit.txt 1e-3"
   ST=$($M -s print-state)
   t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results $BD/results/schematic_short.txt
-  # the checker against its cases: each case's first line says the exit code and message it expects
+  # the checker against its cases: each case's first line says the exit code and message it expects, an
+  # optional second line '# args: ...' the checker's extra options (e.g. -state development)
   for c in tests/cases/$b/checker/*.txt; do
     [ -f "$c" ] || continue
     read -r code pat < <(sed -n '1s/^# expect: exit \([0-9]*\) "\(.*\)".*/\1 \2/p' "$c")
-    tfail ${b}.checker_$(basename "$c" .txt) "$code" "$pat" tclsh flow/datasheet.tcl -block blocks/$b -results "$c"
+    args=$(sed -n '2s/^# args: //p' "$c")
+    tfail ${b}.checker_$(basename "$c" .txt) "$code" "$pat" tclsh flow/datasheet.tcl -block blocks/$b $args -results "$c"
   done
   [ -f tests/cases/$b/datasheet_no_limit.yaml ] && tfail ${b}.datasheet_no_limit 2 "has no minimum or maximum limit" \
       tclsh flow/datasheet.tcl -datasheet tests/cases/$b/datasheet_no_limit.yaml -results $BD/results/schematic_short.txt

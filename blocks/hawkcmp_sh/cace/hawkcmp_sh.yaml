@@ -99,13 +99,16 @@ parameters:
         enumerate: [20]
 
   t_sample_min:
-    description: Shortest sample width (of 40, 60, 80, 100, 140, 200 ns) whose held current is within 100 nA of the settled input after the 0 -> 20 uA step
+    description: Shortest sample width (40 to 200 ns in 20 ns steps) whose held current is within 100 nA of the settled input after the 0 -> 20 uA step; the issue's quick study measured 60-80 ns at the worst corner (goal)
     display: Shortest sampling time
     unit: ns
+    brief: 200
+    goal: 80
     spec:
       t_sample_min:
         maximum:
-          value: any
+          value: 200
+          fail: true
     tool:
       ngspice:
         template: tb_settle.sch

@@ -3,577 +3,601 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 16642 17919 19282 17939
-rect 6990 17759 19282 17919
-rect 6990 15119 19582 17759
-rect 6990 10160 19552 15119
-rect 5004 10051 19552 10160
-rect 5004 8648 27304 10051
-rect -1560 3221 27304 8648
-rect -1560 -1620 28140 3221
-rect -1560 -1880 17482 -1620
-rect 18442 -1640 28140 -1620
+rect 16842 17739 19482 17759
+rect 7190 17579 19482 17739
+rect 7190 14939 19782 17579
+rect 7190 13120 19752 14939
+rect 7190 9980 27804 13120
+rect 5204 9008 27804 9980
+rect -1560 6290 27804 9008
+rect -1560 -914 28016 6290
+rect -1560 -2060 17682 -914
+rect 18942 -1100 28016 -914
 << psubdiff >>
-rect 6264 8860 15784 8900
-rect 6264 8857 6307 8860
-rect 6341 8857 15707 8860
-rect 15741 8857 15784 8860
-rect 6264 8823 6304 8857
-rect 15744 8823 15784 8857
-rect 6264 -543 6307 8823
-rect 6341 8780 15707 8823
-rect 6341 -500 6384 8780
-rect 15664 -500 15707 8780
-rect 6341 -543 15707 -500
-rect 15741 -543 15784 8823
-rect 6264 -577 6304 -543
-rect 15744 -577 15784 -543
-rect 6264 -580 6307 -577
-rect 6341 -580 15707 -577
-rect 15741 -580 15784 -577
-rect 6264 -620 15784 -580
+rect 6464 8680 15984 8720
+rect 6464 8677 6507 8680
+rect 6541 8677 15907 8680
+rect 15941 8677 15984 8680
+rect 6464 8643 6504 8677
+rect 15944 8643 15984 8677
+rect 6464 -723 6507 8643
+rect 6541 8600 15907 8643
+rect 6541 -680 6584 8600
+rect 15864 -680 15907 8600
+rect 6541 -723 15907 -680
+rect 15941 -723 15984 8643
+rect 6464 -757 6504 -723
+rect 15944 -757 15984 -723
+rect 6464 -760 6507 -757
+rect 6541 -760 15907 -757
+rect 15941 -760 15984 -757
+rect 6464 -800 15984 -760
 << psubdiffcont >>
-rect 6307 8857 6341 8860
-rect 15707 8857 15741 8860
-rect 6304 8823 15744 8857
-rect 6307 -543 6341 8823
-rect 15707 -543 15741 8823
-rect 6304 -577 15744 -543
-rect 6307 -580 6341 -577
-rect 15707 -580 15741 -577
+rect 6507 8677 6541 8680
+rect 15907 8677 15941 8680
+rect 6504 8643 15944 8677
+rect 6507 -723 6541 8643
+rect 15907 -723 15941 8643
+rect 6504 -757 15944 -723
+rect 6507 -760 6541 -757
+rect 15907 -760 15941 -757
 << locali >>
-rect 6290 8874 6358 8880
-rect 15690 8874 15758 8880
-rect 6284 8860 15764 8874
-rect 6284 8857 6307 8860
-rect 6341 8857 15707 8860
-rect 15741 8857 15764 8860
-rect 6284 8823 6304 8857
-rect 15744 8823 15764 8857
-rect 6284 8806 6307 8823
-rect 6290 -526 6307 8806
-rect 6284 -543 6307 -526
-rect 6341 8806 15707 8823
-rect 6341 -526 6358 8806
-rect 15690 -526 15707 8806
-rect 6341 -543 15707 -526
-rect 15741 8806 15764 8823
-rect 15741 -526 15758 8806
-rect 15741 -543 15764 -526
-rect 6284 -577 6304 -543
-rect 15744 -577 15764 -543
-rect 6284 -580 6307 -577
-rect 6341 -580 15707 -577
-rect 15741 -580 15764 -577
-rect 6284 -594 15764 -580
-rect 6290 -600 6358 -594
-rect 15690 -600 15758 -594
+rect 6490 8694 6558 8700
+rect 15890 8694 15958 8700
+rect 6484 8680 15964 8694
+rect 6484 8677 6507 8680
+rect 6541 8677 15907 8680
+rect 15941 8677 15964 8680
+rect 6484 8643 6504 8677
+rect 15944 8643 15964 8677
+rect 6484 8626 6507 8643
+rect 6490 -706 6507 8626
+rect 6484 -723 6507 -706
+rect 6541 8626 15907 8643
+rect 6541 -706 6558 8626
+rect 15890 -706 15907 8626
+rect 6541 -723 15907 -706
+rect 15941 8626 15964 8643
+rect 15941 -706 15958 8626
+rect 15941 -723 15964 -706
+rect 6484 -757 6504 -723
+rect 15944 -757 15964 -723
+rect 6484 -760 6507 -757
+rect 6541 -760 15907 -757
+rect 15941 -760 15964 -757
+rect 6484 -774 15964 -760
+rect 6490 -780 6558 -774
+rect 15890 -780 15958 -774
 << viali >>
-rect 6307 8857 6341 8860
-rect 15707 8857 15741 8860
-rect 6304 8823 15744 8857
-rect 6307 -543 6341 8823
-rect 15707 -543 15741 8823
-rect 6304 -577 15744 -543
-rect 6307 -580 6341 -577
-rect 15707 -580 15741 -577
+rect 6507 8677 6541 8680
+rect 15907 8677 15941 8680
+rect 6504 8643 15944 8677
+rect 6507 -723 6541 8643
+rect 15907 -723 15941 8643
+rect 6504 -757 15944 -723
+rect 6507 -760 6541 -757
+rect 15907 -760 15941 -757
 << metal1 >>
-rect 6284 8860 15764 8880
-rect 6284 8857 6307 8860
-rect 6341 8857 15707 8860
-rect 15741 8857 15764 8860
-rect 6284 8823 6304 8857
-rect 15744 8823 15764 8857
-rect 6284 -543 6307 8823
-rect 6341 8800 15707 8823
-rect 6341 -520 6364 8800
-rect 15684 -520 15707 8800
-rect 6341 -534 15707 -520
-rect 6341 -543 6418 -534
-rect 6470 -543 7418 -534
-rect 7470 -543 8418 -534
-rect 8470 -543 9418 -534
-rect 9470 -543 10418 -534
-rect 10470 -543 11418 -534
-rect 11470 -543 12418 -534
-rect 12470 -543 13418 -534
-rect 13470 -543 14418 -534
-rect 14470 -543 15418 -534
-rect 15470 -543 15618 -534
-rect 15670 -543 15707 -534
-rect 15741 -543 15764 8823
-rect 6284 -577 6304 -543
-rect 15744 -577 15764 -543
-rect 6284 -580 6307 -577
-rect 6341 -580 6418 -577
-rect 6284 -586 6418 -580
-rect 6470 -586 7418 -577
-rect 7470 -586 8418 -577
-rect 8470 -586 9418 -577
-rect 9470 -586 10418 -577
-rect 10470 -586 11418 -577
-rect 11470 -586 12418 -577
-rect 12470 -586 13418 -577
-rect 13470 -586 14418 -577
-rect 14470 -586 15418 -577
-rect 15470 -586 15618 -577
-rect 15670 -580 15707 -577
-rect 15741 -580 15764 -577
-rect 15670 -586 15764 -580
-rect 6284 -600 15764 -586
+rect 6484 8680 15964 8700
+rect 6484 8677 6507 8680
+rect 6541 8677 15907 8680
+rect 15941 8677 15964 8680
+rect 6484 8643 6504 8677
+rect 15944 8643 15964 8677
+rect 6484 -723 6507 8643
+rect 6541 8620 15907 8643
+rect 6541 -700 6564 8620
+rect 15884 -700 15907 8620
+rect 6541 -714 15907 -700
+rect 6541 -723 6618 -714
+rect 6670 -723 7618 -714
+rect 7670 -723 8618 -714
+rect 8670 -723 9618 -714
+rect 9670 -723 10618 -714
+rect 10670 -723 11618 -714
+rect 11670 -723 12618 -714
+rect 12670 -723 13618 -714
+rect 13670 -723 14618 -714
+rect 14670 -723 15618 -714
+rect 15670 -723 15818 -714
+rect 15870 -723 15907 -714
+rect 15941 -723 15964 8643
+rect 6484 -757 6504 -723
+rect 15944 -757 15964 -723
+rect 6484 -760 6507 -757
+rect 6541 -760 6618 -757
+rect 6484 -766 6618 -760
+rect 6670 -766 7618 -757
+rect 7670 -766 8618 -757
+rect 8670 -766 9618 -757
+rect 9670 -766 10618 -757
+rect 10670 -766 11618 -757
+rect 11670 -766 12618 -757
+rect 12670 -766 13618 -757
+rect 13670 -766 14618 -757
+rect 14670 -766 15618 -757
+rect 15670 -766 15818 -757
+rect 15870 -760 15907 -757
+rect 15941 -760 15964 -757
+rect 15870 -766 15964 -760
+rect 6484 -780 15964 -766
 << via1 >>
-rect 6418 -543 6470 -534
-rect 7418 -543 7470 -534
-rect 8418 -543 8470 -534
-rect 9418 -543 9470 -534
-rect 10418 -543 10470 -534
-rect 11418 -543 11470 -534
-rect 12418 -543 12470 -534
-rect 13418 -543 13470 -534
-rect 14418 -543 14470 -534
-rect 15418 -543 15470 -534
-rect 15618 -543 15670 -534
-rect 6418 -577 6470 -543
-rect 7418 -577 7470 -543
-rect 8418 -577 8470 -543
-rect 9418 -577 9470 -543
-rect 10418 -577 10470 -543
-rect 11418 -577 11470 -543
-rect 12418 -577 12470 -543
-rect 13418 -577 13470 -543
-rect 14418 -577 14470 -543
-rect 15418 -577 15470 -543
-rect 15618 -577 15670 -543
-rect 6418 -586 6470 -577
-rect 7418 -586 7470 -577
-rect 8418 -586 8470 -577
-rect 9418 -586 9470 -577
-rect 10418 -586 10470 -577
-rect 11418 -586 11470 -577
-rect 12418 -586 12470 -577
-rect 13418 -586 13470 -577
-rect 14418 -586 14470 -577
-rect 15418 -586 15470 -577
-rect 15618 -586 15670 -577
+rect 6618 -723 6670 -714
+rect 7618 -723 7670 -714
+rect 8618 -723 8670 -714
+rect 9618 -723 9670 -714
+rect 10618 -723 10670 -714
+rect 11618 -723 11670 -714
+rect 12618 -723 12670 -714
+rect 13618 -723 13670 -714
+rect 14618 -723 14670 -714
+rect 15618 -723 15670 -714
+rect 15818 -723 15870 -714
+rect 6618 -757 6670 -723
+rect 7618 -757 7670 -723
+rect 8618 -757 8670 -723
+rect 9618 -757 9670 -723
+rect 10618 -757 10670 -723
+rect 11618 -757 11670 -723
+rect 12618 -757 12670 -723
+rect 13618 -757 13670 -723
+rect 14618 -757 14670 -723
+rect 15618 -757 15670 -723
+rect 15818 -757 15870 -723
+rect 6618 -766 6670 -757
+rect 7618 -766 7670 -757
+rect 8618 -766 8670 -757
+rect 9618 -766 9670 -757
+rect 10618 -766 10670 -757
+rect 11618 -766 11670 -757
+rect 12618 -766 12670 -757
+rect 13618 -766 13670 -757
+rect 14618 -766 14670 -757
+rect 15618 -766 15670 -757
+rect 15818 -766 15870 -757
 << metal2 >>
-rect 17902 16651 18022 16679
-rect 17902 16639 17930 16651
-rect 15544 16599 17930 16639
-rect 17902 16587 17930 16599
-rect 17994 16587 18022 16651
-rect 17902 16559 18022 16587
-rect 18202 16471 18322 16499
-rect 18202 16459 18230 16471
-rect 15544 16419 18230 16459
-rect 18202 16407 18230 16419
-rect 18294 16407 18322 16471
-rect 18202 16379 18322 16407
-rect 16402 15673 16522 15701
-rect 16402 15661 16430 15673
-rect 15544 15621 16430 15661
-rect 16402 15609 16430 15621
-rect 16494 15609 16522 15673
-rect 16402 15581 16522 15609
-rect 17302 15493 17422 15521
-rect 17302 15481 17330 15493
-rect 15544 15441 17330 15481
-rect 17302 15429 17330 15441
-rect 17394 15429 17422 15493
-rect 17302 15401 17422 15429
-rect 17602 15313 17722 15341
-rect 17602 15301 17630 15313
-rect 15544 15261 17630 15301
-rect 17602 15249 17630 15261
-rect 17694 15249 17722 15313
-rect 17602 15221 17722 15249
-rect 16102 15101 16222 15121
-rect 15544 15093 16222 15101
-rect 15544 15029 16130 15093
-rect 16194 15029 16222 15093
-rect 15544 15021 16222 15029
-rect 16102 15001 16222 15021
-rect 15802 13134 15922 13154
-rect 15544 13126 15922 13134
-rect 15544 13062 15830 13126
-rect 15894 13062 15922 13126
-rect 15544 13054 15922 13062
-rect 15802 13034 15922 13054
-rect 17002 12926 17122 12954
-rect 17002 12914 17030 12926
-rect 15544 12874 17030 12914
-rect 17002 12862 17030 12874
-rect 17094 12862 17122 12926
-rect 17002 12834 17122 12862
-rect 16702 11719 16822 11747
-rect 16702 11707 16730 11719
-rect 15544 11667 16730 11707
-rect 16702 11655 16730 11667
-rect 16794 11655 16822 11719
-rect 16702 11627 16822 11655
-rect 10098 10919 10218 10947
-rect 10098 10855 10126 10919
-rect 10190 10855 10218 10919
-rect 10098 10827 10218 10855
-rect 19102 7380 19222 7408
-rect 19102 7368 19130 7380
-rect 5848 7328 19130 7368
-rect 19102 7316 19130 7328
-rect 19194 7316 19222 7380
-rect 19102 7288 19222 7316
-rect 16702 5809 16822 5837
-rect 16702 5745 16730 5809
-rect 16794 5797 16822 5809
-rect 16794 5757 19782 5797
-rect 16794 5745 16822 5757
-rect 16702 5717 16822 5745
-rect 15802 5417 15922 5437
-rect 15802 5409 19782 5417
-rect 15802 5345 15830 5409
-rect 15894 5345 19782 5409
-rect 15802 5337 19782 5345
-rect 15802 5317 15922 5337
-rect 17002 3871 17122 3899
-rect 17002 3807 17030 3871
-rect 17094 3859 17122 3871
-rect 17094 3819 19782 3859
-rect 17094 3807 17122 3819
-rect 17002 3779 17122 3807
-rect 15584 3272 15704 3292
-rect 15802 3272 15922 3292
-rect 5848 3264 15922 3272
-rect 5848 3200 15612 3264
-rect 15676 3200 15830 3264
-rect 15894 3200 15922 3264
-rect 5848 3192 15922 3200
-rect 15584 3172 15704 3192
-rect 15802 3172 15922 3192
-rect 18802 3084 18922 3112
-rect 18802 3072 18830 3084
-rect 5848 3032 18830 3072
-rect 18802 3020 18830 3032
-rect 18894 3020 18922 3084
-rect 18802 2992 18922 3020
-rect 16102 2461 16222 2481
-rect 16102 2453 19782 2461
-rect 16102 2389 16130 2453
-rect 16194 2389 19782 2453
-rect 16102 2381 19782 2389
-rect 6116 2338 6236 2366
-rect 16102 2361 16222 2381
-rect 6116 2326 6144 2338
-rect 5848 2286 6144 2326
-rect 6116 2274 6144 2286
-rect 6208 2274 6236 2338
-rect 6116 2246 6236 2274
-rect 16402 2158 16522 2186
-rect 16402 2146 16430 2158
-rect 5848 2106 16430 2146
-rect 16402 2094 16430 2106
-rect 16494 2094 16522 2158
-rect 16402 2066 16522 2094
-rect 19402 1933 19522 1961
-rect 19402 1869 19430 1933
-rect 19494 1921 19522 1933
-rect 19494 1881 19782 1921
-rect 19494 1869 19522 1881
-rect 19402 1841 19522 1869
-rect 19102 1613 19222 1641
-rect 19102 1549 19130 1613
-rect 19194 1601 19222 1613
-rect 19194 1561 19782 1601
-rect 19194 1549 19222 1561
-rect 19102 1521 19222 1549
-rect 18502 1453 18622 1481
-rect 18502 1389 18530 1453
-rect 18594 1441 18622 1453
-rect 18594 1401 19782 1441
-rect 18594 1389 18622 1401
-rect 18502 1361 18622 1389
-rect 18202 1293 18322 1321
-rect 18202 1229 18230 1293
-rect 18294 1281 18322 1293
-rect 18294 1241 19782 1281
-rect 18294 1229 18322 1241
-rect 18202 1201 18322 1229
-rect 17902 1133 18022 1161
-rect 17902 1069 17930 1133
-rect 17994 1121 18022 1133
-rect 17994 1081 19782 1121
-rect 17994 1069 18022 1081
-rect 17902 1041 18022 1069
-rect 18802 973 18922 1001
-rect 18802 909 18830 973
-rect 18894 961 18922 973
-rect 18894 921 19782 961
-rect 18894 909 18922 921
-rect 18802 881 18922 909
-rect 15802 761 15922 781
-rect 15802 753 19782 761
-rect 15802 689 15830 753
-rect 15894 689 19782 753
-rect 15802 681 19782 689
-rect 15802 661 15922 681
-rect 17902 618 18022 646
-rect 17902 606 17930 618
-rect 5848 566 17930 606
-rect 17902 554 17930 566
-rect 17994 554 18022 618
-rect 17902 526 18022 554
-rect 18502 438 18622 466
-rect 18502 426 18530 438
-rect 5848 386 18530 426
-rect 18502 374 18530 386
-rect 18594 374 18622 438
-rect 18502 346 18622 374
-rect 16102 -280 16222 -260
-rect 16102 -288 19782 -280
-rect 16102 -352 16130 -288
-rect 16194 -352 19782 -288
-rect 16102 -360 19782 -352
-rect 16102 -380 16222 -360
-rect 16102 -520 16222 -500
-rect 5848 -528 16222 -520
-rect 5848 -534 16130 -528
-rect 5848 -586 6418 -534
-rect 6470 -586 7418 -534
-rect 7470 -586 8418 -534
-rect 8470 -586 9418 -534
-rect 9470 -586 10418 -534
-rect 10470 -586 11418 -534
-rect 11470 -586 12418 -534
-rect 12470 -586 13418 -534
-rect 13470 -586 14418 -534
-rect 14470 -586 15418 -534
-rect 15470 -586 15618 -534
-rect 15670 -586 16130 -534
-rect 5848 -592 16130 -586
-rect 16194 -592 16222 -528
-rect 5848 -600 16222 -592
-rect 16102 -620 16222 -600
+rect 18102 16471 18222 16499
+rect 18102 16459 18130 16471
+rect 15744 16419 18130 16459
+rect 18102 16407 18130 16419
+rect 18194 16407 18222 16471
+rect 18102 16379 18222 16407
+rect 18402 16291 18522 16319
+rect 18402 16279 18430 16291
+rect 15744 16239 18430 16279
+rect 18402 16227 18430 16239
+rect 18494 16227 18522 16291
+rect 18402 16199 18522 16227
+rect 16602 15493 16722 15521
+rect 16602 15481 16630 15493
+rect 15744 15441 16630 15481
+rect 16602 15429 16630 15441
+rect 16694 15429 16722 15493
+rect 16602 15401 16722 15429
+rect 17502 15313 17622 15341
+rect 17502 15301 17530 15313
+rect 15744 15261 17530 15301
+rect 17502 15249 17530 15261
+rect 17594 15249 17622 15313
+rect 17502 15221 17622 15249
+rect 17802 15133 17922 15161
+rect 17802 15121 17830 15133
+rect 15744 15081 17830 15121
+rect 17802 15069 17830 15081
+rect 17894 15069 17922 15133
+rect 17802 15041 17922 15069
+rect 16302 14921 16422 14941
+rect 15744 14913 16422 14921
+rect 15744 14849 16330 14913
+rect 16394 14849 16422 14913
+rect 15744 14841 16422 14849
+rect 16302 14821 16422 14841
+rect 16002 12954 16122 12974
+rect 15744 12946 16122 12954
+rect 15744 12882 16030 12946
+rect 16094 12882 16122 12946
+rect 15744 12874 16122 12882
+rect 16002 12854 16122 12874
+rect 17202 12746 17322 12774
+rect 17202 12734 17230 12746
+rect 15744 12694 17230 12734
+rect 17202 12682 17230 12694
+rect 17294 12682 17322 12746
+rect 17202 12654 17322 12682
+rect 16902 11539 17022 11567
+rect 16902 11527 16930 11539
+rect 15744 11487 16930 11527
+rect 16902 11475 16930 11487
+rect 16994 11475 17022 11539
+rect 16902 11447 17022 11475
+rect 10298 10739 10418 10767
+rect 10298 10675 10326 10739
+rect 10390 10675 10418 10739
+rect 10298 10647 10418 10675
+rect 16902 8878 17022 8906
+rect 16902 8814 16930 8878
+rect 16994 8866 17022 8878
+rect 16994 8826 20282 8866
+rect 16994 8814 17022 8826
+rect 16902 8786 17022 8814
+rect 16002 8486 16122 8506
+rect 16002 8478 20282 8486
+rect 16002 8414 16030 8478
+rect 16094 8414 20282 8478
+rect 16002 8406 20282 8414
+rect 16002 8386 16122 8406
+rect 17202 6940 17322 6968
+rect 17202 6876 17230 6940
+rect 17294 6928 17322 6940
+rect 17294 6888 20282 6928
+rect 17294 6876 17322 6888
+rect 17202 6848 17322 6876
+rect 16302 5530 16422 5550
+rect 16302 5522 20282 5530
+rect 16302 5458 16330 5522
+rect 16394 5458 20282 5522
+rect 16302 5450 20282 5458
+rect 16302 5430 16422 5450
+rect 19902 5002 20022 5030
+rect 19902 4938 19930 5002
+rect 19994 4990 20022 5002
+rect 19994 4950 20282 4990
+rect 19994 4938 20022 4950
+rect 19902 4910 20022 4938
+rect 19302 4682 19422 4710
+rect 19302 4618 19330 4682
+rect 19394 4670 19422 4682
+rect 19394 4630 20282 4670
+rect 19394 4618 19422 4630
+rect 19302 4590 19422 4618
+rect 19602 4522 19722 4550
+rect 19602 4458 19630 4522
+rect 19694 4510 19722 4522
+rect 19694 4470 20282 4510
+rect 19694 4458 19722 4470
+rect 19602 4430 19722 4458
+rect 18702 4362 18822 4390
+rect 18702 4298 18730 4362
+rect 18794 4350 18822 4362
+rect 18794 4310 20282 4350
+rect 18794 4298 18822 4310
+rect 18702 4270 18822 4298
+rect 18402 4202 18522 4230
+rect 18402 4138 18430 4202
+rect 18494 4190 18522 4202
+rect 18494 4150 20282 4190
+rect 18494 4138 18522 4150
+rect 18402 4110 18522 4138
+rect 18102 4042 18222 4070
+rect 18102 3978 18130 4042
+rect 18194 4030 18222 4042
+rect 18194 3990 20282 4030
+rect 18194 3978 18222 3990
+rect 18102 3950 18222 3978
+rect 19002 3722 19122 3750
+rect 19002 3658 19030 3722
+rect 19094 3710 19122 3722
+rect 19094 3670 20282 3710
+rect 19094 3658 19122 3670
+rect 15784 3632 15904 3652
+rect 16002 3632 16122 3652
+rect 6048 3624 16122 3632
+rect 19002 3630 19122 3658
+rect 6048 3560 15812 3624
+rect 15876 3560 16030 3624
+rect 16094 3560 16122 3624
+rect 6048 3552 16122 3560
+rect 15784 3532 15904 3552
+rect 16002 3532 16122 3552
+rect 19602 3444 19722 3472
+rect 19602 3432 19630 3444
+rect 6048 3392 19630 3432
+rect 19602 3380 19630 3392
+rect 19694 3380 19722 3444
+rect 19602 3352 19722 3380
+rect 19002 3264 19122 3292
+rect 19002 3252 19030 3264
+rect 6048 3212 19030 3252
+rect 19002 3200 19030 3212
+rect 19094 3200 19122 3264
+rect 19002 3172 19122 3200
+rect 16002 3101 16122 3121
+rect 16002 3093 20282 3101
+rect 16002 3029 16030 3093
+rect 16094 3029 20282 3093
+rect 16002 3021 20282 3029
+rect 16002 3001 16122 3021
+rect 6316 2518 6436 2546
+rect 6316 2506 6344 2518
+rect 6048 2466 6344 2506
+rect 6316 2454 6344 2466
+rect 6408 2454 6436 2518
+rect 6316 2426 6436 2454
+rect 16602 2338 16722 2366
+rect 16602 2326 16630 2338
+rect 6048 2286 16630 2326
+rect 16602 2274 16630 2286
+rect 16694 2274 16722 2338
+rect 16602 2246 16722 2274
+rect 16302 952 16422 972
+rect 16302 944 20282 952
+rect 16302 880 16330 944
+rect 16394 880 20282 944
+rect 16302 872 20282 880
+rect 16302 852 16422 872
+rect 18102 798 18222 826
+rect 18102 786 18130 798
+rect 6048 746 18130 786
+rect 18102 734 18130 746
+rect 18194 734 18222 798
+rect 18102 706 18222 734
+rect 19302 618 19422 646
+rect 19302 606 19330 618
+rect 6048 566 19330 606
+rect 19302 554 19330 566
+rect 19394 554 19422 618
+rect 19302 526 19422 554
+rect 18702 438 18822 466
+rect 18702 426 18730 438
+rect 6048 386 18730 426
+rect 18702 374 18730 386
+rect 18794 374 18822 438
+rect 18702 346 18822 374
+rect 16302 -700 16422 -680
+rect 6048 -708 16422 -700
+rect 6048 -714 16330 -708
+rect 6048 -766 6618 -714
+rect 6670 -766 7618 -714
+rect 7670 -766 8618 -714
+rect 8670 -766 9618 -714
+rect 9670 -766 10618 -714
+rect 10670 -766 11618 -714
+rect 11670 -766 12618 -714
+rect 12670 -766 13618 -714
+rect 13670 -766 14618 -714
+rect 14670 -766 15618 -714
+rect 15670 -766 15818 -714
+rect 15870 -766 16330 -714
+rect 6048 -772 16330 -766
+rect 16394 -772 16422 -708
+rect 6048 -780 16422 -772
+rect 16302 -800 16422 -780
 << via2 >>
-rect 17930 16587 17994 16651
-rect 18230 16407 18294 16471
-rect 16430 15609 16494 15673
-rect 17330 15429 17394 15493
-rect 17630 15249 17694 15313
-rect 16130 15029 16194 15093
-rect 15830 13062 15894 13126
-rect 17030 12862 17094 12926
-rect 16730 11655 16794 11719
-rect 10126 10855 10190 10919
-rect 19130 7316 19194 7380
-rect 16730 5745 16794 5809
-rect 15830 5345 15894 5409
-rect 17030 3807 17094 3871
-rect 15612 3200 15676 3264
-rect 15830 3200 15894 3264
-rect 18830 3020 18894 3084
-rect 16130 2389 16194 2453
-rect 6144 2274 6208 2338
-rect 16430 2094 16494 2158
-rect 19430 1869 19494 1933
-rect 19130 1549 19194 1613
-rect 18530 1389 18594 1453
-rect 18230 1229 18294 1293
-rect 17930 1069 17994 1133
-rect 18830 909 18894 973
-rect 15830 689 15894 753
-rect 17930 554 17994 618
-rect 18530 374 18594 438
-rect 16130 -352 16194 -288
-rect 16130 -592 16194 -528
+rect 18130 16407 18194 16471
+rect 18430 16227 18494 16291
+rect 16630 15429 16694 15493
+rect 17530 15249 17594 15313
+rect 17830 15069 17894 15133
+rect 16330 14849 16394 14913
+rect 16030 12882 16094 12946
+rect 17230 12682 17294 12746
+rect 16930 11475 16994 11539
+rect 10326 10675 10390 10739
+rect 16930 8814 16994 8878
+rect 16030 8414 16094 8478
+rect 17230 6876 17294 6940
+rect 16330 5458 16394 5522
+rect 19930 4938 19994 5002
+rect 19330 4618 19394 4682
+rect 19630 4458 19694 4522
+rect 18730 4298 18794 4362
+rect 18430 4138 18494 4202
+rect 18130 3978 18194 4042
+rect 19030 3658 19094 3722
+rect 15812 3560 15876 3624
+rect 16030 3560 16094 3624
+rect 19630 3380 19694 3444
+rect 19030 3200 19094 3264
+rect 16030 3029 16094 3093
+rect 6344 2454 6408 2518
+rect 16630 2274 16694 2338
+rect 16330 880 16394 944
+rect 18130 734 18194 798
+rect 19330 554 19394 618
+rect 18730 374 18794 438
+rect 16330 -772 16394 -708
 << metal3 >>
-rect 17902 16651 18022 16679
-rect 17902 16587 17930 16651
-rect 17994 16587 18022 16651
-rect 17902 16559 18022 16587
-rect 16402 15673 16522 15701
-rect 16402 15609 16430 15673
-rect 16494 15609 16522 15673
-rect 16402 15581 16522 15609
-rect 16102 15093 16222 15121
-rect 16102 15029 16130 15093
-rect 16194 15029 16222 15093
-rect 15802 13126 15922 13154
-rect 15802 13062 15830 13126
-rect 15894 13062 15922 13126
-rect 10098 10919 10218 10947
-rect 10098 10855 10126 10919
-rect 10190 10855 10218 10919
-rect 10098 10827 10218 10855
-rect 6484 3264 15704 8680
-rect 6484 3200 15612 3264
-rect 15676 3200 15704 3264
-rect 6116 2338 6236 2366
-rect 6116 2274 6144 2338
-rect 6208 2274 6236 2338
-rect 6116 2246 6236 2274
-rect 6484 -400 15704 3200
-rect 15802 5409 15922 13062
-rect 15802 5345 15830 5409
-rect 15894 5345 15922 5409
-rect 15802 3264 15922 5345
-rect 15802 3200 15830 3264
-rect 15894 3200 15922 3264
-rect 15802 753 15922 3200
-rect 15802 689 15830 753
-rect 15894 689 15922 753
-rect 15802 661 15922 689
-rect 16102 2453 16222 15029
-rect 16102 2389 16130 2453
-rect 16194 2389 16222 2453
-rect 16102 -288 16222 2389
-rect 16432 2186 16492 15581
-rect 17332 15521 17392 15921
-rect 17302 15493 17422 15521
-rect 17302 15429 17330 15493
-rect 17394 15429 17422 15493
-rect 17302 15401 17422 15429
-rect 17632 15341 17692 15741
-rect 17602 15313 17722 15341
-rect 17602 15249 17630 15313
-rect 17694 15249 17722 15313
-rect 17602 15221 17722 15249
-rect 17002 12926 17122 12954
-rect 17002 12862 17030 12926
-rect 17094 12862 17122 12926
-rect 17002 12834 17122 12862
-rect 16702 11719 16822 11747
-rect 16702 11655 16730 11719
-rect 16794 11655 16822 11719
-rect 16702 11627 16822 11655
-rect 16732 5837 16792 11627
-rect 16702 5809 16822 5837
-rect 16702 5745 16730 5809
-rect 16794 5745 16822 5809
-rect 16702 5717 16822 5745
-rect 17032 3899 17092 12834
-rect 17002 3871 17122 3899
-rect 17002 3807 17030 3871
-rect 17094 3807 17122 3871
-rect 17002 3779 17122 3807
-rect 16402 2158 16522 2186
-rect 16402 2094 16430 2158
-rect 16494 2094 16522 2158
-rect 16402 2066 16522 2094
-rect 17932 1161 17992 16559
-rect 18202 16471 18322 16499
-rect 18202 16407 18230 16471
-rect 18294 16407 18322 16471
-rect 18202 16379 18322 16407
-rect 18232 1321 18292 16379
-rect 19102 7380 19222 7408
-rect 19102 7316 19130 7380
-rect 19194 7316 19222 7380
-rect 19102 7288 19222 7316
-rect 18802 3084 18922 3112
-rect 18802 3020 18830 3084
-rect 18894 3020 18922 3084
-rect 18802 2992 18922 3020
-rect 18502 1453 18622 1481
-rect 18502 1389 18530 1453
-rect 18594 1389 18622 1453
-rect 18502 1361 18622 1389
-rect 18202 1293 18322 1321
-rect 18202 1229 18230 1293
-rect 18294 1229 18322 1293
-rect 18202 1201 18322 1229
-rect 17902 1133 18022 1161
-rect 17902 1069 17930 1133
-rect 17994 1069 18022 1133
-rect 17902 1041 18022 1069
-rect 17932 646 17992 1041
-rect 17902 618 18022 646
-rect 17902 554 17930 618
-rect 17994 554 18022 618
-rect 17902 526 18022 554
-rect 18532 466 18592 1361
-rect 18832 1001 18892 2992
-rect 19132 1641 19192 7288
-rect 19432 1961 19492 2361
-rect 19402 1933 19522 1961
-rect 19402 1869 19430 1933
-rect 19494 1869 19522 1933
-rect 19402 1841 19522 1869
-rect 19102 1613 19222 1641
-rect 19102 1549 19130 1613
-rect 19194 1549 19222 1613
-rect 19102 1521 19222 1549
-rect 18802 973 18922 1001
-rect 18802 909 18830 973
-rect 18894 909 18922 973
-rect 18802 881 18922 909
-rect 18502 438 18622 466
-rect 18502 374 18530 438
-rect 18594 374 18622 438
-rect 18502 346 18622 374
-rect 16102 -352 16130 -288
-rect 16194 -352 16222 -288
-rect 16102 -528 16222 -352
-rect 16102 -592 16130 -528
-rect 16194 -592 16222 -528
-rect 16102 -620 16222 -592
+rect 18102 16471 18222 16499
+rect 18102 16407 18130 16471
+rect 18194 16407 18222 16471
+rect 18102 16379 18222 16407
+rect 16602 15493 16722 15521
+rect 16602 15429 16630 15493
+rect 16694 15429 16722 15493
+rect 16602 15401 16722 15429
+rect 16302 14913 16422 14941
+rect 16302 14849 16330 14913
+rect 16394 14849 16422 14913
+rect 16002 12946 16122 12974
+rect 16002 12882 16030 12946
+rect 16094 12882 16122 12946
+rect 10298 10739 10418 10767
+rect 10298 10675 10326 10739
+rect 10390 10675 10418 10739
+rect 10298 10647 10418 10675
+rect 6684 3624 15904 8500
+rect 6684 3560 15812 3624
+rect 15876 3560 15904 3624
+rect 6316 2518 6436 2546
+rect 6316 2454 6344 2518
+rect 6408 2454 6436 2518
+rect 6316 2426 6436 2454
+rect 6684 -580 15904 3560
+rect 16002 8478 16122 12882
+rect 16002 8414 16030 8478
+rect 16094 8414 16122 8478
+rect 16002 3624 16122 8414
+rect 16002 3560 16030 3624
+rect 16094 3560 16122 3624
+rect 16002 3093 16122 3560
+rect 16002 3029 16030 3093
+rect 16094 3029 16122 3093
+rect 16002 3001 16122 3029
+rect 16302 5522 16422 14849
+rect 16302 5458 16330 5522
+rect 16394 5458 16422 5522
+rect 16302 944 16422 5458
+rect 16632 2366 16692 15401
+rect 17532 15341 17592 15741
+rect 17502 15313 17622 15341
+rect 17502 15249 17530 15313
+rect 17594 15249 17622 15313
+rect 17502 15221 17622 15249
+rect 17832 15161 17892 15561
+rect 17802 15133 17922 15161
+rect 17802 15069 17830 15133
+rect 17894 15069 17922 15133
+rect 17802 15041 17922 15069
+rect 17202 12746 17322 12774
+rect 17202 12682 17230 12746
+rect 17294 12682 17322 12746
+rect 17202 12654 17322 12682
+rect 16902 11539 17022 11567
+rect 16902 11475 16930 11539
+rect 16994 11475 17022 11539
+rect 16902 11447 17022 11475
+rect 16932 8906 16992 11447
+rect 16902 8878 17022 8906
+rect 16902 8814 16930 8878
+rect 16994 8814 17022 8878
+rect 16902 8786 17022 8814
+rect 17232 6968 17292 12654
+rect 17202 6940 17322 6968
+rect 17202 6876 17230 6940
+rect 17294 6876 17322 6940
+rect 17202 6848 17322 6876
+rect 18132 4070 18192 16379
+rect 18402 16291 18522 16319
+rect 18402 16227 18430 16291
+rect 18494 16227 18522 16291
+rect 18402 16199 18522 16227
+rect 18432 4230 18492 16199
+rect 19932 5030 19992 5430
+rect 19902 5002 20022 5030
+rect 19902 4938 19930 5002
+rect 19994 4938 20022 5002
+rect 19902 4910 20022 4938
+rect 19302 4682 19422 4710
+rect 19302 4618 19330 4682
+rect 19394 4618 19422 4682
+rect 19302 4590 19422 4618
+rect 18702 4362 18822 4390
+rect 18702 4298 18730 4362
+rect 18794 4298 18822 4362
+rect 18702 4270 18822 4298
+rect 18402 4202 18522 4230
+rect 18402 4138 18430 4202
+rect 18494 4138 18522 4202
+rect 18402 4110 18522 4138
+rect 18102 4042 18222 4070
+rect 18102 3978 18130 4042
+rect 18194 3978 18222 4042
+rect 18102 3950 18222 3978
+rect 16602 2338 16722 2366
+rect 16602 2274 16630 2338
+rect 16694 2274 16722 2338
+rect 16602 2246 16722 2274
+rect 16302 880 16330 944
+rect 16394 880 16422 944
+rect 16302 -708 16422 880
+rect 18132 826 18192 3950
+rect 18102 798 18222 826
+rect 18102 734 18130 798
+rect 18194 734 18222 798
+rect 18102 706 18222 734
+rect 18732 466 18792 4270
+rect 19002 3722 19122 3750
+rect 19002 3658 19030 3722
+rect 19094 3658 19122 3722
+rect 19002 3630 19122 3658
+rect 19032 3292 19092 3630
+rect 19002 3264 19122 3292
+rect 19002 3200 19030 3264
+rect 19094 3200 19122 3264
+rect 19002 3172 19122 3200
+rect 19332 646 19392 4590
+rect 19602 4522 19722 4550
+rect 19602 4458 19630 4522
+rect 19694 4458 19722 4522
+rect 19602 4430 19722 4458
+rect 19632 3472 19692 4430
+rect 19602 3444 19722 3472
+rect 19602 3380 19630 3444
+rect 19694 3380 19722 3444
+rect 19602 3352 19722 3380
+rect 19302 618 19422 646
+rect 19302 554 19330 618
+rect 19394 554 19422 618
+rect 19302 526 19422 554
+rect 18702 438 18822 466
+rect 18702 374 18730 438
+rect 18794 374 18822 438
+rect 18702 346 18822 374
+rect 16302 -772 16330 -708
+rect 16394 -772 16422 -708
+rect 16302 -800 16422 -772
 << via3 >>
-rect 10126 10855 10190 10919
-rect 6144 2274 6208 2338
+rect 10326 10675 10390 10739
+rect 6344 2454 6408 2518
 << mimcap >>
-rect 6524 8600 15524 8640
-rect 6524 -320 6564 8600
-rect 15484 -320 15524 8600
-rect 6524 -360 15524 -320
+rect 6724 8420 15724 8460
+rect 6724 -500 6764 8420
+rect 15684 -500 15724 8420
+rect 6724 -540 15724 -500
 << mimcapcontact >>
-rect 6564 -320 15484 8600
+rect 6764 -500 15684 8420
 << metal4 >>
-rect 10058 10919 10258 10947
-rect 10058 10855 10126 10919
-rect 10190 10855 10258 10919
-rect 10058 8601 10258 10855
-rect 6563 8600 15485 8601
-rect 6563 2406 6564 8600
-rect 6116 2338 6564 2406
-rect 6116 2274 6144 2338
-rect 6208 2274 6564 2338
-rect 6116 2206 6564 2274
-rect 6563 -320 6564 2206
-rect 15484 -320 15485 8600
-rect 6563 -321 15485 -320
+rect 10258 10739 10458 10767
+rect 10258 10675 10326 10739
+rect 10390 10675 10458 10739
+rect 10258 8421 10458 10675
+rect 6763 8420 15685 8421
+rect 6763 2586 6764 8420
+rect 6316 2518 6764 2586
+rect 6316 2454 6344 2518
+rect 6408 2454 6764 2518
+rect 6316 2386 6764 2454
+rect 6763 -500 6764 2386
+rect 15684 -500 15685 8420
+rect 6763 -501 15685 -500
 use sh_boot  xbt
 timestamp 0
 transform 1 0 0 0 1 0
-box -300 -620 5928 7388
+box -300 -800 6128 7748
 use sh_clkgen  xck
 timestamp 0
-transform -1 0 26680 0 1 -320
-box -200 -60 6978 2281
+transform -1 0 26556 0 1 912
+box -200 -752 6354 4118
 use sh_mem  xmem
 timestamp 0
-transform 1 0 8690 0 1 9840
+transform 1 0 8890 0 1 9660
 box -440 -640 6934 6819
 use sh_reg  xreg
 timestamp 0
-transform -1 0 25844 0 1 2981
+transform -1 0 26344 0 1 6050
 box -200 -620 6142 5810
 << labels >>
-flabel metal4 6156 2286 6196 2326 0 FreeSans 160 0 0 0 g
-flabel metal3 16432 15581 16492 15701 0 FreeSans 480 0 0 0 d
-flabel metal3 18832 2992 18892 3112 0 FreeSans 480 0 0 0 s
-flabel metal3 19132 7288 19192 7408 0 FreeSans 480 0 0 0 ad2
-flabel metal3 18532 1361 18592 1481 0 FreeSans 480 0 0 0 bn
-flabel metal3 17932 16559 17992 16679 0 FreeSans 480 0 0 0 b2n
-flabel metal3 16732 11627 16792 11747 0 FreeSans 480 0 0 0 x
-flabel metal3 17032 12834 17092 12954 0 FreeSans 480 0 0 0 c2
-flabel metal3 18232 16379 18292 16499 0 FreeSans 480 0 0 0 b2
-flabel metal3 15802 13034 15922 13154 0 FreeSans 480 0 0 0 vdd
+flabel metal4 6356 2466 6396 2506 0 FreeSans 160 0 0 0 g
+flabel metal3 16632 15401 16692 15521 0 FreeSans 480 0 0 0 d
+flabel metal3 19032 3630 19092 3750 0 FreeSans 480 0 0 0 s
+flabel metal3 19332 4590 19392 4710 0 FreeSans 480 0 0 0 ad1
+flabel metal3 19632 4430 19692 4550 0 FreeSans 480 0 0 0 ad2
+flabel metal3 18732 4270 18792 4390 0 FreeSans 480 0 0 0 bn
+flabel metal3 18132 16379 18192 16499 0 FreeSans 480 0 0 0 b2n
+flabel metal3 16932 11447 16992 11567 0 FreeSans 480 0 0 0 x
+flabel metal3 17232 12654 17292 12774 0 FreeSans 480 0 0 0 c2
+flabel metal3 18432 16199 18492 16319 0 FreeSans 480 0 0 0 b2
+flabel metal3 16002 12854 16122 12974 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
-flabel metal3 16102 15001 16222 15121 0 FreeSans 480 0 0 0 vss
+flabel metal3 16302 14821 16422 14941 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional
-flabel metal3 17332 15801 17392 15921 0 FreeSans 480 0 0 0 in
+flabel metal3 17532 15621 17592 15741 0 FreeSans 480 0 0 0 in
 port 3 nsew signal bidirectional
-flabel metal3 17632 15621 17692 15741 0 FreeSans 480 0 0 0 out
+flabel metal3 17832 15441 17892 15561 0 FreeSans 480 0 0 0 out
 port 4 nsew signal bidirectional
-flabel metal3 19432 2241 19492 2361 0 FreeSans 480 0 0 0 clk
+flabel metal3 19932 5310 19992 5430 0 FreeSans 480 0 0 0 clk
 port 5 nsew signal input
 << properties >>
-string hk_xch_ring 31.620000000000005 -2.8000000000000003 78.62 44.2
-string hk_xch 32.620000000000005 -1.8000000000000003 77.62 43.2
+string hk_xch_ring 32.620000000000005 -3.7 79.62 43.3
+string hk_xch 33.620000000000005 -2.7 78.62 42.3
 << end >>

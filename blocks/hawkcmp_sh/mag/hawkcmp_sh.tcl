@@ -5,7 +5,7 @@
 # The held node g never enters the channel: it is XCH's top plate (metal4, c0) itself, joined to
 # sh_boot's g port by a via2/via3 stack in the 3.3 um gap between sh_boot and XCH, and to sh_mem's g
 # track by a stack inside M1's guard ring (M1 is sh_mem's bottom row, right above XCH). The other
-# sh_boot ports (clocks s bn b2n ad2, d, supplies) run in metal2 UNDER XCH to the channel: the
+# sh_boot ports (clocks s ad1 ad2 bn b2n, d, supplies) run in metal2 UNDER XCH to the channel: the
 # capacitor's bottom plate (metal3, c1 = vdd) lies between them and g. Every other net is a metal3
 # column in the channel (supplies 0.6 wide, signals 0.3), fed by metal2 stubs from the port edges.
 source [file join $::env(HK_FLOW) hk_lib.tcl]
@@ -65,7 +65,7 @@ foreach {n y} $PP(sh_boot) {
 set plext 0.9
 # channel columns: vdd first (next to the plate), then the nets that stay left, then the clocks
 set cols {}
-foreach n [list vdd vss d x c2 in out b2n b2 bn s ad2 clk] {
+foreach n [list vdd vss d x c2 in out b2n b2 bn s ad1 ad2 clk] {
     set ok 0
     foreach i $insts { if {$n in [lindex $i 2]} {set ok 1} }
     if {!$ok} {error "net $n not in the netlist"}

@@ -3,826 +3,897 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1227 8628 1373 8648
-rect -1237 8461 7188 8628
-rect -1460 3966 7188 8461
-rect -1560 -1860 7188 3966
-rect -1560 -1880 1752 -1860
+rect -1227 8988 1373 9008
+rect 2156 8988 4756 9008
+rect -1237 8821 7388 8988
+rect -1460 4146 7388 8821
+rect -1560 -2040 7388 4146
+rect -1560 -2060 2324 -2040
 << dnwell >>
-rect 320 880 2176 3718
+rect 320 1060 2176 4078
 << nwell >>
-rect -200 6433 346 7201
-rect -200 4638 1002 5766
-rect 240 3512 2256 3798
-rect 240 1086 526 3512
-rect 1970 1086 2256 3512
-rect 240 800 2256 1086
+rect -200 6793 346 7561
+rect -200 4998 1002 6126
+rect 240 3872 2256 4158
+rect 240 1266 526 3872
+rect 1970 1266 2256 3872
+rect 240 980 2256 1266
 << pwell >>
-rect 526 1086 1970 3512
+rect 526 1266 1970 3872
 << nmos >>
-rect 804 2466 834 2550
-rect 1090 2466 1120 2634
-rect 1376 2466 1406 2550
-rect 1662 2466 1692 2634
+rect 804 2646 834 2730
+rect 1090 2646 1120 2814
+rect 1376 2646 1406 2730
+rect 1662 2646 1692 2814
 << ndiff >>
-rect 1032 2622 1090 2634
-rect 746 2538 804 2550
-rect 746 2478 758 2538
-rect 792 2478 804 2538
-rect 746 2466 804 2478
-rect 834 2538 892 2550
-rect 834 2478 846 2538
-rect 880 2478 892 2538
-rect 834 2466 892 2478
-rect 1032 2478 1044 2622
-rect 1078 2478 1090 2622
-rect 1032 2466 1090 2478
-rect 1120 2622 1178 2634
-rect 1120 2478 1132 2622
-rect 1166 2478 1178 2622
-rect 1604 2622 1662 2634
-rect 1120 2466 1178 2478
-rect 1318 2538 1376 2550
-rect 1318 2478 1330 2538
-rect 1364 2478 1376 2538
-rect 1318 2466 1376 2478
-rect 1406 2538 1464 2550
-rect 1406 2478 1418 2538
-rect 1452 2478 1464 2538
-rect 1406 2466 1464 2478
-rect 1604 2478 1616 2622
-rect 1650 2478 1662 2622
-rect 1604 2466 1662 2478
-rect 1692 2622 1750 2634
-rect 1692 2478 1704 2622
-rect 1738 2478 1750 2622
-rect 1692 2466 1750 2478
+rect 1032 2802 1090 2814
+rect 746 2718 804 2730
+rect 746 2658 758 2718
+rect 792 2658 804 2718
+rect 746 2646 804 2658
+rect 834 2718 892 2730
+rect 834 2658 846 2718
+rect 880 2658 892 2718
+rect 834 2646 892 2658
+rect 1032 2658 1044 2802
+rect 1078 2658 1090 2802
+rect 1032 2646 1090 2658
+rect 1120 2802 1178 2814
+rect 1120 2658 1132 2802
+rect 1166 2658 1178 2802
+rect 1604 2802 1662 2814
+rect 1120 2646 1178 2658
+rect 1318 2718 1376 2730
+rect 1318 2658 1330 2718
+rect 1364 2658 1376 2718
+rect 1318 2646 1376 2658
+rect 1406 2718 1464 2730
+rect 1406 2658 1418 2718
+rect 1452 2658 1464 2718
+rect 1406 2646 1464 2658
+rect 1604 2658 1616 2802
+rect 1650 2658 1662 2802
+rect 1604 2646 1662 2658
+rect 1692 2802 1750 2814
+rect 1692 2658 1704 2802
+rect 1738 2658 1750 2802
+rect 1692 2646 1750 2658
 << ndiffc >>
-rect 758 2478 792 2538
-rect 846 2478 880 2538
-rect 1044 2478 1078 2622
-rect 1132 2478 1166 2622
-rect 1330 2478 1364 2538
-rect 1418 2478 1452 2538
-rect 1616 2478 1650 2622
-rect 1704 2478 1738 2622
+rect 758 2658 792 2718
+rect 846 2658 880 2718
+rect 1044 2658 1078 2802
+rect 1132 2658 1166 2802
+rect 1330 2658 1364 2718
+rect 1418 2658 1452 2718
+rect 1616 2658 1650 2802
+rect 1704 2658 1738 2802
 << psubdiff >>
-rect -300 2666 -180 2706
-rect -300 -543 -257 2666
-rect -223 -500 -180 2666
-rect 686 1203 1810 1246
-rect 686 1169 726 1203
-rect 1770 1169 1810 1203
-rect 686 1126 1810 1169
-rect -223 -543 492 -500
-rect -300 -577 -260 -543
-rect 452 -577 492 -543
-rect -300 -580 -257 -577
-rect -223 -580 492 -577
-rect -300 -620 492 -580
+rect -300 2846 -180 2886
+rect -300 -723 -257 2846
+rect -223 -680 -180 2846
+rect 686 1383 1810 1426
+rect 686 1349 726 1383
+rect 1770 1349 1810 1383
+rect 686 1306 1810 1349
+rect -223 -723 1064 -680
+rect -300 -757 -260 -723
+rect 1024 -757 1064 -723
+rect -300 -760 -257 -757
+rect -223 -760 1064 -757
+rect -300 -800 1064 -760
 << nsubdiff >>
-rect -60 6570 206 6613
-rect -60 6536 -20 6570
-rect 166 6536 206 6570
-rect -60 6493 206 6536
-rect -60 4775 862 4818
-rect -60 4741 -20 4775
-rect 822 4741 862 4775
-rect -60 4698 862 4741
-rect 323 3672 2173 3715
-rect 323 3638 483 3672
-rect 2013 3638 2173 3672
-rect 323 3595 2173 3638
-rect 323 3555 443 3595
-rect 323 1043 366 3555
-rect 400 1043 443 3555
-rect 2053 3555 2173 3595
-rect 323 1003 443 1043
-rect 2053 1043 2096 3555
-rect 2130 1043 2173 3555
-rect 2053 1003 2173 1043
-rect 323 960 2173 1003
-rect 323 926 483 960
-rect 2013 926 2173 960
-rect 323 883 2173 926
+rect -60 6930 206 6973
+rect -60 6896 -20 6930
+rect 166 6896 206 6930
+rect -60 6853 206 6896
+rect -60 5135 862 5178
+rect -60 5101 -20 5135
+rect 822 5101 862 5135
+rect -60 5058 862 5101
+rect 323 4032 2173 4075
+rect 323 3998 483 4032
+rect 2013 3998 2173 4032
+rect 323 3955 2173 3998
+rect 323 3915 443 3955
+rect 323 1223 366 3915
+rect 400 1223 443 3915
+rect 2053 3915 2173 3955
+rect 323 1183 443 1223
+rect 2053 1223 2096 3915
+rect 2130 1223 2173 3915
+rect 2053 1183 2173 1223
+rect 323 1140 2173 1183
+rect 323 1106 483 1140
+rect 2013 1106 2173 1140
+rect 323 1063 2173 1106
 << psubdiffcont >>
-rect -257 -543 -223 2666
-rect 726 1169 1770 1203
-rect -260 -577 452 -543
-rect -257 -580 -223 -577
+rect -257 -723 -223 2846
+rect 726 1349 1770 1383
+rect -260 -757 1024 -723
+rect -257 -760 -223 -757
 << nsubdiffcont >>
-rect -20 6536 166 6570
-rect -20 4741 822 4775
-rect 483 3638 2013 3672
-rect 366 1043 400 3555
-rect 2096 1043 2130 3555
-rect 483 926 2013 960
+rect -20 6896 166 6930
+rect -20 5101 822 5135
+rect 483 3998 2013 4032
+rect 366 1223 400 3915
+rect 2096 1223 2130 3915
+rect 483 1106 2013 1140
 << poly >>
-rect 1072 2706 1138 2722
-rect 1072 2672 1088 2706
-rect 1122 2672 1138 2706
-rect 1072 2656 1138 2672
-rect 1644 2706 1710 2722
-rect 1644 2672 1660 2706
-rect 1694 2672 1710 2706
-rect 1644 2656 1710 2672
-rect 786 2622 852 2638
-rect 1090 2634 1120 2656
-rect 786 2588 802 2622
-rect 836 2588 852 2622
-rect 786 2572 852 2588
-rect 804 2550 834 2572
-rect 1358 2622 1424 2638
-rect 1662 2634 1692 2656
-rect 1358 2588 1374 2622
-rect 1408 2588 1424 2622
-rect 1358 2572 1424 2588
-rect 1376 2550 1406 2572
-rect 804 2440 834 2466
-rect 1090 2440 1120 2466
-rect 1376 2440 1406 2466
-rect 1662 2440 1692 2466
+rect 1072 2886 1138 2902
+rect 1072 2852 1088 2886
+rect 1122 2852 1138 2886
+rect 1072 2836 1138 2852
+rect 1644 2886 1710 2902
+rect 1644 2852 1660 2886
+rect 1694 2852 1710 2886
+rect 1644 2836 1710 2852
+rect 786 2802 852 2818
+rect 1090 2814 1120 2836
+rect 786 2768 802 2802
+rect 836 2768 852 2802
+rect 786 2752 852 2768
+rect 804 2730 834 2752
+rect 1358 2802 1424 2818
+rect 1662 2814 1692 2836
+rect 1358 2768 1374 2802
+rect 1408 2768 1424 2802
+rect 1358 2752 1424 2768
+rect 1376 2730 1406 2752
+rect 804 2620 834 2646
+rect 1090 2620 1120 2646
+rect 1376 2620 1406 2646
+rect 1662 2620 1692 2646
 << polycont >>
-rect 1088 2672 1122 2706
-rect 1660 2672 1694 2706
-rect 802 2588 836 2622
-rect 1374 2588 1408 2622
+rect 1088 2852 1122 2886
+rect 1660 2852 1694 2886
+rect 802 2768 836 2802
+rect 1374 2768 1408 2802
 << locali >>
-rect -40 6570 186 6587
-rect -40 6536 -20 6570
-rect 166 6536 186 6570
-rect -40 6519 186 6536
-rect -40 4775 842 4792
-rect -40 4741 -20 4775
-rect 822 4741 842 4775
-rect -40 4724 842 4741
-rect 349 3672 2147 3689
-rect 349 3638 483 3672
-rect 2013 3638 2147 3672
-rect 349 3621 2147 3638
-rect 349 3555 417 3621
-rect -274 2666 -206 2686
-rect -274 -526 -257 2666
-rect -280 -543 -257 -526
-rect -223 -526 -206 2666
-rect 349 1043 366 3555
-rect 400 1043 417 3555
-rect 2079 3555 2147 3621
-rect 1072 2672 1088 2706
-rect 1122 2672 1138 2706
-rect 1644 2672 1660 2706
-rect 1694 2672 1710 2706
-rect 1044 2622 1078 2638
-rect 786 2588 802 2622
-rect 836 2588 852 2622
-rect 758 2538 792 2554
-rect 758 2462 792 2478
-rect 846 2538 880 2554
-rect 846 2462 880 2478
-rect 1044 2462 1078 2478
-rect 1132 2622 1166 2638
-rect 1616 2622 1650 2638
-rect 1358 2588 1374 2622
-rect 1408 2588 1424 2622
-rect 1132 2462 1166 2478
-rect 1330 2538 1364 2554
-rect 1330 2462 1364 2478
-rect 1418 2538 1452 2554
-rect 1418 2462 1452 2478
-rect 1616 2462 1650 2478
-rect 1704 2622 1738 2638
-rect 1704 2462 1738 2478
-rect 706 1203 1790 1220
-rect 706 1169 726 1203
-rect 1770 1169 1790 1203
-rect 706 1152 1790 1169
-rect 349 977 417 1043
-rect 2079 1043 2096 3555
-rect 2130 1043 2147 3555
-rect 2079 977 2147 1043
-rect 349 960 2147 977
-rect 349 926 483 960
-rect 2013 926 2147 960
-rect 349 909 2147 926
-rect -223 -543 472 -526
-rect -280 -577 -260 -543
-rect 452 -577 472 -543
-rect -280 -580 -257 -577
-rect -223 -580 472 -577
-rect -280 -594 472 -580
-rect -274 -600 -206 -594
+rect -40 6930 186 6947
+rect -40 6896 -20 6930
+rect 166 6896 186 6930
+rect -40 6879 186 6896
+rect -40 5135 842 5152
+rect -40 5101 -20 5135
+rect 822 5101 842 5135
+rect -40 5084 842 5101
+rect 349 4032 2147 4049
+rect 349 3998 483 4032
+rect 2013 3998 2147 4032
+rect 349 3981 2147 3998
+rect 349 3915 417 3981
+rect -274 2846 -206 2866
+rect -274 -706 -257 2846
+rect -280 -723 -257 -706
+rect -223 -706 -206 2846
+rect 349 1223 366 3915
+rect 400 1223 417 3915
+rect 2079 3915 2147 3981
+rect 1072 2852 1088 2886
+rect 1122 2852 1138 2886
+rect 1644 2852 1660 2886
+rect 1694 2852 1710 2886
+rect 1044 2802 1078 2818
+rect 786 2768 802 2802
+rect 836 2768 852 2802
+rect 758 2718 792 2734
+rect 758 2642 792 2658
+rect 846 2718 880 2734
+rect 846 2642 880 2658
+rect 1044 2642 1078 2658
+rect 1132 2802 1166 2818
+rect 1616 2802 1650 2818
+rect 1358 2768 1374 2802
+rect 1408 2768 1424 2802
+rect 1132 2642 1166 2658
+rect 1330 2718 1364 2734
+rect 1330 2642 1364 2658
+rect 1418 2718 1452 2734
+rect 1418 2642 1452 2658
+rect 1616 2642 1650 2658
+rect 1704 2802 1738 2818
+rect 1704 2642 1738 2658
+rect 706 1383 1790 1400
+rect 706 1349 726 1383
+rect 1770 1349 1790 1383
+rect 706 1332 1790 1349
+rect 349 1157 417 1223
+rect 2079 1223 2096 3915
+rect 2130 1223 2147 3915
+rect 2079 1157 2147 1223
+rect 349 1140 2147 1157
+rect 349 1106 483 1140
+rect 2013 1106 2147 1140
+rect 349 1089 2147 1106
+rect -223 -723 1044 -706
+rect -280 -757 -260 -723
+rect 1024 -757 1044 -723
+rect -280 -760 -257 -757
+rect -223 -760 1044 -757
+rect -280 -774 1044 -760
+rect -274 -780 -206 -774
 << viali >>
-rect -20 6536 166 6570
-rect -20 4741 822 4775
-rect 483 3638 2013 3672
-rect -257 -543 -223 2666
-rect 366 1043 400 3555
-rect 1088 2672 1122 2706
-rect 1660 2672 1694 2706
-rect 802 2588 836 2622
-rect 758 2478 792 2538
-rect 846 2478 880 2538
-rect 1044 2478 1078 2622
-rect 1132 2478 1166 2622
-rect 1374 2588 1408 2622
-rect 1330 2478 1364 2538
-rect 1418 2478 1452 2538
-rect 1616 2478 1650 2622
-rect 1704 2478 1738 2622
-rect 726 1169 1770 1203
-rect 2096 1043 2130 3555
-rect 483 926 2013 960
-rect -260 -577 452 -543
-rect -257 -580 -223 -577
+rect -20 6896 166 6930
+rect -20 5101 822 5135
+rect 483 3998 2013 4032
+rect -257 -723 -223 2846
+rect 366 1223 400 3915
+rect 1088 2852 1122 2886
+rect 1660 2852 1694 2886
+rect 802 2768 836 2802
+rect 758 2658 792 2718
+rect 846 2658 880 2718
+rect 1044 2658 1078 2802
+rect 1132 2658 1166 2802
+rect 1374 2768 1408 2802
+rect 1330 2658 1364 2718
+rect 1418 2658 1452 2718
+rect 1616 2658 1650 2802
+rect 1704 2658 1738 2802
+rect 726 1349 1770 1383
+rect 2096 1223 2130 3915
+rect 483 1106 2013 1140
+rect -260 -757 1024 -723
+rect -257 -760 -223 -757
 << metal1 >>
-rect 33 7374 113 7388
-rect 33 7322 47 7374
-rect 99 7322 113 7374
-rect 33 7308 113 7322
-rect 43 7178 103 7308
-rect 6 6593 52 6933
-rect 94 6813 140 6933
-rect 94 6799 174 6813
-rect 94 6747 108 6799
-rect 160 6747 174 6799
-rect 94 6733 174 6747
-rect 3016 6799 3096 6813
-rect 3016 6747 3030 6799
-rect 3082 6747 3096 6799
-rect -40 6579 186 6593
-rect -40 6570 20 6579
-rect 146 6570 186 6579
-rect -40 6536 -20 6570
-rect 166 6536 186 6570
-rect -40 6527 20 6536
-rect 146 6527 186 6536
-rect -40 6513 186 6527
-rect 689 6119 769 6133
-rect 689 6067 703 6119
-rect 755 6067 769 6119
-rect 689 6053 769 6067
-rect 3016 6119 3096 6747
-rect 3016 6067 3030 6119
-rect 3082 6067 3096 6119
-rect 218 5939 298 5953
-rect 218 5913 232 5939
-rect 62 5887 232 5913
-rect 284 5913 298 5939
-rect 284 5887 454 5913
-rect 62 5659 454 5887
-rect 699 5743 759 6053
-rect 6 5378 52 5498
-rect -28 5364 52 5378
-rect -28 5312 -14 5364
-rect 38 5312 52 5364
-rect -28 5298 52 5312
-rect 464 4798 510 5498
-rect 662 4798 708 5498
-rect 750 5198 796 5498
-rect 750 5184 830 5198
-rect 750 5132 764 5184
-rect 816 5132 830 5184
-rect 750 5118 830 5132
-rect -40 4784 842 4798
-rect -40 4775 20 4784
-rect 260 4775 842 4784
-rect -40 4741 -20 4775
-rect 822 4741 842 4775
-rect -40 4732 20 4741
-rect 260 4732 842 4741
-rect -40 4718 842 4732
-rect 343 3672 2153 3695
-rect 343 3638 483 3672
-rect 2013 3638 2153 3672
-rect 343 3615 2153 3638
-rect 343 3555 423 3615
-rect 33 3438 113 3452
-rect 33 3338 47 3438
-rect 99 3338 113 3438
-rect 33 3324 113 3338
-rect -280 2666 -200 2686
-rect -280 -543 -257 2666
-rect -223 -520 -200 2666
-rect 43 2654 103 3324
-rect 6 2346 52 2466
-rect -28 2332 52 2346
-rect -28 2280 -14 2332
-rect 38 2280 52 2332
-rect -28 2266 52 2280
-rect 94 2346 140 2466
-rect 94 2332 174 2346
-rect 94 2280 108 2332
-rect 160 2280 174 2332
-rect 94 2266 174 2280
-rect 343 1043 366 3555
-rect 400 1043 423 3555
-rect 2073 3555 2153 3615
-rect 1637 3258 1717 3272
-rect 1637 3206 1651 3258
-rect 1703 3206 1717 3258
-rect 1637 3192 1717 3206
-rect 2073 3258 2096 3555
-rect 2130 3258 2153 3555
-rect 2073 3206 2087 3258
-rect 2139 3206 2153 3258
-rect 1351 3078 1431 3092
-rect 1351 3026 1365 3078
-rect 1417 3026 1431 3078
-rect 1351 3012 1431 3026
-rect 779 2898 859 2912
-rect 779 2846 793 2898
-rect 845 2846 859 2898
-rect 779 2832 859 2846
-rect 1065 2898 1145 2912
-rect 1065 2846 1079 2898
-rect 1131 2846 1145 2898
-rect 1065 2832 1145 2846
-rect 789 2622 849 2832
-rect 1075 2706 1135 2832
-rect 1075 2702 1088 2706
-rect 1076 2672 1088 2702
-rect 1122 2702 1135 2706
-rect 1122 2672 1134 2702
-rect 1076 2666 1134 2672
-rect 789 2618 802 2622
-rect 790 2588 802 2618
-rect 836 2618 849 2622
-rect 1038 2622 1084 2634
-rect 836 2588 848 2618
-rect 790 2582 848 2588
-rect 752 2538 798 2550
-rect 752 2478 758 2538
-rect 792 2478 798 2538
-rect 752 2166 798 2478
-rect 840 2538 886 2550
-rect 840 2478 846 2538
-rect 880 2478 886 2538
-rect 840 2346 886 2478
-rect 1038 2478 1044 2622
-rect 1078 2478 1084 2622
-rect 840 2332 920 2346
-rect 840 2280 854 2332
-rect 906 2280 920 2332
-rect 840 2266 920 2280
-rect 1038 2166 1084 2478
-rect 718 2152 798 2166
-rect 718 2100 732 2152
-rect 784 2100 798 2152
-rect 718 2086 798 2100
-rect 1004 2152 1084 2166
-rect 1004 2100 1018 2152
-rect 1070 2100 1084 2152
-rect 1004 2086 1084 2100
-rect 1126 2622 1172 2634
-rect 1126 2478 1132 2622
-rect 1166 2478 1172 2622
-rect 1361 2622 1421 3012
-rect 1647 2706 1707 3192
-rect 1647 2702 1660 2706
-rect 1648 2672 1660 2702
-rect 1694 2702 1707 2706
-rect 1694 2672 1706 2702
-rect 1648 2666 1706 2672
-rect 1361 2618 1374 2622
-rect 1362 2588 1374 2618
-rect 1408 2618 1421 2622
-rect 1610 2622 1656 2634
-rect 1408 2588 1420 2618
-rect 1362 2582 1420 2588
-rect 1126 1226 1172 2478
-rect 1324 2538 1370 2550
-rect 1324 2478 1330 2538
-rect 1364 2478 1370 2538
-rect 1324 1226 1370 2478
-rect 1412 2538 1458 2550
-rect 1412 2478 1418 2538
-rect 1452 2478 1458 2538
-rect 1412 1806 1458 2478
-rect 1610 2478 1616 2622
-rect 1650 2478 1656 2622
-rect 1412 1792 1492 1806
-rect 1412 1740 1426 1792
-rect 1478 1740 1492 1792
-rect 1412 1726 1492 1740
-rect 1610 1626 1656 2478
-rect 1576 1612 1656 1626
-rect 1576 1560 1590 1612
-rect 1642 1560 1656 1612
-rect 1576 1546 1656 1560
-rect 1698 2622 1744 2634
-rect 1698 2478 1704 2622
-rect 1738 2478 1744 2622
-rect 1698 1446 1744 2478
-rect 1698 1432 1778 1446
-rect 1698 1380 1712 1432
-rect 1764 1380 1778 1432
-rect 1698 1366 1778 1380
-rect 706 1212 1790 1226
-rect 706 1203 766 1212
-rect 1006 1203 1790 1212
-rect 706 1169 726 1203
-rect 1770 1169 1790 1203
-rect 706 1160 766 1169
-rect 1006 1160 1790 1169
-rect 706 1146 1790 1160
-rect 343 983 423 1043
-rect 2073 1043 2096 3206
-rect 2130 1043 2153 3206
-rect 2816 3438 2896 3452
-rect 2816 3386 2830 3438
-rect 2882 3386 2896 3438
-rect 2616 1972 2696 1986
-rect 2616 1920 2630 1972
-rect 2682 1920 2696 1972
-rect 2073 983 2153 1043
-rect 343 960 2153 983
-rect 343 926 483 960
-rect 2013 926 2153 960
-rect 343 903 2153 926
-rect 2416 1612 2496 1626
-rect 2416 1560 2430 1612
-rect 2482 1560 2496 1612
+rect 33 7734 113 7748
+rect 33 7682 47 7734
+rect 99 7682 113 7734
+rect 33 7668 113 7682
+rect 3416 7734 3496 7748
+rect 3416 7682 3430 7734
+rect 3482 7682 3496 7734
+rect 43 7538 103 7668
+rect 6 6953 52 7293
+rect 94 7173 140 7293
+rect 94 7159 174 7173
+rect 94 7107 108 7159
+rect 160 7107 174 7159
+rect 94 7093 174 7107
+rect 3016 7159 3096 7173
+rect 3016 7107 3030 7159
+rect 3082 7107 3096 7159
+rect -40 6939 186 6953
+rect -40 6930 20 6939
+rect 146 6930 186 6939
+rect -40 6896 -20 6930
+rect 166 6896 186 6930
+rect -40 6887 20 6896
+rect 146 6887 186 6896
+rect -40 6873 186 6887
+rect 689 6479 769 6493
+rect 689 6427 703 6479
+rect 755 6427 769 6479
+rect 689 6413 769 6427
+rect 3016 6479 3096 7107
+rect 3016 6427 3030 6479
+rect 3082 6427 3096 6479
+rect 218 6299 298 6313
+rect 218 6273 232 6299
+rect 62 6247 232 6273
+rect 284 6273 298 6299
+rect 284 6247 454 6273
+rect 62 6019 454 6247
+rect 699 6103 759 6413
+rect 6 5738 52 5858
+rect -28 5724 52 5738
+rect -28 5672 -14 5724
+rect 38 5672 52 5724
+rect -28 5658 52 5672
+rect 464 5158 510 5858
+rect 662 5158 708 5858
+rect 750 5558 796 5858
+rect 750 5544 830 5558
+rect 750 5492 764 5544
+rect 816 5492 830 5544
+rect 750 5478 830 5492
+rect -40 5144 842 5158
+rect -40 5135 20 5144
+rect 260 5135 842 5144
+rect -40 5101 -20 5135
+rect 822 5101 842 5135
+rect -40 5092 20 5101
+rect 260 5092 842 5101
+rect -40 5078 842 5092
+rect 343 4032 2153 4055
+rect 343 3998 483 4032
+rect 2013 3998 2153 4032
+rect 343 3975 2153 3998
+rect 343 3915 423 3975
+rect 33 3798 113 3896
+rect 33 3746 47 3798
+rect 99 3746 113 3798
+rect 33 3732 113 3746
+rect 43 2966 103 3732
+rect -280 2846 -200 2866
+rect -280 -723 -257 2846
+rect -223 -700 -200 2846
+rect 6 2526 52 2646
+rect -28 2512 52 2526
+rect -28 2460 -14 2512
+rect 38 2460 52 2512
+rect -28 2446 52 2460
+rect 94 2526 140 2646
+rect 94 2512 174 2526
+rect 94 2460 108 2512
+rect 160 2460 174 2512
+rect 94 2446 174 2460
+rect 343 1223 366 3915
+rect 400 1223 423 3915
+rect 2073 3915 2153 3975
+rect 1637 3618 1717 3632
+rect 1637 3566 1651 3618
+rect 1703 3566 1717 3618
+rect 1637 3552 1717 3566
+rect 2073 3618 2096 3915
+rect 2130 3618 2153 3915
+rect 2073 3566 2087 3618
+rect 2139 3566 2153 3618
+rect 1351 3438 1431 3452
+rect 1351 3386 1365 3438
+rect 1417 3386 1431 3438
+rect 1351 3372 1431 3386
+rect 1065 3258 1145 3272
+rect 1065 3206 1079 3258
+rect 1131 3206 1145 3258
+rect 1065 3192 1145 3206
+rect 779 3078 859 3092
+rect 779 3026 793 3078
+rect 845 3026 859 3078
+rect 779 3012 859 3026
+rect 789 2802 849 3012
+rect 1075 2886 1135 3192
+rect 1075 2882 1088 2886
+rect 1076 2852 1088 2882
+rect 1122 2882 1135 2886
+rect 1122 2852 1134 2882
+rect 1076 2846 1134 2852
+rect 789 2798 802 2802
+rect 790 2768 802 2798
+rect 836 2798 849 2802
+rect 1038 2802 1084 2814
+rect 836 2768 848 2798
+rect 790 2762 848 2768
+rect 752 2718 798 2730
+rect 752 2658 758 2718
+rect 792 2658 798 2718
+rect 752 2346 798 2658
+rect 840 2718 886 2730
+rect 840 2658 846 2718
+rect 880 2658 886 2718
+rect 840 2526 886 2658
+rect 1038 2658 1044 2802
+rect 1078 2658 1084 2802
+rect 840 2512 920 2526
+rect 840 2460 854 2512
+rect 906 2460 920 2512
+rect 840 2446 920 2460
+rect 1038 2346 1084 2658
+rect 718 2332 798 2346
+rect 718 2280 732 2332
+rect 784 2280 798 2332
+rect 718 2266 798 2280
+rect 1004 2332 1084 2346
+rect 1004 2280 1018 2332
+rect 1070 2280 1084 2332
+rect 1004 2266 1084 2280
+rect 1126 2802 1172 2814
+rect 1126 2658 1132 2802
+rect 1166 2658 1172 2802
+rect 1361 2802 1421 3372
+rect 1647 2886 1707 3552
+rect 1647 2882 1660 2886
+rect 1648 2852 1660 2882
+rect 1694 2882 1707 2886
+rect 1694 2852 1706 2882
+rect 1648 2846 1706 2852
+rect 1361 2798 1374 2802
+rect 1362 2768 1374 2798
+rect 1408 2798 1421 2802
+rect 1610 2802 1656 2814
+rect 1408 2768 1420 2798
+rect 1362 2762 1420 2768
+rect 1126 1406 1172 2658
+rect 1324 2718 1370 2730
+rect 1324 2658 1330 2718
+rect 1364 2658 1370 2718
+rect 1324 1406 1370 2658
+rect 1412 2718 1458 2730
+rect 1412 2658 1418 2718
+rect 1452 2658 1458 2718
+rect 1412 1986 1458 2658
+rect 1610 2658 1616 2802
+rect 1650 2658 1656 2802
+rect 1412 1972 1492 1986
+rect 1412 1920 1426 1972
+rect 1478 1920 1492 1972
+rect 1412 1906 1492 1920
+rect 1610 1806 1656 2658
+rect 1576 1792 1656 1806
+rect 1576 1740 1590 1792
+rect 1642 1740 1656 1792
+rect 1576 1726 1656 1740
+rect 1698 2802 1744 2814
+rect 1698 2658 1704 2802
+rect 1738 2658 1744 2802
+rect 1698 1626 1744 2658
+rect 1698 1612 1778 1626
+rect 1698 1560 1712 1612
+rect 1764 1560 1778 1612
+rect 1698 1546 1778 1560
+rect 706 1392 1790 1406
+rect 706 1383 766 1392
+rect 1006 1383 1790 1392
+rect 706 1349 726 1383
+rect 1770 1349 1790 1383
+rect 706 1340 766 1349
+rect 1006 1340 1790 1349
+rect 706 1326 1790 1340
+rect 343 1163 423 1223
+rect 2073 1223 2096 3566
+rect 2130 1223 2153 3566
+rect 2816 3798 2896 3812
+rect 2816 3746 2830 3798
+rect 2882 3746 2896 3798
+rect 2616 2152 2696 2166
+rect 2616 2100 2630 2152
+rect 2682 2100 2696 2152
+rect 2073 1163 2153 1223
+rect 343 1140 2153 1163
+rect 343 1106 483 1140
+rect 2013 1106 2153 1140
+rect 343 1083 2153 1106
+rect 2416 1792 2496 1806
+rect 2416 1740 2430 1792
+rect 2482 1740 2496 1792
+rect 891 792 971 806
+rect 891 740 905 792
+rect 957 740 971 792
+rect 891 726 971 740
 rect 319 612 399 626
 rect 319 560 333 612
 rect 385 560 399 612
 rect 319 546 399 560
+rect 605 612 685 626
+rect 605 560 619 612
+rect 671 560 685 612
+rect 605 546 685 560
 rect 33 432 113 446
 rect 33 380 47 432
 rect 99 380 113 432
 rect 33 366 113 380
 rect 43 152 103 366
 rect 329 236 389 546
-rect 6 -520 52 0
+rect 615 236 675 546
+rect 901 236 961 726
+rect 6 -300 52 0
 rect 94 -120 140 0
 rect 94 -134 174 -120
 rect 94 -186 108 -134
 rect 160 -186 174 -134
 rect 94 -200 174 -186
-rect 292 -520 338 0
+rect -28 -314 52 -300
+rect -28 -366 -14 -314
+rect 38 -366 52 -314
+rect -28 -380 52 -366
+rect 292 -700 338 0
 rect 380 -300 426 0
-rect 2416 -134 2496 1560
-rect 2416 -186 2430 -134
-rect 2482 -186 2496 -134
-rect 2416 -200 2496 -186
-rect 2616 1212 2696 1920
-rect 2616 1160 2630 1212
-rect 2682 1160 2696 1212
 rect 380 -314 460 -300
 rect 380 -366 394 -314
 rect 446 -366 460 -314
 rect 380 -380 460 -366
-rect 2616 -314 2696 1160
-rect 2816 432 2896 3386
-rect 3016 1792 3096 6067
-rect 3416 6579 3496 6593
-rect 3416 6527 3430 6579
-rect 3482 6527 3496 6579
-rect 3016 1740 3030 1792
-rect 3082 1740 3096 1792
-rect 3016 1726 3096 1740
-rect 3216 5939 3296 5953
-rect 3216 5887 3230 5939
-rect 3282 5887 3296 5939
-rect 3216 5184 3296 5887
-rect 3216 5132 3230 5184
-rect 3282 5132 3296 5184
-rect 3216 2898 3296 5132
-rect 3416 5364 3496 6527
-rect 3416 5312 3430 5364
-rect 3482 5312 3496 5364
-rect 3416 3258 3496 5312
-rect 3616 5004 3696 5018
-rect 3616 4952 3630 5004
-rect 3682 4952 3696 5004
-rect 3616 4784 3696 4952
-rect 3616 4732 3630 4784
-rect 3682 4732 3696 4784
-rect 3616 4718 3696 4732
-rect 3416 3206 3430 3258
-rect 3482 3206 3496 3258
-rect 3416 3192 3496 3206
-rect 3216 2846 3230 2898
-rect 3282 2846 3296 2898
-rect 3216 1432 3296 2846
-rect 3216 1380 3230 1432
-rect 3282 1380 3296 1432
-rect 3216 1366 3296 1380
+rect 578 -700 624 0
+rect 666 -480 712 0
+rect 666 -494 746 -480
+rect 666 -546 680 -494
+rect 732 -546 746 -494
+rect 666 -560 746 -546
+rect 864 -700 910 0
+rect 952 -480 998 0
+rect 2416 -134 2496 1740
+rect 2416 -186 2430 -134
+rect 2482 -186 2496 -134
+rect 2416 -200 2496 -186
+rect 2616 1392 2696 2100
+rect 2616 1340 2630 1392
+rect 2682 1340 2696 1392
+rect 952 -494 1032 -480
+rect 952 -546 966 -494
+rect 1018 -546 1032 -494
+rect 952 -560 1032 -546
+rect 2616 -494 2696 1340
+rect 2816 432 2896 3746
+rect 3016 1972 3096 6427
+rect 3016 1920 3030 1972
+rect 3082 1920 3096 1972
+rect 3016 1906 3096 1920
+rect 3216 6299 3296 6313
+rect 3216 6247 3230 6299
+rect 3282 6247 3296 6299
+rect 3216 5544 3296 6247
+rect 3216 5492 3230 5544
+rect 3282 5492 3296 5544
+rect 3216 3078 3296 5492
+rect 3416 3438 3496 7682
+rect 3616 6939 3696 6953
+rect 3616 6887 3630 6939
+rect 3682 6887 3696 6939
+rect 3616 5724 3696 6887
+rect 3616 5672 3630 5724
+rect 3682 5672 3696 5724
+rect 3616 3618 3696 5672
+rect 3816 5364 3896 5378
+rect 3816 5312 3830 5364
+rect 3882 5312 3896 5364
+rect 3816 5144 3896 5312
+rect 3816 5092 3830 5144
+rect 3882 5092 3896 5144
+rect 3816 5078 3896 5092
+rect 3616 3566 3630 3618
+rect 3682 3566 3696 3618
+rect 3616 3552 3696 3566
+rect 3416 3386 3430 3438
+rect 3482 3386 3496 3438
+rect 3416 3372 3496 3386
+rect 3216 3026 3230 3078
+rect 3282 3026 3296 3078
+rect 3216 1612 3296 3026
+rect 3216 1560 3230 1612
+rect 3282 1560 3296 1612
+rect 3216 1546 3296 1560
 rect 2816 380 2830 432
 rect 2882 380 2896 432
 rect 2816 366 2896 380
-rect 2616 -366 2630 -314
-rect 2682 -366 2696 -314
-rect 2616 -380 2696 -366
-rect -223 -534 472 -520
-rect -223 -543 20 -534
-rect 260 -543 472 -534
-rect -280 -577 -260 -543
-rect 452 -577 472 -543
-rect -280 -580 -257 -577
-rect -223 -580 20 -577
-rect -280 -586 20 -580
-rect 260 -586 472 -577
-rect -280 -600 472 -586
+rect 2616 -546 2630 -494
+rect 2682 -546 2696 -494
+rect 2616 -560 2696 -546
+rect -223 -714 1044 -700
+rect -223 -723 20 -714
+rect 260 -723 1044 -714
+rect -280 -757 -260 -723
+rect 1024 -757 1044 -723
+rect -280 -760 -257 -757
+rect -223 -760 20 -757
+rect -280 -766 20 -760
+rect 260 -766 1044 -757
+rect -280 -780 1044 -766
 << via1 >>
-rect 47 7322 99 7374
-rect 108 6747 160 6799
-rect 3030 6747 3082 6799
-rect 20 6570 146 6579
-rect 20 6536 146 6570
-rect 20 6527 146 6536
-rect 703 6067 755 6119
-rect 3030 6067 3082 6119
-rect 232 5887 284 5939
-rect -14 5312 38 5364
-rect 764 5132 816 5184
-rect 20 4775 260 4784
-rect 20 4741 260 4775
-rect 20 4732 260 4741
-rect 47 3338 99 3438
-rect -14 2280 38 2332
-rect 108 2280 160 2332
-rect 1651 3206 1703 3258
-rect 2087 3206 2096 3258
-rect 2096 3206 2130 3258
-rect 2130 3206 2139 3258
-rect 1365 3026 1417 3078
-rect 793 2846 845 2898
-rect 1079 2846 1131 2898
-rect 854 2280 906 2332
-rect 732 2100 784 2152
-rect 1018 2100 1070 2152
-rect 1426 1740 1478 1792
-rect 1590 1560 1642 1612
-rect 1712 1380 1764 1432
-rect 766 1203 1006 1212
-rect 766 1169 1006 1203
-rect 766 1160 1006 1169
-rect 2830 3386 2882 3438
-rect 2630 1920 2682 1972
-rect 2430 1560 2482 1612
+rect 47 7682 99 7734
+rect 3430 7682 3482 7734
+rect 108 7107 160 7159
+rect 3030 7107 3082 7159
+rect 20 6930 146 6939
+rect 20 6896 146 6930
+rect 20 6887 146 6896
+rect 703 6427 755 6479
+rect 3030 6427 3082 6479
+rect 232 6247 284 6299
+rect -14 5672 38 5724
+rect 764 5492 816 5544
+rect 20 5135 260 5144
+rect 20 5101 260 5135
+rect 20 5092 260 5101
+rect 47 3746 99 3798
+rect -14 2460 38 2512
+rect 108 2460 160 2512
+rect 1651 3566 1703 3618
+rect 2087 3566 2096 3618
+rect 2096 3566 2130 3618
+rect 2130 3566 2139 3618
+rect 1365 3386 1417 3438
+rect 1079 3206 1131 3258
+rect 793 3026 845 3078
+rect 854 2460 906 2512
+rect 732 2280 784 2332
+rect 1018 2280 1070 2332
+rect 1426 1920 1478 1972
+rect 1590 1740 1642 1792
+rect 1712 1560 1764 1612
+rect 766 1383 1006 1392
+rect 766 1349 1006 1383
+rect 766 1340 1006 1349
+rect 2830 3746 2882 3798
+rect 2630 2100 2682 2152
+rect 2430 1740 2482 1792
+rect 905 740 957 792
 rect 333 560 385 612
+rect 619 560 671 612
 rect 47 380 99 432
 rect 108 -186 160 -134
-rect 2430 -186 2482 -134
-rect 2630 1160 2682 1212
+rect -14 -366 38 -314
 rect 394 -366 446 -314
-rect 3430 6527 3482 6579
-rect 3030 1740 3082 1792
-rect 3230 5887 3282 5939
-rect 3230 5132 3282 5184
-rect 3430 5312 3482 5364
-rect 3630 4952 3682 5004
-rect 3630 4732 3682 4784
-rect 3430 3206 3482 3258
-rect 3230 2846 3282 2898
-rect 3230 1380 3282 1432
+rect 680 -546 732 -494
+rect 2430 -186 2482 -134
+rect 2630 1340 2682 1392
+rect 966 -546 1018 -494
+rect 3030 1920 3082 1972
+rect 3230 6247 3282 6299
+rect 3230 5492 3282 5544
+rect 3630 6887 3682 6939
+rect 3630 5672 3682 5724
+rect 3830 5312 3882 5364
+rect 3830 5092 3882 5144
+rect 3630 3566 3682 3618
+rect 3430 3386 3482 3438
+rect 3230 3026 3282 3078
+rect 3230 1560 3282 1612
 rect 2830 380 2882 432
-rect 2630 -366 2682 -314
-rect 20 -543 260 -534
-rect 20 -577 260 -543
-rect 20 -586 260 -577
+rect 2630 -546 2682 -494
+rect 20 -723 260 -714
+rect 20 -757 260 -723
+rect 20 -766 260 -757
 << metal2 >>
-rect 33 7374 113 7388
-rect 33 7368 47 7374
-rect 23 7328 47 7368
-rect 33 7322 47 7328
-rect 99 7368 113 7374
-rect 99 7328 5928 7368
-rect 99 7322 113 7328
-rect 33 7308 113 7322
-rect 94 6799 174 6813
-rect 94 6793 108 6799
-rect 74 6753 108 6793
-rect 94 6747 108 6753
-rect 160 6793 174 6799
-rect 3016 6799 3096 6813
-rect 3016 6793 3030 6799
-rect 160 6753 3030 6793
-rect 160 6747 174 6753
-rect 94 6733 174 6747
-rect 3016 6747 3030 6753
-rect 3082 6793 3096 6799
-rect 3082 6753 5928 6793
-rect 3082 6747 3096 6753
-rect 3016 6733 3096 6747
-rect -100 6579 5928 6593
-rect -100 6527 20 6579
-rect 146 6527 3430 6579
-rect 3482 6527 5928 6579
-rect -100 6513 5928 6527
-rect 689 6119 769 6133
-rect 689 6113 703 6119
-rect 679 6073 703 6113
-rect 689 6067 703 6073
-rect 755 6113 769 6119
-rect 3016 6119 3096 6133
-rect 3016 6113 3030 6119
-rect 755 6073 3030 6113
-rect 755 6067 769 6073
-rect 689 6053 769 6067
-rect 3016 6067 3030 6073
-rect 3082 6113 3096 6119
-rect 3082 6073 5928 6113
-rect 3082 6067 3096 6073
-rect 3016 6053 3096 6067
-rect 218 5939 298 5953
-rect 218 5933 232 5939
-rect 42 5893 232 5933
-rect 218 5887 232 5893
-rect 284 5933 298 5939
-rect 3216 5939 3296 5953
-rect 3216 5933 3230 5939
-rect 284 5893 3230 5933
-rect 284 5887 298 5893
-rect 218 5873 298 5887
-rect 3216 5887 3230 5893
-rect 3282 5933 3296 5939
-rect 3282 5893 5928 5933
-rect 3282 5887 3296 5893
-rect 3216 5873 3296 5887
-rect -100 5364 5928 5378
-rect -100 5312 -14 5364
-rect 38 5312 3430 5364
-rect 3482 5312 5928 5364
-rect -100 5298 5928 5312
-rect 750 5184 830 5198
-rect 750 5178 764 5184
-rect 730 5138 764 5178
-rect 750 5132 764 5138
-rect 816 5178 830 5184
-rect 3216 5184 3296 5198
-rect 3216 5178 3230 5184
-rect 816 5138 3230 5178
-rect 816 5132 830 5138
-rect 750 5118 830 5132
-rect 3216 5132 3230 5138
-rect 3282 5178 3296 5184
-rect 3282 5138 5928 5178
-rect 3282 5132 3296 5138
-rect 3216 5118 3296 5132
-rect -100 5004 5928 5018
-rect -100 4952 3630 5004
-rect 3682 4952 5928 5004
-rect -100 4938 5928 4952
-rect 3856 4798 3976 4818
-rect -100 4790 5928 4798
-rect -100 4784 3884 4790
-rect -100 4732 20 4784
-rect 260 4732 3630 4784
-rect 3682 4732 3884 4784
-rect -100 4726 3884 4732
-rect 3948 4726 5928 4790
-rect -100 4718 5928 4726
-rect 3856 4698 3976 4718
-rect 33 3438 113 3452
-rect 33 3432 47 3438
-rect 23 3392 47 3432
-rect 33 3338 47 3392
-rect 99 3432 113 3438
-rect 2816 3438 2896 3452
-rect 2816 3432 2830 3438
-rect 99 3392 2830 3432
-rect 99 3338 113 3392
-rect 2816 3386 2830 3392
-rect 2882 3432 2896 3438
-rect 2882 3392 5928 3432
-rect 2882 3386 2896 3392
-rect 2816 3372 2896 3386
-rect 33 3324 113 3338
-rect -100 3258 5928 3272
-rect -100 3206 1651 3258
-rect 1703 3206 2087 3258
-rect 2139 3206 3430 3258
-rect 3482 3206 5928 3258
-rect -100 3192 5928 3206
-rect 1351 3078 1431 3092
-rect 1351 3072 1365 3078
-rect 1341 3032 1365 3072
-rect 1351 3026 1365 3032
-rect 1417 3072 1431 3078
-rect 1417 3032 5928 3072
-rect 1417 3026 1431 3032
-rect 1351 3012 1431 3026
-rect 779 2898 859 2912
-rect 779 2892 793 2898
-rect 769 2852 793 2892
-rect 779 2846 793 2852
-rect 845 2892 859 2898
-rect 1065 2898 1145 2912
-rect 1065 2892 1079 2898
-rect 845 2852 1079 2892
-rect 845 2846 859 2852
-rect 779 2832 859 2846
-rect 1065 2846 1079 2852
-rect 1131 2892 1145 2898
-rect 3216 2898 3296 2912
-rect 3216 2892 3230 2898
-rect 1131 2852 3230 2892
-rect 1131 2846 1145 2852
-rect 1065 2832 1145 2846
-rect 3216 2846 3230 2852
-rect 3282 2892 3296 2898
-rect 3282 2852 5928 2892
-rect 3282 2846 3296 2852
-rect 3216 2832 3296 2846
-rect -28 2332 52 2346
-rect -28 2280 -14 2332
-rect 38 2326 52 2332
-rect 94 2332 174 2346
-rect 94 2326 108 2332
-rect 38 2286 108 2326
-rect 38 2280 52 2286
-rect -28 2266 52 2280
-rect 94 2280 108 2286
-rect 160 2326 174 2332
-rect 840 2332 920 2346
-rect 840 2326 854 2332
-rect 160 2286 854 2326
-rect 160 2280 174 2286
-rect 94 2266 174 2280
-rect 840 2280 854 2286
-rect 906 2326 920 2332
-rect 906 2286 5928 2326
-rect 906 2280 920 2286
-rect 840 2266 920 2280
-rect 718 2152 798 2166
-rect 718 2100 732 2152
-rect 784 2146 798 2152
-rect 1004 2152 1084 2166
-rect 1004 2146 1018 2152
-rect 784 2106 1018 2146
-rect 784 2100 798 2106
-rect 718 2086 798 2100
-rect 1004 2100 1018 2106
-rect 1070 2146 1084 2152
-rect 1070 2106 5928 2146
-rect 1070 2100 1084 2106
-rect 1004 2086 1084 2100
-rect -100 1972 5928 1986
-rect -100 1920 2630 1972
-rect 2682 1920 5928 1972
-rect -100 1906 5928 1920
-rect 1412 1792 1492 1806
-rect 1412 1786 1426 1792
-rect 1392 1746 1426 1786
-rect 1412 1740 1426 1746
-rect 1478 1786 1492 1792
-rect 3016 1792 3096 1806
-rect 3016 1786 3030 1792
-rect 1478 1746 3030 1786
-rect 1478 1740 1492 1746
-rect 1412 1726 1492 1740
-rect 3016 1740 3030 1746
-rect 3082 1786 3096 1792
-rect 3082 1746 5928 1786
-rect 3082 1740 3096 1746
-rect 3016 1726 3096 1740
-rect 1576 1612 1656 1626
-rect 1576 1560 1590 1612
-rect 1642 1606 1656 1612
-rect 2416 1612 2496 1626
-rect 2416 1606 2430 1612
-rect 1642 1566 2430 1606
-rect 1642 1560 1656 1566
-rect 1576 1546 1656 1560
-rect 2416 1560 2430 1566
-rect 2482 1606 2496 1612
-rect 2482 1566 5928 1606
-rect 2482 1560 2496 1566
-rect 2416 1546 2496 1560
-rect 1698 1432 1778 1446
-rect 1698 1426 1712 1432
-rect 1678 1386 1712 1426
-rect 1698 1380 1712 1386
-rect 1764 1426 1778 1432
-rect 3216 1432 3296 1446
-rect 3216 1426 3230 1432
-rect 1764 1386 3230 1426
-rect 1764 1380 1778 1386
-rect 1698 1366 1778 1380
-rect 3216 1380 3230 1386
-rect 3282 1426 3296 1432
-rect 3282 1386 5928 1426
-rect 3282 1380 3296 1386
-rect 3216 1366 3296 1380
-rect 5516 1226 5636 1246
-rect -100 1218 5928 1226
-rect -100 1212 5544 1218
-rect -100 1160 766 1212
-rect 1006 1160 2630 1212
-rect 2682 1160 5544 1212
-rect -100 1154 5544 1160
-rect 5608 1154 5928 1218
-rect -100 1146 5928 1154
-rect 5516 1126 5636 1146
+rect 33 7734 113 7748
+rect 33 7728 47 7734
+rect 23 7688 47 7728
+rect 33 7682 47 7688
+rect 99 7728 113 7734
+rect 3416 7734 3496 7748
+rect 3416 7728 3430 7734
+rect 99 7688 3430 7728
+rect 99 7682 113 7688
+rect 33 7668 113 7682
+rect 3416 7682 3430 7688
+rect 3482 7728 3496 7734
+rect 3482 7688 6128 7728
+rect 3482 7682 3496 7688
+rect 3416 7668 3496 7682
+rect 94 7159 174 7173
+rect 94 7153 108 7159
+rect 74 7113 108 7153
+rect 94 7107 108 7113
+rect 160 7153 174 7159
+rect 3016 7159 3096 7173
+rect 3016 7153 3030 7159
+rect 160 7113 3030 7153
+rect 160 7107 174 7113
+rect 94 7093 174 7107
+rect 3016 7107 3030 7113
+rect 3082 7153 3096 7159
+rect 3082 7113 6128 7153
+rect 3082 7107 3096 7113
+rect 3016 7093 3096 7107
+rect -100 6939 6128 6953
+rect -100 6887 20 6939
+rect 146 6887 3630 6939
+rect 3682 6887 6128 6939
+rect -100 6873 6128 6887
+rect 689 6479 769 6493
+rect 689 6473 703 6479
+rect 679 6433 703 6473
+rect 689 6427 703 6433
+rect 755 6473 769 6479
+rect 3016 6479 3096 6493
+rect 3016 6473 3030 6479
+rect 755 6433 3030 6473
+rect 755 6427 769 6433
+rect 689 6413 769 6427
+rect 3016 6427 3030 6433
+rect 3082 6473 3096 6479
+rect 3082 6433 6128 6473
+rect 3082 6427 3096 6433
+rect 3016 6413 3096 6427
+rect 218 6299 298 6313
+rect 218 6293 232 6299
+rect 42 6253 232 6293
+rect 218 6247 232 6253
+rect 284 6293 298 6299
+rect 3216 6299 3296 6313
+rect 3216 6293 3230 6299
+rect 284 6253 3230 6293
+rect 284 6247 298 6253
+rect 218 6233 298 6247
+rect 3216 6247 3230 6253
+rect 3282 6293 3296 6299
+rect 3282 6253 6128 6293
+rect 3282 6247 3296 6253
+rect 3216 6233 3296 6247
+rect -100 5724 6128 5738
+rect -100 5672 -14 5724
+rect 38 5672 3630 5724
+rect 3682 5672 6128 5724
+rect -100 5658 6128 5672
+rect 750 5544 830 5558
+rect 750 5538 764 5544
+rect 730 5498 764 5538
+rect 750 5492 764 5498
+rect 816 5538 830 5544
+rect 3216 5544 3296 5558
+rect 3216 5538 3230 5544
+rect 816 5498 3230 5538
+rect 816 5492 830 5498
+rect 750 5478 830 5492
+rect 3216 5492 3230 5498
+rect 3282 5538 3296 5544
+rect 3282 5498 6128 5538
+rect 3282 5492 3296 5498
+rect 3216 5478 3296 5492
+rect -100 5364 6128 5378
+rect -100 5312 3830 5364
+rect 3882 5312 6128 5364
+rect -100 5298 6128 5312
+rect 4056 5158 4176 5178
+rect -100 5150 6128 5158
+rect -100 5144 4084 5150
+rect -100 5092 20 5144
+rect 260 5092 3830 5144
+rect 3882 5092 4084 5144
+rect -100 5086 4084 5092
+rect 4148 5086 6128 5150
+rect -100 5078 6128 5086
+rect 4056 5058 4176 5078
+rect 33 3798 113 3812
+rect 33 3792 47 3798
+rect 23 3752 47 3792
+rect 33 3746 47 3752
+rect 99 3792 113 3798
+rect 2816 3798 2896 3812
+rect 2816 3792 2830 3798
+rect 99 3752 2830 3792
+rect 99 3746 113 3752
+rect 33 3732 113 3746
+rect 2816 3746 2830 3752
+rect 2882 3792 2896 3798
+rect 2882 3752 6128 3792
+rect 2882 3746 2896 3752
+rect 2816 3732 2896 3746
+rect -100 3618 6128 3632
+rect -100 3566 1651 3618
+rect 1703 3566 2087 3618
+rect 2139 3566 3630 3618
+rect 3682 3566 6128 3618
+rect -100 3552 6128 3566
+rect 1351 3438 1431 3452
+rect 1351 3432 1365 3438
+rect 1341 3392 1365 3432
+rect 1351 3386 1365 3392
+rect 1417 3432 1431 3438
+rect 3416 3438 3496 3452
+rect 3416 3432 3430 3438
+rect 1417 3392 3430 3432
+rect 1417 3386 1431 3392
+rect 1351 3372 1431 3386
+rect 3416 3386 3430 3392
+rect 3482 3432 3496 3438
+rect 3482 3392 6128 3432
+rect 3482 3386 3496 3392
+rect 3416 3372 3496 3386
+rect 1065 3258 1145 3272
+rect 1065 3252 1079 3258
+rect 1055 3212 1079 3252
+rect 1065 3206 1079 3212
+rect 1131 3252 1145 3258
+rect 1131 3212 6128 3252
+rect 1131 3206 1145 3212
+rect 1065 3192 1145 3206
+rect 779 3078 859 3092
+rect 779 3072 793 3078
+rect 769 3032 793 3072
+rect 779 3026 793 3032
+rect 845 3072 859 3078
+rect 3216 3078 3296 3092
+rect 3216 3072 3230 3078
+rect 845 3032 3230 3072
+rect 845 3026 859 3032
+rect 779 3012 859 3026
+rect 3216 3026 3230 3032
+rect 3282 3072 3296 3078
+rect 3282 3032 6128 3072
+rect 3282 3026 3296 3032
+rect 3216 3012 3296 3026
+rect -28 2512 52 2526
+rect -28 2460 -14 2512
+rect 38 2506 52 2512
+rect 94 2512 174 2526
+rect 94 2506 108 2512
+rect 38 2466 108 2506
+rect 38 2460 52 2466
+rect -28 2446 52 2460
+rect 94 2460 108 2466
+rect 160 2506 174 2512
+rect 840 2512 920 2526
+rect 840 2506 854 2512
+rect 160 2466 854 2506
+rect 160 2460 174 2466
+rect 94 2446 174 2460
+rect 840 2460 854 2466
+rect 906 2506 920 2512
+rect 906 2466 6128 2506
+rect 906 2460 920 2466
+rect 840 2446 920 2460
+rect 718 2332 798 2346
+rect 718 2280 732 2332
+rect 784 2326 798 2332
+rect 1004 2332 1084 2346
+rect 1004 2326 1018 2332
+rect 784 2286 1018 2326
+rect 784 2280 798 2286
+rect 718 2266 798 2280
+rect 1004 2280 1018 2286
+rect 1070 2326 1084 2332
+rect 1070 2286 6128 2326
+rect 1070 2280 1084 2286
+rect 1004 2266 1084 2280
+rect -100 2152 6128 2166
+rect -100 2100 2630 2152
+rect 2682 2100 6128 2152
+rect -100 2086 6128 2100
+rect 1412 1972 1492 1986
+rect 1412 1966 1426 1972
+rect 1392 1926 1426 1966
+rect 1412 1920 1426 1926
+rect 1478 1966 1492 1972
+rect 3016 1972 3096 1986
+rect 3016 1966 3030 1972
+rect 1478 1926 3030 1966
+rect 1478 1920 1492 1926
+rect 1412 1906 1492 1920
+rect 3016 1920 3030 1926
+rect 3082 1966 3096 1972
+rect 3082 1926 6128 1966
+rect 3082 1920 3096 1926
+rect 3016 1906 3096 1920
+rect 1576 1792 1656 1806
+rect 1576 1740 1590 1792
+rect 1642 1786 1656 1792
+rect 2416 1792 2496 1806
+rect 2416 1786 2430 1792
+rect 1642 1746 2430 1786
+rect 1642 1740 1656 1746
+rect 1576 1726 1656 1740
+rect 2416 1740 2430 1746
+rect 2482 1786 2496 1792
+rect 2482 1746 6128 1786
+rect 2482 1740 2496 1746
+rect 2416 1726 2496 1740
+rect 1698 1612 1778 1626
+rect 1698 1606 1712 1612
+rect 1678 1566 1712 1606
+rect 1698 1560 1712 1566
+rect 1764 1606 1778 1612
+rect 3216 1612 3296 1626
+rect 3216 1606 3230 1612
+rect 1764 1566 3230 1606
+rect 1764 1560 1778 1566
+rect 1698 1546 1778 1560
+rect 3216 1560 3230 1566
+rect 3282 1606 3296 1612
+rect 3282 1566 6128 1606
+rect 3282 1560 3296 1566
+rect 3216 1546 3296 1560
+rect 5716 1406 5836 1426
+rect -100 1398 6128 1406
+rect -100 1392 5744 1398
+rect -100 1340 766 1392
+rect 1006 1340 2630 1392
+rect 2682 1340 5744 1392
+rect -100 1334 5744 1340
+rect 5808 1334 6128 1398
+rect -100 1326 6128 1334
+rect 5716 1306 5836 1326
+rect 891 792 971 806
+rect 891 786 905 792
+rect 881 746 905 786
+rect 891 740 905 746
+rect 957 786 971 792
+rect 957 746 6128 786
+rect 957 740 971 746
+rect 891 726 971 740
 rect 319 612 399 626
 rect 319 606 333 612
 rect 309 566 333 606
 rect 319 560 333 566
 rect 385 606 399 612
-rect 385 566 5928 606
+rect 605 612 685 626
+rect 605 606 619 612
+rect 385 566 619 606
 rect 385 560 399 566
 rect 319 546 399 560
+rect 605 560 619 566
+rect 671 606 685 612
+rect 671 566 6128 606
+rect 671 560 685 566
+rect 605 546 685 560
 rect 33 432 113 446
 rect 33 426 47 432
 rect 23 386 47 426
@@ -835,7 +906,7 @@ rect 99 380 113 386
 rect 33 366 113 380
 rect 2816 380 2830 386
 rect 2882 426 2896 432
-rect 2882 386 5928 426
+rect 2882 386 6128 426
 rect 2882 380 2896 386
 rect 2816 366 2896 380
 rect 94 -134 174 -120
@@ -850,102 +921,133 @@ rect 160 -186 174 -180
 rect 94 -200 174 -186
 rect 2416 -186 2430 -180
 rect 2482 -140 2496 -134
-rect 2482 -180 5928 -140
+rect 2482 -180 6128 -140
 rect 2482 -186 2496 -180
 rect 2416 -200 2496 -186
+rect -28 -314 52 -300
+rect -28 -366 -14 -314
+rect 38 -320 52 -314
 rect 380 -314 460 -300
 rect 380 -320 394 -314
-rect 360 -360 394 -320
+rect 38 -360 394 -320
+rect 38 -366 52 -360
+rect -28 -380 52 -366
 rect 380 -366 394 -360
 rect 446 -320 460 -314
-rect 2616 -314 2696 -300
-rect 2616 -320 2630 -314
-rect 446 -360 2630 -320
+rect 446 -360 6128 -320
 rect 446 -366 460 -360
 rect 380 -380 460 -366
-rect 2616 -366 2630 -360
-rect 2682 -320 2696 -314
-rect 2682 -360 5928 -320
-rect 2682 -366 2696 -360
-rect 2616 -380 2696 -366
-rect -100 -534 5928 -520
-rect -100 -586 20 -534
-rect 260 -586 5928 -534
-rect -100 -600 5928 -586
+rect 666 -494 746 -480
+rect 666 -500 680 -494
+rect 646 -540 680 -500
+rect 666 -546 680 -540
+rect 732 -500 746 -494
+rect 952 -494 1032 -480
+rect 952 -500 966 -494
+rect 732 -540 966 -500
+rect 732 -546 746 -540
+rect 666 -560 746 -546
+rect 952 -546 966 -540
+rect 1018 -500 1032 -494
+rect 2616 -494 2696 -480
+rect 2616 -500 2630 -494
+rect 1018 -540 2630 -500
+rect 1018 -546 1032 -540
+rect 952 -560 1032 -546
+rect 2616 -546 2630 -540
+rect 2682 -500 2696 -494
+rect 2682 -540 6128 -500
+rect 2682 -546 2696 -540
+rect 2616 -560 2696 -546
+rect -100 -714 6128 -700
+rect -100 -766 20 -714
+rect 260 -766 6128 -714
+rect -100 -780 6128 -766
 << via2 >>
-rect 3884 4726 3948 4790
-rect 5544 1154 5608 1218
+rect 4084 5086 4148 5150
+rect 5744 1334 5808 1398
 << metal3 >>
-rect 3856 4790 3976 4818
-rect 3856 4726 3884 4790
-rect 3948 4726 3976 4790
-rect 3856 4698 3976 4726
-rect 5516 1218 5636 1246
-rect 5516 1154 5544 1218
-rect 5608 1154 5636 1218
-rect 5516 1126 5636 1154
+rect 4056 5150 4176 5178
+rect 4056 5086 4084 5150
+rect 4148 5086 4176 5150
+rect 4056 5058 4176 5086
+rect 5716 1398 5836 1426
+rect 5716 1334 5744 1398
+rect 5808 1334 5836 1398
+rect 5716 1306 5836 1334
 << via3 >>
-rect 3884 4726 3948 4790
+rect 4084 5086 4148 5150
 << metal4 >>
-rect 3856 4790 3976 4818
-rect 3856 4726 3884 4790
-rect 3948 4726 3976 4790
-rect 3856 1246 3976 4726
-rect 3856 1126 4496 1246
+rect 4056 5150 4176 5178
+rect 4056 5086 4084 5150
+rect 4148 5086 4176 5150
+rect 4056 1426 4176 5086
+rect 4056 1306 4696 1426
 use sky130_fd_pr__cap_mim_m3_1_7CPSX4  XCB
 timestamp 0
-transform 1 0 5042 0 1 1186
+transform 1 0 5242 0 1 1366
 box -786 -640 786 640
 use sky130_fd_pr__nfet_01v8_QZED9V  XM7B_1
 timestamp 0
 transform 1 0 73 0 1 73
 box -73 -99 73 99
-use sky130_fd_pr__nfet_01v8_PAEEMF  XMNB_1
+use sky130_fd_pr__nfet_01v8_PAEEMF  XM7C_1
 timestamp 0
 transform 1 0 359 0 1 115
 box -73 -141 73 141
+use sky130_fd_pr__nfet_01v8_PAEEMF  XMNB2_1
+timestamp 0
+transform 1 0 931 0 1 115
+box -73 -141 73 141
+use sky130_fd_pr__nfet_01v8_PAEEMF  XMNB_1
+timestamp 0
+transform 1 0 645 0 1 115
+box -73 -141 73 141
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMP2_1
 timestamp 0
-transform 1 0 729 0 1 5618
+transform 1 0 729 0 1 5978
 box -109 -182 109 148
 use sky130_fd_pr__pfet_01v8_5LNRSB  XMPC_1
 timestamp 0
-transform 1 0 258 0 1 5576
+transform 1 0 258 0 1 5936
 box -294 -140 294 106
 use sky130_fd_pr__pfet_01v8_XDSMGN  XMPZ_1
 timestamp 0
-transform 1 0 73 0 1 7053
+transform 1 0 73 0 1 7413
 box -109 -182 109 148
-use sky130_fd_pr__nfet_01v8_Q5NX5P  XSD_1
+use sky130_fd_pr__nfet_01v8_DPMXSW  XSD_1
 timestamp 0
-transform 1 0 73 0 1 2557
-box -73 -117 73 117
+transform 1 0 73 0 1 2803
+box -73 -183 73 183
 << labels >>
-flabel metal4 3896 1166 3936 1206 0 FreeSans 160 0 0 0 bt
-flabel metal2 5848 3192 5928 3272 0 FreeSans 320 0 0 0 vdd
+flabel metal4 4096 1346 4136 1386 0 FreeSans 160 0 0 0 bt
+flabel metal2 6048 3552 6128 3632 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 5848 -600 5928 -520 0 FreeSans 320 0 0 0 vss
+flabel metal2 6048 -780 6128 -700 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 5848 2286 5928 2326 0 FreeSans 320 0 0 0 g
+flabel metal2 6048 2466 6128 2506 0 FreeSans 320 0 0 0 g
 port 3 nsew
-flabel metal2 5848 2106 5928 2146 0 FreeSans 320 0 0 0 d
+flabel metal2 6048 2286 6128 2326 0 FreeSans 320 0 0 0 d
 port 4 nsew
-flabel metal2 5848 3032 5928 3072 0 FreeSans 320 0 0 0 s
+flabel metal2 6048 3212 6128 3252 0 FreeSans 320 0 0 0 s
 port 5 nsew
-flabel metal2 5848 7328 5928 7368 0 FreeSans 320 0 0 0 ad2
+flabel metal2 6048 566 6128 606 0 FreeSans 320 0 0 0 ad1
 port 6 nsew
-flabel metal2 5848 386 5928 426 0 FreeSans 320 0 0 0 bn
+flabel metal2 6048 3392 6128 3432 0 FreeSans 320 0 0 0 ad2
 port 7 nsew
-flabel metal2 5848 566 5928 606 0 FreeSans 320 0 0 0 b2n
+flabel metal2 6048 386 6128 426 0 FreeSans 320 0 0 0 bn
 port 8 nsew
-flabel metal2 5848 -180 5928 -140 0 FreeSans 320 0 0 0 m7
-flabel metal2 5848 -360 5928 -320 0 FreeSans 320 0 0 0 bb
-flabel metal2 5848 1746 5928 1786 0 FreeSans 320 0 0 0 z
-flabel metal2 5848 1386 5928 1426 0 FreeSans 320 0 0 0 sg
-flabel metal2 5848 4958 5928 4998 0 FreeSans 320 0 0 0 bt
+flabel metal2 6048 746 6128 786 0 FreeSans 320 0 0 0 b2n
+port 9 nsew
+flabel metal2 6048 -180 6128 -140 0 FreeSans 320 0 0 0 m7
+flabel metal2 6048 -360 6128 -320 0 FreeSans 320 0 0 0 m7b
+flabel metal2 6048 -540 6128 -500 0 FreeSans 320 0 0 0 bb
+flabel metal2 6048 1926 6128 1966 0 FreeSans 320 0 0 0 z
+flabel metal2 6048 1566 6128 1606 0 FreeSans 320 0 0 0 sg
+flabel metal2 6048 5318 6128 5358 0 FreeSans 320 0 0 0 bt
 << properties >>
-string hk_island 1.1999999999999997 3.999999999999998 11.28 18.989999999999995 10.565
-string hk_ports vdd 16.159999999999997 vss -2.8000000000000003 g 11.53 d 10.629999999999999 s 15.259999999999996 ad2 36.74 bn 2.0300000000000002 b2n 2.93
-string hk_s1 4.02 12.329999999999998 4.17 12.749999999999998
-string hk_xb 29.64
+string hk_island 1.1999999999999997 4.899999999999998 11.28 20.789999999999996 10.565
+string hk_ports vdd 17.959999999999997 vss -3.7 g 12.43 d 11.53 s 16.159999999999997 ad1 2.93 ad2 17.059999999999995 bn 2.0300000000000002 b2n 3.83
+string hk_s1 4.02 13.229999999999999 4.17 13.649999999999999
+string hk_xb 30.64
 << end >>

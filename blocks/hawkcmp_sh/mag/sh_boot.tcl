@@ -1,6 +1,7 @@
 # sh_boot: bootstrapped sampling switch S1 and its dummy SD, bootstrap capacitor CB.
 # Rows, bottom to top:
-#  B  M7B, MNB: substrate nfets, p-tap vss
+#  B  M7B, M7C (the discharge stack's lower part, series node m7b), MNB, MNB2 (both bb to vss):
+#     substrate nfets, p-tap vss
 #  A  SD | island {S1 MNBI MNS M7A}: the four nfets whose body is bb sit in one deep-n-well
 #     isolated p-well (own p-tap on bb), flattened into this cell so the p-well extracts as bb.
 #     The dummy SD (body vss) is the row's first finger, just outside the island's n-well ring,
@@ -15,9 +16,9 @@ hk_read_netlist
 set CELL sh_boot
 hk_load $CELL
 proc F {d t} { return [hk_dev_fingers $::CELL $d $t] }
-set rB [hk_row 0 0 [concat [F XM7B N] [F XMNB N]] {m7 bb} {bn b2n} {p vss}]
+set rB [hk_row 0 0 [concat [F XM7B N] [F XM7C N] [F XMNB N] [F XMNB2 N]] {m7 m7b bb} {bn ad1 b2n} {p vss}]
 # row A: the same track lists in both calls (shared tracks); the island 3.0 um right of SD
-set botA {g d bb z m7 sg}; set topA {sg s vdd bn}
+set botA {g d bb z m7 sg}; set topA {sg s ad2 vdd bn}
 set yA [expr {[hk_next_y0 [dict get $rB yhi] [llength $botA] 1] + 2.0}]
 set rSD [hk_row 0 $yA [F XSD D] $botA $topA]
 set xI [expr {[dict get $rSD x2] + 3.0}]
@@ -40,11 +41,18 @@ if {abs($ySD - $yIS) > 1e-6} {
     hk_rect m1 [expr {$xm-$hw}] [expr {min($ySD,$yIS)-0.2}] [expr {$xm+$hw}] [expr {max($ySD,$yIS)+0.2}]
     hk_via1 $xm $yIS
     hk_track_use $nSD $yIS [expr {$xm-$hw}]
-    # the via1 hk_row left on SD's own (undrawn) track: removed when clear of the new one
-    if {abs($ySD - $yIS) >= 0.6} {
-        box [hk_g [expr {$xm-0.2}]]um [hk_g [expr {$ySD-0.2}]]um [hk_g [expr {$xm+0.2}]]um [hk_g [expr {$ySD+0.2}]]um
-        erase via1; erase m2
+    # the via1 hk_row left on SD's own (undrawn) track: its cut and metal2 pad removed where clear of
+    # the new one's pad (a pad left 0.2-0.4 away would be a metal2 notch); its metal1 stays as stub
+    if {abs($ySD - $yIS) >= 0.3} {
+        if {$ySD > $yIS} { set e1 [expr {max($ySD-0.2, $yIS+0.2)}]; set e2 [expr {$ySD+0.2}] } else {
+            set e1 [expr {$ySD-0.2}]; set e2 [expr {min($ySD+0.2, $yIS-0.2)}] }
+        box [hk_g [expr {$xm-0.2}]]um [hk_g $e1]um [hk_g [expr {$xm+0.2}]]um [hk_g $e2]um
+        erase m2
+        box [hk_g [expr {$xm-0.13}]]um [hk_g [expr {$ySD-0.13}]]um [hk_g [expr {$xm+0.13}]]um [hk_g [expr {$ySD+0.13}]]um
+        erase via1
     }
+    # the two via1 metal1 pads (0.4 wide, on a 0.3 stub) joined at full width: no notch between them
+    hk_rect m1 [expr {$xm-0.2}] [expr {min($ySD,$yIS)}] [expr {$xm+0.2}] [expr {max($ySD,$yIS)}]
 }
 # SD's body: a p-tap strip on its left, down to row B's vss tap (latch-up tap distance)
 foreach t [dict get $rB tracks] { if {[lindex $t 2] eq "tap"} { set yvs [lindex $t 1] } }

@@ -42,7 +42,7 @@ meas tran iref find i(Vim) at=1509n
 set irefs = \"$&iref\"
 * the measured sample widths; the first that meets 100 nA is the shortest sampling time
 set tmin = 0
-foreach t 40 60 80 100 140 200
+foreach t 40 60 80 100 120 140 160 180 200
   alterparam tw = $t
   reset
   tran 0.1n 830n

@@ -7,6 +7,7 @@ re-run on the extracted netlist.
 | Block | What it is | Datasheet |
 |---|---|---|
 | `blocks/hawkcmp_comparator` | Current comparator ported from a published design (improved Wilson inputs, differential stage, two common-source stages and an inverter) | `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` |
+| `blocks/hawkcmp_sh` | Switched-current sample-and-hold ahead of the comparator (pfet memory with a regulated drain, bootstrapped sampling switch with dummy, clock phases from one pin). In development (issue 9): `STATE := development` in its Makefile | `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md` |
 
 Figures the design does not meet yet, brief and datasheet alike, are on one generated list: `docs/not_yet_met.md`.
 
@@ -42,6 +43,10 @@ ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3
     tests/cases/<cell>/     test inputs the project writes: checker cases, planted faults, wrong layout variants
     docs/                   project-wide: not_yet_met.md, flow_cost.md
     build/                  everything generated (netlists, GDS, simulations, extraction); ignored by git
+
+A block whose Makefile says `STATE := development` is not signed off yet: `make test` runs every one of its steps
+and fails on any check as for the others, but a datasheet row that misses its limit is listed on `docs/not_yet_met.md`
+(with its measured figure) instead of failing the run; `make signoff` is strict for every block and fails on it.
 
 ## How the flow runs a datasheet
 
@@ -93,3 +98,29 @@ extracted at the short set side by side); what is not met yet is on `docs/not_ye
 | Planted faults (mis-size of M1 and of the brief's M3, open tail, poly spacing) | `tests/faults.sh`, `tests/cases/hawkcmp_comparator/faults/` |
 | Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |
 | Spec revision, port note, physical summary, CACE cross-check | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md` |
+
+## hawkcmp_sh
+
+Samples a current while `clk` is high and delivers it during hold. The input current flows OUT of `in` (into an
+upstream sink, e.g. an nfet_01v8 mirror output); during hold the held current flows OUT of `out`, so `out` connects
+straight to the comparator's `i1` (co-simulated: rows `cosim_*`). The figures, schematic at 45 PVT points and
+extracted at the short set, are in `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md`; the reasons for every choice in
+`docs/design_note.md`, the limits' in `docs/spec_revision.md`, first-order estimates in `docs/hand_analysis.md`.
+
+| Pin | Direction | Range |
+|---|---|---|
+| vdd | supply | 1.62-1.98 V |
+| vss | ground | 0 V |
+| in | input current, flowing OUT of the pin | 0-20 uA; during sample the pin sits 0.3-1.0 V above vss (it is M1's gate voltage) |
+| out | held current, flowing OUT of the pin during hold | 0-20 uA, with `out` anywhere from 0.3 V to 1.35 V (the comparator's highest input-pin voltage); open during sample |
+| clk | digital input, rail to rail | high = sample (track), low = hold; the benches sample 300 ns at 1 MS/s |
+
+| View | Where (in `blocks/hawkcmp_sh/`) |
+|---|---|
+| Schematics and symbols | `xschem/` (`hawkcmp_sh`, `sh_mem`, `sh_reg`, `sh_boot`, `sh_clkgen`); the benches' input sink `cace/templates/nmirror_snk` |
+| Datasheet and benches | `cace/hawkcmp_sh.yaml`, `cace/templates/tb_*.sch` (co-simulation: `tb_cosim.sch`) |
+| Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` (dummy next to the switch on the held node; M1 and CH in guard rings) |
+| Behavioural Verilog and its test | `verilog/` |
+| Abstract view | `lef/hawkcmp_sh.lef` |
+| Planted fault (layout short between the held node and d) | `tests/faults.sh`, `tests/cases/hawkcmp_sh/faults/` |
+| Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |

@@ -7,19 +7,45 @@
 - The held node g never enters the channel: it is XCH's top plate (metal4, c0) itself, joined to sh_boot's
   g port by a via2/via3 stack in the gap between sh_boot and XCH (1.34 um clear of both capm, capm.11), and
   to sh_mem's g track by a stack inside M1's guard ring. M1 is sh_mem's bottom row, about 5.7 um above XCH.
-- sh_boot's other ports (the clocks s, bn, b2n, ad2, the sampled node d and the supplies) run in metal2
+- sh_boot's other ports (the clocks s, ad1, ad2, bn, b2n, the sampled node d and the supplies) run in metal2
   under XCH to the channel: XCH's bottom plate (metal3, c1 = vdd) lies between them and g. No clock crosses
   or runs beside g in the top cell; g's largest couplings to switching nets are inside sh_boot
-  (xbt.sg 0.59 fF, xbt.bb 0.57 fF, bn 0.13 fF, from the island stubs crossing its track).
+  (xbt.sg 0.60 fF, xbt.bb 0.58 fF, bn 0.14 fF, from the island stubs crossing its track).
+- sh_clkgen (`mag/sh_clkgen.tcl`, 32.8 x 24.4 um): one row of columns. A starved stage is one column of four:
+  its switching pair as in the inverter columns, the L = 2 current limiters stacked outside it and turned
+  90 degrees (the long gate runs up the column), their drain bars straight into the pair's source strips,
+  their gate pads tied across the column in metal2 (MNsk to the vdd tap, MPsk to the vss tap). The MOS load
+  capacitors MC_<node> are a row of mirrored nfets under the vss tap, each under its node's drain vertical
+  (MC_nn1 beside MC_ad1 on a jog under the tap); MC_np1 sits above the vdd tap in an extension of the n-well.
+  A first version with the limiters as separate columns (49.6 um wide) made the block 152.1 x 86.5 um =
+  13150 um^2, over the 12000 um^2 area limit; now 135.3 x 86.5 um = 11702 um^2.
+- sh_boot: row B holds the discharge stack's lower part M7B, M7C (node m7b) and both bb pull-downs MNB, MNB2.
+  The dummy SD (W 1.26) is now taller than the island's devices, so its gate track would sit 0.42 um above
+  the island's bn track: its gate stub is carried on in metal1 to the island's track, and the via on its own
+  (undrawn) track removed (`sh_boot.tcl`).
 - layout-check (`mag/layout_check.tcl`): SD next to S1 on g from a Magic extraction of the flattened
   sh_boot (terminal nets, not drawing intent); M1 and XCH inside closed guard rings by a flood fill over
   the tap diffusion. Wrong variants: tests/cases/hawkcmp_sh/layout_wrong/.
-- Extracted netlist (first layout, short set): droop passes (worst -44.6 nA), but hold_error (-61.9 nA at
-  tt 20 uA) and settle_err (-128 nA at ss) miss their limits, against -22.2 / -58.6 nA on the schematic.
-  Measured on the tt 20 uA hold deck: without any parasitic C the error is -2.3 nA, so it is wiring C,
-  spread over many nets (removing the C of d and x alone: -43 nA; removing g's couplings to the clocks
-  and bootstrap nodes makes it worse, -107 nA: the bn coupling partly cancels them). The d and x wiring C
-  (61 and 49 fF, 17 fF of it d-to-x) sits mostly in sh_mem (the MC row's x and d tracks).
+- Extracted netlist, tt 20 uA hold-error deck (`tb_hold`, one run): +61 nA against -8.6 nA on the schematic
+  (limit 50 nA), measured with the held node started at 0.6 V (`.ic`, see the next point). Two parasitic
+  effects, measured on the tt deck: (1) the delay chain's port nets carry 25-39 fF of wiring (ad1 26, ad2 30,
+  bn 30, b2 25, b2n 39 fF: the runs to sh_boot and sh_mem) against about 9 fF of MOS load, so every stage is
+  about three times slower than in the schematic (clk to bn 12.3 ns against 3.7 ns), order and overlaps kept;
+  (2) sh_boot's sg (20 fF) and bt (16.6 fF) wiring against CB (72 fF): while sampling S1's gate is only
+  1.18 V above bb (1.65 V in the schematic), and at the hold start S1 turns off from about 1.45 V instead of
+  vdd, so it injects much less charge than the dummy (3 x S1, sized on the schematic) takes back: the error
+  goes positive. Most of sg's and bt's wiring is their four and two metal2 tracks running on past the joiners
+  to sh_boot's port edge (hk_tracks draws every track to the edge): ending the internal tracks (sg, bt, z, m7,
+  m7b) at their joiners is the next layout step; a smaller dummy is the circuit's alternative.
+- The hold benches' DC operating point leaves g undefined: with `gmin=1e-15` a floating node is "converged"
+  anywhere within volts (measured: g starts at 5.03 V on this extracted netlist, at 0.03-0.05 V on the
+  schematic and on an earlier extraction, 0.005 V with gmin 1e-12). From 5 V, M1 is off and two 300 ns samples
+  slew g down only to 2.2 V: the unmodified tt 20 uA deck reports a hold error of -21.1 uA (held current 0).
+  The benches need a defined start for g (e.g. `.ic` or `.nodeset` on xdut.g, or gmin stepping for the
+  operating point only) before the extracted rows mean anything; until then each extracted hold/droop figure
+  depends on where the solver leaves g. In the planted-short suite (`make faults`) the clean extracted copy
+  fails hold_error and settle_err this way (tt and ff points at -11 to -21 uA), so the short is caught by
+  LVS and by droop (1704 nA against the clean layout's -27.5 nA) and those two rows are unattributed.
 - The MiM's metal4-over-metal3 area is also extracted as a g-vdd wiring C (180 fF on top of the 4 pF
   device): double counted, a 4 % larger hold C (removing it changes the hold error by 2 nA).
 - LVS: netgen reports sh_boot with "port errors" (the island's p-well bb is exported as an extra pin of the

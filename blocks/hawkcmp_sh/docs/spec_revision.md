@@ -8,7 +8,7 @@ No figure of the issue was loosened. Where the issue names a quantity without a 
 
 | Row | Issue | Limit in force | Decision and reason |
 |---|---|---|---|
-| Settling error, 200 ns sample, 0 -> 20 uA step | within 100 nA (0.5 %) | -100 .. 100 nA | Confirmed. Hand: tau = CH/gm1 = 18-30 ns over the short set, so 0.5 % needs tau ln 200 = 110-180 ns including the slew of g: the 200 ns row holds with a small margin only at ss 1.62 V 125 C. The shortest sampling time is an information row beside it, as the issue asks. |
+| Settling error, 200 ns sample, 0 -> 20 uA step | within 100 nA (0.5 %) | -100 .. 100 nA | Confirmed. Hand: tau = CH/gm1 = 18-30 ns over the short set, so 0.5 % needs tau ln 200 = 110-180 ns including the slew of g: the 200 ns row holds with a small margin only at ss 1.62 V 125 C. The shortest sampling time (20 ns steps) is a row beside it with the same 200 ns limit, and the quick study's 80 ns as a goal: listed on `docs/not_yet_met.md` while missed. |
 | Sample-to-hold error at 1, 10, 20 uA, every PVT point | <= 50 nA | -50 .. 50 nA | Confirmed. Hand: without the dummy, half of S1's channel charge plus its overlap under the bootstrapped gate swing gives 15-25 nA; the dummy takes most of it out. 50 nA also covers the regulation loop's remaining settling at 100 ns into hold. |
 | Same error without the dummy | information | none | Information, as the issue asks (what the dummy is worth). |
 | Droop over 1 us at 20 uA, every PVT point | <= 50 nA (ff 1.98 V 125 C) | -50 .. 50 nA at every PVT point | Confirmed and applied at every point, not only ff 1.98 V 125 C. Hand: junction leakage (two drains on g, about 7 pA each at 125 C) gives under 1 nA over 1 us on 4 pF. |
@@ -17,6 +17,6 @@ No figure of the issue was loosened. Where the issue names a quantity without a 
 | Held-current noise, rms | report beside a hand estimate | none | Information. Hand: kT/CH x gm1 = 4-6 nA; the simulator's figure includes every device's noise (see the design note). |
 | Switch on-resistance and its spread over supply, bootstrapped and plain | information | none | Information. |
 | Supply current, clocked at 1 MS/s, 20 uA | <= 60 uA | <= 60 uA | Confirmed. Hand: 20 uA held + M1's standing bias (the regulation amplifier draws 1-4 uA from x) + its bias branches: 29-47 uA static over the short set. |
-| Device stress, every device, every PVT point, steady cycles | <= 1.98 V + 5 % | <= 2.079 V | Confirmed (the issue's). Measured from the first full cycle on; the same figure from power-up is an information row. |
+| Device stress, every device, every PVT point, steady cycles | <= 1.98 V + 5 % | <= 2.079 V | Confirmed (the issue's). Measured over the second, steady cycle for every device of the netlist, with gear integration (trapezoidal steps invent overshoot on the clock edges: see the design note); the same figure from power-up is an information row. |
 | Area | - | <= 12000 um^2 | Set here: the 4 pF hold capacitor (45 x 45 um MiM) is about a fifth of it; the rest is the comparator's size class. |
-| Co-simulation with the comparator: wrong decisions | every decision correct | 0 | Set here: the issue's pass mark. Smallest difference decided and decision time are information rows. |
+| Co-simulation with the comparator: wrong decisions | every decision checked against the ideal one | 0, counted where the sampled input and the current into i2 differ by at least 100 nA | Set here. 100 nA is the two blocks' systematic-error limits added (this block's hold error 50 nA, the comparator's trip error 50 nA): closer than that, a decision may go either way by design, and one that did would fail a row that cannot be met. The smallest difference decided correctly and the decision time are information rows beside it. |
