@@ -23,6 +23,11 @@ fi
 # the R+C flow extracts a flattened copy (hk_pex_flat): give the subcircuit the block's name
 sed -e "s/^\.subckt hk_pex_flat /.subckt $TOP /I" -e "s/^\.ends hk_pex_flat/.ends $TOP/I" \
   "$B/$TOP.raw.spice" > "$OUT"
+# PEX_RMIN (ohms, block Makefile): resistors below it shorted (flow/pex_rmerge.tcl says why and what it costs)
+RMIN=${PEX_RMIN:-0}
+if [ "$RMIN" != 0 ]; then
+  mv "$OUT" "$B/$TOP.full.spice"; tclsh "$here/pex_rmerge.tcl" "$B/$TOP.full.spice" "$OUT" "$RMIN" | tee "$REP/pex_rmerge.txt"
+fi
 hdr=$(grep -i "^\.subckt $TOP" "$OUT" | head -1 | tr -s ' ')
 [ "$hdr" = ".subckt $TOP $(ports)" ] || { echo "ERROR: PEX header is '$hdr'" >&2; exit 1; }
 nc=$(grep -ciE "^C" "$OUT" || true); nm=$(grep -ciE "^X.*(nfet|pfet)_01v8 " "$OUT" || true)
@@ -37,7 +42,8 @@ nets=$(sed -n 's/^Nets extracted: //p' "$REP/pex.log" | tail -1)
     echo "  C: C-only extraction of the same flattened layout ($(cat "$REP/pex_merge.txt"))"
   elif [ "$MODE" = rc ]; then
     echo "  R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: $nets"
-  else echo "  R extraction not done (C-only, PEX_MODE=c)"; fi; } > "$REP/pex.txt"
+  else echo "  R extraction not done (C-only, PEX_MODE=c)"; fi
+  [ "$RMIN" != 0 ] && echo "  $(cat "$REP/pex_rmerge.txt")"; } > "$REP/pex.txt"
 cat "$REP/pex.txt"
 # per-net wiring C of the speed-critical nets (docs/physical.md)
 if [ -n "${HK_PEX_NETS:-}" ]; then tclsh "$here/pex_netcap.tcl" "$OUT" "$HK_PEX_NETS" > "$REP/pex_netcap.txt"; cat "$REP/pex_netcap.txt"; fi

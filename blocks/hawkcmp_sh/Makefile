@@ -6,6 +6,8 @@ BLOCK_STEPS  := hand verilog verilog-test
 TEST_STEPS   := verilog-test
 # not signed off yet (issue 9): rows that miss their limits are listed on docs/not_yet_met.md; make signoff fails
 STATE        := development
+# extracted resistors below 10 ohm shorted: 2x faster decks, 1.6 nA of 120 (flow/pex_rmerge.tcl)
+export PEX_RMIN := 10
 include ../../flow/block.mk
 
 .PHONY: hand verilog verilog-test
@@ -19,3 +21,11 @@ verilog-test:
 .PHONY: faults
 faults:                 ## planted faults (tests/cases/hawkcmp_sh/faults), each must be caught
 	tests/faults.sh
+# the co-simulation benches (tb_cosim) include the comparator's netlist of the same source
+.PHONY: comparator-netlist comparator-pex
+sim sim-short: comparator-netlist
+sim-pex: comparator-pex
+comparator-netlist:
+	$(MAKE) -C ../hawkcmp_comparator netlist
+comparator-pex:
+	$(MAKE) -C ../hawkcmp_comparator pex

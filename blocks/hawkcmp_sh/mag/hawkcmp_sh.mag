@@ -4,11 +4,12 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect 16842 17739 19482 17759
-rect 7190 17579 19482 17739
-rect 7190 14939 19782 17579
-rect 7190 13120 19752 14939
-rect 7190 9980 27804 13120
-rect 5204 9008 27804 9980
+rect 8390 17579 19482 17739
+rect 8390 14939 19782 17579
+rect 8390 13120 19752 14939
+rect 8390 9980 27804 13120
+rect 5204 9760 27804 9980
+rect 5068 9008 27804 9760
 rect -1560 6290 27804 9008
 rect -1560 -914 28016 6290
 rect -1560 -2060 17682 -914
@@ -210,10 +211,10 @@ rect 15744 11487 16930 11527
 rect 16902 11475 16930 11487
 rect 16994 11475 17022 11539
 rect 16902 11447 17022 11475
-rect 10298 10739 10418 10767
-rect 10298 10675 10326 10739
-rect 10390 10675 10418 10739
-rect 10298 10647 10418 10675
+rect 11498 10739 11618 10767
+rect 11498 10675 11526 10739
+rect 11590 10675 11618 10739
+rect 11498 10647 11618 10675
 rect 16902 8878 17022 8906
 rect 16902 8814 16930 8878
 rect 16994 8866 17022 8878
@@ -281,23 +282,23 @@ rect 19094 3670 20282 3710
 rect 19094 3658 19122 3670
 rect 15784 3632 15904 3652
 rect 16002 3632 16122 3652
-rect 6048 3624 16122 3632
+rect 6188 3624 16122 3632
 rect 19002 3630 19122 3658
-rect 6048 3560 15812 3624
+rect 6188 3560 15812 3624
 rect 15876 3560 16030 3624
 rect 16094 3560 16122 3624
-rect 6048 3552 16122 3560
+rect 6188 3552 16122 3560
 rect 15784 3532 15904 3552
 rect 16002 3532 16122 3552
 rect 19602 3444 19722 3472
 rect 19602 3432 19630 3444
-rect 6048 3392 19630 3432
+rect 6188 3392 19630 3432
 rect 19602 3380 19630 3392
 rect 19694 3380 19722 3444
 rect 19602 3352 19722 3380
 rect 19002 3264 19122 3292
 rect 19002 3252 19030 3264
-rect 6048 3212 19030 3252
+rect 6188 3212 19030 3252
 rect 19002 3200 19030 3212
 rect 19094 3200 19122 3264
 rect 19002 3172 19122 3200
@@ -307,15 +308,20 @@ rect 16002 3029 16030 3093
 rect 16094 3029 20282 3093
 rect 16002 3021 20282 3029
 rect 16002 3001 16122 3021
+rect 6268 2718 6448 2746
+rect 6268 2654 6356 2718
+rect 6420 2654 6448 2718
+rect 6268 2626 6448 2654
+rect 6268 2586 6436 2626
 rect 6316 2518 6436 2546
 rect 6316 2506 6344 2518
-rect 6048 2466 6344 2506
+rect 6188 2466 6344 2506
 rect 6316 2454 6344 2466
 rect 6408 2454 6436 2518
 rect 6316 2426 6436 2454
 rect 16602 2338 16722 2366
 rect 16602 2326 16630 2338
-rect 6048 2286 16630 2326
+rect 6188 2286 16630 2326
 rect 16602 2274 16630 2286
 rect 16694 2274 16722 2338
 rect 16602 2246 16722 2274
@@ -327,26 +333,26 @@ rect 16302 872 20282 880
 rect 16302 852 16422 872
 rect 18102 798 18222 826
 rect 18102 786 18130 798
-rect 6048 746 18130 786
+rect 6188 746 18130 786
 rect 18102 734 18130 746
 rect 18194 734 18222 798
 rect 18102 706 18222 734
 rect 19302 618 19422 646
 rect 19302 606 19330 618
-rect 6048 566 19330 606
+rect 6188 566 19330 606
 rect 19302 554 19330 566
 rect 19394 554 19422 618
 rect 19302 526 19422 554
 rect 18702 438 18822 466
 rect 18702 426 18730 438
-rect 6048 386 18730 426
+rect 6188 386 18730 426
 rect 18702 374 18730 386
 rect 18794 374 18822 438
 rect 18702 346 18822 374
 rect 16302 -700 16422 -680
-rect 6048 -708 16422 -700
-rect 6048 -714 16330 -708
-rect 6048 -766 6618 -714
+rect 6188 -708 16422 -700
+rect 6188 -714 16330 -708
+rect 6188 -766 6618 -714
 rect 6670 -766 7618 -714
 rect 7670 -766 8618 -714
 rect 8670 -766 9618 -714
@@ -358,9 +364,9 @@ rect 13670 -766 14618 -714
 rect 14670 -766 15618 -714
 rect 15670 -766 15818 -714
 rect 15870 -766 16330 -714
-rect 6048 -772 16330 -766
+rect 6188 -772 16330 -766
 rect 16394 -772 16422 -708
-rect 6048 -780 16422 -772
+rect 6188 -780 16422 -772
 rect 16302 -800 16422 -780
 << via2 >>
 rect 18130 16407 18194 16471
@@ -372,7 +378,7 @@ rect 16330 14849 16394 14913
 rect 16030 12882 16094 12946
 rect 17230 12682 17294 12746
 rect 16930 11475 16994 11539
-rect 10326 10675 10390 10739
+rect 11526 10675 11590 10739
 rect 16930 8814 16994 8878
 rect 16030 8414 16094 8478
 rect 17230 6876 17294 6940
@@ -389,6 +395,7 @@ rect 16030 3560 16094 3624
 rect 19630 3380 19694 3444
 rect 19030 3200 19094 3264
 rect 16030 3029 16094 3093
+rect 6356 2654 6420 2718
 rect 6344 2454 6408 2518
 rect 16630 2274 16694 2338
 rect 16330 880 16394 944
@@ -411,18 +418,14 @@ rect 16394 14849 16422 14913
 rect 16002 12946 16122 12974
 rect 16002 12882 16030 12946
 rect 16094 12882 16122 12946
-rect 10298 10739 10418 10767
-rect 10298 10675 10326 10739
-rect 10390 10675 10418 10739
-rect 10298 10647 10418 10675
-rect 6684 3624 15904 8500
-rect 6684 3560 15812 3624
+rect 11498 10739 11618 10767
+rect 11498 10675 11526 10739
+rect 11590 10675 11618 10739
+rect 11498 10647 11618 10675
+rect 6328 3624 15904 8500
+rect 6328 3560 15812 3624
 rect 15876 3560 15904 3624
-rect 6316 2518 6436 2546
-rect 6316 2454 6344 2518
-rect 6408 2454 6436 2518
-rect 6316 2426 6436 2454
-rect 6684 -580 15904 3560
+rect 6328 2718 15904 3560
 rect 16002 8478 16122 12882
 rect 16002 8414 16030 8478
 rect 16094 8414 16122 8478
@@ -436,6 +439,16 @@ rect 16002 3001 16122 3029
 rect 16302 5522 16422 14849
 rect 16302 5458 16330 5522
 rect 16394 5458 16422 5522
+rect 6328 2654 6356 2718
+rect 6420 2654 15904 2718
+rect 6328 2630 15904 2654
+rect 6328 2626 6448 2630
+rect 6316 2518 6436 2546
+rect 6316 2454 6344 2518
+rect 6408 2454 6436 2518
+rect 6316 2426 6436 2454
+rect 6684 2342 15904 2630
+rect 6328 -580 15904 2342
 rect 16302 944 16422 5458
 rect 16632 2366 16692 15401
 rect 17532 15341 17592 15741
@@ -537,7 +550,7 @@ rect 16302 -772 16330 -708
 rect 16394 -772 16422 -708
 rect 16302 -800 16422 -772
 << via3 >>
-rect 10326 10675 10390 10739
+rect 11526 10675 11590 10739
 rect 6344 2454 6408 2518
 << mimcap >>
 rect 6724 8420 15724 8460
@@ -547,10 +560,10 @@ rect 6724 -540 15724 -500
 << mimcapcontact >>
 rect 6764 -500 15684 8420
 << metal4 >>
-rect 10258 10739 10458 10767
-rect 10258 10675 10326 10739
-rect 10390 10675 10458 10739
-rect 10258 8421 10458 10675
+rect 11458 10739 11658 10767
+rect 11458 10675 11526 10739
+rect 11590 10675 11658 10739
+rect 11458 8421 11658 10675
 rect 6763 8420 15685 8421
 rect 6763 2586 6764 8420
 rect 6316 2518 6764 2586
@@ -563,15 +576,15 @@ rect 6763 -501 15685 -500
 use sh_boot  xbt
 timestamp 0
 transform 1 0 0 0 1 0
-box -300 -800 6128 7748
+box -300 -800 6268 7748
 use sh_clkgen  xck
 timestamp 0
 transform -1 0 26556 0 1 912
 box -200 -752 6354 4118
 use sh_mem  xmem
 timestamp 0
-transform 1 0 8890 0 1 9660
-box -440 -640 6934 6819
+transform 1 0 10090 0 1 9660
+box -440 -640 5734 6819
 use sh_reg  xreg
 timestamp 0
 transform -1 0 26344 0 1 6050

@@ -180,6 +180,14 @@ hk_via2 $vxg $ygb; hk_via3 $vxg $ygb
 hk_rect m4 [expr {$vxg-0.3}] [expr {$ygb-0.5}] [expr {$CX+1.0}] [expr {$ygb+0.5}]
 box [hk_g [expr {$vxg-0.1}]]um [hk_g [expr {$ygb-0.1}]]um [hk_g [expr {$vxg+0.1}]]um [hk_g [expr {$ygb+0.1}]]um
 label $NG FreeSans 0.1 0 0 0 c metal4
+# XCH's bottom plate (vdd) carried on to the left over the gap to sh_boot (0.3 short of its edge), except
+# a window around g's stack: sh_boot's port stubs there lie under vdd metal3, not beside g
+hk_rect m3 [expr {$XB(sh_boot)+0.3}] [lindex $plate 1] [lindex $plate 0] [expr {$ygb-0.72}]
+hk_rect m3 [expr {$XB(sh_boot)+0.3}] [expr {$ygb+0.72}] [lindex $plate 0] [lindex $plate 3]
+# and a vdd metal2 line above g's stub (via2 onto the plate's metal3): the stub's upper neighbour is vdd,
+# not sh_boot's next port stub (s)
+hk_rect m2 $XB(sh_boot) [expr {$ygb+0.5}] [expr {$vxg+0.3}] [expr {$ygb+1.3}]
+hk_via2 [expr {$XB(sh_boot)+0.6}] [expr {$ygb+1.0}]
 # g from sh_mem: a stack on its g track inside M1's ring (0.6 in from the ring's right side),
 # metal4 straight down onto the top plate
 lassign $MRING gx1 gy1 gx2 gy2

@@ -5,9 +5,9 @@ timestamp 0
 << checkpaint >>
 rect -1227 8988 1373 9008
 rect 2156 8988 4756 9008
-rect -1237 8821 7388 8988
-rect -1460 4146 7388 8821
-rect -1560 -2040 7388 4146
+rect -1237 8821 7528 8988
+rect -1460 4146 7528 8821
+rect -1560 -2040 7528 4146
 rect -1560 -2060 2324 -2040
 << dnwell >>
 rect 320 1060 2176 4078
@@ -167,12 +167,13 @@ rect -274 -706 -257 2846
 rect -280 -723 -257 -706
 rect -223 -706 -206 2846
 rect 349 1223 366 3915
-rect 400 1223 417 3915
+rect 400 2808 417 3915
 rect 2079 3915 2147 3981
 rect 1072 2852 1088 2886
 rect 1122 2852 1138 2886
 rect 1644 2852 1660 2886
 rect 1694 2852 1710 2886
+rect 400 2576 706 2808
 rect 1044 2802 1078 2818
 rect 786 2768 802 2802
 rect 836 2768 852 2802
@@ -193,6 +194,8 @@ rect 1418 2642 1452 2658
 rect 1616 2642 1650 2658
 rect 1704 2802 1738 2818
 rect 1704 2642 1738 2658
+rect 400 1986 806 2576
+rect 400 1223 417 1986
 rect 706 1383 1790 1400
 rect 706 1349 726 1383
 rect 1770 1349 1790 1383
@@ -357,22 +360,22 @@ rect 790 2762 848 2768
 rect 752 2718 798 2730
 rect 752 2658 758 2718
 rect 792 2658 798 2718
-rect 752 2346 798 2658
+rect 752 2526 798 2658
+rect 718 2512 798 2526
+rect 718 2460 732 2512
+rect 784 2460 798 2512
+rect 718 2446 798 2460
 rect 840 2718 886 2730
 rect 840 2658 846 2718
 rect 880 2658 886 2718
-rect 840 2526 886 2658
+rect 840 2346 886 2658
 rect 1038 2658 1044 2802
 rect 1078 2658 1084 2802
-rect 840 2512 920 2526
-rect 840 2460 854 2512
-rect 906 2460 920 2512
-rect 840 2446 920 2460
 rect 1038 2346 1084 2658
-rect 718 2332 798 2346
-rect 718 2280 732 2332
-rect 784 2280 798 2332
-rect 718 2266 798 2280
+rect 840 2332 920 2346
+rect 840 2280 854 2332
+rect 906 2280 920 2332
+rect 840 2266 920 2280
 rect 1004 2332 1084 2346
 rect 1004 2280 1018 2332
 rect 1070 2280 1084 2332
@@ -417,6 +420,10 @@ rect 1698 2802 1744 2814
 rect 1698 2658 1704 2802
 rect 1738 2658 1744 2802
 rect 1698 1626 1744 2658
+rect 2073 2512 2096 3566
+rect 2130 2512 2153 3566
+rect 2073 2460 2087 2512
+rect 2139 2460 2153 2512
 rect 1698 1612 1778 1626
 rect 1698 1560 1712 1612
 rect 1764 1560 1778 1612
@@ -430,14 +437,11 @@ rect 706 1340 766 1349
 rect 1006 1340 1790 1349
 rect 706 1326 1790 1340
 rect 343 1163 423 1223
-rect 2073 1223 2096 3566
-rect 2130 1223 2153 3566
+rect 2073 1223 2096 2460
+rect 2130 1223 2153 2460
 rect 2816 3798 2896 3812
 rect 2816 3746 2830 3798
 rect 2882 3746 2896 3798
-rect 2616 2152 2696 2166
-rect 2616 2100 2630 2152
-rect 2682 2100 2696 2152
 rect 2073 1163 2153 1223
 rect 343 1140 2153 1163
 rect 343 1106 483 1140
@@ -494,7 +498,7 @@ rect 2416 -134 2496 1740
 rect 2416 -186 2430 -134
 rect 2482 -186 2496 -134
 rect 2416 -200 2496 -186
-rect 2616 1392 2696 2100
+rect 2616 1392 2696 1406
 rect 2616 1340 2630 1392
 rect 2682 1340 2696 1392
 rect 952 -494 1032 -480
@@ -541,6 +545,13 @@ rect 3216 1612 3296 3026
 rect 3216 1560 3230 1612
 rect 3282 1560 3296 1612
 rect 3216 1546 3296 1560
+rect 4076 2812 4156 2826
+rect 4076 2760 4090 2812
+rect 4142 2760 4156 2812
+rect 4076 1082 4156 2760
+rect 4076 1030 4090 1082
+rect 4142 1030 4156 1082
+rect 4076 1016 4156 1030
 rect 2816 380 2830 432
 rect 2882 380 2896 432
 rect 2816 366 2896 380
@@ -583,17 +594,19 @@ rect 2130 3566 2139 3618
 rect 1365 3386 1417 3438
 rect 1079 3206 1131 3258
 rect 793 3026 845 3078
-rect 854 2460 906 2512
-rect 732 2280 784 2332
+rect 732 2460 784 2512
+rect 854 2280 906 2332
 rect 1018 2280 1070 2332
 rect 1426 1920 1478 1972
 rect 1590 1740 1642 1792
+rect 2087 2460 2096 2512
+rect 2096 2460 2130 2512
+rect 2130 2460 2139 2512
 rect 1712 1560 1764 1612
 rect 766 1383 1006 1392
 rect 766 1349 1006 1383
 rect 766 1340 1006 1349
 rect 2830 3746 2882 3798
-rect 2630 2100 2682 2152
 rect 2430 1740 2482 1792
 rect 905 740 957 792
 rect 333 560 385 612
@@ -617,6 +630,8 @@ rect 3630 3566 3682 3618
 rect 3430 3386 3482 3438
 rect 3230 3026 3282 3078
 rect 3230 1560 3282 1612
+rect 4090 2760 4142 2812
+rect 4090 1030 4142 1082
 rect 2830 380 2882 432
 rect 2630 -546 2682 -494
 rect 20 -723 260 -714
@@ -635,7 +650,7 @@ rect 99 7682 113 7688
 rect 33 7668 113 7682
 rect 3416 7682 3430 7688
 rect 3482 7728 3496 7734
-rect 3482 7688 6128 7728
+rect 3482 7688 6268 7728
 rect 3482 7682 3496 7688
 rect 3416 7668 3496 7682
 rect 94 7159 174 7173
@@ -650,14 +665,14 @@ rect 160 7107 174 7113
 rect 94 7093 174 7107
 rect 3016 7107 3030 7113
 rect 3082 7153 3096 7159
-rect 3082 7113 6128 7153
+rect 3082 7113 6268 7153
 rect 3082 7107 3096 7113
 rect 3016 7093 3096 7107
-rect -100 6939 6128 6953
+rect -100 6939 6268 6953
 rect -100 6887 20 6939
 rect 146 6887 3630 6939
-rect 3682 6887 6128 6939
-rect -100 6873 6128 6887
+rect 3682 6887 6268 6939
+rect -100 6873 6268 6887
 rect 689 6479 769 6493
 rect 689 6473 703 6479
 rect 679 6433 703 6473
@@ -670,7 +685,7 @@ rect 755 6427 769 6433
 rect 689 6413 769 6427
 rect 3016 6427 3030 6433
 rect 3082 6473 3096 6479
-rect 3082 6433 6128 6473
+rect 3082 6433 6268 6473
 rect 3082 6427 3096 6433
 rect 3016 6413 3096 6427
 rect 218 6299 298 6313
@@ -685,14 +700,14 @@ rect 284 6247 298 6253
 rect 218 6233 298 6247
 rect 3216 6247 3230 6253
 rect 3282 6293 3296 6299
-rect 3282 6253 6128 6293
+rect 3282 6253 6268 6293
 rect 3282 6247 3296 6253
 rect 3216 6233 3296 6247
-rect -100 5724 6128 5738
+rect -100 5724 6268 5738
 rect -100 5672 -14 5724
 rect 38 5672 3630 5724
-rect 3682 5672 6128 5724
-rect -100 5658 6128 5672
+rect 3682 5672 6268 5724
+rect -100 5658 6268 5672
 rect 750 5544 830 5558
 rect 750 5538 764 5544
 rect 730 5498 764 5538
@@ -705,22 +720,22 @@ rect 816 5492 830 5498
 rect 750 5478 830 5492
 rect 3216 5492 3230 5498
 rect 3282 5538 3296 5544
-rect 3282 5498 6128 5538
+rect 3282 5498 6268 5538
 rect 3282 5492 3296 5498
 rect 3216 5478 3296 5492
-rect -100 5364 6128 5378
+rect -100 5364 6268 5378
 rect -100 5312 3830 5364
-rect 3882 5312 6128 5364
-rect -100 5298 6128 5312
+rect 3882 5312 6268 5364
+rect -100 5298 6268 5312
 rect 4056 5158 4176 5178
-rect -100 5150 6128 5158
+rect -100 5150 6268 5158
 rect -100 5144 4084 5150
 rect -100 5092 20 5144
 rect 260 5092 3830 5144
 rect 3882 5092 4084 5144
 rect -100 5086 4084 5092
-rect 4148 5086 6128 5150
-rect -100 5078 6128 5086
+rect 4148 5086 6268 5150
+rect -100 5078 6268 5086
 rect 4056 5058 4176 5078
 rect 33 3798 113 3812
 rect 33 3792 47 3798
@@ -734,15 +749,15 @@ rect 99 3746 113 3752
 rect 33 3732 113 3746
 rect 2816 3746 2830 3752
 rect 2882 3792 2896 3798
-rect 2882 3752 6128 3792
+rect 2882 3752 6268 3792
 rect 2882 3746 2896 3752
 rect 2816 3732 2896 3746
-rect -100 3618 6128 3632
+rect -100 3618 6268 3632
 rect -100 3566 1651 3618
 rect 1703 3566 2087 3618
 rect 2139 3566 3630 3618
-rect 3682 3566 6128 3618
-rect -100 3552 6128 3566
+rect 3682 3566 6268 3618
+rect -100 3552 6268 3566
 rect 1351 3438 1431 3452
 rect 1351 3432 1365 3438
 rect 1341 3392 1365 3432
@@ -755,7 +770,7 @@ rect 1417 3386 1431 3392
 rect 1351 3372 1431 3386
 rect 3416 3386 3430 3392
 rect 3482 3432 3496 3438
-rect 3482 3392 6128 3432
+rect 3482 3392 6268 3432
 rect 3482 3386 3496 3392
 rect 3416 3372 3496 3386
 rect 1065 3258 1145 3272
@@ -763,7 +778,7 @@ rect 1065 3252 1079 3258
 rect 1055 3212 1079 3252
 rect 1065 3206 1079 3212
 rect 1131 3252 1145 3258
-rect 1131 3212 6128 3252
+rect 1131 3212 6268 3252
 rect 1131 3206 1145 3212
 rect 1065 3192 1145 3206
 rect 779 3078 859 3092
@@ -778,9 +793,24 @@ rect 845 3026 859 3032
 rect 779 3012 859 3026
 rect 3216 3026 3230 3032
 rect 3282 3072 3296 3078
-rect 3282 3032 6128 3072
+rect 3282 3032 6268 3072
 rect 3282 3026 3296 3032
 rect 3216 3012 3296 3026
+rect 4056 2818 4176 2846
+rect 4056 2754 4084 2818
+rect 4148 2754 4176 2818
+rect 4056 2726 4176 2754
+rect 838 2648 6080 2670
+rect 838 2592 910 2648
+rect 966 2592 1510 2648
+rect 1566 2592 2110 2648
+rect 2166 2592 2710 2648
+rect 2766 2592 3310 2648
+rect 3366 2592 3910 2648
+rect 3966 2592 4510 2648
+rect 4566 2592 5110 2648
+rect 5166 2592 5710 2648
+rect 5766 2592 6080 2648
 rect -28 2512 52 2526
 rect -28 2460 -14 2512
 rect 38 2506 52 2512
@@ -791,33 +821,37 @@ rect 38 2460 52 2466
 rect -28 2446 52 2460
 rect 94 2460 108 2466
 rect 160 2506 174 2512
-rect 840 2512 920 2526
-rect 840 2506 854 2512
-rect 160 2466 854 2506
+rect 718 2514 798 2526
+rect 718 2506 730 2514
+rect 160 2466 730 2506
 rect 160 2460 174 2466
 rect 94 2446 174 2460
-rect 840 2460 854 2466
-rect 906 2506 920 2512
-rect 906 2466 6128 2506
-rect 906 2460 920 2466
-rect 840 2446 920 2460
-rect 718 2332 798 2346
-rect 718 2280 732 2332
-rect 784 2326 798 2332
+rect 718 2458 730 2466
+rect 786 2458 798 2514
+rect 718 2446 798 2458
+rect 838 2512 6080 2592
+rect 838 2460 2087 2512
+rect 2139 2460 6080 2512
+rect 838 2386 6080 2460
+rect 6148 2514 6268 2526
+rect 6148 2458 6180 2514
+rect 6236 2458 6268 2514
+rect 6148 2446 6268 2458
+rect 840 2332 920 2346
+rect 840 2326 854 2332
+rect -100 2286 854 2326
+rect 840 2280 854 2286
+rect 906 2326 920 2332
 rect 1004 2332 1084 2346
 rect 1004 2326 1018 2332
-rect 784 2286 1018 2326
-rect 784 2280 798 2286
-rect 718 2266 798 2280
+rect 906 2286 1018 2326
+rect 906 2280 920 2286
+rect 840 2266 920 2280
 rect 1004 2280 1018 2286
 rect 1070 2326 1084 2332
-rect 1070 2286 6128 2326
+rect 1070 2286 6268 2326
 rect 1070 2280 1084 2286
 rect 1004 2266 1084 2280
-rect -100 2152 6128 2166
-rect -100 2100 2630 2152
-rect 2682 2100 6128 2152
-rect -100 2086 6128 2100
 rect 1412 1972 1492 1986
 rect 1412 1966 1426 1972
 rect 1392 1926 1426 1966
@@ -830,7 +864,7 @@ rect 1478 1920 1492 1926
 rect 1412 1906 1492 1920
 rect 3016 1920 3030 1926
 rect 3082 1966 3096 1972
-rect 3082 1926 6128 1966
+rect 3082 1926 6268 1966
 rect 3082 1920 3096 1926
 rect 3016 1906 3096 1920
 rect 1576 1792 1656 1806
@@ -843,7 +877,7 @@ rect 1642 1740 1656 1746
 rect 1576 1726 1656 1740
 rect 2416 1740 2430 1746
 rect 2482 1786 2496 1792
-rect 2482 1746 6128 1786
+rect 2482 1746 6268 1786
 rect 2482 1740 2496 1746
 rect 2416 1726 2496 1740
 rect 1698 1612 1778 1626
@@ -858,25 +892,29 @@ rect 1764 1560 1778 1566
 rect 1698 1546 1778 1560
 rect 3216 1560 3230 1566
 rect 3282 1606 3296 1612
-rect 3282 1566 6128 1606
+rect 3282 1566 6268 1606
 rect 3282 1560 3296 1566
 rect 3216 1546 3296 1560
 rect 5716 1406 5836 1426
-rect -100 1398 6128 1406
+rect -100 1398 6268 1406
 rect -100 1392 5744 1398
 rect -100 1340 766 1392
 rect 1006 1340 2630 1392
 rect 2682 1340 5744 1392
 rect -100 1334 5744 1340
-rect 5808 1334 6128 1398
-rect -100 1326 6128 1334
+rect 5808 1334 6268 1398
+rect -100 1326 6268 1334
 rect 5716 1306 5836 1326
+rect 4056 1088 4176 1116
+rect 4056 1024 4084 1088
+rect 4148 1024 4176 1088
+rect 4056 996 4176 1024
 rect 891 792 971 806
 rect 891 786 905 792
 rect 881 746 905 786
 rect 891 740 905 746
 rect 957 786 971 792
-rect 957 746 6128 786
+rect 957 746 6268 786
 rect 957 740 971 746
 rect 891 726 971 740
 rect 319 612 399 626
@@ -891,7 +929,7 @@ rect 385 560 399 566
 rect 319 546 399 560
 rect 605 560 619 566
 rect 671 606 685 612
-rect 671 566 6128 606
+rect 671 566 6268 606
 rect 671 560 685 566
 rect 605 546 685 560
 rect 33 432 113 446
@@ -906,7 +944,7 @@ rect 99 380 113 386
 rect 33 366 113 380
 rect 2816 380 2830 386
 rect 2882 426 2896 432
-rect 2882 386 6128 426
+rect 2882 386 6268 426
 rect 2882 380 2896 386
 rect 2816 366 2896 380
 rect 94 -134 174 -120
@@ -921,7 +959,7 @@ rect 160 -186 174 -180
 rect 94 -200 174 -186
 rect 2416 -186 2430 -180
 rect 2482 -140 2496 -134
-rect 2482 -180 6128 -140
+rect 2482 -180 6268 -140
 rect 2482 -186 2496 -180
 rect 2416 -200 2496 -186
 rect -28 -314 52 -300
@@ -934,7 +972,7 @@ rect 38 -366 52 -360
 rect -28 -380 52 -366
 rect 380 -366 394 -360
 rect 446 -320 460 -314
-rect 446 -360 6128 -320
+rect 446 -360 6268 -320
 rect 446 -366 460 -360
 rect 380 -380 460 -366
 rect 666 -494 746 -480
@@ -956,33 +994,101 @@ rect 1018 -546 1032 -540
 rect 952 -560 1032 -546
 rect 2616 -546 2630 -540
 rect 2682 -500 2696 -494
-rect 2682 -540 6128 -500
+rect 2682 -540 6268 -500
 rect 2682 -546 2696 -540
 rect 2616 -560 2696 -546
-rect -100 -714 6128 -700
+rect -100 -714 6268 -700
 rect -100 -766 20 -714
-rect 260 -766 6128 -714
-rect -100 -780 6128 -766
+rect 260 -766 6268 -714
+rect -100 -780 6268 -766
 << via2 >>
 rect 4084 5086 4148 5150
+rect 4084 2812 4148 2818
+rect 4084 2760 4090 2812
+rect 4090 2760 4142 2812
+rect 4142 2760 4148 2812
+rect 4084 2754 4148 2760
+rect 910 2592 966 2648
+rect 1510 2592 1566 2648
+rect 2110 2592 2166 2648
+rect 2710 2592 2766 2648
+rect 3310 2592 3366 2648
+rect 3910 2592 3966 2648
+rect 4510 2592 4566 2648
+rect 5110 2592 5166 2648
+rect 5710 2592 5766 2648
+rect 730 2512 786 2514
+rect 730 2460 732 2512
+rect 732 2460 784 2512
+rect 784 2460 786 2512
+rect 730 2458 786 2460
+rect 6180 2458 6236 2514
 rect 5744 1334 5808 1398
+rect 4084 1082 4148 1088
+rect 4084 1030 4090 1082
+rect 4090 1030 4142 1082
+rect 4142 1030 4148 1082
+rect 4084 1024 4148 1030
 << metal3 >>
 rect 4056 5150 4176 5178
 rect 4056 5086 4084 5150
 rect 4148 5086 4176 5150
 rect 4056 5058 4176 5086
+rect 4056 2818 4176 2846
+rect 4056 2754 4084 2818
+rect 4148 2754 4176 2818
+rect 4056 2726 4176 2754
+rect 584 2652 6238 2660
+rect 584 2648 6116 2652
+rect 584 2592 910 2648
+rect 966 2592 1510 2648
+rect 1566 2592 2110 2648
+rect 2166 2592 2710 2648
+rect 2766 2592 3310 2648
+rect 3366 2592 3910 2648
+rect 3966 2592 4510 2648
+rect 4566 2592 5110 2648
+rect 5166 2592 5710 2648
+rect 5766 2592 6116 2648
+rect 584 2588 6116 2592
+rect 6180 2588 6238 2652
+rect 584 2580 6238 2588
+rect 584 2392 664 2580
+rect 724 2514 6242 2520
+rect 724 2458 730 2514
+rect 786 2458 6180 2514
+rect 6236 2458 6242 2514
+rect 724 2452 6242 2458
+rect 584 2312 6238 2392
 rect 5716 1398 5836 1426
 rect 5716 1334 5744 1398
 rect 5808 1334 5836 1398
 rect 5716 1306 5836 1334
+rect 4056 1088 4176 1116
+rect 4056 1024 4084 1088
+rect 4148 1024 4176 1088
+rect 4056 996 4176 1024
 << via3 >>
 rect 4084 5086 4148 5150
+rect 4084 2754 4148 2818
+rect 6116 2588 6180 2652
+rect 4084 1024 4148 1088
 << metal4 >>
 rect 4056 5150 4176 5178
 rect 4056 5086 4084 5150
 rect 4148 5086 4176 5150
-rect 4056 1426 4176 5086
-rect 4056 1306 4696 1426
+rect 4056 2818 4176 5086
+rect 4056 2754 4084 2818
+rect 4148 2754 4176 2818
+rect 4056 2726 4176 2754
+rect 6108 2652 6188 2660
+rect 6108 2588 6116 2652
+rect 6180 2588 6188 2652
+rect 4056 1088 4696 1116
+rect 4056 1024 4084 1088
+rect 4148 1024 4696 1088
+rect 4056 996 4696 1024
+rect 6108 666 6188 2588
 use sky130_fd_pr__cap_mim_m3_1_7CPSX4  XCB
 timestamp 0
 transform 1 0 5242 0 1 1366
@@ -1020,34 +1126,34 @@ timestamp 0
 transform 1 0 73 0 1 2803
 box -73 -183 73 183
 << labels >>
-flabel metal4 4096 1346 4136 1386 0 FreeSans 160 0 0 0 bt
-flabel metal2 6048 3552 6128 3632 0 FreeSans 320 0 0 0 vdd
+flabel metal4 4096 1036 4136 1076 0 FreeSans 160 0 0 0 bt
+flabel metal2 6188 3552 6268 3632 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 6048 -780 6128 -700 0 FreeSans 320 0 0 0 vss
+flabel metal2 6188 -780 6268 -700 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6048 2466 6128 2506 0 FreeSans 320 0 0 0 g
+flabel metal2 6188 2466 6268 2506 0 FreeSans 320 0 0 0 g
 port 3 nsew
-flabel metal2 6048 2286 6128 2326 0 FreeSans 320 0 0 0 d
+flabel metal2 6188 2286 6268 2326 0 FreeSans 320 0 0 0 d
 port 4 nsew
-flabel metal2 6048 3212 6128 3252 0 FreeSans 320 0 0 0 s
+flabel metal2 6188 3212 6268 3252 0 FreeSans 320 0 0 0 s
 port 5 nsew
-flabel metal2 6048 566 6128 606 0 FreeSans 320 0 0 0 ad1
+flabel metal2 6188 566 6268 606 0 FreeSans 320 0 0 0 ad1
 port 6 nsew
-flabel metal2 6048 3392 6128 3432 0 FreeSans 320 0 0 0 ad2
+flabel metal2 6188 3392 6268 3432 0 FreeSans 320 0 0 0 ad2
 port 7 nsew
-flabel metal2 6048 386 6128 426 0 FreeSans 320 0 0 0 bn
+flabel metal2 6188 386 6268 426 0 FreeSans 320 0 0 0 bn
 port 8 nsew
-flabel metal2 6048 746 6128 786 0 FreeSans 320 0 0 0 b2n
+flabel metal2 6188 746 6268 786 0 FreeSans 320 0 0 0 b2n
 port 9 nsew
-flabel metal2 6048 -180 6128 -140 0 FreeSans 320 0 0 0 m7
-flabel metal2 6048 -360 6128 -320 0 FreeSans 320 0 0 0 m7b
-flabel metal2 6048 -540 6128 -500 0 FreeSans 320 0 0 0 bb
-flabel metal2 6048 1926 6128 1966 0 FreeSans 320 0 0 0 z
-flabel metal2 6048 1566 6128 1606 0 FreeSans 320 0 0 0 sg
-flabel metal2 6048 5318 6128 5358 0 FreeSans 320 0 0 0 bt
+flabel metal2 6188 -180 6268 -140 0 FreeSans 320 0 0 0 m7
+flabel metal2 6188 -360 6268 -320 0 FreeSans 320 0 0 0 m7b
+flabel metal2 6188 -540 6268 -500 0 FreeSans 320 0 0 0 bb
+flabel metal2 6188 1926 6268 1966 0 FreeSans 320 0 0 0 z
+flabel metal2 6188 1566 6268 1606 0 FreeSans 320 0 0 0 sg
+flabel metal2 6188 5318 6268 5358 0 FreeSans 320 0 0 0 bt
 << properties >>
 string hk_island 1.1999999999999997 4.899999999999998 11.28 20.789999999999996 10.565
 string hk_ports vdd 17.959999999999997 vss -3.7 g 12.43 d 11.53 s 16.159999999999997 ad1 2.93 ad2 17.059999999999995 bn 2.0300000000000002 b2n 3.83
 string hk_s1 4.02 13.229999999999999 4.17 13.649999999999999
-string hk_xb 30.64
+string hk_xb 31.34
 << end >>

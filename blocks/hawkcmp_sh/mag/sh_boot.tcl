@@ -22,7 +22,10 @@ set botA {g d bb z m7 sg}; set topA {sg s ad2 vdd bn}
 set yA [expr {[hk_next_y0 [dict get $rB yhi] [llength $botA] 1] + 2.0}]
 set rSD [hk_row 0 $yA [F XSD D] $botA $topA]
 set xI [expr {[dict get $rSD x2] + 3.0}]
-set rA [hk_row $xI $yA [concat [F XS1 S] [F XMNBI I] [F XMNS I] [F XM7A I]] $botA $topA {p bb}]
+# S1 with its g diffusion as the left strip (source and drain swapped in the finger; LVS permutes them):
+# the g side faces SD, and S1's d strip lies between g's strip and the rest of the island
+set fS1 [lmap f [F XS1 S] {lreplace $f 3 5 [lindex $f 5] [lindex $f 4] [lindex $f 3]}]
+set rA [hk_row $xI $yA [concat $fS1 [F XMNBI I] [F XMNS I] [F XM7A I]] $botA $topA {p bb}]
 # the bottom tracks (g first) are shared: both rows start at yA. The gate tracks sit above each row's
 # tallest gate pad, so they differ when SD's W differs from the island's widest device: SD's gate
 # stub is then carried on in metal1 to the island's track of its gate net (bn), via1 there.
@@ -96,16 +99,87 @@ select cell XCB; delete
 hk_place $cbc XCB $ox $oy
 set xvb [expr {$ox + $cx2 + 0.1 + 0.3}]
 hk_via2 $xvb $ybb
-set xb [expr {$ox + $px2 + 0.5}]
-lassign [hk_tracks $tracks -0.5 $xb $xj] bynet _
-# bt: via2 + via3 on row C's bt tap track 1.7 left of the plate, metal4 down and onto the top plate
+# the port edge 1.2 right of CB's plate: room for a vdd metal4 shield between CB's bb strip (metal4, its
+# right side) and the top cell's g (XCH's top plate, the g strap), which it would face otherwise
+set xb [expr {$ox + $px2 + 1.2}]
+# the held node g is no metal2 track through the row: its track ends at S1's g strip (SD's strips and
+# S1's, metal2), a via2 there takes it up to a 0.34 wide metal3 run to the port edge, which is shielded
+# on vdd all round: a metal2 shield under it on the track's place (via1 onto the island's vdd ring) and a
+# metal3 line each side (0.3 clear of g), joined around g's start and via2'd onto the metal2 shield along
+# its top side (free of metal2 there). The island's stubs (d bb z m7 sg), the joiners and bt's crossing
+# pass under the shield; CB's bb plate and bt's vias face the side lines, not g (Magic couples an edge to
+# the nearest facing edge only). At the port edge a via2 brings g back to a metal2 pad, the port, for the
+# top cell's stub.
+foreach t [dict get $rA tracks] { if {[lindex $t 0] eq "g"} { set yg [lindex $t 1] } }
+lassign [lindex [dict get $rA fingers] 0] fS1g gS1g oxS1 oyS1
+lassign [lindex [dict get $gS1g terms] 0] tS1 bS1
+if {[lindex $fS1g 3] ne "g" || $tS1 ne "S"} {error "S1's left strip is not on g"}
+set xgv [expr {[lindex $bS1 2] + $oxS1 - 0.2}]
+# row A's plain bb track carries no stub (the island's bb strips go to its bb tap track, the row's tap net)
+# and would face g's start below SD and S1: not drawn. d's track (the next one below g, d is not switching
+# at the hold start) is carried on to the left end under SD and S1 instead.
+set ntracks {}
+foreach t $tracks {
+    lassign $t n y
+    if {$n eq "g"} continue
+    if {$n eq "bb" && [lindex $t 2] ne "tap" && ![info exists ::HK_TXMIN(bb,[hk_g $y])]} continue
+    if {$n eq "d" && abs($y - ($yg - $::HK_PITCH)) < 1e-6} { hk_track_use d $y -0.4 }
+    lappend ntracks $t
+}
+proc via2s {x y} {
+    hk_rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    hk_rect m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+set gx0 [expr {$::HK_TXMIN(g,[hk_g $yg]) - 0.1}]
+hk_rect m2 $gx0 [expr {$yg-$::HK_TW/2}] $xgv [expr {$yg+$::HK_TW/2}]
+via2s $xgv $yg
+set xge [expr {$xb-0.3}]
+hk_rect m3 $xgv [expr {$yg-0.17}] $xge [expr {$yg+0.17}]
+via2s $xge $yg
+hk_rect m2 [expr {$xb-0.6}] [expr {$yg-0.2}] $xb [expr {$yg+0.2}]
+# metal2 shield
+set xsh1 [expr {$xgv + 0.2 + 0.2}]; set xsh2 [expr {$xb - 0.6 - 0.34}]
+hk_rect m2 $xsh1 [expr {$yg-0.5}] $xsh2 [expr {$yg+0.92}]
+hk_via1 [lindex $isl 4] $yg
+# metal3 side lines, 0.4 wide, 0.3 clear of g's run and pads; the left bar 0.3 clear of g's first via
+set xs0 [expr {$xgv - 0.17 - 0.3 - 0.4}]; set xs1 [expr {$xb - 0.15}]
+hk_rect m3 $xs0 [expr {$yg+0.47}] $xs1 [expr {$yg+0.87}]
+hk_rect m3 $xs0 [expr {$yg-0.87}] $xs1 [expr {$yg-0.47}]
+hk_rect m3 $xs0 [expr {$yg-0.87}] [expr {$xs0+0.4}] [expr {$yg+0.87}]
+for {set x [expr {$xsh1 + 0.5}]} {$x < $xsh2 - 0.4} {set x [expr {$x + 3.0}]} {
+    hk_rect via2 [expr {$x-0.14}] [expr {$yg+0.53}] [expr {$x+0.14}] [expr {$yg+0.81}]
+}
+# g's metal2 and its first pads where they cross the island's p-well (bb): over a local-interconnect
+# tab of the vdd ring (0.17 clear of S1's strips), not over the well
+set xr1 [expr {[lindex $isl 0] + (1.03+0.4)/2.0}]
+lassign [lindex [dict get $gS1g terms] 1] _ bS1d
+hk_rect li [expr {$xr1 - 0.17}] [expr {$yg-2.5}] [expr {[lindex $bS1d 0] + $oxS1 - 0.17}] [expr {$yg+0.45}]
+# and on up the left of S1 (0.2 clear of its diffusion) to its gate contact's height
+lassign [dict get $gS1g diff] dx1 dy1 dx2 dy2
+lassign [dict get $gS1g G] gx1_ gy1_ gx2_ gy2_
+hk_rect li [expr {$xr1 - 0.17}] $yg [expr {$dx1 + $oxS1 - 0.2}] [expr {$gy2_ + $oyS1}]
+# the metal4 shield at the port edge: from below CB up to g's upper side line (via3 onto it)
+set xm4 [expr {$xb - 0.6}]
+hk_rect m4 [expr {$xm4-0.2}] [expr {$oy + $cy1 - 0.5}] [expr {$xm4+0.2}] [expr {$yg+0.87}]
+hk_rect via3 [expr {$xm4-0.16}] [expr {$yg+0.51}] [expr {$xm4+0.16}] [expr {$yg+0.83}]
+lassign [hk_tracks $ntracks -0.5 $xb $xj] bynet _
+dict set bynet g [list $yg]
+# bt: via2 + via3 on row C's bt tap track 1.7 left of the plate, metal4 down to above g's shield; it
+# crosses g's run in metal1 under the shield (a via stack each side: the lower one between row B's top
+# tracks and the island's bb tap track) and goes on in metal4 onto the top plate
 foreach t [dict get $rC tracks] { if {[lindex $t 0] eq "bt" && [lindex $t 2] eq "tap"} { set ybt [lindex $t 1] } }
 set xbt [expr {$ox + $px1 - 1.7}]
 hk_via2 $xbt $ybt; hk_via3 $xbt $ybt
 set ym [expr {$oy + ($cy1+$cy2)/2.0}]
-hk_rect m4 [expr {$xbt-0.3}] $ym [expr {$xbt+0.3}] $ybt
-hk_rect m4 [expr {$xbt-0.3}] [expr {$ym-0.3}] [expr {$ox+$cx1+1.0}] [expr {$ym+0.3}]
-box [hk_g [expr {$xbt-0.1}]]um [hk_g [expr {$ym-0.1}]]um [hk_g [expr {$xbt+0.1}]]um [hk_g [expr {$ym+0.1}]]um
+set yx1 [expr {$yg + 1.5}]
+foreach t [dict get $rB tracks] { if {[lindex $t 0] eq "b2n"} { set yb2n [lindex $t 1] } }
+set yx2 [expr {($yb2n + 0.1 + $ybb - 0.2)/2.0}]
+if {$yx2 - 0.3 < $yb2n + 0.1 + 0.14 || $yx2 + 0.3 > $ybb - 0.2 - 0.14} {error "bt: no room for its lower via stack"}
+hk_rect m4 [expr {$xbt-0.3}] $yx1 [expr {$xbt+0.3}] $ybt
+foreach y [list $yx1 $yx2] { hk_via1 $xbt $y; hk_via2 $xbt $y; hk_via3 $xbt $y }
+hk_rect m1 [expr {$xbt-0.2}] $yx2 [expr {$xbt+0.2}] $yx1
+hk_rect m4 [expr {$xbt-0.3}] [expr {$yx2-0.3}] [expr {$ox+$cx1+1.0}] [expr {$yx2+0.3}]
+box [hk_g [expr {$xbt-0.1}]]um [hk_g [expr {$yx2-0.1}]]um [hk_g [expr {$xbt+0.1}]]um [hk_g [expr {$yx2+0.1}]]um
 label bt FreeSans 0.1 0 0 0 c metal4
 hk_ports $CELL $::HK_PORTS($CELL) $bynet -0.5 $xb
 hk_finish $CELL

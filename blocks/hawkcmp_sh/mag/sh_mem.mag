@@ -4,17 +4,17 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -941 8059 1659 8079
-rect 4934 8059 7534 8079
-rect -951 7899 8194 8059
-rect -1227 7879 8194 7899
-rect -1237 7509 8194 7879
-rect -1260 7101 8194 7509
-rect -1288 6541 8194 7101
-rect -1320 6521 8194 6541
-rect -1700 -1640 8194 6521
-rect -1600 -1900 6654 -1640
+rect 3734 8059 6334 8079
+rect -951 7899 6994 8059
+rect -1227 7879 6994 7899
+rect -1237 7509 6994 7879
+rect -1260 7101 6994 7509
+rect -1288 6541 6994 7101
+rect -1320 6521 6994 6541
+rect -1700 -1640 6994 6521
+rect -1600 -1900 5454 -1640
 << nwell >>
-rect -340 -640 5394 4821
+rect -340 -640 4194 4821
 << psubdiff >>
 rect -60 5238 492 5281
 rect -60 5204 -20 5238
@@ -25,10 +25,10 @@ rect -60 3271 1350 3314
 rect -60 3237 -20 3271
 rect 1310 3237 1350 3271
 rect -60 3194 1350 3237
-rect -60 1464 5254 1507
+rect -60 1464 4054 1507
 rect -60 1430 -20 1464
-rect 5214 1430 5254 1464
-rect -60 1387 5254 1430
+rect 4014 1430 4054 1464
+rect -60 1387 4054 1430
 rect -300 1267 1648 1307
 rect -300 1264 -257 1267
 rect -223 1264 1571 1267
@@ -51,7 +51,7 @@ rect -300 -600 1648 -560
 rect -20 5204 452 5238
 << nsubdiffcont >>
 rect -20 3237 1310 3271
-rect -20 1430 5214 1464
+rect -20 1430 4014 1464
 rect -257 1264 -223 1267
 rect 1571 1264 1605 1267
 rect -260 1230 1608 1264
@@ -69,10 +69,10 @@ rect -40 3271 1330 3288
 rect -40 3237 -20 3271
 rect 1310 3237 1330 3271
 rect -40 3220 1330 3237
-rect -40 1464 5234 1481
+rect -40 1464 4034 1481
 rect -40 1430 -20 1464
-rect 5214 1430 5234 1464
-rect -40 1413 5234 1430
+rect 4014 1430 4034 1464
+rect -40 1413 4034 1430
 rect -274 1281 -206 1287
 rect 1554 1281 1622 1287
 rect -280 1267 1628 1281
@@ -102,7 +102,7 @@ rect 1554 -580 1622 -574
 << viali >>
 rect -20 5204 452 5238
 rect -20 3237 1310 3271
-rect -20 1430 5214 1464
+rect -20 1430 4014 1464
 rect -257 1264 -223 1267
 rect 1571 1264 1605 1267
 rect -260 1230 1608 1264
@@ -116,18 +116,18 @@ rect 319 6805 399 6819
 rect 319 6753 333 6805
 rect 385 6753 399 6805
 rect 319 6739 399 6753
-rect 6194 6805 6274 6819
-rect 6194 6753 6208 6805
-rect 6260 6753 6274 6805
+rect 4994 6805 5074 6819
+rect 4994 6753 5008 6805
+rect 5060 6753 5074 6805
 rect 33 6625 113 6639
 rect 33 6573 47 6625
 rect 99 6573 113 6625
 rect 33 6559 113 6573
 rect 43 6229 103 6559
 rect 329 6429 389 6739
-rect 5994 6625 6074 6639
-rect 5994 6573 6008 6625
-rect 6060 6573 6074 6625
+rect 4794 6625 4874 6639
+rect 4794 6573 4808 6625
+rect 4860 6573 4874 6625
 rect 6 5841 52 5961
 rect -28 5827 52 5841
 rect -28 5775 -14 5827
@@ -144,9 +144,9 @@ rect 94 5595 108 5647
 rect 160 5595 174 5647
 rect 94 5581 174 5595
 rect 380 5481 426 5961
-rect 5394 5827 5474 5841
-rect 5394 5775 5408 5827
-rect 5460 5775 5474 5827
+rect 4194 5827 4274 5841
+rect 4194 5775 4208 5827
+rect 4260 5775 4274 5827
 rect 380 5467 460 5481
 rect 380 5415 394 5467
 rect 446 5415 460 5467
@@ -218,9 +218,9 @@ rect 1116 3808 1130 3860
 rect 1182 3808 1196 3860
 rect 1116 3794 1196 3808
 rect 1238 3514 1284 3994
-rect 5394 3860 5474 5775
-rect 5394 3808 5408 3860
-rect 5460 3808 5474 3860
+rect 4194 3860 4274 5775
+rect 4194 3808 4208 3860
+rect 4260 3808 4274 3860
 rect 380 3500 460 3514
 rect 380 3448 394 3500
 rect 446 3448 460 3500
@@ -245,229 +245,229 @@ rect 1310 3237 1330 3271
 rect -40 3228 20 3237
 rect 260 3228 1330 3237
 rect -40 3214 1330 3228
-rect 779 3080 859 3094
-rect 779 3054 793 3080
-rect 62 3028 793 3054
-rect 845 3054 859 3080
-rect 2557 3080 2637 3094
-rect 2557 3054 2571 3080
-rect 845 3028 1576 3054
-rect 62 2884 1576 3028
-rect 1840 3028 2571 3054
-rect 2623 3054 2637 3080
-rect 4335 3080 4415 3094
-rect 4335 3054 4349 3080
-rect 2623 3028 3354 3054
-rect 1840 2884 3354 3028
-rect 3618 3028 4349 3054
-rect 4401 3054 4415 3080
-rect 4401 3028 5132 3054
-rect 3618 2884 5132 3028
+rect 579 3080 659 3094
+rect 579 3054 593 3080
+rect 59 3028 593 3054
+rect 645 3054 659 3080
+rect 1957 3080 2037 3094
+rect 1957 3054 1971 3080
+rect 645 3028 1179 3054
+rect 59 2884 1179 3028
+rect 1437 3028 1971 3054
+rect 2023 3054 2037 3080
+rect 3335 3080 3415 3094
+rect 3335 3054 3349 3080
+rect 2023 3028 2557 3054
+rect 1437 2884 2557 3028
+rect 2815 3028 3349 3054
+rect 3401 3054 3415 3080
+rect 3401 3028 3935 3054
+rect 2815 2884 3935 3028
 rect 6 1887 52 2007
 rect -28 1873 52 1887
 rect -28 1821 -14 1873
 rect 38 1821 52 1873
 rect -28 1807 52 1821
-rect 164 1707 210 2007
-rect 322 1887 368 2007
-rect 288 1873 368 1887
-rect 288 1821 302 1873
-rect 354 1821 368 1873
-rect 288 1807 368 1821
-rect 480 1707 526 2007
-rect 638 1887 684 2007
-rect 604 1873 684 1887
-rect 604 1821 618 1873
-rect 670 1821 684 1873
-rect 604 1807 684 1821
-rect 796 1707 842 2007
-rect 954 1887 1000 2007
-rect 920 1873 1000 1887
-rect 920 1821 934 1873
-rect 986 1821 1000 1873
-rect 920 1807 1000 1821
-rect 1112 1707 1158 2007
-rect 1270 1887 1316 2007
-rect 1236 1873 1316 1887
-rect 1236 1821 1250 1873
-rect 1302 1821 1316 1873
-rect 1236 1807 1316 1821
-rect 1428 1707 1474 2007
-rect 1586 1887 1632 2007
-rect 1784 1887 1830 2007
-rect 1552 1873 1632 1887
-rect 1552 1821 1566 1873
-rect 1618 1821 1632 1873
-rect 1552 1807 1632 1821
-rect 1750 1873 1830 1887
-rect 1750 1821 1764 1873
-rect 1816 1821 1830 1873
-rect 1750 1807 1830 1821
-rect 1942 1707 1988 2007
-rect 2100 1887 2146 2007
-rect 2066 1873 2146 1887
-rect 2066 1821 2080 1873
-rect 2132 1821 2146 1873
-rect 2066 1807 2146 1821
-rect 2258 1707 2304 2007
-rect 2416 1887 2462 2007
-rect 2382 1873 2462 1887
-rect 2382 1821 2396 1873
-rect 2448 1821 2462 1873
-rect 2382 1807 2462 1821
-rect 2574 1707 2620 2007
-rect 2732 1887 2778 2007
-rect 2698 1873 2778 1887
-rect 2698 1821 2712 1873
-rect 2764 1821 2778 1873
-rect 2698 1807 2778 1821
-rect 2890 1707 2936 2007
-rect 3048 1887 3094 2007
-rect 3014 1873 3094 1887
-rect 3014 1821 3028 1873
-rect 3080 1821 3094 1873
-rect 3014 1807 3094 1821
-rect 3206 1707 3252 2007
-rect 3364 1887 3410 2007
-rect 3562 1887 3608 2007
-rect 3330 1873 3410 1887
-rect 3330 1821 3344 1873
-rect 3396 1821 3410 1873
-rect 3330 1807 3410 1821
-rect 3528 1873 3608 1887
-rect 3528 1821 3542 1873
-rect 3594 1821 3608 1873
-rect 3528 1807 3608 1821
-rect 3720 1707 3766 2007
-rect 3878 1887 3924 2007
-rect 3844 1873 3924 1887
-rect 3844 1821 3858 1873
-rect 3910 1821 3924 1873
-rect 3844 1807 3924 1821
-rect 4036 1707 4082 2007
-rect 4194 1887 4240 2007
-rect 4160 1873 4240 1887
-rect 4160 1821 4174 1873
-rect 4226 1821 4240 1873
-rect 4160 1807 4240 1821
-rect 4352 1707 4398 2007
-rect 4510 1887 4556 2007
-rect 4476 1873 4556 1887
-rect 4476 1821 4490 1873
-rect 4542 1821 4556 1873
-rect 4476 1807 4556 1821
-rect 4668 1707 4714 2007
-rect 4826 1887 4872 2007
-rect 4792 1873 4872 1887
-rect 4792 1821 4806 1873
-rect 4858 1821 4872 1873
-rect 4792 1807 4872 1821
-rect 4984 1707 5030 2007
-rect 5142 1887 5188 2007
-rect 5108 1873 5188 1887
-rect 5108 1821 5122 1873
-rect 5174 1821 5188 1873
-rect 5108 1807 5188 1821
-rect 164 1693 244 1707
-rect 164 1641 178 1693
-rect 230 1641 244 1693
-rect 164 1627 244 1641
-rect 480 1693 560 1707
-rect 480 1641 494 1693
-rect 546 1641 560 1693
-rect 480 1627 560 1641
-rect 796 1693 876 1707
-rect 796 1641 810 1693
-rect 862 1641 876 1693
-rect 796 1627 876 1641
-rect 1112 1693 1192 1707
-rect 1112 1641 1126 1693
-rect 1178 1641 1192 1693
-rect 1112 1627 1192 1641
-rect 1428 1693 1508 1707
-rect 1428 1641 1442 1693
-rect 1494 1641 1508 1693
-rect 1428 1627 1508 1641
-rect 1942 1693 2022 1707
-rect 1942 1641 1956 1693
-rect 2008 1641 2022 1693
-rect 1942 1627 2022 1641
-rect 2258 1693 2338 1707
-rect 2258 1641 2272 1693
-rect 2324 1641 2338 1693
-rect 2258 1627 2338 1641
-rect 2574 1693 2654 1707
-rect 2574 1641 2588 1693
-rect 2640 1641 2654 1693
-rect 2574 1627 2654 1641
-rect 2890 1693 2970 1707
-rect 2890 1641 2904 1693
-rect 2956 1641 2970 1693
-rect 2890 1627 2970 1641
-rect 3206 1693 3286 1707
-rect 3206 1641 3220 1693
-rect 3272 1641 3286 1693
-rect 3206 1627 3286 1641
-rect 3720 1693 3800 1707
-rect 3720 1641 3734 1693
-rect 3786 1641 3800 1693
-rect 3720 1627 3800 1641
-rect 4036 1693 4116 1707
-rect 4036 1641 4050 1693
-rect 4102 1641 4116 1693
-rect 4036 1627 4116 1641
-rect 4352 1693 4432 1707
-rect 4352 1641 4366 1693
-rect 4418 1641 4432 1693
-rect 4352 1627 4432 1641
-rect 4668 1693 4748 1707
-rect 4668 1641 4682 1693
-rect 4734 1641 4748 1693
-rect 4668 1627 4748 1641
-rect 4984 1693 5064 1707
-rect 4984 1641 4998 1693
-rect 5050 1641 5064 1693
-rect 4984 1627 5064 1641
-rect 5394 1693 5474 3808
-rect 5594 5647 5674 5661
-rect 5594 5595 5608 5647
-rect 5660 5595 5674 5647
-rect 5594 3680 5674 5595
-rect 5594 3628 5608 3680
-rect 5660 3628 5674 3680
-rect 5594 3614 5674 3628
-rect 5794 5467 5874 5481
-rect 5794 5415 5808 5467
-rect 5860 5415 5874 5467
-rect 5794 3500 5874 5415
-rect 5994 4847 6074 6573
-rect 5994 4795 6008 4847
-rect 6060 4795 6074 4847
-rect 5994 4781 6074 4795
-rect 6194 4667 6274 6753
-rect 6194 4615 6208 4667
-rect 6260 4615 6274 4667
-rect 6194 4601 6274 4615
-rect 5794 3448 5808 3500
-rect 5860 3448 5874 3500
-rect 5794 3434 5874 3448
-rect 5394 1641 5408 1693
-rect 5460 1641 5474 1693
-rect 5394 1627 5474 1641
-rect 6394 3280 6474 3294
-rect 6394 3228 6408 3280
-rect 6460 3228 6474 3280
-rect -40 1473 5234 1487
+rect 124 1707 170 2007
+rect 242 1887 288 2007
+rect 208 1873 288 1887
+rect 208 1821 222 1873
+rect 274 1821 288 1873
+rect 208 1807 288 1821
+rect 360 1707 406 2007
+rect 478 1887 524 2007
+rect 444 1873 524 1887
+rect 444 1821 458 1873
+rect 510 1821 524 1873
+rect 444 1807 524 1821
+rect 596 1707 642 2007
+rect 714 1887 760 2007
+rect 680 1873 760 1887
+rect 680 1821 694 1873
+rect 746 1821 760 1873
+rect 680 1807 760 1821
+rect 832 1707 878 2007
+rect 950 1887 996 2007
+rect 916 1873 996 1887
+rect 916 1821 930 1873
+rect 982 1821 996 1873
+rect 916 1807 996 1821
+rect 1068 1707 1114 2007
+rect 1186 1887 1232 2007
+rect 1384 1887 1430 2007
+rect 1152 1873 1232 1887
+rect 1152 1821 1166 1873
+rect 1218 1821 1232 1873
+rect 1152 1807 1232 1821
+rect 1350 1873 1430 1887
+rect 1350 1821 1364 1873
+rect 1416 1821 1430 1873
+rect 1350 1807 1430 1821
+rect 1502 1707 1548 2007
+rect 1620 1887 1666 2007
+rect 1586 1873 1666 1887
+rect 1586 1821 1600 1873
+rect 1652 1821 1666 1873
+rect 1586 1807 1666 1821
+rect 1738 1707 1784 2007
+rect 1856 1887 1902 2007
+rect 1822 1873 1902 1887
+rect 1822 1821 1836 1873
+rect 1888 1821 1902 1873
+rect 1822 1807 1902 1821
+rect 1974 1707 2020 2007
+rect 2092 1887 2138 2007
+rect 2058 1873 2138 1887
+rect 2058 1821 2072 1873
+rect 2124 1821 2138 1873
+rect 2058 1807 2138 1821
+rect 2210 1707 2256 2007
+rect 2328 1887 2374 2007
+rect 2294 1873 2374 1887
+rect 2294 1821 2308 1873
+rect 2360 1821 2374 1873
+rect 2294 1807 2374 1821
+rect 2446 1707 2492 2007
+rect 2564 1887 2610 2007
+rect 2762 1887 2808 2007
+rect 2530 1873 2610 1887
+rect 2530 1821 2544 1873
+rect 2596 1821 2610 1873
+rect 2530 1807 2610 1821
+rect 2728 1873 2808 1887
+rect 2728 1821 2742 1873
+rect 2794 1821 2808 1873
+rect 2728 1807 2808 1821
+rect 2880 1707 2926 2007
+rect 2998 1887 3044 2007
+rect 2964 1873 3044 1887
+rect 2964 1821 2978 1873
+rect 3030 1821 3044 1873
+rect 2964 1807 3044 1821
+rect 3116 1707 3162 2007
+rect 3234 1887 3280 2007
+rect 3200 1873 3280 1887
+rect 3200 1821 3214 1873
+rect 3266 1821 3280 1873
+rect 3200 1807 3280 1821
+rect 3352 1707 3398 2007
+rect 3470 1887 3516 2007
+rect 3436 1873 3516 1887
+rect 3436 1821 3450 1873
+rect 3502 1821 3516 1873
+rect 3436 1807 3516 1821
+rect 3588 1707 3634 2007
+rect 3706 1887 3752 2007
+rect 3672 1873 3752 1887
+rect 3672 1821 3686 1873
+rect 3738 1821 3752 1873
+rect 3672 1807 3752 1821
+rect 3824 1707 3870 2007
+rect 3942 1887 3988 2007
+rect 3908 1873 3988 1887
+rect 3908 1821 3922 1873
+rect 3974 1821 3988 1873
+rect 3908 1807 3988 1821
+rect 124 1693 204 1707
+rect 124 1641 138 1693
+rect 190 1641 204 1693
+rect 124 1627 204 1641
+rect 360 1693 440 1707
+rect 360 1641 374 1693
+rect 426 1641 440 1693
+rect 360 1627 440 1641
+rect 596 1693 676 1707
+rect 596 1641 610 1693
+rect 662 1641 676 1693
+rect 596 1627 676 1641
+rect 832 1693 912 1707
+rect 832 1641 846 1693
+rect 898 1641 912 1693
+rect 832 1627 912 1641
+rect 1068 1693 1148 1707
+rect 1068 1641 1082 1693
+rect 1134 1641 1148 1693
+rect 1068 1627 1148 1641
+rect 1502 1693 1582 1707
+rect 1502 1641 1516 1693
+rect 1568 1641 1582 1693
+rect 1502 1627 1582 1641
+rect 1738 1693 1818 1707
+rect 1738 1641 1752 1693
+rect 1804 1641 1818 1693
+rect 1738 1627 1818 1641
+rect 1974 1693 2054 1707
+rect 1974 1641 1988 1693
+rect 2040 1641 2054 1693
+rect 1974 1627 2054 1641
+rect 2210 1693 2290 1707
+rect 2210 1641 2224 1693
+rect 2276 1641 2290 1693
+rect 2210 1627 2290 1641
+rect 2446 1693 2526 1707
+rect 2446 1641 2460 1693
+rect 2512 1641 2526 1693
+rect 2446 1627 2526 1641
+rect 2880 1693 2960 1707
+rect 2880 1641 2894 1693
+rect 2946 1641 2960 1693
+rect 2880 1627 2960 1641
+rect 3116 1693 3196 1707
+rect 3116 1641 3130 1693
+rect 3182 1641 3196 1693
+rect 3116 1627 3196 1641
+rect 3352 1693 3432 1707
+rect 3352 1641 3366 1693
+rect 3418 1641 3432 1693
+rect 3352 1627 3432 1641
+rect 3588 1693 3668 1707
+rect 3588 1641 3602 1693
+rect 3654 1641 3668 1693
+rect 3588 1627 3668 1641
+rect 3824 1693 3904 1707
+rect 3824 1641 3838 1693
+rect 3890 1641 3904 1693
+rect 3824 1627 3904 1641
+rect 4194 1693 4274 3808
+rect 4394 5647 4474 5661
+rect 4394 5595 4408 5647
+rect 4460 5595 4474 5647
+rect 4394 3680 4474 5595
+rect 4394 3628 4408 3680
+rect 4460 3628 4474 3680
+rect 4394 3614 4474 3628
+rect 4594 5467 4674 5481
+rect 4594 5415 4608 5467
+rect 4660 5415 4674 5467
+rect 4594 3500 4674 5415
+rect 4794 4847 4874 6573
+rect 4794 4795 4808 4847
+rect 4860 4795 4874 4847
+rect 4794 4781 4874 4795
+rect 4994 4667 5074 6753
+rect 4994 4615 5008 4667
+rect 5060 4615 5074 4667
+rect 4994 4601 5074 4615
+rect 4594 3448 4608 3500
+rect 4660 3448 4674 3500
+rect 4594 3434 4674 3448
+rect 4194 1641 4208 1693
+rect 4260 1641 4274 1693
+rect 4194 1627 4274 1641
+rect 5194 3280 5274 3294
+rect 5194 3228 5208 3280
+rect 5260 3228 5274 3280
+rect -40 1473 4034 1487
 rect -40 1464 20 1473
-rect 260 1464 5234 1473
+rect 260 1464 4034 1473
 rect -40 1430 -20 1464
-rect 5214 1430 5234 1464
+rect 4014 1430 4034 1464
 rect -40 1421 20 1430
-rect 260 1421 5234 1430
-rect -40 1407 5234 1421
-rect 6394 1473 6474 3228
-rect 6394 1421 6408 1473
-rect 6460 1421 6474 1473
+rect 260 1421 4034 1430
+rect -40 1407 4034 1421
+rect 5194 1473 5274 3228
+rect 5194 1421 5208 1473
+rect 5260 1421 5274 1473
 rect -280 1267 1628 1287
 rect -280 1264 -257 1267
 rect -223 1264 1571 1267
@@ -524,17 +524,17 @@ rect 1614 -366 1628 -314
 rect 1548 -500 1571 -366
 rect -223 -523 1571 -500
 rect 1605 -523 1628 -366
-rect 6394 -314 6474 1421
-rect 6594 1873 6674 1887
-rect 6594 1821 6608 1873
-rect 6660 1821 6674 1873
-rect 6594 -134 6674 1821
-rect 6594 -186 6608 -134
-rect 6660 -186 6674 -134
-rect 6594 -200 6674 -186
-rect 6394 -366 6408 -314
-rect 6460 -366 6474 -314
-rect 6394 -380 6474 -366
+rect 5194 -314 5274 1421
+rect 5394 1873 5474 1887
+rect 5394 1821 5408 1873
+rect 5460 1821 5474 1873
+rect 5394 -134 5474 1821
+rect 5394 -186 5408 -134
+rect 5460 -186 5474 -134
+rect 5394 -200 5474 -186
+rect 5194 -366 5208 -314
+rect 5260 -366 5274 -314
+rect 5194 -380 5274 -366
 rect -280 -557 -260 -523
 rect 1608 -557 1628 -523
 rect -280 -560 -257 -557
@@ -543,13 +543,13 @@ rect 1605 -560 1628 -557
 rect -280 -580 1628 -560
 << via1 >>
 rect 333 6753 385 6805
-rect 6208 6753 6260 6805
+rect 5008 6753 5060 6805
 rect 47 6573 99 6625
-rect 6008 6573 6060 6625
+rect 4808 6573 4860 6625
 rect -14 5775 38 5827
 rect 272 5775 324 5827
 rect 108 5595 160 5647
-rect 5408 5775 5460 5827
+rect 4208 5775 4260 5827
 rect 394 5415 446 5467
 rect 20 5238 260 5247
 rect 20 5204 260 5238
@@ -565,7 +565,7 @@ rect 108 3628 160 3680
 rect 558 3808 610 3860
 rect 844 3808 896 3860
 rect 1130 3808 1182 3860
-rect 5408 3808 5460 3860
+rect 4208 3808 4260 3860
 rect 394 3448 446 3500
 rect 680 3448 732 3500
 rect 966 3448 1018 3500
@@ -573,54 +573,54 @@ rect 1252 3448 1304 3500
 rect 20 3271 260 3280
 rect 20 3237 260 3271
 rect 20 3228 260 3237
-rect 793 3028 845 3080
-rect 2571 3028 2623 3080
-rect 4349 3028 4401 3080
+rect 593 3028 645 3080
+rect 1971 3028 2023 3080
+rect 3349 3028 3401 3080
 rect -14 1821 38 1873
-rect 302 1821 354 1873
-rect 618 1821 670 1873
-rect 934 1821 986 1873
-rect 1250 1821 1302 1873
-rect 1566 1821 1618 1873
-rect 1764 1821 1816 1873
-rect 2080 1821 2132 1873
-rect 2396 1821 2448 1873
-rect 2712 1821 2764 1873
-rect 3028 1821 3080 1873
-rect 3344 1821 3396 1873
-rect 3542 1821 3594 1873
-rect 3858 1821 3910 1873
-rect 4174 1821 4226 1873
-rect 4490 1821 4542 1873
-rect 4806 1821 4858 1873
-rect 5122 1821 5174 1873
-rect 178 1641 230 1693
-rect 494 1641 546 1693
-rect 810 1641 862 1693
-rect 1126 1641 1178 1693
-rect 1442 1641 1494 1693
-rect 1956 1641 2008 1693
-rect 2272 1641 2324 1693
-rect 2588 1641 2640 1693
-rect 2904 1641 2956 1693
-rect 3220 1641 3272 1693
-rect 3734 1641 3786 1693
-rect 4050 1641 4102 1693
-rect 4366 1641 4418 1693
-rect 4682 1641 4734 1693
-rect 4998 1641 5050 1693
-rect 5608 5595 5660 5647
-rect 5608 3628 5660 3680
-rect 5808 5415 5860 5467
-rect 6008 4795 6060 4847
-rect 6208 4615 6260 4667
-rect 5808 3448 5860 3500
-rect 5408 1641 5460 1693
-rect 6408 3228 6460 3280
+rect 222 1821 274 1873
+rect 458 1821 510 1873
+rect 694 1821 746 1873
+rect 930 1821 982 1873
+rect 1166 1821 1218 1873
+rect 1364 1821 1416 1873
+rect 1600 1821 1652 1873
+rect 1836 1821 1888 1873
+rect 2072 1821 2124 1873
+rect 2308 1821 2360 1873
+rect 2544 1821 2596 1873
+rect 2742 1821 2794 1873
+rect 2978 1821 3030 1873
+rect 3214 1821 3266 1873
+rect 3450 1821 3502 1873
+rect 3686 1821 3738 1873
+rect 3922 1821 3974 1873
+rect 138 1641 190 1693
+rect 374 1641 426 1693
+rect 610 1641 662 1693
+rect 846 1641 898 1693
+rect 1082 1641 1134 1693
+rect 1516 1641 1568 1693
+rect 1752 1641 1804 1693
+rect 1988 1641 2040 1693
+rect 2224 1641 2276 1693
+rect 2460 1641 2512 1693
+rect 2894 1641 2946 1693
+rect 3130 1641 3182 1693
+rect 3366 1641 3418 1693
+rect 3602 1641 3654 1693
+rect 3838 1641 3890 1693
+rect 4408 5595 4460 5647
+rect 4408 3628 4460 3680
+rect 4608 5415 4660 5467
+rect 4808 4795 4860 4847
+rect 5008 4615 5060 4667
+rect 4608 3448 4660 3500
+rect 4208 1641 4260 1693
+rect 5208 3228 5260 3280
 rect 20 1464 260 1473
 rect 20 1430 260 1464
 rect 20 1421 260 1430
-rect 6408 1421 6460 1473
+rect 5208 1421 5260 1473
 rect 648 1021 700 1073
 rect 278 -186 330 -134
 rect 794 -186 846 -134
@@ -634,40 +634,40 @@ rect 1018 -366 1070 -314
 rect 1562 -366 1571 -314
 rect 1571 -366 1605 -314
 rect 1605 -366 1614 -314
-rect 6608 1821 6660 1873
-rect 6608 -186 6660 -134
-rect 6408 -366 6460 -314
+rect 5408 1821 5460 1873
+rect 5408 -186 5460 -134
+rect 5208 -366 5260 -314
 << metal2 >>
 rect 319 6805 399 6819
 rect 319 6799 333 6805
 rect 309 6759 333 6799
 rect 319 6753 333 6759
 rect 385 6799 399 6805
-rect 6194 6805 6274 6819
-rect 6194 6799 6208 6805
-rect 385 6759 6208 6799
+rect 4994 6805 5074 6819
+rect 4994 6799 5008 6805
+rect 385 6759 5008 6799
 rect 385 6753 399 6759
 rect 319 6739 399 6753
-rect 6194 6753 6208 6759
-rect 6260 6799 6274 6805
-rect 6260 6759 6934 6799
-rect 6260 6753 6274 6759
-rect 6194 6739 6274 6753
+rect 4994 6753 5008 6759
+rect 5060 6799 5074 6805
+rect 5060 6759 5734 6799
+rect 5060 6753 5074 6759
+rect 4994 6739 5074 6753
 rect 33 6625 113 6639
 rect 33 6619 47 6625
 rect 23 6579 47 6619
 rect 33 6573 47 6579
 rect 99 6619 113 6625
-rect 5994 6625 6074 6639
-rect 5994 6619 6008 6625
-rect 99 6579 6008 6619
+rect 4794 6625 4874 6639
+rect 4794 6619 4808 6625
+rect 99 6579 4808 6619
 rect 99 6573 113 6579
 rect 33 6559 113 6573
-rect 5994 6573 6008 6579
-rect 6060 6619 6074 6625
-rect 6060 6579 6934 6619
-rect 6060 6573 6074 6579
-rect 5994 6559 6074 6573
+rect 4794 6573 4808 6579
+rect 4860 6619 4874 6625
+rect 4860 6579 5734 6619
+rect 4860 6573 4874 6579
+rect 4794 6559 4874 6573
 rect -28 5827 52 5841
 rect -28 5775 -14 5827
 rect 38 5821 52 5827
@@ -678,50 +678,50 @@ rect 38 5775 52 5781
 rect -28 5761 52 5775
 rect 258 5775 272 5781
 rect 324 5821 338 5827
-rect 5394 5827 5474 5841
-rect 5394 5821 5408 5827
-rect 324 5781 5408 5821
+rect 4194 5827 4274 5841
+rect 4194 5821 4208 5827
+rect 324 5781 4208 5821
 rect 324 5775 338 5781
 rect 258 5761 338 5775
-rect 5394 5775 5408 5781
-rect 5460 5821 5474 5827
-rect 5460 5781 6934 5821
-rect 5460 5775 5474 5781
-rect 5394 5761 5474 5775
+rect 4194 5775 4208 5781
+rect 4260 5821 4274 5827
+rect 4260 5781 5734 5821
+rect 4260 5775 4274 5781
+rect 4194 5761 4274 5775
 rect 94 5647 174 5661
 rect 94 5641 108 5647
 rect 74 5601 108 5641
 rect 94 5595 108 5601
 rect 160 5641 174 5647
-rect 5594 5647 5674 5661
-rect 5594 5641 5608 5647
-rect 160 5601 5608 5641
+rect 4394 5647 4474 5661
+rect 4394 5641 4408 5647
+rect 160 5601 4408 5641
 rect 160 5595 174 5601
 rect 94 5581 174 5595
-rect 5594 5595 5608 5601
-rect 5660 5641 5674 5647
-rect 5660 5601 6934 5641
-rect 5660 5595 5674 5601
-rect 5594 5581 5674 5595
+rect 4394 5595 4408 5601
+rect 4460 5641 4474 5647
+rect 4460 5601 5734 5641
+rect 4460 5595 4474 5601
+rect 4394 5581 4474 5595
 rect 380 5467 460 5481
 rect 380 5461 394 5467
 rect 360 5421 394 5461
 rect 380 5415 394 5421
 rect 446 5461 460 5467
-rect 5794 5467 5874 5481
-rect 5794 5461 5808 5467
-rect 446 5421 5808 5461
+rect 4594 5467 4674 5481
+rect 4594 5461 4608 5467
+rect 446 5421 4608 5461
 rect 446 5415 460 5421
 rect 380 5401 460 5415
-rect 5794 5415 5808 5421
-rect 5860 5461 5874 5467
-rect 5860 5421 6934 5461
-rect 5860 5415 5874 5421
-rect 5794 5401 5874 5415
-rect -440 5247 6934 5261
+rect 4594 5415 4608 5421
+rect 4660 5461 4674 5467
+rect 4660 5421 5734 5461
+rect 4660 5415 4674 5421
+rect 4594 5401 4674 5415
+rect -440 5247 5734 5261
 rect -440 5195 20 5247
-rect 260 5195 6934 5247
-rect -440 5181 6934 5195
+rect 260 5195 5734 5247
+rect -440 5181 5734 5195
 rect 319 4847 399 4861
 rect 319 4841 333 4847
 rect 309 4801 333 4841
@@ -748,31 +748,31 @@ rect 957 4795 971 4801
 rect 891 4781 971 4795
 rect 1177 4795 1191 4801
 rect 1243 4841 1257 4847
-rect 5994 4847 6074 4861
-rect 5994 4841 6008 4847
-rect 1243 4801 6008 4841
+rect 4794 4847 4874 4861
+rect 4794 4841 4808 4847
+rect 1243 4801 4808 4841
 rect 1243 4795 1257 4801
 rect 1177 4781 1257 4795
-rect 5994 4795 6008 4801
-rect 6060 4841 6074 4847
-rect 6060 4801 6934 4841
-rect 6060 4795 6074 4801
-rect 5994 4781 6074 4795
+rect 4794 4795 4808 4801
+rect 4860 4841 4874 4847
+rect 4860 4801 5734 4841
+rect 4860 4795 4874 4801
+rect 4794 4781 4874 4795
 rect 33 4667 113 4681
 rect 33 4661 47 4667
 rect 23 4621 47 4661
 rect 33 4615 47 4621
 rect 99 4661 113 4667
-rect 6194 4667 6274 4681
-rect 6194 4661 6208 4667
-rect 99 4621 6208 4661
+rect 4994 4667 5074 4681
+rect 4994 4661 5008 4667
+rect 99 4621 5008 4661
 rect 99 4615 113 4621
 rect 33 4601 113 4615
-rect 6194 4615 6208 4621
-rect 6260 4661 6274 4667
-rect 6260 4621 6934 4661
-rect 6260 4615 6274 4621
-rect 6194 4601 6274 4615
+rect 4994 4615 5008 4621
+rect 5060 4661 5074 4667
+rect 5060 4621 5734 4661
+rect 5060 4615 5074 4621
+rect 4994 4601 5074 4615
 rect -28 3860 52 3874
 rect -28 3808 -14 3860
 rect 38 3854 52 3860
@@ -804,31 +804,31 @@ rect 896 3808 910 3814
 rect 830 3794 910 3808
 rect 1116 3808 1130 3814
 rect 1182 3854 1196 3860
-rect 5394 3860 5474 3874
-rect 5394 3854 5408 3860
-rect 1182 3814 5408 3854
+rect 4194 3860 4274 3874
+rect 4194 3854 4208 3860
+rect 1182 3814 4208 3854
 rect 1182 3808 1196 3814
 rect 1116 3794 1196 3808
-rect 5394 3808 5408 3814
-rect 5460 3854 5474 3860
-rect 5460 3814 6934 3854
-rect 5460 3808 5474 3814
-rect 5394 3794 5474 3808
+rect 4194 3808 4208 3814
+rect 4260 3854 4274 3860
+rect 4260 3814 5734 3854
+rect 4260 3808 4274 3814
+rect 4194 3794 4274 3808
 rect 94 3680 174 3694
 rect 94 3674 108 3680
 rect 74 3634 108 3674
 rect 94 3628 108 3634
 rect 160 3674 174 3680
-rect 5594 3680 5674 3694
-rect 5594 3674 5608 3680
-rect 160 3634 5608 3674
+rect 4394 3680 4474 3694
+rect 4394 3674 4408 3680
+rect 160 3634 4408 3674
 rect 160 3628 174 3634
 rect 94 3614 174 3628
-rect 5594 3628 5608 3634
-rect 5660 3674 5674 3680
-rect 5660 3634 6934 3674
-rect 5660 3628 5674 3634
-rect 5594 3614 5674 3628
+rect 4394 3628 4408 3634
+rect 4460 3674 4474 3680
+rect 4460 3634 5734 3674
+rect 4460 3628 4474 3634
+rect 4394 3614 4474 3628
 rect 380 3500 460 3514
 rect 380 3494 394 3500
 rect 360 3454 394 3494
@@ -855,299 +855,299 @@ rect 1018 3448 1032 3454
 rect 952 3434 1032 3448
 rect 1238 3448 1252 3454
 rect 1304 3494 1318 3500
-rect 5794 3500 5874 3514
-rect 5794 3494 5808 3500
-rect 1304 3454 5808 3494
+rect 4594 3500 4674 3514
+rect 4594 3494 4608 3500
+rect 1304 3454 4608 3494
 rect 1304 3448 1318 3454
 rect 1238 3434 1318 3448
-rect 5794 3448 5808 3454
-rect 5860 3494 5874 3500
-rect 5860 3454 6934 3494
-rect 5860 3448 5874 3454
-rect 5794 3434 5874 3448
-rect -440 3280 6934 3294
+rect 4594 3448 4608 3454
+rect 4660 3494 4674 3500
+rect 4660 3454 5734 3494
+rect 4660 3448 4674 3454
+rect 4594 3434 4674 3448
+rect -440 3280 5734 3294
 rect -440 3228 20 3280
-rect 260 3228 6408 3280
-rect 6460 3228 6934 3280
-rect -440 3214 6934 3228
-rect 779 3080 859 3094
-rect 779 3074 793 3080
-rect 42 3034 793 3074
-rect 779 3028 793 3034
-rect 845 3074 859 3080
-rect 2557 3080 2637 3094
-rect 2557 3074 2571 3080
-rect 845 3034 2571 3074
-rect 845 3028 859 3034
-rect 779 3014 859 3028
-rect 2557 3028 2571 3034
-rect 2623 3074 2637 3080
-rect 4335 3080 4415 3094
-rect 4335 3074 4349 3080
-rect 2623 3034 4349 3074
-rect 2623 3028 2637 3034
-rect 2557 3014 2637 3028
-rect 4335 3028 4349 3034
-rect 4401 3074 4415 3080
-rect 4401 3034 6934 3074
-rect 4401 3028 4415 3034
-rect 4335 3014 4415 3028
+rect 260 3228 5208 3280
+rect 5260 3228 5734 3280
+rect -440 3214 5734 3228
+rect 579 3080 659 3094
+rect 579 3074 593 3080
+rect 39 3034 593 3074
+rect 579 3028 593 3034
+rect 645 3074 659 3080
+rect 1957 3080 2037 3094
+rect 1957 3074 1971 3080
+rect 645 3034 1971 3074
+rect 645 3028 659 3034
+rect 579 3014 659 3028
+rect 1957 3028 1971 3034
+rect 2023 3074 2037 3080
+rect 3335 3080 3415 3094
+rect 3335 3074 3349 3080
+rect 2023 3034 3349 3074
+rect 2023 3028 2037 3034
+rect 1957 3014 2037 3028
+rect 3335 3028 3349 3034
+rect 3401 3074 3415 3080
+rect 3401 3034 5734 3074
+rect 3401 3028 3415 3034
+rect 3335 3014 3415 3028
 rect -28 1873 52 1887
 rect -28 1821 -14 1873
 rect 38 1867 52 1873
-rect 288 1873 368 1887
-rect 288 1867 302 1873
-rect 38 1827 302 1867
+rect 208 1873 288 1887
+rect 208 1867 222 1873
+rect 38 1827 222 1867
 rect 38 1821 52 1827
 rect -28 1807 52 1821
-rect 288 1821 302 1827
-rect 354 1867 368 1873
-rect 604 1873 684 1887
-rect 604 1867 618 1873
-rect 354 1827 618 1867
-rect 354 1821 368 1827
-rect 288 1807 368 1821
-rect 604 1821 618 1827
-rect 670 1867 684 1873
-rect 920 1873 1000 1887
-rect 920 1867 934 1873
-rect 670 1827 934 1867
-rect 670 1821 684 1827
-rect 604 1807 684 1821
-rect 920 1821 934 1827
-rect 986 1867 1000 1873
-rect 1236 1873 1316 1887
-rect 1236 1867 1250 1873
-rect 986 1827 1250 1867
-rect 986 1821 1000 1827
-rect 920 1807 1000 1821
-rect 1236 1821 1250 1827
-rect 1302 1867 1316 1873
-rect 1552 1873 1632 1887
-rect 1552 1867 1566 1873
-rect 1302 1827 1566 1867
-rect 1302 1821 1316 1827
-rect 1236 1807 1316 1821
-rect 1552 1821 1566 1827
-rect 1618 1867 1632 1873
-rect 1750 1873 1830 1887
-rect 1750 1867 1764 1873
-rect 1618 1827 1764 1867
-rect 1618 1821 1632 1827
-rect 1552 1807 1632 1821
-rect 1750 1821 1764 1827
-rect 1816 1867 1830 1873
-rect 2066 1873 2146 1887
-rect 2066 1867 2080 1873
-rect 1816 1827 2080 1867
-rect 1816 1821 1830 1827
-rect 1750 1807 1830 1821
-rect 2066 1821 2080 1827
-rect 2132 1867 2146 1873
-rect 2382 1873 2462 1887
-rect 2382 1867 2396 1873
-rect 2132 1827 2396 1867
-rect 2132 1821 2146 1827
-rect 2066 1807 2146 1821
-rect 2382 1821 2396 1827
-rect 2448 1867 2462 1873
-rect 2698 1873 2778 1887
-rect 2698 1867 2712 1873
-rect 2448 1827 2712 1867
-rect 2448 1821 2462 1827
-rect 2382 1807 2462 1821
-rect 2698 1821 2712 1827
-rect 2764 1867 2778 1873
-rect 3014 1873 3094 1887
-rect 3014 1867 3028 1873
-rect 2764 1827 3028 1867
-rect 2764 1821 2778 1827
-rect 2698 1807 2778 1821
-rect 3014 1821 3028 1827
-rect 3080 1867 3094 1873
-rect 3330 1873 3410 1887
-rect 3330 1867 3344 1873
-rect 3080 1827 3344 1867
-rect 3080 1821 3094 1827
-rect 3014 1807 3094 1821
-rect 3330 1821 3344 1827
-rect 3396 1867 3410 1873
-rect 3528 1873 3608 1887
-rect 3528 1867 3542 1873
-rect 3396 1827 3542 1867
-rect 3396 1821 3410 1827
-rect 3330 1807 3410 1821
-rect 3528 1821 3542 1827
-rect 3594 1867 3608 1873
-rect 3844 1873 3924 1887
-rect 3844 1867 3858 1873
-rect 3594 1827 3858 1867
-rect 3594 1821 3608 1827
-rect 3528 1807 3608 1821
-rect 3844 1821 3858 1827
-rect 3910 1867 3924 1873
-rect 4160 1873 4240 1887
-rect 4160 1867 4174 1873
-rect 3910 1827 4174 1867
-rect 3910 1821 3924 1827
-rect 3844 1807 3924 1821
-rect 4160 1821 4174 1827
-rect 4226 1867 4240 1873
-rect 4476 1873 4556 1887
-rect 4476 1867 4490 1873
-rect 4226 1827 4490 1867
-rect 4226 1821 4240 1827
-rect 4160 1807 4240 1821
-rect 4476 1821 4490 1827
-rect 4542 1867 4556 1873
-rect 4792 1873 4872 1887
-rect 4792 1867 4806 1873
-rect 4542 1827 4806 1867
-rect 4542 1821 4556 1827
-rect 4476 1807 4556 1821
-rect 4792 1821 4806 1827
-rect 4858 1867 4872 1873
-rect 5108 1873 5188 1887
-rect 5108 1867 5122 1873
-rect 4858 1827 5122 1867
-rect 4858 1821 4872 1827
-rect 4792 1807 4872 1821
-rect 5108 1821 5122 1827
-rect 5174 1867 5188 1873
-rect 6594 1873 6674 1887
-rect 6594 1867 6608 1873
-rect 5174 1827 6608 1867
-rect 5174 1821 5188 1827
-rect 5108 1807 5188 1821
-rect 6594 1821 6608 1827
-rect 6660 1867 6674 1873
-rect 6660 1827 6934 1867
-rect 6660 1821 6674 1827
-rect 6594 1807 6674 1821
-rect 164 1693 244 1707
-rect 164 1687 178 1693
-rect 144 1647 178 1687
-rect 164 1641 178 1647
-rect 230 1687 244 1693
-rect 480 1693 560 1707
-rect 480 1687 494 1693
-rect 230 1647 494 1687
-rect 230 1641 244 1647
-rect 164 1627 244 1641
-rect 480 1641 494 1647
-rect 546 1687 560 1693
-rect 796 1693 876 1707
-rect 796 1687 810 1693
-rect 546 1647 810 1687
-rect 546 1641 560 1647
-rect 480 1627 560 1641
-rect 796 1641 810 1647
-rect 862 1687 876 1693
-rect 1112 1693 1192 1707
-rect 1112 1687 1126 1693
-rect 862 1647 1126 1687
-rect 862 1641 876 1647
-rect 796 1627 876 1641
-rect 1112 1641 1126 1647
-rect 1178 1687 1192 1693
-rect 1428 1693 1508 1707
-rect 1428 1687 1442 1693
-rect 1178 1647 1442 1687
-rect 1178 1641 1192 1647
-rect 1112 1627 1192 1641
-rect 1428 1641 1442 1647
-rect 1494 1687 1508 1693
-rect 1942 1693 2022 1707
-rect 1942 1687 1956 1693
-rect 1494 1647 1956 1687
-rect 1494 1641 1508 1647
-rect 1428 1627 1508 1641
-rect 1942 1641 1956 1647
-rect 2008 1687 2022 1693
-rect 2258 1693 2338 1707
-rect 2258 1687 2272 1693
-rect 2008 1647 2272 1687
-rect 2008 1641 2022 1647
-rect 1942 1627 2022 1641
-rect 2258 1641 2272 1647
-rect 2324 1687 2338 1693
-rect 2574 1693 2654 1707
-rect 2574 1687 2588 1693
-rect 2324 1647 2588 1687
-rect 2324 1641 2338 1647
-rect 2258 1627 2338 1641
-rect 2574 1641 2588 1647
-rect 2640 1687 2654 1693
-rect 2890 1693 2970 1707
-rect 2890 1687 2904 1693
-rect 2640 1647 2904 1687
-rect 2640 1641 2654 1647
-rect 2574 1627 2654 1641
-rect 2890 1641 2904 1647
-rect 2956 1687 2970 1693
-rect 3206 1693 3286 1707
-rect 3206 1687 3220 1693
-rect 2956 1647 3220 1687
-rect 2956 1641 2970 1647
-rect 2890 1627 2970 1641
-rect 3206 1641 3220 1647
-rect 3272 1687 3286 1693
-rect 3720 1693 3800 1707
-rect 3720 1687 3734 1693
-rect 3272 1647 3734 1687
-rect 3272 1641 3286 1647
-rect 3206 1627 3286 1641
-rect 3720 1641 3734 1647
-rect 3786 1687 3800 1693
-rect 4036 1693 4116 1707
-rect 4036 1687 4050 1693
-rect 3786 1647 4050 1687
-rect 3786 1641 3800 1647
-rect 3720 1627 3800 1641
-rect 4036 1641 4050 1647
-rect 4102 1687 4116 1693
-rect 4352 1693 4432 1707
-rect 4352 1687 4366 1693
-rect 4102 1647 4366 1687
-rect 4102 1641 4116 1647
-rect 4036 1627 4116 1641
-rect 4352 1641 4366 1647
-rect 4418 1687 4432 1693
-rect 4668 1693 4748 1707
-rect 4668 1687 4682 1693
-rect 4418 1647 4682 1687
-rect 4418 1641 4432 1647
-rect 4352 1627 4432 1641
-rect 4668 1641 4682 1647
-rect 4734 1687 4748 1693
-rect 4984 1693 5064 1707
-rect 4984 1687 4998 1693
-rect 4734 1647 4998 1687
-rect 4734 1641 4748 1647
-rect 4668 1627 4748 1641
-rect 4984 1641 4998 1647
-rect 5050 1687 5064 1693
-rect 5394 1693 5474 1707
-rect 5394 1687 5408 1693
-rect 5050 1647 5408 1687
-rect 5050 1641 5064 1647
-rect 4984 1627 5064 1641
-rect 5394 1641 5408 1647
-rect 5460 1687 5474 1693
-rect 5460 1647 6934 1687
-rect 5460 1641 5474 1647
-rect 5394 1627 5474 1641
-rect -440 1473 6934 1487
+rect 208 1821 222 1827
+rect 274 1867 288 1873
+rect 444 1873 524 1887
+rect 444 1867 458 1873
+rect 274 1827 458 1867
+rect 274 1821 288 1827
+rect 208 1807 288 1821
+rect 444 1821 458 1827
+rect 510 1867 524 1873
+rect 680 1873 760 1887
+rect 680 1867 694 1873
+rect 510 1827 694 1867
+rect 510 1821 524 1827
+rect 444 1807 524 1821
+rect 680 1821 694 1827
+rect 746 1867 760 1873
+rect 916 1873 996 1887
+rect 916 1867 930 1873
+rect 746 1827 930 1867
+rect 746 1821 760 1827
+rect 680 1807 760 1821
+rect 916 1821 930 1827
+rect 982 1867 996 1873
+rect 1152 1873 1232 1887
+rect 1152 1867 1166 1873
+rect 982 1827 1166 1867
+rect 982 1821 996 1827
+rect 916 1807 996 1821
+rect 1152 1821 1166 1827
+rect 1218 1867 1232 1873
+rect 1350 1873 1430 1887
+rect 1350 1867 1364 1873
+rect 1218 1827 1364 1867
+rect 1218 1821 1232 1827
+rect 1152 1807 1232 1821
+rect 1350 1821 1364 1827
+rect 1416 1867 1430 1873
+rect 1586 1873 1666 1887
+rect 1586 1867 1600 1873
+rect 1416 1827 1600 1867
+rect 1416 1821 1430 1827
+rect 1350 1807 1430 1821
+rect 1586 1821 1600 1827
+rect 1652 1867 1666 1873
+rect 1822 1873 1902 1887
+rect 1822 1867 1836 1873
+rect 1652 1827 1836 1867
+rect 1652 1821 1666 1827
+rect 1586 1807 1666 1821
+rect 1822 1821 1836 1827
+rect 1888 1867 1902 1873
+rect 2058 1873 2138 1887
+rect 2058 1867 2072 1873
+rect 1888 1827 2072 1867
+rect 1888 1821 1902 1827
+rect 1822 1807 1902 1821
+rect 2058 1821 2072 1827
+rect 2124 1867 2138 1873
+rect 2294 1873 2374 1887
+rect 2294 1867 2308 1873
+rect 2124 1827 2308 1867
+rect 2124 1821 2138 1827
+rect 2058 1807 2138 1821
+rect 2294 1821 2308 1827
+rect 2360 1867 2374 1873
+rect 2530 1873 2610 1887
+rect 2530 1867 2544 1873
+rect 2360 1827 2544 1867
+rect 2360 1821 2374 1827
+rect 2294 1807 2374 1821
+rect 2530 1821 2544 1827
+rect 2596 1867 2610 1873
+rect 2728 1873 2808 1887
+rect 2728 1867 2742 1873
+rect 2596 1827 2742 1867
+rect 2596 1821 2610 1827
+rect 2530 1807 2610 1821
+rect 2728 1821 2742 1827
+rect 2794 1867 2808 1873
+rect 2964 1873 3044 1887
+rect 2964 1867 2978 1873
+rect 2794 1827 2978 1867
+rect 2794 1821 2808 1827
+rect 2728 1807 2808 1821
+rect 2964 1821 2978 1827
+rect 3030 1867 3044 1873
+rect 3200 1873 3280 1887
+rect 3200 1867 3214 1873
+rect 3030 1827 3214 1867
+rect 3030 1821 3044 1827
+rect 2964 1807 3044 1821
+rect 3200 1821 3214 1827
+rect 3266 1867 3280 1873
+rect 3436 1873 3516 1887
+rect 3436 1867 3450 1873
+rect 3266 1827 3450 1867
+rect 3266 1821 3280 1827
+rect 3200 1807 3280 1821
+rect 3436 1821 3450 1827
+rect 3502 1867 3516 1873
+rect 3672 1873 3752 1887
+rect 3672 1867 3686 1873
+rect 3502 1827 3686 1867
+rect 3502 1821 3516 1827
+rect 3436 1807 3516 1821
+rect 3672 1821 3686 1827
+rect 3738 1867 3752 1873
+rect 3908 1873 3988 1887
+rect 3908 1867 3922 1873
+rect 3738 1827 3922 1867
+rect 3738 1821 3752 1827
+rect 3672 1807 3752 1821
+rect 3908 1821 3922 1827
+rect 3974 1867 3988 1873
+rect 5394 1873 5474 1887
+rect 5394 1867 5408 1873
+rect 3974 1827 5408 1867
+rect 3974 1821 3988 1827
+rect 3908 1807 3988 1821
+rect 5394 1821 5408 1827
+rect 5460 1867 5474 1873
+rect 5460 1827 5734 1867
+rect 5460 1821 5474 1827
+rect 5394 1807 5474 1821
+rect 124 1693 204 1707
+rect 124 1687 138 1693
+rect 104 1647 138 1687
+rect 124 1641 138 1647
+rect 190 1687 204 1693
+rect 360 1693 440 1707
+rect 360 1687 374 1693
+rect 190 1647 374 1687
+rect 190 1641 204 1647
+rect 124 1627 204 1641
+rect 360 1641 374 1647
+rect 426 1687 440 1693
+rect 596 1693 676 1707
+rect 596 1687 610 1693
+rect 426 1647 610 1687
+rect 426 1641 440 1647
+rect 360 1627 440 1641
+rect 596 1641 610 1647
+rect 662 1687 676 1693
+rect 832 1693 912 1707
+rect 832 1687 846 1693
+rect 662 1647 846 1687
+rect 662 1641 676 1647
+rect 596 1627 676 1641
+rect 832 1641 846 1647
+rect 898 1687 912 1693
+rect 1068 1693 1148 1707
+rect 1068 1687 1082 1693
+rect 898 1647 1082 1687
+rect 898 1641 912 1647
+rect 832 1627 912 1641
+rect 1068 1641 1082 1647
+rect 1134 1687 1148 1693
+rect 1502 1693 1582 1707
+rect 1502 1687 1516 1693
+rect 1134 1647 1516 1687
+rect 1134 1641 1148 1647
+rect 1068 1627 1148 1641
+rect 1502 1641 1516 1647
+rect 1568 1687 1582 1693
+rect 1738 1693 1818 1707
+rect 1738 1687 1752 1693
+rect 1568 1647 1752 1687
+rect 1568 1641 1582 1647
+rect 1502 1627 1582 1641
+rect 1738 1641 1752 1647
+rect 1804 1687 1818 1693
+rect 1974 1693 2054 1707
+rect 1974 1687 1988 1693
+rect 1804 1647 1988 1687
+rect 1804 1641 1818 1647
+rect 1738 1627 1818 1641
+rect 1974 1641 1988 1647
+rect 2040 1687 2054 1693
+rect 2210 1693 2290 1707
+rect 2210 1687 2224 1693
+rect 2040 1647 2224 1687
+rect 2040 1641 2054 1647
+rect 1974 1627 2054 1641
+rect 2210 1641 2224 1647
+rect 2276 1687 2290 1693
+rect 2446 1693 2526 1707
+rect 2446 1687 2460 1693
+rect 2276 1647 2460 1687
+rect 2276 1641 2290 1647
+rect 2210 1627 2290 1641
+rect 2446 1641 2460 1647
+rect 2512 1687 2526 1693
+rect 2880 1693 2960 1707
+rect 2880 1687 2894 1693
+rect 2512 1647 2894 1687
+rect 2512 1641 2526 1647
+rect 2446 1627 2526 1641
+rect 2880 1641 2894 1647
+rect 2946 1687 2960 1693
+rect 3116 1693 3196 1707
+rect 3116 1687 3130 1693
+rect 2946 1647 3130 1687
+rect 2946 1641 2960 1647
+rect 2880 1627 2960 1641
+rect 3116 1641 3130 1647
+rect 3182 1687 3196 1693
+rect 3352 1693 3432 1707
+rect 3352 1687 3366 1693
+rect 3182 1647 3366 1687
+rect 3182 1641 3196 1647
+rect 3116 1627 3196 1641
+rect 3352 1641 3366 1647
+rect 3418 1687 3432 1693
+rect 3588 1693 3668 1707
+rect 3588 1687 3602 1693
+rect 3418 1647 3602 1687
+rect 3418 1641 3432 1647
+rect 3352 1627 3432 1641
+rect 3588 1641 3602 1647
+rect 3654 1687 3668 1693
+rect 3824 1693 3904 1707
+rect 3824 1687 3838 1693
+rect 3654 1647 3838 1687
+rect 3654 1641 3668 1647
+rect 3588 1627 3668 1641
+rect 3824 1641 3838 1647
+rect 3890 1687 3904 1693
+rect 4194 1693 4274 1707
+rect 4194 1687 4208 1693
+rect 3890 1647 4208 1687
+rect 3890 1641 3904 1647
+rect 3824 1627 3904 1641
+rect 4194 1641 4208 1647
+rect 4260 1687 4274 1693
+rect 4260 1647 5734 1687
+rect 4260 1641 4274 1647
+rect 4194 1627 4274 1641
+rect -440 1473 5734 1487
 rect -440 1421 20 1473
-rect 260 1421 6408 1473
-rect 6460 1421 6934 1473
-rect -440 1407 6934 1421
+rect 260 1421 5208 1473
+rect 5260 1421 5734 1473
+rect -440 1407 5734 1421
 rect 634 1073 714 1087
 rect 634 1067 648 1073
 rect 42 1027 648 1067
 rect 634 1021 648 1027
 rect 700 1067 714 1073
-rect 700 1027 6934 1067
+rect 700 1027 5734 1067
 rect 700 1021 714 1027
 rect 634 1007 714 1021
 rect 264 -134 344 -120
@@ -1169,41 +1169,41 @@ rect 846 -186 860 -180
 rect 780 -200 860 -186
 rect 1296 -186 1310 -180
 rect 1362 -140 1376 -134
-rect 6594 -134 6674 -120
-rect 6594 -140 6608 -134
-rect 1362 -180 6608 -140
+rect 5394 -134 5474 -120
+rect 5394 -140 5408 -134
+rect 1362 -180 5408 -140
 rect 1362 -186 1376 -180
 rect 1296 -200 1376 -186
-rect 6594 -186 6608 -180
-rect 6660 -140 6674 -134
-rect 6660 -180 6934 -140
-rect 6660 -186 6674 -180
-rect 6594 -200 6674 -186
-rect -440 -314 6934 -300
+rect 5394 -186 5408 -180
+rect 5460 -140 5474 -134
+rect 5460 -180 5734 -140
+rect 5460 -186 5474 -180
+rect 5394 -200 5474 -186
+rect -440 -314 5734 -300
 rect -440 -366 -266 -314
 rect -214 -366 -14 -314
 rect 38 -366 502 -314
 rect 554 -366 1018 -314
 rect 1070 -366 1562 -314
-rect 1614 -366 6408 -314
-rect 6460 -366 6934 -314
-rect -440 -380 6934 -366
+rect 1614 -366 5208 -314
+rect 5260 -366 5734 -314
+rect -440 -380 5734 -366
 use sky130_fd_pr__pfet_01v8_YRATQB  XM1_1
 timestamp 0
 transform 1 0 674 0 1 436
 box -710 -498 710 464
-use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_1
+use sky130_fd_pr__pfet_01v8_QLJ9DL  XMC_1
 timestamp 0
-transform 1 0 819 0 1 2443
-box -855 -498 855 464
-use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_2
+transform 1 0 619 0 1 2443
+box -655 -498 655 464
+use sky130_fd_pr__pfet_01v8_QLJ9DL  XMC_2
 timestamp 0
-transform 1 0 2597 0 1 2443
-box -855 -498 855 464
-use sky130_fd_pr__pfet_01v8_QLJR7S  XMC_3
+transform 1 0 1997 0 1 2443
+box -655 -498 655 464
+use sky130_fd_pr__pfet_01v8_QLJ9DL  XMC_3
 timestamp 0
-transform 1 0 4375 0 1 2443
-box -855 -498 855 464
+transform 1 0 3375 0 1 2443
+box -655 -498 655 464
 use sky130_fd_pr__nfet_01v8_9CZFHV  XS2N_1
 timestamp 0
 transform 1 0 73 0 1 6092
@@ -1233,28 +1233,28 @@ timestamp 0
 transform 1 0 1217 0 1 4230
 box -109 -298 109 264
 << labels >>
-flabel metal2 6854 3214 6934 3294 0 FreeSans 320 0 0 0 vdd
+flabel metal2 5654 3214 5734 3294 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
-flabel metal2 6854 5181 6934 5261 0 FreeSans 320 0 0 0 vss
+flabel metal2 5654 5181 5734 5261 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 6854 1027 6934 1067 0 FreeSans 320 0 0 0 g
+flabel metal2 5654 1027 5734 1067 0 FreeSans 320 0 0 0 g
 port 3 nsew
-flabel metal2 6854 5781 6934 5821 0 FreeSans 320 0 0 0 d
+flabel metal2 5654 5781 5734 5821 0 FreeSans 320 0 0 0 d
 port 4 nsew
-flabel metal2 6854 1827 6934 1867 0 FreeSans 320 0 0 0 x
+flabel metal2 5654 1827 5734 1867 0 FreeSans 320 0 0 0 x
 port 5 nsew
-flabel metal2 6854 3034 6934 3074 0 FreeSans 320 0 0 0 c2
+flabel metal2 5654 3034 5734 3074 0 FreeSans 320 0 0 0 c2
 port 6 nsew
-flabel metal2 6854 5601 6934 5641 0 FreeSans 320 0 0 0 in
+flabel metal2 5654 5601 5734 5641 0 FreeSans 320 0 0 0 in
 port 7 nsew
-flabel metal2 6854 5421 6934 5461 0 FreeSans 320 0 0 0 out
+flabel metal2 5654 5421 5734 5461 0 FreeSans 320 0 0 0 out
 port 8 nsew
-flabel metal2 6854 6579 6934 6619 0 FreeSans 320 0 0 0 b2
+flabel metal2 5654 6579 5734 6619 0 FreeSans 320 0 0 0 b2
 port 9 nsew
-flabel metal2 6854 6759 6934 6799 0 FreeSans 320 0 0 0 b2n
+flabel metal2 5654 6759 5734 6799 0 FreeSans 320 0 0 0 b2n
 port 10 nsew
 << properties >>
 string hk_ports vdd 16.27 vss 26.104999999999997 g 5.235 d 29.004999999999995 x 9.235000000000001 c2 15.269999999999998 in 28.104999999999997 out 27.204999999999995 b2 32.995000000000005 b2n 33.895
 string hk_ring -1.2 -2.7 7.94 6.235
-string hk_xb 34.67
+string hk_xb 28.67
 << end >>

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Memory transistor M1 (gate g holds the sample on CH), regulated cascode MC, and the steering
 gates: S2 (d to in) in sample, S3 (d to out) in hold. M1 works in triode with its drain x held at the same
-voltage in both phases by sh_reg, so its current depends on g alone; MC (W/L 240) needs about 0.1 V,
+voltage in both phases by sh_reg, so its current depends on g alone; MC (W/L 400) needs about 0.1 V (L 0.3: 0.6 of the gate capacitance of L 0.5 on c2, which let the two loops ring for 300 ns at sf, -40 C, 1 uA),
 which leaves out free up to vdd - 0.25 V.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -20 0 0 1 {name=p_M1_G sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 30 0 0 {name=p_M1_U sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=p_M1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MC
-L=0.5
+L=0.3
 W=4
 nf=1
 mult=30

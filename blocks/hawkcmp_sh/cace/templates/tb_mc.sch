@@ -32,6 +32,9 @@ Vout nout 0 CACE\{vout\}
 * two samples per draw (the first from the initial state), the second [610, 1010] ns measured
 Vclk clk 0 PULSE(0 CACE\{Vvdd\} 10n 0.2n 0.2n 400n 600n)
 .option gmin=1e-15
+* the held node g has no DC path at this gmin: its start is set here, or the solver leaves it anywhere (5 V on
+* one extracted netlist, where two samples could not bring it back); the first sample settles it from 0.7 V
+.ic v(xdut.g)=0.7
 .control
 set it = 0
 repeat CACE\{iterations\}

@@ -39,14 +39,15 @@ LVS: PASS
 build/hawkcmp_sh/netlist/pex/hawkcmp_sh.spice: .subckt hawkcmp_sh vdd vss in out clk
   mode: rcc
   devices: 132 MOS fingers (incl. dummies), 0 resistor segments
-  parasitics: 344 capacitors (cthresh 0), 1043 resistors (rthresh 0)
+  parasitics: 344 capacitors (cthresh 0), 539 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 48 (1.000000)
-  C: C-only extraction of the same flattened layout (pex_merge: dropped 954 C of the R+C netlist, added 344 C of the C-only one)
+  C: C-only extraction of the same flattened layout (pex_merge: dropped 955 C of the R+C netlist, added 344 C of the C-only one)
+  pex_rmerge: 446 resistors below 10 ohm shorted
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-g     g           192.88  vdd 180.0, vss 7.7, d 1.8, x 1.7
-d     d            60.91  x 16.4, vdd 11.9, vss 11.2, in 5.6
-x     x            47.32  d 16.4, vdd 12.9, c2 6.2, xreg.c 4.4
-c2    c2           31.51  vdd 10.9, x 6.2, d 5.3, vss 5.3
+g     g           199.37  vdd 190.3, vss 6.6, x.n41 1.7, d 0.5
+d     d            62.65  x.n41 16.4, vdd 15.6, vss 11.4, in 5.6
+x     x              n/a
+c2    c2             n/a
 ```
 
 ## LEF
@@ -62,7 +63,7 @@ sh_boot: 12 transistors extracted; SD (gate bn, both diffusions on g): 1; S1 (ga
 row of S1: SD at x 0.29, S1 at x 4.02 (y 13.23), 3.73 um apart, devices between: none
 sh_mem: M1 (1 units, -0.18 -0.31 6.92 4.50) inside a closed n-tap guard ring (inner edge -0.90 -2.40 7.64 5.94)
 hawkcmp_sh: XCH (capm 33.62 -2.70 78.62 42.30) inside a closed p-tap guard ring (inner edge 32.92 -3.40 79.32 43.00)
-hawkcmp_sh: M1 44.27 47.99 51.37 52.80 is 5.69 um from XCH
+hawkcmp_sh: M1 50.27 47.99 57.37 52.80 is 5.69 um from XCH
 layout-check: PASS
 
 wrong variant m1_ring_open (Wrong variant: the left side of M1's n-tap guard ring (sh_mem) removed, the ring open there. Must fail.) -> rc 1:
@@ -93,8 +94,23 @@ wrong variant xch_ring_removed (Wrong variant: the p-tap guard ring around the h
   to sh_mem's g track by a stack inside M1's guard ring. M1 is sh_mem's bottom row, about 5.7 um above XCH.
 - sh_boot's other ports (the clocks s, ad1, ad2, bn, b2n, the sampled node d and the supplies) run in metal2
   under XCH to the channel: XCH's bottom plate (metal3, c1 = vdd) lies between them and g. No clock crosses
-  or runs beside g in the top cell; g's largest couplings to switching nets are inside sh_boot
-  (xbt.sg 0.60 fF, xbt.bb 0.58 fF, bn 0.14 fF, from the island stubs crossing its track).
+  or runs beside g in the top cell. In the gap between sh_boot and XCH the bottom plate is carried on in
+  metal3 over those stubs (a window around g's stack), and a vdd metal2 line runs above g's stub.
+- g's wiring coupling to the switching nets (C-only extraction, all capacitors between g and the net):
+  before, g was an ordinary metal2 track through sh_boot's row A, crossed by the island's stubs and joiners,
+  with CB's metal4 bb strip facing XCH's top plate edge: sg 0.60, bb 0.58, bn 0.14, z 0.11, m7 0.04,
+  bt 0.04, s 0.04 fF (sum 1.59 fF). Now (`sh_boot.tcl`): g's metal2 ends at S1's g strip (S1's source and
+  drain swapped in the finger so that its g strip faces SD); a via2 takes g into a 0.34 um metal3 run to the
+  port edge, shielded on vdd all round (a 1.42 um metal2 shield under it on the old track's place, via1 onto
+  the island's vdd ring, and a metal3 line each side joined around its start); bt crosses it in metal1 under
+  the shield; a local-interconnect tab of the vdd ring lies under g's metal2 and first pads where they are
+  over the island's p-well; row A's plain bb track (no stub used it; the island's bb strips go to the bb tap
+  track) is no longer drawn, d's track is carried on under SD and S1 instead; a vdd metal4 line at the port
+  edge (sh_boot 0.7 um wider, block size unchanged) screens CB's bb strip from XCH's plate. Result: bn 0.072,
+  bb 0.057, sg 0.042, bt 0.021, ad2 0.010, s 0.009, ad1 0.008, z 0.006, b2n 0.005, m7 0.003, m7b 0.003 fF
+  (sum 0.238 fF). Magic couples an edge to the nearest facing edge within 8 um (sidehalo): a coplanar static
+  line beside g is what removes a far coupling, not distance alone. The rest is mostly device-local
+  (SD's gate to its own strips: bn; S1's gate next to its g strip: sg).
 - sh_clkgen (`mag/sh_clkgen.tcl`, 32.8 x 24.4 um): one row of columns. A starved stage is one column of four:
   its switching pair as in the inverter columns, the L = 2 current limiters stacked outside it and turned
   90 degrees (the long gate runs up the column), their drain bars straight into the pair's source strips,
