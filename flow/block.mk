@@ -6,6 +6,8 @@
 #   PEX_NETS      (optional) Tcl dict {net {flat names}} whose wiring C is reported
 #   BLOCK_STEPS   the block's own sign-off steps (hand analysis, plots, Verilog ...), defined there
 #   TEST_STEPS    those of them flow/test.sh runs (they need no full-set results)
+#   CI_MC_DRAWS   (optional) Monte Carlo draws flow/test.sh runs on the extracted netlist (default: all of the
+#                 datasheet's; make signoff always runs all)
 #   STATE         signoff (default) or development: a block not signed off yet; flow/test.sh then lists the
 #                 rows that miss their limits on the not-yet-met list instead of failing on them (every other
 #                 check still fails); make signoff is strict either way
@@ -69,7 +71,10 @@ signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) f
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
 STATE ?= signoff
-.PHONY: print-test-steps print-state
+CI_MC_DRAWS ?= 0
+.PHONY: print-test-steps print-state print-ci-mc-draws
+print-ci-mc-draws:
+	@echo $(CI_MC_DRAWS)
 print-test-steps:
 	@echo $(TEST_STEPS)
 print-state:

@@ -14,6 +14,12 @@ proc val {v} {
 }
 array set par {}
 proc root {x} { global par; while {[info exists par($x)]} { set x $par($x) }; return $x }
+proc rank {x} {
+    global ports
+    if {$x in $ports} { return 3 }
+    if {![string match *.t* $x] && ![string match a_* $x]} { return 2 }
+    return 1
+}
 set ports {}
 set lines [split $txt \n]
 foreach l $lines { if {[regexp -nocase {^\.subckt \S+ (.*)$} $l -> p]} { set ports $p } }
@@ -23,7 +29,9 @@ foreach l $lines {
     if {[string toupper [string index [lindex $w 0] 0]] ne "R" || [val [lindex $w 3]] >= $rmin} continue
     set a [root [lindex $w 1]]; set b [root [lindex $w 2]]
     if {$a eq $b} continue
-    if {$b in $ports} { lassign [list $b $a] a b }
+    # the surviving name: a port, else a plain net name (g, d, xbt/sg) over extresist's sub-nodes (g.t3) and
+    # Magic's generated names (a_123_45#), so benches that probe named nets still find them
+    if {[rank $b] > [rank $a]} { lassign [list $b $a] a b }
     set par($b) $a; incr n
 }
 set out {}

@@ -2,13 +2,16 @@
 # Runs every datasheet row's bench at the PVT points of a run set, on one netlist source of one block.
 # usage: run_benches.tcl -block blocks/<cell> -set short|full -source schematic|pex
 #        [-params "a b" | -params limits] [-corners "tt ss"] [-jobs N] [-models reduced|kit] [-tag name]
+#        [-mcdraws N]
+# -mcdraws N: a Monte Carlo row runs its first N draws (same seeds) instead of the datasheet's iterations
+#   (flow/test.sh on an extracted netlist, where a draw costs ten times a schematic one; make signoff runs all)
 # -params limits: every row with a pass mark (what is re-run on the extracted netlist).
 # -models reduced (default): the kit's sections with only the FETs the decks use (flow/models.tcl,
 #   about 10x faster to load); kit: the kit's combined library as CACE loads it (flow/test.sh compares).
 # Writes build/<cell>/results/<source>_<set>[_tag].txt (one line per simulation) for datasheet.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-block {} -set short -source schematic -params {} -jobs 0 -corners {} -models reduced -tag {}}
+array set opt {-block {} -set short -source schematic -params {} -jobs 0 -corners {} -models reduced -tag {} -mcdraws 0}
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {$opt(-block) eq {}} { die "no -block given (e.g. -block blocks/<cell>)" }
 foreach c $opt(-corners) { check_corner $c }
@@ -123,6 +126,9 @@ dict for {name p} [dict get $ds parameters] {
     dict for {k c} $conds {
         if {$k in {corner Vvdd temperature}} { dict set pvtfilter $k [cond_values $c]; continue }
         dict set extra $k [cond_values $c]
+    }
+    if {$opt(-mcdraws) > 0 && [dict exists $extra iterations]} {
+        dict set extra iterations [lmap n [dict get $extra iterations] {expr {min($n, $opt(-mcdraws))}}]
     }
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {

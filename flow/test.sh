@@ -65,7 +65,7 @@ for b in $blocks; do
   t ${b}.lvs $M -o layout lvs
   t ${b}.layout_check $M -o layout layout-check
   t ${b}.pex $M -o layout pex
-  t ${b}.sim_pex $R -set short -source pex -params limits
+  t ${b}.sim_pex $R -set short -source pex -params limits -mcdraws $($M -s print-ci-mc-draws)
   t ${b}.lef $M -o layout lef
   t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
       -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv

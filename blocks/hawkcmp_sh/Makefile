@@ -8,6 +8,9 @@ TEST_STEPS   := verilog-test
 STATE        := development
 # extracted resistors below 10 ohm shorted: 2x faster decks, 1.6 nA of 120 (flow/pex_rmerge.tcl)
 export PEX_RMIN := 10
+# CI (flow/test.sh) runs the first 10 of the 40 Monte Carlo draws on the extracted netlist: an extracted draw costs
+# about 10x a schematic one; make signoff runs all 40
+CI_MC_DRAWS  := 10
 include ../../flow/block.mk
 
 .PHONY: hand verilog verilog-test
@@ -21,11 +24,12 @@ verilog-test:
 .PHONY: faults
 faults:                 ## planted faults (tests/cases/hawkcmp_sh/faults), each must be caught
 	tests/faults.sh
-# the co-simulation benches (tb_cosim) include the comparator's netlist of the same source
-.PHONY: comparator-netlist comparator-pex
-sim sim-short: comparator-netlist
-sim-pex: comparator-pex
-comparator-netlist:
+# the co-simulation benches (tb_cosim) include the comparator's netlist of the same source; made here only when
+# missing (the comparator's own steps make them in a full run, before this block)
+CMP_NET := $(ROOT)/build/hawkcmp_comparator/netlist
+sim sim-short: $(CMP_NET)/schematic/hawkcmp_comparator.spice
+sim-pex: $(CMP_NET)/pex/hawkcmp_comparator.spice
+$(CMP_NET)/schematic/hawkcmp_comparator.spice:
 	$(MAKE) -C ../hawkcmp_comparator netlist
-comparator-pex:
+$(CMP_NET)/pex/hawkcmp_comparator.spice:
 	$(MAKE) -C ../hawkcmp_comparator pex

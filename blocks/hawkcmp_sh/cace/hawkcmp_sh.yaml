@@ -73,6 +73,11 @@ default_conditions:
     description: 1 = the circuit as drawn; 0 = dummy switch made ineffective (information rows only)
     display: Dummy
     typical: 1
+  g_start:
+    description: Start of the held node g, in volts below vdd (hold benches; 1.1 V conducts at every PVT point, 0 is g at vdd as after a power-up)
+    display: g start below vdd
+    unit: V
+    typical: 1.1
 
 parameters:
   settle_err:
@@ -186,6 +191,31 @@ parameters:
     conditions:
       iin:
         enumerate: [20]
+
+  startup:
+    description: Sample-to-hold error of the second sample after a start with the held node at vdd (M1 off, as a power-up can leave it; the first sample must bring it back), 1 and 20 uA
+    display: Error after a start with g at vdd
+    unit: nA
+    brief: 50
+    spec:
+      startup:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [startup, null, null]
+    conditions:
+      iin:
+        enumerate: [1, 20]
+      g_start:
+        enumerate: [0]
 
   compliance:
     description: Sample-to-hold error at 20 uA with out held at the ends of its range (0.3 V and the comparator's highest pin, 1.35 V)

@@ -32,7 +32,9 @@ OUT="$ROOT/build/$CELL/faults"
 mkdir -p "$OUT"; SUM="$OUT/summary.tsv"; printf '# fault\tcheck\toutcome\tfigure\tbrief\n' > "$SUM"
 JOBS=${JOBS:-4}
 RC="$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc"
-ROWS="droop hold_error settle_err"
+# the rows run on the faulty extracted netlist (droop and hold_error share one bench: 6 decks; settle_err,
+# the costliest extracted bench, can be named on the command line: ROWS="droop hold_error settle_err")
+ROWS=${ROWS:-"droop hold_error"}
 FAULTS=${*:-$([ "${BASELINE:-yes}" = no ] || echo clean) short}
 escaped=0; broken=0
 summary=()
@@ -110,7 +112,8 @@ for F in $FAULTS; do
         else tail -5 "$R/faults.log"; broke "LVS did not run"; fi
         mk -o layout pex || { tail "$R/faults.log"; broke "pex of the faulty copy failed"; continue; }
         # proof the extracted netlist carries the short: g and d are one node (only one of the names left)
-        nn=$(awk '!/^[*.+]/ {for (i=2;i<=NF;i++) if ($i=="g"||$i=="d") s[$i]=1} END {print length(s)}' "$B/netlist/pex/$CELL.spice")
+        # (extresist's sub-nodes g.t3, g.n0 count as g)
+        nn=$(awk '!/^[*.+]/ {for (i=2;i<=NF;i++) {n=$i; sub(/\.[tn][0-9]+$/, "", n); if (n=="g"||n=="d") s[n]=1}} END {print length(s)}' "$B/netlist/pex/$CELL.spice")
         [ "$nn" = 1 ] && say "    extracted netlist: g and d are one node" || say "    extracted netlist: g and d still separate nodes ($nn names)"
         bench -set short -source pex -params "$ROWS" || { tail "$R/faults.log"; broke "benches on the extracted netlist did not run"; continue; }
         sheet "$B/results/pex_short.txt" "$R/datasheet.txt"
@@ -119,6 +122,8 @@ for F in $FAULTS; do
         for r in $ROWS; do
             l=$(row $r "$R/datasheet.txt")
             if [ -z "$l" ]; then broke "bench (pex): row $r not in the datasheet output"; continue; fi
+            # a bench that gave no figure is a broken check, not a caught fault
+            if echo "$l" | grep -q "no figure"; then broke "bench (pex): $l"; continue; fi
             if ! echo "$l" | grep -q FAIL; then say "    pass     bench (pex): $l"; continue; fi
             if [ -n "$REF" ] && row $r "$REF" | grep -q FAIL; then
                 # failing on the clean layout too: counts only if the fault takes it 10x further past the limit

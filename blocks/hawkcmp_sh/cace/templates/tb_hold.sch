@@ -34,9 +34,10 @@ Vout nout 0 CACE\{vout\}
 Vclk clk 0 PULSE(0 CACE\{Vvdd\} 10n 0.2n 0.2n 300n 1500n)
 * hold benches: the default gmin (1e-12 S) would add a fake leak of about 1 pA per junction
 .option gmin=1e-15
-* the held node g has no DC path at this gmin: its start is set here, or the solver leaves it anywhere (5 V on
-* one extracted netlist, where two samples could not bring it back); the first sample settles it from 0.7 V
-.ic v(xdut.g)=0.7
+* the held node g has no DC path at this gmin: its start is set here (condition g_start, volts below vdd), or the
+* solver leaves it anywhere (5 V on one extracted netlist); from g_start = 1.1 V M1 conducts at every PVT point and
+* the first sample settles it. The startup row starts it at vdd (M1 off), as a power-up can
+.ic v(xdut.g)=CACE[CACE\{Vvdd\}-CACE\{g_start\}]
 .control
 * dummy = 0: the dummy switch SD made ineffective (information: what the dummy is worth; schematic only)
 if CACE\{dummy\} < 0.5
@@ -51,6 +52,6 @@ let err = i100 - isamp
 let drp = iend - i100
 let erre = iend - isamp
 echo $&err $&drp $&erre > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-wrdata CACE\{simpath\}/wave.txt i(Vom) i(Vim) v(xdut.g)
+wrdata CACE\{simpath\}/wave.txt i(Vom) i(Vim)
 .endc
 "}

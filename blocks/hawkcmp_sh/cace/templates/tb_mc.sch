@@ -32,9 +32,10 @@ Vout nout 0 CACE\{vout\}
 * two samples per draw (the first from the initial state), the second [610, 1010] ns measured
 Vclk clk 0 PULSE(0 CACE\{Vvdd\} 10n 0.2n 0.2n 400n 600n)
 .option gmin=1e-15
-* the held node g has no DC path at this gmin: its start is set here, or the solver leaves it anywhere (5 V on
-* one extracted netlist, where two samples could not bring it back); the first sample settles it from 0.7 V
-.ic v(xdut.g)=0.7
+* the held node g has no DC path at this gmin: its start is set here (condition g_start, volts below vdd), or the
+* solver leaves it anywhere (5 V on one extracted netlist); from g_start = 1.1 V M1 conducts at every PVT point and
+* the first sample settles it. The startup row starts it at vdd (M1 off), as a power-up can
+.ic v(xdut.g)=CACE[CACE\{Vvdd\}-CACE\{g_start\}]
 .control
 set it = 0
 repeat CACE\{iterations\}

@@ -33,9 +33,10 @@ Vom out nout 0
 Vout nout 0 CACE\{vout\}
 Vclk clk 0 PWL(0 0 10n 0 10.2n CACE\{Vvdd\} 310n CACE\{Vvdd\} 310.2n 0 510n 0 510.2n CACE\{Vvdd\} \{(510+tw)*1e-9\} CACE\{Vvdd\} \{(510.2+tw)*1e-9\} 0)
 .option gmin=1e-15
-* the held node g has no DC path at this gmin: its start is set here, or the solver leaves it anywhere (5 V on
-* one extracted netlist, where two samples could not bring it back); the first sample settles it from 0.7 V
-.ic v(xdut.g)=0.7
+* the held node g has no DC path at this gmin: its start is set here (condition g_start, volts below vdd), or the
+* solver leaves it anywhere (5 V on one extracted netlist); from g_start = 1.1 V M1 conducts at every PVT point and
+* the first sample settles it. The startup row starts it at vdd (M1 off), as a power-up can
+.ic v(xdut.g)=CACE[CACE\{Vvdd\}-CACE\{g_start\}]
 .control
 * reference: a 1 us sample; its pin current at the end is the settled input
 alterparam tw=1000

@@ -39,13 +39,13 @@ LVS: PASS
 build/hawkcmp_sh/netlist/pex/hawkcmp_sh.spice: .subckt hawkcmp_sh vdd vss in out clk
   mode: rcc
   devices: 132 MOS fingers (incl. dummies), 0 resistor segments
-  parasitics: 344 capacitors (cthresh 0), 539 resistors (rthresh 0)
+  parasitics: 344 capacitors (cthresh 0), 537 resistors (rthresh 0)
   R: flattened layout, extract do resistance, extresist all (tolerance 10): nets with R networks: 48 (1.000000)
   C: C-only extraction of the same flattened layout (pex_merge: dropped 955 C of the R+C netlist, added 344 C of the C-only one)
-  pex_rmerge: 446 resistors below 10 ohm shorted
+  pex_rmerge: 448 resistors below 10 ohm shorted
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-g     g           199.37  vdd 190.3, vss 6.6, x.n41 1.7, d 0.5
-d     d            62.65  x.n41 16.4, vdd 15.6, vss 11.4, in 5.6
+g     g           198.91  vdd 189.8, vss 6.7, x.n41 1.7, d 0.5
+d     d            63.38  x.n41 20.4, vdd 14.4, vss 11.4, in 5.0
 x     x              n/a
 c2    c2             n/a
 ```

@@ -12,6 +12,7 @@ No figure of the issue was loosened. Where the issue names a quantity without a 
 | Sample-to-hold error at 1, 10, 20 uA, every PVT point | <= 50 nA | -50 .. 50 nA | Confirmed. Hand: without the dummy, half of S1's channel charge plus its overlap under the bootstrapped gate swing gives 15-25 nA; the dummy takes most of it out. 50 nA also covers the regulation loop's remaining settling at 100 ns into hold. |
 | Same error without the dummy | information | none | Information, as the issue asks (what the dummy is worth). |
 | Droop over 1 us at 20 uA, every PVT point | <= 50 nA (ff 1.98 V 125 C) | -50 .. 50 nA at every PVT point | Confirmed and applied at every point, not only ff 1.98 V 125 C. Hand: junction leakage (two drains on g, about 7 pA each at 125 C) gives under 1 nA over 1 us on 4 pF. |
+| Error after a start with the held node at vdd (1 and 20 uA) | - | -50 .. 50 nA | Added here: a power-up leaves g near vdd (CH hangs from vdd), M1 off. The first sample must bring the loop back; the second is held to the sample-to-hold limit. Found when the benches' start of g was made explicit: from g above vdd - Vth the block held 0 A (tt 1.62 V -40 C). |
 | Error and droop with out at 0.3 V and 1.35 V | within the error and droop rows | -50 .. 50 nA each | The top of the range is the comparator's highest input-pin voltage, measured on comparator v2 (1.35 V, its `pin_voltage` row, at every supply). Hand: out can rise to x - Vdsat(MC) = 1.39 V at 1.62 V, ss: 40 mV of headroom. |
 | Held-current error with mismatch, 3 sigma, 40 draws at tt, ss, ff (10 uA) | report 3 sigma | <= 50 nA | Set here: the same 50 nA as the sample-to-hold error, because the co-simulated comparator sees mismatch and systematic error alike. 40 draws leave about +-11 % on a 3-sigma figure. |
 | Held-current noise, rms | report beside a hand estimate | none | Information. Hand: kT/CH x gm1 = 4-6 nA; the simulator's figure includes every device's noise (see the design note). |
