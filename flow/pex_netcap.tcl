@@ -20,8 +20,9 @@ foreach l $lines {
     if {$k in {C R}} { foreach n [lrange $w 1 2] {dict set names $n 1} }
     if {$k eq "X"} { foreach n [lrange $w 1 end] { if {[string first = $n] < 0} {dict set names $n 1} } }
 }
+# (a net may have no main node left, only sub-nodes: x.n41 after PEX_RMIN merged its segments)
 proc base {n} {
-    if {[regexp {^(.*)\.[tn][0-9]+$} $n -> b] && [dict exists $::names $b]} {return $b}
+    if {[regexp {^(.*)\.[tn][0-9]+$} $n -> b]} {return $b}
     return $n
 }
 set tot [dict create]; set part [dict create]

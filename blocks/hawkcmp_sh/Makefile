@@ -8,9 +8,9 @@ TEST_STEPS   := verilog-test
 STATE        := development
 # extracted resistors below 10 ohm shorted: 2x faster decks, 1.6 nA of 120 (flow/pex_rmerge.tcl)
 export PEX_RMIN := 10
-# CI (flow/test.sh) runs the first 10 of the 40 Monte Carlo draws on the extracted netlist: an extracted draw costs
+# CI (flow/test.sh) runs the first 5 of the 40 Monte Carlo draws on the extracted netlist: an extracted draw costs
 # about 10x a schematic one; make signoff runs all 40
-CI_MC_DRAWS  := 10
+CI_MC_DRAWS  := 5
 include ../../flow/block.mk
 
 .PHONY: hand verilog verilog-test

@@ -11,13 +11,13 @@
 #
 # Faults and the checks that must catch them:
 #   clean   (no recipe): the same checks on an unmodified copy: LVS and DRC must pass (else ERROR); the
-#           extracted-netlist rows droop, hold_error, settle_err are run and their status kept as the
+#           extracted-netlist rows in ROWS (below) are run and their status kept as the
 #           reference for the short below. A row that already fails on the clean copy is a finding of
 #           the layout itself (reported, and on the datasheet through make sim-pex), not of this suite:
 #           it counts as catching a fault only as described under short.
 #   short   (short.tcl, layout): the held node g shorted to its neighbour d (a metal2 bridge between
 #           sh_boot's g and d stubs in the top cell). Must fail LVS, and on the extracted netlist of the
-#           faulty layout at least one of the rows droop, hold_error, settle_err must fail (short PVT set,
+#           faulty layout at least one of the rows in ROWS must fail (short PVT set,
 #           flow/run_benches.tcl -source pex). A row that fails on the clean copy too counts only when the
 #           fault takes it at least 10x further past its limit (margin); otherwise it is UNATTRIBUTED.
 # With BASELINE=no (flow/test.sh, make signoff) the clean copy is skipped: the reference for the rows is
@@ -32,9 +32,9 @@ OUT="$ROOT/build/$CELL/faults"
 mkdir -p "$OUT"; SUM="$OUT/summary.tsv"; printf '# fault\tcheck\toutcome\tfigure\tbrief\n' > "$SUM"
 JOBS=${JOBS:-4}
 RC="$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc"
-# the rows run on the faulty extracted netlist (droop and hold_error share one bench: 6 decks; settle_err,
-# the costliest extracted bench, can be named on the command line: ROWS="droop hold_error settle_err")
-ROWS=${ROWS:-"droop hold_error"}
+# the rows run on the faulty extracted netlist: droop (3 decks; it read 1763 nA against 50 on the planted short, and
+# hold_error -21 uA); more can be named: ROWS="droop hold_error settle_err" (9 and 3 more extracted decks)
+ROWS=${ROWS:-"droop"}
 FAULTS=${*:-$([ "${BASELINE:-yes}" = no ] || echo clean) short}
 escaped=0; broken=0
 summary=()

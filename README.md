@@ -20,7 +20,8 @@ Figures the design does not meet yet, brief and datasheet alike, are on one gene
                      # `make -C blocks/<cell> signoff`) signs off one block.
     make test        # what CI runs (.ci/run): the same on the short PVT set (tt 1.8 V 27 C, ss 1.62 V 125 C,
                      # ff 1.98 V -40 C) with the full Monte Carlo; prints every block's rows (limit, worst, margin,
-                     # status), the not-yet-met list, and "N passed, N failed".
+                     # status), the not-yet-met list, and "N passed, N failed". A block may cap the Monte
+                     # Carlo draws CI runs on its extracted netlist (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40).
 
 `make release VERSION=x.y` tags a release, and refuses (naming the rows) while `docs/not_yet_met.md` holds one.
 

@@ -56,3 +56,23 @@ CPU-minutes were measured elsewhere, and on 2 cores the thread effect above infl
 `make test` on a fresh clone pinned to 2 cores (`taskset -c 0,1 .ci/run`): 28 passed, 14.3 CPU-min (user+sys),
 9 min 4 s wall. The v2 benches drive the inputs through pfet_01v8 mirrors and add the compliance and pin-voltage
 rows; the cost stayed where v1's was (14.8 CPU-min).
+
+## With hawkcmp_sh (issue 9, in development), same measure
+
+A fresh clone of 4d1148b, `taskset -c 0,1 .ci/run`, user+sys per step from `build/test/times.txt`. The extracted
+benches of hawkcmp_sh were cut short in that run by a stray `pkill` on the machine (the run's only failure: the
+datasheet step found no extracted figures), so they were re-run alone on the same clone and are given separately.
+
+| Step | CPU s |
+|---|---|
+| hawkcmp_comparator, all steps | 1325 |
+| hawkcmp_sh, schematic short set (54 decks, Monte Carlo 40 draws, stress with gear integration) | 1952 |
+| hawkcmp_sh, extracted short set, 10 Monte Carlo draws (re-run, 6 at a time) | 6330 |
+| hawkcmp_sh, fault suite (short: LVS + droop and hold_error on the faulty extraction) | 589 |
+| hawkcmp_sh, the rest (netlists, models, CACE, layout, DRC, LVS, PEX, LEF, Verilog) | 60 |
+| **Total** | **about 10260 (171 min): about 86 min on 2 cores, over the 60-minute target** |
+
+The extracted decks of hawkcmp_sh cost 3-6x their schematic ones (R networks on 47 nets after shorting the
+segments below 10 ohm, `PEX_RMIN`). Since then CI runs 5 extracted Monte Carlo draws (`CI_MC_DRAWS`) and the fault
+suite the droop row alone (3 decks instead of 9): about 1000 CPU s less, still over 60 minutes. Next: a cheaper
+extracted stress bench (12 decks) and co-simulation (3 decks of about 6 CPU-min each), or moving them to the sign-off.

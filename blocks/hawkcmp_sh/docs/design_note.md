@@ -57,3 +57,17 @@ sampled input differs from the current into `i2` by at least 100 nA, the two blo
 (hold error 50 nA, comparator trip error 50 nA): a sample closer than that may go either way by design. The
 decision takes 100-170 ns after the falling edge because the comparator's input is left floating during the sample
 and is pulled up to its operating point when `out` reconnects.
+
+## Layout against the held node (mag/, docs/physical_notes.md)
+On the first extracted layout the sample-to-hold error was +61 nA (tt) and +120 nA (ff, -40 C) against -9 / -5 nA on
+the schematic: wiring capacitance from the bootstrap nets onto g (sg 0.60 fF, bb 0.58 fF, bn 0.14 fF, 1.59 fF in all),
+which the dummy, sized on the device model, does not cancel (0.6 fF x 1.8 V of sg's fall is about 1 fC, 0.26 mV on
+4 pF, 50 nA at ff). g now leaves S1 in a metal3 run shielded on vdd on every side, bt crosses it under the shield,
+CH's bottom plate covers the gap to sh_boot: 0.24 fF in all, and +6 / +12 nA extracted.
+
+## Start-up (row startup)
+CH hangs from vdd, so a power-up can leave g near vdd with M1 off. Only the input current then pulls g down through
+S1: CH x (vdd - g) / I_in, about 4 us at 1 uA. The row (second sample after a start with g at vdd) fails at 1 uA
+(held -0.2 uA) and passes at 20 uA. The benches of the other rows start g at 1.1 V below vdd, where M1 conducts at
+every PVT point (from g above vdd - |Vth| the first of them held nothing: that is how this was found). A start-up
+aid (g pulled towards vss during a first, longer sample after power-up) is the next step.
