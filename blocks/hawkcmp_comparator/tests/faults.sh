@@ -41,34 +41,9 @@ escaped=0; broken=0
 summary=()
 t0=$(date +%s)
 
-say() { echo "$*"; }
-record() { printf '%s\t%s\t%s\t%s\t%s\n' "$F" "${1%%:*}" "$2" "${1#*: }" "$3" >> "$SUM"; }
-caught() { say "    CAUGHT   $1"; record "$1" CAUGHT no; }
-escape() { say "    ESCAPED  $1"; escaped=$((escaped+1)); summary+=("$F: ESCAPED $1"); record "$1" ESCAPED no; }
+. "$ROOT/flow/faults_lib.sh"
 # the brief's own fault escaping: listed as not yet met, not a suite failure
 brief_escape() { say "    ESCAPED  $1 (the brief's planted fault: on docs/not_yet_met.md)"; record "$1" ESCAPED yes; }
-broke() { say "    ERROR    $1"; broken=$((broken+1)); summary+=("$F: ERROR $1"); }
-
-copy() { # fresh scratch copy of the tracked sources (working tree)
-    R="$OUT/$1"; rm -rf "$R"; mkdir -p "$R"
-    ( cd "$ROOT" && git ls-files -z --cached --others --exclude-standard | tar --null --ignore-failed-read -T - -cf - 2>/dev/null ) | tar -xf - -C "$R"
-    D="$R/blocks/$CELL"; B="$R/build/$CELL"; mkdir -p "$R/build"
-    # the venv and the reduced models are shared with the real tree (read only here)
-    [ -d "$ROOT/build/models" ] && ln -s "$ROOT/build/models" "$R/build/models"
-    [ -f "$D/Makefile" ] || { broke "could not copy sources to $R"; return 1; }
-}
-mk() { make -s -C "$D" "$@" >>"$R/faults.log" 2>&1; }
-bench() { ( cd "$R" && tclsh flow/run_benches.tcl -block "$D" -jobs "$JOBS" "$@" ) >>"$R/faults.log" 2>&1; }
-sheet() { ( cd "$R" && tclsh flow/datasheet.tcl -block "$D" -results "$1" ) > "$2" 2>&1; }
-magic_recipe() { # apply a Magic Tcl recipe to the copy's generated layout
-    local log="$R/recipe.log"
-    ( cd "$D/mag" && HK_NETLIST="$B/netlist/lvs/$CELL.spice" magic -dnull -noconsole -rcfile "$RC" "$1" </dev/null ) >"$log" 2>&1
-    if grep -q "HK_ERROR" "$log" || ! grep -q "^HK_FAULT" "$log"; then tail -5 "$log"; broke "recipe $(basename "$1") did not apply"; return 1; fi
-    grep "^HK_FAULT" "$log" | sed 's/^/    /'
-}
-row() { # datasheet line of a row from a datasheet.tcl output file
-    grep -E "^$1 " "$2" | head -1 | tr -s ' '
-}
 # a datasheet row must FAIL: prints the measured figure vs limit
 need_row_fail() { # row, datasheet output file, label
     local l; l=$(row "$1" "$2")
