@@ -28,3 +28,13 @@ magic_recipe() { # apply a Magic Tcl recipe to the copy's generated layout
 row() { # datasheet line of a row from a datasheet.tcl output file
     grep -E "^$1 " "$2" | head -1 | tr -s ' '
 }
+# closing summary; exit 2 if a check could not run, 1 if a fault escaped, else 0
+faults_finish() {
+    say ""
+    say "faults: $(echo $FAULTS | wc -w) run, $escaped escaped check(s), $broken error(s); $(( $(date +%s) - t0 )) s"
+    for s in "${summary[@]}"; do say "  $s"; done
+    [ $broken -gt 0 ] && exit 2
+    [ $escaped -gt 0 ] && exit 1
+    say "every planted fault was caught by every check that must catch it"
+    exit 0
+}

@@ -98,3 +98,18 @@ proc read_results {path} {
     close $f
     return $rows
 }
+# a row's figures at the typical point (tt, 1.8 V, 27 C) whose other conditions match MATCH (a dict); dies when
+# the results have none or the line has no figure (the Verilog models' figures come from here)
+proc typ_result {rows name match} {
+    foreach r $rows {
+        lassign $r p cd v
+        if {$p ne $name || [dict get $cd corner] ne "tt" || [dict get $cd Vvdd] != 1.8 || [dict get $cd temperature] != 27} continue
+        set ok 1
+        dict for {k x} $match { if {![dict exists $cd $k] || [dict get $cd $k] != $x} { set ok 0 } }
+        if {$ok} {
+            if {[lsearch -exact $v MISSING] >= 0} { die "$name $match has no figure at tt" }
+            return $v
+        }
+    }
+    die "no tt result for $name $match"
+}

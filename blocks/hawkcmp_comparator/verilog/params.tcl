@@ -8,20 +8,10 @@ source [file join $here .. .. .. flow lib.tcl]
 set root [file normalize [file join $here .. .. ..]]
 if {[llength $argv] != 1} { die "usage: params.tcl RESULTS" }
 set rows [read_results [lindex $argv 0]]
-proc typ {rows name match} {
-    foreach r $rows {
-        lassign $r p cd v
-        if {$p ne $name || [dict get $cd corner] ne "tt" || [dict get $cd Vvdd] != 1.8 || [dict get $cd temperature] != 27} continue
-        set ok 1
-        dict for {k x} $match { if {![dict exists $cd $k] || [dict get $cd $k] != $x} { set ok 0 } }
-        if {$ok} { if {$v eq "MISSING"} { die "$name has no figure at tt" }; return $v }
-    }
-    die "no tt result for $name $match"
-}
 # results are in SI units
-lassign [typ $rows tpd {ovd 0.5}] worst dr df
+lassign [typ_result $rows tpd {ovd 0.5}] worst dr df
 set dr [expr {$dr*1e9}]; set df [expr {$df*1e9}]
-set trip [expr {[lindex [typ $rows trip_error {i2 10}] 0]*1e9}]
+set trip [expr {[lindex [typ_result $rows trip_error {i2 10}] 0]*1e9}]
 set fh [open $here/hawkcmp_comparator_params.vh w]
 puts $fh "// hawkcmp_comparator_params.vh: written by verilog/params.tcl (make verilog) from\n// [file tail [lindex $argv 0]], tt 1.8 V 27 C, I2 = 10 uA, +-0.5 uA steps, 20 fF. Do not edit.\n// Units: seconds and amperes.
 `define HAWKCMP_TPD_RISE    [format %.4g $dr]e-9

@@ -119,10 +119,4 @@ for F in $FAULTS; do
     esac
     say "    ($(( $(date +%s) - ts )) s; copy and logs in build/$CELL/faults/$F/)"
 done
-say ""
-say "faults: $(echo $FAULTS | wc -w) run, $escaped escaped check(s), $broken error(s); $(( $(date +%s) - t0 )) s"
-for s in "${summary[@]}"; do say "  $s"; done
-[ $broken -gt 0 ] && exit 2
-[ $escaped -gt 0 ] && exit 1
-say "every planted fault was caught by every check that must catch it"
-exit 0
+faults_finish

@@ -10,24 +10,11 @@ source [file join $here .. .. .. flow lib.tcl]
 set root [file normalize [file join $here .. .. ..]]
 if {[llength $argv] != 1} { die "usage: params.tcl RESULTS" }
 set rows [read_results [lindex $argv 0]]
-proc typ {rows name match} {
-    foreach r $rows {
-        lassign $r p cd v
-        if {$p ne $name || [dict get $cd corner] ne "tt" || [dict get $cd Vvdd] != 1.8 || [dict get $cd temperature] != 27} continue
-        set ok 1
-        dict for {k x} $match { if {![dict exists $cd $k] || [dict get $cd $k] != $x} { set ok 0 } }
-        if {$ok} {
-            if {$v eq "MISSING" || [lsearch -exact $v MISSING] >= 0} { die "$name $match has no figure at tt" }
-            return $v
-        }
-    }
-    die "no tt result for $name $match"
-}
 # results are in SI units. Round each figure once to what the .vh carries, and compute the
 # expected values below from the rounded figures, so that model and table agree exactly.
 proc r6 {x} { return [format %.6g $x] }
-foreach i {1 10 20} { set err($i) [r6 [lindex [typ $rows hold_error [list iin $i]] 0]] }
-set tsmin [lindex [typ $rows t_sample_min {iin 20}] 1]
+foreach i {1 10 20} { set err($i) [r6 [lindex [typ_result $rows hold_error [list iin $i]] 0]] }
+set tsmin [lindex [typ_result $rows t_sample_min {iin 20}] 1]
 if {![string is double -strict $tsmin] || $tsmin <= 0} { die "t_sample_min at tt is not a positive time: $tsmin" }
 set tsmin [r6 $tsmin]
 # first-order settling: t_sample_min is the shortest sample width (of the bench's grid) after which
