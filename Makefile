@@ -11,19 +11,21 @@ BLOCKS := $(BLOCK)
 $(foreach b,$(BLOCKS),$(if $(filter $(b),$(ALL_BLOCKS)),,$(error unknown block '$(b)' (blocks: $(ALL_BLOCKS)))))
 
 .PHONY: signoff test release not-yet-met setup
+# every block is signed off even when an earlier one fails (nothing lost), then the list; exit 1 if any failed
 signoff: setup
-	@for b in $(BLOCKS); do echo "===== sign-off: $$b"; $(MAKE) -C blocks/$$b signoff || exit 1; done
-	$(MAKE) not-yet-met
+	@bad=""; for b in $(BLOCKS); do echo "===== sign-off: $$b"; $(MAKE) -C blocks/$$b signoff || bad="$$bad $$b"; done; \
+	  $(MAKE) not-yet-met; if [ -n "$$bad" ]; then echo "sign-off failed:$$bad (see docs/not_yet_met.md)"; exit 1; fi
 setup:
 	flow/setup.sh
-# the list of figures not yet met, from every block's sign-off rows and fault results
+# the list of what is not yet met, from every block's committed sign-off rows and fault outcomes (a block not
+# signed off in this run keeps its committed ones) and spec/brief_items.tsv
 not-yet-met:
 	tclsh flow/not_yet_met.tcl -out docs/not_yet_met.md -rows "$(foreach b,$(ALL_BLOCKS),blocks/$(b)/docs/$(b)_rows.tsv)" \
-	  -faults "$(foreach b,$(ALL_BLOCKS),build/$(b)/faults/summary.tsv)"
+	  -faults "$(foreach b,$(ALL_BLOCKS),$(wildcard blocks/$(b)/docs/$(b)_faults.tsv))"
 test:
 	flow/test.sh $(BLOCKS)
 release:
-	tclsh flow/release.tcl docs/not_yet_met.md "$(VERSION)"
+	tclsh flow/release.tcl -list docs/not_yet_met.md -version "$(VERSION)"
 # any other target runs in the chosen block(s): make lvs BLOCK=hawkcmp_comparator
 %:
 	@for b in $(BLOCKS); do $(MAKE) -C blocks/$$b $@ || exit 1; done

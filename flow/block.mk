@@ -8,9 +8,6 @@
 #   TEST_STEPS    those of them flow/test.sh runs (they need no full-set results)
 #   CI_MC_DRAWS   (optional) Monte Carlo draws flow/test.sh runs on the extracted netlist (default: all of the
 #                 datasheet's; make signoff always runs all)
-#   STATE         signoff (default) or development: a block not signed off yet; flow/test.sh then lists the
-#                 rows that miss their limits on the not-yet-met list instead of failing on them (every other
-#                 check still fails); make signoff is strict either way
 # and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
 # BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
 BLOCK  := $(notdir $(CURDIR))
@@ -60,7 +57,11 @@ sim-pex-full: pex       ## PEX_FULL_ROWS on the extracted netlist at the full se
 	$(if $(PEX_FULL),$(RUN) -set full -source pex -params "$(PEX_FULL_ROWS)",@echo "no PEX_FULL_ROWS")
 sim-pex: pex            ## every row with a pass mark on the extracted netlist, short set + Monte Carlo
 	$(RUN) -set short -source pex -params limits
-datasheet:              ## docs/<cell>_datasheet.md from the sign-off results
+# docs/<cell>_datasheet.md and the row summary from the sign-off results, and the fault suite's outcomes beside
+# them (docs/<cell>_faults.tsv): the two files the project's not-yet-met list is built from (a failing row exits 1
+# after writing them)
+datasheet:
+	@if [ -f $(BUILD)/faults/summary.tsv ]; then cp $(BUILD)/faults/summary.tsv docs/$(BLOCK)_faults.tsv; fi
 	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) -results "$(SCH_FULL) $(PEX_SHORT) $(PEX_FULL)" -area $(BUILD)/reports/area.txt \
 	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
@@ -70,12 +71,9 @@ signoff: export BASELINE = no
 signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
-STATE ?= signoff
 CI_MC_DRAWS ?= 0
-.PHONY: print-test-steps print-state print-ci-mc-draws
+.PHONY: print-test-steps print-ci-mc-draws
 print-ci-mc-draws:
 	@echo $(CI_MC_DRAWS)
 print-test-steps:
 	@echo $(TEST_STEPS)
-print-state:
-	@echo $(STATE)

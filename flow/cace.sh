@@ -11,8 +11,9 @@ rm -rf "$B/cace"
 "$ROOT/build/venv/bin/cace" "$BLK/cace/$TOP.yaml" -s schematic -p $rows --no-progress-bar -j "${JOBS:-$(nproc)}" \
   --run-path "$B/cace" > "$B/cace.log" 2>&1 || { tail -20 "$B/cace.log"; echo "ERROR: CACE failed" >&2; exit 1; }
 cp "$B"/cace/RUN_*/summary.md "$BLK/docs/cace_summary.md"
-# the status column only (a row's display name may hold the words)
-if grep -qE "Fail ❌|Error ❗" "$BLK/docs/cace_summary.md"; then echo "ERROR: CACE reports a failing row" >&2; exit 1; fi
+# the status column only (a row's display name may hold the word). A row CACE could not run is an error; a row
+# that fails its limit must fail in CACE exactly where it fails in the Tcl runner (flow/cace_compare.tcl)
+if grep -qE "Error ❗" "$BLK/docs/cace_summary.md"; then echo "ERROR: CACE could not run a row" >&2; exit 1; fi
 # the Tcl runner's figures at the same point: the schematic results of this run (full or short set)
 res=""; for f in "$B/results/schematic_full.txt" "$B/results/schematic_short.txt"; do [ -s "$f" ] && { res=$f; break; }; done
 if [ -z "$res" ]; then (cd "$ROOT" && tclsh flow/run_benches.tcl -block "$BLK" -set short -source schematic -corners tt -params "$rows" -tag cace); res="$B/results/schematic_short_cace.txt"; fi

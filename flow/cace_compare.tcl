@@ -2,7 +2,8 @@
 # Compares CACE's figures (summary.md, tt 1.8 V 27 C) with the Tcl runner's at the same conditions.
 # usage: cace_compare.tcl DATASHEET CACE_SUMMARY RESULTS "rows"
 # Agreement: within 1 % or within 1 % of the row's limit (a figure near zero, e.g. a trip error of
-# 0.06 nA, differs by the bisection's last step). Exit 1 on any disagreement.
+# 0.06 nA, differs by the bisection's last step), and the same status (CACE's Pass/Fail against the Tcl
+# runner's figures at tt held against the same limits). Exit 1 on any disagreement.
 source [file join [file dirname [info script]] lib.tcl]
 lassign $argv fds fsum fres rows
 set ds [read_datasheet $fds]
@@ -39,6 +40,15 @@ foreach name $rows {
         if {abs($c-$o) > max(0.01*abs($o), 0.01*$lim)} { set ok 0 }
         lappend txt "$side: CACE $c, Tcl runner [format %.4g $o] $unit"
     }
+    # status: ours at tt against the row's limits, beside CACE's
+    set st Pass
+    foreach o $ours {
+        if {[dict exists $spec minimum value] && [string is double -strict [dict get $spec minimum value]] && $o < [dict get $spec minimum value]} { set st Fail }
+        if {[dict exists $spec maximum value] && [string is double -strict [dict get $spec maximum value]] && $o > [dict get $spec maximum value]} { set st Fail }
+    }
+    set cst [expr {[regexp {Fail} $rest] ? "Fail" : ([regexp {Pass} $rest] ? "Pass" : "?")}]
+    if {$cst ne $st} { set ok 0 }
+    lappend txt "status: CACE $cst, Tcl runner $st"
     puts [format "%-14s %-60s %s" $name [join $txt "; "] [expr {$ok ? "agree" : "DISAGREE"}]]
     if {!$ok} { incr bad }
 }

@@ -2,18 +2,25 @@
 # Holds every measured figure against the datasheet's limits and writes the Markdown datasheet.
 # usage: datasheet.tcl -block blocks/<cell> -results "schematic results [pex results]" [-datasheet yaml]
 #        [-area area.txt] [-reports dir] [-plots dir] [-out <cell>_datasheet.md] [-summary rows.tsv]
-# -summary: one line per row and source (limit, brief, worst, margin, status, brief met) for the
+#        [-listed docs/not_yet_met.md]
+# -summary: one line per row and source (limit, brief, best, worst, margin, status, goal met) for the
 # not-yet-met list (flow/not_yet_met.tcl) and the test log's table.
 # Exit 1 if any row fails (a missing figure is a failure), 2 on bad input.
-# -state development (a block not signed off yet, its Makefile's STATE; flow/test.sh passes it): a row that
-# misses its limit is still marked FAIL, written to the summary and so to docs/not_yet_met.md, but does not
-# set the exit status; a bench without a figure, a bad input or a physical check still does. make signoff
-# never passes it: a block in development does not sign off.
+# -listed LIST (flow/test.sh: the committed not-yet-met list): a row that misses its limit and that the list
+# already holds for the same block, row and source is still marked FAIL and written to the summary, but does
+# not set the exit status, unless its worst figure is more than 5 % of the limit worse than the list's (a
+# regression). A row missing that is not on the list, a bench without a figure, a bad input or a physical
+# check always does. make signoff never passes it.
 source [file join [file dirname [info script]] lib.tcl]
-array set opt {-block {} -datasheet {} -results {} -area {} -reports {} -plots {} -out {} -summary {} -state signoff}
+array set opt {-block {} -datasheet {} -results {} -area {} -reports {} -plots {} -out {} -summary {} -listed {}}
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {$opt(-results) eq {}} { die "no -results given" }
-if {$opt(-state) ni {signoff development}} { die "-state must be signoff or development" }
+# the committed list's failing rows: block,row,source -> listed worst figure
+array set listed {}
+if {$opt(-listed) ne {}} {
+    if {![file exists $opt(-listed)]} { die "not-yet-met list $opt(-listed) not found" }
+    foreach r [nym_rows $opt(-listed)] { set listed([dict get $r block],[dict get $r row],[dict get $r source]) [dict get $r worst] }
+}
 if {$opt(-datasheet) eq {}} {
     if {$opt(-block) eq {}} { die "no -block (or -datasheet) given" }
     set opt(-datasheet) [file join $opt(-block) cace [file tail [file normalize $opt(-block)]].yaml]
@@ -67,10 +74,11 @@ proc evaluate {name p rows} {
             set w 0; foreach x $l { if {abs($x) > $w} { set w [expr {abs($x)}] } }
             lappend notes "$c: n=$n mean=[fmt $m] sigma=[fmt $s] 3sigma=[fmt [expr {3*$s}]] worst=[fmt $w]"
             if {3*$s > $worst} { set worst [expr {3*$s}] }
+            if {![info exists bestv] || 3*$s < $bestv} { set bestv [expr {3*$s}] }
             if {$c eq "tt"} { set typv [expr {3*$s}] }
             dict set res sigma_$c $s
         }
-        dict set res worst $worst; dict set res min {}; dict set res max $worst; dict set res typ $typv
+        dict set res worst $worst; dict set res min {}; dict set res max $worst; dict set res typ $typv; dict set res bestv $bestv
         dict set res notes [join $notes "; "]
         return $res
     }
@@ -82,6 +90,14 @@ proc evaluate {name p rows} {
     return $res
 }
 
+# the figure of the row farthest inside its limits (the best): the other end of the list from the worst
+proc best_of {r lo hi} {
+    if {[dict exists $r bestv]} { return [dict get $r bestv] }
+    set mn [dict get $r min]; set mx [dict get $r max]
+    if {$lo ne "" && $hi ne ""} { return [expr {$hi - $mx <= $mn - $lo ? $mn : $mx}] }
+    if {$hi ne ""} { return $mn }
+    return $mx
+}
 # does a worst-case figure meet the brief's figure? (same direction as the row's limit; two-sided: +-brief)
 proc brief_met {brief lo hi mn mx} {
     if {![string is double -strict $brief]} { return - }
@@ -106,10 +122,22 @@ if {$opt(-area) ne {}} {
     if {![regexp {size ([0-9.]+) x ([0-9.]+)} $t -> aw ah]} { die "area report $opt(-area) is malformed" }
 }
 
-set fails 0; set passes 0; set devfails 0
+set fails 0; set passes 0; set listedfails 0
+# a failing row: counted in the exit status unless the committed list holds it (-listed) at no better a figure
+proc count_fail {name label w lo hi} {
+    global fails listedfails listed
+    set k "$::cell,$name,$label"
+    if {![info exists listed($k)]} { incr fails; return "" }
+    set lw $listed($k)
+    set lim [expr {$hi ne "" ? $hi : $lo}]
+    set tol [expr {0.05*max(abs($lim), 1e-12)}]
+    if {[string is double -strict $lw] && [string is double -strict $w] && abs($w - $lim) > abs($lw - $lim) + $tol} {
+        incr fails; return " (listed at [fmt $lw]: worse now)"
+    }
+    incr listedfails; return " (listed)"
+}
 set md "# $cell datasheet\n\nGenerated by `flow/datasheet.tcl` from the simulation results ([join [dict keys $sets] ", "]); do not edit.\n"
-if {$opt(-state) eq "development"} { append md "\n**In development, not signed off**: a row marked FAIL misses its limit and is on `docs/not_yet_met.md`.\n\n" }
-append md "Limits are the datasheet's (`cace/$cell.yaml`), revised as `docs/spec_revision.md` records; the brief's figure is printed beside each (rows that do not meet it are on `docs/not_yet_met.md`).\n\n"
+append md "Every limit the brief fixes is the brief's figure as written (`spec/brief.tsv`; `make test` compares them); a row the brief does not fix keeps the limit it was made with (`docs/spec_revision.md`). A row marked FAIL misses its limit and is on `docs/not_yet_met.md` with its best and worst figure.\n\n"
 if {[llength [lsearch -all -glob [dict keys $sets] *-full]]} {
     append md "Sources: schematic at the full PVT set and the extracted netlist (pex) at the short set plus Monte Carlo are the sign-off; pex-full re-runs some rows on the extracted netlist at every PVT point, beyond the sign-off: its misses are listed on `docs/not_yet_met.md` but do not fail the sign-off.\n\n"
 }
@@ -120,21 +148,25 @@ dict for {name p} [dict get $ds parameters] {
     set lo ""; set hi ""
     if {[dict exists $spec minimum value] && [dict get $spec minimum value] ne "any"} { set lo [dict get $spec minimum value] }
     if {[dict exists $spec maximum value] && [dict get $spec maximum value] ne "any"} { set hi [dict get $spec maximum value] }
-    set lim [expr {$hi ne "" ? $hi : $lo}]
     set unit [expr {[dict exists $p unit] ? [dict get $p unit] : ""}]
     set brief [expr {[dict exists $p brief] ? [dict get $p brief] : "-"}]
     set paper [expr {[dict exists $p paper] ? [dict get $p paper] : "-"}]
     set limtxt [expr {$lo ne "" && $hi ne "" ? "$lo .. $hi" : ($hi ne "" ? "<= $hi" : ($lo ne "" ? ">= $lo" : "info"))}]
     set disp [dict get $p display]
-    if {$name eq "area"} {
+    if {[dict exists $p tool] && [dict get $p tool] eq "magic_area"} {
+        # physical rows from the layout's bounding box: area, width, height
         if {![info exists aw]} { continue }
-        set a [expr {$aw*$ah}]
-        set margin [expr {$hi - $a}]
+        switch -- $name {
+            area { set a [expr {$aw*$ah}] } width { set a $aw } height { set a $ah }
+            default { die "datasheet row '$name': magic_area gives area, width or height" }
+        }
+        set margin [expr {$hi ne "" ? $hi - $a : $a - $lo}]
         set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
-        if {$st eq "pass"} { incr passes } else { incr fails }
-        append md "| $disp | $unit | $brief | $limtxt | - | layout | | [fmt $a] ($aw x $ah um) | | [fmt $margin] | $st |\n"
-        tsv_row $name $unit layout $limtxt $brief [fmt $a] [fmt $margin] $st [brief_met $brief $lo $hi $a $a]
-        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name layout $limtxt [fmt $a] [fmt $margin] $st]
+        set tag ""
+        if {$st eq "pass"} { incr passes } else { set tag [count_fail $name layout $a $lo $hi] }
+        append md "| $disp | $unit | $brief | $limtxt | - | layout | | [fmt $a] ($aw x $ah um) | | [fmt $margin] | $st$tag |\n"
+        tsv_row $name $unit layout $limtxt $brief [fmt $a] [fmt $a] [fmt $margin] $st -
+        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name layout $limtxt [fmt $a] [fmt $margin] $st$tag]
         continue
     }
     foreach {label rows} $sets {
@@ -143,42 +175,44 @@ dict for {name p} [dict get $ds parameters] {
         if {[dict get $r missing] > 0 || [dict get $r n] == 0} {
             set st FAIL; incr fails
             append md "| $disp | $unit | $brief | $limtxt | $paper | $label | | | | | FAIL ([dict get $r missing] runs without a figure) |\n"
-            tsv_row $name $unit $label $limtxt $brief "no figure" - FAIL no
+            tsv_row $name $unit $label $limtxt $brief "no figure" "no figure" - FAIL -
             puts [format "%-16s %-10s %s" $name $label "FAIL: [dict get $r missing] simulations produced no figure"]
             continue
         }
         set w [dict get $r worst]
-        if {$lo eq "" && $hi eq ""} { set margin ""; set st info } else {
+        set tag ""
+        if {$lo eq "" && $hi eq ""} { set margin ""; set st info; set best $w } else {
             # margin: distance to the nearer limit from the worst figure on that side
             set m {}
             if {$hi ne ""} { lappend m [expr {$hi - [dict get $r max]}] }
             if {$lo ne "" && [dict get $r min] ne ""} { lappend m [expr {[dict get $r min] - $lo}] }
             set margin [tcl::mathfunc::min {*}$m]
             set w [expr {$hi ne "" && ($lo eq "" || $hi - [dict get $r max] <= [dict get $r min] - $lo) ? [dict get $r max] : [dict get $r min]}]
+            set best [best_of $r $lo $hi]
             set st [expr {$margin >= 0 ? "pass" : "FAIL"}]
             if {[string match *-full $label]} {
                 if {$st eq "FAIL"} { append notes "- $disp ($label, beyond the sign-off set): worst [fmt $w] against the limit; listed on docs/not_yet_met.md\n" }
-            } elseif {$st eq "pass"} { incr passes } elseif {$opt(-state) eq "development"} { incr devfails } else { incr fails }
+            } elseif {$st eq "pass"} { incr passes } else { set tag [count_fail $name $label $w $lo $hi] }
         }
-        append md "| $disp | $unit | $brief | $limtxt | $paper | $label | [fmt [dict get $r min]] | [fmt [dict get $r typ]] | [fmt [dict get $r max]] | [fmt $margin] | $st |\n"
+        append md "| $disp | $unit | $brief | $limtxt | $paper | $label | [fmt [dict get $r min]] | [fmt [dict get $r typ]] | [fmt [dict get $r max]] | [fmt $margin] | $st$tag |\n"
         set mn [expr {[dict get $r min] eq "" ? $w : [dict get $r min]}]
-        tsv_row $name $unit $label $limtxt $brief [fmt $w] [fmt $margin] $st [brief_met $brief $lo $hi $mn [dict get $r max]]
-        # an issue's goal beyond the limit in force (key `goal`, same direction as the limit): listed
-        # on docs/not_yet_met.md until met, like the brief's figure
+        tsv_row $name $unit $label $limtxt $brief [fmt $best] [fmt $w] [fmt $margin] $st -
+        # an issue's goal beyond the limit (key `goal`, same direction as the limit, tighter): shown on
+        # docs/not_yet_met.md among the goals (information: a goal is not a limit and holds no release)
         if {[dict exists $p goal] && ![string match *-full $label]} {
             set g [dict get $p goal]
-            tsv_row "$name:goal" $unit $label $limtxt $g [fmt $w] [fmt $margin] goal [brief_met $g $lo $hi $mn [dict get $r max]]
+            tsv_row "$name:goal" $unit $label $limtxt $g [fmt $best] [fmt $w] [fmt $margin] goal [brief_met $g $lo $hi $mn [dict get $r max]]
         }
         set typ_of($name,$label) [dict get $r typ]
         # goal on the extracted/schematic ratio at the typical point (tt, 1.8 V, 27 C; key `goal_pex_ratio`)
         if {[dict exists $p goal_pex_ratio] && $label eq "pex" && [info exists typ_of($name,schematic)]} {
             set q [expr {[dict get $r typ] / double($typ_of($name,schematic))}]
             set g [dict get $p goal_pex_ratio]
-            tsv_row "$name:pex/schematic" ratio $label - $g [fmt $q] - info [expr {$q <= $g ? "yes" : "no"}]
+            tsv_row "$name:pex/schematic" ratio $label "<= $g" $g [fmt $q] [fmt $q] - goal [expr {$q <= $g ? "yes" : "no"}]
             append notes "- $disp: extracted / schematic = [fmt $q] (goal <= $g)\n"
         }
         if {[dict get $r notes] ne ""} { append notes "- $disp ($label): [dict get $r notes]\n" }
-        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name $label $limtxt [fmt $w] [fmt $margin] $st]
+        puts [format "%-16s %-10s limit %-14s worst %10s  margin %8s  %s" $name $label $limtxt [fmt $w] [fmt $margin] $st$tag]
     }
 }
 # physical sign-off rows from the layout reports (each must be present: a missing report is a failure)
@@ -197,7 +231,7 @@ if {$opt(-reports) ne {}} {
         set first [lindex [split $txt \n] 0]
         if {$file eq "layout_check.txt"} { set first [join [lrange [split $txt \n] 0 2] "; "] }
         append md "| $label | [expr {$txt eq "" ? "no report" : $first}] | [expr {$ok ? "pass" : "FAIL"}] |\n"
-        tsv_row [file rootname $file] - layout "0 errors / match" - [string map {\t " "} $first] - [expr {$ok ? "pass" : "FAIL"}] -
+        tsv_row [file rootname $file] - layout "0 errors / match" - - [string map {\t " "} $first] - [expr {$ok ? "pass" : "FAIL"}] -
         puts [format "%-16s %s" $file [expr {$ok ? "pass" : "FAIL"}]]
     }
 }
@@ -213,9 +247,9 @@ if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }
 if {$opt(-summary) ne {}} {
     file mkdir [file dirname $opt(-summary)]
     set fh [open $opt(-summary) w]
-    puts -nonewline $fh "# cell\trow\tunit\tsource\tlimit\tbrief\tworst\tmargin\tstatus\tbrief_met\n$tsv"; close $fh
+    puts -nonewline $fh "# cell\trow\tunit\tsource\tlimit\tbrief\tbest\tworst\tmargin\tstatus\tgoal_met\n$tsv"; close $fh
 }
 if {$opt(-out) ne {}} { set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh; puts "datasheet: $opt(-out)" }
 puts "datasheet rows: $passes passed, $fails failed"
-if {$devfails} { puts "datasheet: block in development: $devfails row(s) miss their limit (listed on the not-yet-met list, not counted)" }
+if {$listedfails} { puts "datasheet: $listedfails failing row(s) already on $opt(-listed) (not counted: a regression would be)" }
 exit [expr {$fails ? 1 : 0}]

@@ -113,3 +113,50 @@ proc typ_result {rows name match} {
     }
     die "no tt result for $name $match"
 }
+
+# The rows of a not-yet-met list (flow/not_yet_met.tcl writes it): the table under "## Rows that miss their
+# limit", as dicts with the keys of its header (block row limit brief best worst unit source status). A list
+# that lacks the section is not a generated list (error).
+proc nym_rows {path} {
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set in 0; set keys {}; set rows {}; set seen 0
+    foreach l $lines {
+        if {[string match "## *" $l]} { set in [string match "## Rows that miss their limit*" $l]; if {$in} { set seen 1 }; continue }
+        if {!$in || ![string match "|*" $l]} continue
+        set cells [lmap c [lrange [split $l |] 1 end-1] {string trim $c}]
+        if {![llength $keys]} { set keys [lmap c $cells {string tolower $c}]; continue }
+        if {[string match -* [lindex $cells 0]]} continue
+        set d {}
+        foreach k $keys c $cells { dict set d $k $c }
+        lappend rows $d
+    }
+    if {!$seen} { die "$path is not a generated not-yet-met list (no '## Rows that miss their limit' section)" }
+    return $rows
+}
+
+# Is a row shown out of reach by its block's docs/attempts.md? Returns "" when the file holds, under a heading
+# "## Row: <row>", an "### Analysis" section with text (the first-order bound and why the brief's figure lies
+# beyond it) and at least three "### Attempt ..." sections with distinct titles, each with a "Measured:" line
+# carrying a number and a "Limited by:" line; otherwise the reason it does not (flow/not_yet_met.tcl and
+# flow/release.tcl both ask).
+proc attempts_gap {file row} {
+    if {![file exists $file]} { return "no [file tail $file]" }
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set in 0; set sec ""; set analysis 0; set titles {}; array set meas {}; array set lim {}
+    foreach l $lines {
+        if {[regexp {^## Row: *(\S+)} $l -> r]} { set in [expr {$r eq $row}]; set sec ""; continue }
+        if {[string match "## *" $l]} { set in 0; continue }
+        if {!$in} continue
+        if {[regexp {^### +Analysis} $l]} { set sec analysis; continue }
+        if {[regexp {^### +Attempt[^:]*: *(.+)$} $l -> t]} { set sec [string trim $t]; lappend titles $sec; continue }
+        if {$sec eq "analysis" && [string trim $l] ne ""} { set analysis 1 }
+        if {$sec ni {"" analysis}} {
+            if {[regexp {^Measured:.*[0-9]} $l]} { set meas($sec) 1 }
+            if {[regexp {^Limited by: *\S} $l]} { set lim($sec) 1 }
+        }
+    }
+    if {!$analysis} { return "[file tail $file] has no analysis for $row" }
+    set good [lmap t [lsort -unique $titles] {expr {[info exists meas($t)] && [info exists lim($t)] ? $t : [continue]}}]
+    if {[llength $good] < 3} { return "[file tail $file] records [llength $good] measured attempt(s) for $row (3 distinct needed)" }
+    return ""
+}

@@ -1,12 +1,21 @@
 #!/usr/bin/env tclsh
-# The one list of figures not yet met, generated (never typed): every datasheet row whose measured
-# worst does not meet the brief's figure (the row's `brief` key) or its limit in force, and every
-# planted fault of the brief that escapes, with the measured figure and its source.
-# usage: not_yet_met.tcl -out FILE [-rows "rows.tsv ..."] [-faults "summary.tsv ..."] [-title text]
-#   rows.tsv: flow/datasheet.tcl -summary; summary.tsv: a block's fault suite (outcome, brief flag).
+# The one list of what is not yet met, generated (never typed), printed in full by CI:
+#   1. every datasheet row that misses its limit in any source (schematic, pex, pex-full), with the limit, the
+#      best and the worst figure; status `open`, or `out of reach` when the block's docs/attempts.md holds the
+#      analysis and three measured attempts for the row (flow/lib.tcl attempts_gap);
+#   2. every item of the brief (spec/brief_items.tsv) not built yet;
+#   3. every planted fault that escapes a check that must catch it (the brief's faults by the checks the brief
+#      names);
+#   then, apart, the issues' goals beyond the limits (information: a goal is not a limit and holds no release).
+# usage: not_yet_met.tcl -out FILE -rows "rows.tsv ..." -faults "summary.tsv ..." [-items spec/brief_items.tsv]
+#        [-committed docs/not_yet_met.md] [-title text]
+#   rows.tsv: flow/datasheet.tcl -summary; summary.tsv: a block's fault suite (fault, check, outcome, figure, brief).
+#   -committed: print the committed list's rows that this run meets ("met in this run").
 # A missing input file is an error: a list built from nothing would say nothing is missing.
 source [file join [file dirname [info script]] lib.tcl]
-array set opt {-out {} -rows {} -faults {} -title {sign-off results (make signoff)}}
+set root [file dirname $::HK_FLOWDIR]
+array set opt [list -out {} -rows {} -faults {} -items [file join $root spec brief_items.tsv] -committed {} \
+    -title {sign-off results (make signoff)}]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {$opt(-out) eq {}} { die "no -out given" }
 proc lines {f} {
@@ -14,35 +23,126 @@ proc lines {f} {
     set fh [open $f]; set l [split [string trim [read $fh]] \n]; close $fh
     return [lmap x $l {expr {[string index $x 0] eq "#" || $x eq "" ? [continue] : [split $x \t]}}]
 }
-set rows {}
+proc cellsafe {s} { string map {| /} $s }
+
+# 1. rows (and what each block has results for)
+set rows {}; set goals {}; array set have {}; set blocks {}
 foreach f $opt(-rows) {
     foreach r [lines $f] {
-        if {[llength $r] != 10} { die "malformed line in $f: [join $r { | }]" }
-        lassign $r cell row unit src lim brief worst margin status bmet
+        if {[llength $r] != 11} { die "malformed line in $f (11 columns expected): [join $r { | }]" }
+        lassign $r cell row unit src lim brief best worst margin status gmet
+        if {$cell ni $blocks} { lappend blocks $cell }
+        set have($cell,$row) 1; set have($cell,$row,$src) 1
         if {$status eq "FAIL"} {
-            lappend rows [list $cell $row $brief "$lim $unit" "$worst $unit" $src "row fails its limit"]
-        } elseif {$bmet eq "no"} {
-            set why [expr {[string match *:* $row] ? "issue goal not met" : "brief figure not met"}]
-            lappend rows [list $cell $row $brief "$lim $unit" "$worst $unit" $src $why]
+            set gap [attempts_gap [file join $root blocks $cell docs attempts.md] $row]
+            set st [expr {$gap eq "" ? "out of reach" : "open"}]
+            lappend rows [list $cell $row $lim $brief $best $worst $unit $src $st]
+        } elseif {$status eq "goal" && $gmet eq "no"} {
+            lappend goals [list $cell $row $brief $best $worst $unit $src]
         }
     }
 }
+# faults: what caught each (fault -> {check outcome figure})
+array set fchecks {}; set faults {}
 foreach f $opt(-faults) {
+    set cell [file tail [file dirname [file dirname $f]]]
+    if {[regexp {docs/(\S+)_faults\.tsv$} $f -> c]} { set cell $c }
     foreach r [lines $f] {
         lassign $r fault check outcome figure brief
-        if {$outcome eq "ESCAPED"} {
-            lappend rows [list [file tail [file dirname [file dirname $f]]] "fault $fault" "caught by a row" \
-                "every row" $figure $check [expr {$brief eq "yes" ? "brief's planted fault escapes" : "planted fault escapes"}]]
+        if {"$cell:$fault" ni $faults} { lappend faults "$cell:$fault" }
+        lappend fchecks($cell:$fault) [list $check $outcome [cellsafe $figure]]
+    }
+}
+# does a fault's record satisfy a needs expression ("a & b|c", globs over check names, CAUGHT only)?
+proc needs_met {recs needs} {
+    foreach group [split [string map {" & " \x01} $needs] \x01] {
+        set ok 0
+        foreach alt [split [string trim $group] |] {
+            foreach rc $recs { if {[lindex $rc 1] eq "CAUGHT" && [string match [string trim $alt] [lindex $rc 0]]} { set ok 1 } }
+        }
+        if {!$ok} { return [string trim $group] }
+    }
+    return ""
+}
+
+# 2. and 3. the brief's items
+set notbuilt {}; set fescapes {}; set briefFaults {}
+foreach it [lines $opt(-items)] {
+    if {[llength $it] != 4} { die "malformed line in $opt(-items): [join $it { | }]" }
+    lassign $it item kind target needs
+    set why ""
+    switch -- $kind {
+        - { set why "not built" }
+        cell { lassign [split $target :] b c
+               if {![file exists [file join $root blocks $b xschem $c.sch]]} { set why "not built (no blocks/$b/xschem/$c.sch)" } }
+        file { if {![file exists [file join $root $target]]} { set why "not built (no $target)" } }
+        block { if {![file exists [file join $root blocks $target Makefile]]} { set why "not built (no blocks/$target)" } }
+        row { lassign [split $target :] b rl
+              set ds [file join $root blocks $b cace $b.yaml]
+              set names [expr {[file exists $ds] ? [dict keys [dict get [read_datasheet $ds] parameters]] : {}}]
+              foreach r [split $rl ,] {
+                  set phys [expr {$r in {drc_magic drc_klayout lvs layout_check}}]
+                  if {!$phys && $r ni $names} { set why "not built (no row $r in $b's datasheet)"; break }
+                  if {$b ni $blocks} { set why "no results for $b in this list's inputs"; break }
+                  if {![info exists have($b,$r)]} { set why "no figure for $b $r in this run"; break }
+              } }
+        pex { set ds [file join $root blocks $target cace $target.yaml]
+              if {![file exists $ds]} { set why "not built (no blocks/$target)" } elseif {$target ni $blocks} { set why "no results for $target in this list's inputs" } else {
+                  set miss [lmap r [rows_with_limits [read_datasheet $ds]] {expr {[info exists have($target,$r,pex)] ? [continue] : $r}}]
+                  if {[llength $miss]} { set why "not re-run on the extracted netlist: [join $miss {, }]" } } }
+        fault { lappend briefFaults $target
+                if {![info exists fchecks($target)]} { set why "not run in this list's inputs" } else {
+                    set g [needs_met $fchecks($target) $needs]
+                    if {$g ne ""} {
+                        lappend fescapes [list {*}[split $target :] "the brief's: $item" $g \
+                            [join [lmap rc $fchecks($target) {expr {[lindex $rc 1] ne "CAUGHT" ? "[lindex $rc 0] [lindex $rc 1]: [lindex $rc 2]" : [continue]}}] "; "] open]
+                    } } }
+        default { die "$opt(-items): unknown kind '$kind' for '$item'" }
+    }
+    if {$why ne ""} { lappend notbuilt [list $item $why] }
+}
+# the suites' own faults (not the brief's) that escape a check
+foreach f $faults {
+    if {$f in $briefFaults} continue
+    foreach rc $fchecks($f) {
+        if {[lindex $rc 1] eq "ESCAPED"} { lappend fescapes [list {*}[split $f :] "planted fault of the suite" [lindex $rc 0] [lindex $rc 2] open] }
+    }
+}
+
+set md "# Not yet met\n\nGenerated by `flow/not_yet_met.tcl` from the $opt(-title) and `spec/brief_items.tsv`; do not edit. It is empty only when every item of the brief is built and every row and fault is met. `make release` refuses while it holds an `open` row, an item not built or an escaping fault; a row is `out of reach` only when its block's `docs/attempts.md` holds the analysis and three measured attempts.\n\n"
+append md "## Rows that miss their limit\n\n"
+if {[llength $rows]} {
+    append md "| Block | Row | Limit | Brief | Best | Worst | Unit | Source | Status |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows { append md "| [join [lmap c $r {cellsafe $c}] { | }] |\n" }
+} else { append md "None.\n" }
+append md "\n## Items of the brief not built\n\n"
+if {[llength $notbuilt]} {
+    append md "| Item (the brief's words) | Why listed |\n|---|---|\n"
+    foreach r $notbuilt { append md "| [join [lmap c $r {cellsafe $c}] { | }] |\n" }
+} else { append md "None.\n" }
+append md "\n## Planted faults that escape\n\n"
+if {[llength $fescapes]} {
+    append md "| Block | Fault | Whose | Check that must catch it | What the checks gave | Status |\n|---|---|---|---|---|---|\n"
+    foreach r $fescapes { append md "| [join [lmap c $r {cellsafe $c}] { | }] |\n" }
+} else { append md "None.\n" }
+append md "\n## Goals beyond the limits (information: a goal is not a limit and holds no release)\n\n"
+if {[llength $goals]} {
+    append md "| Block | Row | Goal | Best | Worst | Unit | Source |\n|---|---|---|---|---|---|---|\n"
+    foreach r $goals { append md "| [join [lmap c $r {cellsafe $c}] { | }] |\n" }
+} else { append md "None.\n" }
+file mkdir [file dirname $opt(-out)]
+set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh
+set nopen [llength [lmap r $rows {expr {[lindex $r end] eq "open" ? 1 : [continue]}}]]
+puts "not-yet-met: [llength $rows] row(s) ($nopen open, [expr {[llength $rows]-$nopen}] out of reach), [llength $notbuilt] item(s) not built, [llength $fescapes] fault check(s) escaping, [llength $goals] goal(s) in $opt(-out)"
+# rows of the committed list that this run meets (same block, row and source, run here, not failing)
+if {$opt(-committed) ne {}} {
+    if {![file exists $opt(-committed)]} { die "committed list $opt(-committed) not found" }
+    set now {}
+    foreach r $rows { lappend now [join [lrange $r 0 1] ,],[lindex $r 7] }
+    foreach c [nym_rows $opt(-committed)] {
+        set k [dict get $c block],[dict get $c row],[dict get $c source]
+        if {[info exists have($k)] && $k ni $now} {
+            puts "met in this run: [dict get $c block] [dict get $c row] ([dict get $c source], listed at [dict get $c worst] [dict get $c unit]): make signoff takes it off"
         }
     }
 }
-set md "# Figures not yet met\n\nGenerated by `flow/not_yet_met.tcl` from the $opt(-title); do not edit. A row leaves this list only when a run meets its figure. `make release` refuses while it holds a row.\n\n"
-if {![llength $rows]} {
-    append md "None: every brief figure and every row is met.\n"
-} else {
-    append md "| Block | Row | Brief figure or goal | Limit in force | Measured worst | Source | Why listed |\n|---|---|---|---|---|---|---|\n"
-    foreach r $rows { append md "| [join $r { | }] |\n" }
-}
-file mkdir [file dirname $opt(-out)]
-set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh
-puts "not-yet-met: [llength $rows] row(s) in $opt(-out)"

@@ -133,6 +133,12 @@ dict for {name p} [dict get $ds parameters] {
     set mc [expr {[dict exists $p monte_carlo] && [dict get $p monte_carlo]}]
     if {$mc} {
         set points [lmap pt [mc_set] {expr {$opt(-corners) eq {} || [lindex $pt 0] in $opt(-corners) ? $pt : [continue]}}]
+    } elseif {[dict exists $pvtfilter corner] && [dict exists $pvtfilter Vvdd] && [dict exists $pvtfilter temperature]} {
+        # a row that names its corner, supply and temperature (a point the brief fixes, e.g. ff 1.98 V 125 C) runs
+        # at exactly those points in every run set, as CACE runs it
+        set points {}
+        foreach c [dict get $pvtfilter corner] { foreach v [dict get $pvtfilter Vvdd] { foreach t [dict get $pvtfilter temperature] {
+            if {$opt(-corners) eq {} || $c in $opt(-corners)} { lappend points [list $c $v $t] } } } }
     } else { set points $pvts }
     foreach pt $points {
         lassign $pt corner vdd temp

@@ -3,8 +3,10 @@
 # netlists, the reduced models against the kit's, benches at the short PVT set on the schematic,
 # the datasheet checker against its cases, bad input, CACE's cross-check, layout, DRC, LVS, layout
 # check, extraction and every row with a pass mark re-run on it, LEF, the block's own steps and its
-# planted faults. Then each block's rows as a table, the list of figures not yet met, and the closing
-# "N passed, N failed". Exits non-zero on any failure.
+# planted faults; the brief's figures against spec/brief.tsv and its just-past cases; the release gate's cases.
+# A datasheet row that misses its limit fails the run unless the committed docs/not_yet_met.md already lists it
+# (so a regression fails). Then each block's rows as a table, the not-yet-met list of this run in full (with
+# the listed rows this run meets), and the closing "N passed, N failed". Exits non-zero on any failure.
 set -u
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=${PDK:-sky130A}
@@ -38,6 +40,20 @@ tfail bad_block 2 "no -block given" tclsh flow/run_benches.tcl -set short
 tfail pdk_unset 2 "PDK_ROOT is not set" env -u PDK_ROOT flow/netlist.sh blocks/$first $T/nl
 tfail pdk_wrong 2 "does not hold" env PDK_ROOT=/nonexistent flow/netlist.sh blocks/$first $T/nl
 tfail make_bad_block 2 "unknown block 'nosuch'" make -s signoff BLOCK=nosuch
+# the brief's table, corners, Monte Carlo and bench conditions against every datasheet and the flow's PVT sets
+t spec_check tclsh flow/spec_check.tcl
+t spec_cases tests/spec_cases.sh
+# the release gate: an open row, an out-of-reach row with two attempts, an item not built each refuse; an
+# out-of-reach row with its analysis and three attempts does not; the real list refuses while it holds an open row
+RC=tests/cases/release
+tfail release_open_row 1 "caseblk tpd .*: open" tclsh flow/release.tcl -list $RC/open_row.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+tfail release_two_attempts 1 "records 2 measured attempt" tclsh flow/release.tcl -list $RC/out_of_reach_two_attempts.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+tfail release_not_built 1 "not built" tclsh flow/release.tcl -list $RC/not_built.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+t release_three_attempts tclsh flow/release.tcl -list $RC/out_of_reach_three_attempts.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+if grep -q "| open |" docs/not_yet_met.md; then
+  tfail release_refuses_open 1 "release refused" tclsh flow/release.tcl -list docs/not_yet_met.md -version 0.0 -dry-run 1
+fi
+LISTED="-listed docs/not_yet_met.md"
 
 for b in $blocks; do
   M="make -s -C blocks/$b"; R="tclsh flow/run_benches.tcl -block blocks/$b -jobs $JOBS"; BD=build/$b
@@ -47,10 +63,9 @@ for b in $blocks; do
   # the reduced model library gives the kit's figures (same rows at tt through both)
   t ${b}.models_match sh -c "$R -set short -source schematic -corners tt -params 'idd rin' -models kit -tag kit && \
       tclsh flow/compare_results.tcl $BD/results/schematic_short.txt $BD/results/schematic_short_kit.txt 1e-3"
-  ST=$($M -s print-state)
-  t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results $BD/results/schematic_short.txt
+  t ${b}.datasheet_schematic tclsh flow/datasheet.tcl -block blocks/$b $LISTED -results $BD/results/schematic_short.txt
   # the checker against its cases: each case's first line says the exit code and message it expects, an
-  # optional second line '# args: ...' the checker's extra options (e.g. -state development)
+  # optional second line '# args: ...' the checker's extra options (e.g. -listed with a case list)
   for c in tests/cases/$b/checker/*.txt; do
     [ -f "$c" ] || continue
     read -r code pat < <(sed -n '1s/^# expect: exit \([0-9]*\) "\(.*\)".*/\1 \2/p' "$c")
@@ -67,7 +82,7 @@ for b in $blocks; do
   t ${b}.pex $M -o layout pex
   t ${b}.sim_pex $R -set short -source pex -params limits -mcdraws $($M -s print-ci-mc-draws)
   t ${b}.lef $M -o layout lef
-  t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b -state $ST -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
+  t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b $LISTED -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
       -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
   # the block's own steps that need no full-set results, then its planted faults
   for s in $($M -s print-test-steps); do t ${b}.$s $M $s; done
@@ -78,13 +93,15 @@ echo
 echo "##### datasheet rows (short PVT set; schematic and extracted)"
 for b in $blocks; do
   [ -f $T/${b}_rows.tsv ] || continue
-  printf '%-22s %-16s %-10s %-16s %-12s %-10s %s\n' block row source limit worst margin status
-  awk -F'\t' '!/^#/ {printf "%-22s %-16s %-10s %-16s %-12s %-10s %s\n", $1, $2, $4, $5, $7, $8, $9}' $T/${b}_rows.tsv
+  printf '%-22s %-20s %-10s %-16s %-12s %-12s %-10s %s\n' block row source limit best worst margin status
+  awk -F'\t' '!/^#/ {printf "%-22s %-20s %-10s %-16s %-12s %-12s %-10s %s\n", $1, $2, $4, $5, $7, $8, $9, $10}' $T/${b}_rows.tsv
 done
 echo
-tclsh flow/not_yet_met.tcl -out $T/not_yet_met.md -title "results of this run (short PVT set)" \
-  -rows "$(for b in $blocks; do echo $T/${b}_rows.tsv; done)" -faults "$(for b in $blocks; do echo build/$b/faults/summary.tsv; done)" >/dev/null \
-  && cat $T/not_yet_met.md || echo "(not-yet-met list could not be built: an input is missing)"
+# the list of this run, printed in full, and the committed list's rows that this run meets
+if tclsh flow/not_yet_met.tcl -out $T/not_yet_met.md -title "results of this run (short PVT set)" -committed docs/not_yet_met.md \
+  -rows "$(for b in $blocks; do echo $T/${b}_rows.tsv; done)" -faults "$(for b in $blocks; do echo build/$b/faults/summary.tsv; done)" > $T/not_yet_met.log 2>&1; then
+  cat $T/not_yet_met.md; echo; cat $T/not_yet_met.log; pass=$((pass+1))
+else cat $T/not_yet_met.log; echo "(not-yet-met list could not be built)"; fail=$((fail+1)); failed+=(not_yet_met); fi
 echo
 awk '{u+=$2; s+=$3} END {printf "CPU time of the steps: %.1f min (user+sys)\n", (u+s)/60}' $T/times.txt
 [ $fail -gt 0 ] && echo "failed: ${failed[*]}"

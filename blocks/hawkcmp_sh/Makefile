@@ -4,8 +4,6 @@ CACE_ROWS    := idd
 PEX_NETS     := g g d {d xmem.d xmem/d xbt.d xbt/d} x {x xmem.x xmem/x xreg.x xreg/x} c2 {c2 xmem.c2 xreg.c2}
 BLOCK_STEPS  := hand verilog verilog-test
 TEST_STEPS   := verilog-test
-# not signed off yet (issue 9): rows that miss their limits are listed on docs/not_yet_met.md; make signoff fails
-STATE        := development
 # extracted resistors below 10 ohm shorted: 2x faster decks, 1.6 nA of 120 (flow/pex_rmerge.tcl)
 export PEX_RMIN := 10
 # CI (flow/test.sh) runs the first 5 of the 40 Monte Carlo draws on the extracted netlist: an extracted draw costs

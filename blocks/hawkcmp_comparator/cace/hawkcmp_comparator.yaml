@@ -1,7 +1,8 @@
 #--------------------------------------------------------------
 # CACE datasheet: hawkcmp_comparator (single source of limits)
-# Limits as revised once at the first milestone: docs/spec_revision.md
-# brief: the limit given in the project brief, kept beside the limit in force
+# Every limit the brief fixes is the brief's, as written (spec/brief.tsv; make test compares them);
+# a row the brief does not fix keeps the limit it was made with (docs/spec_revision.md).
+# brief: the brief's figure for the row (only on rows the brief fixes)
 # paper: the reference paper's figure (0.18 um, 1 V), a comparison only
 #--------------------------------------------------------------
 name: hawkcmp_comparator
@@ -65,6 +66,10 @@ default_conditions:
     description: Reference current I2 in uA (plain number, so CACE passes it unscaled)
     display: I2 (uA)
     typical: 10
+  cload:
+    description: Load on out in fF (plain number); the brief's delay condition is 20 fF
+    display: Load (fF)
+    typical: 20
 
 # Full sign-off PVT (the flow's "full" set); CI's short set is tt/1.8/27, ss/1.62/125, ff/1.98/-40.
 parameters:
@@ -162,19 +167,18 @@ parameters:
         enumerate: [0.005]
 
   tpd:
-    description: Propagation delay, I1 = I2 -+ 0.5 uA step, 20 fF, worse edge (tt)
+    description: Propagation delay, I1 steps 1 uA across I2 (I2 -+ 0.5 uA), 20 fF, worse edge (tt)
     display: Delay (tt)
     unit: ns
     brief: 5
-    # issue 8's goals for v2: 10 ns extracted, and extracted at most 1.4 x the schematic
-    goal: 10
+    # issue 8's goal: extracted at most 1.4 x the schematic at the typical point
     goal_pex_ratio: 1.4
     paper: 2.2 ns (1 uA, 1 V, 0.18 um)
     only_corner: tt
     spec:
       tpd:
         maximum:
-          value: 30
+          value: 5
           fail: true
     tool:
       ngspice:
@@ -214,13 +218,12 @@ parameters:
     description: Propagation delay at every non-tt corner, worse edge
     display: Delay (corners)
     unit: ns
-    goal: 12
     brief: 10
     except_corner: tt
     spec:
       tpd_corners:
         maximum:
-          value: 35
+          value: 10
           fail: true
     tool:
       ngspice:
@@ -255,7 +258,6 @@ parameters:
     description: Input compliance, vdd minus the pin voltage with 20 uA into each input (worse pin); a pfet_01v8 mirror output needs about 0.25 V
     display: Input compliance
     unit: V
-    brief: 0.25
     spec:
       compliance:
         minimum:
@@ -297,7 +299,7 @@ parameters:
     spec:
       rin:
         maximum:
-          value: 25
+          value: 10
           fail: true
     tool:
       ngspice:
@@ -310,14 +312,14 @@ parameters:
         enumerate: [10, 19.5]
 
   rin_low:
-    description: Input resistance at I1 = I2 = 0.5 uA (weak-inversion floor, see spec revision)
+    description: Input resistance at I1 = I2 = 0.5 uA (the brief's 10 kohm holds on every input-resistance row; weak-inversion floor in docs/spec_revision.md)
     display: Input resistance at 0.5 uA
     unit: kohm
     brief: 10
     spec:
       rin_low:
         maximum:
-          value: 300
+          value: 10
           fail: true
     tool:
       ngspice:
@@ -435,12 +437,10 @@ parameters:
     display: Offset, 3 sigma
     unit: nA
     brief: 300
-    # issue 8: at least 10 % margin under the limit in force, 40 draws, extracted netlist
-    goal: 900
     spec:
       offset:
         maximum:
-          value: 1000
+          value: 300
           fail: true
           calculation: 3sigma
     monte_carlo: true
@@ -457,14 +457,26 @@ parameters:
         description: number of draws, looped inside one deck (sign-off and CI alike)
         enumerate: [40]
 
-  area:
-    description: Layout bounding box area
-    display: Area
-    unit: um^2
-    brief: 10000
+  width:
+    description: Layout bounding box width (the brief's area is 100 x 100 um; width and height are held apart)
+    display: Width
+    unit: um
+    brief: 100
     spec:
-      area:
+      width:
         maximum:
-          value: 10000
+          value: 100
+          fail: true
+    tool: magic_area
+
+  height:
+    description: Layout bounding box height
+    display: Height
+    unit: um
+    brief: 100
+    spec:
+      height:
+        maximum:
+          value: 100
           fail: true
     tool: magic_area

@@ -131,7 +131,7 @@ foreach {c tv} $pvt {
     set t [lindex $tv 1]
     set il [expr {$t > 100 ? 2*7e-12 : ($t > 0 ? 2*0.1e-12 : 0)}]
     lappend v "[f [expr {[dict get $o20($c) gm1]*$il*1e-6/$CH}] 1e9 2] nA"
-    lappend sim [f [meas droop $c 1] 1e9]
+    lappend sim [f [meas droop_all $c 1] 1e9]
 }
 line "Droop over 1 us (20 uA)" "gm1 x I_leak x 1 us / CH, I_leak = 2 junctions (7 pA each at 125 C)" $v "[join $sim { / }] nA"
 # sampled noise: kT/CH on g times gm1 (the loop's device noise adds to it: see the design note)

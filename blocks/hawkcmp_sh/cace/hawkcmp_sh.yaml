@@ -1,7 +1,8 @@
 #--------------------------------------------------------------
 # CACE datasheet: hawkcmp_sh (single source of limits)
-# Limits set once at the first milestone from the hand analysis: docs/spec_revision.md
-# brief: the limit given in the project brief, kept beside the limit in force
+# Every limit the brief fixes is the brief's, as written (spec/brief.tsv; make test compares them);
+# a row the brief does not fix keeps the limit it was made with (docs/spec_revision.md).
+# brief: the brief's figure for the row (only on rows the brief fixes)
 #--------------------------------------------------------------
 name: hawkcmp_sh
 description: Switched-current sample-and-hold (pfet memory in triode with a regulated drain, bootstrapped sampling switch with dummy)
@@ -78,6 +79,14 @@ default_conditions:
     display: g start below vdd
     unit: V
     typical: 1.1
+  t_sample:
+    description: Sample width in ns at which the settling row is judged (the brief's 200 ns); the shortest-sampling-time search ends there
+    display: Sample width (ns)
+    typical: 200
+  t_droop:
+    description: Droop window in us, from 100 ns into hold (the brief's 1 us)
+    display: Droop window (us)
+    typical: 1
 
 parameters:
   settle_err:
@@ -128,7 +137,6 @@ parameters:
     description: Sample-to-hold error (charge injection and feedthrough) of the held current 100 ns into hold, against the input at the end of the sample; steady input
     display: Sample-to-hold error
     unit: nA
-    brief: 50
     spec:
       hold_error:
         minimum:
@@ -170,8 +178,8 @@ parameters:
         enumerate: [0]
 
   droop:
-    description: Change of the held current from 100 ns to 1.1 us into hold (1 us), 20 uA input
-    display: Hold droop over 1 us
+    description: Change of the held current from 100 ns to 1.1 us into hold (1 us), 20 uA input, at the brief's point (ff, 1.98 V, 125 C; run in every set)
+    display: Hold droop over 1 us (ff 1.98 V 125 C)
     unit: nA
     brief: 50
     spec:
@@ -191,12 +199,39 @@ parameters:
     conditions:
       iin:
         enumerate: [20]
+      corner:
+        enumerate: [ff]
+      Vvdd:
+        enumerate: [1.98]
+      temperature:
+        enumerate: [125]
+
+  droop_all:
+    description: The same droop at every PVT point of the set (beyond the brief's one point; limit set with the block)
+    display: Hold droop over 1 us, every PVT point
+    unit: nA
+    spec:
+      droop_all:
+        minimum:
+          value: -50
+          fail: true
+        maximum:
+          value: 50
+          fail: true
+    tool:
+      ngspice:
+        template: tb_hold.sch
+        format: ascii
+        suffix: .data
+        variables: [null, droop_all, null]
+    conditions:
+      iin:
+        enumerate: [20]
 
   startup:
     description: Sample-to-hold error of the second sample after a start with the held node at vdd (M1 off, as a power-up can leave it; the first sample must bring it back), 1 and 20 uA
     display: Error after a start with g at vdd
     unit: nA
-    brief: 50
     spec:
       startup:
         minimum:
@@ -221,7 +256,6 @@ parameters:
     description: Sample-to-hold error at 20 uA with out held at the ends of its range (0.3 V and the comparator's highest pin, 1.35 V)
     display: Error over the out range
     unit: nA
-    brief: 50
     spec:
       compliance:
         minimum:
@@ -246,7 +280,6 @@ parameters:
     description: Droop over 1 us at 20 uA with out at the ends of its range (0.3 V, 1.35 V)
     display: Droop over the out range
     unit: nA
-    brief: 50
     spec:
       compliance_droop:
         minimum:
@@ -358,7 +391,6 @@ parameters:
     description: Supply current averaged over one clock period at 1 MS/s (300 ns sample), 20 uA input; includes the 20 uA the block sources
     display: Supply current, clocked
     unit: uA
-    brief: 60
     spec:
       idd:
         maximum:
@@ -396,7 +428,6 @@ parameters:
     description: Largest voltage between any two terminals of any device over steady sample/hold cycles (every device of the netlist, after the first cycle); 1.98 V + 5 %
     display: Device stress
     unit: V
-    brief: 2.079
     spec:
       stress:
         maximum:

@@ -32,7 +32,7 @@ Vi1 o1 i1 0
 Vi2 o2 i2 0
 Ir1 ir1 vss PULSE(CACE[(CACE\{i2\}-CACE\{ovd\})*1e-6] CACE[(CACE\{i2\}+CACE\{ovd\})*1e-6] 40n 0.2n 0.2n 100n 250n)
 Ir2 ir2 vss CACE[CACE\{i2\}*1e-6]
-Cload out vss 20f
+Cload out vss CACE[CACE\{cload\}*1e-15]
 .control
 tran 0.05n 240n
 * the input edge is where the pin current crosses I2 (the driver's own edge is part of the input)

@@ -43,11 +43,11 @@ Vclk clk 0 PULSE(0 CACE\{Vvdd\} 10n 0.2n 0.2n 300n 1500n)
 if CACE\{dummy\} < 0.5
   alter @m.xdut.xbt.xsd.msky130_fd_pr__nfet_01v8[m] = 1e-6
 end
-tran 0.1n 2920n
-* the input as the pin sees it at the end of the sample, the held current 100 ns and 1.1 us into hold
+tran 0.1n CACE[(1.92+CACE\{t_droop\})*1e-6]
+* the input as the pin sees it at the end of the sample, the held current 100 ns and 100 ns + t_droop into hold
 meas tran isamp find i(Vim) at=1809n
 meas tran i100 find i(Vom) at=1910n
-meas tran iend find i(Vom) at=2910n
+meas tran iend find i(Vom) at=CACE[(1.91+CACE\{t_droop\})*1e-6]
 let err = i100 - isamp
 let drp = iend - i100
 let erre = iend - isamp

@@ -26,7 +26,7 @@ Vvdd vdd 0 CACE\{Vvdd\}
 * Vim: the current flowing OUT of in; Vom: the held current flowing OUT of out
 Vref vref 0 CACE\{Vvdd\}
 Vim in nin 0
-.param tw=200
+.param tw=CACE\{t_sample\}
 * one sample at zero input [10, 310] ns, then the step at 510 ns with the sample that is measured
 Ir vref ir PWL(0 0 509.9n 0 510n CACE[CACE\{iin\}*1e-6])
 Vom out nout 0
@@ -44,9 +44,10 @@ reset
 tran 0.1n 1620n
 meas tran iref find i(Vim) at=1509n
 set irefs = \"$&iref\"
-* the measured sample widths; the first that meets 100 nA is the shortest sampling time
+* the measured sample widths, 20 ns steps up to the judged width t_sample (the last: its error is the settling
+* row); the first that meets 100 nA is the shortest sampling time
 set tmin = 0
-foreach t 40 60 80 100 120 140 160 180 200
+foreach t 40 60 80 100 120 140 160 180 CACE\{t_sample\}
   alterparam tw = $t
   reset
   tran 0.1n 830n

@@ -7,23 +7,32 @@ re-run on the extracted netlist.
 | Block | What it is | Datasheet |
 |---|---|---|
 | `blocks/hawkcmp_comparator` | Current comparator ported from a published design (improved Wilson inputs, differential stage, two common-source stages and an inverter) | `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` |
-| `blocks/hawkcmp_sh` | Switched-current sample-and-hold ahead of the comparator (pfet memory with a regulated drain, bootstrapped sampling switch with dummy, clock phases from one pin). In development (issue 9): `STATE := development` in its Makefile | `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md` |
+| `blocks/hawkcmp_sh` | Switched-current sample-and-hold ahead of the comparator (pfet memory with a regulated drain, bootstrapped sampling switch with dummy, clock phases from one pin). Not signed off: rows fail, and its full PVT set has not been run yet (issue 17) | `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md` |
 
-Figures the design does not meet yet, brief and datasheet alike, are on one generated list: `docs/not_yet_met.md`.
+**The brief's limits stand as written.** Every limit the brief (`../shared/brief/brief.md`) fixes is in the datasheets
+exactly; `spec/brief.tsv` holds the brief's table as data and `make test` compares every limit, corner, supply and
+temperature, Monte Carlo count and seed, and bench condition with it. A row the brief does not fix got its limit
+once, when it was made. What is not met, and what the brief asks for that is not built yet, is on one generated
+list, printed in full by CI: **`docs/not_yet_met.md`** (see "The not-yet-met list" below).
 
 ## The two commands (fresh machine: the tools of the brief and sky130A at `PDK_ROOT`, default `/opt/pdk`)
 
     make signoff     # every block: full PVT set (5 corners x 3 supplies x 3 temperatures) and 40-draw Monte Carlo
                      # on the schematic, layout, both DRC decks, LVS, layout check, extraction and every row with a
                      # pass mark re-run on it, CACE cross-check, block steps, planted faults, datasheets, then
-                     # docs/not_yet_met.md. Exits non-zero on any failing row. `make signoff BLOCK=<cell>` (or
-                     # `make -C blocks/<cell> signoff`) signs off one block.
+                     # docs/not_yet_met.md. Every block runs to the end; exits non-zero on any failing row.
+                     # `make signoff BLOCK=<cell>` (or `make -C blocks/<cell> signoff`) signs off one block.
     make test        # what CI runs (.ci/run): the same on the short PVT set (tt 1.8 V 27 C, ss 1.62 V 125 C,
-                     # ff 1.98 V -40 C) with the full Monte Carlo; prints every block's rows (limit, worst, margin,
-                     # status), the not-yet-met list, and "N passed, N failed". A block may cap the Monte
-                     # Carlo draws CI runs on its extracted netlist (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40).
+                     # ff 1.98 V -40 C) with the full Monte Carlo, plus the brief check; prints every block's rows
+                     # (limit, best, worst, margin, status), this run's not-yet-met list in full, and "N passed,
+                     # N failed". A row that misses its limit fails the run unless the committed list already
+                     # holds it (a regression fails: also a listed row more than 5 % of its limit worse than
+                     # listed). A block may cap the Monte Carlo draws CI runs on its extracted netlist
+                     # (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40).
 
-`make release VERSION=x.y` tags a release, and refuses (naming the rows) while `docs/not_yet_met.md` holds one.
+`make release VERSION=x.y` tags a release, and refuses (exit 1, naming them) while `docs/not_yet_met.md` holds an
+`open` row, an item of the brief not built or an escaping fault, or an `out of reach` row whose block's
+`docs/attempts.md` lacks the analysis or three measured attempts.
 
 Set-up happens inside both commands: `flow/setup.sh` makes `build/venv` (Python 3.11) with the two packages the flow
 imports from PyPI, `matplotlib` (plots) and `cace` 2.13 (CACE itself). Everything else is the machine's own tools:
@@ -41,13 +50,28 @@ ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3
       analysis/             hand analysis (Tcl)
       docs/                 datasheet, physical summary, spec revision, port note (generated ones say so)
     flow/                   the generic flow: names no block, reads everything from the block's datasheet/Makefile
+    spec/                   the brief as data: brief.tsv (its table and conditions), brief_items.tsv (each item of
+                            the brief and what implements it)
     tests/cases/<cell>/     test inputs the project writes: checker cases, planted faults, wrong layout variants
+    tests/cases/spec/       the brief check's just-past cases; tests/cases/release/: the release gate's cases
     docs/                   project-wide: not_yet_met.md, flow_cost.md
     build/                  everything generated (netlists, GDS, simulations, extraction); ignored by git
 
-A block whose Makefile says `STATE := development` is not signed off yet: `make test` runs every one of its steps
-and fails on any check as for the others, but a datasheet row that misses its limit is listed on `docs/not_yet_met.md`
-(with its measured figure) instead of failing the run; `make signoff` is strict for every block and fails on it.
+## The not-yet-met list
+
+`docs/not_yet_met.md` is generated (`make not-yet-met`, at the end of `make signoff`, by `flow/not_yet_met.tcl`) from
+every block's committed sign-off rows (`blocks/<cell>/docs/<cell>_rows.tsv`) and fault outcomes
+(`blocks/<cell>/docs/<cell>_faults.tsv`), both written by the block's `datasheet` step, and from `spec/brief_items.tsv`.
+It holds:
+- every datasheet row that misses its limit in any source (schematic, extracted `pex`, `pex-full`), with the limit, the
+  brief's figure, the best and the worst figure, and a status: `open`, or `out of reach` when the block's
+  `docs/attempts.md` holds, under `## Row: <row>`, an `### Analysis` and three `### Attempt n: <title>` sections with
+  distinct titles, each with a `Measured:` and a `Limited by:` line (`attempts_gap` in `flow/lib.tcl`);
+- every item of the brief not built yet (a cell, a row, a block, a fault, as `spec/brief_items.tsv` maps them);
+- every planted fault that escapes a check that must catch it (the brief's faults by the checks the brief names);
+- apart, the issues' goals beyond the limits (information: a goal holds no release).
+It is empty only when every item is built and met. `make test` builds the same list from its own run, prints it in
+full, and names the committed list's rows it meets ("met in this run: make signoff takes it off").
 
 ## How the flow runs a datasheet
 
@@ -60,11 +84,15 @@ progress. Shared conventions live once in `flow/lib.tcl`: the PVT sets, the Mont
   `models_fet.spice` cut down to the FETs the decks use. It loads in 0.4 s instead of 3.6 s and gives the kit's figures
   (same Monte Carlo draws; `make test` checks it against the kit's library). The kit files stay where they lie.
 - `make cace` (in a block) runs CACE itself on the same datasheet and templates at tt, 1.8 V, 27 C with the kit's
-  library, and `flow/cace_compare.tcl` checks every figure against the Tcl runner's. The rows CACE cannot express
+  library, and `flow/cace_compare.tcl` checks every figure and its Pass/Fail status against the Tcl runner's. The rows CACE cannot express
   (3 sigma of a looped Monte Carlo, the PVT sweep) are left to the Tcl runner; the datasheet keys it adds (`brief`,
   `paper`, `only_corner`, `except_corner`, `pvt_set`, `monte_carlo`, `supply_swept`) are ignored by CACE.
-- `flow/datasheet.tcl` holds every figure against its limit and writes the Markdown datasheet and a row summary;
-  `flow/not_yet_met.tcl` builds `docs/not_yet_met.md` from the summaries' `brief` comparison and the fault suites.
+- A row that names its corner, supply and temperature (e.g. the sample-and-hold's `droop` at ff, 1.98 V, 125 C, the
+  brief's point) runs at exactly those points in every run set; a row that names only some of them narrows the set.
+- `flow/datasheet.tcl` holds every figure against its limit and writes the Markdown datasheet and a row summary
+  (limit, brief, best, worst, margin, status); `flow/not_yet_met.tcl` builds the list from the summaries, the fault
+  suites and `spec/brief_items.tsv`; `flow/spec_check.tcl` holds the datasheets and the flow's PVT sets against
+  `spec/brief.tsv`.
 - Bad input stops with a clear message: PDK_ROOT unset or wrong, an unknown block or corner, a datasheet row without a
   limit, a bench that produced no figure, a malformed results line.
 
@@ -98,14 +126,14 @@ extracted at the short set side by side); what is not met yet is on `docs/not_ye
 | Abstract view | `lef/hawkcmp_comparator.lef` |
 | Planted faults (mis-size of M1 and of the brief's M3, open tail, poly spacing) | `tests/faults.sh`, `tests/cases/hawkcmp_comparator/faults/` |
 | Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |
-| Spec revision, port note, physical summary, CACE cross-check | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md` |
+| Limits and their trade-offs, port note, physical summary, CACE cross-check | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md` |
 
 ## hawkcmp_sh
 
 Samples a current while `clk` is high and delivers it during hold. The input current flows OUT of `in` (into an
 upstream sink, e.g. an nfet_01v8 mirror output); during hold the held current flows OUT of `out`, so `out` connects
-straight to the comparator's `i1` (co-simulated: rows `cosim_*`). The figures, schematic at 45 PVT points and
-extracted at the short set, are in `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md`; the reasons for every choice in
+straight to the comparator's `i1` (co-simulated: rows `cosim_*`). The figures, schematic and extracted at the short
+set (its full 45-point set has not been run yet), are in `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.md`; the reasons for every choice in
 `docs/design_note.md`, the limits' in `docs/spec_revision.md`, first-order estimates in `docs/hand_analysis.md`.
 
 | Pin | Direction | Range |
@@ -123,5 +151,5 @@ extracted at the short set, are in `blocks/hawkcmp_sh/docs/hawkcmp_sh_datasheet.
 | Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` (dummy next to the switch on the held node; M1 and CH in guard rings) |
 | Behavioural Verilog and its test | `verilog/` |
 | Abstract view | `lef/hawkcmp_sh.lef` |
-| Planted fault (layout short between the held node and d) | `tests/faults.sh`, `tests/cases/hawkcmp_sh/faults/` |
+| Planted fault (layout short between the held node and d; the brief's short, held node to `in`, is not built yet and is on the list) | `tests/faults.sh`, `tests/cases/hawkcmp_sh/faults/` |
 | Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |

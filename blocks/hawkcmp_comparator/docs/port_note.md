@@ -15,4 +15,4 @@ pfet_01v8 mirrors on the block's own vdd (`cace/templates/pmirror_drv.sch`), as 
 | Tail: MT (gate y2) + MT2 (gate y1), 6 units each of M1's unit | No bias cell (v1 had an xhigh-poly resistor reference): a copy of (I1 + I2)/2 cannot mismatch a separate branch or starve at 1.62 V. Gates on both y nodes: with the whole tail on y2, y1 and y2 settled at different rates after a supply step and the output flipped (line-step row). In M1's own units because short units' ratio drifted with temperature (measured: 68 uA at 125 C, 20.6 uA at -40 C with 1.4/1 units). |
 | Gain stage: MP18 (PMOS CS on d1) into MN19, replica MP18R/MN19R on the diode node d2, MN20 (CS) into MP21 (gate d2), inverter MP22/MN23 | Every stage switches exactly when the pair balances (trip error a few nA at every corner). Small devices (W0.75/L0.5 P, W0.5/L0.5 N) at about 2.5 uA: the gain chain's current buys little speed (measured: twice the current, 2 % faster) and the tail needs the budget. |
 | Layout: pair with li-only source/drain strips, gain stage drawn by hand | Extracted delay: the drain-to-source metal1 inside the pair's fingers and 7 fF of tracks on n1 added 9 ns; see `docs/physical.md`. |
-| Limits | See `docs/spec_revision.md`. |
+| Limits | The brief's, as written (no limit differs: `spec/brief.tsv`, checked by `make test`); the trade-offs behind the rows not met in `docs/spec_revision.md`, the rows themselves on `docs/not_yet_met.md`. |

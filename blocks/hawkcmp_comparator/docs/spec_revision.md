@@ -1,66 +1,59 @@
-# Specification revision (first milestone, made once)
+# hawkcmp_comparator: the limits, and the trade-offs behind the rows not met
 
-The limits are the datasheet's (`cace/hawkcmp_comparator.yaml`). Each figure in the brief was confirmed or revised once, here.
-The reasons come from the hand analysis (`analysis/hand_analysis.tcl` -> `docs/hand_analysis.md`, operating points from ngspice). From here on the limits are fixed:
-a later change needs a written engineering reason added below, never a run that has to pass.
+**No limit differs from the brief.** Every row the brief fixes carries the brief's figure as written
+(`cace/hawkcmp_comparator.yaml`); `spec/brief.tsv` holds the brief's table as data and `make test`
+(`flow/spec_check.tcl`) fails on any difference, with cases just past each kind of figure. A row that misses its
+limit shows FAIL in the datasheet and stands on `docs/not_yet_met.md`, with its best and worst figure, until a
+design meets it or `docs/attempts.md` shows it out of reach (the analysis and three measured attempts).
 
-The three revised rows share one cause. M1 turns the input current into the voltage the pair compares (dVy = dI/gm1), and its transconductance also sets
-the input resistance, Rin = (1 + gm2/gm3)/gm1 (hand 15.0 kohm, simulated 16.8 kohm at tt). Every mismatch, referred to y and then through
-gm1, is the offset: sigma_I = gm1 * sigma_V. So Rin * sigma_I >= sigma_V for any sizing. With the kit's Pelgrom coefficients
-(measured: nfet 3.4 mV um, pfet 6.6 mV um), the hand estimate of sigma_V is 3.2 mV (M1 0.85, pair 1.52, load 1.99 mV), so sigma_I = 249 nA.
-Monte Carlo gives 202 nA, a hand/sim ratio of 1.23.
-Meeting Rin <= 10 kohm and 3 sigma <= 300 nA together would need sigma_V <= 1 mV, which is about 10x the gate area on the y and d1 nodes.
-The delay grows with that capacitance: tau of eq. (4) is 4.2 ns at the pair's output alone, and a 0.5 uA step moves y by only dI/gm1 = 5 mV.
+This page no longer revises anything. Until issue 15 it recorded a milestone revision that eased five rows
+(delay 30 / 35 ns, offset 1000 nA, input resistance 25 / 300 kohm, area 10,000 um^2 instead of 100 x 100 um);
+those limits are withdrawn, and what follows is kept as the start of the analysis that `docs/attempts.md` needs.
 
-| Row | Brief | Limit in force | Decision and reason |
+| Row | Brief | Limit | Datasheet row(s) |
 |---|---|---|---|
-| Supply current | <= 60 uA | <= 60 uA | Confirmed. The Wilson output legs copy I/4 (eq. 2 with K = 1/4), so a full-scale input adds 10 uA, not 40. |
-| Trip error (tt, all supplies and temperatures) | <= 50 nA | <= 50 nA | Confirmed. The replica-biased first gain stage sits at its switching point when the inputs balance, so the systematic error is a few nA. |
-| Offset, 3 sigma | <= 300 nA | <= 1000 nA | Revised. From the Rin/offset product above: 3 x 249 nA by hand. 1 uA is 0.4 LSB of the 3-bit, 20 uA-full-scale flash slice this comparator serves. |
-| Delay, tt | <= 5 ns | <= 30 ns | Revised (schematic part of the estimate; the layout part is below). With dVy = 5 mV, the weak-inversion pair (gm ~ 1/(n U_T) per uA) gives under 1 uA to slew the differential output through its swing, over 2-3 time constants (eq. 4) plus the gain stages. Estimate 10-15 ns. At 1.62 V the pfet's \|Vth\| near 1 V forces the pair's gates onto the y nodes (one Vgs above ground) and the load to be wide. That rules out the paper's faster, higher-current input stage within the 60 uA row. |
-| Delay, other corners | <= 10 ns | <= 35 ns | Revised, for the same reason. The slow corners lose about 20 % of gm1 and gm_p; the layout part is below. |
-| Input resistance (10 and 19.5 uA) | <= 10 kohm | <= 25 kohm | Revised. Hand Rin = 15.0 (tt) / 18.3 (ss) kohm. 10 kohm needs gm1/I of about 16 /V instead of 9.4, i.e. M1 in weak inversion. That raises the offset in proportion, and lowers y by ~0.15 V, which the pair's tail cannot spare at 125 C. The paper's eq. (7) (tens of ohms) is for its own wiring (see the hand analysis). |
-| Input resistance at 0.5 uA | <= 10 kohm | <= 300 kohm | Revised. In weak inversion gm1 <= I/(n U_T), so Rin >= 2 n U_T / I: 140 kohm at 0.5 uA at 27 C and 190 kohm at 125 C, for any sizing. |
-| VOH / VOL | >= 90 % / <= 10 % of vdd | same | Confirmed: the output is an inverter, rail to rail. |
-| Line step | stays on its side | margin >= 0 V | Confirmed, and added as a row. |
-| Area | <= 100 x 100 um | <= 10000 um^2 | Confirmed. |
+| Supply current | at most 60 uA | <= 60 uA | `idd` (worst state), `idd_balanced` (maximum) |
+| Trip error at tt, 20 uA full scale | at most 50 nA | -50 .. 50 nA | `trip_error` (I2 0.5 to 19.5 uA) |
+| Offset, 3 sigma, 40-run fixed-seed Monte Carlo | at most 300 nA | <= 300 nA | `offset` |
+| Delay, 1 uA step, 20 fF, tt | at most 5 ns | <= 5 ns | `tpd` |
+| Delay, slow corner | at most 10 ns | <= 10 ns at every non-tt PVT point | `tpd_corners` |
+| Input resistance | at most 10 kohm | <= 10 kohm | `rin` (10 and 19.5 uA), `rin_low` (0.5 uA) |
+| Output within 10 % of the rails | | >= 0.9 vdd / <= 0.1 vdd | `voh`, `vol` |
+| Area | at most 100 x 100 um | width <= 100 um, height <= 100 um | `width`, `height` |
 
-Added at the milestone: **balanced supply current, 20 to 60 uA** (I1 = I2 = 10 uA). The maximum is the brief's supply row. The minimum is set
-at 60 % of the lowest sign-off figure (33.7 uA). The bias cell and the tail set almost all of this current, so a figure far below it means a dead
-or open bias path. The worst-state row (maximum only) cannot see that, because an open tail lowers the current.
+Rows the brief does not fix keep the limit they were made with: input compliance >= 0.25 V (issue 8: what a
+pfet_01v8 mirror output needs to stay saturated), balanced supply current >= 20 uA (first milestone: 60 % of the
+lowest figure then, to catch a dead tail), line-step margin >= 0 V.
 
-## Delay limits and the layout (part of the same milestone revision, before sign-off)
+## The trade-offs (first order; the measured figures are the datasheet's)
 
-The first draft of this page set 20 ns (tt) and 25 ns (corners), from the schematic alone (13-15 ns measured).
-The layout then showed what that draft left out: the capacitance of the high-impedance nodes. The extracted netlist
-(R from extresist, C from the C-only extraction; `docs/physical.md`) carries 15 fF of wiring and drain diffusion on d1,
-7.5 fF on n1 and 11.6 fF on n2, against about 7, 3 and 5 fF in the schematic.
-Adding capacitors to the schematic measured the sensitivity: 0.45 ns/fF on d1 and 0.28 ns/fF on n1 and n2,
-i.e. about +5 ns on d1 and +3 ns on n1/n2, or 21-23 ns at tt before the smaller nets.
-The layout was then cut down: wiring narrowed, the pair's drains shared, the gain stage moved next to the pair. That took
-the extracted delay from 47 to 24.8 ns (tt) and 26.3 ns (ss). Closing the last 5 ns would need more tail current than the
-60 uA supply row allows, or a smaller M1, which the offset row cannot spare.
-The delay limits are therefore set from the schematic estimate plus the measured parasitic sensitivity, with about 20 % margin:
-**30 ns at tt and 35 ns at every other corner**. This is the milestone's one revision; it is final from here on.
+**Input resistance against offset.** M1 turns the input current into the voltage the pair compares
+(dVy = dI/gm1), and its transconductance also sets the input resistance, Rin = (1 + gm2/gm3)/gm1 (hand 10.2 kohm,
+simulated 10.4 kohm at tt, 13.4 at ss 1.62 V 125 C: `docs/hand_analysis.md`). Every mismatch, referred to y and then
+through gm1, is the offset: sigma_I = gm1 sigma_V. So **Rin x sigma_I >= sigma_V** for any sizing of this topology.
+With the kit's Pelgrom coefficients (measured: nfet 3.4 mV um, pfet 6.6 mV um), 300 nA at 3 sigma with Rin <= 10 kohm
+needs sigma_V <= 1 mV referred to y: over 100 um^2 per matched device (M1 pair, differential pair, load), about
+10 x the gate area v2 carries on y and d1.
+
+**Input resistance at low current.** In weak inversion gm1 <= I/(n U_T), so Rin >= (1 + gm2/gm3) n U_T / I:
+about 140 kohm at 0.5 uA at 27 C and 190 kohm at 125 C, whatever the sizes. The 10 kohm row at 0.5 uA (`rin_low`)
+needs a loop gain around the input (a regulated input) that this topology does not have.
+
+**Delay against that area.** The delay is set by the charge on y and d1. A 0.5 uA step moves y by only
+dI/gm1 = 5 mV (gm1/I of 14 to 19 /V, forced by the compliance row), and the weak-inversion pair turns that into
+well under 1 uA to slew d1 through its swing: tau of the paper's eq. (4) is 14 to 20 ns at the pair's output
+(C_d1 about 100 to 130 fF with the tail and wiring). The tail cannot take more current within the 60 uA row at
+ff 125 C, and the capacitance the offset row asks for on y and d1 raises tau in proportion. 5 ns at tt and 10 ns
+at the slow corner sit beyond this at the offset v2 holds; a speed-first sizing gives up the offset.
+
+**Area.** The layout is 121.7 um wide (75.4 um high): the width row fails on its own, although the product
+(9,179 um^2) is under 10,000. A floorplan within 100 x 100 um is open work (the guard rings and the common
+centroid must stay).
 
 ## Later changes (no limit changed)
-
-- Issue 7: the slow I1 ramp that only the transfer plot used left the trip-error bench and became its own
-  information row, `transfer` (limits `any`, as every information row). The trip-error row no longer enumerates
-  supply and temperature, which filtered nothing (it runs at every PVT point of the set at tt). No limit moved.
-- Issue 8 (comparator v2): a new row and the inputs' drive.
-  - Every row is now measured with the inputs driven by pfet_01v8 mirrors on the block's own vdd
-    (`cace/templates/pmirror_drv.sch`); no bench holds a rail above vdd. This is a change of bench, not of limit.
-  - New row **input compliance >= 0.25 V** (vdd minus the pin voltage at 20 uA, every PVT point), from the issue: a
-    pfet_01v8 mirror output needs about that to stay saturated. Hand floor in `docs/hand_analysis.md`.
-  - New information row **energy per decision** (block current x vdd x delay), beside the paper's 209 fJ.
-  - The limits in force were reviewed against v2's measurements, as the issue asks ("a faster design exists,
-    measured"). None can be tightened with margin: delay 30 / 35 ns against 29.0 / 32.1 ns extracted (3 % / 8 %),
-    offset 1000 nA against the extracted 40-draw figure (see the datasheet), supply 60 uA against 57.4 uA. They stay.
-  - The issue's goals beyond the limits are datasheet keys (`goal`, `goal_pex_ratio`) and sit on
-    `docs/not_yet_met.md` until met: delay 10 ns (tt) and 12 ns (corners) extracted, offset with 10 % margin
-    (900 nA) from 40 extracted draws, extracted delay at most 1.4 x the schematic's at tt.
-  - Beyond the sign-off set, the delay rows were also run on the extracted netlist at all 45 PVT points
-    (`make sim-pex-full`, `PEX_FULL_ROWS`): the hot corners are the slowest (weak-inversion gm falls with U_T while
-    the tail current does not rise), 34.5 ns at tt 1.98 V 125 C and 35.5 ns at fs 1.98 V 125 C. Both miss the
-    limits in force and are on `docs/not_yet_met.md`; no limit moved.
+- Issue 7: the slow I1 ramp became its own information row, `transfer`; the trip row stopped enumerating supply
+  and temperature.
+- Issue 8: every row measured with the inputs driven by pfet_01v8 mirrors on the block's own vdd (a change of
+  bench, not of limit); new rows input compliance and energy per decision (information).
+- Issue 15: the brief's limits restored (above); `goal` keys looser than the limits removed; the area row split
+  into width and height; the delay load made a datasheet condition (`cload`, 20 fF) so the test can compare it.

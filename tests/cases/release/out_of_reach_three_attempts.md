@@ -1,0 +1,21 @@
+# Not yet met
+
+Test case written by hand in the generated format (flow/not_yet_met.tcl); flow/test.sh runs flow/release.tcl on it.
+
+## Rows that miss their limit
+
+| Block | Row | Limit | Brief | Best | Worst | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| caseblk | offset | <= 300 | 300 | 600 | 845 | nA | schematic | out of reach |
+
+## Items of the brief not built
+
+None.
+
+## Planted faults that escape
+
+None.
+
+## Goals beyond the limits (information: a goal is not a limit and holds no release)
+
+None.
