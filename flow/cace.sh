@@ -8,8 +8,11 @@ ROOT=$(cd "$here/.." && pwd); BLK=$(cd "${HK_BLOCK:?run through make -C blocks/<
 rows=${1:?usage: cace.sh "row ..."}
 B="$ROOT/build/$TOP"; mkdir -p "$B"
 rm -rf "$B/cace"
+# CACE exits non-zero when a row fails its limit (it still writes its summary): that is judged below, row by row,
+# against the Tcl runner; no summary at all means CACE did not run
 "$ROOT/build/venv/bin/cace" "$BLK/cace/$TOP.yaml" -s schematic -p $rows --no-progress-bar -j "${JOBS:-$(nproc)}" \
-  --run-path "$B/cace" > "$B/cace.log" 2>&1 || { tail -20 "$B/cace.log"; echo "ERROR: CACE failed" >&2; exit 1; }
+  --run-path "$B/cace" > "$B/cace.log" 2>&1 || true
+ls "$B"/cace/RUN_*/summary.md >/dev/null 2>&1 || { tail -20 "$B/cace.log"; echo "ERROR: CACE did not run (no summary)" >&2; exit 1; }
 cp "$B"/cace/RUN_*/summary.md "$BLK/docs/cace_summary.md"
 # the status column only (a row's display name may hold the word). A row CACE could not run is an error; a row
 # that fails its limit must fail in CACE exactly where it fails in the Tcl runner (flow/cace_compare.tcl)

@@ -14,15 +14,16 @@
 # ---- When does a datasheet row catch a fault? (one rule for every suite) ----
 # A row that passes on the clean design and fails on the faulty copy catches the fault (CAUGHT).
 # A row that fails on the clean design too catches it only when the fault takes it clearly further:
-#   (a) the faulty figure's excess over the limit (minus its margin) is at least FAULT_EXCESS_X = 2 times the
-#       clean one's, AND
+#   (a) the faulty figure's excess over the limit (minus the datasheet's margin) is at least FAULT_EXCESS_X = 2
+#       times the clean figure's excess, AND
 #   (b) the worst figure moved by more than the simulator's noise, FAULT_NOISE_REL = 2 % of the larger of
 #       |limit| and |clean figure|.
 # Otherwise it is UNATTRIBUTED: recorded, never counted as a catch.
 # Why 2x: the figure then moved by at least the clean design's own shortfall (excess_f - excess_c >= excess_c),
 # so at least half of the faulty excess is the fault's own, and once the design meets its limit the same move
-# alone would still fail the row. 10x (the sample-and-hold suite's earlier rule) rejected plain catches: a dead
-# tail that takes the delay from a clean 29 ns to 100 ns (limit 5) is 4x the clean excess, clearly the fault's.
+# alone would still fail the row. 10x (the sample-and-hold suite's earlier rule) rejects plain catches: a dead
+# tail that takes the extracted delay from a clean 29 ns to about 99 ns (limit 5; measured with a delay bench that
+# reports the rest of the window when out never switches) is 3.9x the clean excess, and clearly the fault's.
 # Why 2 %: the decks are fixed (fixed seeds, one thread), so the same netlist gives the same figure; what moves a
 # figure without a cause is the numerics around a changed netlist (ngspice reltol 1e-3, the flow's own model
 # check accepts 1e-3), model variants of the same kit (about 1 %, docs toolchain notes), and the datasheet line
@@ -31,9 +32,11 @@
 # The clean reference: with BASELINE=no (flow/test.sh, make signoff) the tree's own results in
 # build/<cell>/results/ (schematic: schematic_short.txt if present, else schematic_full.txt; pex: pex_short.txt),
 # evaluated with flow/datasheet.tcl exactly as the faulty copy's; otherwise this or an earlier run's clean copy
-# (build/<cell>/faults/clean/datasheet_<source>.txt). A failing row without a clean figure to hold it against
+# (build/<cell>/faults/clean/datasheet_<source>.txt). A full-set reference against a short-set faulty run is
+# conservative: its worst figure is at least the short set's (more PVT points). A failing row without a clean figure to hold it against
 # cannot be judged: UNATTRIBUTED and ERROR (exit 2). A faulty row that passes needs no reference (not caught).
-# A bench that gives no figure on the faulty copy is a broken check, not a catch: UNATTRIBUTED and ERROR.
+# A bench that gives no figure on the faulty copy is a broken check, not a catch: UNATTRIBUTED, and an ERROR
+# where that row is one that must catch the fault (a row no fault relies on is noted in the closing summary).
 FAULT_EXCESS_X=2
 FAULT_NOISE_REL=0.02
 
@@ -110,28 +113,29 @@ row_fields() { echo "$1" | sed -nE 's/^[^ ]+ +[^ ]+ +limit +(.*[^ ]) +worst +([^
 # judge_row ROW SOURCE SHEET [brief]: the verdict of one datasheet row of the faulty copy (SHEET: its
 # datasheet.tcl output) under the rule above; prints and records it. Returns 0 CAUGHT, 1 the faulty row passes
 # (nothing recorded: the caller decides whether that is an escape), 2 UNATTRIBUTED (judged, recorded),
-# 3 ERROR (no figure, no row or no reference; recorded UNATTRIBUTED when the faulty row fails).
+# 3 no figure on the faulty copy (recorded UNATTRIBUTED; an ERROR only where the row must catch the fault: the
+# caller's call, e.g. must_row), 4 cannot be judged: a failing row without a clean figure, or no such row (ERROR).
 judge_row() {
     local r=$1 src=$2 sh=$3 bf=${4:-no} chk="row:$1:$2" l f lim w m st cl cf cw cm cst
     l=$(row "$r" "$sh" "$src ")
-    if [ -z "$l" ]; then broke "$chk: row $r ($src) not in the faulty copy's datasheet output"; return 3; fi
+    if [ -z "$l" ]; then broke "$chk: row $r ($src) not in the faulty copy's datasheet output"; return 4; fi
     f=$(row_fields "$l")
     if [ -z "$f" ]; then
-        unattributed "$chk" "row $r ($src): $l (a bench without a figure is a broken check, not a catch)" "$bf"
-        broke "$chk: no figure on the faulty copy: $l"; return 3
+        unattributed "$chk" "$r $src: no figure (${l#* * }): a bench without a figure is a broken check, not a catch" "$bf"
+        return 3
     fi
     IFS='|' read -r lim w m st <<<"$f"
     [ "$st" = FAIL ] || return 1
     local fig="$r $src: worst $w, limit $lim, margin $m"
     if ! ref_file "$src"; then
         unattributed "$chk" "$fig FAIL (no clean reference for $src: cannot be judged)" "$bf"
-        broke "$chk: fails, but no clean reference for $src to judge it against"; return 3
+        broke "$chk: fails, but no clean reference for $src to judge it against"; return 4
     fi
     cl=$(row "$r" "$REF_F" "$src ")
     cf=$(row_fields "$cl")
     if [ -z "$cf" ]; then
         unattributed "$chk" "$fig FAIL (clean reference: ${cl:-no $r row}: cannot be judged)" "$bf"
-        broke "$chk: fails, but the clean reference has no figure for it (${cl:-no $r row})"; return 3
+        broke "$chk: fails, but the clean reference has no figure for it (${cl:-no $r row})"; return 4
     fi
     IFS='|' read -r lim cw cm cst <<<"$cf"
     if [ "$cst" != FAIL ]; then caught "$chk" "$fig FAIL (clean: $cw, passes)" "$bf"; return 0; fi
@@ -149,13 +153,16 @@ judge_row() {
         *) unattributed "$chk" "$fig FAIL (clean: $cw, margin $cm, fails too: $why)" "$bf"; return 2 ;;
     esac
 }
-# must_row ROW SOURCE SHEET [brief]: a row that must catch F: as judge_row, and not caught (a pass, or an
-# unattributed failure) counts as an escape; returns judge_row's code
+# must_row ROW SOURCE SHEET [brief]: a row that must catch F: as judge_row; not caught (a pass, or an
+# unattributed failure) counts as an escape, no figure as an ERROR (a broken check); returns judge_row's code
 must_row() {
-    judge_row "$@"; local rc=$? l
+    judge_row "$@"; local rc=$? l c
     case $rc in
-        1) l=$(row "$1" "$3" "$2 "); escape "row:$1:$2" "$1 $2: $(row_fields "$l" | awk -F'|' '{printf "worst %s, limit %s, margin %s, passes", $2, $1, $3}')" "${4:-no}" ;;
+        1) l=$(row "$1" "$3" "$2 "); c=""
+           ref_file "$2" && c=$(row_fields "$(row "$1" "$REF_F" "$2 ")" | awk -F'|' '{printf " (clean: %s, margin %s)", $2, $3}')
+           escape "row:$1:$2" "$1 $2: $(row_fields "$l" | awk -F'|' '{printf "worst %s, limit %s, margin %s, passes", $2, $1, $3}')$c" "${4:-no}" ;;
         2) missed "row:$1:$2" "fails on the clean design too and the fault does not take it clearly further" ;;
+        3) broke "row:$1:$2: no figure on the faulty copy: a check that must catch the fault cannot run (bench)" ;;
     esac
     return $rc
 }

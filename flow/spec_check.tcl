@@ -43,7 +43,8 @@ set nchecks 0; set bad 0
 proc check {ok what want have {words ""}} {
     incr ::nchecks
     if {$ok} { puts [format "%-9s %s: brief %s, project %s" ok $what $want $have]; return }
-    incr ::bad; puts [format "%-9s %s: brief %s, project %s  (brief: \"%s\")" MISMATCH $what $want $have $words]
+    incr ::bad
+    puts [format "%-9s %s: brief %s, project %s%s" MISMATCH $what $want $have [expr {$words eq "" ? "" : "  (brief: \"$words\")"}]]
 }
 
 # --- the brief table: fixed columns per kind (the last is the brief's words); anything else is bad input
@@ -71,7 +72,7 @@ foreach line $lines {
             set RANGE($a) [list $b $c] }
         mc { if {!($a eq "runs" && [string is integer -strict $b]) && "$a $b" ne "seed fixed"} {
                 die "$at: an mc line is 'runs N' or 'seed fixed': $line" }
-            set MC($a) $b }
+            set MC($a) $b; set MCW($a) [lindex $f end] }
     }
     lappend B($kind) $f
 }
@@ -100,7 +101,8 @@ foreach b $blocks {
 # point; each datasheet's typical is checked below); the full set holds them and spans exactly the ranges
 set d0 [dict get $DS([lindex $blocks 0]) default_conditions]
 set want [lmap l $B(corner) { lassign $l c v t words
-    list $c [expr {$v eq "typical" ? [dget $d0 Vvdd typical] : $v}] [expr {$t eq "typical" ? [dget $d0 temperature typical] : $t}] $words }]
+    list $c [expr {$v eq "typical" ? [dget $d0 Vvdd typical] : $v}] \
+        [expr {$t eq "typical" ? [dget $d0 temperature typical] : $t}] $words }]
 foreach {set pts} [list "pvt_set short" [pvt_set short] mc_set [mc_set]] {
     foreach w $want {
         set got [lsearch -all -inline -index 0 $pts [lindex $w 0]]
@@ -135,11 +137,12 @@ foreach b $blocks {
         if {[dget $p monte_carlo] ne "1"} continue
         incr nmc
         set it [dget $p conditions iterations enumerate]; set sd [dget $p conditions seed enumerate]
-        check [expr {[llength $it] == 1 && [same $it $MC(runs)]}] "mc $b $row iterations" $MC(runs) $it
-        check [expr {[llength $sd] == 1 && [string is integer -strict $sd]}] "mc $b $row seed" "one integer" $sd
+        check [expr {[llength $it] == 1 && [same $it $MC(runs)]}] "mc $b $row iterations" $MC(runs) $it $MCW(runs)
+        check [expr {[llength $sd] == 1 && [string is integer -strict $sd]}] "mc $b $row seed" "one integer" $sd $MCW(seed)
         set tpl [template $b $p]
         set lack [lmap s [list setseed "CACE\\{seed\\}" "CACE\\{iterations\\}"] { expr {[string first $s $tpl] < 0 ? $s : [continue]} }]
-        check [expr {![llength $lack]}] "mc $b $row template" "setseed, seed, iterations" [expr {[llength $lack] ? "lacks $lack" : "all used"}]
+        check [expr {![llength $lack]}] "mc $b $row template" "setseed, seed, iterations" \
+            [expr {[llength $lack] ? "lacks $lack" : "all used"}] $MCW(seed)
     }
 }
 check [expr {$nmc > 0}] "monte_carlo rows" "at least one" $nmc

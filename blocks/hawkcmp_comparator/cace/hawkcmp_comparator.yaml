@@ -358,6 +358,7 @@ parameters:
     description: Supply current with I1 = I2 = 10 uA (output near mid-rail); the minimum catches a dead tail or bias
     display: Supply current, balanced
     unit: uA
+    brief: 60
     spec:
       idd_balanced:
         minimum:

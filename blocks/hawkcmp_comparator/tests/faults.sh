@@ -1,5 +1,5 @@
 #!/bin/bash
-# usage: blocks/hawkcmp_comparator/tests/faults.sh [misize|misize_m3|open|spacing ...]   (make faults: all)
+# usage: blocks/hawkcmp_comparator/tests/faults.sh [clean|misize|misize_m3|open|spacing ...]   (make faults: all)
 # Fault-injection suite of this block. For each recipe in tests/cases/hawkcmp_comparator/faults/ it copies
 # the tracked sources (working tree, no build/) to build/hawkcmp_comparator/faults/<fault>/, plants the
 # fault there (never in the real sources), runs the checks that must catch it with the project's own
@@ -89,22 +89,29 @@ for F in $FAULTS; do
         sed -n '/^\.subckt wilson_in_f /,/^\.ends/p' "$B/netlist/schematic/$CELL.spice" | grep -E "^X$dev " | sed 's/ ad=.*//; s/^/    schematic: /'
         bench -set short -source schematic -params limits || { tail "$R/faults.log"; broke "benches did not run"; continue; }
         sheet "$B/results/schematic_short.txt" "$R/datasheet.txt"
-        # the brief's rows for a mis-size (trip error, offset): one of them must catch misize_m3; any row may catch misize
-        n=0; nb=0; passed=()
+        # the brief's rows for a mis-size (trip error, offset): one of them must catch misize_m3; any row may catch
+        # misize. A row no fault relies on that gives no figure (the output stuck by the fault) is noted, not an error.
+        n=0; nb=0; nofig=""; passed=()
         for r in $(rows_of "$R/datasheet.txt" schematic); do
             bf=no; case $r in trip_error|offset) [ $F = misize_m3 ] && bf=yes;; esac
             judge_row "$r" schematic "$R/datasheet.txt" $bf; rc=$?
             case $r in trip_error|offset) [ $rc = 1 ] && { show_row "$r" schematic "$R/datasheet.txt"; passed+=("$r"); }
-                                          [ $rc = 0 ] && nb=$((nb+1));; esac
+                                          [ $rc = 0 ] && nb=$((nb+1))
+                                          [ $rc = 3 ] && nofig="$nofig $r";; esac
             [ $rc = 0 ] && n=$((n+1))
+            [ $rc = 3 ] && summary+=("$F: note: row:$r:schematic gave no figure on the faulty copy (UNATTRIBUTED, not counted)")
         done
-        if [ $F = misize_m3 ] && [ $nb = 0 ] || [ $F = misize ] && [ $n = 0 ]; then
-            # not caught: the brief's mis-size rows are the ones that escaped (one escape for the fault)
-            for r in "${passed[@]}"; do
-                record "row:$r:schematic" ESCAPED "$r schematic: $(row_fields "$(row $r "$R/datasheet.txt" "schematic ")" | awk -F'|' '{printf "worst %s, limit %s, margin %s, passes", $2, $1, $3}')" $([ $F = misize_m3 ] && echo yes || echo no)
-            done
-            say "    ESCAPED  $([ $F = misize_m3 ] && echo "neither trip_error nor offset (the brief's rows for a mis-size) catches it" || echo "no row with a pass mark catches it")"
-            missed "$([ $F = misize_m3 ] && echo "row:trip_error|offset:schematic" || echo "every row:schematic")" "not caught, attributed"
+        if { [ $F = misize_m3 ] && [ $nb = 0 ]; } || { [ $F = misize ] && [ $n = 0 ]; }; then
+            if [ $F = misize_m3 ] && [ -n "$nofig" ]; then
+                broke "row:trip_error|offset:schematic: not caught and${nofig} gave no figure: cannot be judged"
+            else
+                # not caught: the brief's mis-size rows are the ones that escaped (one escape for the fault)
+                for r in "${passed[@]}"; do
+                    record "row:$r:schematic" ESCAPED "$r schematic: $(row_fields "$(row $r "$R/datasheet.txt" "schematic ")" | awk -F'|' '{printf "worst %s, limit %s, margin %s, passes", $2, $1, $3}')" $([ $F = misize_m3 ] && echo yes || echo no)
+                done
+                say "    ESCAPED  $([ $F = misize_m3 ] && echo "neither trip_error nor offset (the brief's rows for a mis-size) catches it" || echo "no row with a pass mark catches it")"
+                missed "$([ $F = misize_m3 ] && echo "row:trip_error|offset:schematic" || echo "every row:schematic")" "not caught, attributed"
+            fi
         fi
         [ $F = misize_m3 ] && { say "    ($(( $(date +%s) - ts )) s; copy and logs in build/$CELL/faults/$F/)"; continue; }
         # layout carries the same fault: regenerate from the faulty netlist, LVS must still match
@@ -139,14 +146,15 @@ PY
     spacing)
         mk netlist-lvs layout || { tail "$R/faults.log"; broke "layout of the copy failed"; continue; }
         magic_recipe "$FD/spacing.tcl" || continue
-        if mk -o layout drc; then say "    make drc passed (exit 0)"; else say "    make drc: exit non-zero"; fi
+        # make drc itself must fail (both decks' counts below must also name the planted poly.2)
+        if mk -o layout drc; then df=0; say "    make drc: exit 0 (passed)"; else df=1; say "    make drc: exit non-zero"; fi
         mt="$B/reports/drc_magic.txt"; db="$B/gds/$CELL.klayout.lyrdb"
         [ -s "$mt" ] && [ -s "$db" ] || { broke "DRC reports missing"; continue; }
         mc=$(sed -n 's/^magic drc(full) errors: //p' "$mt"); kc=$(grep -c "<item>" "$db")
         mp=$(grep "(poly\.2)" "$mt" | sed 's/^ *//' | head -1)
         kp=$(grep -c "<category>'poly\.2'</category>" "$db")
-        [ "${mc:-0}" -gt 0 ] && [ -n "$mp" ] && caught DRC-magic "Magic drc(full): $mc errors, incl. $mp (limit 0)" yes || escape DRC-magic "Magic drc(full): ${mc:-?} errors, poly.2: ${mp:-none}" yes
-        [ "$kc" -gt 0 ] && [ "$kp" -gt 0 ] && caught DRC-klayout "KLayout sky130A_mr.drc: $kc items, poly.2: $kp (limit 0)" yes || escape DRC-klayout "KLayout: $kc items, poly.2: $kp" yes
+        [ $df = 1 ] && [ "${mc:-0}" -gt 0 ] && [ -n "$mp" ] && caught DRC-magic "Magic drc(full): $mc errors, incl. $mp (limit 0)" yes || escape DRC-magic "Magic drc(full): ${mc:-?} errors, poly.2: ${mp:-none}" yes
+        [ $df = 1 ] && [ "$kc" -gt 0 ] && [ "$kp" -gt 0 ] && caught DRC-klayout "KLayout sky130A_mr.drc: $kc items, poly.2: $kp (limit 0)" yes || escape DRC-klayout "KLayout: $kc items, poly.2: $kp" yes
         other=$(grep -v "poly\.2\|errors:" "$mt" | sed 's/^ *//' | paste -sd';' -)
         say "    (collateral of the move, Magic: $other)"
         ;;

@@ -83,6 +83,10 @@ default_conditions:
     description: Sample width in ns at which the settling row is judged (the brief's 200 ns); the shortest-sampling-time search ends there
     display: Sample width (ns)
     typical: 200
+  settle_tol:
+    description: Settling tolerance in nA, the shortest-sampling-time search's pass mark (0.5 % of the 20 uA step, as the settling row)
+    display: Settling tolerance (nA)
+    typical: 100
   t_droop:
     description: Droop window in us, from 100 ns into hold (the brief's 1 us)
     display: Droop window (us)

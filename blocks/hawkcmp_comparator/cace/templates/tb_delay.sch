@@ -39,10 +39,22 @@ tran 0.05n 240n
 let di = i(Vi1) - i(Vi2)
 meas tran tir when di=0 rise=1 from=40n
 meas tran tif when di=0 fall=1 from=140n
-meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=40n
-meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=140n
-let dr = tr - tir
-let df = tf - tif
+* out must start on the losing side and cross vdd/2 within each 100 ns half-window; where it does not (a dead
+* stage, an open tail), the rest of the half-window is the delay: a lower bound that fails the row with a figure
+meas tran v40 find v(out) at=40n
+meas tran vhi max v(out) from=40n to=140n
+meas tran v140 find v(out) at=140n
+meas tran vlo min v(out) from=140n to=240n
+let dr = 140e-9 - tir
+let df = 240e-9 - tif
+if (v40 < CACE[CACE\{Vvdd\}/2]) & (vhi > CACE[CACE\{Vvdd\}/2])
+  meas tran tr when v(out)=CACE[CACE\{Vvdd\}/2] rise=1 from=40n
+  let dr = tr - tir
+end
+if (v140 > CACE[CACE\{Vvdd\}/2]) & (vlo < CACE[CACE\{Vvdd\}/2])
+  meas tran tf when v(out)=CACE[CACE\{Vvdd\}/2] fall=1 from=140n
+  let df = tf - tif
+end
 let worst = max(dr, df)
 * energy per decision: the block's static current just before the step x vdd x the worse delay
 let iblk = -i(Vvdd) - i(Vdrv)

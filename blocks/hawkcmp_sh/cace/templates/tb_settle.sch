@@ -45,7 +45,7 @@ tran 0.1n 1620n
 meas tran iref find i(Vim) at=1509n
 set irefs = \"$&iref\"
 * the measured sample widths, 20 ns steps up to the judged width t_sample (the last: its error is the settling
-* row); the first that meets 100 nA is the shortest sampling time
+* row); the first within settle_tol is the shortest sampling time
 set tmin = 0
 foreach t 40 60 80 100 120 140 160 180 CACE\{t_sample\}
   alterparam tw = $t
@@ -54,7 +54,7 @@ foreach t 40 60 80 100 120 140 160 180 CACE\{t_sample\}
   let th = (610 + $t)*1e-9
   meas tran ih find i(Vom) at=th
   let e = ih - $irefs
-  if (abs(e) < 100e-9) & ($tmin = 0)
+  if (abs(e) < CACE[CACE\{settle_tol\}*1e-9]) & ($tmin = 0)
     set tmin = $t
   end
   set elast = \"$&e\"

@@ -9,19 +9,20 @@
 | Trip error, slow ramp | ngspice              | transfer             |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Trip error, all corners | ngspice              | trip_error_all       |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Trip error at 5 nA   | ngspice              | trip_error_5nA       |             any |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
-| Delay (tt)           | ngspice              | tpd                  |               ​ |          ​ |            ​ |          ​ |        30 ns |  20.727 ns |   Pass ✅    |
+| Delay (tt)           | ngspice              | tpd                  |               ​ |          ​ |            ​ |          ​ |         5 ns |  20.727 ns |   Fail ❌    |
 | Energy per decision  | ngspice              | energy               |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
-| Delay (corners)      | ngspice              | tpd_corners          |               ​ |          ​ |            ​ |          ​ |        35 ns |          ​ |   Skip 🟧    |
+| Delay (corners)      | ngspice              | tpd_corners          |               ​ |          ​ |            ​ |          ​ |        10 ns |          ​ |   Skip 🟧    |
 | Delay, 1 uA overdrive | ngspice              | tpd_paper            |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
 | Input compliance     | ngspice              | compliance           |          0.25 V |    0.626 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | Input pin voltage at 20 uA | ngspice              | pin_voltage          |               ​ |          ​ |            ​ |          ​ |          any |          ​ |   Skip 🟧    |
-| Input resistance     | ngspice              | rin                  |               ​ |          ​ |            ​ |          ​ |      25 kohm | 10.489 kohm |   Pass ✅    |
-| Input resistance at 0.5 uA | ngspice              | rin_low              |               ​ |          ​ |            ​ |          ​ |     300 kohm |          ​ |   Skip 🟧    |
+| Input resistance     | ngspice              | rin                  |               ​ |          ​ |            ​ |          ​ |      10 kohm | 10.489 kohm |   Fail ❌    |
+| Input resistance at 0.5 uA | ngspice              | rin_low              |               ​ |          ​ |            ​ |          ​ |      10 kohm |          ​ |   Skip 🟧    |
 | Supply current       | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |        60 uA |  51.401 uA |   Pass ✅    |
 | Supply current, balanced | ngspice              | idd_balanced         |           20 uA |  26.694 uA |            ​ |          ​ |        60 uA |  26.694 uA |   Pass ✅    |
 | VOH                  | ngspice              | voh                  |         0.9 V/V |  1.000 V/V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | VOL                  | ngspice              | vol                  |               ​ |          ​ |            ​ |          ​ |      0.1 V/V |  0.000 V/V |   Pass ✅    |
 | Line-step margin     | ngspice              | line_step            |             0 V |    0.810 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Offset, 3 sigma      | ngspice              | offset               |               ​ |          ​ |            ​ |          ​ |      1000 nA |          ​ |   Skip 🟧    |
-| Area                 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |   10000 um^2 |          ​ |   Skip 🟧    |
+| Offset, 3 sigma      | ngspice              | offset               |               ​ |          ​ |            ​ |          ​ |       300 nA |          ​ |   Skip 🟧    |
+| Width                | magic_area           | width                |               ​ |          ​ |            ​ |          ​ |       100 um |          ​ |   Skip 🟧    |
+| Height               | magic_area           | height               |               ​ |          ​ |            ​ |          ​ |       100 um |          ​ |   Skip 🟧    |
 

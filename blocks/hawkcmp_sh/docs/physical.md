@@ -11,26 +11,14 @@ hawkcmp_sh: bbox -1.5 -4 133.78 82.495 size 135.28 x 86.50
 ## DRC
 
 ```
-magic drc(full) errors: 0
-klayout sky130A_mr.drc (feol=1 beol=1 offgrid=1; density/fill not run) items: 0
+(not run yet)
+(not run yet)
 ```
 
 ## LVS
 
 ```
-netgen: Final result: Circuits match uniquely.
-  1 Device classes hawkcmp_sh and hawkcmp_sh are equivalent.
-  1 Device classes sh_boot and sh_boot are equivalent.
-  1 Device classes sh_clkgen and sh_clkgen are equivalent.
-  1 Device classes sh_mem and sh_mem are equivalent.
-  1 Device classes sh_reg and sh_reg are equivalent.
-  1 Device classes sky130_fd_pr__cap_mim_m3_1 and sky130_fd_pr__cap_mim_m3_1 are equivalent.
-  1 Device classes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__nfet_01v8 are equivalent.
-  1 Device classes sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8 are equivalent.
-  1 Final result: Circuits match uniquely.
-  1 Netlists match uniquely with port errors.
-  4 Netlists match uniquely.
-LVS: PASS
+(not run yet)
 ```
 
 ## PEX
@@ -44,43 +32,22 @@ build/hawkcmp_sh/netlist/pex/hawkcmp_sh.spice: .subckt hawkcmp_sh vdd vss in out
   C: C-only extraction of the same flattened layout (pex_merge: dropped 955 C of the R+C netlist, added 344 C of the C-only one)
   pex_rmerge: 448 resistors below 10 ohm shorted
 net   flat          C/fF  largest parts (fF; vss includes substrate)
-g     g           198.91  vdd 189.8, vss 6.7, x.n41 1.7, d 0.5
-d     d            63.38  x.n41 20.4, vdd 14.4, vss 11.4, in 5.0
-x     x              n/a
-c2    c2             n/a
+g     g           198.91  vdd 189.8, vss 6.7, x 1.7, d 0.5
+d     d            63.38  x 20.4, vdd 14.4, vss 11.4, in 5.0
+x     x            48.77  d 20.4, vdd 11.8, c2 4.6, xreg.c 4.4
+c2    c2           26.22  vdd 8.7, vss 5.2, x 4.6, d 3.9
 ```
 
 ## LEF
 
 ```
-lef/hawkcmp_sh.lef: pins clk in out vdd vss ; SIZE 135.280 x 86.495 um = layout bbox
+(not run yet)
 ```
 
 ## Layout check (matching structures)
 
 ```
-sh_boot: 12 transistors extracted; SD (gate bn, both diffusions on g): 1; S1 (gate sg, g/d): 1
-row of S1: SD at x 0.29, S1 at x 4.02 (y 13.23), 3.73 um apart, devices between: none
-sh_mem: M1 (1 units, -0.18 -0.31 6.92 4.50) inside a closed n-tap guard ring (inner edge -0.90 -2.40 7.64 5.94)
-hawkcmp_sh: XCH (capm 33.62 -2.70 78.62 42.30) inside a closed p-tap guard ring (inner edge 32.92 -3.40 79.32 43.00)
-hawkcmp_sh: M1 50.27 47.99 57.37 52.80 is 5.69 um from XCH
-layout-check: PASS
-
-wrong variant m1_ring_open (Wrong variant: the left side of M1's n-tap guard ring (sh_mem) removed, the ring open there. Must fail.) -> rc 1:
-  FAIL: sh_mem: M1 -0.18 -0.31 6.92 4.50 not inside a closed n-tap guard ring (closed 0, covers M1 0)
-  layout-check: FAIL (1)
-
-wrong variant sd_moved (Wrong variant: the dummy switch SD moved 10 um left, away from S1 and off the held node g. Must fail.) -> rc 1:
-  FAIL: SD: expected one device with gate bn, W=1.26 L=0.15 and both diffusions on g, found 0
-  layout-check: FAIL (1)
-
-wrong variant xch_ring_open (Wrong variant: the top side of XCH's p-tap guard ring removed (the ring open above the capacitor). Must fail.) -> rc 1:
-  FAIL: hawkcmp_sh: XCH 33.62 -2.70 78.62 42.30 not inside a closed p-tap guard ring (closed 0, covers XCH 0)
-  layout-check: FAIL (1)
-
-wrong variant xch_ring_removed (Wrong variant: the p-tap guard ring around the hold capacitor XCH removed from the top cell. Must fail.) -> rc 1:
-  FAIL: hawkcmp_sh: XCH 33.62 -2.70 78.62 42.30 not inside a closed p-tap guard ring (closed 0, covers XCH 0)
-  layout-check: FAIL (1)
+(not run yet)
 ```
 
 ## Notes
