@@ -20,7 +20,7 @@ setup:
 # the list of what is not yet met, from every block's committed sign-off rows and fault outcomes (a block not
 # signed off in this run keeps its committed ones) and spec/brief_items.tsv
 not-yet-met:
-	tclsh flow/not_yet_met.tcl -out docs/not_yet_met.md -rows "$(foreach b,$(ALL_BLOCKS),blocks/$(b)/docs/$(b)_rows.tsv)" \
+	tclsh flow/not_yet_met.tcl -out docs/not_yet_met.md -title "committed sign-off rows of every block (blocks/<cell>/docs/<cell>_rows.tsv: each block's datasheet names the PVT set behind them)" -rows "$(foreach b,$(ALL_BLOCKS),blocks/$(b)/docs/$(b)_rows.tsv)" \
 	  -faults "$(foreach b,$(ALL_BLOCKS),$(wildcard blocks/$(b)/docs/$(b)_faults.tsv))"
 test:
 	flow/test.sh $(BLOCKS)

@@ -11,14 +11,26 @@ hawkcmp_sh: bbox -1.5 -4 133.78 82.495 size 135.28 x 86.50
 ## DRC
 
 ```
-(not run yet)
-(not run yet)
+magic drc(full) errors: 0
+klayout sky130A_mr.drc (feol=1 beol=1 offgrid=1; density/fill not run) items: 0
 ```
 
 ## LVS
 
 ```
-(not run yet)
+netgen: Final result: Circuits match uniquely.
+  1 Device classes hawkcmp_sh and hawkcmp_sh are equivalent.
+  1 Device classes sh_boot and sh_boot are equivalent.
+  1 Device classes sh_clkgen and sh_clkgen are equivalent.
+  1 Device classes sh_mem and sh_mem are equivalent.
+  1 Device classes sh_reg and sh_reg are equivalent.
+  1 Device classes sky130_fd_pr__cap_mim_m3_1 and sky130_fd_pr__cap_mim_m3_1 are equivalent.
+  1 Device classes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__nfet_01v8 are equivalent.
+  1 Device classes sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8 are equivalent.
+  1 Final result: Circuits match uniquely.
+  1 Netlists match uniquely with port errors.
+  4 Netlists match uniquely.
+LVS: PASS
 ```
 
 ## PEX
@@ -47,7 +59,28 @@ c2    c2           26.22  vdd 8.7, vss 5.2, x 4.6, d 3.9
 ## Layout check (matching structures)
 
 ```
-(not run yet)
+sh_boot: 12 transistors extracted; SD (gate bn, both diffusions on g): 1; S1 (gate sg, g/d): 1
+row of S1: SD at x 0.29, S1 at x 4.02 (y 13.23), 3.73 um apart, devices between: none
+sh_mem: M1 (1 units, -0.18 -0.31 6.92 4.50) inside a closed n-tap guard ring (inner edge -0.90 -2.40 7.64 5.94)
+hawkcmp_sh: XCH (capm 33.62 -2.70 78.62 42.30) inside a closed p-tap guard ring (inner edge 32.92 -3.40 79.32 43.00)
+hawkcmp_sh: M1 50.27 47.99 57.37 52.80 is 5.69 um from XCH
+layout-check: PASS
+
+wrong variant m1_ring_open (Wrong variant: the left side of M1's n-tap guard ring (sh_mem) removed, the ring open there. Must fail.) -> rc 1:
+  FAIL: sh_mem: M1 -0.18 -0.31 6.92 4.50 not inside a closed n-tap guard ring (closed 0, covers M1 0)
+  layout-check: FAIL (1)
+
+wrong variant sd_moved (Wrong variant: the dummy switch SD moved 10 um left, away from S1 and off the held node g. Must fail.) -> rc 1:
+  FAIL: SD: expected one device with gate bn, W=1.26 L=0.15 and both diffusions on g, found 0
+  layout-check: FAIL (1)
+
+wrong variant xch_ring_open (Wrong variant: the top side of XCH's p-tap guard ring removed (the ring open above the capacitor). Must fail.) -> rc 1:
+  FAIL: hawkcmp_sh: XCH 33.62 -2.70 78.62 42.30 not inside a closed p-tap guard ring (closed 0, covers XCH 0)
+  layout-check: FAIL (1)
+
+wrong variant xch_ring_removed (Wrong variant: the p-tap guard ring around the hold capacitor XCH removed from the top cell. Must fail.) -> rc 1:
+  FAIL: hawkcmp_sh: XCH 33.62 -2.70 78.62 42.30 not inside a closed p-tap guard ring (closed 0, covers XCH 0)
+  layout-check: FAIL (1)
 ```
 
 ## Notes
