@@ -30,6 +30,9 @@ list, printed in full by CI: **`docs/not_yet_met.md`** (see "The not-yet-met lis
                      # listed). A block may cap the Monte Carlo draws CI runs on its extracted netlist
                      # (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40).
 
+Today both commands show the brief's rows that the design misses: `make signoff` exits 1 on them (every block still
+runs to the end and the list is written), `make test` passes while each is on the committed list.
+
 `make release VERSION=x.y` tags a release, and refuses (exit 1, naming them) while `docs/not_yet_met.md` holds an
 `open` row, an item of the brief not built or an escaping fault, or an `out of reach` row whose block's
 `docs/attempts.md` lacks the analysis or three measured attempts.

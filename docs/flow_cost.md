@@ -76,3 +76,10 @@ The extracted decks of hawkcmp_sh cost 3-6x their schematic ones (R networks on 
 segments below 10 ohm, `PEX_RMIN`). Since then CI runs 5 extracted Monte Carlo draws (`CI_MC_DRAWS`) and the fault
 suite the droop row alone (3 decks instead of 9): about 1000 CPU s less, still over 60 minutes. Next: a cheaper
 extracted stress bench (12 decks) and co-simulation (3 decks of about 6 CPU-min each), or moving them to the sign-off.
+
+## With the brief's limits restored (issue 15), same measure
+
+A fresh clone of b6aaf69 with an empty HOME, `.ci/run` on 8 cores (not pinned): 57 passed, 0 failed, 111.7 CPU-min
+(user+sys, the log's own total), 20 min 31 s wall. New steps: the brief check and its 24 just-past cases (about
+10 CPU-s), the release gate's cases (under 1 s); the sample-and-hold's droop row now runs at the brief's point
+(ff, 1.98 V, 125 C: one more deck per source) beside `droop_all`. Still over 60 minutes on 2 cores: issue 17.
