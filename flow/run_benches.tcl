@@ -218,7 +218,7 @@ if {$opt(-models) eq "reduced"} {
 }
 puts "run_benches: $cell, [llength $list] simulations for [expr {[llength $list]+[llength $shared]}] row points ($opt(-set) set, $opt(-source) netlist, $opt(-models) models, $opt(-jobs) at a time)"
 set t0 [clock milliseconds]
-set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && timeout 600 ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
+set pipe [open "| xargs -P $opt(-jobs) -I@ sh -c {cd @ && ngspice -b bench.spice > ngspice.log 2>&1; echo @} < $simroot/jobs.txt"]
 set done 0
 while {[gets $pipe d] >= 0} {
     incr done
