@@ -98,12 +98,12 @@ proc best_of {r lo hi} {
     if {$hi ne ""} { return $mn }
     return $mx
 }
-# does a worst-case figure meet the brief's figure? (same direction as the row's limit; two-sided: +-brief)
-proc brief_met {brief lo hi mn mx} {
-    if {![string is double -strict $brief]} { return - }
-    if {$lo ne "" && $hi ne ""} { return [expr {$mx <= $brief && $mn >= -$brief ? "yes" : "no"}] }
-    if {$hi ne ""} { return [expr {$mx <= $brief ? "yes" : "no"}] }
-    if {$lo ne ""} { return [expr {$mn >= $brief ? "yes" : "no"}] }
+# does a worst-case figure meet an issue's goal? (same direction as the row's limit; two-sided: +-goal)
+proc goal_met {goal lo hi mn mx} {
+    if {![string is double -strict $goal]} { return - }
+    if {$lo ne "" && $hi ne ""} { return [expr {$mx <= $goal && $mn >= -$goal ? "yes" : "no"}] }
+    if {$hi ne ""} { return [expr {$mx <= $goal ? "yes" : "no"}] }
+    if {$lo ne ""} { return [expr {$mn >= $goal ? "yes" : "no"}] }
     return -
 }
 proc tsv_row {args} { global tsv cell; append tsv [join [linsert $args 0 $cell] \t] \n }
@@ -202,7 +202,7 @@ dict for {name p} [dict get $ds parameters] {
         # docs/not_yet_met.md among the goals (information: a goal is not a limit and holds no release)
         if {[dict exists $p goal] && ![string match *-full $label]} {
             set g [dict get $p goal]
-            tsv_row "$name:goal" $unit $label $limtxt $g [fmt $best] [fmt $w] [fmt $margin] goal [brief_met $g $lo $hi $mn [dict get $r max]]
+            tsv_row "$name:goal" $unit $label $limtxt $g [fmt $best] [fmt $w] [fmt $margin] goal [goal_met $g $lo $hi $mn [dict get $r max]]
         }
         set typ_of($name,$label) [dict get $r typ]
         # goal on the extracted/schematic ratio at the typical point (tt, 1.8 V, 27 C; key `goal_pex_ratio`)
