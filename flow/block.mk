@@ -7,7 +7,9 @@
 #   BLOCK_STEPS   the block's own sign-off steps (hand analysis, plots, Verilog ...), defined there
 #   TEST_STEPS    those of them flow/test.sh runs (they need no full-set results)
 #   CI_MC_DRAWS   (optional) Monte Carlo draws flow/test.sh runs on the extracted netlist (default: all of the
-#                 datasheet's; make signoff always runs all)
+#                 datasheet's; make signoff runs MC_DRAWS, all by default)
+#   CI_DOCS       (optional) the block's own generated documents that flow/test.sh regenerates and compares with
+#                 the committed ones, beside the generic physical note, LEF and CACE summary
 # and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
 # BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
 BLOCK  := $(notdir $(CURDIR))
@@ -21,16 +23,22 @@ export HK_CELLS := $(LAYOUT_CELLS)
 export HK_PEX_NETS := $(PEX_NETS)
 JOBS ?= $(shell nproc)
 RUN  := tclsh $(FLOW)/run_benches.tcl -block $(CURDIR) -jobs $(JOBS)
-SCH_FULL := $(BUILD)/results/schematic_full.txt
+# SET: the PVT set of the schematic sign-off, full; short (tt/ss/ff) for a block whose full set is not yet
+# affordable (make signoff BLOCK=<cell> SET=short). MC_DRAWS: Monte Carlo draws on the extracted netlist, 0 = all
+# of the datasheet's. The datasheet names both, so the committed documents say which command remakes them.
+SET ?= full
+MC_DRAWS ?= 0
+$(if $(filter $(SET),full short),,$(error SET must be full or short, not '$(SET)'))
+SCH_RES := $(BUILD)/results/schematic_$(SET).txt
 PEX_SHORT := $(BUILD)/results/pex_short.txt
 # PEX_FULL_ROWS (block Makefile, optional): rows also run on the extracted netlist at every PVT point of the full
 # set, a check beyond the sign-off (the extracted sign-off set is the short one): shown as pex-full in the
-# datasheet and, where a limit is missed, on docs/not_yet_met.md
+# datasheet and, where a limit is missed, on docs/not_yet_met.md. Not run when SET=short.
 PEX_FULL_ROWS ?=
-PEX_FULL := $(if $(strip $(PEX_FULL_ROWS)),$(BUILD)/results/pex_full.txt)
+PEX_FULL := $(if $(and $(strip $(PEX_FULL_ROWS)),$(filter full,$(SET))),$(BUILD)/results/pex_full.txt)
 
 .PHONY: netlist netlist-lvs layout drc lvs pex layout-check lef setup sim sim-short sim-pex datasheet \
-        datasheet-short cace signoff sim-pex-full
+        cace signoff sim-pex-full
 netlist:
 	$(FLOW)/netlist.sh $(CURDIR) $(BUILD)/netlist/schematic
 netlist-lvs:
@@ -49,20 +57,22 @@ lef: layout
 	$(FLOW)/lef.sh
 setup:
 	$(FLOW)/setup.sh
-sim: netlist            ## every bench, full PVT set, schematic netlist
-	$(RUN) -set full -source schematic
+sim: netlist            ## every bench, the sign-off's PVT set (SET, full by default), schematic netlist
+	$(RUN) -set $(SET) -source schematic
 sim-short: netlist      ## tt/ss/ff only (what CI runs)
 	$(RUN) -set short -source schematic
 sim-pex-full: pex       ## PEX_FULL_ROWS on the extracted netlist at the full set (beyond the sign-off)
-	$(if $(PEX_FULL),$(RUN) -set full -source pex -params "$(PEX_FULL_ROWS)",@echo "no PEX_FULL_ROWS")
+	$(if $(PEX_FULL),$(RUN) -set full -source pex -params "$(PEX_FULL_ROWS)",@echo "no PEX_FULL_ROWS (or SET=short)")
 sim-pex: pex            ## every row with a pass mark on the extracted netlist, short set + Monte Carlo
-	$(RUN) -set short -source pex -params limits
+	$(RUN) -set short -source pex -params limits -mcdraws $(MC_DRAWS)
 # docs/<cell>_datasheet.md and the row summary from the sign-off results, and the fault suite's outcomes beside
 # them (docs/<cell>_faults.tsv): the two files the project's not-yet-met list is built from (a failing row exits 1
 # after writing them)
+# A row that misses its limit fails the step unless docs/not_yet_met.md already lists it at no better a figure
+# (flow/datasheet.tcl -listed): the sign-off of a block with listed rows succeeds, a regression does not.
 datasheet:
 	@if [ -f $(BUILD)/faults/summary.tsv ]; then cp $(BUILD)/faults/summary.tsv docs/$(BLOCK)_faults.tsv; fi
-	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) -results "$(SCH_FULL) $(PEX_SHORT) $(PEX_FULL)" -area $(BUILD)/reports/area.txt \
+	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) $(if $(wildcard $(ROOT)/docs/not_yet_met.md),-listed $(ROOT)/docs/not_yet_met.md) -results "$(SCH_RES) $(PEX_SHORT) $(PEX_FULL)" -area $(BUILD)/reports/area.txt \
 	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
@@ -72,7 +82,12 @@ signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) f
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
 CI_MC_DRAWS ?= 0
-.PHONY: print-test-steps print-ci-mc-draws
+# generated documents CI regenerates and compares with the committed ones (flow/docs_fresh.tcl): those that do not
+# depend on the PVT set CI runs. Paths from the repository's root; a block adds its own (CI_DOCS += ...).
+CI_DOCS := blocks/$(BLOCK)/docs/physical.md blocks/$(BLOCK)/lef/$(BLOCK).lef blocks/$(BLOCK)/docs/cace_summary.md $(CI_DOCS)
+.PHONY: print-test-steps print-ci-mc-draws print-ci-docs
+print-ci-docs:
+	@echo $(CI_DOCS)
 print-ci-mc-draws:
 	@echo $(CI_MC_DRAWS)
 print-test-steps:

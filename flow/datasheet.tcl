@@ -115,7 +115,10 @@ foreach f $opt(-results) {
     lassign [split [file rootname [file tail $f]] _] label set
     if {$label ne "schematic" && $set eq "full"} { set label "$label-full" }
     lappend sets $label $rows
-    lappend srcdesc "$label: [expr {$set in {short full} ? "$set PVT set" : [file tail $f]}]"
+    # a run of fewer Monte Carlo draws than the datasheet's says so (run_benches -mcdraws, in the results' header)
+    set fh [open $f]; gets $fh hdr; close $fh
+    set mc [expr {[regexp {mcdraws=([0-9]+)} $hdr -> n] ? ", first $n Monte Carlo draws" : ""}]
+    lappend srcdesc "$label: [expr {$set in {short full} ? "$set PVT set" : [file tail $f]}]$mc"
 }
 if {$opt(-area) ne {}} {
     if {![file exists $opt(-area)]} { die "area report $opt(-area) not found" }
@@ -248,6 +251,8 @@ if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }
 if {$opt(-summary) ne {}} {
     file mkdir [file dirname $opt(-summary)]
     set fh [open $opt(-summary) w]
+    # first line: the results behind the rows (flow/not_yet_met.tcl says which sets each block's rows hold)
+    puts -nonewline $fh "# results: [join $srcdesc {; }][expr {$opt(-area) ne {} ? "; layout: [file tail $opt(-area)]" : ""}]\n"
     puts -nonewline $fh "# cell\trow\tunit\tsource\tlimit\tbrief\tbest\tworst\tmargin\tstatus\tgoal_met\n$tsv"; close $fh
 }
 if {$opt(-out) ne {}} { set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh; puts "datasheet: $opt(-out)" }

@@ -6,12 +6,15 @@
 #   2. every item of the brief (spec/brief_items.tsv) not built yet;
 #   3. every planted fault that escapes a check that must catch it (the brief's faults by the checks the brief
 #      names);
-#   then, apart, the issues' goals beyond the limits (information: a goal is not a limit and holds no release).
+#   4. every block whose datasheet rows or fault outcomes are missing from the inputs;
+#   then, apart, the issues' goals beyond the limits and the results the list holds (information).
 # usage: not_yet_met.tcl -out FILE -rows "rows.tsv ..." -faults "summary.tsv ..." [-items spec/brief_items.tsv]
 #        [-committed docs/not_yet_met.md] [-title text]
 #   rows.tsv: flow/datasheet.tcl -summary; summary.tsv: a block's fault suite (fault, check, outcome, figure, brief).
 #   -committed: print the committed list's rows that this run meets ("met in this run").
-# A missing input file is an error: a list built from nothing would say nothing is missing.
+# A block's rows or fault outcomes missing are listed as lacking (a section of their own, which holds a release),
+# never skipped: a list built from nothing would say nothing is missing. The list also says which results it holds
+# (each rows file's first line names the PVT sets and Monte Carlo draws behind it).
 source [file join [file dirname [info script]] lib.tcl]
 set root [file dirname $::HK_FLOWDIR]
 array set opt [list -out {} -rows {} -faults {} -items [file join $root spec brief_items.tsv] -committed {} \
@@ -23,15 +26,30 @@ proc lines {f} {
     set fh [open $f]; set l [split [string trim [read $fh]] \n]; close $fh
     return [lmap x $l {expr {[string index $x 0] eq "#" || $x eq "" ? [continue] : [split $x \t]}}]
 }
+# the block a rows or faults file belongs to, from its path (docs/<cell>_rows.tsv, docs/<cell>_faults.tsv,
+# build/<cell>/faults/summary.tsv, build/test/<cell>_rows.tsv)
+proc file_cell {f} {
+    if {[regexp {([^/]+)_(rows|faults)\.tsv$} $f -> c]} { return $c }
+    return [file tail [file dirname [file dirname $f]]]
+}
+# what each block's results are: held($cell,rows|faults) = "file: what", lacking = {cell what why}
+array set held {}; set lacking {}
 proc cellsafe {s} { string map {| /} $s }
 
 # 1. rows (and what each block has results for)
 set rows {}; set goals {}; array set have {}; set blocks {}
 foreach f $opt(-rows) {
+    if {![file exists $f]} {
+        lappend lacking [list [file_cell $f] "datasheet rows" "no $f (make signoff BLOCK=[file_cell $f])"]; continue
+    }
+    set fh [open $f]; gets $fh hdr; close $fh
+    set what [expr {[regexp {^# results: (.*)} $hdr -> w] ? $w : "sets not recorded"}]
+    set n 0; set fc [file_cell $f]
     foreach r [lines $f] {
         if {[llength $r] != 11} { die "malformed line in $f (11 columns expected): [join $r { | }]" }
         lassign $r cell row unit src lim brief best worst margin status gmet
         if {$cell ni $blocks} { lappend blocks $cell }
+        incr n; set fc $cell
         set have($cell,$row) 1; set have($cell,$row,$src) 1
         if {$status eq "FAIL"} {
             set gap [attempts_gap [file join $root blocks $cell docs attempts.md] $row]
@@ -41,12 +59,14 @@ foreach f $opt(-rows) {
             lappend goals [list $cell $row $brief $best $worst $unit $src]
         }
     }
+    if {$n} { set held($fc,rows) "`$f`: $n row figure(s); $what" } else { lappend lacking [list $fc "datasheet rows" "$f holds no row"] }
 }
 # faults: what caught each (fault -> {check outcome figure})
 array set fchecks {}; set faults {}
 foreach f $opt(-faults) {
-    set cell [file tail [file dirname [file dirname $f]]]
-    if {[regexp {docs/(\S+)_faults\.tsv$} $f -> c]} { set cell $c }
+    set cell [file_cell $f]
+    if {![file exists $f]} { lappend lacking [list $cell "planted-fault outcomes" "no $f (make signoff BLOCK=$cell)"]; continue }
+    set held($cell,faults) "`$f`: [llength [lines $f]] check(s)"
     foreach r [lines $f] {
         lassign $r fault check outcome figure brief
         if {"$cell:$fault" ni $faults} { lappend faults "$cell:$fault" }
@@ -122,10 +142,18 @@ append md [section "Rows that miss their limit" {Block Row Limit Brief Best Wors
 append md [section "Items of the brief not built" {{Item (the brief's words)} {Why listed}} $notbuilt]
 append md [section "Planted faults that escape" {Block Fault Whose {Check that must catch it} {What the checks gave} Status} $fescapes]
 append md [section "Goals beyond the limits (information: a goal is not a limit and holds no release)" {Block Row Goal Best Worst Unit Source} $goals]
+append md [section "Blocks whose results this list lacks" {Block {Results} {Why listed}} $lacking]
+set hl {}
+foreach k [lsort [array names held *,rows]] {
+    set c [lindex [split $k ,] 0]
+    lappend hl [list $c $held($k) [expr {[info exists held($c,faults)] ? $held($c,faults) : "none"}]]
+}
+append md [section "Results this list holds (information)" {Block {Datasheet rows} {Planted-fault outcomes}} $hl]
 file mkdir [file dirname $opt(-out)]
 set fh [open $opt(-out) w]; puts -nonewline $fh $md; close $fh
 set nopen [llength [lmap r $rows {expr {[lindex $r end] eq "open" ? 1 : [continue]}}]]
-puts "not-yet-met: [llength $rows] row(s) ($nopen open, [expr {[llength $rows]-$nopen}] out of reach), [llength $notbuilt] item(s) not built, [llength $fescapes] fault check(s) escaping, [llength $goals] goal(s) in $opt(-out)"
+puts "not-yet-met: [llength $rows] row(s) ($nopen open, [expr {[llength $rows]-$nopen}] out of reach), [llength $notbuilt] item(s) not built, [llength $fescapes] fault check(s) escaping, [llength $lacking] result file(s) lacking, [llength $goals] goal(s) in $opt(-out)"
+foreach l $lacking { puts "not-yet-met: lacks [lindex $l 0] [lindex $l 1]: [lindex $l 2]" }
 # rows of the committed list that this run meets (same block, row and source, run here, not failing)
 if {$opt(-committed) ne {}} {
     if {![file exists $opt(-committed)]} { die "committed list $opt(-committed) not found" }

@@ -21,10 +21,10 @@ foreach r [nym_rows $f] {
     } else { lappend refuse "$what: [dict get $r status]" }
 }
 # the other sections: any table line is a refusal
-foreach sec {"Items of the brief not built" "Planted faults that escape"} {
+foreach sec {"Items of the brief not built" "Planted faults that escape" "Blocks whose results this list lacks"} {
     set body [lindex [regexp -inline "## $sec\n(.*?)(\n## |\$)" $t] 1]
     foreach l [split $body \n] {
-        if {[string match "| *" $l] && ![regexp {^\| (Item|Block) } $l] && ![string match "|---*" $l]} { lappend refuse "$sec: [string trim $l {| }]" }
+        if {[string match "| *" $l] && ![regexp {^\| (Item|Block|Item \(the brief's words\)) \|} $l] && ![string match "|---*" $l]} { lappend refuse "$sec: [string trim $l {| }]" }
     }
 }
 if {[llength $refuse]} {

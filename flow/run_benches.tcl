@@ -232,7 +232,7 @@ catch {close $pipe}
 file mkdir [file join $build results]
 set resf [file join $build results $runname.txt]
 set out [open $resf w]
-puts $out "# block=$cell source=$opt(-source) set=$opt(-set) models=$opt(-models) [clock format [clock seconds] -gmt 1]"
+puts $out "# block=$cell source=$opt(-source) set=$opt(-set) models=$opt(-models)[expr {$opt(-mcdraws) > 0 ? " mcdraws=$opt(-mcdraws)" : ""}] [clock format [clock seconds] -gmt 1]"
 set missing 0
 set points [lmap d $list {list {*}$meta($d) $d [lindex $meta($d) 0] [lindex $meta($d) 2]}]
 foreach s $shared { lassign $s name conds pdir pname pi; lappend points [list $name $conds {} $pdir $pname $pi] }

@@ -3,7 +3,8 @@
 # netlists, the reduced models against the kit's, benches at the short PVT set on the schematic,
 # the datasheet checker against its cases, bad input, CACE's cross-check, layout, DRC, LVS, layout
 # check, extraction and every row with a pass mark re-run on it, LEF, the block's own steps and its
-# planted faults; the brief's figures against spec/brief.tsv and its just-past cases; the release gate's cases.
+# planted faults; the brief's figures against spec/brief.tsv and its just-past cases; the release gate's cases;
+# every generated document it regenerates against the committed one (flow/docs_fresh.tcl).
 # A datasheet row that misses its limit fails the run unless the committed docs/not_yet_met.md already lists it
 # (so a regression fails). Then each block's rows as a table, the not-yet-met list of this run in full (with
 # the listed rows this run meets), and the closing "N passed, N failed". Exits non-zero on any failure.
@@ -54,10 +55,18 @@ if grep -q "| open |" docs/not_yet_met.md; then
   tfail release_refuses_open 1 "release refused" tclsh flow/release.tcl -list docs/not_yet_met.md -version 0.0 -dry-run 1
 fi
 LISTED="-listed docs/not_yet_met.md"
+# the per-net wiring C of the physical note: a net named like an R-network sub-node (xg.n1) keeps its own name,
+# and a net the extracted netlist does not hold fails instead of reading n/a
+PC=tests/cases/pex_netcap
+t pex_netcap_case sh -c "tclsh flow/pex_netcap.tcl $PC/netcap.spice 'n1 {xg.n1 xg/n1} n2 xg.n2 tail {xd.tail xd/tail}' | diff - $PC/expected.txt"
+tfail pex_netcap_missing_net 1 "net n3 .* not found" tclsh flow/pex_netcap.tcl $PC/netcap.spice "n3 {xg.n3 xg/n3}"
 
 for b in $blocks; do
   M="make -s -C blocks/$b"; R="tclsh flow/run_benches.tcl -block blocks/$b -jobs $JOBS"; BD=build/$b
   echo "##### block $b"
+  # the committed generated documents CI regenerates, kept before any step rewrites them (compared at the end)
+  SNAP=$T/committed/$b; DOCS=$($M -s print-ci-docs); rm -rf $SNAP
+  t ${b}.docs_snapshot tclsh flow/docs_fresh.tcl snapshot $SNAP $DOCS
   t ${b}.netlist $M netlist netlist-lvs
   t ${b}.sim_schematic $R -set short -source schematic
   # the reduced model library gives the kit's figures (same rows at tt through both)
@@ -87,6 +96,9 @@ for b in $blocks; do
   # the block's own steps that need no full-set results, then its planted faults
   for s in $($M -s print-test-steps); do t ${b}.$s $M $s; done
   t ${b}.faults $M faults BASELINE=no
+  # every document regenerated above equals the committed one; a committed one a digit off must fail
+  t ${b}.docs_fresh tclsh flow/docs_fresh.tcl compare $SNAP $DOCS
+  tfail ${b}.docs_stale_case 1 "differs from the committed one" tclsh tests/stale_doc.tcl $SNAP $DOCS
 done
 
 echo

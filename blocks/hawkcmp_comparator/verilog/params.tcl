@@ -2,7 +2,8 @@
 # Writes the behavioural model's typical figures and its test table from the SPICE results:
 # verilog/hawkcmp_comparator_params.vh (tt, 1.8 V, 27 C delays and trip offset at I2 = 10 uA)
 # tests/cases/hawkcmp_comparator/verilog_cases.txt (steps across the trip point with the SPICE delays).
-# usage: tclsh verilog/params.tcl RESULTS   (make verilog)
+# usage: tclsh verilog/params.tcl RESULTS   (make verilog; CI: make verilog-short, the same figures from the short set)
+# Only the tt 1.8 V 27 C point is read, which both PVT sets hold: the output does not depend on the set.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. .. flow lib.tcl]
 set root [file normalize [file join $here .. .. ..]]
@@ -13,7 +14,7 @@ lassign [typ_result $rows tpd {ovd 0.5}] worst dr df
 set dr [expr {$dr*1e9}]; set df [expr {$df*1e9}]
 set trip [expr {[lindex [typ_result $rows trip_error {i2 10}] 0]*1e9}]
 set fh [open $here/hawkcmp_comparator_params.vh w]
-puts $fh "// hawkcmp_comparator_params.vh: written by verilog/params.tcl (make verilog) from\n// [file tail [lindex $argv 0]], tt 1.8 V 27 C, I2 = 10 uA, +-0.5 uA steps, 20 fF. Do not edit.\n// Units: seconds and amperes.
+puts $fh "// hawkcmp_comparator_params.vh: written by verilog/params.tcl (make verilog) from the\n// [lindex [split [file tail [lindex $argv 0]] _] 0] results at tt 1.8 V 27 C, I2 = 10 uA, +-0.5 uA steps, 20 fF. Do not edit.\n// Units: seconds and amperes.
 `define HAWKCMP_TPD_RISE    [format %.4g $dr]e-9
 `define HAWKCMP_TPD_FALL    [format %.4g $df]e-9
 `define HAWKCMP_TRIP_OFFSET [format %.4g $trip]e-9"

@@ -4,7 +4,8 @@
 #   sampling time and the first-order settling time constant derived from it)
 # tests/cases/hawkcmp_sh/verilog_cases.txt (sample/hold cycles with the held current the model must
 #   give, computed here from the same figures, independently of the model's code).
-# usage: tclsh verilog/params.tcl RESULTS   (make verilog)
+# usage: tclsh verilog/params.tcl RESULTS   (make verilog; CI: make verilog-short, the same figures from the short set)
+# Only the tt 1.8 V 27 C point is read, which both PVT sets hold: the output does not depend on the set.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. .. flow lib.tcl]
 set root [file normalize [file join $here .. .. ..]]
@@ -24,8 +25,8 @@ set FS 20e-6; set STOL 100e-9
 set tau [r6 [expr {$tsmin / log($FS/$STOL)}]]
 
 set fh [open $here/hawkcmp_sh_params.vh w]
-puts $fh "// hawkcmp_sh_params.vh: written by verilog/params.tcl (make verilog) from
-// [file tail [lindex $argv 0]], tt 1.8 V 27 C, out at 0.9 V. Do not edit.
+puts $fh "// hawkcmp_sh_params.vh: written by verilog/params.tcl (make verilog) from the
+// [lindex [split [file tail [lindex $argv 0]] _] 0] results at tt 1.8 V 27 C, out at 0.9 V. Do not edit.
 // Units: seconds and amperes. HOLD_ERR_*: held current 100 ns into hold minus the input at the
 // end of the sample (hold_error row, iin = 1, 10, 20 uA). TAU = T_SAMPLE_MIN / ln(20 uA / 100 nA).
 `define HAWKCMP_SH_HOLD_ERR_1U   $err(1)
