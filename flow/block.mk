@@ -12,7 +12,9 @@
 #                 the committed ones, beside the generic physical note, LEF and CACE summary
 # and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
 # BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
-BLOCK  := $(notdir $(CURDIR))
+# override: `make signoff BLOCK=<cell>` at the top passes BLOCK down to every sub-make (a block that makes another
+# block's netlist, as hawkcmp_sh makes the comparator's, must still write into that block's own build folder)
+override BLOCK := $(notdir $(CURDIR))
 ROOT   := $(abspath $(CURDIR)/../..)
 FLOW   := $(ROOT)/flow
 BUILD  := $(ROOT)/build/$(BLOCK)

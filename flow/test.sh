@@ -50,6 +50,10 @@ RC=tests/cases/release
 tfail release_open_row 1 "caseblk tpd .*: open" tclsh flow/release.tcl -list $RC/open_row.md -version 0.0 -dry-run 1 -blocks $RC/blocks
 tfail release_two_attempts 1 "records 2 measured attempt" tclsh flow/release.tcl -list $RC/out_of_reach_two_attempts.md -version 0.0 -dry-run 1 -blocks $RC/blocks
 tfail release_not_built 1 "not built" tclsh flow/release.tcl -list $RC/not_built.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+tfail release_lacking 1 "Blocks whose results this list lacks: caseblk" tclsh flow/release.tcl -list $RC/lacking.md -version 0.0 -dry-run 1 -blocks $RC/blocks
+# a block whose rows file is missing is listed as lacking, never dropped
+t nym_lacking sh -c "tclsh flow/not_yet_met.tcl -out $T/nym_lacking.md -rows $T/nosuch/caseblk_rows.tsv -faults $T/nosuch/caseblk_faults.tsv && \
+    grep -q '^| caseblk | datasheet rows | no ' $T/nym_lacking.md && grep -q '^| caseblk | planted-fault outcomes | no ' $T/nym_lacking.md"
 t release_three_attempts tclsh flow/release.tcl -list $RC/out_of_reach_three_attempts.md -version 0.0 -dry-run 1 -blocks $RC/blocks
 if grep -q "| open |" docs/not_yet_met.md; then
   tfail release_refuses_open 1 "release refused" tclsh flow/release.tcl -list docs/not_yet_met.md -version 0.0 -dry-run 1

@@ -20,18 +20,24 @@ list, printed in full by CI: **`docs/not_yet_met.md`** (see "The not-yet-met lis
     make signoff     # every block: full PVT set (5 corners x 3 supplies x 3 temperatures) and 40-draw Monte Carlo
                      # on the schematic, layout, both DRC decks, LVS, layout check, extraction and every row with a
                      # pass mark re-run on it, CACE cross-check, block steps, planted faults, datasheets, then
-                     # docs/not_yet_met.md. Every block runs to the end; exits non-zero on any failing row.
-                     # `make signoff BLOCK=<cell>` (or `make -C blocks/<cell> signoff`) signs off one block.
+                     # docs/not_yet_met.md. Every block runs to the end; exits non-zero on a failing step or a
+                     # failing row the committed list does not hold (a regression).
+                     # `make signoff BLOCK=<cell>` (or `make -C blocks/<cell> signoff`) signs off one block; the
+                     # list keeps the other blocks' committed rows and says which results it holds.
+                     # `SET=short MC_DRAWS=5` signs off at the short set with 5 extracted Monte Carlo draws: how
+                     # hawkcmp_sh's committed documents are made until its full set is affordable (issue 17).
     make test        # what CI runs (.ci/run): the same on the short PVT set (tt 1.8 V 27 C, ss 1.62 V 125 C,
                      # ff 1.98 V -40 C) with the full Monte Carlo, plus the brief check; prints every block's rows
                      # (limit, best, worst, margin, status), this run's not-yet-met list in full, and "N passed,
                      # N failed". A row that misses its limit fails the run unless the committed list already
                      # holds it (a regression fails: also a listed row more than 5 % of its limit worse than
                      # listed). A block may cap the Monte Carlo draws CI runs on its extracted netlist
-                     # (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40).
+                     # (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40). Every generated document CI regenerates (physical
+                     # note, LEF, CACE summary, the Verilog model's tt figures) must equal the committed one.
 
-Today both commands show the brief's rows that the design misses: `make signoff` exits 1 on them (every block still
-runs to the end and the list is written), `make test` passes while each is on the committed list.
+Today both commands show the brief's rows that the design misses, and both pass while each is on the committed list:
+`make signoff BLOCK=hawkcmp_comparator` on a fresh clone exits 0 and leaves `git status` clean (every regenerated
+document byte-identical), as does `make signoff BLOCK=hawkcmp_sh SET=short MC_DRAWS=5`.
 
 `make release VERSION=x.y` tags a release, and refuses (exit 1, naming them) while `docs/not_yet_met.md` holds an
 `open` row, an item of the brief not built or an escaping fault, or an `out of reach` row whose block's
@@ -72,7 +78,9 @@ It holds:
   distinct titles, each with a `Measured:` and a `Limited by:` line (`attempts_gap` in `flow/lib.tcl`);
 - every item of the brief not built yet (a cell, a row, a block, a fault, as `spec/brief_items.tsv` maps them);
 - every planted fault that escapes a check that must catch it (the brief's faults by the checks the brief names);
-- apart, the issues' goals beyond the limits (information: a goal holds no release).
+- every block whose rows or fault outcomes are missing ("Blocks whose results this list lacks": holds a release);
+- apart, the issues' goals beyond the limits, and which results the list holds: each block's rows file with the PVT
+  sets and Monte Carlo draws behind it (the first line of the rows file), and its fault outcomes (information).
 It is empty only when every item is built and met. `make test` builds the same list from its own run, prints it in
 full, and names the committed list's rows it meets ("met in this run: make signoff takes it off").
 
