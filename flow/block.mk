@@ -39,7 +39,7 @@ PEX_SHORT := $(BUILD)/results/pex_short.txt
 PEX_FULL_ROWS ?=
 PEX_FULL := $(if $(and $(strip $(PEX_FULL_ROWS)),$(filter full,$(SET))),$(BUILD)/results/pex_full.txt)
 
-.PHONY: netlist netlist-lvs layout drc lvs pex layout-check lef setup sim sim-short sim-pex datasheet \
+.PHONY: netlist netlist-lvs layout drc lvs pex layout-check lef physical setup sim sim-short sim-pex datasheet \
         cace signoff sim-pex-full
 netlist:
 	$(FLOW)/netlist.sh $(CURDIR) $(BUILD)/netlist/schematic
@@ -55,6 +55,8 @@ pex: layout
 	$(FLOW)/pex.sh
 layout-check: layout
 	$(FLOW)/layout_check.sh
+physical:               ## docs/physical.md from the layout reports (after layout drc lvs pex layout-check lef)
+	$(FLOW)/layout_summary.sh
 lef: layout
 	$(FLOW)/lef.sh
 setup:
@@ -80,13 +82,17 @@ cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cr
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
 # full sign-off of the block (its fault suite skips the clean copy: the steps before it checked the tree)
 signoff: export BASELINE = no
-signoff: sim drc lvs layout-check lef sim-pex sim-pex-full cace $(BLOCK_STEPS) faults datasheet
+signoff: sim drc lvs layout-check lef sim-pex sim-pex-full physical cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
 CI_MC_DRAWS ?= 0
 # generated documents CI regenerates and compares with the committed ones (flow/docs_fresh.tcl): those that do not
 # depend on the PVT set CI runs. Paths from the repository's root; a block adds its own (CI_DOCS += ...).
-CI_DOCS := blocks/$(BLOCK)/docs/physical.md blocks/$(BLOCK)/lef/$(BLOCK).lef blocks/$(BLOCK)/docs/cace_summary.md $(CI_DOCS)
+# The generic ones: the physical note, LEF, the layout generators' .mag views, and what CACE writes into docs/.
+CI_DOCS := blocks/$(BLOCK)/docs/physical.md blocks/$(BLOCK)/lef/$(BLOCK).lef \
+           $(patsubst $(ROOT)/%,%,$(wildcard $(CURDIR)/mag/*.mag)) \
+           $(foreach f,cace_summary.md $(BLOCK).md $(BLOCK)_schematic.md $(BLOCK)_schematic.svg $(BLOCK)_symbol.svg,blocks/$(BLOCK)/docs/$(f)) \
+           $(CI_DOCS)
 .PHONY: print-test-steps print-ci-mc-draws print-ci-docs
 print-ci-docs:
 	@echo $(CI_DOCS)

@@ -22,6 +22,5 @@ for k,v in c.most_common(): print("  %s: %d"%(k,v))
 PY
 } > "$REP/drc_klayout.txt"
 cat "$REP/drc_magic.txt" "$REP/drc_klayout.txt"
-"$here/layout_summary.sh"
 [ "$mc" = 0 ] && [ "$kc" = 0 ] || { echo "ERROR: DRC errors (magic $mc, klayout $kc)" >&2; exit 1; }
 echo "DRC clean (magic 0, klayout 0)"

@@ -60,7 +60,8 @@ copy() { # fresh scratch copy of the tracked sources (working tree)
     [ -d "$ROOT/build/models" ] && ln -s "$ROOT/build/models" "$R/build/models"
     [ -f "$D/Makefile" ] || { broke "could not copy sources to $R"; return 1; }
 }
-mk() { make -s -C "$D" "$@" >>"$R/faults.log" 2>&1; }
+# (PEX_NETS empty: the per-net wiring C belongs to the real tree's physical note; a planted short merges the nets)
+mk() { make -s -C "$D" PEX_NETS= "$@" >>"$R/faults.log" 2>&1; }
 bench() { ( cd "$R" && tclsh flow/run_benches.tcl -block "$D" -jobs "$JOBS" "$@" ) >>"$R/faults.log" 2>&1; }
 sheet() { ( cd "$R" && tclsh flow/datasheet.tcl -block "$D" -results "$1" ) > "$2" 2>&1; }
 magic_recipe() { # apply a Magic Tcl recipe to the copy's generated layout

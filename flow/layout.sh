@@ -20,4 +20,3 @@ done
 # no timestamp-mismatch warnings) so a re-run with unchanged geometry leaves git clean
 sed -i 's/^timestamp [0-9]*$/timestamp 0/' "$MAG"/*.mag
 grep "^$TOP:" "$REP/layout_$TOP.log" > "$REP/area.txt"
-"$here/layout_summary.sh"

@@ -18,7 +18,6 @@ for v in "$ROOT/tests/cases/$TOP/layout_wrong/"*.py; do
   { echo; echo "wrong variant $n ($(sed -n '1s/^# *//p' "$v")) -> rc $r:"; echo "$o" | grep -E "order|FAIL" | sed 's/^/  /'; } | tee -a "$REP/layout_check.txt"
   [ $r != 0 ] || nbad=$((nbad+1))
 done
-"$here/layout_summary.sh"
 [ $rc = 0 ] || { echo "ERROR: layout-check failed on $MAG" >&2; exit 1; }
 [ $nwrong -gt 0 ] || { echo "ERROR: no wrong variants in tests/cases/$TOP/layout_wrong: the check is unproven" >&2; exit 1; }
 [ $nbad = 0 ] || { echo "ERROR: $nbad wrong variant(s) passed the check" >&2; exit 1; }

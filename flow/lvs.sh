@@ -23,5 +23,4 @@ res=$(grep "Final result" "$R" | tail -1)
   grep -E "^(Device classes|Final result|Netlists match)" "$R" | sort | uniq -c | sed 's/^ */  /'
   [ $ok = 1 ] && echo "LVS: PASS" || echo "LVS: FAIL ($why)"; } > "$REP/lvs.txt"
 cat "$REP/lvs.txt"
-"$here/layout_summary.sh"
 [ $ok = 1 ] || exit 1

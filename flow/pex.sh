@@ -47,4 +47,3 @@ nets=$(sed -n 's/^Nets extracted: //p' "$REP/pex.log" | tail -1)
 cat "$REP/pex.txt"
 # per-net wiring C of the speed-critical nets (docs/physical.md)
 if [ -n "${HK_PEX_NETS:-}" ]; then tclsh "$here/pex_netcap.tcl" "$OUT" "$HK_PEX_NETS" > "$REP/pex_netcap.txt"; cat "$REP/pex_netcap.txt"; fi
-"$here/layout_summary.sh"

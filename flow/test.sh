@@ -71,6 +71,8 @@ for b in $blocks; do
   # the committed generated documents CI regenerates, kept before any step rewrites them (compared at the end)
   SNAP=$T/committed/$b; DOCS=$($M -s print-ci-docs); rm -rf $SNAP
   t ${b}.docs_snapshot tclsh flow/docs_fresh.tcl snapshot $SNAP $DOCS
+  # a BLOCK given to the top make (make signoff BLOCK=<other>) does not rename this block in its own flow
+  t ${b}.block_name sh -c "$M -s BLOCK=otherblock print-ci-docs | grep -q 'blocks/$b/docs/physical.md'"
   t ${b}.netlist $M netlist netlist-lvs
   t ${b}.sim_schematic $R -set short -source schematic
   # the reduced model library gives the kit's figures (same rows at tt through both)
@@ -95,6 +97,7 @@ for b in $blocks; do
   t ${b}.pex $M -o layout pex
   t ${b}.sim_pex $R -set short -source pex -params limits -mcdraws $($M -s print-ci-mc-draws)
   t ${b}.lef $M -o layout lef
+  t ${b}.physical $M physical
   t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b $LISTED -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
       -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
   # the block's own steps that need no full-set results, then its planted faults

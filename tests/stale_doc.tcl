@@ -16,5 +16,5 @@ set nd [expr {($d + 1) % 10}]
 puts "stale_doc: $target: [string range $t [lindex $r 0] $i] -> [string range $t [lindex $r 0] [expr {$i-1}]]$nd"
 set fh [open $p wb]; puts -nonewline $fh [string replace $t $i $i $nd]; close $fh
 set rc [catch {exec tclsh [file join $root flow docs_fresh.tcl] compare $tmp {*}$files 2>@1} out opts]
-puts $out
+puts [regsub {\nchild process exited abnormally$} $out ""]
 exit [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]

@@ -33,7 +33,8 @@ list, printed in full by CI: **`docs/not_yet_met.md`** (see "The not-yet-met lis
                      # holds it (a regression fails: also a listed row more than 5 % of its limit worse than
                      # listed). A block may cap the Monte Carlo draws CI runs on its extracted netlist
                      # (CI_MC_DRAWS: hawkcmp_sh runs 5 of 40). Every generated document CI regenerates (physical
-                     # note, LEF, CACE summary, the Verilog model's tt figures) must equal the committed one.
+                     # note, LEF, .mag views, CACE's pages, the Verilog model's tt figures, hawkcmp_sh's hand
+                     # analysis) must equal the committed one byte for byte (flow/docs_fresh.tcl).
 
 Today both commands show the brief's rows that the design misses, and both pass while each is on the committed list:
 `make signoff BLOCK=hawkcmp_comparator` on a fresh clone exits 0 and leaves `git status` clean (every regenerated
@@ -62,7 +63,9 @@ ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3
     spec/                   the brief as data: brief.tsv (its table and conditions), brief_items.tsv (each item of
                             the brief and what implements it)
     tests/cases/<cell>/     test inputs the project writes: checker cases, planted faults, wrong layout variants
-    tests/cases/spec/       the brief check's just-past cases; tests/cases/release/: the release gate's cases
+    tests/cases/spec/       the brief check's just-past cases; tests/cases/release/: the release gate's cases;
+                            tests/cases/pex_netcap/: the physical note's per-net C on a small extracted netlist
+    tests/*.sh, *.tcl       test drivers: the brief's just-past cases, the stale-document case
     docs/                   project-wide: not_yet_met.md, flow_cost.md
     build/                  everything generated (netlists, GDS, simulations, extraction); ignored by git
 

@@ -12,21 +12,21 @@ Sources: schematic at the full PVT set and the extracted netlist (pex) at the sh
 | Trip error, slow ramp | nA | - | info | - | schematic | 27.2 | 32.1 | 46.8 |  | info |
 | Trip error, all corners | nA | - | info | - | schematic | -0.178 | 3.93 | 37.4 |  | info |
 | Trip error at 5 nA | nA | - | info | 5 nA resolution | schematic | -0.00698 | -0.00682 | -0.00666 |  | info |
-| Delay (tt) | ns | 5 | <= 5 | 2.2 ns (1 uA, 1 V, 0.18 um) | schematic | 17.7 | 20.7 | 24.9 | -19.9 | FAIL |
-| Delay (tt) | ns | 5 | <= 5 | 2.2 ns (1 uA, 1 V, 0.18 um) | pex | 29 | 29 | 29 | -24 | FAIL |
+| Delay (tt) | ns | 5 | <= 5 | 2.2 ns (1 uA, 1 V, 0.18 um) | schematic | 17.7 | 20.7 | 24.9 | -19.9 | FAIL (listed) |
+| Delay (tt) | ns | 5 | <= 5 | 2.2 ns (1 uA, 1 V, 0.18 um) | pex | 29 | 29 | 29 | -24 | FAIL (listed) |
 | Delay (tt) | ns | 5 | <= 5 | 2.2 ns (1 uA, 1 V, 0.18 um) | pex-full | 24.7 | 29 | 34.5 | -29.5 | FAIL |
 | Energy per decision | fJ | - | info | 209 fJ (95 uW x 2.2 ns) | schematic | 565 | 802 | 1146 |  | info |
-| Delay (corners) | ns | 10 | <= 10 | - | schematic | 15.8 | 20.4 | 26.2 | -16.2 | FAIL |
-| Delay (corners) | ns | 10 | <= 10 | - | pex | 25.4 | 28.8 | 32.1 | -22.1 | FAIL |
+| Delay (corners) | ns | 10 | <= 10 | - | schematic | 15.8 | 20.4 | 26.2 | -16.2 | FAIL (listed) |
+| Delay (corners) | ns | 10 | <= 10 | - | pex | 25.4 | 28.8 | 32.1 | -22.1 | FAIL (listed) |
 | Delay (corners) | ns | 10 | <= 10 | - | pex-full | 22.3 | 28.4 | 35.5 | -25.5 | FAIL |
 | Delay, 1 uA overdrive | ns | - | info | 2.2 ns | schematic | 16.4 | 22.2 | 28.1 |  | info |
 | Input compliance | V | - | >= 0.25 | - | schematic | 0.272 | 0.626 | 1.02 | 0.0216 | pass |
 | Input compliance | V | - | >= 0.25 | - | pex | 0.528 | 0.626 | 0.77 | 0.278 | pass |
 | Input pin voltage at 20 uA | V | - | info | - | schematic | 0.959 | 1.17 | 1.35 |  | info |
-| Input resistance | kohm | 10 | <= 10 | - | schematic | 5.45 | 8.48 | 13.5 | -3.54 | FAIL |
-| Input resistance | kohm | 10 | <= 10 | - | pex | 5.47 | 8.49 | 13.6 | -3.56 | FAIL |
-| Input resistance at 0.5 uA | kohm | 10 | <= 10 | - | schematic | 120 | 155 | 211 | -201 | FAIL |
-| Input resistance at 0.5 uA | kohm | 10 | <= 10 | - | pex | 120 | 155 | 211 | -201 | FAIL |
+| Input resistance | kohm | 10 | <= 10 | - | schematic | 5.45 | 8.48 | 13.5 | -3.54 | FAIL (listed) |
+| Input resistance | kohm | 10 | <= 10 | - | pex | 5.47 | 8.49 | 13.6 | -3.56 | FAIL (listed) |
+| Input resistance at 0.5 uA | kohm | 10 | <= 10 | - | schematic | 120 | 155 | 211 | -201 | FAIL (listed) |
+| Input resistance at 0.5 uA | kohm | 10 | <= 10 | - | pex | 120 | 155 | 211 | -201 | FAIL (listed) |
 | Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | schematic | 2.88 | 29 | 57.4 | 2.64 | pass |
 | Supply current | uA | 60 | <= 60 | 95 uW at 1 V (95 uA) | pex | 3.58 | 29 | 52.3 | 7.65 | pass |
 | Supply current, balanced | uA | 60 | 20 .. 60 | - | schematic | 22.8 | 26.7 | 33.7 | 2.84 | pass |
@@ -37,9 +37,9 @@ Sources: schematic at the full PVT set and the extracted netlist (pex) at the sh
 | VOL | V/V | 0.1 | <= 0.1 | - | pex | 3.74e-06 | 4.66e-06 | 1.77e-05 | 0.1 | pass |
 | Line-step margin | V | - | >= 0 | - | schematic | 0.81 | 0.81 | 0.81 | 0.81 | pass |
 | Line-step margin | V | - | >= 0 | - | pex | 0.81 | 0.81 | 0.81 | 0.81 | pass |
-| Offset, 3 sigma | nA | 300 | <= 300 | - | schematic |  | 738 | 845 | -545 | FAIL |
-| Offset, 3 sigma | nA | 300 | <= 300 | - | pex |  | 753 | 867 | -567 | FAIL |
-| Width | um | 100 | <= 100 | - | layout | | 122 (121.69 x 75.43 um) | | -21.7 | FAIL |
+| Offset, 3 sigma | nA | 300 | <= 300 | - | schematic |  | 738 | 845 | -545 | FAIL (listed) |
+| Offset, 3 sigma | nA | 300 | <= 300 | - | pex |  | 753 | 867 | -567 | FAIL (listed) |
+| Width | um | 100 | <= 100 | - | layout | | 122 (121.69 x 75.43 um) | | -21.7 | FAIL (listed) |
 | Height | um | 100 | <= 100 | - | layout | | 75.4 (121.69 x 75.43 um) | | 24.6 | pass |
 
 | Physical check | Result | Status |
