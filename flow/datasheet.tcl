@@ -239,13 +239,14 @@ if {$opt(-reports) ne {}} {
         puts [format "%-16s %s" $file [expr {$ok ? "pass" : "FAIL"}]]
     }
 }
+# the plots the block has (none: no lines)
+set pl ""
 if {$opt(-plots) ne {}} {
-    append md "\n"
     foreach {png title} {dc_transfer.png "DC transfer (tt)" delay_waveform.png "Delay waveform (tt)" offset_histogram.png "Monte Carlo offset"} {
-        if {[file exists [file join $opt(-plots) $png]]} { append md "!\[$title\](plots/$png) " }
+        if {[file exists [file join $opt(-plots) $png]]} { append pl "!\[$title\](plots/$png) " }
     }
-    append md "\n"
 }
+if {$pl ne ""} { append md "\n$pl\n" }
 append md "\nMin/Typ/Max are over every simulated condition of the row (Typ: tt, 1.8 V, 27 C). Margin is limit minus worst (positive = inside). Skewed corners: sf = fast n / slow p, fs = slow n / fast p.\n"
 if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }
 if {$opt(-summary) ne {}} {

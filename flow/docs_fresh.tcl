@@ -3,14 +3,40 @@
 #   docs_fresh.tcl snapshot DIR FILE...   copy each committed file (path from the repository's root) into DIR
 #   docs_fresh.tcl compare DIR FILE...    each regenerated file must equal its copy in DIR byte for byte;
 #                                         otherwise its first differing lines and exit 1
+#   docs_fresh.tcl same-results COMMITTED_ROWS RUN_ROWS [COMMITTED GENERATED]...
+#                                         when the run's rows come from the same results as the committed rows
+#                                         (their first line: the PVT sets and Monte Carlo draws), each pair must be
+#                                         equal byte for byte (rows, datasheet, fault outcomes); otherwise it says
+#                                         why it does not compare (a block signed off at a larger set than CI's)
 # FILE lists come from each block's Makefile (make print-ci-docs: flow/block.mk CI_DOCS): the documents that do
 # not depend on the PVT set CI runs (physical note, LEF, CACE summary, the Verilog model's tt figures).
 source [file join [file dirname [info script]] lib.tcl]
 set root [file dirname $::HK_FLOWDIR]
 lassign $argv mode dir
 set files [lrange $argv 2 end]
-if {$mode ni {snapshot compare} || $dir eq "" || ![llength $files]} { die "usage: docs_fresh.tcl snapshot|compare DIR FILE..." }
 proc slurp {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
+proc first {f} { set fh [open $f]; gets $fh l; close $fh; return $l }
+if {$mode eq "same-results"} {
+    lassign $argv - crows rrows
+    set pairs [list $crows $rrows {*}[lrange $argv 3 end]]
+    foreach f $pairs { if {![file exists $f]} { die "docs_fresh: $f not found" } }
+    if {[first $crows] ne [first $rrows]} {
+        puts "docs_fresh: not compared: the committed rows come from other results than this run's\n  committed: [first $crows]\n  this run:  [first $rrows]"
+        exit 0
+    }
+    set bad 0
+    foreach {c g} $pairs {
+        if {[slurp $c] eq [slurp $g]} { puts "same: $c"; continue }
+        incr bad; puts "ERROR: $c differs from this run's $g (same results behind both): regenerate it with the sign-off"
+        set la [split [slurp $c] \n]; set lb [split [slurp $g] \n]; set shown 0
+        for {set i 0} {$i < max([llength $la], [llength $lb]) && $shown < 6} {incr i} {
+            if {[lindex $la $i] ne [lindex $lb $i]} { puts "  line [expr {$i+1}]:\n  - [lindex $la $i]\n  + [lindex $lb $i]"; incr shown }
+        }
+    }
+    puts "docs_fresh: [expr {[llength $pairs]/2 - $bad}] of [expr {[llength $pairs]/2}] committed document(s) equal this run's (same results: [first $crows])"
+    exit [expr {$bad ? 1 : 0}]
+}
+if {$mode ni {snapshot compare} || $dir eq "" || ![llength $files]} { die "usage: docs_fresh.tcl snapshot|compare DIR FILE... | same-results ROWS ROWS [FILE FILE]..." }
 set bad 0
 foreach f $files {
     set src [file join $root $f]; set cp [file join $dir $f]

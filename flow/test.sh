@@ -99,13 +99,23 @@ for b in $blocks; do
   t ${b}.lef $M -o layout lef
   t ${b}.physical $M physical
   t ${b}.datasheet tclsh flow/datasheet.tcl -block blocks/$b $LISTED -results "$BD/results/schematic_short.txt $BD/results/pex_short.txt" \
-      -area $BD/reports/area.txt -reports $BD/reports -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
+      -area $BD/reports/area.txt -reports $BD/reports -plots blocks/$b/docs/plots -out $T/${b}_datasheet.md -summary $T/${b}_rows.tsv
   # the block's own steps that need no full-set results, then its planted faults
   for s in $($M -s print-test-steps); do t ${b}.$s $M $s; done
   t ${b}.faults $M faults BASELINE=no
   # every document regenerated above equals the committed one; a committed one a digit off must fail
   t ${b}.docs_fresh tclsh flow/docs_fresh.tcl compare $SNAP $DOCS
   tfail ${b}.docs_stale_case 1 "differs from the committed one" tclsh tests/stale_doc.tcl $SNAP $DOCS
+  # a block whose committed rows come from the results CI runs (hawkcmp_sh: short set, 5 extracted Monte Carlo
+  # draws) must get its committed rows, datasheet and fault outcomes back; one signed off at the full set is not
+  # compared (the first line of each rows file says which results are behind it)
+  t ${b}.rows_fresh tclsh flow/docs_fresh.tcl same-results blocks/$b/docs/${b}_rows.tsv $T/${b}_rows.tsv \
+      blocks/$b/docs/${b}_datasheet.md $T/${b}_datasheet.md blocks/$b/docs/${b}_faults.tsv $BD/faults/summary.tsv
+  # its just-past case, where it compares: the committed rows with one figure a digit off
+  if [ -f $T/${b}_rows.tsv ] && [ "$(head -1 blocks/$b/docs/${b}_rows.tsv)" = "$(head -1 $T/${b}_rows.tsv)" ]; then
+    tclsh tests/one_digit.tcl blocks/$b/docs/${b}_rows.tsv $T/${b}_rows_stale.tsv
+    tfail ${b}.rows_stale_case 1 "differs from this run" tclsh flow/docs_fresh.tcl same-results $T/${b}_rows_stale.tsv $T/${b}_rows.tsv
+  fi
 done
 
 echo

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Just-past case of the stale-document check (flow/docs_fresh.tcl): a copy of the committed snapshot with ONE
-# figure of FILE changed by one digit (the last digit of its first decimal number) must fail the comparison
+# figure of FILE changed by one digit (tests/one_digit.tcl: the last digit of its first decimal number) must fail the comparison
 # against the regenerated tree. Exits with the checker's code; prints what was changed.
 # usage: tclsh tests/stale_doc.tcl SNAPSHOT_DIR FILE [FILE...]   (FILE: the one mutated, then the rest compared)
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,13 +8,9 @@ lassign $argv snap target
 set files [lrange $argv 1 end]
 set tmp [file join [file dirname $snap] [file tail $snap].stale]
 file delete -force $tmp; file copy $snap $tmp
+source [file join $root tests one_digit.tcl]
 set p [file join $tmp $target]
-set fh [open $p rb]; set t [read $fh]; close $fh
-if {![regexp -indices {[0-9]+\.[0-9]+} $t r]} { puts stderr "stale_doc: no decimal figure in $target"; exit 2 }
-set i [lindex $r 1]; set d [string index $t $i]
-set nd [expr {($d + 1) % 10}]
-puts "stale_doc: $target: [string range $t [lindex $r 0] $i] -> [string range $t [lindex $r 0] [expr {$i-1}]]$nd"
-set fh [open $p wb]; puts -nonewline $fh [string replace $t $i $i $nd]; close $fh
+puts "stale_doc: [one_digit $p $p]"
 set rc [catch {exec tclsh [file join $root flow docs_fresh.tcl] compare $tmp {*}$files 2>@1} out opts]
 puts [regsub {\nchild process exited abnormally$} $out ""]
 exit [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]

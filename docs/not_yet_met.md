@@ -57,5 +57,5 @@ None.
 | Block | Datasheet rows | Planted-fault outcomes |
 |---|---|---|
 | hawkcmp_comparator | `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_rows.tsv`: 39 row figure(s); schematic: full PVT set; pex: short PVT set; pex-full: full PVT set; layout: area.txt | `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_faults.tsv`: 22 check(s) |
-| hawkcmp_sh | `blocks/hawkcmp_sh/docs/hawkcmp_sh_rows.tsv`: 41 row figure(s); sets not recorded | `blocks/hawkcmp_sh/docs/hawkcmp_sh_faults.tsv`: 2 check(s) |
+| hawkcmp_sh | `blocks/hawkcmp_sh/docs/hawkcmp_sh_rows.tsv`: 41 row figure(s); schematic: short PVT set; pex: short PVT set, first 5 Monte Carlo draws; layout: area.txt | `blocks/hawkcmp_sh/docs/hawkcmp_sh_faults.tsv`: 2 check(s) |
 

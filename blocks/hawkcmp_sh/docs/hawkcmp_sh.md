@@ -65,6 +65,23 @@
   + Description: 1 = the circuit as drawn; 0 = dummy switch made ineffective (information rows only)
   + Display: Dummy
   + Typical: 1
+- g_start
+  + Description: Start of the held node g, in volts below vdd (hold benches; 1.1 V conducts at every PVT point, 0 is g at vdd as after a power-up)
+  + Display: g start below vdd
+  + Unit: V
+  + Typical: 1.1
+- t_sample
+  + Description: Sample width in ns at which the settling row is judged (the brief's 200 ns); the shortest-sampling-time search ends there
+  + Display: Sample width (ns)
+  + Typical: 200
+- settle_tol
+  + Description: Settling tolerance in nA, the shortest-sampling-time search's pass mark (0.5 % of the 20 uA step, as the settling row)
+  + Display: Settling tolerance (nA)
+  + Typical: 100
+- t_droop
+  + Description: Droop window in us, from 100 ns into hold (the brief's 1 us)
+  + Display: Droop window (us)
+  + Typical: 1
 
 ## Symbol
 
