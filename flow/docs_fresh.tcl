@@ -16,6 +16,17 @@ lassign $argv mode dir
 set files [lrange $argv 2 end]
 proc slurp {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
 proc first {f} { set fh [open $f]; gets $fh l; close $fh; return $l }
+# is the regenerated file G the committed C? If not: the message and their first differing lines (committed -, new +)
+proc same {c g msg} {
+    set a [slurp $c]; set b [slurp $g]
+    if {$a eq $b} { return 1 }
+    puts "ERROR: $msg"
+    set la [split $a \n]; set lb [split $b \n]; set shown 0
+    for {set i 0} {$i < max([llength $la], [llength $lb]) && $shown < 6} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} { puts "  line [expr {$i+1}]:\n  - [lindex $la $i]\n  + [lindex $lb $i]"; incr shown }
+    }
+    return 0
+}
 if {$mode eq "same-results"} {
     lassign $argv - crows rrows
     set pairs [list $crows $rrows {*}[lrange $argv 3 end]]
@@ -26,12 +37,7 @@ if {$mode eq "same-results"} {
     }
     set bad 0
     foreach {c g} $pairs {
-        if {[slurp $c] eq [slurp $g]} { puts "same: $c"; continue }
-        incr bad; puts "ERROR: $c differs from this run's $g (same results behind both): regenerate it with the sign-off"
-        set la [split [slurp $c] \n]; set lb [split [slurp $g] \n]; set shown 0
-        for {set i 0} {$i < max([llength $la], [llength $lb]) && $shown < 6} {incr i} {
-            if {[lindex $la $i] ne [lindex $lb $i]} { puts "  line [expr {$i+1}]:\n  - [lindex $la $i]\n  + [lindex $lb $i]"; incr shown }
-        }
+        if {[same $c $g "$c differs from this run's $g (same results behind both): regenerate it with the sign-off"]} { puts "same: $c" } else { incr bad }
     }
     puts "docs_fresh: [expr {[llength $pairs]/2 - $bad}] of [expr {[llength $pairs]/2}] committed document(s) equal this run's (same results: [first $crows])"
     exit [expr {$bad ? 1 : 0}]
@@ -47,17 +53,7 @@ foreach f $files {
     }
     if {![file exists $cp]} { die "docs_fresh: no snapshot of $f in $dir (run snapshot first)" }
     if {![file exists $src]} { puts "ERROR: $f was not regenerated (missing)"; incr bad; continue }
-    set a [slurp $cp]; set b [slurp $src]
-    if {$a eq $b} { puts "same: $f"; continue }
-    incr bad
-    puts "ERROR: $f differs from the committed one: regenerate it with the sign-off and commit it"
-    # the first differing lines, committed (-) and regenerated (+)
-    set la [split $a \n]; set lb [split $b \n]; set shown 0
-    for {set i 0} {$i < max([llength $la], [llength $lb]) && $shown < 6} {incr i} {
-        if {[lindex $la $i] ne [lindex $lb $i]} {
-            puts "  line [expr {$i+1}]:\n  - [lindex $la $i]\n  + [lindex $lb $i]"; incr shown
-        }
-    }
+    if {[same $cp $src "$f differs from the committed one: regenerate it with the sign-off and commit it"]} { puts "same: $f" } else { incr bad }
 }
 if {$mode eq "snapshot"} { puts "docs_fresh: [llength $files] committed document(s) kept in $dir"; exit 0 }
 puts "docs_fresh: [expr {[llength $files]-$bad}] of [llength $files] regenerated document(s) equal the committed ones"
