@@ -9,7 +9,7 @@
 #   CI_MC_DRAWS   (optional) Monte Carlo draws flow/test.sh runs on the extracted netlist (default: all of the
 #                 datasheet's; make signoff runs MC_DRAWS, all by default)
 #   CI_DOCS       (optional) the block's own generated documents that flow/test.sh regenerates and compares with
-#                 the committed ones, beside the generic physical note, LEF and CACE summary
+#                 the committed ones, beside the generic ones (physical note, LEF, .mag views, CACE's pages)
 # and it defines `faults`: its planted-fault suite, writing build/<cell>/faults/summary.tsv (with
 # BASELINE=no it skips re-checking an unmodified copy: flow/test.sh has just checked the tree itself).
 # override: `make signoff BLOCK=<cell>` at the top passes BLOCK down to every sub-make (a block that makes another
@@ -70,9 +70,8 @@ sim-pex-full: pex       ## PEX_FULL_ROWS on the extracted netlist at the full se
 sim-pex: pex            ## every row with a pass mark on the extracted netlist, short set + Monte Carlo
 	$(RUN) -set short -source pex -params limits -mcdraws $(MC_DRAWS)
 # docs/<cell>_datasheet.md and the row summary from the sign-off results, and the fault suite's outcomes beside
-# them (docs/<cell>_faults.tsv): the two files the project's not-yet-met list is built from (a failing row exits 1
-# after writing them)
-# A row that misses its limit fails the step unless docs/not_yet_met.md already lists it at no better a figure
+# them (docs/<cell>_faults.tsv): the two files the project's not-yet-met list is built from. A row that misses its
+# limit fails the step (after writing them) unless docs/not_yet_met.md already lists it at no better a figure
 # (flow/datasheet.tcl -listed): the sign-off of a block with listed rows succeeds, a regression does not.
 datasheet:
 	@if [ -f $(BUILD)/faults/summary.tsv ]; then cp $(BUILD)/faults/summary.tsv docs/$(BLOCK)_faults.tsv; fi
@@ -80,14 +79,14 @@ datasheet:
 	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
-# full sign-off of the block (its fault suite skips the clean copy: the steps before it checked the tree)
+# sign-off of the block at SET (its fault suite skips the clean copy: the steps before it checked the tree)
 signoff: export BASELINE = no
 signoff: sim drc lvs layout-check lef sim-pex sim-pex-full physical cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=
 CI_MC_DRAWS ?= 0
 # generated documents CI regenerates and compares with the committed ones (flow/docs_fresh.tcl): those that do not
-# depend on the PVT set CI runs. Paths from the repository's root; a block adds its own (CI_DOCS += ...).
+# depend on the PVT set CI runs. Paths from the repository's root; a block's Makefile sets its own before the include.
 # The generic ones: the physical note, LEF, the layout generators' .mag views, and what CACE writes into docs/.
 CI_DOCS := blocks/$(BLOCK)/docs/physical.md blocks/$(BLOCK)/lef/$(BLOCK).lef \
            $(patsubst $(ROOT)/%,%,$(wildcard $(CURDIR)/mag/*.mag)) \
