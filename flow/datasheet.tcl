@@ -116,8 +116,7 @@ foreach f $opt(-results) {
     if {$label ne "schematic" && $set eq "full"} { set label "$label-full" }
     lappend sets $label $rows
     # a run of fewer Monte Carlo draws than the datasheet's says so (run_benches -mcdraws, in the results' header)
-    set fh [open $f]; gets $fh hdr; close $fh
-    set mc [expr {[regexp {mcdraws=([0-9]+)} $hdr -> n] ? ", first $n Monte Carlo draws" : ""}]
+    set mc [expr {[regexp {mcdraws=([0-9]+)} [first_line $f] -> n] ? ", first $n Monte Carlo draws" : ""}]
     lappend srcdesc "$label: [expr {$set in {short full} ? "$set PVT set" : [file tail $f]}]$mc"
 }
 if {$opt(-area) ne {}} {

@@ -15,7 +15,6 @@ set root [file dirname $::HK_FLOWDIR]
 lassign $argv mode dir
 set files [lrange $argv 2 end]
 proc slurp {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
-proc first {f} { set fh [open $f]; gets $fh l; close $fh; return $l }
 # is the regenerated file G the committed C? If not: the message and their first differing lines (committed -, new +)
 proc same {c g msg} {
     set a [slurp $c]; set b [slurp $g]
@@ -31,15 +30,15 @@ if {$mode eq "same-results"} {
     lassign $argv - crows rrows
     set pairs [list $crows $rrows {*}[lrange $argv 3 end]]
     foreach f $pairs { if {![file exists $f]} { die "docs_fresh: $f not found" } }
-    if {[first $crows] ne [first $rrows]} {
-        puts "docs_fresh: not compared: the committed rows come from other results than this run's\n  committed: [first $crows]\n  this run:  [first $rrows]"
+    if {[first_line $crows] ne [first_line $rrows]} {
+        puts "docs_fresh: not compared: the committed rows come from other results than this run's\n  committed: [first_line $crows]\n  this run:  [first_line $rrows]"
         exit 0
     }
     set bad 0
     foreach {c g} $pairs {
         if {[same $c $g "$c differs from this run's $g (same results behind both): regenerate it with the sign-off"]} { puts "same: $c" } else { incr bad }
     }
-    puts "docs_fresh: [expr {[llength $pairs]/2 - $bad}] of [expr {[llength $pairs]/2}] committed document(s) equal this run's (same results: [first $crows])"
+    puts "docs_fresh: [expr {[llength $pairs]/2 - $bad}] of [expr {[llength $pairs]/2}] committed document(s) equal this run's (same results: [first_line $crows])"
     exit [expr {$bad ? 1 : 0}]
 }
 if {$mode ni {snapshot compare} || $dir eq "" || ![llength $files]} { die "usage: docs_fresh.tcl snapshot|compare DIR FILE... | same-results ROWS ROWS [FILE FILE]..." }

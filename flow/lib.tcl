@@ -83,6 +83,8 @@ proc kit_lib {} {
 proc mc_set {} { return [pvt_set short] }
 
 # results file: one line per simulation: param <TAB> key=val ... <TAB> values
+# a file's first line (the results files and rows summaries say there what they were made from)
+proc first_line {path} { set f [open $path]; gets $f l; close $f; return $l }
 proc read_results {path} {
     if {![file exists $path]} { die "results file $path not found" }
     set f [open $path]; set rows {}

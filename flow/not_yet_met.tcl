@@ -42,8 +42,7 @@ foreach f $opt(-rows) {
     if {![file exists $f]} {
         lappend lacking [list [file_cell $f] "datasheet rows" "no $f (make signoff BLOCK=[file_cell $f])"]; continue
     }
-    set fh [open $f]; gets $fh hdr; close $fh
-    set what [expr {[regexp {^# results: (.*)} $hdr -> w] ? $w : "sets not recorded"}]
+    set what [expr {[regexp {^# results: (.*)} [first_line $f] -> w] ? $w : "sets not recorded"}]
     set n 0; set fc [file_cell $f]
     foreach r [lines $f] {
         if {[llength $r] != 11} { die "malformed line in $f (11 columns expected): [join $r { | }]" }

@@ -23,8 +23,12 @@ foreach r [nym_rows $f] {
 # the other sections: any table line is a refusal
 foreach sec {"Items of the brief not built" "Planted faults that escape" "Blocks whose results this list lacks"} {
     set body [lindex [regexp -inline "## $sec\n(.*?)(\n## |\$)" $t] 1]
+    set head 1
     foreach l [split $body \n] {
-        if {[string match "| *" $l] && ![regexp {^\| (Item|Block|Item \(the brief's words\)) \|} $l] && ![string match "|---*" $l]} { lappend refuse "$sec: [string trim $l {| }]" }
+        if {![string match "|*" $l] || [string match "|---*" $l]} continue
+        # the table's first line is its header
+        if {$head} { set head 0; continue }
+        lappend refuse "$sec: [string trim $l {| }]"
     }
 }
 if {[llength $refuse]} {
