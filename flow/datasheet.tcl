@@ -31,7 +31,7 @@ set tsv ""
 
 # benches write SI units (as CACE expects); rows are shown in their display unit
 proc unit_scale {unit} {
-    set t {nA 1e9 uA 1e6 ns 1e9 us 1e6 fJ 1e15 kohm 1e-3 ohm 1 V 1 V/V 1 um^2 1 {} 1}
+    set t {nA 1e9 uA 1e6 ns 1e9 us 1e6 fJ 1e15 kohm 1e-3 ohm 1 V 1 V/V 1 x 1 um^2 1 {} 1}
     if {![dict exists $t $unit]} { die "unknown unit '$unit' in the datasheet" }
     return [dict get $t $unit]
 }

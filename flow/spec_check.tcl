@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Compares the project against the brief's table as data (spec/brief.tsv, whose header explains each kind): the
 # datasheets' limits and brief keys, the PVT and Monte Carlo sets, and the bench conditions behind the figures.
-# usage: spec_check.tcl [-brief spec/brief.tsv] [-lib flow/lib.tcl] [-datasheet <yaml>]...
+# Limits the brief does not fix come from spec/project_limits.tsv (set once, when the row was made): every datasheet
+# limit must be on one of the two files, at the same figure.
+# usage: spec_check.tcl [-brief spec/brief.tsv] [-own spec/project_limits.tsv] [-lib flow/lib.tcl] [-datasheet <yaml>]...
 #   (default: every blocks/<cell>/cace/<cell>.yaml; a datasheet's benches are read from its templates/ folder)
 # One line per check, "ok" or "MISMATCH" with the brief's value and the project's; exit 0 when everything matches,
 # 1 on any mismatch, 2 on bad input.
@@ -11,10 +13,10 @@ set lib $root/flow/lib.tcl
 foreach {k v} $argv { if {$k eq "-lib"} { set lib $v } }
 if {![file exists $lib]} { puts stderr "ERROR: flow library $lib not found"; exit 2 }
 source $lib
-set brief $root/spec/brief.tsv; set yamls {}
+set brief $root/spec/brief.tsv; set own $root/spec/project_limits.tsv; set yamls {}
 if {[llength $argv] % 2} { die "options take one value each: $argv" }
 foreach {k v} $argv {
-    switch -- $k { -brief { set brief $v } -lib {} -datasheet { lappend yamls $v } default { die "unknown option $k" } }
+    switch -- $k { -brief { set brief $v } -own { set own $v } -lib {} -datasheet { lappend yamls $v } default { die "unknown option $k" } }
 }
 if {![llength $yamls]} { set yamls [lmap d [lsort [glob -nocomplain -type d $root/blocks/*]] {
     expr {[file exists [set y $d/cace/[file tail $d].yaml]] ? $y : [continue]} }] }
@@ -94,6 +96,38 @@ foreach b $blocks {
         lassign [dget $fig $b $row] want words
         if {$want eq "missing"} { set want "no limit line" }
         check [same $want [dget $p brief]] "brief key $b $row" $want [dget $p brief] $words
+    }
+}
+
+# --- limits the brief does not fix: each on the project's own list at the figure it was made with, and no
+# datasheet limit on neither list (a new row registers its limit once; a limit eased later shows as a mismatch)
+if {![file exists $own]} { die "project limits $own not found" }
+set fh [open $own]; set n 0; set OWN {}
+foreach line [split [read $fh] \n] {
+    incr n
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    set f [split $line \t]
+    if {[llength $f] != 6 || [lindex $f 2] ni {minimum maximum} || ![num [lindex $f 3]]} { die "$own:$n: malformed line (block row side value unit why): $line" }
+    lassign $f b row side val unit why
+    if {![info exists DS($b)] || ![dict exists $DS($b) parameters $row]} { die "$own:$n: no datasheet row $b $row" }
+    dict set OWN $b $row $side [list $val $unit $why]
+}
+close $fh
+foreach l $B(limit) { lassign $l b row side; dict set INBRIEF $b $row $side 1 }
+foreach b $blocks {
+    dict for {row p} [dict get $DS($b) parameters] {
+        if {![dict exists $p spec]} continue
+        set spec [lindex [row_spec $row $p] 1]
+        foreach side {minimum maximum} {
+            set have [dget $spec $side value]
+            if {[dict exists $INBRIEF $b $row $side]} continue
+            if {[dict exists $OWN $b $row $side]} {
+                lassign [dict get $OWN $b $row $side] val unit why
+                check [same $have $val] "own limit $b $row $side" "$val $unit (set with the row)" $have $why
+            } elseif {[num $have]} {
+                check 0 "own limit $b $row $side" "none on spec/project_limits.tsv" $have
+            }
+        }
     }
 }
 

@@ -254,6 +254,114 @@ parameters:
       ovd:
         enumerate: [1]
 
+  tpd_thr:
+    description: Delay at each flash threshold over the delay at 10 uA at the same PVT point (two copies of the block in one deck; I1 steps I2 -+ 0.5 uA, 20 fF, worse edge); the flash slice's thresholds are 2.5 to 17.5 uA
+    display: Delay at a threshold / at 10 uA
+    unit: x
+    spec:
+      tpd_thr:
+        maximum:
+          value: 1.5
+          fail: true
+    tool:
+      ngspice:
+        template: tb_delay_thr.sch
+        format: ascii
+        suffix: .data
+        variables: [tpd_thr, null, null]
+    conditions:
+      i2:
+        enumerate: [2.5, 5, 7.5, 10, 12.5, 15, 17.5]
+      ovd:
+        enumerate: [0.5]
+
+  tpd_thr_ns:
+    description: Delay at each flash threshold (the numerator of the row above; worse edge)
+    display: Delay at the flash thresholds
+    unit: ns
+    spec:
+      tpd_thr_ns:
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_delay_thr.sch
+        format: ascii
+        suffix: .data
+        variables: [null, tpd_thr_ns, null]
+    conditions:
+      i2:
+        enumerate: [2.5, 5, 7.5, 10, 12.5, 15, 17.5]
+      ovd:
+        enumerate: [0.5]
+
+  ibias:
+    description: The bias cell's reference current (MB1's drain current; the tail is 8 times it), I1 = I2 = 10 uA
+    display: Bias reference current
+    unit: uA
+    spec:
+      ibias:
+        minimum:
+          value: any
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tb_ibias.sch
+        format: ascii
+        suffix: .data
+        variables: [ibias, null, null]
+
+  startup:
+    description: Start-up, out's level on its correct side as a fraction of vdd, 2 us after vdd ramps from 0 in 1 us or 1 ms with the inputs held at each ordered pair of 0, 10, 20 uA (I1 != I2)
+    display: Start-up, output level
+    unit: V/V
+    spec:
+      startup:
+        minimum:
+          value: 0.9
+          fail: true
+    tool:
+      ngspice:
+        template: tb_startup.sch
+        format: ascii
+        suffix: .data
+        variables: [startup, null]
+    conditions:
+      ramp:
+        description: vdd ramp time from 0 (us)
+        enumerate: [1, 1000]
+      i2:
+        enumerate: [0, 10, 20]
+      k:
+        description: I1 = (I2 + 10 k) mod 30 uA
+        enumerate: [1, 2]
+
+  startup_idd:
+    description: Start-up, the block's supply current 2 us after the same ramps; a bias that stays off leaves only the Wilson legs (I/8 each, at most 2.5 uA)
+    display: Start-up, supply current
+    unit: uA
+    spec:
+      startup_idd:
+        minimum:
+          value: 5
+          fail: true
+    tool:
+      ngspice:
+        template: tb_startup.sch
+        format: ascii
+        suffix: .data
+        variables: [null, startup_idd]
+    conditions:
+      ramp:
+        description: vdd ramp time from 0 (us)
+        enumerate: [1, 1000]
+      i2:
+        enumerate: [0, 10, 20]
+      k:
+        description: I1 = (I2 + 10 k) mod 30 uA
+        enumerate: [1, 2]
+
   compliance:
     description: Input compliance, vdd minus the pin voltage with 20 uA into each input (worse pin); a pfet_01v8 mirror output needs about 0.25 V
     display: Input compliance
