@@ -73,10 +73,12 @@ sim-pex: pex            ## every row with a pass mark on the extracted netlist, 
 # them (docs/<cell>_faults.tsv): the two files the project's not-yet-met list is built from. A row that misses its
 # limit fails the step (after writing them) unless docs/not_yet_met.md already lists it at no better a figure
 # (flow/datasheet.tcl -listed): the sign-off of a block with listed rows succeeds, a regression does not.
+# docs/<cell>_baseline.tsv (optional): an earlier design's rows, shown beside the new ones for comparison.
 datasheet:
 	@if [ -f $(BUILD)/faults/summary.tsv ]; then cp $(BUILD)/faults/summary.tsv docs/$(BLOCK)_faults.tsv; fi
 	tclsh $(FLOW)/datasheet.tcl -block $(CURDIR) $(if $(wildcard $(ROOT)/docs/not_yet_met.md),-listed $(ROOT)/docs/not_yet_met.md) -results "$(SCH_RES) $(PEX_SHORT) $(PEX_FULL)" -area $(BUILD)/reports/area.txt \
-	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv
+	  -reports $(BUILD)/reports -plots docs/plots -out docs/$(BLOCK)_datasheet.md -summary docs/$(BLOCK)_rows.tsv \
+	  $(if $(wildcard docs/$(BLOCK)_baseline.tsv),-baseline docs/$(BLOCK)_baseline.tsv)
 cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cross-check of our runner
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
 # sign-off of the block at SET (its fault suite skips the clean copy: the steps before it checked the tree)

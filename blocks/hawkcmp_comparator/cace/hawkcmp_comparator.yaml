@@ -1,7 +1,7 @@
 #--------------------------------------------------------------
 # CACE datasheet: hawkcmp_comparator (single source of limits)
 # Every limit the brief fixes is the brief's, as written (spec/brief.tsv; make test compares them);
-# a row the brief does not fix keeps the limit it was made with (docs/spec_revision.md).
+# a row the brief does not fix keeps the limit it was made with (spec/project_limits.tsv; the trade-offs in docs/spec_revision.md).
 # brief: the brief's figure for the row (only on rows the brief fixes)
 # paper: the reference paper's figure (0.18 um, 1 V), a comparison only
 #--------------------------------------------------------------
