@@ -22,13 +22,13 @@ foreach pat {ABBA BAAB} {
     lappend fl [concat [lindex $DM $idm] XMD_[incr idm] D]
     lappend rows $fl
 }
-# tail: MT (gate tg = y2) and MT2 (gate inp = y1) interleaved, so y1 and y2 carry the same gate load
+# tail: MT and MT2, both gates on tg (the bias), interleaved
 set T1 [hk_dev_fingers $CELL XMT T]; set T2 [hk_dev_fingers $CELL XMT2 T]
 set TF {}; foreach a $T1 b $T2 { if {$a ne ""} {lappend TF $a}; if {$b ne ""} {lappend TF $b} }
 # two rows (the tail's long units would otherwise set the cell's width)
 set h [expr {[llength $TF]/2}]
-set rT0 [hk_row 0 0 [lrange $TF 0 $h-1] {tail} {tg inp} {p vss}]
-set rT [hk_row 0 [hk_next_y0 [dict get $rT0 yhi] 1 1] [lrange $TF $h end] {tail} {tg inp} {p vss}]
+set rT0 [hk_row 0 0 [lrange $TF 0 $h-1] {tail} {tg} {p vss}]
+set rT [hk_row 0 [hk_next_y0 [dict get $rT0 yhi] 1 1] [lrange $TF $h end] {tail} {tg} {p vss}]
 set y1 [hk_next_y0 [dict get $rT yhi] 3 1]
 # pair fingers with li-only strips: most of d1/d2's wiring C was drain-to-source metal1 inside them
 set ::HK_SDLI 1

@@ -3,264 +3,315 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -14682 15039 1260 15644
-rect -14682 15019 1560 15039
-rect 1620 15019 12176 16346
-rect -14682 12419 12176 15019
-rect -14682 11310 1560 12419
-rect 1620 11310 12176 12419
-rect -14682 647 12176 11310
-rect -14682 -1260 6628 647
+rect -14682 19185 1260 22089
+rect -14682 18253 1560 19185
+rect -14682 17475 2760 18253
+rect -14682 17075 3030 17475
+rect -14682 15746 3060 17075
+rect -14682 3905 12476 15746
+rect -12764 647 12476 3905
+rect -12764 -1240 6928 647
+rect -12764 -1260 1860 -1240
+rect 1920 -1260 6928 -1240
 << metal2 >>
-rect 180 13759 300 13779
-rect 180 13751 2940 13759
-rect 180 13687 208 13751
-rect 272 13687 2940 13751
-rect 180 13679 2940 13687
-rect 180 13659 300 13679
-rect 180 11460 300 11480
-rect -60 11452 300 11460
-rect -60 11388 208 11452
-rect 272 11388 300 11452
-rect -60 11380 300 11388
-rect 180 11360 300 11380
-rect 1380 9622 1500 9650
-rect 1380 9610 1408 9622
-rect -60 9570 1408 9610
-rect 1380 9558 1408 9570
-rect 1472 9558 1500 9622
-rect 1380 9530 1500 9558
-rect 1680 9113 1800 9141
-rect 1680 9049 1708 9113
-rect 1772 9101 1800 9113
-rect 1772 9061 2940 9101
-rect 1772 9049 1800 9061
-rect 1680 9021 1800 9049
-rect 1680 7884 1800 7912
-rect 1680 7872 1708 7884
-rect -60 7832 1708 7872
-rect 1680 7820 1708 7832
-rect 1772 7820 1800 7884
-rect 1680 7792 1800 7820
-rect 480 7712 600 7732
-rect -60 7704 600 7712
-rect -60 7640 508 7704
-rect 572 7640 600 7704
-rect -60 7632 600 7640
-rect 480 7612 600 7632
-rect 1980 6315 2100 6343
-rect 1980 6251 2008 6315
-rect 2072 6303 2100 6315
-rect 2072 6263 2940 6303
-rect 2072 6251 2100 6263
-rect 1980 6223 2100 6251
-rect 2280 6015 2400 6043
-rect 2280 5951 2308 6015
-rect 2372 6003 2400 6015
-rect 2372 5963 2940 6003
-rect 2372 5951 2400 5963
-rect 2280 5923 2400 5951
-rect 180 4068 300 4088
-rect -60 4060 300 4068
-rect -60 3996 208 4060
-rect 272 3996 300 4060
-rect -60 3988 300 3996
-rect 180 3968 300 3988
-rect 1080 3637 1200 3665
-rect 1080 3573 1108 3637
-rect 1172 3625 1200 3637
-rect 1172 3585 2940 3625
-rect 1172 3573 1200 3585
-rect 1080 3545 1200 3573
-rect 1680 3337 1800 3365
-rect 1680 3273 1708 3337
-rect 1772 3325 1800 3337
-rect 1772 3285 2940 3325
-rect 1772 3273 1800 3285
-rect 1680 3245 1800 3273
-rect 780 2230 900 2258
-rect 780 2218 808 2230
-rect -60 2178 808 2218
-rect 780 2166 808 2178
-rect 872 2166 900 2230
-rect 780 2138 900 2166
+rect 180 17905 300 17925
+rect -60 17897 300 17905
+rect -60 17833 208 17897
+rect 272 17833 300 17897
+rect -60 17825 300 17833
+rect 180 17805 300 17825
+rect 1380 16965 1500 16993
+rect 1380 16953 1408 16965
+rect -60 16913 1408 16953
+rect 1380 16901 1408 16913
+rect 1472 16901 1500 16965
+rect 1380 16873 1500 16901
+rect 1680 15787 1800 15815
+rect 1680 15775 1708 15787
+rect -60 15735 1708 15775
+rect 1680 15723 1708 15735
+rect 1772 15723 1800 15787
+rect 1680 15695 1800 15723
+rect 1980 13689 2100 13717
+rect 1980 13677 2008 13689
+rect -60 13637 2008 13677
+rect 1980 13625 2008 13637
+rect 2072 13625 2100 13689
+rect 1980 13597 2100 13625
+rect 480 13517 600 13537
+rect -60 13509 600 13517
+rect -60 13445 508 13509
+rect 572 13445 600 13509
+rect -60 13437 600 13445
+rect 480 13417 600 13437
+rect 180 13159 300 13179
+rect 180 13151 3240 13159
+rect 180 13087 208 13151
+rect 272 13087 3240 13151
+rect 180 13079 3240 13087
+rect 180 13059 300 13079
+rect 180 9873 300 9893
+rect -60 9865 300 9873
+rect -60 9801 208 9865
+rect 272 9801 300 9865
+rect -60 9793 300 9801
+rect 180 9773 300 9793
+rect 1380 8933 1500 8961
+rect 1380 8921 1408 8933
+rect -60 8881 1408 8921
+rect 1380 8869 1408 8881
+rect 1472 8869 1500 8933
+rect 1380 8841 1500 8869
+rect 1980 8513 2100 8541
+rect 1980 8449 2008 8513
+rect 2072 8501 2100 8513
+rect 2072 8461 3240 8501
+rect 2072 8449 2100 8461
+rect 1980 8421 2100 8449
+rect 1080 8213 1200 8241
+rect 1080 8149 1108 8213
+rect 1172 8201 1200 8213
+rect 1172 8161 3240 8201
+rect 1172 8149 1200 8161
+rect 1080 8121 1200 8149
+rect 780 7755 900 7783
+rect 780 7743 808 7755
+rect -60 7703 808 7743
+rect 780 7691 808 7703
+rect 872 7691 900 7755
+rect 780 7663 900 7691
+rect 2280 5715 2400 5743
+rect 1080 5657 1200 5685
+rect 1080 5645 1108 5657
+rect -60 5605 1108 5645
+rect 1080 5593 1108 5605
+rect 1172 5593 1200 5657
+rect 2280 5651 2308 5715
+rect 2372 5703 2400 5715
+rect 2372 5663 3240 5703
+rect 2372 5651 2400 5663
+rect 2280 5623 2400 5651
+rect 1080 5565 1200 5593
+rect 480 5485 600 5505
+rect -60 5477 600 5485
+rect -60 5413 508 5477
+rect 572 5413 600 5477
+rect -60 5405 600 5413
+rect 480 5385 600 5405
+rect 2580 5415 2700 5443
+rect 2580 5351 2608 5415
+rect 2672 5403 2700 5415
+rect 2672 5363 3240 5403
+rect 2672 5351 2700 5363
+rect 2580 5323 2700 5351
+rect 1380 3337 1500 3365
+rect 1380 3273 1408 3337
+rect 1472 3325 1500 3337
+rect 1472 3285 3240 3325
+rect 1472 3273 1500 3285
+rect 1380 3245 1500 3273
+rect 180 2618 300 2638
+rect -60 2610 300 2618
+rect -60 2546 208 2610
+rect 272 2546 300 2610
+rect -60 2538 300 2546
+rect 180 2518 300 2538
 rect 480 2007 600 2027
-rect 480 1999 2940 2007
+rect 480 1999 3240 2007
 rect 480 1935 508 1999
-rect 572 1935 2940 1999
-rect 480 1927 2940 1935
+rect 572 1935 3240 1999
+rect 480 1927 3240 1935
 rect 480 1907 600 1927
-rect 1980 1499 2100 1527
-rect 1980 1435 2008 1499
-rect 2072 1487 2100 1499
-rect 2072 1447 2940 1487
-rect 2072 1435 2100 1447
-rect 1980 1407 2100 1435
-rect 2280 1316 2400 1344
-rect 2280 1252 2308 1316
-rect 2372 1304 2400 1316
-rect 2372 1264 2940 1304
-rect 2372 1252 2400 1264
-rect 2280 1224 2400 1252
+rect 2280 1499 2400 1527
+rect 2280 1435 2308 1499
+rect 2372 1487 2400 1499
+rect 2372 1447 3240 1487
+rect 2372 1435 2400 1447
+rect 2280 1407 2400 1435
+rect 2580 1316 2700 1344
+rect 2580 1252 2608 1316
+rect 2672 1304 2700 1316
+rect 2672 1264 3240 1304
+rect 2672 1252 2700 1264
+rect 2580 1224 2700 1252
 rect 180 990 300 1010
-rect 180 982 2940 990
+rect 180 982 3240 990
 rect 180 918 208 982
-rect 272 918 2940 982
-rect 180 910 2940 918
+rect 272 918 3240 982
+rect 180 910 3240 918
 rect 180 890 300 910
-rect 2580 722 2700 750
-rect 2580 658 2608 722
-rect 2672 710 2700 722
-rect 2672 670 2940 710
-rect 2672 658 2700 670
-rect 2580 630 2700 658
-rect 1080 492 1200 520
-rect 1080 480 1108 492
-rect -60 440 1108 480
-rect 1080 428 1108 440
-rect 1172 428 1200 492
-rect 1080 400 1200 428
-rect 480 320 600 340
-rect -60 312 600 320
-rect -60 248 508 312
-rect 572 248 600 312
-rect -60 240 600 248
-rect 480 220 600 240
+rect 2880 722 3000 750
+rect 2880 658 2908 722
+rect 2972 710 3000 722
+rect 2972 670 3240 710
+rect 2972 658 3000 670
+rect 2880 630 3000 658
+rect 1380 492 1500 520
+rect 1380 480 1408 492
+rect -60 440 1408 480
+rect 1380 428 1408 440
+rect 1472 428 1500 492
+rect 1380 400 1500 428
 rect 480 100 600 120
-rect 480 92 2940 100
-rect 480 28 508 92
-rect 572 28 2940 92
-rect 480 20 2940 28
+rect -60 92 3240 100
+rect -60 28 508 92
+rect 572 28 3240 92
+rect -60 20 3240 28
 rect 480 0 600 20
 << via2 >>
-rect 208 13687 272 13751
-rect 208 11388 272 11452
-rect 1408 9558 1472 9622
-rect 1708 9049 1772 9113
-rect 1708 7820 1772 7884
-rect 508 7640 572 7704
-rect 2008 6251 2072 6315
-rect 2308 5951 2372 6015
-rect 208 3996 272 4060
-rect 1108 3573 1172 3637
-rect 1708 3273 1772 3337
-rect 808 2166 872 2230
+rect 208 17833 272 17897
+rect 1408 16901 1472 16965
+rect 1708 15723 1772 15787
+rect 2008 13625 2072 13689
+rect 508 13445 572 13509
+rect 208 13087 272 13151
+rect 208 9801 272 9865
+rect 1408 8869 1472 8933
+rect 2008 8449 2072 8513
+rect 1108 8149 1172 8213
+rect 808 7691 872 7755
+rect 1108 5593 1172 5657
+rect 2308 5651 2372 5715
+rect 508 5413 572 5477
+rect 2608 5351 2672 5415
+rect 1408 3273 1472 3337
+rect 208 2546 272 2610
 rect 508 1935 572 1999
-rect 2008 1435 2072 1499
-rect 2308 1252 2372 1316
+rect 2308 1435 2372 1499
+rect 2608 1252 2672 1316
 rect 208 918 272 982
-rect 2608 658 2672 722
-rect 1108 428 1172 492
-rect 508 248 572 312
+rect 2908 658 2972 722
+rect 1408 428 1472 492
 rect 508 28 572 92
 << metal3 >>
-rect 180 13751 300 13779
-rect 180 13687 208 13751
-rect 272 13687 300 13751
-rect 180 11452 300 13687
-rect 180 11388 208 11452
-rect 272 11388 300 11452
-rect 180 4060 300 11388
-rect 1410 9650 1470 10050
-rect 1380 9622 1500 9650
-rect 1380 9558 1408 9622
-rect 1472 9558 1500 9622
-rect 1380 9530 1500 9558
-rect 1680 9113 1800 9141
-rect 1680 9049 1708 9113
-rect 1772 9049 1800 9113
-rect 1680 9021 1800 9049
-rect 1710 7912 1770 9021
-rect 1680 7884 1800 7912
-rect 1680 7820 1708 7884
-rect 1772 7820 1800 7884
-rect 1680 7792 1800 7820
-rect 180 3996 208 4060
-rect 272 3996 300 4060
-rect 180 982 300 3996
+rect 180 17897 300 17925
+rect 180 17833 208 17897
+rect 272 17833 300 17897
+rect 180 13151 300 17833
+rect 1380 16965 1500 16993
+rect 1380 16901 1408 16965
+rect 1472 16901 1500 16965
+rect 1380 16873 1500 16901
+rect 180 13087 208 13151
+rect 272 13087 300 13151
+rect 180 9865 300 13087
+rect 180 9801 208 9865
+rect 272 9801 300 9865
+rect 180 2610 300 9801
+rect 180 2546 208 2610
+rect 272 2546 300 2610
+rect 180 982 300 2546
 rect 180 918 208 982
 rect 272 918 300 982
 rect 180 890 300 918
-rect 480 7704 600 7732
-rect 480 7640 508 7704
-rect 572 7640 600 7704
-rect 480 1999 600 7640
-rect 1080 3637 1200 3665
-rect 1080 3573 1108 3637
-rect 1172 3573 1200 3637
-rect 1080 3545 1200 3573
-rect 810 2258 870 2658
-rect 780 2230 900 2258
-rect 780 2166 808 2230
-rect 872 2166 900 2230
-rect 780 2138 900 2166
+rect 480 13509 600 13537
+rect 480 13445 508 13509
+rect 572 13445 600 13509
+rect 480 5477 600 13445
+rect 1410 8961 1470 16873
+rect 1710 15815 1770 16215
+rect 1680 15787 1800 15815
+rect 1680 15723 1708 15787
+rect 1772 15723 1800 15787
+rect 1680 15695 1800 15723
+rect 1980 13689 2100 13717
+rect 1980 13625 2008 13689
+rect 2072 13625 2100 13689
+rect 1980 13597 2100 13625
+rect 1380 8933 1500 8961
+rect 1380 8869 1408 8933
+rect 1472 8869 1500 8933
+rect 1380 8841 1500 8869
+rect 1080 8213 1200 8241
+rect 810 7783 870 8183
+rect 1080 8149 1108 8213
+rect 1172 8149 1200 8213
+rect 1080 8121 1200 8149
+rect 780 7755 900 7783
+rect 780 7691 808 7755
+rect 872 7691 900 7755
+rect 780 7663 900 7691
+rect 1110 5685 1170 8121
+rect 1080 5657 1200 5685
+rect 1080 5593 1108 5657
+rect 1172 5593 1200 5657
+rect 1080 5565 1200 5593
+rect 480 5413 508 5477
+rect 572 5413 600 5477
+rect 480 1999 600 5413
+rect 1410 3365 1470 8841
+rect 2010 8541 2070 13597
+rect 1980 8513 2100 8541
+rect 1980 8449 2008 8513
+rect 2072 8449 2100 8513
+rect 1980 8421 2100 8449
+rect 2280 5715 2400 5743
+rect 2280 5651 2308 5715
+rect 2372 5651 2400 5715
+rect 2280 5623 2400 5651
+rect 1380 3337 1500 3365
+rect 1380 3273 1408 3337
+rect 1472 3273 1500 3337
+rect 1380 3245 1500 3273
 rect 480 1935 508 1999
 rect 572 1935 600 1999
-rect 480 312 600 1935
-rect 1110 520 1170 3545
-rect 1710 3365 1770 7792
-rect 1980 6315 2100 6343
-rect 1980 6251 2008 6315
-rect 2072 6251 2100 6315
-rect 1980 6223 2100 6251
-rect 1680 3337 1800 3365
-rect 1680 3273 1708 3337
-rect 1772 3273 1800 3337
-rect 1680 3245 1800 3273
-rect 2010 1527 2070 6223
-rect 2280 6015 2400 6043
-rect 2280 5951 2308 6015
-rect 2372 5951 2400 6015
-rect 2280 5923 2400 5951
-rect 1980 1499 2100 1527
-rect 1980 1435 2008 1499
-rect 2072 1435 2100 1499
-rect 1980 1407 2100 1435
-rect 2310 1344 2370 5923
-rect 2280 1316 2400 1344
-rect 2280 1252 2308 1316
-rect 2372 1252 2400 1316
-rect 2280 1224 2400 1252
-rect 2610 750 2670 1150
-rect 2580 722 2700 750
-rect 2580 658 2608 722
-rect 2672 658 2700 722
-rect 2580 630 2700 658
-rect 1080 492 1200 520
-rect 1080 428 1108 492
-rect 1172 428 1200 492
-rect 1080 400 1200 428
-rect 480 248 508 312
-rect 572 248 600 312
-rect 480 92 600 248
+rect 480 92 600 1935
+rect 1410 520 1470 3245
+rect 2310 1527 2370 5623
+rect 2580 5415 2700 5443
+rect 2580 5351 2608 5415
+rect 2672 5351 2700 5415
+rect 2580 5323 2700 5351
+rect 2280 1499 2400 1527
+rect 2280 1435 2308 1499
+rect 2372 1435 2400 1499
+rect 2280 1407 2400 1435
+rect 2610 1344 2670 5323
+rect 2580 1316 2700 1344
+rect 2580 1252 2608 1316
+rect 2672 1252 2700 1316
+rect 2580 1224 2700 1252
+rect 2910 750 2970 1150
+rect 2880 722 3000 750
+rect 2880 658 2908 722
+rect 2972 658 3000 722
+rect 2880 630 3000 658
+rect 1380 492 1500 520
+rect 1380 428 1408 492
+rect 1472 428 1500 492
+rect 1380 400 1500 428
 rect 480 28 508 92
 rect 572 28 600 92
 rect 480 0 600 28
+use bias  xb
+timestamp 0
+transform 1 0 -9504 0 1 980
+box -2000 -980 9504 3785
 use diff_stage  xd
 timestamp 0
-transform -1 0 10816 0 1 2467
-box -100 -560 7936 12619
+transform -1 0 11116 0 1 2467
+box -100 -560 7936 12019
 use gain_stage  xg
 timestamp 0
-transform -1 0 5268 0 1 60
+transform -1 0 5568 0 1 60
 box -100 -60 2388 1447
 use wilson_in  xw1
 timestamp 0
-transform 1 0 -12816 0 1 800
-box -606 -800 12816 6192
+transform 1 0 -12816 0 1 5965
+box -606 -800 12816 6832
 use wilson_in  xw2
 timestamp 0
-transform 1 0 -12816 0 1 8192
-box -606 -800 12816 6192
+transform 1 0 -12816 0 1 13997
+box -606 -800 12816 6832
 << labels >>
-flabel metal3 180 13659 300 13779 0 FreeSans 480 0 0 0 vdd
+flabel metal3 180 17805 300 17925 0 FreeSans 480 0 0 0 vdd
 port 1 nsew power bidirectional
-flabel metal3 480 7612 600 7732 0 FreeSans 480 0 0 0 vss
+flabel metal3 480 13417 600 13537 0 FreeSans 480 0 0 0 vss
 port 2 nsew ground bidirectional
-flabel metal3 810 2538 870 2658 0 FreeSans 480 0 0 0 i1
+flabel metal3 810 8063 870 8183 0 FreeSans 480 0 0 0 i1
 port 3 nsew signal input
-flabel metal3 1410 9930 1470 10050 0 FreeSans 480 0 0 0 i2
+flabel metal3 1710 16095 1770 16215 0 FreeSans 480 0 0 0 i2
 port 4 nsew signal input
-flabel metal3 2610 1030 2670 1150 0 FreeSans 480 0 0 0 out
+flabel metal3 2910 1030 2970 1150 0 FreeSans 480 0 0 0 out
 port 5 nsew signal output
 << end >>

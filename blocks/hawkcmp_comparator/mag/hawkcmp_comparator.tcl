@@ -1,5 +1,7 @@
 # hawkcmp_comparator top: subcells in two columns facing a central metal3 routing
 # channel (right column mirrored), port tracks extended in metal2, via2 to metal3.
+# The bias cell sits at the bottom of the left column: as wide as a Wilson it would widen the
+# right column, and its nb reaches the diff stage's tail (low in the right column) on a short column.
 source [file join $::env(HK_FLOW) hk_lib.tcl]
 hk_read_netlist
 set CELL hawkcmp_comparator
@@ -16,7 +18,7 @@ while {[gets $f line] >= 0} {
 }
 close $f
 # per-cell bbox and port property
-foreach c {wilson_in diff_stage gain_stage} {
+foreach c {wilson_in diff_stage gain_stage bias} {
     load $c
     select top cell
     set BB($c) [box values]
@@ -24,11 +26,11 @@ foreach c {wilson_in diff_stage gain_stage} {
     set XB($c) [property hk_xb]
 }
 hk_load $CELL
-# left column: the two Wilson inputs; right column (mirrored): the differential and gain stages
+# left column: the bias, then the two Wilson inputs; right column (mirrored): the differential and gain stages
 set left {}; set right {}
 foreach i $insts {
     lassign $i n c conns
-    if {$c eq "wilson_in"} {lappend left $i} else {lappend right $i}
+    if {$c eq "wilson_in"} {lappend left $i} elseif {$c eq "bias"} {set left [linsert $left 0 $i]} else {lappend right $i}
 }
 # right column: gain_stage first (bottom), diff_stage above it: d1/d2 short
 set right [lsort -command {apply {{a b} {expr {([lindex $a 1] eq "diff_stage") - ([lindex $b 1] eq "diff_stage")}}}} $right]

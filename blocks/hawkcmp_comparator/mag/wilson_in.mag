@@ -3,106 +3,106 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1766 7086 3342 7452
-rect 11216 7086 13816 7106
-rect -1766 4708 14076 7086
-rect -1866 -1820 14076 4708
+rect -1766 7726 3342 8092
+rect 11216 7726 13816 7746
+rect -1766 5348 14076 7726
+rect -1866 -1820 14076 5348
 rect -1620 -2060 13036 -1820
 << dnwell >>
-rect -426 2702 2002 6112
+rect -426 3342 2002 6752
 << nwell >>
-rect -506 5906 2082 6192
-rect -506 2908 -220 5906
-rect 1796 2908 2082 5906
-rect -506 2622 2082 2908
+rect -506 6546 2082 6832
+rect -506 3548 -220 6546
+rect 1796 3548 2082 6546
+rect -506 3262 2082 3548
 << pwell >>
-rect -220 2908 1796 5906
+rect -220 3548 1796 6546
 << nmos >>
-rect 58 3568 88 5568
-rect 344 3568 374 5568
-rect 630 3568 660 5568
-rect 916 3568 946 5568
-rect 1202 3568 1232 5568
-rect 1488 3568 1518 5568
+rect 58 4208 88 6208
+rect 344 4208 374 6208
+rect 630 4208 660 6208
+rect 916 4208 946 6208
+rect 1202 4208 1232 6208
+rect 1488 4208 1518 6208
 << ndiff >>
-rect 0 5556 58 5568
-rect 0 3580 12 5556
-rect 46 3580 58 5556
-rect 0 3568 58 3580
-rect 88 5556 146 5568
-rect 88 3580 100 5556
-rect 134 3580 146 5556
-rect 88 3568 146 3580
-rect 286 5556 344 5568
-rect 286 3580 298 5556
-rect 332 3580 344 5556
-rect 286 3568 344 3580
-rect 374 5556 432 5568
-rect 374 3580 386 5556
-rect 420 3580 432 5556
-rect 374 3568 432 3580
-rect 572 5556 630 5568
-rect 572 3580 584 5556
-rect 618 3580 630 5556
-rect 572 3568 630 3580
-rect 660 5556 718 5568
-rect 660 3580 672 5556
-rect 706 3580 718 5556
-rect 660 3568 718 3580
-rect 858 5556 916 5568
-rect 858 3580 870 5556
-rect 904 3580 916 5556
-rect 858 3568 916 3580
-rect 946 5556 1004 5568
-rect 946 3580 958 5556
-rect 992 3580 1004 5556
-rect 946 3568 1004 3580
-rect 1144 5556 1202 5568
-rect 1144 3580 1156 5556
-rect 1190 3580 1202 5556
-rect 1144 3568 1202 3580
-rect 1232 5556 1290 5568
-rect 1232 3580 1244 5556
-rect 1278 3580 1290 5556
-rect 1232 3568 1290 3580
-rect 1430 5556 1488 5568
-rect 1430 3580 1442 5556
-rect 1476 3580 1488 5556
-rect 1430 3568 1488 3580
-rect 1518 5556 1576 5568
-rect 1518 3580 1530 5556
-rect 1564 3580 1576 5556
-rect 1518 3568 1576 3580
+rect 0 6196 58 6208
+rect 0 4220 12 6196
+rect 46 4220 58 6196
+rect 0 4208 58 4220
+rect 88 6196 146 6208
+rect 88 4220 100 6196
+rect 134 4220 146 6196
+rect 88 4208 146 4220
+rect 286 6196 344 6208
+rect 286 4220 298 6196
+rect 332 4220 344 6196
+rect 286 4208 344 4220
+rect 374 6196 432 6208
+rect 374 4220 386 6196
+rect 420 4220 432 6196
+rect 374 4208 432 4220
+rect 572 6196 630 6208
+rect 572 4220 584 6196
+rect 618 4220 630 6196
+rect 572 4208 630 4220
+rect 660 6196 718 6208
+rect 660 4220 672 6196
+rect 706 4220 718 6196
+rect 660 4208 718 4220
+rect 858 6196 916 6208
+rect 858 4220 870 6196
+rect 904 4220 916 6196
+rect 858 4208 916 4220
+rect 946 6196 1004 6208
+rect 946 4220 958 6196
+rect 992 4220 1004 6196
+rect 946 4208 1004 4220
+rect 1144 6196 1202 6208
+rect 1144 4220 1156 6196
+rect 1190 4220 1202 6196
+rect 1144 4208 1202 4220
+rect 1232 6196 1290 6208
+rect 1232 4220 1244 6196
+rect 1278 4220 1290 6196
+rect 1232 4208 1290 4220
+rect 1430 6196 1488 6208
+rect 1430 4220 1442 6196
+rect 1476 4220 1488 6196
+rect 1430 4208 1488 4220
+rect 1518 6196 1576 6208
+rect 1518 4220 1530 6196
+rect 1564 4220 1576 6196
+rect 1518 4208 1576 4220
 << ndiffc >>
-rect 12 3580 46 5556
-rect 100 3580 134 5556
-rect 298 3580 332 5556
-rect 386 3580 420 5556
-rect 584 3580 618 5556
-rect 672 3580 706 5556
-rect 870 3580 904 5556
-rect 958 3580 992 5556
-rect 1156 3580 1190 5556
-rect 1244 3580 1278 5556
-rect 1442 3580 1476 5556
-rect 1530 3580 1564 5556
+rect 12 4220 46 6196
+rect 100 4220 134 6196
+rect 298 4220 332 6196
+rect 386 4220 420 6196
+rect 584 4220 618 6196
+rect 672 4220 706 6196
+rect 870 4220 904 6196
+rect 958 4220 992 6196
+rect 1156 4220 1190 6196
+rect 1244 4220 1278 6196
+rect 1442 4220 1476 6196
+rect 1530 4220 1564 6196
 << psubdiff >>
-rect -60 3025 1636 3068
-rect -60 2991 -20 3025
-rect 1596 2991 1636 3025
-rect -60 2948 1636 2991
-rect -360 2536 11776 2576
-rect -360 2533 -317 2536
-rect -283 2533 11699 2536
-rect 11733 2533 11776 2536
-rect -360 2499 -320 2533
-rect 11736 2499 11776 2533
-rect -360 -723 -317 2499
-rect -283 2456 11699 2499
-rect -283 -680 -240 2456
-rect 11656 -680 11699 2456
+rect -60 3665 1636 3708
+rect -60 3631 -20 3665
+rect 1596 3631 1636 3665
+rect -60 3588 1636 3631
+rect -360 3176 11776 3216
+rect -360 3173 -317 3176
+rect -283 3173 11699 3176
+rect 11733 3173 11776 3176
+rect -360 3139 -320 3173
+rect 11736 3139 11776 3173
+rect -360 -723 -317 3139
+rect -283 3096 11699 3139
+rect -283 -680 -240 3096
+rect 11656 -680 11699 3096
 rect -283 -723 11699 -680
-rect 11733 -723 11776 2499
+rect 11733 -723 11776 3139
 rect -360 -757 -320 -723
 rect 11736 -757 11776 -723
 rect -360 -760 -317 -757
@@ -110,155 +110,155 @@ rect -283 -760 11699 -757
 rect 11733 -760 11776 -757
 rect -360 -800 11776 -760
 << nsubdiff >>
-rect -423 6066 1999 6109
-rect -423 6032 -263 6066
-rect 1839 6032 1999 6066
-rect -423 5989 1999 6032
-rect -423 5949 -303 5989
-rect -423 2865 -380 5949
-rect -346 2865 -303 5949
-rect 1879 5949 1999 5989
-rect -423 2825 -303 2865
-rect 1879 2865 1922 5949
-rect 1956 2865 1999 5949
-rect 1879 2825 1999 2865
-rect -423 2782 1999 2825
-rect -423 2748 -263 2782
-rect 1839 2748 1999 2782
-rect -423 2705 1999 2748
+rect -423 6706 1999 6749
+rect -423 6672 -263 6706
+rect 1839 6672 1999 6706
+rect -423 6629 1999 6672
+rect -423 6589 -303 6629
+rect -423 3505 -380 6589
+rect -346 3505 -303 6589
+rect 1879 6589 1999 6629
+rect -423 3465 -303 3505
+rect 1879 3505 1922 6589
+rect 1956 3505 1999 6589
+rect 1879 3465 1999 3505
+rect -423 3422 1999 3465
+rect -423 3388 -263 3422
+rect 1839 3388 1999 3422
+rect -423 3345 1999 3388
 << psubdiffcont >>
-rect -20 2991 1596 3025
-rect -317 2533 -283 2536
-rect 11699 2533 11733 2536
-rect -320 2499 11736 2533
-rect -317 -723 -283 2499
-rect 11699 -723 11733 2499
+rect -20 3631 1596 3665
+rect -317 3173 -283 3176
+rect 11699 3173 11733 3176
+rect -320 3139 11736 3173
+rect -317 -723 -283 3139
+rect 11699 -723 11733 3139
 rect -320 -757 11736 -723
 rect -317 -760 -283 -757
 rect 11699 -760 11733 -757
 << nsubdiffcont >>
-rect -263 6032 1839 6066
-rect -380 2865 -346 5949
-rect 1922 2865 1956 5949
-rect -263 2748 1839 2782
+rect -263 6672 1839 6706
+rect -380 3505 -346 6589
+rect 1922 3505 1956 6589
+rect -263 3388 1839 3422
 << poly >>
-rect 40 5640 106 5656
-rect 40 5606 56 5640
-rect 90 5606 106 5640
-rect 40 5590 106 5606
-rect 326 5640 392 5656
-rect 326 5606 342 5640
-rect 376 5606 392 5640
-rect 326 5590 392 5606
-rect 612 5640 678 5656
-rect 612 5606 628 5640
-rect 662 5606 678 5640
-rect 612 5590 678 5606
-rect 898 5640 964 5656
-rect 898 5606 914 5640
-rect 948 5606 964 5640
-rect 898 5590 964 5606
-rect 1184 5640 1250 5656
-rect 1184 5606 1200 5640
-rect 1234 5606 1250 5640
-rect 1184 5590 1250 5606
-rect 1470 5640 1536 5656
-rect 1470 5606 1486 5640
-rect 1520 5606 1536 5640
-rect 1470 5590 1536 5606
-rect 58 5568 88 5590
-rect 344 5568 374 5590
-rect 630 5568 660 5590
-rect 916 5568 946 5590
-rect 1202 5568 1232 5590
-rect 1488 5568 1518 5590
-rect 58 3542 88 3568
-rect 344 3542 374 3568
-rect 630 3542 660 3568
-rect 916 3542 946 3568
-rect 1202 3542 1232 3568
-rect 1488 3542 1518 3568
+rect 40 6280 106 6296
+rect 40 6246 56 6280
+rect 90 6246 106 6280
+rect 40 6230 106 6246
+rect 326 6280 392 6296
+rect 326 6246 342 6280
+rect 376 6246 392 6280
+rect 326 6230 392 6246
+rect 612 6280 678 6296
+rect 612 6246 628 6280
+rect 662 6246 678 6280
+rect 612 6230 678 6246
+rect 898 6280 964 6296
+rect 898 6246 914 6280
+rect 948 6246 964 6280
+rect 898 6230 964 6246
+rect 1184 6280 1250 6296
+rect 1184 6246 1200 6280
+rect 1234 6246 1250 6280
+rect 1184 6230 1250 6246
+rect 1470 6280 1536 6296
+rect 1470 6246 1486 6280
+rect 1520 6246 1536 6280
+rect 1470 6230 1536 6246
+rect 58 6208 88 6230
+rect 344 6208 374 6230
+rect 630 6208 660 6230
+rect 916 6208 946 6230
+rect 1202 6208 1232 6230
+rect 1488 6208 1518 6230
+rect 58 4182 88 4208
+rect 344 4182 374 4208
+rect 630 4182 660 4208
+rect 916 4182 946 4208
+rect 1202 4182 1232 4208
+rect 1488 4182 1518 4208
 << polycont >>
-rect 56 5606 90 5640
-rect 342 5606 376 5640
-rect 628 5606 662 5640
-rect 914 5606 948 5640
-rect 1200 5606 1234 5640
-rect 1486 5606 1520 5640
+rect 56 6246 90 6280
+rect 342 6246 376 6280
+rect 628 6246 662 6280
+rect 914 6246 948 6280
+rect 1200 6246 1234 6280
+rect 1486 6246 1520 6280
 << locali >>
-rect -397 6066 1973 6083
-rect -397 6032 -263 6066
-rect 1839 6032 1973 6066
-rect -397 6015 1973 6032
-rect -397 5949 -329 6015
-rect -397 2865 -380 5949
-rect -346 2865 -329 5949
-rect 1905 5949 1973 6015
-rect 40 5606 56 5640
-rect 90 5606 106 5640
-rect 326 5606 342 5640
-rect 376 5606 392 5640
-rect 612 5606 628 5640
-rect 662 5606 678 5640
-rect 898 5606 914 5640
-rect 948 5606 964 5640
-rect 1184 5606 1200 5640
-rect 1234 5606 1250 5640
-rect 1470 5606 1486 5640
-rect 1520 5606 1536 5640
-rect 12 5556 46 5572
-rect 12 3564 46 3580
-rect 100 5556 134 5572
-rect 100 3564 134 3580
-rect 298 5556 332 5572
-rect 298 3564 332 3580
-rect 386 5556 420 5572
-rect 386 3564 420 3580
-rect 584 5556 618 5572
-rect 584 3564 618 3580
-rect 672 5556 706 5572
-rect 672 3564 706 3580
-rect 870 5556 904 5572
-rect 870 3564 904 3580
-rect 958 5556 992 5572
-rect 958 3564 992 3580
-rect 1156 5556 1190 5572
-rect 1156 3564 1190 3580
-rect 1244 5556 1278 5572
-rect 1244 3564 1278 3580
-rect 1442 5556 1476 5572
-rect 1442 3564 1476 3580
-rect 1530 5556 1564 5572
-rect 1530 3564 1564 3580
-rect -40 3025 1616 3042
-rect -40 2991 -20 3025
-rect 1596 2991 1616 3025
-rect -40 2974 1616 2991
-rect -397 2799 -329 2865
-rect 1905 2865 1922 5949
-rect 1956 2865 1973 5949
-rect 1905 2799 1973 2865
-rect -397 2782 1973 2799
-rect -397 2748 -263 2782
-rect 1839 2748 1973 2782
-rect -397 2731 1973 2748
-rect -334 2550 -266 2556
-rect 11682 2550 11750 2556
-rect -340 2536 11756 2550
-rect -340 2533 -317 2536
-rect -283 2533 11699 2536
-rect 11733 2533 11756 2536
-rect -340 2499 -320 2533
-rect 11736 2499 11756 2533
-rect -340 2482 -317 2499
-rect -334 -706 -317 2482
+rect -397 6706 1973 6723
+rect -397 6672 -263 6706
+rect 1839 6672 1973 6706
+rect -397 6655 1973 6672
+rect -397 6589 -329 6655
+rect -397 3505 -380 6589
+rect -346 3505 -329 6589
+rect 1905 6589 1973 6655
+rect 40 6246 56 6280
+rect 90 6246 106 6280
+rect 326 6246 342 6280
+rect 376 6246 392 6280
+rect 612 6246 628 6280
+rect 662 6246 678 6280
+rect 898 6246 914 6280
+rect 948 6246 964 6280
+rect 1184 6246 1200 6280
+rect 1234 6246 1250 6280
+rect 1470 6246 1486 6280
+rect 1520 6246 1536 6280
+rect 12 6196 46 6212
+rect 12 4204 46 4220
+rect 100 6196 134 6212
+rect 100 4204 134 4220
+rect 298 6196 332 6212
+rect 298 4204 332 4220
+rect 386 6196 420 6212
+rect 386 4204 420 4220
+rect 584 6196 618 6212
+rect 584 4204 618 4220
+rect 672 6196 706 6212
+rect 672 4204 706 4220
+rect 870 6196 904 6212
+rect 870 4204 904 4220
+rect 958 6196 992 6212
+rect 958 4204 992 4220
+rect 1156 6196 1190 6212
+rect 1156 4204 1190 4220
+rect 1244 6196 1278 6212
+rect 1244 4204 1278 4220
+rect 1442 6196 1476 6212
+rect 1442 4204 1476 4220
+rect 1530 6196 1564 6212
+rect 1530 4204 1564 4220
+rect -40 3665 1616 3682
+rect -40 3631 -20 3665
+rect 1596 3631 1616 3665
+rect -40 3614 1616 3631
+rect -397 3439 -329 3505
+rect 1905 3505 1922 6589
+rect 1956 3505 1973 6589
+rect 1905 3439 1973 3505
+rect -397 3422 1973 3439
+rect -397 3388 -263 3422
+rect 1839 3388 1973 3422
+rect -397 3371 1973 3388
+rect -334 3190 -266 3196
+rect 11682 3190 11750 3196
+rect -340 3176 11756 3190
+rect -340 3173 -317 3176
+rect -283 3173 11699 3176
+rect 11733 3173 11756 3176
+rect -340 3139 -320 3173
+rect 11736 3139 11756 3173
+rect -340 3122 -317 3139
+rect -334 -706 -317 3122
 rect -340 -723 -317 -706
-rect -283 2482 11699 2499
-rect -283 -706 -266 2482
-rect 11682 -706 11699 2482
+rect -283 3122 11699 3139
+rect -283 -706 -266 3122
+rect 11682 -706 11699 3122
 rect -283 -723 11699 -706
-rect 11733 2482 11756 2499
-rect 11733 -706 11750 2482
+rect 11733 3122 11756 3139
+rect 11733 -706 11750 3122
 rect 11733 -723 11756 -706
 rect -340 -757 -320 -723
 rect 11736 -757 11756 -723
@@ -269,276 +269,360 @@ rect -340 -774 11756 -760
 rect -334 -780 -266 -774
 rect 11682 -780 11750 -774
 << viali >>
-rect -263 6032 1839 6066
-rect -380 2865 -346 5949
-rect 56 5606 90 5640
-rect 342 5606 376 5640
-rect 628 5606 662 5640
-rect 914 5606 948 5640
-rect 1200 5606 1234 5640
-rect 1486 5606 1520 5640
-rect 12 3580 46 5556
-rect 100 3580 134 5556
-rect 298 3580 332 5556
-rect 386 3580 420 5556
-rect 584 3580 618 5556
-rect 672 3580 706 5556
-rect 870 3580 904 5556
-rect 958 3580 992 5556
-rect 1156 3580 1190 5556
-rect 1244 3580 1278 5556
-rect 1442 3580 1476 5556
-rect 1530 3580 1564 5556
-rect -20 2991 1596 3025
-rect 1922 2865 1956 5949
-rect -263 2748 1839 2782
-rect -317 2533 -283 2536
-rect 11699 2533 11733 2536
-rect -320 2499 11736 2533
-rect -317 -723 -283 2499
-rect 11699 -723 11733 2499
+rect -263 6672 1839 6706
+rect -380 3505 -346 6589
+rect 56 6246 90 6280
+rect 342 6246 376 6280
+rect 628 6246 662 6280
+rect 914 6246 948 6280
+rect 1200 6246 1234 6280
+rect 1486 6246 1520 6280
+rect 12 4220 46 6196
+rect 100 4220 134 6196
+rect 298 4220 332 6196
+rect 386 4220 420 6196
+rect 584 4220 618 6196
+rect 672 4220 706 6196
+rect 870 4220 904 6196
+rect 958 4220 992 6196
+rect 1156 4220 1190 6196
+rect 1244 4220 1278 6196
+rect 1442 4220 1476 6196
+rect 1530 4220 1564 6196
+rect -20 3631 1596 3665
+rect 1922 3505 1956 6589
+rect -263 3388 1839 3422
+rect -317 3173 -283 3176
+rect 11699 3173 11733 3176
+rect -320 3139 11736 3173
+rect -317 -723 -283 3139
+rect 11699 -723 11733 3139
 rect -320 -757 11736 -723
 rect -317 -760 -283 -757
 rect 11699 -760 11733 -757
 << metal1 >>
-rect -403 6066 1979 6089
-rect -403 6032 -263 6066
-rect 1839 6032 1979 6066
-rect -403 6009 1979 6032
-rect -403 5949 -323 6009
-rect -403 2865 -380 5949
-rect -346 2865 -323 5949
-rect 1899 5949 1979 6009
-rect 33 5832 113 5846
-rect 33 5780 47 5832
-rect 99 5780 113 5832
-rect 33 5766 113 5780
-rect 319 5832 399 5846
-rect 319 5780 333 5832
-rect 385 5780 399 5832
-rect 319 5766 399 5780
-rect 605 5832 685 5846
-rect 605 5780 619 5832
-rect 671 5780 685 5832
-rect 605 5766 685 5780
-rect 891 5832 971 5846
-rect 891 5780 905 5832
-rect 957 5780 971 5832
-rect 891 5766 971 5780
-rect 1177 5832 1257 5846
-rect 1177 5780 1191 5832
-rect 1243 5780 1257 5832
-rect 1177 5766 1257 5780
-rect 1463 5832 1543 5846
-rect 1463 5780 1477 5832
-rect 1529 5780 1543 5832
-rect 1463 5766 1543 5780
-rect 43 5640 103 5766
-rect 43 5636 56 5640
-rect 44 5606 56 5636
-rect 90 5636 103 5640
-rect 329 5640 389 5766
-rect 329 5636 342 5640
-rect 90 5606 102 5636
-rect 44 5600 102 5606
-rect 330 5606 342 5636
-rect 376 5636 389 5640
-rect 615 5640 675 5766
-rect 615 5636 628 5640
-rect 376 5606 388 5636
-rect 330 5600 388 5606
-rect 616 5606 628 5636
-rect 662 5636 675 5640
-rect 901 5640 961 5766
-rect 901 5636 914 5640
-rect 662 5606 674 5636
-rect 616 5600 674 5606
-rect 902 5606 914 5636
-rect 948 5636 961 5640
-rect 1187 5640 1247 5766
-rect 1187 5636 1200 5640
-rect 948 5606 960 5636
-rect 902 5600 960 5606
-rect 1188 5606 1200 5636
-rect 1234 5636 1247 5640
-rect 1473 5640 1533 5766
-rect 1473 5636 1486 5640
-rect 1234 5606 1246 5636
-rect 1188 5600 1246 5606
-rect 1474 5606 1486 5636
-rect 1520 5636 1533 5640
-rect 1520 5606 1532 5636
-rect 1474 5600 1532 5606
-rect 6 5556 52 5568
-rect 6 3580 12 5556
-rect 46 3580 52 5556
-rect 6 3048 52 3580
-rect 94 5556 140 5568
-rect 94 3580 100 5556
-rect 134 3580 140 5556
-rect 94 3268 140 3580
-rect 292 5556 338 5568
-rect 292 3580 298 5556
-rect 332 3580 338 5556
-rect 94 3254 174 3268
-rect 94 3202 108 3254
-rect 160 3202 174 3254
-rect 94 3188 174 3202
-rect 292 3048 338 3580
-rect 380 5556 426 5568
-rect 380 3580 386 5556
-rect 420 3580 426 5556
-rect 380 3268 426 3580
-rect 578 5556 624 5568
-rect 578 3580 584 5556
-rect 618 3580 624 5556
-rect 380 3254 460 3268
-rect 380 3202 394 3254
-rect 446 3202 460 3254
-rect 380 3188 460 3202
-rect 578 3048 624 3580
-rect 666 5556 712 5568
-rect 666 3580 672 5556
-rect 706 3580 712 5556
-rect 666 3268 712 3580
-rect 864 5556 910 5568
-rect 864 3580 870 5556
-rect 904 3580 910 5556
-rect 666 3254 746 3268
-rect 666 3202 680 3254
-rect 732 3202 746 3254
-rect 666 3188 746 3202
-rect 864 3048 910 3580
-rect 952 5556 998 5568
-rect 952 3580 958 5556
-rect 992 3580 998 5556
-rect 952 3268 998 3580
-rect 1150 5556 1196 5568
-rect 1150 3580 1156 5556
-rect 1190 3580 1196 5556
-rect 952 3254 1032 3268
-rect 952 3202 966 3254
-rect 1018 3202 1032 3254
-rect 952 3188 1032 3202
-rect 1150 3048 1196 3580
-rect 1238 5556 1284 5568
-rect 1238 3580 1244 5556
-rect 1278 3580 1284 5556
-rect 1238 3268 1284 3580
-rect 1436 5556 1482 5568
-rect 1436 3580 1442 5556
-rect 1476 3580 1482 5556
-rect 1238 3254 1318 3268
-rect 1238 3202 1252 3254
-rect 1304 3202 1318 3254
-rect 1238 3188 1318 3202
-rect 1436 3048 1482 3580
-rect 1524 5556 1570 5568
-rect 1524 3580 1530 5556
-rect 1564 3580 1570 5556
-rect 1524 3268 1570 3580
-rect 1524 3254 1604 3268
-rect 1524 3202 1538 3254
-rect 1590 3202 1604 3254
-rect 1524 3188 1604 3202
-rect 1899 3254 1922 5949
-rect 1956 3254 1979 5949
-rect 12476 5832 12556 5846
-rect 12476 5780 12490 5832
-rect 12542 5780 12556 5832
-rect 1899 3202 1913 3254
-rect 1965 3202 1979 3254
-rect -40 3034 1616 3048
-rect -40 3025 20 3034
-rect 260 3025 1616 3034
-rect -40 2991 -20 3025
-rect 1596 2991 1616 3025
-rect -40 2982 20 2991
-rect 260 2982 1616 2991
-rect -40 2968 1616 2982
-rect -403 2805 -323 2865
-rect 1899 2865 1922 3202
-rect 1956 2865 1979 3202
-rect 1899 2805 1979 2865
-rect -403 2782 1979 2805
-rect -403 2748 -263 2782
-rect 1839 2748 1979 2782
-rect -403 2725 1979 2748
-rect 12076 3434 12156 3448
-rect 12076 3382 12090 3434
-rect 12142 3382 12156 3434
-rect 12076 3034 12156 3382
-rect 12076 2982 12090 3034
-rect 12142 2982 12156 3034
-rect -340 2536 11756 2556
-rect -340 2533 -317 2536
-rect -283 2533 11699 2536
-rect 11733 2533 11756 2536
-rect -340 2499 -320 2533
-rect 11736 2499 11756 2533
-rect -340 1044 -317 2499
-rect -283 2476 11699 2499
-rect -283 1044 -260 2476
-rect 33 2322 113 2336
-rect 33 2270 47 2322
-rect 99 2270 113 2322
-rect 33 2256 113 2270
-rect 319 2322 399 2336
-rect 319 2270 333 2322
-rect 385 2270 399 2322
-rect 319 2256 399 2270
-rect 605 2322 685 2336
-rect 605 2270 619 2322
-rect 671 2270 685 2322
-rect 605 2256 685 2270
-rect 891 2322 971 2336
-rect 891 2270 905 2322
-rect 957 2270 971 2322
-rect 891 2256 971 2270
-rect 43 2126 103 2256
-rect 329 2126 389 2256
-rect 615 2126 675 2256
-rect 901 2126 961 2256
-rect 6 1258 52 1558
-rect 94 1438 140 1558
-rect 94 1424 174 1438
-rect 94 1372 108 1424
-rect 160 1372 174 1424
-rect 94 1358 174 1372
-rect 292 1258 338 1558
-rect 380 1438 426 1558
-rect 380 1424 460 1438
-rect 380 1372 394 1424
-rect 446 1372 460 1424
-rect 380 1358 460 1372
-rect 578 1258 624 1558
-rect 666 1438 712 1558
-rect 666 1424 746 1438
-rect 666 1372 680 1424
-rect 732 1372 746 1424
-rect 666 1358 746 1372
-rect 864 1258 910 1558
-rect 952 1438 998 1558
-rect 952 1424 1032 1438
-rect 952 1372 966 1424
-rect 1018 1372 1032 1424
-rect 952 1358 1032 1372
-rect -28 1244 52 1258
-rect -28 1192 -14 1244
-rect 38 1192 52 1244
-rect -28 1178 52 1192
-rect 258 1244 338 1258
-rect 258 1192 272 1244
-rect 324 1192 338 1244
-rect 258 1178 338 1192
-rect 544 1244 624 1258
-rect 544 1192 558 1244
-rect 610 1192 624 1244
-rect 544 1178 624 1192
-rect 830 1244 910 1258
-rect 830 1192 844 1244
-rect 896 1192 910 1244
-rect 830 1178 910 1192
+rect -403 6706 1979 6729
+rect -403 6672 -263 6706
+rect 1839 6672 1979 6706
+rect -403 6649 1979 6672
+rect -403 6589 -323 6649
+rect -403 3505 -380 6589
+rect -346 3505 -323 6589
+rect 1899 6589 1979 6649
+rect 33 6472 113 6486
+rect 33 6420 47 6472
+rect 99 6420 113 6472
+rect 33 6406 113 6420
+rect 319 6472 399 6486
+rect 319 6420 333 6472
+rect 385 6420 399 6472
+rect 319 6406 399 6420
+rect 605 6472 685 6486
+rect 605 6420 619 6472
+rect 671 6420 685 6472
+rect 605 6406 685 6420
+rect 891 6472 971 6486
+rect 891 6420 905 6472
+rect 957 6420 971 6472
+rect 891 6406 971 6420
+rect 1177 6472 1257 6486
+rect 1177 6420 1191 6472
+rect 1243 6420 1257 6472
+rect 1177 6406 1257 6420
+rect 1463 6472 1543 6486
+rect 1463 6420 1477 6472
+rect 1529 6420 1543 6472
+rect 1463 6406 1543 6420
+rect 43 6280 103 6406
+rect 43 6276 56 6280
+rect 44 6246 56 6276
+rect 90 6276 103 6280
+rect 329 6280 389 6406
+rect 329 6276 342 6280
+rect 90 6246 102 6276
+rect 44 6240 102 6246
+rect 330 6246 342 6276
+rect 376 6276 389 6280
+rect 615 6280 675 6406
+rect 615 6276 628 6280
+rect 376 6246 388 6276
+rect 330 6240 388 6246
+rect 616 6246 628 6276
+rect 662 6276 675 6280
+rect 901 6280 961 6406
+rect 901 6276 914 6280
+rect 662 6246 674 6276
+rect 616 6240 674 6246
+rect 902 6246 914 6276
+rect 948 6276 961 6280
+rect 1187 6280 1247 6406
+rect 1187 6276 1200 6280
+rect 948 6246 960 6276
+rect 902 6240 960 6246
+rect 1188 6246 1200 6276
+rect 1234 6276 1247 6280
+rect 1473 6280 1533 6406
+rect 1473 6276 1486 6280
+rect 1234 6246 1246 6276
+rect 1188 6240 1246 6246
+rect 1474 6246 1486 6276
+rect 1520 6276 1533 6280
+rect 1520 6246 1532 6276
+rect 1474 6240 1532 6246
+rect 6 6196 52 6208
+rect 6 4220 12 6196
+rect 46 4220 52 6196
+rect 6 3688 52 4220
+rect 94 6196 140 6208
+rect 94 4220 100 6196
+rect 134 4220 140 6196
+rect 94 3908 140 4220
+rect 292 6196 338 6208
+rect 292 4220 298 6196
+rect 332 4220 338 6196
+rect 94 3894 174 3908
+rect 94 3842 108 3894
+rect 160 3842 174 3894
+rect 94 3828 174 3842
+rect 292 3688 338 4220
+rect 380 6196 426 6208
+rect 380 4220 386 6196
+rect 420 4220 426 6196
+rect 380 3908 426 4220
+rect 578 6196 624 6208
+rect 578 4220 584 6196
+rect 618 4220 624 6196
+rect 380 3894 460 3908
+rect 380 3842 394 3894
+rect 446 3842 460 3894
+rect 380 3828 460 3842
+rect 578 3688 624 4220
+rect 666 6196 712 6208
+rect 666 4220 672 6196
+rect 706 4220 712 6196
+rect 666 3908 712 4220
+rect 864 6196 910 6208
+rect 864 4220 870 6196
+rect 904 4220 910 6196
+rect 666 3894 746 3908
+rect 666 3842 680 3894
+rect 732 3842 746 3894
+rect 666 3828 746 3842
+rect 864 3688 910 4220
+rect 952 6196 998 6208
+rect 952 4220 958 6196
+rect 992 4220 998 6196
+rect 952 3908 998 4220
+rect 1150 6196 1196 6208
+rect 1150 4220 1156 6196
+rect 1190 4220 1196 6196
+rect 952 3894 1032 3908
+rect 952 3842 966 3894
+rect 1018 3842 1032 3894
+rect 952 3828 1032 3842
+rect 1150 3688 1196 4220
+rect 1238 6196 1284 6208
+rect 1238 4220 1244 6196
+rect 1278 4220 1284 6196
+rect 1238 3908 1284 4220
+rect 1436 6196 1482 6208
+rect 1436 4220 1442 6196
+rect 1476 4220 1482 6196
+rect 1238 3894 1318 3908
+rect 1238 3842 1252 3894
+rect 1304 3842 1318 3894
+rect 1238 3828 1318 3842
+rect 1436 3688 1482 4220
+rect 1524 6196 1570 6208
+rect 1524 4220 1530 6196
+rect 1564 4220 1570 6196
+rect 1524 3908 1570 4220
+rect 1524 3894 1604 3908
+rect 1524 3842 1538 3894
+rect 1590 3842 1604 3894
+rect 1524 3828 1604 3842
+rect 1899 3894 1922 6589
+rect 1956 3894 1979 6589
+rect 12476 6472 12556 6486
+rect 12476 6420 12490 6472
+rect 12542 6420 12556 6472
+rect 1899 3842 1913 3894
+rect 1965 3842 1979 3894
+rect -40 3674 1616 3688
+rect -40 3665 20 3674
+rect 260 3665 1616 3674
+rect -40 3631 -20 3665
+rect 1596 3631 1616 3665
+rect -40 3622 20 3631
+rect 260 3622 1616 3631
+rect -40 3608 1616 3622
+rect -403 3445 -323 3505
+rect 1899 3505 1922 3842
+rect 1956 3505 1979 3842
+rect 1899 3445 1979 3505
+rect -403 3422 1979 3445
+rect -403 3388 -263 3422
+rect 1839 3388 1979 3422
+rect -403 3365 1979 3388
+rect 12076 4074 12156 4088
+rect 12076 4022 12090 4074
+rect 12142 4022 12156 4074
+rect 12076 3674 12156 4022
+rect 12076 3622 12090 3674
+rect 12142 3622 12156 3674
+rect -340 3176 11756 3196
+rect -340 3173 -317 3176
+rect -283 3173 11699 3176
+rect 11733 3173 11756 3176
+rect -340 3139 -320 3173
+rect 11736 3139 11756 3173
+rect -340 1244 -317 3139
+rect -283 3116 11699 3139
+rect -283 1244 -260 3116
+rect 3274 2962 3354 2976
+rect 3274 2936 3288 2962
+rect 2918 2910 3288 2936
+rect 3340 2936 3354 2962
+rect 4330 2962 4410 2976
+rect 4330 2936 4344 2962
+rect 3340 2910 3710 2936
+rect 33 2782 113 2796
+rect 33 2730 47 2782
+rect 99 2730 113 2782
+rect 33 2716 113 2730
+rect 319 2782 399 2796
+rect 319 2730 333 2782
+rect 385 2730 399 2782
+rect 319 2716 399 2730
+rect 605 2782 685 2796
+rect 605 2730 619 2782
+rect 671 2730 685 2782
+rect 605 2716 685 2730
+rect 891 2782 971 2796
+rect 891 2730 905 2782
+rect 957 2730 971 2782
+rect 1462 2782 1542 2796
+rect 1462 2756 1476 2782
+rect 891 2716 971 2730
+rect 1206 2730 1476 2756
+rect 1528 2756 1542 2782
+rect 2318 2782 2398 2796
+rect 2318 2756 2332 2782
+rect 1528 2730 1798 2756
+rect 43 2486 103 2716
+rect 329 2486 389 2716
+rect 615 2486 675 2716
+rect 901 2486 961 2716
+rect 1206 2386 1798 2730
+rect 2062 2730 2332 2756
+rect 2384 2756 2398 2782
+rect 2384 2730 2654 2756
+rect 2062 2386 2654 2730
+rect 2918 2586 3710 2910
+rect 3974 2910 4344 2936
+rect 4396 2936 4410 2962
+rect 5386 2962 5466 2976
+rect 5386 2936 5400 2962
+rect 4396 2910 4766 2936
+rect 3974 2586 4766 2910
+rect 5030 2910 5400 2936
+rect 5452 2936 5466 2962
+rect 5452 2910 5822 2936
+rect 5030 2586 5822 2910
+rect 6 1618 52 1918
+rect 94 1798 140 1918
+rect 94 1784 174 1798
+rect 94 1732 108 1784
+rect 160 1732 174 1784
+rect 94 1718 174 1732
+rect 292 1618 338 1918
+rect 380 1798 426 1918
+rect 380 1784 460 1798
+rect 380 1732 394 1784
+rect 446 1732 460 1784
+rect 380 1718 460 1732
+rect 578 1618 624 1918
+rect 666 1798 712 1918
+rect 666 1784 746 1798
+rect 666 1732 680 1784
+rect 732 1732 746 1784
+rect 666 1718 746 1732
+rect 864 1618 910 1918
+rect 952 1798 998 1918
+rect 952 1784 1032 1798
+rect 952 1732 966 1784
+rect 1018 1732 1032 1784
+rect 952 1718 1032 1732
+rect -28 1604 52 1618
+rect -28 1552 -14 1604
+rect 38 1552 52 1604
+rect -28 1538 52 1552
+rect 258 1604 338 1618
+rect 258 1552 272 1604
+rect 324 1552 338 1604
+rect 258 1538 338 1552
+rect 544 1604 624 1618
+rect 544 1552 558 1604
+rect 610 1552 624 1604
+rect 544 1538 624 1552
+rect 830 1604 910 1618
+rect 830 1552 844 1604
+rect 896 1552 910 1604
+rect 830 1538 910 1552
+rect 1150 1258 1196 1918
+rect -340 1192 -326 1244
+rect -274 1192 -260 1244
+rect -340 1044 -317 1192
+rect -283 1044 -260 1192
+rect 1116 1244 1196 1258
+rect 1116 1192 1130 1244
+rect 1182 1192 1196 1244
+rect 1116 1178 1196 1192
+rect 1808 1258 1854 1918
+rect 2006 1258 2052 1918
+rect 1808 1244 1888 1258
+rect 1808 1192 1822 1244
+rect 1874 1192 1888 1244
+rect 1808 1178 1888 1192
+rect 1972 1244 2052 1258
+rect 1972 1192 1986 1244
+rect 2038 1192 2052 1244
+rect 1972 1178 2052 1192
+rect 2664 1258 2710 1918
+rect 2862 1258 2908 1918
+rect 3720 1438 3766 1918
+rect 3720 1424 3800 1438
+rect 3720 1372 3734 1424
+rect 3786 1372 3800 1424
+rect 3720 1358 3800 1372
+rect 3918 1258 3964 1918
+rect 4776 1438 4822 1918
+rect 4776 1424 4856 1438
+rect 4776 1372 4790 1424
+rect 4842 1372 4856 1424
+rect 4776 1358 4856 1372
+rect 4974 1258 5020 1918
+rect 5832 1438 5878 1918
+rect 5832 1424 5912 1438
+rect 5832 1372 5846 1424
+rect 5898 1372 5912 1424
+rect 5832 1358 5912 1372
+rect 2664 1244 2744 1258
+rect 2664 1192 2678 1244
+rect 2730 1192 2744 1244
+rect 2664 1178 2744 1192
+rect 2828 1244 2908 1258
+rect 2828 1192 2842 1244
+rect 2894 1192 2908 1244
+rect 2828 1178 2908 1192
+rect 3884 1244 3964 1258
+rect 3884 1192 3898 1244
+rect 3950 1192 3964 1244
+rect 3884 1178 3964 1192
+rect 4940 1244 5020 1258
+rect 4940 1192 4954 1244
+rect 5006 1192 5020 1244
+rect 4940 1178 5020 1192
 rect -340 992 -326 1044
 rect -274 992 -260 1044
 rect 418 1044 498 1058
@@ -723,31 +807,37 @@ rect 11424 -494 11504 -480
 rect 11424 -546 11438 -494
 rect 11490 -546 11504 -494
 rect 11424 -560 11504 -546
-rect 11676 -700 11699 2476
+rect 11676 -700 11699 3116
 rect -283 -723 11699 -700
-rect 11733 -723 11756 2499
-rect 11876 1244 11956 1258
-rect 11876 1192 11890 1244
-rect 11942 1192 11956 1244
-rect 11876 -134 11956 1192
+rect 11733 -723 11756 3139
+rect 11876 1604 11956 1618
+rect 11876 1552 11890 1604
+rect 11942 1552 11956 1604
+rect 11876 -134 11956 1552
 rect 11876 -186 11890 -134
 rect 11942 -186 11956 -134
 rect 11876 -200 11956 -186
-rect 12076 864 12156 2982
-rect 12476 2322 12556 5780
-rect 12476 2270 12490 2322
-rect 12542 2270 12556 2322
-rect 12476 1424 12556 2270
-rect 12476 1372 12490 1424
-rect 12542 1372 12556 1424
-rect 12476 1358 12556 1372
+rect 12076 1424 12156 3622
+rect 12476 2782 12556 6420
+rect 12476 2730 12490 2782
+rect 12542 2730 12556 2782
+rect 12476 1784 12556 2730
+rect 12476 1732 12490 1784
+rect 12542 1732 12556 1784
+rect 12476 1718 12556 1732
+rect 12076 1372 12090 1424
+rect 12142 1372 12156 1424
+rect 12076 864 12156 1372
 rect 12076 812 12090 864
 rect 12142 812 12156 864
 rect 12076 -314 12156 812
 rect 12076 -366 12090 -314
 rect 12142 -366 12156 -314
 rect 12076 -380 12156 -366
-rect 12276 1044 12356 1058
+rect 12276 1244 12356 1258
+rect 12276 1192 12290 1244
+rect 12342 1192 12356 1244
+rect 12276 1044 12356 1192
 rect 12276 992 12290 1044
 rect 12342 992 12356 1044
 rect 12276 -494 12356 992
@@ -761,39 +851,57 @@ rect -283 -760 11699 -757
 rect 11733 -760 11756 -757
 rect -340 -780 11756 -760
 << via1 >>
-rect 47 5780 99 5832
-rect 333 5780 385 5832
-rect 619 5780 671 5832
-rect 905 5780 957 5832
-rect 1191 5780 1243 5832
-rect 1477 5780 1529 5832
-rect 108 3202 160 3254
-rect 394 3202 446 3254
-rect 680 3202 732 3254
-rect 966 3202 1018 3254
-rect 1252 3202 1304 3254
-rect 1538 3202 1590 3254
-rect 12490 5780 12542 5832
-rect 1913 3202 1922 3254
-rect 1922 3202 1956 3254
-rect 1956 3202 1965 3254
-rect 20 3025 260 3034
-rect 20 2991 260 3025
-rect 20 2982 260 2991
-rect 12090 3382 12142 3434
-rect 12090 2982 12142 3034
-rect 47 2270 99 2322
-rect 333 2270 385 2322
-rect 619 2270 671 2322
-rect 905 2270 957 2322
-rect 108 1372 160 1424
-rect 394 1372 446 1424
-rect 680 1372 732 1424
-rect 966 1372 1018 1424
-rect -14 1192 38 1244
-rect 272 1192 324 1244
-rect 558 1192 610 1244
-rect 844 1192 896 1244
+rect 47 6420 99 6472
+rect 333 6420 385 6472
+rect 619 6420 671 6472
+rect 905 6420 957 6472
+rect 1191 6420 1243 6472
+rect 1477 6420 1529 6472
+rect 108 3842 160 3894
+rect 394 3842 446 3894
+rect 680 3842 732 3894
+rect 966 3842 1018 3894
+rect 1252 3842 1304 3894
+rect 1538 3842 1590 3894
+rect 12490 6420 12542 6472
+rect 1913 3842 1922 3894
+rect 1922 3842 1956 3894
+rect 1956 3842 1965 3894
+rect 20 3665 260 3674
+rect 20 3631 260 3665
+rect 20 3622 260 3631
+rect 12090 4022 12142 4074
+rect 12090 3622 12142 3674
+rect 3288 2910 3340 2962
+rect 47 2730 99 2782
+rect 333 2730 385 2782
+rect 619 2730 671 2782
+rect 905 2730 957 2782
+rect 1476 2730 1528 2782
+rect 2332 2730 2384 2782
+rect 4344 2910 4396 2962
+rect 5400 2910 5452 2962
+rect 108 1732 160 1784
+rect 394 1732 446 1784
+rect 680 1732 732 1784
+rect 966 1732 1018 1784
+rect -14 1552 38 1604
+rect 272 1552 324 1604
+rect 558 1552 610 1604
+rect 844 1552 896 1604
+rect -326 1192 -317 1244
+rect -317 1192 -283 1244
+rect -283 1192 -274 1244
+rect 1130 1192 1182 1244
+rect 1822 1192 1874 1244
+rect 1986 1192 2038 1244
+rect 3734 1372 3786 1424
+rect 4790 1372 4842 1424
+rect 5846 1372 5898 1424
+rect 2678 1192 2730 1244
+rect 2842 1192 2894 1244
+rect 3898 1192 3950 1244
+rect 4954 1192 5006 1244
 rect -326 992 -317 1044
 rect -317 992 -283 1044
 rect -283 992 -274 1044
@@ -833,190 +941,269 @@ rect 8434 -546 8486 -494
 rect 9490 -546 9542 -494
 rect 10546 -546 10598 -494
 rect 11438 -546 11490 -494
-rect 11890 1192 11942 1244
+rect 11890 1552 11942 1604
 rect 11890 -186 11942 -134
-rect 12490 2270 12542 2322
-rect 12490 1372 12542 1424
+rect 12490 2730 12542 2782
+rect 12490 1732 12542 1784
+rect 12090 1372 12142 1424
 rect 12090 812 12142 864
 rect 12090 -366 12142 -314
+rect 12290 1192 12342 1244
 rect 12290 992 12342 1044
 rect 12290 -546 12342 -494
 << metal2 >>
-rect 33 5832 113 5846
-rect 33 5826 47 5832
-rect 23 5786 47 5826
-rect 33 5780 47 5786
-rect 99 5826 113 5832
-rect 319 5832 399 5846
-rect 319 5826 333 5832
-rect 99 5786 333 5826
-rect 99 5780 113 5786
-rect 33 5766 113 5780
-rect 319 5780 333 5786
-rect 385 5826 399 5832
-rect 605 5832 685 5846
-rect 605 5826 619 5832
-rect 385 5786 619 5826
-rect 385 5780 399 5786
-rect 319 5766 399 5780
-rect 605 5780 619 5786
-rect 671 5826 685 5832
-rect 891 5832 971 5846
-rect 891 5826 905 5832
-rect 671 5786 905 5826
-rect 671 5780 685 5786
-rect 605 5766 685 5780
-rect 891 5780 905 5786
-rect 957 5826 971 5832
-rect 1177 5832 1257 5846
-rect 1177 5826 1191 5832
-rect 957 5786 1191 5826
-rect 957 5780 971 5786
-rect 891 5766 971 5780
-rect 1177 5780 1191 5786
-rect 1243 5826 1257 5832
-rect 1463 5832 1543 5846
-rect 1463 5826 1477 5832
-rect 1243 5786 1477 5826
-rect 1243 5780 1257 5786
-rect 1177 5766 1257 5780
-rect 1463 5780 1477 5786
-rect 1529 5826 1543 5832
-rect 12476 5832 12556 5846
-rect 12476 5826 12490 5832
-rect 1529 5786 12490 5826
-rect 1529 5780 1543 5786
-rect 1463 5766 1543 5780
-rect 12476 5780 12490 5786
-rect 12542 5826 12556 5832
-rect 12542 5786 12816 5826
-rect 12542 5780 12556 5786
-rect 12476 5766 12556 5780
-rect -606 3434 12816 3448
-rect -606 3382 12090 3434
-rect 12142 3382 12816 3434
-rect -606 3368 12816 3382
-rect -606 3254 12816 3268
-rect -606 3202 108 3254
-rect 160 3202 394 3254
-rect 446 3202 680 3254
-rect 732 3202 966 3254
-rect 1018 3202 1252 3254
-rect 1304 3202 1538 3254
-rect 1590 3202 1913 3254
-rect 1965 3202 12816 3254
-rect -606 3188 12816 3202
-rect -606 3034 12816 3048
-rect -606 2982 20 3034
-rect 260 2982 12090 3034
-rect 12142 2982 12816 3034
-rect -606 2968 12816 2982
-rect 33 2322 113 2336
-rect 33 2316 47 2322
-rect 23 2276 47 2316
-rect 33 2270 47 2276
-rect 99 2316 113 2322
-rect 319 2322 399 2336
-rect 319 2316 333 2322
-rect 99 2276 333 2316
-rect 99 2270 113 2276
-rect 33 2256 113 2270
-rect 319 2270 333 2276
-rect 385 2316 399 2322
-rect 605 2322 685 2336
-rect 605 2316 619 2322
-rect 385 2276 619 2316
-rect 385 2270 399 2276
-rect 319 2256 399 2270
-rect 605 2270 619 2276
-rect 671 2316 685 2322
-rect 891 2322 971 2336
-rect 891 2316 905 2322
-rect 671 2276 905 2316
-rect 671 2270 685 2276
-rect 605 2256 685 2270
-rect 891 2270 905 2276
-rect 957 2316 971 2322
-rect 12476 2322 12556 2336
-rect 12476 2316 12490 2322
-rect 957 2276 12490 2316
-rect 957 2270 971 2276
-rect 891 2256 971 2270
-rect 12476 2270 12490 2276
-rect 12542 2316 12556 2322
-rect 12542 2276 12816 2316
-rect 12542 2270 12556 2276
-rect 12476 2256 12556 2270
-rect 94 1424 174 1438
-rect 94 1418 108 1424
-rect 74 1378 108 1418
-rect 94 1372 108 1378
-rect 160 1418 174 1424
-rect 380 1424 460 1438
-rect 380 1418 394 1424
-rect 160 1378 394 1418
-rect 160 1372 174 1378
-rect 94 1358 174 1372
-rect 380 1372 394 1378
-rect 446 1418 460 1424
-rect 666 1424 746 1438
-rect 666 1418 680 1424
-rect 446 1378 680 1418
-rect 446 1372 460 1378
-rect 380 1358 460 1372
-rect 666 1372 680 1378
-rect 732 1418 746 1424
-rect 952 1424 1032 1438
-rect 952 1418 966 1424
-rect 732 1378 966 1418
-rect 732 1372 746 1378
-rect 666 1358 746 1372
-rect 952 1372 966 1378
-rect 1018 1418 1032 1424
-rect 12476 1424 12556 1438
-rect 12476 1418 12490 1424
-rect 1018 1378 12490 1418
-rect 1018 1372 1032 1378
-rect 952 1358 1032 1372
-rect 12476 1372 12490 1378
-rect 12542 1418 12556 1424
-rect 12542 1378 12816 1418
-rect 12542 1372 12556 1378
-rect 12476 1358 12556 1372
-rect -28 1244 52 1258
-rect -28 1192 -14 1244
-rect 38 1238 52 1244
-rect 258 1244 338 1258
-rect 258 1238 272 1244
-rect 38 1198 272 1238
-rect 38 1192 52 1198
-rect -28 1178 52 1192
-rect 258 1192 272 1198
-rect 324 1238 338 1244
-rect 544 1244 624 1258
-rect 544 1238 558 1244
-rect 324 1198 558 1238
-rect 324 1192 338 1198
-rect 258 1178 338 1192
-rect 544 1192 558 1198
-rect 610 1238 624 1244
-rect 830 1244 910 1258
-rect 830 1238 844 1244
-rect 610 1198 844 1238
-rect 610 1192 624 1198
-rect 544 1178 624 1192
-rect 830 1192 844 1198
-rect 896 1238 910 1244
-rect 11876 1244 11956 1258
-rect 11876 1238 11890 1244
-rect 896 1198 11890 1238
-rect 896 1192 910 1198
-rect 830 1178 910 1192
-rect 11876 1192 11890 1198
-rect 11942 1238 11956 1244
-rect 11942 1198 12816 1238
-rect 11942 1192 11956 1198
-rect 11876 1178 11956 1192
+rect 33 6472 113 6486
+rect 33 6466 47 6472
+rect 23 6426 47 6466
+rect 33 6420 47 6426
+rect 99 6466 113 6472
+rect 319 6472 399 6486
+rect 319 6466 333 6472
+rect 99 6426 333 6466
+rect 99 6420 113 6426
+rect 33 6406 113 6420
+rect 319 6420 333 6426
+rect 385 6466 399 6472
+rect 605 6472 685 6486
+rect 605 6466 619 6472
+rect 385 6426 619 6466
+rect 385 6420 399 6426
+rect 319 6406 399 6420
+rect 605 6420 619 6426
+rect 671 6466 685 6472
+rect 891 6472 971 6486
+rect 891 6466 905 6472
+rect 671 6426 905 6466
+rect 671 6420 685 6426
+rect 605 6406 685 6420
+rect 891 6420 905 6426
+rect 957 6466 971 6472
+rect 1177 6472 1257 6486
+rect 1177 6466 1191 6472
+rect 957 6426 1191 6466
+rect 957 6420 971 6426
+rect 891 6406 971 6420
+rect 1177 6420 1191 6426
+rect 1243 6466 1257 6472
+rect 1463 6472 1543 6486
+rect 1463 6466 1477 6472
+rect 1243 6426 1477 6466
+rect 1243 6420 1257 6426
+rect 1177 6406 1257 6420
+rect 1463 6420 1477 6426
+rect 1529 6466 1543 6472
+rect 12476 6472 12556 6486
+rect 12476 6466 12490 6472
+rect 1529 6426 12490 6466
+rect 1529 6420 1543 6426
+rect 1463 6406 1543 6420
+rect 12476 6420 12490 6426
+rect 12542 6466 12556 6472
+rect 12542 6426 12816 6466
+rect 12542 6420 12556 6426
+rect 12476 6406 12556 6420
+rect -606 4074 12816 4088
+rect -606 4022 12090 4074
+rect 12142 4022 12816 4074
+rect -606 4008 12816 4022
+rect -606 3894 12816 3908
+rect -606 3842 108 3894
+rect 160 3842 394 3894
+rect 446 3842 680 3894
+rect 732 3842 966 3894
+rect 1018 3842 1252 3894
+rect 1304 3842 1538 3894
+rect 1590 3842 1913 3894
+rect 1965 3842 12816 3894
+rect -606 3828 12816 3842
+rect -606 3674 12816 3688
+rect -606 3622 20 3674
+rect 260 3622 12090 3674
+rect 12142 3622 12816 3674
+rect -606 3608 12816 3622
+rect 3274 2962 3354 2976
+rect 3274 2956 3288 2962
+rect 2898 2916 3288 2956
+rect 3274 2910 3288 2916
+rect 3340 2956 3354 2962
+rect 4330 2962 4410 2976
+rect 4330 2956 4344 2962
+rect 3340 2916 4344 2956
+rect 3340 2910 3354 2916
+rect 3274 2896 3354 2910
+rect 4330 2910 4344 2916
+rect 4396 2956 4410 2962
+rect 5386 2962 5466 2976
+rect 5386 2956 5400 2962
+rect 4396 2916 5400 2956
+rect 4396 2910 4410 2916
+rect 4330 2896 4410 2910
+rect 5386 2910 5400 2916
+rect 5452 2956 5466 2962
+rect 5452 2916 12816 2956
+rect 5452 2910 5466 2916
+rect 5386 2896 5466 2910
+rect 33 2782 113 2796
+rect 33 2776 47 2782
+rect 23 2736 47 2776
+rect 33 2730 47 2736
+rect 99 2776 113 2782
+rect 319 2782 399 2796
+rect 319 2776 333 2782
+rect 99 2736 333 2776
+rect 99 2730 113 2736
+rect 33 2716 113 2730
+rect 319 2730 333 2736
+rect 385 2776 399 2782
+rect 605 2782 685 2796
+rect 605 2776 619 2782
+rect 385 2736 619 2776
+rect 385 2730 399 2736
+rect 319 2716 399 2730
+rect 605 2730 619 2736
+rect 671 2776 685 2782
+rect 891 2782 971 2796
+rect 891 2776 905 2782
+rect 671 2736 905 2776
+rect 671 2730 685 2736
+rect 605 2716 685 2730
+rect 891 2730 905 2736
+rect 957 2776 971 2782
+rect 1462 2782 1542 2796
+rect 1462 2776 1476 2782
+rect 957 2736 1476 2776
+rect 957 2730 971 2736
+rect 891 2716 971 2730
+rect 1462 2730 1476 2736
+rect 1528 2776 1542 2782
+rect 2318 2782 2398 2796
+rect 2318 2776 2332 2782
+rect 1528 2736 2332 2776
+rect 1528 2730 1542 2736
+rect 1462 2716 1542 2730
+rect 2318 2730 2332 2736
+rect 2384 2776 2398 2782
+rect 12476 2782 12556 2796
+rect 12476 2776 12490 2782
+rect 2384 2736 12490 2776
+rect 2384 2730 2398 2736
+rect 2318 2716 2398 2730
+rect 12476 2730 12490 2736
+rect 12542 2776 12556 2782
+rect 12542 2736 12816 2776
+rect 12542 2730 12556 2736
+rect 12476 2716 12556 2730
+rect 94 1784 174 1798
+rect 94 1778 108 1784
+rect 74 1738 108 1778
+rect 94 1732 108 1738
+rect 160 1778 174 1784
+rect 380 1784 460 1798
+rect 380 1778 394 1784
+rect 160 1738 394 1778
+rect 160 1732 174 1738
+rect 94 1718 174 1732
+rect 380 1732 394 1738
+rect 446 1778 460 1784
+rect 666 1784 746 1798
+rect 666 1778 680 1784
+rect 446 1738 680 1778
+rect 446 1732 460 1738
+rect 380 1718 460 1732
+rect 666 1732 680 1738
+rect 732 1778 746 1784
+rect 952 1784 1032 1798
+rect 952 1778 966 1784
+rect 732 1738 966 1778
+rect 732 1732 746 1738
+rect 666 1718 746 1732
+rect 952 1732 966 1738
+rect 1018 1778 1032 1784
+rect 12476 1784 12556 1798
+rect 12476 1778 12490 1784
+rect 1018 1738 12490 1778
+rect 1018 1732 1032 1738
+rect 952 1718 1032 1732
+rect 12476 1732 12490 1738
+rect 12542 1778 12556 1784
+rect 12542 1738 12816 1778
+rect 12542 1732 12556 1738
+rect 12476 1718 12556 1732
+rect -28 1604 52 1618
+rect -28 1552 -14 1604
+rect 38 1598 52 1604
+rect 258 1604 338 1618
+rect 258 1598 272 1604
+rect 38 1558 272 1598
+rect 38 1552 52 1558
+rect -28 1538 52 1552
+rect 258 1552 272 1558
+rect 324 1598 338 1604
+rect 544 1604 624 1618
+rect 544 1598 558 1604
+rect 324 1558 558 1598
+rect 324 1552 338 1558
+rect 258 1538 338 1552
+rect 544 1552 558 1558
+rect 610 1598 624 1604
+rect 830 1604 910 1618
+rect 830 1598 844 1604
+rect 610 1558 844 1598
+rect 610 1552 624 1558
+rect 544 1538 624 1552
+rect 830 1552 844 1558
+rect 896 1598 910 1604
+rect 11876 1604 11956 1618
+rect 11876 1598 11890 1604
+rect 896 1558 11890 1598
+rect 896 1552 910 1558
+rect 830 1538 910 1552
+rect 11876 1552 11890 1558
+rect 11942 1598 11956 1604
+rect 11942 1558 12816 1598
+rect 11942 1552 11956 1558
+rect 11876 1538 11956 1552
+rect 3720 1424 3800 1438
+rect 3720 1418 3734 1424
+rect 3700 1378 3734 1418
+rect 3720 1372 3734 1378
+rect 3786 1418 3800 1424
+rect 4776 1424 4856 1438
+rect 4776 1418 4790 1424
+rect 3786 1378 4790 1418
+rect 3786 1372 3800 1378
+rect 3720 1358 3800 1372
+rect 4776 1372 4790 1378
+rect 4842 1418 4856 1424
+rect 5832 1424 5912 1438
+rect 5832 1418 5846 1424
+rect 4842 1378 5846 1418
+rect 4842 1372 4856 1378
+rect 4776 1358 4856 1372
+rect 5832 1372 5846 1378
+rect 5898 1418 5912 1424
+rect 12076 1424 12156 1438
+rect 12076 1418 12090 1424
+rect 5898 1378 12090 1418
+rect 5898 1372 5912 1378
+rect 5832 1358 5912 1372
+rect 12076 1372 12090 1378
+rect 12142 1418 12156 1424
+rect 12142 1378 12816 1418
+rect 12142 1372 12156 1378
+rect 12076 1358 12156 1372
+rect -606 1244 12816 1258
+rect -606 1192 -326 1244
+rect -274 1192 1130 1244
+rect 1182 1192 1822 1244
+rect 1874 1192 1986 1244
+rect 2038 1192 2678 1244
+rect 2730 1192 2842 1244
+rect 2894 1192 3898 1244
+rect 3950 1192 4954 1244
+rect 5006 1192 12290 1244
+rect 12342 1192 12816 1244
+rect -606 1178 12816 1192
 rect -606 1044 12816 1058
 rect -606 992 -326 1044
 rect -274 992 432 1044
@@ -1238,34 +1425,56 @@ transform 1 0 11018 0 1 331
 box -458 -357 458 357
 use sky130_fd_pr__nfet_01v8_2JHC94  XM4_1
 timestamp 0
-transform 1 0 73 0 1 1839
+transform 1 0 73 0 1 2199
 box -73 -307 73 307
 use sky130_fd_pr__nfet_01v8_2JHC94  XM4_2
 timestamp 0
-transform 1 0 359 0 1 1839
+transform 1 0 359 0 1 2199
 box -73 -307 73 307
 use sky130_fd_pr__nfet_01v8_2JHC94  XM4_3
 timestamp 0
-transform 1 0 645 0 1 1839
+transform 1 0 645 0 1 2199
 box -73 -307 73 307
 use sky130_fd_pr__nfet_01v8_2JHC94  XM4_4
 timestamp 0
-transform 1 0 931 0 1 1839
+transform 1 0 931 0 1 2199
 box -73 -307 73 307
+use sky130_fd_pr__nfet_01v8_VTFLRJ  XMC_1
+timestamp 0
+transform 1 0 1502 0 1 2149
+box -358 -257 358 257
+use sky130_fd_pr__nfet_01v8_VTFLRJ  XMC_2
+timestamp 0
+transform 1 0 2358 0 1 2149
+box -358 -257 358 257
+use sky130_fd_pr__nfet_01v8_QT8BJB  XMK_1
+timestamp 0
+transform 1 0 3314 0 1 2249
+box -458 -357 458 357
+use sky130_fd_pr__nfet_01v8_QT8BJB  XMK_2
+timestamp 0
+transform 1 0 4370 0 1 2249
+box -458 -357 458 357
+use sky130_fd_pr__nfet_01v8_QT8BJB  XMK_3
+timestamp 0
+transform 1 0 5426 0 1 2249
+box -458 -357 458 357
 << labels >>
-flabel metal2 12736 3188 12816 3268 0 FreeSans 320 0 0 0 vdd
+flabel metal2 12736 3828 12816 3908 0 FreeSans 320 0 0 0 vdd
 port 1 nsew
 flabel metal2 12736 -560 12816 -480 0 FreeSans 320 0 0 0 vss
 port 2 nsew
-flabel metal2 12736 1378 12816 1418 0 FreeSans 320 0 0 0 in
+flabel metal2 12736 1738 12816 1778 0 FreeSans 320 0 0 0 in
 port 3 nsew
 flabel metal2 12736 -360 12816 -320 0 FreeSans 320 0 0 0 y
 port 4 nsew
+flabel metal2 12736 2916 12816 2956 0 FreeSans 320 0 0 0 nb
+port 5 nsew
 flabel metal2 12736 -180 12816 -140 0 FreeSans 320 0 0 0 a
 << properties >>
-string hk_island -2.53 13.110000000000005 10.409999999999997 30.960000000000004 9.694999999999997
+string hk_island -2.53 16.310000000000002 10.409999999999997 34.160000000000004 9.694999999999997
 string hk_order_m12 DAAAABAAAAD
-string hk_ports vdd 16.140000000000004 vss -2.6 in 6.990000000000001 y -1.7
-string hk_ring -1.5 -3.7 58.580000000000005 12.58
+string hk_ports vdd 19.34 vss -2.6 in 8.790000000000001 y -1.7 nb 14.679999999999998
+string hk_ring -1.5 -3.7 58.580000000000005 15.78
 string hk_xb 64.08000000000001
 << end >>

@@ -1,6 +1,7 @@
 # wilson_in: improved Wilson input mirror.
 # Row 1: M1/M2 interdigitated (M2's finger centred among M1's), dummy transistors at the ends.
-# Row 2: M4. A p-tap guard ring around rows 1-2.
+# Row 2: M4, the MOS capacitor MC and the bias sink MK (M1/M2's row keeps its order; the
+# layout check and the fault recipes name its fingers). A p-tap guard ring around rows 1-2.
 # Row 3: M3 in a deep-n-well island (isolated p-well, body and p-tap on its source y), above the ring;
 # its fingers are flattened into this cell so that the isolated p-well extracts as y.
 source [file join $::env(HK_FLOW) hk_lib.tcl]
@@ -25,8 +26,10 @@ foreach c [split $o1 ""] {
     }
 }
 set r1 [hk_row 0 0 $fl {a y vss} {y vss}]
-set y2 [hk_next_y0 [dict get $r1 yhi] 2]
-set r2 [hk_row 0 $y2 [hk_dev_fingers $CELL XM4 A] {in a} {in}]
+# MK rightmost: its y and nb tracks start there and run only to the ports
+set F2 [concat [hk_dev_fingers $CELL XM4 A] [hk_dev_fingers $CELL XMC C] [hk_dev_fingers $CELL XMK K]]
+set y2 [hk_next_y0 [dict get $r1 yhi] 4]
+set r2 [hk_row 0 $y2 $F2 {in a y vss} {in nb}]
 # guard ring around rows 1-2 (p-tap on vss)
 set xr [expr {max([dict get $r1 x2], [dict get $r2 x2])}]
 set xringL -1.5; set xringR [expr {$xr + 1.2}]
@@ -52,7 +55,7 @@ set xb [expr {$xj + $nj*1.0 + 0.5}]
 lassign [hk_tracks $tracks [expr {min($xringL, [lindex $isl 0]) - 0.5}] $xb $xj] bynet _
 foreach y [dict get $bynet vss] { hk_via1 $xringL $y }
 hk_tagprop hk_order_m12 $r1
-hk_ports $CELL {vdd vss in y} $bynet [expr {min($xringL, [lindex $isl 0]) - 0.5}] $xb
+hk_ports $CELL $::HK_PORTS($CELL) $bynet [expr {min($xringL, [lindex $isl 0]) - 0.5}] $xb
 hk_finish $CELL
 puts "wilson_in: order M1/M2 $o1, M3 island [lmap v $isl {format %.2f $v}], bbox [box values]"
 quit -noprompt

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Differential stage: NMOS pair MN1/MN2 (short L = 0.18: d1/d2 swing little when overdriven, so the gain stage\nsees the crossing early), PMOS mirror load MP1/MP2 (long L: its mismatch enters the offset scaled by gm_p/gm_n).\nTail MT + MT2, gates on y2 (tg) and y1 (inp), 6 units each: a copy of (I1 + I2)/2 with no bias branch to\nmismatch or starve at 1.62 V, and the same gate load on both Wilson nodes (one-sided load made y1 and y2\nsettle at different rates after a supply step). Small units (1.4/1): the tail's accuracy does not matter, its\ngate area on y does.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
+T {Differential stage: NMOS pair MN1/MN2 (short L = 0.18: d1/d2 swing little when overdriven, so the gain stage\nsees the crossing early), PMOS mirror load MP1/MP2 (long L: its mismatch enters the offset scaled by gm_p/gm_n).\nTail MT + MT2, both gates on tg (the bias nb from the constant-gm cell), 6 units each, the same unit as the\nbias cell's MB1: the tail no longer loads y1/y2 and does not follow the input currents.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
@@ -113,7 +113,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 220 0 0 {name=p_MT2_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 250 0 1 {name=p_MT2_G sig_type=std_logic lab=inp}
+C {lab_pin.sym} -20 250 0 1 {name=p_MT2_G sig_type=std_logic lab=tg}
 C {lab_pin.sym} 20 280 0 0 {name=p_MT2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=p_MT2_B sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=p_MT_D sig_type=std_logic lab=tail}

@@ -23,5 +23,8 @@ T {in} -55 -26 0 0 0.2 0.2 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=y dir=out}
 L 7 60 -60 80 -60 {}
 T {y} 55 -66 0 1 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=nb dir=in}
+L 7 -80 0 -60 0 {}
+T {nb} -55 -6 0 0 0.2 0.2 {}
 T {@symname} -50 85 0 0 0.25 0.25 {}
 T {@name} -50 -105 0 0 0.2 0.2 {}

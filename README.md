@@ -133,7 +133,7 @@ extracted at the short set side by side); what is not met yet is on `docs/not_ye
 
 | View | Where (in `blocks/hawkcmp_comparator/`) |
 |---|---|
-| Schematics and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`); the benches' input driver `cace/templates/pmirror_drv` |
+| Schematics and symbols | `xschem/` (`hawkcmp_comparator`, `wilson_in`, `diff_stage`, `gain_stage`, `bias`); the benches' input driver `cace/templates/pmirror_drv` |
 | Datasheet and benches | `cace/hawkcmp_comparator.yaml`, `cace/templates/tb_*.sch` |
 | Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` |
 | Behavioural Verilog (figures written from the tt simulation by `make verilog`) | `verilog/` |
