@@ -8,8 +8,8 @@ rect -14682 18253 1560 19185
 rect -14682 17475 2760 18253
 rect -14682 17075 3030 17475
 rect -14682 15746 3060 17075
-rect -14682 3905 12476 15746
-rect -12764 647 12476 3905
+rect -14682 3905 11396 15746
+rect -12764 647 11396 3905
 rect -12764 -1240 6928 647
 rect -12764 -1260 1860 -1240
 rect 1920 -1260 6928 -1240
@@ -289,8 +289,8 @@ transform 1 0 -9504 0 1 980
 box -2000 -980 9504 3785
 use diff_stage  xd
 timestamp 0
-transform -1 0 11116 0 1 2467
-box -100 -560 7936 12019
+transform -1 0 10036 0 1 2467
+box -100 -560 6856 12019
 use gain_stage  xg
 timestamp 0
 transform -1 0 5568 0 1 60

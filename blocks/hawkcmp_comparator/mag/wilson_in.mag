@@ -527,8 +527,14 @@ rect 4396 2910 4766 2936
 rect 3974 2586 4766 2910
 rect 5030 2910 5400 2936
 rect 5452 2936 5466 2962
+rect 6442 2962 6522 2976
+rect 6442 2936 6456 2962
 rect 5452 2910 5822 2936
 rect 5030 2586 5822 2910
+rect 6086 2910 6456 2936
+rect 6508 2936 6522 2962
+rect 6508 2910 6878 2936
+rect 6086 2586 6878 2910
 rect 6 1618 52 1918
 rect 94 1798 140 1918
 rect 94 1784 174 1798
@@ -607,6 +613,12 @@ rect 5832 1424 5912 1438
 rect 5832 1372 5846 1424
 rect 5898 1372 5912 1424
 rect 5832 1358 5912 1372
+rect 6030 1258 6076 1918
+rect 6888 1438 6934 1918
+rect 6888 1424 6968 1438
+rect 6888 1372 6902 1424
+rect 6954 1372 6968 1424
+rect 6888 1358 6968 1372
 rect 2664 1244 2744 1258
 rect 2664 1192 2678 1244
 rect 2730 1192 2744 1244
@@ -623,6 +635,10 @@ rect 4940 1244 5020 1258
 rect 4940 1192 4954 1244
 rect 5006 1192 5020 1244
 rect 4940 1178 5020 1192
+rect 5996 1244 6076 1258
+rect 5996 1192 6010 1244
+rect 6062 1192 6076 1244
+rect 5996 1178 6076 1192
 rect -340 992 -326 1044
 rect -274 992 -260 1044
 rect 418 1044 498 1058
@@ -881,6 +897,7 @@ rect 1476 2730 1528 2782
 rect 2332 2730 2384 2782
 rect 4344 2910 4396 2962
 rect 5400 2910 5452 2962
+rect 6456 2910 6508 2962
 rect 108 1732 160 1784
 rect 394 1732 446 1784
 rect 680 1732 732 1784
@@ -898,10 +915,12 @@ rect 1986 1192 2038 1244
 rect 3734 1372 3786 1424
 rect 4790 1372 4842 1424
 rect 5846 1372 5898 1424
+rect 6902 1372 6954 1424
 rect 2678 1192 2730 1244
 rect 2842 1192 2894 1244
 rect 3898 1192 3950 1244
 rect 4954 1192 5006 1244
+rect 6010 1192 6062 1244
 rect -326 992 -317 1044
 rect -317 992 -283 1044
 rect -283 992 -274 1044
@@ -1040,9 +1059,16 @@ rect 4396 2910 4410 2916
 rect 4330 2896 4410 2910
 rect 5386 2910 5400 2916
 rect 5452 2956 5466 2962
-rect 5452 2916 12816 2956
+rect 6442 2962 6522 2976
+rect 6442 2956 6456 2962
+rect 5452 2916 6456 2956
 rect 5452 2910 5466 2916
 rect 5386 2896 5466 2910
+rect 6442 2910 6456 2916
+rect 6508 2956 6522 2962
+rect 6508 2916 12816 2956
+rect 6508 2910 6522 2916
+rect 6442 2896 6522 2910
 rect 33 2782 113 2796
 rect 33 2776 47 2782
 rect 23 2736 47 2776
@@ -1182,11 +1208,18 @@ rect 4842 1372 4856 1378
 rect 4776 1358 4856 1372
 rect 5832 1372 5846 1378
 rect 5898 1418 5912 1424
-rect 12076 1424 12156 1438
-rect 12076 1418 12090 1424
-rect 5898 1378 12090 1418
+rect 6888 1424 6968 1438
+rect 6888 1418 6902 1424
+rect 5898 1378 6902 1418
 rect 5898 1372 5912 1378
 rect 5832 1358 5912 1372
+rect 6888 1372 6902 1378
+rect 6954 1418 6968 1424
+rect 12076 1424 12156 1438
+rect 12076 1418 12090 1424
+rect 6954 1378 12090 1418
+rect 6954 1372 6968 1378
+rect 6888 1358 6968 1372
 rect 12076 1372 12090 1378
 rect 12142 1418 12156 1424
 rect 12142 1378 12816 1418
@@ -1201,7 +1234,8 @@ rect 2038 1192 2678 1244
 rect 2730 1192 2842 1244
 rect 2894 1192 3898 1244
 rect 3950 1192 4954 1244
-rect 5006 1192 12290 1244
+rect 5006 1192 6010 1244
+rect 6062 1192 12290 1244
 rect 12342 1192 12816 1244
 rect -606 1178 12816 1192
 rect -606 1044 12816 1058
@@ -1458,6 +1492,10 @@ box -458 -357 458 357
 use sky130_fd_pr__nfet_01v8_QT8BJB  XMK_3
 timestamp 0
 transform 1 0 5426 0 1 2249
+box -458 -357 458 357
+use sky130_fd_pr__nfet_01v8_QT8BJB  XMK_4
+timestamp 0
+transform 1 0 6482 0 1 2249
 box -458 -357 458 357
 << labels >>
 flabel metal2 12736 3828 12816 3908 0 FreeSans 320 0 0 0 vdd

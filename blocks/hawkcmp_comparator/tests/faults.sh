@@ -1,5 +1,5 @@
 #!/bin/bash
-# usage: blocks/hawkcmp_comparator/tests/faults.sh [clean|misize|misize_m3|open|spacing ...]   (make faults: all)
+# usage: blocks/hawkcmp_comparator/tests/faults.sh [clean|misize|misize_m3|open|spacing|nostart ...]   (make faults: all)
 # Fault-injection suite of this block. For each recipe in tests/cases/hawkcmp_comparator/faults/ it copies
 # the tracked sources (working tree, no build/) to build/hawkcmp_comparator/faults/<fault>/, plants the
 # fault there (never in the real sources), runs the checks that must catch it with the project's own
@@ -28,6 +28,8 @@
 #           row tpd (brief: LVS, supply current and delay).
 #   spacing (spacing.tcl, layout): a dummy gate 0.15 um from a mirror finger's gate. make drc must fail,
 #           Magic and KLayout totals must both be non-zero and both must name poly.2 (brief: DRC).
+#   nostart (nostart.sh, schematic): the bias cell's start-up injector MS3 removed. Both start-up rows, startup (out's
+#           level) and startup_idd (the supply current a running bias draws), at the short set must catch it.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$here/../../.." && pwd); . "$ROOT/flow/env.sh"
@@ -40,11 +42,13 @@ JOBS=${JOBS:-$(nproc)}
 RC="$PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc"
 # BASELINE=no: the unmodified tree's checks already ran in this run (flow/test.sh, make signoff), so the clean
 # copy is skipped and the tree's own results are the rows' clean reference (flow/faults_lib.sh)
-FAULTS=${*:-$([ "${BASELINE:-yes}" = no ] || echo clean) misize misize_m3 open spacing}
+FAULTS=${*:-$([ "${BASELINE:-yes}" = no ] || echo clean) misize misize_m3 open spacing nostart}
 # the clean copy, when asked for, runs first: it is the reference of the others
 case " $FAULTS " in *" clean "*) FAULTS="clean $(echo " $FAULTS " | sed 's/ clean / /g')";; esac
 # rows the extracted netlist runs for the open tail: the supply-current floor and the delay (the brief's)
 OPEN_ROWS="idd_balanced tpd"
+# rows that must see a bias that stays off after a power-up
+NOSTART_ROWS="startup startup_idd"
 escaped=0; broken=0
 summary=()
 t0=$(date +%s)
@@ -157,6 +161,15 @@ PY
         [ $df = 1 ] && [ "$kc" -gt 0 ] && [ "$kp" -gt 0 ] && caught DRC-klayout "KLayout sky130A_mr.drc: $kc items, poly.2: $kp (limit 0)" yes || escape DRC-klayout "KLayout: $kc items, poly.2: $kp" yes
         other=$(grep -v "poly\.2\|errors:" "$mt" | sed 's/^ *//' | paste -sd';' -)
         say "    (collateral of the move, Magic: $other)"
+        ;;
+    nostart)
+        ( cd "$D" && bash "$FD/nostart.sh" ) >"$R/recipe.log" 2>&1 || { cat "$R/recipe.log"; broke "recipe nostart.sh did not apply"; continue; }
+        mk netlist || { tail "$R/faults.log"; broke "netlist of the faulty copy failed"; continue; }
+        sed -n '/^\.subckt bias /,/^\.ends/p' "$B/netlist/schematic/$CELL.spice" | grep -q "^XMS3 " && { broke "MS3 is still in the faulty copy's netlist"; continue; }
+        say "    schematic: bias cell without XMS3"
+        bench -set short -source schematic -params "$NOSTART_ROWS" || { tail "$R/faults.log"; broke "benches did not run"; continue; }
+        sheet "$B/results/schematic_short.txt" "$R/datasheet.txt"
+        for r in $NOSTART_ROWS; do must_row $r schematic "$R/datasheet.txt"; done
         ;;
     *) broke "unknown fault $F"; continue ;;
     esac

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Differential stage: NMOS pair MN1/MN2 (short L = 0.18: d1/d2 swing little when overdriven, so the gain stage\nsees the crossing early), PMOS mirror load MP1/MP2 (long L: its mismatch enters the offset scaled by gm_p/gm_n).\nTail MT + MT2, both gates on tg (the bias nb from the constant-gm cell), 6 units each, the same unit as the\nbias cell's MB1: the tail no longer loads y1/y2 and does not follow the input currents.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
+T {Differential stage: NMOS pair MN1/MN2 (short L = 0.18: d1/d2 swing little when overdriven, so the gain stage\nsees the crossing early), PMOS mirror load MP1/MP2 (long L: its mismatch enters the offset scaled by gm_p/gm_n).\nTail MT + MT2, both gates on tg (the bias nb from the constant-gm cell), 4 units each, the same unit as the\nbias cell's MB1: the tail no longer loads y1/y2 and does not follow the input currents.\nMN1/MN2: single-finger units in two cross-coupled common-centroid rows; MD1-MD4: row-end dummies.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
@@ -88,7 +88,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MT
 L=4
 W=3
 nf=1
-mult=6
+mult=4
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -102,7 +102,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT2
 L=4
 W=3
 nf=1
-mult=6
+mult=4
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
