@@ -287,8 +287,10 @@ foreach corner [all_corners] { foreach temp {-40 27 125} {
 set a [dict get $bias "tt 1.8 -40"]; set b [dict get $bias "tt 1.8 125"]
 set tr [expr {398.15/233.15}]; set rr [expr {[lindex $a 2]/[lindex $b 2]}]
 set hw [expr {$tr*$rr}]; set hs [expr {$tr**1.5*$rr**2}]; set sim [expr {[lindex $b 0]/[lindex $a 0]}]
-append md [format "\nSpread over the full PVT set: %.2f to %.2f uA (x%.2f); the largest line change %.1f %%. gm1 R stays between %.2f and %.2f: the cell sits in moderate inversion, between the two hand limits. MB2 keeps at least %.0f mV above its Vdsat at 1.62 V (no branch holds a PMOS and an NMOS diode in series, which is what starved at ss 1.62 V -40 C).\n\n" \
-    [expr {$imin*1e6}] [expr {$imax*1e6}] [expr {$imax/$imin}] [expr {$line*100}] $g1 $g2 [expr {$hdmin*1e3}]]
+set gsq [expr {2*(1-1/sqrt($kb))}]
+set gwhy [expr {$g2 < $gsq ? "below the square-law figure: MB2's source sits I R above its body, and its body effect takes part of VGS1 - VGS2, leaving less for I R" : ($g1 > log($kb) ? "above the weak-inversion figure: check the devices' region" : "between the two hand limits (moderate inversion)")}]
+append md [format "\nSpread over the full PVT set: %.2f to %.2f uA (x%.2f); the largest line change %.1f %%. gm1 R stays between %.2f and %.2f, %s; it moves by %.0f %% over the whole set while I moves by %.0f %%: the gm is what the cell holds. MB2 keeps at least %.0f mV above its Vdsat at 1.62 V (no branch holds a PMOS and an NMOS diode in series, which is what starved at ss 1.62 V -40 C).\n\n" \
+    [expr {$imin*1e6}] [expr {$imax*1e6}] [expr {$imax/$imin}] [expr {$line*100}] $g1 $g2 $gwhy [expr {($g2/$g1-1)*100}] [expr {($imax/$imin-1)*100}] [expr {$hdmin*1e3}]]
 append md [format "Temperature, tt 1.8 V: I(125 C)/I(-40 C) = %.2f simulated; hand %.2f in weak inversion (T ratio %.2f x R1(-40)/R1(125) = %.3f) and %.2f with the square law (T^1.5 x R1 ratio^2). Why it rises: a constant gm needs more current as UT and the mobility change; high_po's small temperature coefficient keeps R1 almost still (xhigh_po's -0.25 %%/K would have nearly doubled the spread).\n\n" \
     $sim $hw $tr $rr $hs]
 append md "Start-up (MS1/MS2: an inverter on nb; MS3 pulls pb down while nb is low):\n\n| Point | nb held at vss: MS3 current (the kick) | s, nb held | s, running | MS3, running | I running |\n|---|---|---|---|---|---|\n"

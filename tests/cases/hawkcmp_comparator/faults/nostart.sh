@@ -1,6 +1,6 @@
-# Plants: the bias cell's start-up injector MS3 removed (schematic; its pins' labels stay, now on no device): a bias
-# that can stay off. Run by the block's tests/faults.sh with cwd = the scratch copy's block folder, before any
-# netlist step. Fails loudly if the pattern is gone.
+# Plants: the bias cell's start-up injector MS3 removed (schematic), a bias that can stay off after power-up.
+# Its pins' labels stay, on no device. Run by the block's tests/faults.sh with cwd = the scratch copy's block folder,
+# before any netlist step. Fails loudly if the pattern is gone.
 set -euo pipefail
 python3 - <<'PY'
 import re

@@ -12,7 +12,7 @@ re-run on the extracted netlist.
 **The brief's limits stand as written.** Every limit the brief (`../shared/brief/brief.md`) fixes is in the datasheets
 exactly; `spec/brief.tsv` holds the brief's table as data and `make test` compares every limit, corner, supply and
 temperature, Monte Carlo count and seed, and bench condition with it. A row the brief does not fix got its limit
-once, when it was made. What is not met, and what the brief asks for that is not built yet, is on one generated
+once, when it was made: `spec/project_limits.tsv` holds those, and the same check fails on a limit on neither list. What is not met, and what the brief asks for that is not built yet, is on one generated
 list, printed in full by CI: **`docs/not_yet_met.md`** (see "The not-yet-met list" below).
 
 ## The two commands (fresh machine: the tools of the brief and sky130A at `PDK_ROOT`, default `/opt/pdk`)
@@ -61,7 +61,8 @@ ngspice, xschem, Magic, netgen, KLayout, tclsh, iverilog, and the system python3
       docs/                 datasheet, physical summary, spec revision, port note (generated ones say so)
     flow/                   the generic flow: names no block, reads everything from the block's datasheet/Makefile
     spec/                   the brief as data: brief.tsv (its table and conditions), brief_items.tsv (each item of
-                            the brief and what implements it)
+                            the brief and what implements it); project_limits.tsv (the limits of rows the brief
+                            does not fix, each set once when its row was made)
     tests/cases/<cell>/     test inputs the project writes: checker cases, planted faults, wrong layout variants
     tests/cases/spec/       the brief check's just-past cases; tests/cases/release/: the release gate's cases;
                             tests/cases/pex_netcap/: the physical note's per-net C on a small extracted netlist
@@ -106,7 +107,7 @@ progress. Shared conventions live once in `flow/lib.tcl`: the PVT sets, the Mont
 - `flow/datasheet.tcl` holds every figure against its limit and writes the Markdown datasheet and a row summary
   (limit, brief, best, worst, margin, status); `flow/not_yet_met.tcl` builds the list from the summaries, the fault
   suites and `spec/brief_items.tsv`; `flow/spec_check.tcl` holds the datasheets and the flow's PVT sets against
-  `spec/brief.tsv`.
+  `spec/brief.tsv` and `spec/project_limits.tsv`.
 - Bad input stops with a clear message: PDK_ROOT unset or wrong, an unknown block or corner, a datasheet row without a
   limit, a bench that produced no figure, a malformed results line.
 
@@ -118,16 +119,18 @@ The cost of the flow, before and after the reduced models, is in `docs/flow_cost
 
 ## hawkcmp_comparator
 
-`out` is high when I1 > I2. This is v2 (issue 8): every row is measured with both inputs driven by pfet_01v8 mirrors
-on the block's own vdd, as the sample-and-hold and the flash slice drive it, and the inputs sit low enough for that.
-The figures are in `blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` (schematic at 45 PVT points and
-extracted at the short set side by side); what is not met yet is on `docs/not_yet_met.md`.
+`out` is high when I1 > I2. This is v3 (issue 16): a constant-gm bias cell sets the tail and the Wilsons' bias sinks,
+so the decision speed no longer follows the input level (the delay at each flash threshold, 2.5 to 17.5 uA, is held
+against the delay at 10 uA at every PVT point). Every row is measured with both inputs driven by pfet_01v8 mirrors on
+the block's own vdd, as the sample-and-hold and the flash slice drive it. The figures are in
+`blocks/hawkcmp_comparator/docs/hawkcmp_comparator_datasheet.md` (schematic at 45 PVT points and extracted at the
+short set side by side, and v2's rows beside them); what is not met yet is on `docs/not_yet_met.md`.
 
 | Pin | Direction | Range |
 |---|---|---|
-| vdd | supply | 1.62-1.98 V |
+| vdd | supply | 1.62-1.98 V. The bias cell starts by itself: vdd may ramp from 0 in 1 us to 1 ms with the inputs already driven (start-up rows) |
 | vss | ground | 0 V |
-| i1 | current into the pin (signal) | 0-20 uA. Input compliance: at 20 uA the pin sits at least 0.25 V below vdd at every PVT point (worst 0.272 V, fs, 1.62 V, -40 C; the pin itself reaches at most 1.35 V above vss), so a pfet_01v8 mirror output on the same vdd stays saturated. Recommended driver: `cace/templates/pmirror_drv.sch` (4 units of W=4 L=1 per side). |
+| i1 | current into the pin (signal) | 0-20 uA. Input compliance: at 20 uA the pin sits at least 0.25 V below vdd at every PVT point (the datasheet's compliance row; its highest voltage above vss is the pin-voltage row), so a pfet_01v8 mirror output on the same vdd stays saturated. Recommended driver: `cace/templates/pmirror_drv.sch` (4 units of W=4 L=1 per side). About 0.1 pF of MOS capacitance sits on each input (it damps the input mirror's loop). |
 | i2 | current into the pin (reference) | 0-20 uA, same compliance and driver |
 | out | digital output | high when I1 > I2, rail to rail |
 
@@ -138,9 +141,9 @@ extracted at the short set side by side); what is not met yet is on `docs/not_ye
 | Layout generators, layout check | `mag/*.tcl`, `mag/layout_check.tcl` |
 | Behavioural Verilog (figures written from the tt simulation by `make verilog`) | `verilog/` |
 | Abstract view | `lef/hawkcmp_comparator.lef` |
-| Planted faults (mis-size of M1 and of the brief's M3, open tail, poly spacing) | `tests/faults.sh`, `tests/cases/hawkcmp_comparator/faults/` |
+| Planted faults (mis-size of M1 and of the brief's M3, open tail, poly spacing, bias without its start-up) | `tests/faults.sh`, `tests/cases/hawkcmp_comparator/faults/` |
 | Hand analysis | `analysis/hand_analysis.tcl` -> `docs/hand_analysis.md` |
-| Limits and their trade-offs, port note, physical summary, CACE cross-check | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md` |
+| Limits and their trade-offs, port note, physical summary, CACE cross-check, v2's rows (compared in the datasheet) | `docs/spec_revision.md`, `docs/port_note.md`, `docs/physical.md`, `docs/cace_summary.md`, `docs/hawkcmp_comparator_baseline.tsv` |
 
 ## hawkcmp_sh
 
