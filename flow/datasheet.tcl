@@ -112,7 +112,8 @@ proc goal_met {goal lo hi mn mx} {
 proc tsv_row {args} { global tsv cell; append tsv [join [linsert $args 0 $cell] \t] \n }
 set sets {}; set srcdesc {}
 foreach f $opt(-results) {
-    set rows [read_results $f]
+    # a ratio row's figures become ratios to its reference point (ratio_to, flow/lib.tcl)
+    set rows [apply_ratios $ds [read_results $f]]
     # label: the netlist source; an extracted run at the full set is a check beyond the sign-off (which runs
     # the extracted netlist at the short set): labelled pex-full, shown and listed, not counted in the exit status
     lassign [split [file rootname [file tail $f]] _] label set

@@ -100,6 +100,31 @@ proc read_results {path} {
     close $f
     return $rows
 }
+# Rows with `ratio_to: {cond: value, ...}` in the datasheet: each figure of the row is divided by the row's own
+# figure at the same PVT point and conditions with the named conditions set to those values (the delay at a flash
+# threshold over the delay at 10 uA at that point). The reference must be among the row's own points; where it, or
+# the figure, is missing the point is MISSING. Other rows pass through unchanged. Conditions compare as numbers.
+proc apply_ratios {ds rows} {
+    set rt {}
+    dict for {name p} [dict get $ds parameters] { if {[dict exists $p ratio_to]} { dict set rt $name [dict get $p ratio_to] } }
+    if {![dict size $rt]} { return $rows }
+    proc ratio_key {p cd} { set k [list $p]; foreach c [lsort [dict keys $cd]] { set x [dict get $cd $c]; lappend k $c [expr {[string is double -strict $x] ? double($x) : $x}] }; return $k }
+    foreach r $rows { lassign $r p cd v; if {[dict exists $rt $p]} { set raw([ratio_key $p $cd]) $v } }
+    set out {}
+    foreach r $rows {
+        lassign $r p cd v
+        if {![dict exists $rt $p]} { lappend out $r; continue }
+        set rc $cd
+        dict for {c x} [dict get $rt $p] {
+            if {![dict exists $cd $c]} { die "row $p: ratio_to names condition '$c', which its points do not have" }
+            dict set rc $c $x
+        }
+        set k [ratio_key $p $rc]
+        if {$v eq "MISSING" || ![info exists raw($k)] || $raw($k) eq "MISSING"} { lappend out [list $p $cd MISSING]; continue }
+        lappend out [list $p $cd [lmap a $v b $raw($k) {expr {[string is double -strict $a] && [string is double -strict $b] && $b != 0 ? $a/$b : "MISSING"}}]]
+    }
+    return $out
+}
 # a row's figures at the typical point (tt, 1.8 V, 27 C) whose other conditions match MATCH (a dict); dies when
 # the results have none or the line has no figure (the Verilog models' figures come from here)
 proc typ_result {rows name match} {

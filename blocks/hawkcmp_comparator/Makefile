@@ -1,7 +1,7 @@
 # hawkcmp_comparator: what the generic flow (flow/block.mk) needs to know about this block,
 # and the block's own steps. `make signoff` here signs off this block alone.
 LAYOUT_CELLS := wilson_in diff_stage gain_stage bias hawkcmp_comparator
-CACE_ROWS    := trip_error tpd tpd_thr compliance rin idd idd_balanced voh vol line_step
+CACE_ROWS    := trip_error tpd compliance rin idd idd_balanced voh vol line_step
 PEX_NETS     := d1 {xd.out xd/out xg/in xg.in} d2 {xd.outd xd/outd xg/ref xg.ref} n1 {xg.n1 xg/n1} n2 {xg.n2 xg/n2} \
                 y1 {xd.inp xd/inp xw1/y xw1.y} y2 {xd.inn xd/inn xw2/y xw2.y} tail {xd.tail xd/tail} i1 i1 i2 i2
 BLOCK_STEPS  := hand plots verilog verilog-test

@@ -255,9 +255,11 @@ parameters:
         enumerate: [1]
 
   tpd_thr:
-    description: Delay at each flash threshold over the delay at 10 uA at the same PVT point (two copies of the block in one deck; I1 steps I2 -+ 0.5 uA, 20 fF, worse edge); the flash slice's thresholds are 2.5 to 17.5 uA
+    description: Delay at each flash threshold over the delay at 10 uA at the same PVT point (I1 steps I2 -+ 0.5 uA, 20 fF, worse edge; the delay bench at each I2, the ratio taken by the flow, ratio_to); the flash slice's thresholds are 2.5 to 17.5 uA
     display: Delay at a threshold / at 10 uA
     unit: x
+    ratio_to:
+      i2: 10
     spec:
       tpd_thr:
         maximum:
@@ -265,10 +267,10 @@ parameters:
           fail: true
     tool:
       ngspice:
-        template: tb_delay_thr.sch
+        template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [tpd_thr, null, null]
+        variables: [tpd_thr, null, null, null]
     conditions:
       i2:
         enumerate: [2.5, 5, 7.5, 10, 12.5, 15, 17.5]
@@ -285,10 +287,10 @@ parameters:
           value: any
     tool:
       ngspice:
-        template: tb_delay_thr.sch
+        template: tb_delay.sch
         format: ascii
         suffix: .data
-        variables: [null, tpd_thr_ns, null]
+        variables: [tpd_thr_ns, null, null, null]
     conditions:
       i2:
         enumerate: [2.5, 5, 7.5, 10, 12.5, 15, 17.5]

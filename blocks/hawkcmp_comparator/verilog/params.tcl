@@ -9,7 +9,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. .. flow lib.tcl]
 set root [file normalize [file join $here .. .. ..]]
 if {[llength $argv] != 1} { die "usage: params.tcl RESULTS" }
-set rows [read_results [lindex $argv 0]]
+# ratio rows (the delay at a threshold over the delay at 10 uA) as the datasheet takes them
+set rows [apply_ratios [read_datasheet [file join $here .. cace hawkcmp_comparator.yaml]] [read_results [lindex $argv 0]]]
 # results are in SI units
 lassign [typ_result $rows tpd {ovd 0.5}] worst dr df
 set dr [expr {$dr*1e9}]; set df [expr {$df*1e9}]
