@@ -178,6 +178,43 @@ proc hk_place {cell iname x y} {
     identify $iname
 }
 
+# a kit poly resistor DEV of CELL as an even number of series segments (each at most MAXSEG um long, so both
+# ends come out at the bottom), side by side at PITCH with the last one at x = XRIGHT, their bottom contacts'
+# lower edge at y = Y0, joined in metal1 (top straps for (0,1), (2,3) ..., bottom for (1,2) ...); netgen adds
+# the lengths back. Returns a dict: segx (the segments' x), oy (their y), B (a segment's bottom metal1 bbox,
+# segment coordinates; instances <dev without its X>_0 ...), ra rb (the nets of the first and the last segment's free end), rsub, nseg, lseg.
+proc hk_res_series {cell dev xright y0 {maxseg 10.0} {pitch 2.0}} {
+    lassign [hk_dev $cell $dev] rname rmodel rnets rp
+    lassign $rnets ra rb rsub
+    set L [dict get $rp l]
+    set nseg [expr {int(ceil($L/$maxseg))}]; if {$nseg % 2} {incr nseg}
+    set lseg [hk_g [expr {$L/double($nseg)}]]
+    set here $::HK_CUR
+    load hk_scratch_gen
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$rmodel gr w 0.35 l $lseg nx 1 m 1 guard 0 full_metal 1 vias 1
+    set rc [instance list celldef gr]
+    load $rc; save $rc; load $here
+    set g [hk_parse_mag $rc.mag]
+    set T {}; set B {}
+    foreach q [dict get $g metal1] { if {[lindex $q 1] > 0} {lappend T $q} else {lappend B $q} }
+    set T [hk_bbox $T]; set B [hk_bbox $B]
+    set oy [expr {$y0 - [lindex $B 1]}]
+    set xs [expr {$xright - ($nseg-1)*$pitch}]
+    set segx {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set ox [expr {$xs + $i*$pitch}]
+        hk_place $rc [regsub -nocase {^X} $rname {}]_$i $ox $oy
+        lappend segx $ox
+    }
+    for {set i 0} {$i < $nseg-1} {incr i} {
+        set xa_ [expr {[lindex $segx $i] + [lindex $T 0]}]
+        set xb_ [expr {[lindex $segx [expr {$i+1}]] + [lindex $T 2]}]
+        if {$i % 2 == 0} { set q $T } else { set q $B }
+        hk_rect m1 $xa_ [expr {$oy+[lindex $q 1]}] $xb_ [expr {$oy+[lindex $q 1]+0.4}]
+    }
+    return [dict create segx $segx oy $oy B $B ra $ra rb $rb rsub $rsub nseg $nseg lseg $lseg]
+}
 proc hk_load {cell} { set ::HK_CUR $cell; file delete -force $cell.mag; load $cell }
 
 # ---- row builder -----------------------------------------------------------

@@ -67,41 +67,13 @@ set ::HK_SDLI 1
 set rP [hk_row 0 $yP $FP $botP $topP {n vdd}]
 set ::HK_SDLI 0
 hk_nwell_row $rP
-# R1: nets {a b sub}; its length split into an even number of segments of at most 10 um (both ends
-# then come out at the bottom, next to the NMOS row's tracks)
-lassign [hk_dev $CELL XR1] rname rmodel rnets rp
-lassign $rnets ra rb rsub
+# R1: its length split into an even number of segments of at most 10 um (both ends then come out at the
+# bottom, next to the NMOS row's tracks); bottom contacts level with the NMOS diffusion, 2 um apart, 3 um
+# left of the rows
+set R [hk_res_series $CELL XR1 -3.0 0.0]
+dict with R {}
 if {$rsub ne "vss"} {error "R1 body on $rsub: the segments sit on the substrate (vss)"}
-set L [dict get $rp l]
-set nseg [expr {int(ceil($L/10.0))}]; if {$nseg % 2} {incr nseg}
-set lseg [hk_g [expr {$L/double($nseg)}]]
-set here $::HK_CUR
-load hk_scratch_gen
-box 0um 0um 0um 0um
-magic::gencell sky130::$rmodel gr w 0.35 l $lseg nx 1 m 1 guard 0 full_metal 1 vias 1
-set rc [instance list celldef gr]
-load $rc; save $rc; load $here
-set g [hk_parse_mag $rc.mag]
-set T {}; set B {}
-foreach q [dict get $g metal1] { if {[lindex $q 1] > 0} {lappend T $q} else {lappend B $q} }
-set T [hk_bbox $T]; set B [hk_bbox $B]
-# bottom contacts level with the NMOS diffusion; segments 2 um apart, 3 um left of the rows
-set oy [expr {0.0 - [lindex $B 1]}]
-set pitch 2.0
-set xs [expr {-3.0 - ($nseg-1)*$pitch}]
-set segx {}
-for {set i 0} {$i < $nseg} {incr i} {
-    set ox [expr {$xs + $i*$pitch}]
-    hk_place $rc R1_$i $ox $oy
-    lappend segx $ox
-}
-# series straps: top for (0,1),(2,3)..., bottom for (1,2),(3,4)...
-for {set i 0} {$i < $nseg-1} {incr i} {
-    set xa_ [expr {[lindex $segx $i] + [lindex $T 0]}]
-    set xb_ [expr {[lindex $segx [expr {$i+1}]] + [lindex $T 2]}]
-    if {$i % 2 == 0} { set q $T } else { set q $B }
-    hk_rect m1 $xa_ [expr {$oy+[lindex $q 1]}] $xb_ [expr {$oy+[lindex $q 1]+0.4}]
-}
+set xs [lindex $segx 0]
 # ends down to the NMOS row's tracks (vss: its tap track); the signal track is drawn from the resistor
 set ytr [dict create]
 foreach t [dict get $rN tracks] { dict set ytr [lindex $t 0] [lindex $t 1] }
