@@ -5,6 +5,8 @@
 #  - p-tap guard ring (psubdiff) closed around each input mirror's M1/M2/M4 (wilson_in), top uses 2 of them
 #  - Wilson M3 inside a deep-n-well island: every M3 gate inside the deep n-well, an isolated p-well
 #    with its own p-tap, an n-well ring on all four sides
+#  - bias cell: MB1 inside MB2's units (the 1:K pair that sets the current), MP1/MP2 in common centroid,
+#    dummy transistors at the ends of both rows
 # Prints the order strings and ring bbox; exits 1 on any failure.
 set dir [lindex $argv 0]
 set fails 0
@@ -170,6 +172,20 @@ if {![dict exists $rects psubdiffcont]} {set ok 0}
 if {$ok} {
     puts "wilson_in guard ring (p-tap) bbox: [lmap v $rb {format %.3f $v}] um, encloses devices [format {%.2f %.2f %.2f %.2f} $dx1 $dy1 $dx2 $dy2]"
 } else { fail "wilson_in: p-tap guard ring missing or open (sides $sides)" }
+# ---- bias cell: the NMOS 1:K pair (MB2 as A around MB1 as B) and the PMOS mirror, each with its row's dummies
+lassign [readmag [file join $dir bias.mag]] uses rects
+foreach {name pa pb mode} {"bias MB2(A)/MB1(B)" XMB2 XMB1 id "bias MP1(A)/MP2(B)" XMP1 XMP2 cc} {
+    set F {}
+    foreach u $uses {
+        lassign $u c i x y
+        if {[string match ${pa}_* $i]} {lappend F [list A $x $y $c]}
+        if {[string match ${pb}_* $i]} {lappend F [list B $x $y $c]}
+    }
+    if {[llength $F] < 2} { fail "$name: fingers not found"; continue }
+    set yr [lindex $F 0 2]
+    foreach u $uses { lassign $u c i x y; if {[string match XMD_* $i] && abs($y-$yr) < 0.01} {lappend F [list D $x $y $c]} }
+    check_row $name $F $rects $mode
+}
 lassign [readmag [file join $dir hawkcmp_comparator.mag]] uses rects
 set nw 0; foreach u $uses { if {[lindex $u 0] eq "wilson_in"} {incr nw} }
 puts "top: $nw wilson_in instances (each with its own ring)"
