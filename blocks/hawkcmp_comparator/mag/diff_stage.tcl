@@ -42,6 +42,25 @@ set P [concat [hk_dev_fingers $CELL XMP1 P] [hk_dev_fingers $CELL XMP2 Q]]
 set xP [expr {max([dict get $rD1 x1], [dict get $rD1 x2] - [hk_row_width $P])}]
 set rP [hk_row $xP $y3 $P {out outd} {outd} {n vdd}]
 hk_nwell_row $rP
+# RX, the clamp between the pair's outputs (when the netlist has one): series segments above the load row, each end
+# taken down in metal3 (over the row) to the row's out/outd tracks below it: metal1 or metal2 there would cross the
+# row's own wiring
+if {[lsearch -nocase -index 0 $::HK_DEVS($CELL) XRX] >= 0} {
+    set R [hk_res_series $CELL XRX [expr {[dict get $rP x2] - 1.0}] [expr {[dict get $rP yhi] + 0.8}] 7.0]
+    dict with R {}
+    if {$rsub ne "vss"} {error "RX body on $rsub: the segments sit on the substrate (vss)"}
+    set ytr [dict create]
+    foreach t [dict get $rP tracks] { dict set ytr [lindex $t 0] [lindex $t 1] }
+    set yc [expr {$oy + ([lindex $B 1] + [lindex $B 3])/2.0}]
+    foreach i [list 0 [expr {$nseg-1}]] net [list $ra $rb] {
+        if {![dict exists $ytr $net]} {error "RX net $net has no track in the load row"}
+        set x [lindex $segx $i]; set yt [dict get $ytr $net]
+        hk_via1 $x $yc; hk_via2 $x $yc
+        hk_rect m3 [expr {$x-0.15}] $yt [expr {$x+0.15}] $yc
+        hk_via2 $x $yt
+    }
+    puts "diff_stage: RX as $nseg x L=$lseg at x [format %.2f [lindex $segx 0]] .. [format %.2f [lindex $segx end]]"
+}
 hk_wire_cell $CELL [list $rT0 $rT $rD1 $rD2 $rP] {vdd vss inp inn tg out outd}
 hk_tagprop hk_order_pair1 $rD1
 hk_tagprop hk_order_pair2 $rD2

@@ -49,8 +49,12 @@ proc rel {nm key idx} { return [lindex [dict get $::G($nm) $key] $idx] }
 proc ax {nm key i} { return [expr {$::OXd($nm) + [rel $nm $key $i]}] }
 proc ay {nm key i} { return [expr {$::OY($nm) + [rel $nm $key $i]}] }
 foreach c $cols ox $OX { foreach nm $c { set OXd($nm) $ox } }
-set xL [expr {[lindex $OX 0] - 1.0}]
-set xR [expr {[lindex $OX 3] + 1.0}]
+# the tap strips and the cell edge reach past the outer columns' diffusion (long devices are wider than the
+# 1 um the column origin leaves)
+set dl 0; set dr 0
+foreach c $cols { foreach nm $c { set dl [expr {min($dl, [rel $nm diff 0])}]; set dr [expr {max($dr, [rel $nm diff 2])}] } }
+set xL [expr {min([lindex $OX 0] - 1.0, [lindex $OX 0] + $dl - 0.4)}]
+set xR [expr {max([lindex $OX 3] + 1.0, [lindex $OX 3] + $dr + 0.4)}]
 set xb [expr {$xR + 1.6}]
 # vss tap strip at y 0, vdd tap strip between the rows (diffusion stops short of c4's poly stripe)
 hk_tap_h p $xL $xR 0
@@ -112,6 +116,8 @@ hk_rect m1 [expr {($qa+$qc)/2.0-0.15}] $qb [expr {($qa+$qc)/2.0+0.15}] [expr {$q
 lassign [ghead $p2] pa2 pb2 pc2 pd2
 lassign [ghead $p3] pa3 pb3 pc3 pd3
 hk_rect poly $pa2 [expr {$pb2-0.03}] $pc3 [expr {$pd2+0.03}]
+# (c3's head sits lower when MP18R is the longer device: a poly stub over it joins the two heights)
+hk_rect poly $pa3 [expr {min($pb2,$pb3)-0.03}] $pc3 [expr {max($pd2,$pd3)+0.03}]
 set yref [expr {($pb2+$pd2)/2.0}]
 set xg2 [expr {($pa2+$pc2)/2.0}]
 hk_via1 $xg2 $yref

@@ -5,14 +5,12 @@ timestamp 0
 << checkpaint >>
 rect -14682 19185 1260 22089
 rect -14682 18253 1560 19185
-rect -14682 17475 2760 18253
-rect -14682 17075 3030 17475
-rect -14682 15746 3060 17075
-rect -14682 3905 11396 15746
-rect -12764 647 11396 3905
-rect -12764 -1240 6928 647
+rect 1920 18253 12548 19056
+rect -14682 3905 12548 18253
+rect -12764 1497 12548 3905
+rect -12764 -1240 7804 1497
 rect -12764 -1260 1860 -1240
-rect 1920 -1260 6928 -1240
+rect 1920 -1260 7804 -1240
 << metal2 >>
 rect 180 17905 300 17925
 rect -60 17897 300 17905
@@ -32,6 +30,12 @@ rect -60 15735 1708 15775
 rect 1680 15723 1708 15735
 rect 1772 15723 1800 15787
 rect 1680 15695 1800 15723
+rect 180 14009 300 14029
+rect 180 14001 3240 14009
+rect 180 13937 208 14001
+rect 272 13937 3240 14001
+rect 180 13929 3240 13937
+rect 180 13909 300 13929
 rect 1980 13689 2100 13717
 rect 1980 13677 2008 13689
 rect -60 13637 2008 13677
@@ -44,53 +48,53 @@ rect -60 13445 508 13509
 rect 572 13445 600 13509
 rect -60 13437 600 13445
 rect 480 13417 600 13437
-rect 180 13159 300 13179
-rect 180 13151 3240 13159
-rect 180 13087 208 13151
-rect 272 13087 3240 13151
-rect 180 13079 3240 13087
-rect 180 13059 300 13079
 rect 180 9873 300 9893
 rect -60 9865 300 9873
 rect -60 9801 208 9865
 rect 272 9801 300 9865
 rect -60 9793 300 9801
 rect 180 9773 300 9793
+rect 1980 9363 2100 9391
+rect 1980 9299 2008 9363
+rect 2072 9351 2100 9363
+rect 2072 9311 3240 9351
+rect 2072 9299 2100 9311
+rect 1980 9271 2100 9299
+rect 1080 9063 1200 9091
+rect 1080 8999 1108 9063
+rect 1172 9051 1200 9063
+rect 1172 9011 3240 9051
+rect 1172 8999 1200 9011
+rect 1080 8971 1200 8999
 rect 1380 8933 1500 8961
 rect 1380 8921 1408 8933
 rect -60 8881 1408 8921
 rect 1380 8869 1408 8881
 rect 1472 8869 1500 8933
 rect 1380 8841 1500 8869
-rect 1980 8513 2100 8541
-rect 1980 8449 2008 8513
-rect 2072 8501 2100 8513
-rect 2072 8461 3240 8501
-rect 2072 8449 2100 8461
-rect 1980 8421 2100 8449
-rect 1080 8213 1200 8241
-rect 1080 8149 1108 8213
-rect 1172 8201 1200 8213
-rect 1172 8161 3240 8201
-rect 1172 8149 1200 8161
-rect 1080 8121 1200 8149
 rect 780 7755 900 7783
 rect 780 7743 808 7755
 rect -60 7703 808 7743
 rect 780 7691 808 7703
 rect 872 7691 900 7755
 rect 780 7663 900 7691
-rect 2280 5715 2400 5743
+rect 2280 6565 2400 6593
+rect 2280 6501 2308 6565
+rect 2372 6553 2400 6565
+rect 2372 6513 3240 6553
+rect 2372 6501 2400 6513
+rect 2280 6473 2400 6501
+rect 2580 6265 2700 6293
+rect 2580 6201 2608 6265
+rect 2672 6253 2700 6265
+rect 2672 6213 3240 6253
+rect 2672 6201 2700 6213
+rect 2580 6173 2700 6201
 rect 1080 5657 1200 5685
 rect 1080 5645 1108 5657
 rect -60 5605 1108 5645
 rect 1080 5593 1108 5605
 rect 1172 5593 1200 5657
-rect 2280 5651 2308 5715
-rect 2372 5703 2400 5715
-rect 2372 5663 3240 5703
-rect 2372 5651 2400 5663
-rect 2280 5623 2400 5651
 rect 1080 5565 1200 5593
 rect 480 5485 600 5505
 rect -60 5477 600 5485
@@ -98,54 +102,48 @@ rect -60 5413 508 5477
 rect 572 5413 600 5477
 rect -60 5405 600 5413
 rect 480 5385 600 5405
-rect 2580 5415 2700 5443
-rect 2580 5351 2608 5415
-rect 2672 5403 2700 5415
-rect 2672 5363 3240 5403
-rect 2672 5351 2700 5363
-rect 2580 5323 2700 5351
-rect 1380 3337 1500 3365
-rect 1380 3273 1408 3337
-rect 1472 3325 1500 3337
-rect 1472 3285 3240 3325
-rect 1472 3273 1500 3285
-rect 1380 3245 1500 3273
+rect 1380 4187 1500 4215
+rect 1380 4123 1408 4187
+rect 1472 4175 1500 4187
+rect 1472 4135 3240 4175
+rect 1472 4123 1500 4135
+rect 1380 4095 1500 4123
+rect 480 2857 600 2877
+rect 480 2849 3240 2857
+rect 480 2785 508 2849
+rect 572 2785 3240 2849
+rect 480 2777 3240 2785
+rect 480 2757 600 2777
 rect 180 2618 300 2638
 rect -60 2610 300 2618
 rect -60 2546 208 2610
 rect 272 2546 300 2610
 rect -60 2538 300 2546
 rect 180 2518 300 2538
-rect 480 2007 600 2027
-rect 480 1999 3240 2007
-rect 480 1935 508 1999
-rect 572 1935 3240 1999
-rect 480 1927 3240 1935
-rect 480 1907 600 1927
-rect 2280 1499 2400 1527
-rect 2280 1435 2308 1499
-rect 2372 1487 2400 1499
-rect 2372 1447 3240 1487
-rect 2372 1435 2400 1447
-rect 2280 1407 2400 1435
-rect 2580 1316 2700 1344
-rect 2580 1252 2608 1316
-rect 2672 1304 2700 1316
-rect 2672 1264 3240 1304
-rect 2672 1252 2700 1264
-rect 2580 1224 2700 1252
-rect 180 990 300 1010
-rect 180 982 3240 990
-rect 180 918 208 982
-rect 272 918 3240 982
-rect 180 910 3240 918
-rect 180 890 300 910
-rect 2880 722 3000 750
-rect 2880 658 2908 722
-rect 2972 710 3000 722
-rect 2972 670 3240 710
-rect 2972 658 3000 670
-rect 2880 630 3000 658
+rect 2280 1849 2400 1877
+rect 2280 1785 2308 1849
+rect 2372 1837 2400 1849
+rect 2372 1797 3240 1837
+rect 2372 1785 2400 1797
+rect 2280 1757 2400 1785
+rect 2580 1666 2700 1694
+rect 2580 1602 2608 1666
+rect 2672 1654 2700 1666
+rect 2672 1614 3240 1654
+rect 2672 1602 2700 1614
+rect 2580 1574 2700 1602
+rect 180 1190 300 1210
+rect 180 1182 3240 1190
+rect 180 1118 208 1182
+rect 272 1118 3240 1182
+rect 180 1110 3240 1118
+rect 180 1090 300 1110
+rect 2880 922 3000 950
+rect 2880 858 2908 922
+rect 2972 910 3000 922
+rect 2972 870 3240 910
+rect 2972 858 3000 870
+rect 2880 830 3000 858
 rect 1380 492 1500 520
 rect 1380 480 1408 492
 rect -60 440 1408 480
@@ -162,52 +160,62 @@ rect 480 0 600 20
 rect 208 17833 272 17897
 rect 1408 16901 1472 16965
 rect 1708 15723 1772 15787
+rect 208 13937 272 14001
 rect 2008 13625 2072 13689
 rect 508 13445 572 13509
-rect 208 13087 272 13151
 rect 208 9801 272 9865
+rect 2008 9299 2072 9363
+rect 1108 8999 1172 9063
 rect 1408 8869 1472 8933
-rect 2008 8449 2072 8513
-rect 1108 8149 1172 8213
 rect 808 7691 872 7755
+rect 2308 6501 2372 6565
+rect 2608 6201 2672 6265
 rect 1108 5593 1172 5657
-rect 2308 5651 2372 5715
 rect 508 5413 572 5477
-rect 2608 5351 2672 5415
-rect 1408 3273 1472 3337
+rect 1408 4123 1472 4187
+rect 508 2785 572 2849
 rect 208 2546 272 2610
-rect 508 1935 572 1999
-rect 2308 1435 2372 1499
-rect 2608 1252 2672 1316
-rect 208 918 272 982
-rect 2908 658 2972 722
+rect 2308 1785 2372 1849
+rect 2608 1602 2672 1666
+rect 208 1118 272 1182
+rect 2908 858 2972 922
 rect 1408 428 1472 492
 rect 508 28 572 92
 << metal3 >>
 rect 180 17897 300 17925
 rect 180 17833 208 17897
 rect 272 17833 300 17897
-rect 180 13151 300 17833
+rect 180 14001 300 17833
 rect 1380 16965 1500 16993
 rect 1380 16901 1408 16965
 rect 1472 16901 1500 16965
 rect 1380 16873 1500 16901
-rect 180 13087 208 13151
-rect 272 13087 300 13151
-rect 180 9865 300 13087
+rect 180 13937 208 14001
+rect 272 13937 300 14001
+rect 180 9865 300 13937
 rect 180 9801 208 9865
 rect 272 9801 300 9865
 rect 180 2610 300 9801
 rect 180 2546 208 2610
 rect 272 2546 300 2610
-rect 180 982 300 2546
-rect 180 918 208 982
-rect 272 918 300 982
-rect 180 890 300 918
+rect 180 1182 300 2546
+rect 180 1118 208 1182
+rect 272 1118 300 1182
+rect 180 1090 300 1118
 rect 480 13509 600 13537
 rect 480 13445 508 13509
 rect 572 13445 600 13509
 rect 480 5477 600 13445
+rect 1080 9063 1200 9091
+rect 1080 8999 1108 9063
+rect 1172 8999 1200 9063
+rect 1080 8971 1200 8999
+rect 810 7783 870 8183
+rect 780 7755 900 7783
+rect 780 7691 808 7755
+rect 872 7691 900 7755
+rect 780 7663 900 7691
+rect 1110 5685 1170 8971
 rect 1410 8961 1470 16873
 rect 1710 15815 1770 16215
 rect 1680 15787 1800 15815
@@ -218,64 +226,54 @@ rect 1980 13689 2100 13717
 rect 1980 13625 2008 13689
 rect 2072 13625 2100 13689
 rect 1980 13597 2100 13625
+rect 2010 9391 2070 13597
+rect 1980 9363 2100 9391
+rect 1980 9299 2008 9363
+rect 2072 9299 2100 9363
+rect 1980 9271 2100 9299
 rect 1380 8933 1500 8961
 rect 1380 8869 1408 8933
 rect 1472 8869 1500 8933
 rect 1380 8841 1500 8869
-rect 1080 8213 1200 8241
-rect 810 7783 870 8183
-rect 1080 8149 1108 8213
-rect 1172 8149 1200 8213
-rect 1080 8121 1200 8149
-rect 780 7755 900 7783
-rect 780 7691 808 7755
-rect 872 7691 900 7755
-rect 780 7663 900 7691
-rect 1110 5685 1170 8121
 rect 1080 5657 1200 5685
 rect 1080 5593 1108 5657
 rect 1172 5593 1200 5657
 rect 1080 5565 1200 5593
 rect 480 5413 508 5477
 rect 572 5413 600 5477
-rect 480 1999 600 5413
-rect 1410 3365 1470 8841
-rect 2010 8541 2070 13597
-rect 1980 8513 2100 8541
-rect 1980 8449 2008 8513
-rect 2072 8449 2100 8513
-rect 1980 8421 2100 8449
-rect 2280 5715 2400 5743
-rect 2280 5651 2308 5715
-rect 2372 5651 2400 5715
-rect 2280 5623 2400 5651
-rect 1380 3337 1500 3365
-rect 1380 3273 1408 3337
-rect 1472 3273 1500 3337
-rect 1380 3245 1500 3273
-rect 480 1935 508 1999
-rect 572 1935 600 1999
-rect 480 92 600 1935
-rect 1410 520 1470 3245
-rect 2310 1527 2370 5623
-rect 2580 5415 2700 5443
-rect 2580 5351 2608 5415
-rect 2672 5351 2700 5415
-rect 2580 5323 2700 5351
-rect 2280 1499 2400 1527
-rect 2280 1435 2308 1499
-rect 2372 1435 2400 1499
-rect 2280 1407 2400 1435
-rect 2610 1344 2670 5323
-rect 2580 1316 2700 1344
-rect 2580 1252 2608 1316
-rect 2672 1252 2700 1316
-rect 2580 1224 2700 1252
-rect 2910 750 2970 1150
-rect 2880 722 3000 750
-rect 2880 658 2908 722
-rect 2972 658 3000 722
-rect 2880 630 3000 658
+rect 480 2849 600 5413
+rect 1410 4215 1470 8841
+rect 2280 6565 2400 6593
+rect 2280 6501 2308 6565
+rect 2372 6501 2400 6565
+rect 2280 6473 2400 6501
+rect 1380 4187 1500 4215
+rect 1380 4123 1408 4187
+rect 1472 4123 1500 4187
+rect 1380 4095 1500 4123
+rect 480 2785 508 2849
+rect 572 2785 600 2849
+rect 480 92 600 2785
+rect 1410 520 1470 4095
+rect 2310 1877 2370 6473
+rect 2580 6265 2700 6293
+rect 2580 6201 2608 6265
+rect 2672 6201 2700 6265
+rect 2580 6173 2700 6201
+rect 2280 1849 2400 1877
+rect 2280 1785 2308 1849
+rect 2372 1785 2400 1849
+rect 2280 1757 2400 1785
+rect 2610 1694 2670 6173
+rect 2580 1666 2700 1694
+rect 2580 1602 2608 1666
+rect 2672 1602 2700 1666
+rect 2580 1574 2700 1602
+rect 2910 950 2970 1350
+rect 2880 922 3000 950
+rect 2880 858 2908 922
+rect 2972 858 3000 922
+rect 2880 830 3000 858
 rect 1380 492 1500 520
 rect 1380 428 1408 492
 rect 1472 428 1500 492
@@ -289,12 +287,12 @@ transform 1 0 -9504 0 1 980
 box -2000 -980 9504 3785
 use diff_stage  xd
 timestamp 0
-transform -1 0 10036 0 1 2467
-box -100 -560 6856 12019
+transform -1 0 11188 0 1 3317
+box -100 -560 8008 14479
 use gain_stage  xg
 timestamp 0
-transform -1 0 5568 0 1 60
-box -100 -60 2388 1447
+transform -1 0 6306 0 1 60
+box -238 -60 3126 1797
 use wilson_in  xw1
 timestamp 0
 transform 1 0 -12816 0 1 5965
@@ -312,6 +310,6 @@ flabel metal3 810 8063 870 8183 0 FreeSans 480 0 0 0 i1
 port 3 nsew signal input
 flabel metal3 1710 16095 1770 16215 0 FreeSans 480 0 0 0 i2
 port 4 nsew signal input
-flabel metal3 2910 1030 2970 1150 0 FreeSans 480 0 0 0 out
+flabel metal3 2910 1230 2970 1350 0 FreeSans 480 0 0 0 out
 port 5 nsew signal output
 << end >>

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) is the input current as a voltage.\nM1 = 8 units, M2 = 1 unit (copy 1/8). M3/M4 do not keep eq. 2's ratio: M3 is wide (6 x 10/0.15) so that\nVGS3 at I/8 stays low; this moves M1's Vds only (it stays saturated, and equally on both sides).\nM3 sits in a deep-n-well island with its body on its source y: no body effect, so the pin (y + Vgs3) stays\n0.25 V below vdd at 20 uA, 1.62 V, -40 C while M1 keeps enough overdrive for signal. M4 (4 units, body on vss): the\nVds difference of M1/M2 it causes is the same on both sides and cancels at the trip point.\nMK (4 units on nb, the bias): a sink on y, so M3 always carries I/8 + Ik and the Wilson loop stays fast at\nlow input (without it the delay at 2.5 uA was 2.5 x the delay at 10 uA). MK cannot move y: M1 carries the whole\ninput, so Ik mismatch moves only M3 and the pin. MC: nfet as a MOS capacitor on in (about 0.1 pF): with the\nfaster loop the Wilson rang, and at 2.5 uA ss 125 C it oscillated without it.\nMD1/MD2: dummies at the ends of the M1/M2 row.} -380 -620 0 0 0.3 0.3 {}
+T {Improved Wilson input mirror (paper Fig.1b). Iin flows into in; y = Vgs(M1) is the input current as a voltage.\nM1 = 8 units, M2 = 1 unit (copy 1/8). M3/M4 do not keep eq. 2's ratio: M3 is wide (16 x 10/0.15) so that\nVGS3 at I/8 + Ik stays low; this moves M1's Vds only (it stays saturated, and equally on both sides).\nM3 sits in a deep-n-well island with its body on its source y: no body effect, so the pin (y + Vgs3) stays\n0.25 V below vdd at 20 uA, 1.62 V, -40 C while M1 keeps enough overdrive for signal. M4 (4 units, body on vss): the\nVds difference of M1/M2 it causes is the same on both sides and cancels at the trip point.\nMK (3 units on nb, the bias): a sink on y, so M3 always carries I/8 + Ik and the Wilson loop stays fast at\nlow input (without it the delay at 2.5 uA was 2.5 x the delay at 10 uA). MK cannot move y: M1 carries the whole\ninput, so Ik mismatch moves only M3 and the pin. MC: nfet as a MOS capacitor on in (about 0.1 pF): with the\nfaster loop the Wilson rang, and at 2.5 uA ss 125 C it oscillated without it; M3's own gate adds to it.\nMD1/MD2: dummies at the ends of the M1/M2 row.} -380 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=in}
@@ -68,7 +68,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M3
 L=0.15
 W=10
 nf=1
-mult=6
+mult=16
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -122,7 +122,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MK
 L=4
 W=3
 nf=1
-mult=4
+mult=3
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
