@@ -245,7 +245,7 @@ if {$opt(-reports) ne {}} {
 # the plots the block has (none: no lines)
 set pl ""
 if {$opt(-plots) ne {}} {
-    foreach {png title} {dc_transfer.png "DC transfer (tt)" delay_waveform.png "Delay waveform (tt)" offset_histogram.png "Monte Carlo offset"} {
+    foreach {png title} {dc_transfer.png "DC transfer (tt)" delay_waveform.png "Delay waveform (tt)" delay_thresholds.png "Delay at the flash thresholds" offset_histogram.png "Monte Carlo offset"} {
         if {[file exists [file join $opt(-plots) $png]]} { append pl "!\[$title\](plots/$png) " }
     }
 }

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a run: DC transfer and delay waveform (tt, 1.8 V, 27 C), Monte Carlo histogram.
+"""Datasheet plots from a run: DC transfer and delay waveform (tt, 1.8 V, 27 C), the delay at the flash thresholds
+at every PVT point, Monte Carlo histogram.
 usage: plots.py SIMDIR RESULTS OUTDIR"""
 import glob, os, re, sys
 import matplotlib
@@ -48,6 +49,31 @@ for d in sorted(glob.glob(os.path.join(simdir, 'tpd_[0-9]*'))):
         fig.savefig(os.path.join(out, 'delay_waveform.png'), dpi=90); made.append('delay_waveform.png')
         plt.close(fig)
         break
+
+# delay at each flash threshold (row tpd_thr: the delay bench at each I2), and its ratio to the delay at 10 uA at the
+# same PVT point (the row's figure, limit 1.5), one line per PVT point, coloured by corner
+pts = {}
+for line in open(results):
+    p = line.rstrip('\n').split('\t')
+    if len(p) == 3 and p[0] == 'tpd_thr' and p[2] != 'MISSING':
+        c = dict(kv.split('=') for kv in p[1].split())
+        pts.setdefault((c['corner'], c['Vvdd'], c['temperature']), {})[float(c['i2'])] = float(p[2].split()[0])
+if pts:
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
+    colour = {'tt': 'k', 'ss': 'b', 'ff': 'r', 'sf': 'g', 'fs': 'm'}
+    seen = set()
+    for (corner, v, t), d in sorted(pts.items()):
+        xs = sorted(d)
+        lab = corner if corner not in seen else None; seen.add(corner)
+        a1.plot(xs, [d[x] * 1e9 for x in xs], colour.get(corner, 'c'), alpha=.5, lw=1, label=lab)
+        if 10.0 in d:
+            a2.plot(xs, [d[x] / d[10.0] for x in xs], colour.get(corner, 'c'), alpha=.5, lw=1)
+    a2.axhline(1.5, color='r', ls='--', lw=1); a2.text(xs[-1], 1.5, ' limit 1.5', va='bottom', ha='right', fontsize=7, color='r')
+    a1.set_xlabel('threshold I2 (uA)'); a1.set_ylabel('delay, worse edge (ns)'); a1.legend(fontsize=7); a1.grid(alpha=.3)
+    a2.set_xlabel('threshold I2 (uA)'); a2.set_ylabel('delay / delay at 10 uA'); a2.grid(alpha=.3)
+    fig.suptitle('I1 steps I2 -/+ 0.5 uA, 20 fF: %d PVT points' % len(pts), fontsize=9); fig.tight_layout()
+    fig.savefig(os.path.join(out, 'delay_thresholds.png'), dpi=90); made.append('delay_thresholds.png')
+    plt.close(fig)
 
 # Monte Carlo histogram
 fig, ax = plt.subplots(figsize=(5, 3.2))

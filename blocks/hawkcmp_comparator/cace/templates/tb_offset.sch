@@ -23,6 +23,10 @@ C {code_shown.sym} -700 -500 0 0 {name=BENCH only_toplevel=false value="* CACE b
 .include CACE\{DUT_path\}
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .option TEMP=CACE\{temperature\}
+* 1 Tohm from every node to ground (a pA at most): on the extracted netlist the xhigh_po clamp's series nodes left
+* the matrix singular in some operating points (ff -40 C), the resistor model's expression overflowed and the
+* bisection of 4 draws in 40 went astray by up to 270 nA; with the shunts every operating point converges
+.option rshunt=1e12
 Vvss vss 0 0
 Vvdd vdd 0 CACE\{Vvdd\}
 * i1, i2 driven by pfet_01v8 mirrors (pmirror_drv) on the block's own vdd; ideal reference sinks.

@@ -21,19 +21,20 @@ those limits are withdrawn, and what follows is kept as the start of the analysi
 | Output within 10 % of the rails | | >= 0.9 vdd / <= 0.1 vdd | `voh`, `vol` |
 | Area | at most 100 x 100 um | width <= 100 um, height <= 100 um | `width`, `height` |
 
-Rows the brief does not fix keep the limit they were made with: input compliance >= 0.25 V (issue 8: what a
+Rows the brief does not fix keep the limit they were made with (`spec/project_limits.tsv`): input compliance >= 0.25 V (issue 8: what a
 pfet_01v8 mirror output needs to stay saturated), balanced supply current >= 20 uA (first milestone: 60 % of the
 lowest figure then, to catch a dead tail), line-step margin >= 0 V.
 
 ## The trade-offs (first order; the measured figures are the datasheet's)
 
 **Input resistance against offset.** M1 turns the input current into the voltage the pair compares
-(dVy = dI/gm1), and its transconductance also sets the input resistance, Rin = (1 + gm2/gm3)/gm1 (hand 10.2 kohm,
-simulated 10.4 kohm at tt, 13.4 at ss 1.62 V 125 C: `docs/hand_analysis.md`). Every mismatch, referred to y and then
+(dVy = dI/gm1), and its transconductance also sets the input resistance, Rin = (1 + gm2/gm3)/gm1 (hand and
+simulated side by side per corner in `docs/hand_analysis.md`). In v3 the bias sink Ik keeps M3's gm well above M2's,
+so Rin falls towards 1/gm1 (v2: about twice that). Every mismatch, referred to y and then
 through gm1, is the offset: sigma_I = gm1 sigma_V. So **Rin x sigma_I >= sigma_V** for any sizing of this topology.
 With the kit's Pelgrom coefficients (measured: nfet 3.4 mV um, pfet 6.6 mV um), 300 nA at 3 sigma with Rin <= 10 kohm
-needs sigma_V <= 1 mV referred to y: over 100 um^2 per matched device (M1 pair, differential pair, load), about
-10 x the gate area v2 carries on y and d1.
+needs sigma_V <= 1 mV referred to y: over 100 um^2 per matched device (M1 pair, differential pair, load, and in v3
+the gain stage's first pair, which RX exposes), several times the gate area v3 carries on y and d1.
 
 **Input resistance at low current.** In weak inversion gm1 <= I/(n U_T), so Rin >= (1 + gm2/gm3) n U_T / I:
 about 140 kohm at 0.5 uA at 27 C and 190 kohm at 125 C, whatever the sizes. The 10 kohm row at 0.5 uA (`rin_low`)
@@ -41,14 +42,16 @@ needs a loop gain around the input (a regulated input) that this topology does n
 
 **Delay against that area.** The delay is set by the charge on y and d1. A 0.5 uA step moves y by only
 dI/gm1 = 5 mV (gm1/I of 14 to 19 /V, forced by the compliance row), and the weak-inversion pair turns that into
-well under 1 uA to slew d1 through its swing: tau of the paper's eq. (4) is 14 to 20 ns at the pair's output
-(C_d1 about 100 to 130 fF with the tail and wiring). The tail cannot take more current within the 60 uA row at
-ff 125 C, and the capacitance the offset row asks for on y and d1 raises tau in proportion. 5 ns at tt and 10 ns
-at the slow corner sit beyond this at the offset v2 holds; a speed-first sizing gives up the offset.
+well under 1 uA to slew d1 through its swing (the delay table of `docs/hand_analysis.md`). The tail cannot take much
+more current within the 60 uA row at 125 C (in v3 the constant-gm bias, the Wilsons' sinks and the tail are all copies
+of a current that rises with temperature), and the capacitance the offset row asks for on y and d1 raises the time
+constant in proportion. 5 ns at tt and 10 ns at the slow corner sit beyond this at the offset v2 and v3 hold; a
+speed-first sizing gives up the offset. v3 keeps the delay at 10 uA about where v2 had it and makes it hold at low
+input (the threshold rows): its extra current went into the Wilsons' sinks, not the tail.
 
-**Area.** The layout is 121.7 um wide (75.4 um high): the width row fails on its own, although the product
-(9,179 um^2) is under 10,000. A floorplan within 100 x 100 um is open work (the guard rings and the common
-centroid must stay).
+**Area.** v2's layout was 121.7 um wide and 75.4 um high. v3 adds the bias cell below the Wilson column, for now
+(issue 16): the width and the height rows both fail (`docs/physical.md` has the box). A floorplan within
+100 x 100 um is open work (the guard rings, the deep-n-well islands and the common centroids must stay).
 
 ## Later changes (no limit changed)
 - Issue 7: the slow I1 ramp became its own information row, `transfer`; the trip row stopped enumerating supply
@@ -57,3 +60,9 @@ centroid must stay).
   bench, not of limit); new rows input compliance and energy per decision (information).
 - Issue 15: the brief's limits restored (above); `goal` keys looser than the limits removed; the area row split
   into width and height; the delay load made a datasheet condition (`cload`, 20 fF) so the test can compare it.
+- Issue 16 (v3, the bias cell): new rows, each with its limit set when it was made and registered in
+  `spec/project_limits.tsv` (the spec check holds them like the brief's): the delay at each flash threshold over the
+  delay at 10 uA at the same PVT point, <= 1.5 (`tpd_thr`, with `tpd_thr_ns` for the delays themselves); start-up
+  after vdd ramps of 1 us and 1 ms with the inputs at each ordered pair of 0, 10 and 20 uA, out on its correct side
+  within the brief's 10 % (`startup`, >= 0.9 vdd) and a running bias (`startup_idd`, >= 5 uA; a bias that stays off
+  leaves at most 2.5 uA); the bias current over PVT (`ibias`, information). The datasheet sets v2's rows beside v3's.

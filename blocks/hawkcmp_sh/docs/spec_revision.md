@@ -24,7 +24,7 @@ The table below is the record of how each was set.
 | Same error without the dummy | information | none | Information, as the issue asks (what the dummy is worth). |
 | Droop over 1 us at 20 uA, every PVT point (`droop_all`) | the brief's <= 50 nA is at ff 1.98 V 125 C (`droop`) | -50 .. 50 nA at every PVT point | The brief's figure applied at every point as well (issue 15 split it: `droop` at the brief's point, `droop_all` everywhere). Hand: junction leakage (two drains on g, about 7 pA each at 125 C) gives under 1 nA over 1 us on 4 pF. |
 | Error after a start with the held node at vdd (1 and 20 uA) | - | -50 .. 50 nA | Added here: a power-up leaves g near vdd (CH hangs from vdd), M1 off. The first sample must bring the loop back; the second is held to the sample-to-hold limit. Found when the benches' start of g was made explicit: from g above vdd - Vth the block held 0 A (tt 1.62 V -40 C). |
-| Error and droop with out at 0.3 V and 1.35 V | within the error and droop rows | -50 .. 50 nA each | The top of the range is the comparator's highest input-pin voltage, measured on comparator v2 (1.35 V, its `pin_voltage` row, at every supply). Hand: out can rise to x - Vdsat(MC) = 1.39 V at 1.62 V, ss: 40 mV of headroom. |
+| Error and droop with out at 0.3 V and 1.35 V | within the error and droop rows | -50 .. 50 nA each | The top of the range is the comparator's highest input-pin voltage, measured on comparator v2 and again on v3 (at most 1.35 V, its `pin_voltage` row, at every supply: v3's larger M3 makes up for the bias sink's extra current in it). Hand: out can rise to x - Vdsat(MC) = 1.39 V at 1.62 V, ss: 40 mV of headroom. |
 | Held-current error with mismatch, 3 sigma, 40 draws at tt, ss, ff (10 uA) | report 3 sigma | <= 50 nA | Set here: the same 50 nA as the sample-to-hold error, because the co-simulated comparator sees mismatch and systematic error alike. 40 draws leave about +-11 % on a 3-sigma figure. |
 | Held-current noise, rms | report beside a hand estimate | none | Information. Hand: kT/CH x gm1 = 4-6 nA; the simulator's figure includes every device's noise (see the design note). |
 | Switch on-resistance and its spread over supply, bootstrapped and plain | information | none | Information. |
