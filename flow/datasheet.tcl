@@ -265,13 +265,14 @@ if {$opt(-baseline) ne {}} {
     set nb 0
     foreach line [split $tsv \n] {
         set f [split $line \t]
-        if {[llength $f] < 10 || ![dict exists $before [lindex $f 1],[lindex $f 3]]} continue
+        # the physical checks have their own table above
+        if {[llength $f] < 10 || [lindex $f 2] eq "-" || ![dict exists $before [lindex $f 1],[lindex $f 3]]} continue
         lassign [dict get $before [lindex $f 1],[lindex $f 3]] bb bw bs
         append md "| [lindex $f 1] | [lindex $f 3] | [lindex $f 2] | [lindex $f 4] | $bb | $bw | $bs | [lindex $f 6] | [lindex $f 7] | [lindex $f 9] |\n"
         incr nb
     }
     if {!$nb} { die "baseline $opt(-baseline) shares no row and source with this datasheet" }
-    set md [string map [list "\n| Row | Source | Unit | Limit | Before:" "\nAgainst the earlier design ($bname; `[file tail $opt(-baseline)]`), every row and source both hold:\n\n| Row | Source | Unit | Limit | Before:"] $md]
+    set md [string map [list "\n| Row | Source | Unit | Limit | Before:" "\nAgainst the earlier design, $bname (`[file tail $opt(-baseline)]`): every row and source both hold.\n\n| Row | Source | Unit | Limit | Before:"] $md]
 }
 append md "\nMin/Typ/Max are over every simulated condition of the row (Typ: tt, 1.8 V, 27 C). Margin is limit minus worst (positive = inside). Skewed corners: sf = fast n / slow p, fs = slow n / fast p.\n"
 if {$notes ne ""} { append md "\nMonte Carlo detail:\n$notes" }

@@ -325,12 +325,15 @@ print legs tail cell ib total > $dir/$tag.txt
     set htail [expr {($wl(T)+$wl(T2))/$wl(B1)*$ib}]
     set hcell [expr {2*$ib}]
     set rest [expr {[dict get $r total] - [dict get $r legs] - [dict get $r tail] - [dict get $r cell]}]
-    set row [lindex [find_row $rs idd $corner $vdd $temp] 0]
+    # the row's worst over its conditions at this point (its I2 = 19.5 uA line is the one this op mirrors)
+    set row ""
+    foreach {rn c vals} $rs { if {$rn eq "idd" && [regexp "corner=$corner Vvdd=$vdd temperature=${temp}( |\$)" $c] && [string is double -strict [lindex $vals 0]]} {
+        if {$row eq "" || [lindex $vals 0] > $row} { set row [lindex $vals 0] } } }
     lappend sup [list $corner $vdd $temp $hlegs [dict get $r legs] $htail [dict get $r tail] $hcell [dict get $r cell] $rest [dict get $r total] $row]
 }
 append md "## Supply current against the 60 uA row (I1 = 20.5, I2 = 19.5 uA, out settled high)\n\n"
 append md "Hand: Wilson legs = 2 (I/8 + Ik), Ik = MK's units x I; tail = its units x I; bias cell = 2 I (MP1, MP2; MS1 left out). Sim: each group's drain currents from the op.\n\n"
-append md "| Point | Wilson legs hand / sim | Tail hand / sim | Bias cell hand / sim | Gain stage and the rest (sim) | Total (sim) | idd row (sign-off) |\n|---|---|---|---|---|---|---|\n"
+append md "| Point | Wilson legs hand / sim | Tail hand / sim | Bias cell hand / sim | Gain stage and the rest (sim) | Total (sim) | idd row, its worst at this point (sign-off) |\n|---|---|---|---|---|---|---|\n"
 foreach x $sup {
     lassign $x corner vdd temp hl sl ht st hc sc rest tot row
     append md [format "| %s %s V %s C | %.1f / %.1f uA | %.1f / %.1f uA | %.1f / %.1f uA | %.1f uA | **%.1f uA** | %s |\n" $corner $vdd $temp \

@@ -140,3 +140,9 @@ wrong variant ring_removed (Wrong variant: p-tap removed from wilson_in (the gua
   - The gain stage is drawn by hand (`mag/gain_stage.tcl`): four PMOS-over-NMOS columns with one metal2 drain
     joint each; n1 carries 1.7 fF of wiring instead of 6.9 fF (that alone was 7 ns of the tt delay).
   - The tail's twelve long units sit in two rows, so the pair rows set the cell's width.
+- v3 layout (issue 16): the bias cell has its own generator (`mag/bias.tcl`: the 1:K pair MB1/MB2 with MB1 inside
+  MB2's units, the PMOS mirror in common centroid, R1 as four series high_po segments) and sits below the Wilson
+  column for now; the outline (100 x 100 um) is a later issue's. The clamp RX in `diff_stage` is placed above the load
+  row as series xhigh_po segments (`hk_res_series` in `flow/hk_lib.tcl`, shared with the bias cell); its ends reach
+  the load row's out/outd tracks in metal3, over the row, where metal1 or metal2 would cross the row's own wiring
+  (a first try in metal1 below the pair shorted d1/d2 to the pair's p-tap strip: LVS caught it).
