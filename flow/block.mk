@@ -83,6 +83,9 @@ cace: setup netlist     ## the same datasheet run by CACE itself (tt rows), a cr
 	$(FLOW)/cace.sh "$(CACE_ROWS)"
 # sign-off of the block at SET (its fault suite skips the clean copy: the steps before it checked the tree)
 signoff: export BASELINE = no
+# the fault suite's clean reference: this sign-off's own results (not whatever an earlier run left in build/)
+signoff: export FAULT_REF_SCHEMATIC = $(SCH_RES)
+signoff: export FAULT_REF_PEX = $(PEX_SHORT)
 signoff: sim drc lvs layout-check lef sim-pex sim-pex-full physical cace $(BLOCK_STEPS) faults datasheet
 # the block's own steps flow/test.sh runs (those that need no full-set results)
 TEST_STEPS ?=

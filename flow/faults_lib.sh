@@ -85,10 +85,14 @@ ref_file() { # source -> sets REF_F to the clean reference's datasheet output fo
     if [ "${BASELINE:-yes}" = no ]; then
         f="$OUT/reference_$src.txt"
         if [ ! -s "$f" ]; then
+            # the run that called the suite names its own results (make signoff: FAULT_REF_SCHEMATIC/FAULT_REF_PEX, the
+            # results of its SET): a results file left in build/ by an earlier run of other sizes is never the reference
             case $src in
-                schematic) for c in schematic_short schematic_full; do
-                               [ -s "$ROOT/build/$CELL/results/$c.txt" ] && { t="$ROOT/build/$CELL/results/$c.txt"; break; }; done ;;
-                pex) [ -s "$ROOT/build/$CELL/results/pex_short.txt" ] && t="$ROOT/build/$CELL/results/pex_short.txt" ;;
+                schematic) if [ -n "${FAULT_REF_SCHEMATIC:-}" ]; then t=$FAULT_REF_SCHEMATIC; [ -s "$t" ] || return 1
+                           else for c in schematic_short schematic_full; do
+                               [ -s "$ROOT/build/$CELL/results/$c.txt" ] && { t="$ROOT/build/$CELL/results/$c.txt"; break; }; done; fi ;;
+                pex) if [ -n "${FAULT_REF_PEX:-}" ]; then t=$FAULT_REF_PEX; [ -s "$t" ] || return 1
+                     else [ -s "$ROOT/build/$CELL/results/pex_short.txt" ] && t="$ROOT/build/$CELL/results/pex_short.txt"; fi ;;
             esac
             [ -n "$t" ] || return 1
             ( cd "$ROOT" && tclsh flow/datasheet.tcl -block "blocks/$CELL" -results "$t" ) > "$f" 2>&1
