@@ -18,6 +18,7 @@ source [file join [file dirname [info script]] lib.tcl]
 array set opt {-block {} -datasheet {} -results {} -area {} -reports {} -plots {} -out {} -summary {} -listed {} -baseline {}}
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
 if {$opt(-results) eq {}} { die "no -results given" }
+if {$opt(-baseline) ne {} && ![file exists $opt(-baseline)]} { die "baseline rows $opt(-baseline) not found" }
 # the committed list's failing rows: block,row,source -> listed worst figure
 array set listed {}
 if {$opt(-listed) ne {}} {
@@ -252,7 +253,6 @@ if {$opt(-plots) ne {}} {
 if {$pl ne ""} { append md "\n$pl\n" }
 # the earlier design's rows beside this one's (same row and source in both summaries)
 if {$opt(-baseline) ne {}} {
-    if {![file exists $opt(-baseline)]} { die "baseline rows $opt(-baseline) not found" }
     set bname [string trimleft [first_line $opt(-baseline)] "# "]
     set fh [open $opt(-baseline)]; set before {}
     foreach line [split [read $fh] \n] {

@@ -104,11 +104,11 @@ proc read_results {path} {
 # figure at the same PVT point and conditions with the named conditions set to those values (the delay at a flash
 # threshold over the delay at 10 uA at that point). The reference must be among the row's own points; where it, or
 # the figure, is missing the point is MISSING. Other rows pass through unchanged. Conditions compare as numbers.
+proc ratio_key {p cd} { set k [list $p]; foreach c [lsort [dict keys $cd]] { set x [dict get $cd $c]; lappend k $c [expr {[string is double -strict $x] ? double($x) : $x}] }; return $k }
 proc apply_ratios {ds rows} {
     set rt {}
     dict for {name p} [dict get $ds parameters] { if {[dict exists $p ratio_to]} { dict set rt $name [dict get $p ratio_to] } }
     if {![dict size $rt]} { return $rows }
-    proc ratio_key {p cd} { set k [list $p]; foreach c [lsort [dict keys $cd]] { set x [dict get $cd $c]; lappend k $c [expr {[string is double -strict $x] ? double($x) : $x}] }; return $k }
     foreach r $rows { lassign $r p cd v; if {[dict exists $rt $p]} { set raw([ratio_key $p $cd]) $v } }
     set out {}
     foreach r $rows {

@@ -99,8 +99,8 @@ foreach b $blocks {
     }
 }
 
-# --- limits the brief does not fix: each on the project's own list at the figure it was made with, and no
-# datasheet limit on neither list (a new row registers its limit once; a limit eased later shows as a mismatch)
+# --- limits the brief does not fix: each on the project's own list at the figure it was made with, and every
+# datasheet limit on one of the two lists (a new row registers its limit once; a limit eased later is a mismatch)
 if {![file exists $own]} { die "project limits $own not found" }
 set fh [open $own]; set n 0; set OWN {}
 foreach line [split [read $fh] \n] {
@@ -113,7 +113,7 @@ foreach line [split [read $fh] \n] {
     dict set OWN $b $row $side [list $val $unit $why]
 }
 close $fh
-foreach l $B(limit) { lassign $l b row side; dict set INBRIEF $b $row $side 1 }
+set INBRIEF {}; foreach l $B(limit) { lassign $l b row side; dict set INBRIEF $b $row $side 1 }
 foreach b $blocks {
     dict for {row p} [dict get $DS($b) parameters] {
         if {![dict exists $p spec]} continue

@@ -87,6 +87,11 @@ for b in $blocks; do
     args=$(sed -n '2s/^# args: //p' "$c")
     tfail ${b}.checker_$(basename "$c" .txt) "$code" "$pat" tclsh flow/datasheet.tcl -block blocks/$b $args -results "$c"
   done
+  # a block that keeps an earlier design's rows: the datasheet sets them beside this run's, and a missing file is an error
+  if [ -f blocks/$b/docs/${b}_baseline.tsv ]; then
+    tfail ${b}.datasheet_baseline 0 "^Against the earlier design" sh -c "tclsh flow/datasheet.tcl -block blocks/$b $LISTED -results $BD/results/schematic_short.txt -baseline blocks/$b/docs/${b}_baseline.tsv -out $T/${b}_baseline.md > /dev/null && grep -A3 '^Against' $T/${b}_baseline.md"
+    tfail ${b}.datasheet_baseline_missing 2 "baseline rows .* not found" tclsh flow/datasheet.tcl -block blocks/$b -results $BD/results/schematic_short.txt -baseline $T/nosuch_baseline.tsv
+  fi
   [ -f tests/cases/$b/datasheet_no_limit.yaml ] && tfail ${b}.datasheet_no_limit 2 "has no minimum or maximum limit" \
       tclsh flow/datasheet.tcl -datasheet tests/cases/$b/datasheet_no_limit.yaml -results $BD/results/schematic_short.txt
   t ${b}.cace_crosscheck $M cace
