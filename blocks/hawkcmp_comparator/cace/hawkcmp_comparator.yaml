@@ -298,7 +298,7 @@ parameters:
         enumerate: [0.5]
 
   ibias:
-    description: The bias cell's reference current (MB1's drain current; the tail is 8 times it), I1 = I2 = 10 uA
+    description: The bias cell's reference current (MB1's drain current; the tail and the Wilsons' sinks copy it), I1 = I2 = 10 uA
     display: Bias reference current
     unit: uA
     spec:
